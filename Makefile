@@ -1,0 +1,55 @@
+# girquad: build, tests and benches
+CONFIG  := signoff/girquad.toml
+BUILD   := build
+CORNER  ?= tt
+JOBS    ?= $(shell nproc)
+export GIRQUAD_BIN := $(CURDIR)/$(BUILD)/bin
+
+.PHONY: all tools test signoff lock-tt bench vco quadrature pump divider pfd loop \
+        crossings behavioural plots pending clean
+
+all: tools
+
+tools:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD) -j $(JOBS)
+
+test: tools
+	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+
+# whole sign-off, as CI runs it
+signoff: tools
+	signoff run $(CONFIG) -j $(JOBS)
+
+# the transistor loop at typical
+lock-tt: tools
+	signoff sim $(CONFIG) loop --corner tt
+
+# one bench at one corner, e.g. make vco CORNER=ss
+vco quadrature pump divider pfd loop: tools
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# shortest block benches at the crossings, outside CI (slow-cold and fast-hot at 1.71 V)
+crossings: tools
+	for bench in divider pfd pump vco; do \
+	  signoff sim $(CONFIG) $$bench --corner ss --at temp=-40 || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner ff --at vdd=1.71,temp=125 || exit 1; \
+	done
+
+# loop on ideal blocks (development check of the loop's plan)
+behavioural: tools
+	mkdir -p $(BUILD)/behavioural
+	cd $(BUILD)/behavioural && SPICE_USERINIT_DIR=$(CURDIR)/scripts/spiceinit ngspice -b $(CURDIR)/benches/dev/loop_behavioural.sp > run.log
+	$(GIRQUAD_BIN)/girmeas phase $(BUILD)/behavioural/loop_behavioural.raw --ref ref --div div --level 0.9 --last 32
+
+# committed PNGs, from the last bench runs at tt
+plots:
+	python3 scripts/plot_gmid.py
+	python3 scripts/plot_tuning.py
+	python3 scripts/plot_lock.py
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,34 @@
+* LC VCO on the bias block, with the buffer and quadrature generator as its load
+
+* supplies: the VCO alone on vsup, so its power can be read
+vsup vdd 0 {vdd}
+vaux vdda 0 {vdd}
+
+* bias block, pump reference currents into stand-ins for the pumps' input diodes
+xbias ib_vco ib_buf ib_cpp ib_cpi vmid vref vdda vdda 0 bias
+xcpp ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpi ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* controls
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+vband3 band3 0 0
+vint vint 0 0.9
+vprop vprop 0 0.9
+
+* oscillator, buffer and polyphase filter
+xvco tp tn vint vprop band0 band1 band2 band3 ib_vco vdd 0 lcvco
+xbuf tp tn bufp bufn ib_buf vdda 0 vco_buffer
+xpoly bufp bufn fi fq fib fqb vdda 0 polyphase
+
+* The limiters are left out because their edges set the time step and triple the run time.
+* Their AC-coupled inputs load each phase with about 10 fF.
+cli fi 0 10f
+clq fq 0 10f
+clib fib 0 10f
+clqb fqb 0 10f
+
+* start-up kick
+.ic v(tp)=1.0 v(tn)=0.9
+.options method=trap

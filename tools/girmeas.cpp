@@ -1,0 +1,267 @@
+// girmeas: measurements on ngspice raw files for the benches
+#include "edges.hpp"
+#include "phase.hpp"
+#include "power.hpp"
+#include "quad.hpp"
+#include "raw.hpp"
+#include "spectrum.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <fstream>
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace {
+
+const char* usage_text =
+    "usage: girmeas [--prefix P] [--plot NAME] COMMAND RAW OPTIONS\n"
+    "  freq     RAW --p NODE [--n NODE] [--level V] [--from T] [--to T]\n"
+    "  phase    RAW --ref NODE --div NODE --level V [--from T] [--last N] [--csv FILE]\n"
+    "  quad     RAW --i NODE --q NODE --ib NODE --qb NODE [--level V | --vdd V] [--from T] [--to T]\n"
+    "  power    RAW --source NAME [--source NAME ...] --vdd V [--vdd V ...] [--from T] [--to T]\n"
+    "  harmonic RAW --p NODE [--n NODE] --k K [--level V] [--from T] [--to T]\n"
+    "Numbers take SPICE suffixes (100n, 1.5u). Only 'name = number' lines go to stdout.\n";
+
+struct Usage : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+double parse_number(const std::string& text) {
+  static const std::vector<std::pair<std::string, double>> suffixes{
+      {"meg", 1e6}, {"mil", 25.4e-6}, {"f", 1e-15}, {"p", 1e-12}, {"n", 1e-9}, {"u", 1e-6},
+      {"m", 1e-3},  {"k", 1e3},      {"g", 1e9},   {"t", 1e12}};
+  char* end = nullptr;
+  const double value = std::strtod(text.c_str(), &end);
+  if (end == text.c_str()) throw Usage("not a number: '" + text + "'");
+  std::string rest(end);
+  for (char& c : rest) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  double scale = 1;
+  if (!rest.empty()) {
+    bool known = false;
+    for (const auto& [suffix, factor] : suffixes)
+      if (rest == suffix) {
+        scale = factor;
+        known = true;
+        break;
+      }
+    if (!known) throw Usage("not a number: '" + text + "'");
+  }
+  if (!std::isfinite(value * scale)) throw Usage("not a finite number: '" + text + "'");
+  return value * scale;
+}
+
+class Arguments {
+ public:
+  Arguments(int argc, char** argv) {
+    std::vector<std::string> words;
+    for (int k = 1; k < argc; ++k) {
+      const std::string word = argv[k];
+      if (word.rfind("--", 0) == 0) {
+        if (k + 1 >= argc) throw Usage("option " + word + " needs a value");
+        options_.emplace(word.substr(2), argv[++k]);
+      } else {
+        words.push_back(word);
+      }
+    }
+    if (words.size() != 2) throw Usage("expected a command and a raw file");
+    command = words[0];
+    raw = words[1];
+    prefix = optional("prefix", "");
+    plot = optional("plot", "");
+  }
+
+  std::string required(const std::string& name) {
+    auto values = all(name);
+    if (values.empty()) throw Usage("--" + name + " is required");
+    if (values.size() > 1) throw Usage("--" + name + " given twice");
+    return values.front();
+  }
+
+  std::string optional(const std::string& name, const std::string& fallback) {
+    auto values = all(name);
+    if (values.size() > 1) throw Usage("--" + name + " given twice");
+    return values.empty() ? fallback : values.front();
+  }
+
+  bool given(const std::string& name) const { return options_.count(name) > 0; }
+
+  double number(const std::string& name) { return parse_number(required(name)); }
+
+  double number(const std::string& name, double fallback) {
+    return given(name) ? parse_number(required(name)) : fallback;
+  }
+
+  std::vector<std::string> all(const std::string& name) {
+    used_.push_back(name);
+    std::vector<std::string> result;
+    const auto [first, last] = options_.equal_range(name);
+    for (auto it = first; it != last; ++it) result.push_back(it->second);
+    return result;
+  }
+
+  meas::Window window() {
+    meas::Window result;
+    result.from = number("from", result.from);
+    result.to = number("to", result.to);
+    if (result.to <= result.from) throw Usage("--to must be later than --from");
+    return result;
+  }
+
+  // Every option given must have been asked for by the command.
+  void finish() const {
+    for (const auto& [name, value] : options_) {
+      bool known = false;
+      for (const auto& used : used_) known = known || used == name;
+      if (!known) throw Usage("unknown option --" + name + " for " + command);
+    }
+  }
+
+  std::string command, raw, prefix, plot;
+
+ private:
+  std::multimap<std::string, std::string> options_;
+  std::vector<std::string> used_;
+};
+
+using Figures = std::vector<std::pair<std::string, double>>;
+
+std::vector<double> node(const meas::Raw& raw, Arguments& args, const std::string& p, const std::string& n) {
+  const std::string negative = args.optional(n, "");
+  if (negative.empty()) return raw.get(args.required(p));
+  return meas::difference(raw.get(args.required(p)), raw.get(negative));
+}
+
+Figures freq(const meas::Raw& raw, Arguments& args) {
+  const auto& time = raw.get("time");
+  const auto signal = node(raw, args, "p", "n");
+  const auto window = args.window();
+  const double level = args.number("level", args.given("n") ? 0.0 : meas::midlevel(time, signal, window));
+  args.finish();
+  const auto result = meas::frequency(time, signal, level, window);
+  return {{"freq_hz", result.hz}, {"cycles", static_cast<double>(result.cycles)}};
+}
+
+Figures phase(const meas::Raw& raw, Arguments& args) {
+  const auto& time = raw.get("time");
+  const auto& ref = raw.get(args.required("ref"));
+  const auto& div = raw.get(args.required("div"));
+  const double level = args.number("level");
+  const double from = args.number("from", -INFINITY);
+  const double last = args.number("last", 32);
+  const std::string csv = args.optional("csv", "");
+  args.finish();
+  if (last < 2 || last != std::floor(last)) throw Usage("--last must be a whole number of at least 2");
+
+  const auto samples = meas::phase_errors(time, ref, div, level, from);
+  const auto summary = meas::summarize_phase(samples, static_cast<std::size_t>(last));
+  if (!csv.empty()) {
+    std::ofstream file(csv);
+    file << "time,error_ps\n";
+    char line[80];
+    for (const auto& sample : samples) {
+      std::snprintf(line, sizeof line, "%.12g,%.6f\n", sample.time, sample.error * 1e12);
+      file << line;
+    }
+    if (!file) throw meas::Error("cannot write " + csv);
+  }
+  return {{"step_ps", summary.step * 1e12},
+          {"hold_pp_ps", summary.hold_pp * 1e12},
+          {"final_ps", summary.final * 1e12},
+          {"cycles", static_cast<double>(summary.cycles)}};
+}
+
+Figures quad(const meas::Raw& raw, Arguments& args) {
+  const auto& time = raw.get("time");
+  const auto& i = raw.get(args.required("i"));
+  const auto& q = raw.get(args.required("q"));
+  const auto& ib = raw.get(args.required("ib"));
+  const auto& qb = raw.get(args.required("qb"));
+  const auto window = args.window();
+  if (args.given("level") && args.given("vdd")) throw Usage("give --level or --vdd, not both");
+
+  // Without a level the threshold is mid-supply, or else the mean of the four phases' midlevels.
+  double level;
+  if (args.given("level")) {
+    level = args.number("level");
+  } else if (args.given("vdd")) {
+    level = args.number("vdd") / 2;
+  } else {
+    level = (meas::midlevel(time, i, window) + meas::midlevel(time, q, window) + meas::midlevel(time, ib, window) +
+             meas::midlevel(time, qb, window)) / 4;
+  }
+  args.finish();
+
+  const auto result = meas::quadrature(time, i, q, ib, qb, level, window);
+  const char* pairs[] = {"iq", "qib", "ibqb", "qbi"};
+  const char* phases[] = {"i", "q", "ib", "qb"};
+  Figures figures{{"spacing_error_deg", result.spacing_error}};
+  for (int k = 0; k < 4; ++k) figures.push_back({std::string("spacing_rise_") + pairs[k] + "_deg", result.rise[k]});
+  for (int k = 0; k < 4; ++k) figures.push_back({std::string("spacing_fall_") + pairs[k] + "_deg", result.fall[k]});
+  figures.push_back({"duty_error_pct", result.duty_error});
+  for (int k = 0; k < 4; ++k) figures.push_back({std::string("duty_") + phases[k] + "_pct", result.duty[k]});
+  figures.push_back({"cycles", static_cast<double>(result.cycles)});
+  return figures;
+}
+
+Figures power(const meas::Raw& raw, Arguments& args) {
+  const auto& time = raw.get("time");
+  const auto sources = args.all("source");
+  const auto supplies = args.all("vdd");
+  const auto window = args.window();
+  args.finish();
+  if (sources.empty()) throw Usage("--source is required");
+  if (supplies.size() != 1 && supplies.size() != sources.size()) throw Usage("give one --vdd, or one for each --source");
+
+  double total = 0;
+  for (std::size_t k = 0; k < sources.size(); ++k) {
+    const double vdd = parse_number(supplies[supplies.size() == 1 ? 0 : k]);
+    total += meas::supply_power_mw(time, raw.get("i(" + sources[k] + ")"), vdd, window);
+  }
+  return {{"power_mw", total}};
+}
+
+Figures harmonic(const meas::Raw& raw, Arguments& args) {
+  const auto& time = raw.get("time");
+  const auto signal = node(raw, args, "p", "n");
+  const double order = args.number("k");
+  const auto window = args.window();
+  const double level = args.number("level", args.given("n") ? 0.0 : meas::midlevel(time, signal, window));
+  args.finish();
+  if (order < 2 || order > 1000 || order != std::floor(order)) throw Usage("--k must be a whole number from 2 to 1000");
+  const int k = static_cast<int>(order);
+  const auto result = meas::harmonic(time, signal, k, level, window);
+  return {{"h" + std::to_string(k) + "_pct", result.ratio * 100}};
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    Arguments args(argc, argv);
+    const std::map<std::string, Figures (*)(const meas::Raw&, Arguments&)> commands{
+        {"freq", freq}, {"phase", phase}, {"quad", quad}, {"power", power}, {"harmonic", harmonic}};
+    const auto command = commands.find(args.command);
+    if (command == commands.end()) throw Usage("unknown command '" + args.command + "'");
+
+    const meas::Raw raw = meas::read_raw(args.raw, args.plot);
+    const Figures figures = command->second(raw, args);
+
+    // print only once every figure is known, so that a failure leaves stdout empty
+    for (const auto& [name, value] : figures) {
+      if (!std::isfinite(value)) throw meas::Error(name + " is not a finite number");
+    }
+    for (const auto& [name, value] : figures) std::printf("%s%s = %.10g\n", args.prefix.c_str(), name.c_str(), value);
+    return 0;
+  } catch (const Usage& problem) {
+    std::fprintf(stderr, "girmeas: %s\n%s", problem.what(), usage_text);
+    return 2;
+  } catch (const std::exception& problem) {
+    std::fprintf(stderr, "girmeas: %s\n", problem.what());
+    return 1;
+  }
+}
