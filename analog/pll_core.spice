@@ -1,5 +1,5 @@
 * girquad PLL core: every analog block of the loop
-.subckt pll_core ref_in i q ib qb tp tn vprop vint band0 band1 band2 band3 hold en vdd vss
+.subckt pll_core ref_in i q ib qb tp tn vprop vint band0 band1 band2 band3 hold en pump_en vdd vss
 
 * bias and references
 xbias ib_vco ib_buf ib_cpp ib_cpi vmid vref en vdd vss bias
@@ -20,8 +20,8 @@ xrefbuf ref_in refp vdd vss refbuf
 xpfd refp div up upb dn dnb vdd vss pfd
 
 * pumps and filter
-xpump_prop up upb dn dnb vprop ib_cpp en vdd vss pump_prop
-xpump_int up upb dn dnb vint ib_cpi en vdd vss pump_int
+xpump_prop up upb dn dnb vprop ib_cpp pump_en vdd vss pump_prop
+xpump_int up upb dn dnb vint ib_cpi pump_en vdd vss pump_int
 xfilter vprop vint vref vmid hold vdd vss loop_filter
 
 * estimated wire loads: about 100 um of routing each at 0.1 fF/um

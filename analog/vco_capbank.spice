@@ -2,8 +2,8 @@
 .subckt vco_capbank tp tn band0 band1 band2 band3 vdd vss
 
 * fixed tank capacitance
-xcfp tp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcfn tn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcfp tp vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+xcfn tn vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
 
 * band drive inverters, off level lifts the switch nodes to vdd
 xip0 off0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

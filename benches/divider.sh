@@ -198,11 +198,11 @@ EOF
 
 # bounded sweeps from 2.5 GHz outwards, stopping at the first point that fails
 fmax=2.5
-for ghz in 3.5 4.5 5.5 6.5 8; do
+for ghz in 3 3.5 4 4.5 5 5.5 6 7 8; do
   if divides "divider_fmax_$ghz" "${ghz}e9"; then fmax=$ghz; else break; fi
 done
 fmin=2.5
-for ghz in 0.5 0.2 0.1 0.05; do
+for ghz in 1 0.5 0.2 0.1 0.05 0.02; do
   if divides "divider_fmin_$ghz" "${ghz}e9"; then fmin=$ghz; else break; fi
 done
 

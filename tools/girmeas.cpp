@@ -199,10 +199,12 @@ Figures quad(const meas::Raw& raw, Arguments& args) {
   const auto result = meas::quadrature(time, i, q, ib, qb, level, window);
   const char* pairs[] = {"iq", "qib", "ibqb", "qbi"};
   const char* phases[] = {"i", "q", "ib", "qb"};
-  Figures figures{{"spacing_error_deg", result.spacing_error}};
+  // The rows judge magnitudes, since a lone maximum must not pass on a negative error
+  Figures figures{{"spacing_error_deg", std::fabs(result.spacing_error)}, {"spacing_error_signed_deg", result.spacing_error}};
   for (int k = 0; k < 4; ++k) figures.push_back({std::string("spacing_rise_") + pairs[k] + "_deg", result.rise[k]});
   for (int k = 0; k < 4; ++k) figures.push_back({std::string("spacing_fall_") + pairs[k] + "_deg", result.fall[k]});
-  figures.push_back({"duty_error_pct", result.duty_error});
+  figures.push_back({"duty_error_pct", std::fabs(result.duty_error)});
+  figures.push_back({"duty_error_signed_pct", result.duty_error});
   for (int k = 0; k < 4; ++k) figures.push_back({std::string("duty_") + phases[k] + "_pct", result.duty[k]});
   figures.push_back({"cycles", static_cast<double>(result.cycles)});
   return figures;

@@ -1,0 +1,131 @@
+#!/bin/bash
+# Whole transistor loop at one corner, from the VCO bench's band and vint, with a phase step
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+bin=${GIRQUAD_BIN:-$root/build/bin}
+dir=${SIGNOFF_DIR:?}
+vdd=${SIGNOFF_VDD:?}
+ngspice=${NGSPICE:-ngspice}
+step_ps=${LOOP_STEP_PS:-250}
+stop=1.5u
+
+fail() {
+  echo "loop.sh: $*" >&2
+  exit 1
+}
+
+[ -x "$bin/girmeas" ] || fail "$bin/girmeas is not built"
+
+figure() {
+  local value
+  value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' <<<"$2") ||
+    fail "no $1 in: $2"
+  [[ $value =~ ^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] || fail "$1 is not a number: $value"
+  echo "$value"
+}
+
+simulate() {
+  local name=$1
+  if ! (cd "$dir" && "$ngspice" -b "$name.cir" > "$name.log" 2>&1); then
+    fail "ngspice failed on $dir/$name.cir, see $name.log"
+  fi
+  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error" "$dir/$name.log"; then
+    fail "simulation trouble in $dir/$name.log"
+  fi
+}
+
+# preset from the VCO bench at this corner
+mkdir -p "$dir/vco"
+SIGNOFF_DIR=$dir/vco bash "$root/benches/vco.sh" > "$dir/vco/figures.txt" || fail "the VCO bench failed, see $dir/vco"
+vco=$(cat "$dir/vco/figures.txt")
+band=$(figure band_chosen "$vco")
+vint=$(figure vint_lock_v "$vco")
+vref=$(figure vref_v "$vco")
+[[ $band =~ ^[0-9]+$ ]] && [ "$band" -le 15 ] || fail "band_chosen is not a band code: $band"
+
+# deck: NAME PUMP_EN REF_DELAY STOP [MEASURES]
+deck() {
+  local name=$1 pump_en=$2 delay=$3 tstop=$4 measures=${5:-} bit
+  {
+    echo "* girquad loop, ${SIGNOFF_CORNER:-unknown}, $name"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $root/analog/coil.spice"
+    echo ".include $root/analog/lcvco.spice"
+    echo ".include $root/analog/quadgen.spice"
+    echo ".include $root/analog/pll_core.spice"
+    echo ".include $root/benches/phase_load.spice"
+    echo
+    echo "* supplies: the lanes' inputs have their own"
+    echo "vdd vdd 0 $vdd"
+    echo "vlanes vdd_lanes 0 $vdd"
+    echo
+    echo "* controls from the logic, through its output resistance"
+    for bit in 0 1 2 3; do
+      echo "vband$bit band${bit}_drive 0 $(( (band >> bit) & 1 ? 1 : 0 ))*$vdd"
+      echo "rband$bit band${bit}_drive band$bit 1k"
+    done
+    echo "vhold hold_drive 0 0"
+    echo "rhold hold_drive hold 1k"
+    echo "ven en_drive 0 $vdd"
+    echo "ren en_drive en 1k"
+    echo "vpump pump_drive 0 $pump_en"
+    echo "rpump pump_drive pump_en 1k"
+    echo
+    echo "* reference, 50 ohm source with 50 ps edges"
+    echo "vsource ref_drive 0 pulse(0 $vdd $delay 50p 50p 3.15n 6.4n)"
+    echo "rsource ref_drive ref_in 50"
+    echo
+    echo "x1 ref_in i q ib qb tp tn vprop vint band0 band1 band2 band3 hold en pump_en vdd 0 pll_core"
+    echo "xload_i i vdd_lanes 0 phase_load"
+    echo "xload_q q vdd_lanes 0 phase_load"
+    echo "xload_ib ib vdd_lanes 0 phase_load"
+    echo "xload_qb qb vdd_lanes 0 phase_load"
+    echo
+    echo "* preset: vint from the VCO bench, a differential kick on the tank, the divider at its sixteenth edge"
+    echo ".ic v(vint)=$vint v(vprop)=$vref v(tp)={$vdd/2+0.2} v(tn)={$vdd/2-0.2}"
+    echo ".ic v(x1.xdiv.q1)=$vdd v(x1.xdiv.q2)=$vdd v(x1.xdiv.q3)=$vdd v(x1.xdiv.q4)=$vdd"
+    echo ".ic v(x1.xdiv.a1)=0 v(x1.xdiv.a2)=0 v(x1.xdiv.a3)=0 v(x1.xdiv.a4)=0 v(x1.xdiv.b2)=0 v(x1.xdiv.b3)=0 v(x1.xdiv.b4)=0"
+    echo ".ic v(x1.up)=0 v(x1.dn)=0"
+    echo ".options method=trap"
+    echo ".save v(x1.refp) v(x1.div) v(vprop) v(vint) i(vdd)"
+    echo ".tran 8p $tstop 0 8p"
+    echo ".control"
+    echo "run"
+    [ -z "$measures" ] || echo "$measures"
+    echo "write $name.raw"
+    echo ".endc"
+    echo ".end"
+  } > "$dir/$name.cir"
+}
+
+# first run with the pumps off finds the first divided edge and the reference buffer's delay
+half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
+deck prerun 0 1n 14n "meas tran div_first when v(x1.div)=$half rise=1
+meas tran refp_first when v(x1.refp)=$half rise=1"
+simulate prerun
+div_first=$(figure div_first "$(sed 's/^\(\w*\) *= *\(\S*\).*/\1 = \2/' "$dir/prerun.log")")
+refp_first=$(figure refp_first "$(sed 's/^\(\w*\) *= *\(\S*\).*/\1 = \2/' "$dir/prerun.log")")
+delay=$(awk -v d="$div_first" -v r="$refp_first" -v s="$step_ps" 'BEGIN { printf "%.6e", 1e-9 + d - s * 1e-12 - r }')
+awk -v d="$delay" 'BEGIN { exit !(d > 0.5e-9) }' || fail "the first divided edge at $div_first s leaves no room for the reference"
+
+# locked run from the phase step
+deck lock "$vdd" "$delay" "$stop"
+start=$(date +%s)
+simulate lock
+echo "lock run: $(( $(date +%s) - start )) s wall, $(grep -c . "$dir/lock.log") log lines" > "$dir/runtime.txt"
+
+# phase error per reference cycle, power in lock
+"$bin/girmeas" phase "$dir/lock.raw" --ref "v(x1.refp)" --div "v(x1.div)" --level "$half" --from 2n --last 32 \
+  --csv "$dir/phase.csv" > "$dir/phase.txt" || fail "girmeas phase failed on $dir/lock.raw"
+"$bin/girmeas" power "$dir/lock.raw" --source vdd --vdd "$vdd" --from 1.3u --to "$stop" > "$dir/power.txt" ||
+  fail "girmeas power failed on $dir/lock.raw"
+phase=$(cat "$dir/phase.txt")
+power=$(cat "$dir/power.txt")
+echo "step_ps = $(figure step_ps "$phase")"
+echo "hold_pp_ps = $(figure hold_pp_ps "$phase")"
+echo "final_ps = $(figure final_ps "$phase")"
+echo "power_mw = $(figure power_mw "$power")"
+echo "preset_band = $band"
+echo "preset_vint_v = $vint"
