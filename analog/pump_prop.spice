@@ -30,6 +30,8 @@ Xrns rns ib_cp vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=
 XRrep rep vx vss sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kOhm, lowers the replica node pole, no current at balance
 
 * replica amplifier
+* The replica is balanced at mid-supply (vx), not at out, because no input pair in this kit works from
+* 0.35 V to vdd - 0.35 V at 1.71 V. The cascodes keep both currents flat across the window instead.
 Xa1 ad vx at vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair keeps the tail saturated at mid-supply
 Xa2 amp rep at vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xa1
 Xl1 ad ad vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide load keeps the pair drains above 0.4 V at ss
@@ -50,6 +52,8 @@ Xsdn out dn pd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 p
 Xsdp out dnb pd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ carries the down current at the high end
 
 * steering to the park node while off
+* Off currents keep flowing into park, a mid-supply node, so pu and pd stay near out and little charge is
+* shared onto out at turn-on.
 Xkun pu upb park vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches Xsun
 Xkup pu up park vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches Xsup
 Xkdn park dnb pd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches Xsdn

@@ -63,7 +63,7 @@ deck() {
     echo
     echo "* controls from the logic, through its output resistance"
     for bit in 0 1 2 3; do
-      echo "vband$bit band${bit}_drive 0 $(( (band >> bit) & 1 ? 1 : 0 ))*$vdd"
+      echo "vband$bit band${bit}_drive 0 $( (( (band >> bit) & 1 )) && echo "$vdd" || echo 0)"
       echo "rband$bit band${bit}_drive band$bit 1k"
     done
     echo "vhold hold_drive 0 0"
@@ -84,11 +84,11 @@ deck() {
     echo "xload_qb qb vdd_lanes 0 phase_load"
     echo
     echo "* preset: vint from the VCO bench, a differential kick on the tank, the divider at its sixteenth edge"
-    echo ".ic v(vint)=$vint v(vprop)=$vref v(tp)={$vdd/2+0.2} v(tn)={$vdd/2-0.2}"
+    echo ".ic v(vint)=$vint v(vprop)=$vref v(tp)={$vdd/2+0.05} v(tn)={$vdd/2-0.05}"
     echo ".ic v(x1.xdiv.q1)=$vdd v(x1.xdiv.q2)=$vdd v(x1.xdiv.q3)=$vdd v(x1.xdiv.q4)=$vdd"
     echo ".ic v(x1.xdiv.a1)=0 v(x1.xdiv.a2)=0 v(x1.xdiv.a3)=0 v(x1.xdiv.a4)=0 v(x1.xdiv.b2)=0 v(x1.xdiv.b3)=0 v(x1.xdiv.b4)=0"
     echo ".ic v(x1.up)=0 v(x1.dn)=0"
-    echo ".options method=trap"
+    echo ".options method=trap klu"
     echo ".save v(x1.refp) v(x1.div) v(vprop) v(vint) i(vdd)"
     echo ".tran 8p $tstop 0 8p"
     echo ".control"

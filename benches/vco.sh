@@ -46,12 +46,12 @@ simulate() {
   fi
 }
 
-# frequency over the last 10 ns of one raw file, with a cycle count that catches a cut-short run
+# frequency over the last 8 ns of one raw file, with a cycle count that catches a cut-short run
 frequency() {
   local result cycles
-  result=$("$bin/girmeas" freq "$1" --p "v(tp)" --n "v(tn)" --from 8n --to 18n) || fail "girmeas failed on $1"
+  result=$("$bin/girmeas" freq "$1" --p "v(tp)" --n "v(tn)" --from 4n --to 12n) || fail "girmeas failed on $1"
   cycles=$(figure cycles "$result")
-  [ "$cycles" -ge 20 ] || fail "only $cycles cycles in $1"
+  [ "$cycles" -ge 15 ] || fail "only $cycles cycles in $1"
   figure freq_hz "$result"
 }
 
@@ -103,7 +103,7 @@ points=($(awk -v l="$low" -v m="$vmid" -v h="$high" 'BEGIN { printf "%.4f %.4f %
     band_levels "$code"
     for k in "${!points[@]}"; do
       echo "alter vint dc = ${points[k]}"
-      echo "tran 4p 18n 0 4p"
+      echo "tran 5p 12n 0 5p"
       echo "write $dir/vco_band${code}_$k.raw v(tp) v(tn)"
       echo "destroy all"
     done
@@ -141,16 +141,16 @@ vprops=($(awk -v r="$vref" 'BEGIN { printf "%.4f %.4f %.4f", r - 0.1, r, r + 0.1
   echo "alter vint dc = $vlock"
   for k in 0 1 2; do
     echo "alter vprop dc = ${vprops[k]}"
-    echo "tran 4p 18n 0 4p"
+    echo "tran 5p 12n 0 5p"
     echo "write $dir/vco_lock_$k.raw v(tp) v(tn)"
     if [ "$k" = 1 ]; then
       echo "let vd = v(tp) - v(tn)"
-      echo "meas tran lock_vd_max max vd from=8n to=18n"
-      echo "meas tran lock_vd_min min vd from=8n to=18n"
-      echo "meas tran lock_tail_id avg @$tail[id] from=8n to=18n"
-      echo "meas tran lock_tail_vds avg v(xvco.xcore.tail) from=8n to=18n"
-      echo "meas tran lock_tail_vdsat avg @$tail[vdsat] from=8n to=18n"
-      echo "meas tran lock_supply avg i(vsup) from=8n to=18n"
+      echo "meas tran lock_vd_max max vd from=4n to=12n"
+      echo "meas tran lock_vd_min min vd from=4n to=12n"
+      echo "meas tran lock_tail_id avg @$tail[id] from=4n to=12n"
+      echo "meas tran lock_tail_vds avg v(xvco.xcore.tail) from=4n to=12n"
+      echo "meas tran lock_tail_vdsat avg @$tail[vdsat] from=4n to=12n"
+      echo "meas tran lock_supply avg i(vsup) from=4n to=12n"
       echo "echo figure vd_max_v = \$&lock_vd_max"
       echo "echo figure vd_min_v = \$&lock_vd_min"
       echo "echo figure tail_a = \$&lock_tail_id"

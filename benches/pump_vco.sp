@@ -1,0 +1,33 @@
+* LC VCO on the bias block for the spur estimate, with the buffer and polyphase filter as its load
+
+vsup vdd 0 {vdd}
+vaux vdda 0 {vdd}
+
+* bias block, pump reference currents into stand-ins for the pumps' input diodes
+xbias ib_vco ib_buf ib_cpp ib_cpi vmid vref vdda vdda 0 bias
+xcpp ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpi ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* controls
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+vband3 band3 0 0
+vint vint 0 0.9
+vprop vprop 0 0.9
+
+* oscillator, buffer and polyphase filter
+xvco tp tn vint vprop band0 band1 band2 band3 ib_vco vdd 0 lcvco
+xbuf tp tn bufp bufn ib_buf vdda 0 vco_buffer
+xpoly bufp bufn fi fq fib fqb vdda 0 polyphase
+
+* AC-coupled limiter inputs, about 10 fF a phase
+cli fi 0 10f
+clq fq 0 10f
+clib fib 0 10f
+clqb fqb 0 10f
+
+* A 50 ps current kick starts the oscillator. An .ic on the tank would do the same, but with the bias
+* block in the deck it sends the ff operating point into a transient op that does not finish.
+ikick 0 tp pulse(0 200u 10p 10p 10p 50p 1)
+.options method=trap
