@@ -1,4 +1,4 @@
-* lcvco: LC VCO parent, leaves come from the netlist
+* lcvco: LC VCO, coil plus the four leaf blocks
 .subckt lcvco tp tn vint vprop band0 band1 band2 band3 ib_vco vdd vss
 xcoil tp tn vss coil
 xcore tp tn ib_vco vdd vss vco_core

@@ -87,9 +87,12 @@ deck() {
     echo ".ic v(vint)=$vint v(vprop)=$vref v(tp)={$vdd/2+0.05} v(tn)={$vdd/2-0.05}"
     echo ".ic v(x1.xdiv.q1)=$vdd v(x1.xdiv.q2)=$vdd v(x1.xdiv.q3)=$vdd v(x1.xdiv.q4)=$vdd"
     echo ".ic v(x1.xdiv.a1)=0 v(x1.xdiv.a2)=0 v(x1.xdiv.a3)=0 v(x1.xdiv.a4)=0 v(x1.xdiv.b2)=0 v(x1.xdiv.b3)=0 v(x1.xdiv.b4)=0"
-    echo ".ic v(x1.up)=0 v(x1.dn)=0"
+    echo "* the PFD in its reset state: ref low and armed, div high and not yet armed"
+    echo ".ic v(x1.xpfd.a_up)=$vdd v(x1.xpfd.b_up)=$vdd v(x1.xpfd.f_up)=0 v(x1.xpfd.a_dn)=0 v(x1.xpfd.b_dn)=$vdd v(x1.xpfd.f_dn)=0"
+    echo ".ic v(x1.xpfd.rst)=0 v(x1.up)=0 v(x1.dn)=0"
+    [ -z "$gates" ] || echo ".ic $gates"
     echo ".options method=trap klu"
-    echo ".save v(x1.refp) v(x1.div) v(vprop) v(vint) i(vdd)"
+    echo ".save v(x1.refp) v(x1.div) v(vprop) v(vint) v(tp) v(tn) i(vdd) $gate_nodes"
     echo ".tran 8p $tstop 0 8p"
     echo ".control"
     echo "run"
@@ -100,13 +103,56 @@ deck() {
   } > "$dir/$name.cir"
 }
 
-# first run with the pumps off finds the first divided edge and the reference buffer's delay
+# runs with the pumps off: the VCO's own frequency in this deck, the first divided edge and the reference buffer's delay
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
-deck prerun 0 1n 14n "meas tran div_first when v(x1.div)=$half rise=1
-meas tran refp_first when v(x1.refp)=$half rise=1"
-simulate prerun
-div_first=$(figure div_first "$(sed 's/^\(\w*\) *= *\(\S*\).*/\1 = \2/' "$dir/prerun.log")")
-refp_first=$(figure refp_first "$(sed 's/^\(\w*\) *= *\(\S*\).*/\1 = \2/' "$dir/prerun.log")")
+kvi=$(figure kvi_mhz_per_v "$vco")
+measured() { figure "$1" "$(sed 's/^\(\w*\) *= *\(\S*\).*/\1 = \2/' "$dir/$2.log")"; }
+prerun() {
+  deck "$1" 0 1n 20n "meas tran div_first when v(x1.div)=$half rise=1
+meas tran refp_first when v(x1.refp)=$half rise=1
+$prerun_measures"
+  simulate "$1"
+  "$bin/girmeas" freq "$dir/$1.raw" --p "v(tp)" --n "v(tn)" --from 8n --to 20n > "$dir/$1.freq" ||
+    fail "girmeas freq failed on $dir/$1.raw"
+  figure freq_hz "$(cat "$dir/$1.freq")"
+}
+
+# The varactor gates are AC-coupled with a time constant near 270 ns, and the tank's swing shifts their mean
+# as it builds up. A real loop starts after band search, with those gates long settled, so every run below
+# starts them at their running value: the operating point less the shift that the first run shows.
+gates=""
+gate_nodes=""
+gate_measures=""
+for node in x1.xvco.xint.gp x1.xvco.xint.gn x1.xvco.xprop.gp x1.xvco.xprop.gn; do
+  tag=$(tr -c 'a-z0-9\n' '_' <<<"${node#x1.xvco.x}")
+  gate_nodes+=" v($node)"
+  gate_measures+="meas tran ${tag}_run avg v($node) from=10n to=20n
+let ${tag}_op_value = v($node)[0]
+echo ${tag}_op = \$&${tag}_op_value
+"
+done
+prerun_measures=$gate_measures
+freq_start=$(prerun prerun1)
+for node in x1.xvco.xint.gp x1.xvco.xint.gn x1.xvco.xprop.gp x1.xvco.xprop.gn; do
+  tag=$(tr -c 'a-z0-9\n' '_' <<<"${node#x1.xvco.x}")
+  gates+=" v($node)=$(awk -v op="$(measured "${tag}_op" prerun1)" -v run="$(measured "${tag}_run" prerun1)" 'BEGIN { printf "%.5f", 2 * op - run }')"
+done
+prerun_measures=""
+
+# the block bench's vint, then a step along Kvi and a secant step, since this deck loads the tank a little differently
+vint_bench=$vint
+freq_bench=$(prerun prerun2)
+vint=$(awk -v v="$vint" -v f="$freq_bench" -v k="$kvi" 'BEGIN { printf "%.5f", v - (f - 2.5e9) / (k * 1e6) }')
+vint_first=$vint
+freq_first=$(prerun prerun3)
+vint=$(awk -v v0="$vint_bench" -v f0="$freq_bench" -v v1="$vint" -v f1="$freq_first" \
+  'BEGIN { if (f1 == f0) { printf "%.5f", v1 } else { printf "%.5f", v1 - (f1 - 2.5e9) * (v1 - v0) / (f1 - f0) } }')
+awk -v v="$vint" -v lo="$(figure compliance_low_v "$vco")" -v hi="$(figure compliance_high_v "$vco")" 'BEGIN { exit !(v > lo && v < hi) }' ||
+  fail "the preset vint $vint lies outside the pump window"
+freq_preset=$(prerun prerun4)
+
+div_first=$(measured div_first prerun4)
+refp_first=$(measured refp_first prerun4)
 delay=$(awk -v d="$div_first" -v r="$refp_first" -v s="$step_ps" 'BEGIN { printf "%.6e", 1e-9 + d - s * 1e-12 - r }')
 awk -v d="$delay" 'BEGIN { exit !(d > 0.5e-9) }' || fail "the first divided edge at $div_first s leaves no room for the reference"
 
@@ -129,3 +175,7 @@ echo "final_ps = $(figure final_ps "$phase")"
 echo "power_mw = $(figure power_mw "$power")"
 echo "preset_band = $band"
 echo "preset_vint_v = $vint"
+echo "bench_vint_v = $vint_bench"
+echo "start_error_pct = $(awk -v f="$freq_start" 'BEGIN { printf "%.4f", (f / 2.5e9 - 1) * 100 }')"
+echo "bench_vint_error_pct = $(awk -v f="$freq_bench" 'BEGIN { printf "%.4f", (f / 2.5e9 - 1) * 100 }')"
+echo "preset_error_pct = $(awk -v f="$freq_preset" 'BEGIN { printf "%.4f", (f / 2.5e9 - 1) * 100 }')"

@@ -124,18 +124,19 @@ for code in $(seq 0 15); do
 done
 
 # band set and the searched band
-bands=$("$bin/vcoband" --table "$table" --low "$low" --high "$high" --vmid "$vmid" --curves) ||
-  fail "vcoband failed on $table"
+status=0
+bands=$("$bin/vcoband" --table "$table" --low "$low" --high "$high" --vmid "$vmid" --curves) || status=$?
 echo "$bands"
+[ "$status" = 0 ] || fail "vcoband failed on $table"
 chosen=$(figure band_chosen "$bands")
 vlock=$(figure vint_lock_v "$bands")
 
 # Kvp, swing, tail and power on that band at the lock point
-tail=m.xvco.xcore.xmt.msky130_fd_pr__nfet_01v8_lvt
+tail_device=m.xvco.xcore.xmt.msky130_fd_pr__nfet_01v8_lvt
 vprops=($(awk -v r="$vref" 'BEGIN { printf "%.4f %.4f %.4f", r - 0.1, r, r + 0.1 }'))
 {
   deck_head "VCO at the lock point"
-  echo ".save v(tp) v(tn) v(xvco.xcore.tail) i(vsup) @$tail[id] @$tail[vdsat]"
+  echo ".save v(tp) v(tn) v(xvco.xcore.tail) i(vsup) @$tail_device[id] @$tail_device[vdsat]"
   echo ".control"
   band_levels "$chosen"
   echo "alter vint dc = $vlock"
@@ -147,9 +148,9 @@ vprops=($(awk -v r="$vref" 'BEGIN { printf "%.4f %.4f %.4f", r - 0.1, r, r + 0.1
       echo "let vd = v(tp) - v(tn)"
       echo "meas tran lock_vd_max max vd from=4n to=12n"
       echo "meas tran lock_vd_min min vd from=4n to=12n"
-      echo "meas tran lock_tail_id avg @$tail[id] from=4n to=12n"
+      echo "meas tran lock_tail_id avg @$tail_device[id] from=4n to=12n"
       echo "meas tran lock_tail_vds avg v(xvco.xcore.tail) from=4n to=12n"
-      echo "meas tran lock_tail_vdsat avg @$tail[vdsat] from=4n to=12n"
+      echo "meas tran lock_tail_vdsat avg @$tail_device[vdsat] from=4n to=12n"
       echo "meas tran lock_supply avg i(vsup) from=4n to=12n"
       echo "echo figure vd_max_v = \$&lock_vd_max"
       echo "echo figure vd_min_v = \$&lock_vd_min"

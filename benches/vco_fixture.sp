@@ -29,6 +29,8 @@ clq fq 0 10f
 clib fib 0 10f
 clqb fqb 0 10f
 
-* start-up kick
-.ic v(tp)=1.0 v(tn)=0.9
+* start-up kick: 100 fC across the tank in the first 90 ps
+* A .ic kick is not used, because with it the transient operating point at ff and -40 C
+* falls back to ngspice's slow transient op whenever a large bank switch is on.
+ikick tn tp pulse(0 2m 0 20p 20p 50p 1)
 .options method=trap
