@@ -5,7 +5,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 export GIRQUAD_BIN := $(CURDIR)/$(BUILD)/bin
 
-.PHONY: all tools test signoff lock-tt bench vco quadrature pump divider pfd loop \
+.PHONY: all tools test signoff lock-tt bench vco quadrature pump divider pfd loop gmid \
         crossings behavioural plots pending clean
 
 all: tools
@@ -26,7 +26,7 @@ lock-tt: tools
 	signoff sim $(CONFIG) loop --corner tt
 
 # one bench at one corner, e.g. make vco CORNER=ss
-vco quadrature pump divider pfd loop: tools
+vco quadrature pump divider pfd loop gmid: tools
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # shortest block benches at the crossings, outside CI (slow-cold and fast-hot at 1.71 V)

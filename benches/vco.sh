@@ -186,5 +186,6 @@ awk -v fm="$f_minus" -v f0="$f_lock" -v fp="$f_plus" -v hi="$vd_max" -v lo="$vd_
   printf "tail_ma = %.3f\n", id * 1e3
   printf "tail_vds_v = %.3f\n", vds
   printf "tail_vdsat_v = %.3f\n", vdsat
+  printf "tail_sat_margin_v = %.3f\n", vds - vdsat
   printf "vco_power_mw = %.2f\n", -isup * vdd * 1e3
 }'

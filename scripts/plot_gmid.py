@@ -19,9 +19,12 @@ CURVES = [
 ]
 
 # VCO operating points as (label, curve file, inversion coefficient) with an optional label offset
-# in points, marked on that curve's measured gm/ID even when the curve itself is not drawn.
-# Entries belong here once the VCO sizes are fixed, for example ("tail", "nlvt_l050_vds03", 8, (4, -12)).
-OPERATING_POINTS = []
+# in points, marked on that curve's measured gm/ID even when the curve itself is not drawn
+OPERATING_POINTS = [
+    ("nmos pair", "nlvt_l015", 2.5, (-58, 6)),
+    ("pmos pair", "pfet_l015", 13),
+    ("tail", "nlvt_l050_vds03", 3.2, (4, -12)),
+]
 
 HEADER = ["vgs_v", "id_a", "ic", "gmid_measured", "gmid_ekv"]
 

@@ -13,6 +13,25 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - A run killed mid-way leaves `No. Points: 0` in the raw header with data after it. The reader now fails on data beyond the header's count and names that case.
 - Test skews of +3 and -3 degrees gave errors of equal size, so the worst pick came down to rounding. The cases now use unequal skews.
 
+## VCO
+- The integral port first tuned only 0.3% over the window. The runs used `uic`, so the varactor gates started at 0 V with bias time constants near 110 ns. The operating point is now solved first and the tank is kicked after it.
+- The tail sat in triode at tt (0.20 V, 3.9 mA), because the pairs' Vgs and Vsg left too little headroom. The pairs were widened to 100 um of nfet_01v8_lvt and 240 um of pfet_01v8, and the tail to 720 um of nfet_01v8_lvt.
+- The buffer's tap was first taken as 75 fF a side, where the buffer presents about 225 fF. The fixed MIM was made smaller.
+- A forced `.ic` kick on the tank left offsets on the AC-coupled varactor gates that decay over about 150 ns, read Kvp as 50 MHz/V instead of 44 at the slow-cold crossing, and at ff stalled the operating point for over 10 minutes a point. The VCO bench kicks the tank with a 100 fC current pulse instead.
+- Kvp spread from 36.8 to 44.2 MHz/V with the proportional varactor gates at 0.85 vdd. With the gates tied to vdd it spreads from 38.9 to 44.0.
+- Kvi at ff was 138 MHz/V, under 150, because the pump window is wider than planned and the curve flattens at its ends. The integral varactor went to 420 um with 4.1 pF of coupling and the fixed MIM to 1.13 pF.
+- With a wide nfet_01v8 bank switch on at ff and -40 °C, ngspice's gmin and source stepping fail. The switches are nfet_01v8_lvt, which converges; the whole VCO still falls back to the slower transient operating point there.
+- Not fixed: the AC-coupled varactor gates settle with a time constant near 270 ns after the tank's swing builds up, because their bias resistors (40 kOhm) face the 4.1 pF coupling capacitors. A VCO fixture at tt read 2491 MHz 10 ns after start and 2505 MHz after 600 ns. The VCO bench measures 4 to 12 ns after its kick, so its absolute frequencies read about 0.6% low (the band and tune rows keep margins of 3% and more). The loop bench presets the gates to their running value, which cut the drift to 0.03% over 300 ns.
+
+## Bias and pumps
+- The pump's DC sweep failed Newton at every point under ngspice's hsa compatibility mode (25 to 60 s a corner). The window is now found from a 20 us transient ramp of the output (about 2 s).
+- At ss, 1.71 V and -40 °C the pump stayed off (0.2 uA), because the nfet cascode bias came from the replica-controlled pfet gate, a deadlock. It is now fed from the fixed branch.
+- At the same crossing the up current was 10 to 12 uA against 22 uA down, because the replica node pulled the 100 kOhm divider below the amplifier's input range through a 20 kOhm load. The load went to 100 kOhm and the divider to 2 x 50 kOhm.
+- The replica loop had 0 to 26 degrees of phase margin. The amplifier's tail went from 2 to 0.5 uA and its compensation from 2 to 5 pF (60 to 78 degrees).
+- The first beta multiplier gave 44 uA on ib_vco. Its resistor was shortened from 10 to 6 um.
+- A Kvp run of the pump bench with a `.ic` on the tank hung in ngspice's transient operating point at ff. It starts the oscillator with a 50 ps current kick instead.
+- Not fixed: the proportional varactors load vprop with about 0.53 pF, so the total on vprop is 0.64 to 0.69 pF against the planned 0.3 pF, and the ripple pole sits near 4.8 MHz instead of 10 MHz.
+
 ## Quadrature path
 - With 500 Ohm polyphase resistors and 300 Ohm degeneration the buffer's gain was 0.65, because a resistively loaded pair whose third harmonic is held down is capped by headroom. The degeneration went to about 140 Ohm and the polyphase to 1 kOhm and 64 fF (gain 1.23, 0.33% third harmonic from the pair itself).
 - A PMOS current-source load for the buffer needed well over 100 um to carry 1.5 mA at low gate drive, and the output common mode fell to 0.61 V. The buffer went back to resistive loads.
@@ -27,3 +46,8 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - upb arrived 11 to 17 ps ahead of up, because the pass gate was faster than the inverter. Resizing both brought the worst skew to 6.8 ps (ff).
 - In `.control`, a measure level written as `{vdd/2}` is not evaluated and the measure fails. The benches pass numeric levels.
 - With only q1 to q4 preset, the divider's floating b2 to b4 settled near 1.76 V and div rose on about the seventh clock edge instead of the sixteenth. The loop bench now presets the a and b nodes too.
+
+## Loop
+- The first whole-deck lock at tt held 5.2 ps peak to peak, but its error grew from 276 to 373 ps and swung to -458 ps before settling. Two causes were found. The TSPC PFD's operating point with div high left dn asserted from t = 0 until the first reference edge, which pulled vprop down 0.6 V in 7 ns. The loop bench now presets both PFD flip-flops to their reset state. The VCO's AC-coupled varactor gates also drifted the frequency by 0.56% over the first microsecond (see VCO). The bench now presets them to their running value, measured in a first short run with the pumps off.
+- The VCO bench's vint put the whole deck 0.06 to 0.9% off 2.5 GHz, because the deck loads the tank a little differently and the bench reads the frequency before the varactor gates settle. The loop bench refines vint with two more short runs (a step along Kvi, then a secant step) before the locked run.
+- With ngspice's default sparse solver the 1.5 us lock run took 33 minutes at tt with the machine loaded. KLU cut it to 27.
