@@ -26,4 +26,6 @@ XRs sp sn vss sky130_fd_pr__res_high_po w=5.73 l=1.2  $ 140 Ohm, third harmonic 
 * loads
 XRLp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=6.5  $ 440 Ohm, a 0.66 V drop that keeps the pair saturated at ss
 XRLn vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=6.5
+XCLp outp vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6  $ 120 fF, a pole near 3 GHz against the tank's third harmonic
+XCLn outn vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 .ends vco_buffer

@@ -92,7 +92,7 @@ deck() {
     echo ".ic v(x1.xpfd.rst)=0 v(x1.up)=0 v(x1.dn)=0"
     [ -z "$gates" ] || echo ".ic $gates"
     echo ".options method=trap klu"
-    echo ".save v(x1.refp) v(x1.div) v(vprop) v(vint) v(tp) v(tn) i(vdd) $gate_nodes"
+    echo ".save v(x1.refp) v(x1.div) v(vprop) v(vint) v(tp) v(tn) v(x1.vref) i(vdd) $gate_nodes"
     echo ".tran 8p $tstop 0 8p"
     echo ".control"
     echo "run"
@@ -107,14 +107,22 @@ deck() {
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
 kvi=$(figure kvi_mhz_per_v "$vco")
 measured() { figure "$1" "$(sed 's/^\(\w*\) *= *\(\S*\).*/\1 = \2/' "$dir/$2.log")"; }
+# The tank's swing also lifts vprop by up to 0.3 V as it builds up, which Rp returns to vref within
+# about 100 ns, so the frequency of a short run is referred back to vprop = vref through Kvp.
+kvp=$(figure kvp_mhz_per_v "$vco")
 prerun() {
+  local raw_freq
   deck "$1" 0 1n 20n "meas tran div_first when v(x1.div)=$half rise=1
 meas tran refp_first when v(x1.refp)=$half rise=1
+meas tran vprop_mean avg v(vprop) from=8n to=20n
+meas tran vref_mean avg v(x1.vref) from=8n to=20n
 $prerun_measures"
   simulate "$1"
   "$bin/girmeas" freq "$dir/$1.raw" --p "v(tp)" --n "v(tn)" --from 8n --to 20n > "$dir/$1.freq" ||
     fail "girmeas freq failed on $dir/$1.raw"
-  figure freq_hz "$(cat "$dir/$1.freq")"
+  raw_freq=$(figure freq_hz "$(cat "$dir/$1.freq")")
+  awk -v f="$raw_freq" -v k="$kvp" -v p="$(measured vprop_mean "$1")" -v r="$(measured vref_mean "$1")" \
+    'BEGIN { printf "%.1f", f - k * 1e6 * (p - r) }'
 }
 
 # The varactor gates are AC-coupled with a time constant near 270 ns, and the tank's swing shifts their mean

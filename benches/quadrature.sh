@@ -29,26 +29,106 @@ measure() {
   "$bin/girmeas" "$@" || fail "girmeas $1 failed on $2"
 }
 
-# operating point of the VCO: band and vint from the vco bench, run at this corner in a folder of its own,
-# unless QUAD_BAND and QUAD_VINT preset them
-if [ -n "${QUAD_BAND:-}" ] && [ -n "${QUAD_VINT:-}" ]; then
-  band=$QUAD_BAND
-  vint=$QUAD_VINT
-else
-  search=$dir/vco
-  mkdir -p "$search"
-  vco=$(SIGNOFF_DIR=$search bash "$root/benches/vco.sh" 2> "$search/vco.err") || fail "benches/vco.sh failed, see $search/vco.err"
-  echo "$vco" > "$search/vco.out"
-  band=$(figure band_chosen "$vco")
-  vint=$(figure vint_lock_v "$vco")
-fi
-[[ $band =~ ^[0-9]+$ ]] && ((band <= 15)) || fail "band $band is not a 4-bit code"
-[[ $vint =~ ^[0-9]+(\.[0-9]+)?$ ]] || fail "vint $vint is not a voltage"
+simulate() {
+  local name=$1
+  if ! (cd "$dir" && "$ngspice" -b "$name.cir" > "$name.log" 2>&1); then
+    fail "ngspice failed on $dir/$name.cir, see $name.log"
+  fi
+  # ngspice keeps going after a failed analysis inside .control, so its log is checked too
+  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error" "$dir/$name.log"; then
+    fail "simulation trouble in $dir/$name.log"
+  fi
+}
 
-bits=()
-for bit in 0 1 2 3; do
-  if ((band >> bit & 1)); then bits+=("$vdd"); else bits+=(0); fi
+# VCO on the bias block with the buffer, as every deck here uses it
+vco_part() {
+  local band=$1 vint=$2 bit
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo ".include $root/analog/coil.spice"
+  echo ".include $root/analog/lcvco.spice"
+  echo ""
+  echo "* supplies: the buffer and quadgen alone on vquad, so their power can be read"
+  echo "vsup vdd 0 {vdd}"
+  echo "vquad vddq 0 {vdd}"
+  echo ""
+  echo "* bias, with the pump reference currents into stand-ins for the pumps' input diodes"
+  echo "xbias ib_vco ib_buf ib_cpp ib_cpi vmid vref vdd vdd 0 bias"
+  echo "xcpp ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+  echo "xcpi ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+  echo ""
+  echo "* VCO, vprop on vref as the loop filter holds it in lock"
+  for bit in 0 1 2 3; do
+    if ((band >> bit & 1)); then echo "vband$bit band$bit 0 $vdd"; else echo "vband$bit band$bit 0 0"; fi
+  done
+  echo "vint vint 0 $vint"
+  echo "xvco tp tn vint vref band0 band1 band2 band3 ib_vco vdd 0 lcvco"
+  echo "xbuf tp tn bufp bufn ib_buf vddq 0 vco_buffer"
+  echo ""
+  echo "* start-up kick"
+  echo "ikick tn tp pulse(0 2m 0 20p 20p 50p 1)"
+  echo ""
+  echo "* At ff with bank switches on, the default operating point fails and ngspice falls back to a transient op"
+  echo "* that runs the oscillator for minutes. A larger gmin and more iterations let source stepping converge."
+  echo ".options method=trap gmin=1e-10 itl1=300"
+}
+
+# vmid from the bias block
+{
+  echo "* quadrature bench, bias operating point, corner $corner"
+  vco_part 0 0.9
+  echo ".control"
+  echo "op"
+  echo "echo figure vmid_v = \$&v(vmid)"
+  echo ".endc"
+  echo ".end"
+} > "$dir/quad_op.cir"
+simulate quad_op
+vmid=$(printf "%.4f" "$(figure vmid_v "$(sed -n 's/^figure //p' "$dir/quad_op.log")")")
+
+# frequency of one band at vmid, the polyphase filter and the limiters' coupling capacitors as the buffer's load
+band_frequency() {
+  local name=quad_band$1 result cycles
+  {
+    echo "* quadrature bench, band $1 at vmid, corner $corner"
+    vco_part "$1" "$vmid"
+    echo "xpoly bufp bufn fi fq fib fqb vddq 0 polyphase"
+    echo "cli fi 0 10f"
+    echo "clq fq 0 10f"
+    echo "clib fib 0 10f"
+    echo "clqb fqb 0 10f"
+    echo ".save v(tp) v(tn)"
+    echo ".control"
+    echo "tran 5p 10n 0 5p"
+    echo "write $dir/$name.raw v(tp) v(tn)"
+    echo ".endc"
+    echo ".end"
+  } > "$dir/$name.cir"
+  simulate "$name"
+  result=$(measure freq "$dir/$name.raw" --p "v(tp)" --n "v(tn)" --from 4n --to 10n)
+  cycles=$(figure cycles "$result")
+  [ "$cycles" -ge 12 ] || fail "only $cycles cycles in $dir/$name.raw"
+  figure freq_hz "$result"
+}
+
+# band search from the MSB for the slowest band at or above 2.5 GHz, then the nearer of it and its slower neighbour
+target=2.5e9
+declare -A hz
+band=0
+for bit in 3 2 1 0; do
+  trial=$((band | 1 << bit))
+  hz[$trial]=$(band_frequency "$trial")
+  if awk -v f="${hz[$trial]}" -v t="$target" 'BEGIN { exit !(f >= t) }'; then band=$trial; fi
 done
+if ((band < 15)); then
+  slower=$((band + 1))
+  [ -n "${hz[$band]:-}" ] || hz[$band]=$(band_frequency "$band")
+  [ -n "${hz[$slower]:-}" ] || hz[$slower]=$(band_frequency "$slower")
+  if awk -v a="${hz[$band]}" -v b="${hz[$slower]}" -v t="$target" 'BEGIN { exit !(t - b < a - t) }'; then
+    band=$slower
+  fi
+fi
+vint=$vmid
 
 # settling: 20 ns for the tank to reach its swing, then 25 cycles measured at 200 steps a cycle
 from=20n
@@ -56,36 +136,13 @@ to=30n
 
 cat > "$dir/quadrature.cir" <<EOF
 * quadrature bench, corner $corner, band $band, vint $vint V
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $root/analog/coil.spice
-.include $root/analog/lcvco.spice
+$(vco_part "$band" "$vint")
 .include $root/analog/quadgen.spice
 .include $root/benches/phase_load.spice
-
-* supplies: the buffer and quadgen alone on vquad, so their power can be read
-vsup vdd 0 {vdd}
-vquad vddq 0 {vdd}
 vlane vddl 0 {vdd}
 
-* bias, with the pump reference currents into stand-ins for the pumps' input diodes
-xbias ib_vco ib_buf ib_cpp ib_cpi vmid vref vdd vdd 0 bias
-xcpp ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcpi ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* VCO at the searched band, vprop at vref as the loop filter holds it in lock
-vband0 band0 0 ${bits[0]}
-vband1 band1 0 ${bits[1]}
-vband2 band2 0 ${bits[2]}
-vband3 band3 0 ${bits[3]}
-vint vint 0 $vint
-xvco tp tn vint vref band0 band1 band2 band3 ib_vco vdd 0 lcvco
-
-* buffer and quadrature generator
-xbuf tp tn bufp bufn ib_buf vddq 0 vco_buffer
+* quadrature generator, lanes on every phase
 xquad bufp bufn i q ib qb vddq 0 quadgen
-
-* lanes on every phase
 xlane_i i vddl 0 phase_load
 xlane_q q vddl 0 phase_load
 xlane_ib ib vddl 0 phase_load
@@ -97,19 +154,16 @@ cdiv_q q 0 10f
 cdiv_ib ib 0 10f
 cdiv_qb qb 0 10f
 
-* start-up kick
-.ic v(tp)=1.0 v(tn)=0.9
-.options method=trap
 .save v(tp) v(tn) v(bufp) v(bufn) v(i) v(q) v(ib) v(qb) i(vquad)
 .save v(xquad.fi) v(xquad.fq) v(xquad.fib) v(xquad.fqb)
-.save v(xquad.xlimi.a1) v(xquad.xlimq.a1) v(xquad.xlimib.a1) v(xquad.xlimqb.a1)
+.save v(xquad.xlimi.gp) v(xquad.xlimq.gp) v(xquad.xlimi.gn) v(xquad.xlimq.gn)
 
 .control
 tran 2p $to 0 2p
-meas tran quad_in_i pp v(xquad.xlimi.a1) from=$from to=$to
-meas tran quad_in_q pp v(xquad.xlimq.a1) from=$from to=$to
-meas tran quad_in_ib pp v(xquad.xlimib.a1) from=$from to=$to
-meas tran quad_in_qb pp v(xquad.xlimqb.a1) from=$from to=$to
+meas tran quad_in_i pp v(xquad.xlimi.gp) from=$from to=$to
+meas tran quad_in_q pp v(xquad.xlimq.gp) from=$from to=$to
+meas tran quad_in_ib pp v(xquad.xlimi.gn) from=$from to=$to
+meas tran quad_in_qb pp v(xquad.xlimq.gn) from=$from to=$to
 echo figure in_i_v = \$&quad_in_i
 echo figure in_q_v = \$&quad_in_q
 echo figure in_ib_v = \$&quad_in_ib
@@ -132,13 +186,7 @@ write $dir/quadrature.raw v(tp) v(tn) v(bufp) v(bufn) v(i) v(q) v(ib) v(qb) i(vq
 .end
 EOF
 
-if ! (cd "$dir" && "$ngspice" -b quadrature.cir > quadrature.log 2>&1); then
-  fail "ngspice failed on $dir/quadrature.cir, see quadrature.log"
-fi
-# ngspice keeps going after a failed analysis inside .control, so its log is checked too
-if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error" "$dir/quadrature.log"; then
-  fail "simulation trouble in $dir/quadrature.log"
-fi
+simulate quadrature
 raw=$dir/quadrature.raw
 inputs=$(sed -n 's/^figure //p' "$dir/quadrature.log")
 
@@ -152,7 +200,7 @@ power=$(measure power "$raw" --source vquad --vdd "$vdd" "${window[@]}")
 cycles=$(figure cycles "$lanes")
 [ "$cycles" -ge 20 ] || fail "only $cycles cycles of i in $raw"
 
-# first-stage input amplitudes, peak, of the four limiters
+# peak amplitudes at the limiters' preamplifier gates
 amplitudes=$(for phase in i q ib qb; do figure "in_${phase}_v" "$inputs"; done)
 for phase in i q ib qb; do figure "dc_${phase}_v" "$inputs" > /dev/null; done
 
