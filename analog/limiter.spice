@@ -50,7 +50,7 @@ XMn3n b3n a3n vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=4 ad=1.305 as=1.958 
 XMp3n b3n a3n vdd vdd sky130_fd_pr__pfet_01v8 w=21.6 l=0.15 nf=6 ad=3.132 as=4.176 pd=23.34 ps=31.12
 
 * taper
-XMn4p b4p b3p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74  $ about 1.1x stage 3, the drivers' gates being close to its own load
+XMn4p b4p b3p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74  $ fanout near 1.8 into the drivers
 XMp4p b4p b3p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 XMn4n b4n b3n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 XMp4n b4n b3n vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32

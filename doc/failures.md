@@ -40,6 +40,11 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - Not fixed: the VCO tank carries about 3.2% third harmonic at tt, so the buffer output has 2.9 to 3.4% at every corner against 1%, and the polyphase outputs show 3.6 to 6.5 degrees of spacing error. An RC low-pass at the buffer gates brought the harmonic to 1.08% but halved the limiter input, so it was not kept.
 - The bench's start-up kick left a differential offset at the buffer gates through a 24 ns bias time constant, which skewed the filter reading (rise 83.6 against fall 97.6 degrees). The gate resistors went to about 5 kOhm, and each filter output is measured about its own mean.
 
+- The limiters' delay moved with amplitude (above), so a differential limiter replaced the four single-ended chains: one block for each complementary pair, an AC-coupled nfet preamplifier with a resistor tail and 1.4 kOhm loads, then two self-biased inverter chains with a weak cross-coupled pair that holds them complementary. Drive mismatch between the chains gave 2 to 5 degrees of random I/Q skew at ss, so the chain devices are six times the first cut. A second polyphase stage held the I/Q amplitude ratio to 0.45 dB at ss and ff and brought the ss spacing error to about 2 degrees nominal (4.7 degrees worst of 8 seeds), but the specification sets a single-stage filter, so the single stage stays and the spacing row is unmet (see Status in the README).
+- The quadrature bench hung at ff for over 11 minutes: with bank switches on at ff and -40 °C the operating point fails and ngspice falls back to a transient operating point that runs the oscillator. Raising the band bits after the operating point gave wrong frequencies because the bank's switch nodes settle through 20 kOhm (16 ns for bit 3). The bench uses `gmin=1e-10 itl1=300`, which lets source stepping converge, and a current kick.
+- A 2 mA buffer tail ran out of headroom at 1.71 V and cut the limiter input to 50 mV at ss. The tail is back at 1.5 mA. A larger tap with 500 Ohm loads raised the third harmonic to 2.2 to 2.75% and was not kept. 120 fF on each buffer output (a pole near 3 GHz) lowered it to 1.2 to 2.2%.
+- The quadrature bench first ran the whole VCO bench (about 6 minutes) in every one of its 28 runs. It now finds the band with a short binary search of its own (4 or 5 runs of 10 ns) and runs near one minute.
+
 ## Divider and PFD
 - At ff, 1.71 V and 125 °C the divider fails below 0.2 GHz: while a stage's clock is high its a node floats low and leaks up through the PMOS stack, and q4 glitches. Not changed, since that is 12 times below 2.5 GHz.
 - The first PFD delay line used L = 0.5 um inverters and gave a 570 ps reset pulse at tt. With L = 0.15 um the flag-to-reset delay is 162 ps and the pulse 280 ps.
