@@ -33,7 +33,7 @@ vco quadrature pump divider pfd loop gmid: tools
 crossings: tools
 	for bench in divider pfd pump vco; do \
 	  signoff sim $(CONFIG) $$bench --corner ss --at temp=-40 || exit 1; \
-	  signoff sim $(CONFIG) $$bench --corner ff --at vdd=1.71,temp=125 || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner ff --at vdd=1.71 --at temp=125 || exit 1; \
 	done
 
 # loop on ideal blocks (development check of the loop's plan)
@@ -42,11 +42,12 @@ behavioural: tools
 	cd $(BUILD)/behavioural && SPICE_USERINIT_DIR=$(CURDIR)/scripts/spiceinit ngspice -b $(CURDIR)/benches/dev/loop_behavioural.sp > run.log
 	$(GIRQUAD_BIN)/girmeas phase $(BUILD)/behavioural/loop_behavioural.raw --ref ref --div div --level 0.9 --last 32
 
-# committed PNGs, from the last bench runs at tt
+# committed PNGs, from the bench runs at tt that `make gmid vco loop` leave
+SIM := $(BUILD)/signoff
 plots:
-	python3 scripts/plot_gmid.py
-	python3 scripts/plot_tuning.py
-	python3 scripts/plot_lock.py
+	python3 scripts/plot_gmid.py $(SIM)/girquad.sim.gmid/spec/gmid/tt
+	python3 scripts/plot_tuning.py $(SIM)/girquad.sim.vco/spec/vco/tt --run "signoff sim, vco bench at tt"
+	python3 scripts/plot_lock.py $(SIM)/girquad.sim.loop/spec/loop/tt/phase.csv
 
 pending:
 	@cat signoff/pending

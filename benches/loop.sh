@@ -10,30 +10,10 @@ ngspice=${NGSPICE:-ngspice}
 step_ps=${LOOP_STEP_PS:-250}
 stop=1.5u
 
-fail() {
-  echo "loop.sh: $*" >&2
-  exit 1
-}
+bench=loop.sh
+source "$root/benches/lib/common.sh"
 
 [ -x "$bin/girmeas" ] || fail "$bin/girmeas is not built"
-
-figure() {
-  local value
-  value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' <<<"$2") ||
-    fail "no $1 in: $2"
-  [[ $value =~ ^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] || fail "$1 is not a number: $value"
-  echo "$value"
-}
-
-simulate() {
-  local name=$1
-  if ! (cd "$dir" && "$ngspice" -b "$name.cir" > "$name.log" 2>&1); then
-    fail "ngspice failed on $dir/$name.cir, see $name.log"
-  fi
-  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error" "$dir/$name.log"; then
-    fail "simulation trouble in $dir/$name.log"
-  fi
-}
 
 # preset from the VCO bench at this corner
 mkdir -p "$dir/vco"

@@ -8,27 +8,14 @@ dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
 ngspice=${NGSPICE:-ngspice}
 
-fail() {
-  echo "pump.sh: $*" >&2
-  exit 1
-}
+bench=pump.sh
+source "$root/benches/lib/common.sh"
 
-# one figure from name = value lines, checked to be a number
-figure() {
-  local value
-  value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' <<<"$2") ||
-    fail "no $1 in: $2"
-  [[ $value =~ ^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] || fail "$1 is not a number: $value"
-  echo "$value"
-}
-
-simulate() {
-  local name=$1
-  if ! (cd "$dir" && "$ngspice" -b "$name.cir" > "$name.log" 2>&1); then
-    fail "ngspice failed on $dir/$name.cir, see $name.log"
-  fi
-  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error|measurement.*failed" "$dir/$name.log"; then
-    fail "simulation trouble in $dir/$name.log"
+# pump decks also fail on a measurement that found nothing
+simulate_checked() {
+  simulate "$1"
+  if grep -Eiq "measurement.*failed" "$dir/$1.log"; then
+    fail "a measurement failed in $dir/$1.log"
   fi
 }
 
@@ -98,7 +85,7 @@ echo figure bias_off_ua = \$&off
 .end
 EOT
 } > "$dir/pump_op.cir"
-simulate pump_op
+simulate_checked pump_op
 op=$(deck_figures "$dir/pump_op.log" ib_vco_ua bias_power_mw vref_v vmid_v rp_kohm bias_off_ua)
 for name in ib_vco_ua bias_power_mw vref_v vmid_v bias_off_ua; do
   printf "%s = %.4g\n" "$name" "$(figure $name "$op")"
@@ -129,7 +116,7 @@ echo figure vprop_cap_pf = \$&cap
 .end
 EOT
 } > "$dir/pump_cap.cir"
-simulate pump_cap
+simulate_checked pump_cap
 cap=$(deck_figures "$dir/pump_cap.log" vprop_cap_pf)
 printf "vprop_cap_pf = %.4g\n" "$(figure vprop_cap_pf "$cap")"
 
@@ -164,7 +151,7 @@ echo figure bias_start_vco_ua = \$&vco_ua
 .end
 EOT
 } > "$dir/pump_start.cir"
-simulate pump_start
+simulate_checked pump_start
 start=$(deck_figures "$dir/pump_start.log" bias_start_us bias_start_vco_ua)
 # a reference that never comes up leaves no crossing, or one that is still far from the operating point
 vco_start=$(figure bias_start_vco_ua "$start")
@@ -245,7 +232,7 @@ echo figure vprop_ripple_fund_mv = \$&fund
 .end
 EOT
 } > "$dir/pump_ripple.cir"
-simulate pump_ripple
+simulate_checked pump_ripple
 ripple=$(deck_figures "$dir/pump_ripple.log" vprop_ripple_mv vprop_ripple_fund_mv vint_drift_mv)
 for name in vprop_ripple_mv vprop_ripple_fund_mv vint_drift_mv; do
   printf "%s = %.4g\n" "$name" "$(figure $name "$ripple")"
@@ -279,7 +266,7 @@ vco_run() {
     echo ".end"
   } | sed "s/dc = 1$/dc = $vdd/" > "$dir/$name.cir"
   rm -f "$dir/$name.raw"
-  simulate "$name"
+  simulate_checked "$name"
   result=$("$bin/girmeas" freq "$dir/$name.raw" --p "v(tp)" --n "v(tn)" --from 8n --to 18n) || fail "girmeas failed on $name.raw"
   cycles=$(figure cycles "$result")
   [ "$cycles" -ge 20 ] || fail "only $cycles cycles in $name.raw"

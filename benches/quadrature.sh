@@ -9,35 +9,13 @@ vdd=${SIGNOFF_VDD:?}
 corner=${SIGNOFF_CORNER:?}
 ngspice=${NGSPICE:-ngspice}
 
-fail() {
-  echo "quadrature.sh: $*" >&2
-  exit 1
-}
+bench=quadrature.sh
+source "$root/benches/lib/common.sh"
 
 [ -x "$bin/girmeas" ] || fail "$bin/girmeas is not built"
 
-# one figure from name = value lines, checked to be a number
-figure() {
-  local value
-  value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' <<<"$2") ||
-    fail "no $1 in: $2"
-  [[ $value =~ ^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] || fail "$1 is not a number: $value"
-  echo "$value"
-}
-
 measure() {
   "$bin/girmeas" "$@" || fail "girmeas $1 failed on $2"
-}
-
-simulate() {
-  local name=$1
-  if ! (cd "$dir" && "$ngspice" -b "$name.cir" > "$name.log" 2>&1); then
-    fail "ngspice failed on $dir/$name.cir, see $name.log"
-  fi
-  # ngspice keeps going after a failed analysis inside .control, so its log is checked too
-  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error" "$dir/$name.log"; then
-    fail "simulation trouble in $dir/$name.log"
-  fi
 }
 
 # VCO on the bias block with the buffer, as every deck here uses it

@@ -8,23 +8,12 @@ dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
 ngspice=${NGSPICE:-ngspice}
 
-fail() {
-  echo "vco.sh: $*" >&2
-  exit 1
-}
+bench=vco.sh
+source "$root/benches/lib/common.sh"
 
 for tool in girmeas vcoband; do
   [ -x "$bin/$tool" ] || fail "$bin/$tool is not built"
 done
-
-# one figure from name = value lines, checked to be a number
-figure() {
-  local value
-  value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' <<<"$2") ||
-    fail "no $1 in: $2"
-  [[ $value =~ ^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] || fail "$1 is not a number: $value"
-  echo "$value"
-}
 
 deck_head() {
   echo "* $1, corner ${SIGNOFF_CORNER:-unknown}"
@@ -33,17 +22,6 @@ deck_head() {
   echo ".include $root/analog/coil.spice"
   echo ".include $root/analog/lcvco.spice"
   echo ".include $root/benches/vco_fixture.sp"
-}
-
-simulate() {
-  local name=$1
-  if ! (cd "$dir" && "$ngspice" -b "$name.cir" > "$name.log" 2>&1); then
-    fail "ngspice failed on $dir/$name.cir, see $name.log"
-  fi
-  # ngspice keeps going after a failed analysis inside .control, so its log is checked too
-  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error" "$dir/$name.log"; then
-    fail "simulation trouble in $dir/$name.log"
-  fi
 }
 
 # frequency over the last 8 ns of one raw file, with a cycle count that catches a cut-short run

@@ -1,0 +1,27 @@
+# Shared by the command benches: failure, figure parsing and checked ngspice runs.
+# The sourcing script sets bench (its name for messages), dir (run folder) and ngspice.
+
+fail() {
+  echo "$bench: $*" >&2
+  exit 1
+}
+
+# one figure from name = value lines, checked to be a number
+figure() {
+  local value
+  value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' <<<"$2") ||
+    fail "no $1 in: $2"
+  [[ $value =~ ^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] || fail "$1 is not a number: $value"
+  echo "$value"
+}
+
+# ngspice keeps going after a failed analysis inside .control, so its log is checked too
+simulate() {
+  local name=$1
+  if ! (cd "$dir" && "$ngspice" -b "$name.cir" > "$name.log" 2>&1); then
+    fail "ngspice failed on $dir/$name.cir, see $name.log"
+  fi
+  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error" "$dir/$name.log"; then
+    fail "simulation trouble in $dir/$name.log"
+  fi
+}
