@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, giv
      - A CML pair driven by a 0.8 V tank is switched for most of each cycle, so the polyphase filter sees 15 to 28% third harmonic. The RC-CR shifts each harmonic differently, which parts the high-pass and low-pass zero crossings by about 0.9 degree per percent of third harmonic (13 to 37 degrees of spacing error).
      - blocks iq_spacing
      - Linear buffer on a 1:4 capacitive tap of the tank, source-degenerated, third harmonic at most 1%. A 1 degree harmonic line in the quadrature budget.
-     - Project rows ``buffer_h3`` and ``filter_spacing`` of the ``quadrature`` bench at tt, ss and ff. The known-answer test of the spacing measurement (filter alone, 5% third harmonic, reads -4.8 ± 0.3 degrees), in ctest.
+     - Project rows ``buffer_h3`` and ``filter_spacing`` of the ``quadrature`` bench at tt, ss and ff, both unmet and pending (the tank itself carries about 3% third harmonic). The known-answer test of the spacing measurement (filter alone, 5% third harmonic, reads -4.8 ± 0.3 degrees), in ctest, passes.
    * - R2
      - The zero and the ripple pole move with R·C (x0.73 at ff), vprop carries 0.1 to 0.25 pF of varactor and pump capacitance, and Kvi at the lock point need not track Kvp. At ff with Kvp 20% low the first plan reaches 2.6 dB of peaking and 4.2 MHz of bandwidth.
      - blocks peaking, bandwidth
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it, giv
      - R·C is 1.37 times nominal at ss and 0.72 at ff, so the I and Q limiters get inputs about 2.7 dB apart and clip to different depths (0.5 to 1.2 degrees).
      - degrades iq_spacing margin
      - ωRC = 1 at tt, limiter delay may move at most 0.5 degree for ±3 dB of input, spacing and duty at tt and ff kept as project rows.
-     - Project rows ``filter_spacing``, ``iq_spacing_nominal`` and ``duty_nominal``, and the figures ``limiter_in_min_mv`` and ``limiter_in_max_mv`` of the ``quadrature`` bench.
+     - Project rows ``filter_spacing``, ``iq_spacing_nominal`` and ``duty_nominal``, and the figures ``limiter_in_min_mv`` and ``limiter_in_max_mv`` of the ``quadrature`` bench. The limiter still moves its delay with amplitude, so iq_spacing and iq_spacing_nominal at ff are unmet and pending.
    * - R7
      - With Q of 7.5 at 125 °C a 3 mA tail gives 0.55 to 0.65 V of swing, and the tail current moves from 0.53x at slow-cold to 2x at fast-hot 1.71 V, so ss is not the low-swing case and fast-hot pushes the tail toward triode.
      - degrades margin; feeds R2

@@ -22,7 +22,41 @@ The monitor, the control logic (`ctrl`) and the C++ loop model are not built yet
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet) and comes from one `signoff run signoff/girquad.toml` in a clean clone, as CI runs it, on the commit that added this table. The model rows, the monitor rows and the logic rows have no bench yet.
+
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| band_low | at most 2.45 GHz | 2.237 | 2.152 | 2.320 | vco | met |
+| band_high | at least 2.55 GHz | 2.935 | 2.846 | 3.021 | vco | met |
+| band_overlap | at least 25% | 89.9 | 88.6 | 91.1 | vco | met |
+| tune_down (searched band) | at least 1% | 4.41 (band 8) | 4.47 (band 5) | 4.01 (band 11) | vco | met |
+| tune_up (searched band) | at least 1% | 5.68 | 5.77 | 5.88 | vco | met |
+| iq_spacing, worst of 25 samples | at most 3 deg at ss | | 12.81 | | quadrature | unmet |
+| duty, worst of 25 samples | at most 2% at ss | | 0.59 | | quadrature | met |
+| lock_tt, lock: peak to peak, last 32 cycles | at most 10 ps | LOOP_TT_PP | LOOP_SS_PP | LOOP_FF_PP | loop | LOOP_STATUS |
+| lock_step: error at the start | at least 200 ps | LOOP_TT_STEP | LOOP_SS_STEP | LOOP_FF_STEP | loop | LOOP_STEP_STATUS |
+| power in lock | at most 48 mW at tt | LOOP_TT_POWER | | | loop | LOOP_POWER_STATUS |
+| ref_spur (stretch) | at most -45 dBc | -83.6 | -79.5 | -93.6 | pump | met |
+
+Project rows beside the locked ones (design-review findings R1, R6 and R7):
+
+| Row | Limit | tt | ss | ff | Crossings | Status |
+|---|---|---|---|---|---|---|
+| vco_kvp, _cold, _hot | 34 to 46 MHz/V | 38.9 | 39.0 | 38.9 | 44.0 slow-cold, 39.3 fast-hot | met |
+| vco_kvi (window average) | at least 150 MHz/V | 181 | 203 | 165 | | met |
+| vco_swing_cold | at least 0.8 V at slow-cold | | | | 1.55 | met |
+| vco_tail_hot (Vds less Vdsat) | at least 0 V at fast-hot 1.71 V | | | | 0.075 | met |
+| buffer_h3 | at most 1% | 1.54 | 1.33 | 2.31 | | unmet |
+| filter_spacing | at most 1 deg | 2.00 | 2.21 | 3.18 | | unmet |
+| iq_spacing_nominal | at most 3 deg | 0.24 | | 6.22 | | unmet at ff |
+| duty_nominal | at most 2% | 0.16 | | 0.78 | | met |
+| divider_ratio | 156.2 to 156.3 MHz | 156.25 | 156.25 | 156.25 | | met |
+| pfd_reset | at least 100 ps | 280 | 391 | 212 | | met |
+
+Other figures of the same run: Ip·Rp is 5.00, 4.76 and 5.24 V at tt, ss and ff, vprop carries 0.70, 0.72 and 0.68 pF, and the quadrature path (buffer and quadgen) draws 24.6 mW at tt.
+
+Run times on this 8-core machine, one ngspice thread a run: the VCO bench takes about 4 minutes of one core a corner, the quadrature bench about 1 minute a run (28 runs), the pump bench 1.5 to 2.5 minutes, the divider bench about 1.3 and the PFD bench about 0.6. The loop bench takes LOOP_MINUTES minutes at tt, of which the locked 1.5 µs run is LOOP_LOCK_MINUTES, with KLU. The whole CI took CI_MINUTES minutes of wall time with 8 jobs; on 2 cores it was not run.
+
 
 ## Blocks
 

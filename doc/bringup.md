@@ -8,6 +8,7 @@ We closed the loop on ideal blocks first and then swapped the blocks for transis
 | 1 | refbuf, PFD | 258 | 1.5 | -12.6 | The TSPC PFD works in the loop. Its 280 ps reset pulse and the unequal paths of ref and div leave a small static offset. |
 | 2 | + bias, both pumps, loop filter | 259 | 3.7 | -86.5 | The pumps' dynamic up/down mismatch needs about 0.34 µA of net integral current to cancel, which the loop holds with 87 ps of static phase offset. The integral path settles that offset with a time constant near 1 µs, so the last 32 cycles still drift. |
 | 3 | + divider | 266 | 6.4 | -81.5 | The TSPC divider clocked by the behavioural 2.5 GHz phase locks the same way. |
-| 4 | + VCO, buffer, quadrature generator, phase loads (`benches/loop.sh`) | 276 | 5.2 | -26.5 | The whole transistor deck locks. The error first grows to 373 ps and swings to -458 ps before it settles, a larger excursion than the behavioural VCO gave. |
+| 4 | + VCO, buffer, quadrature generator, phase loads (`benches/loop.sh`), first run | 276 | 5.2 | -26.5 | The whole transistor deck locks, but the error first grows to 373 ps and swings to -458 ps before it settles. The PFD started with dn asserted, and the VCO drifted 0.56% over the first microsecond as its AC-coupled varactor gates settled (see `doc/failures.md`). |
+| 4 | the same, with the PFD, varactor gates and vint preset | 257 | 0.9 | -30.0 | The loop settles a 257 ps step like the ideal loop, with 60 ps of undershoot at 0.45 µs. At ss (1.71 V, 125 °C) the same bench gives 259 ps, 0.18 ps and -13.0 ps. |
 
-Step 0 used an ideal filter. Steps 2 and 3 load vprop with 0.18 pF for the varactors, as the filter's Cr was sized, while the real proportional varactors put about 0.53 pF there (pump bench, `vprop_cap_pf`), so the ripple pole of the whole deck sits near 4.8 MHz rather than 10.
+The last row is a run of `benches/loop.sh` through `scripts/devbench.sh` at tt on the schematic (with the limiters and single-stage polyphase now in `analog/`), which also drew `doc/lock_tt.png`; it measured 33.3 mW from the PLL's supply in lock. Step 0 used an ideal filter. Steps 2 and 3 load vprop with 0.18 pF for the varactors, as the filter's Cr was sized, while the real proportional varactors put about 0.53 pF there (pump bench, `vprop_cap_pf`), so the ripple pole of the whole deck sits near 4.8 MHz rather than 10.
