@@ -22,7 +22,7 @@ The monitor, the control logic (`ctrl`) and the C++ loop model are not built yet
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes from one `signoff run signoff/girquad.toml` in a clean clone, as CI runs it, on the commit that added this table. The model rows, the monitor rows and the logic rows have no bench yet.
+Every figure below is from the schematic (no block is drawn yet) and comes from one run of `bash .ci/run` (which ends in `signoff run signoff/girquad.toml`) in a clean clone of commit 42997fd with CI's settings. Later commits changed only documents, plots and the pending list. The model rows, the monitor rows and the logic rows have no bench yet.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -33,9 +33,9 @@ Every figure below is from the schematic (no block is drawn yet) and comes from 
 | tune_up (searched band) | at least 1% | 5.68 | 5.77 | 5.88 | vco | met |
 | iq_spacing, worst of 25 samples | at most 3 deg at ss | | 12.81 | | quadrature | unmet |
 | duty, worst of 25 samples | at most 2% at ss | | 0.59 | | quadrature | met |
-| lock_tt, lock: peak to peak, last 32 cycles | at most 10 ps | LOOP_TT_PP | LOOP_SS_PP | LOOP_FF_PP | loop | LOOP_STATUS |
-| lock_step: error at the start | at least 200 ps | LOOP_TT_STEP | LOOP_SS_STEP | LOOP_FF_STEP | loop | LOOP_STEP_STATUS |
-| power in lock | at most 48 mW at tt | LOOP_TT_POWER | | | loop | LOOP_POWER_STATUS |
+| lock_tt, lock: peak to peak, last 32 cycles | at most 10 ps | 5.90 | 0.28 | 0.68 | loop | met |
+| lock_step: error at the start | at least 200 ps | 256.8 | 258.0 | 256.5 | loop | met |
+| power in lock | at most 48 mW at tt | 33.3 | | | loop | met |
 | ref_spur (stretch) | at most -45 dBc | -83.6 | -79.5 | -93.6 | pump | met |
 
 Project rows beside the locked ones (design-review findings R1, R6 and R7):
@@ -53,9 +53,11 @@ Project rows beside the locked ones (design-review findings R1, R6 and R7):
 | divider_ratio | 156.2 to 156.3 MHz | 156.25 | 156.25 | 156.25 | | met |
 | pfd_reset | at least 100 ps | 280 | 391 | 212 | | met |
 
+The loop settles the 257 ps step with about 60 ps of undershoot near 0.5 µs (`doc/lock_tt.png`). Its static phase offset at the end is -12.9, +22.0 and -17.7 ps at tt, ss and ff, which the bring-up traced to the pumps' dynamic up/down mismatch (`doc/bringup.md`), and at tt the offset still drifts by 0.2 ps a cycle over the last 32 cycles, which is most of the 5.9 ps. The PLL draws 33.3 mW at tt in lock, from its own supply, with the limiter drivers and their loads' gate charge included (31.1 mW at ss and 36.7 mW at ff).
+
 Other figures of the same run: Ip·Rp is 5.00, 4.76 and 5.24 V at tt, ss and ff, vprop carries 0.70, 0.72 and 0.68 pF, and the quadrature path (buffer and quadgen) draws 24.6 mW at tt.
 
-Run times on this 8-core machine, one ngspice thread a run: the VCO bench takes about 4 minutes of one core a corner, the quadrature bench about 1 minute a run (28 runs), the pump bench 1.5 to 2.5 minutes, the divider bench about 1.3 and the PFD bench about 0.6. The loop bench takes LOOP_MINUTES minutes at tt, of which the locked 1.5 µs run is LOOP_LOCK_MINUTES, with KLU. The whole CI took CI_MINUTES minutes of wall time with 8 jobs; on 2 cores it was not run.
+Run times on this 8-core machine, one ngspice thread a run: the VCO bench takes about 4 minutes of one core a corner, the quadrature bench about 1 minute a run (28 runs), the pump bench 1.5 to 2.5 minutes, the divider bench about 1.3 and the PFD bench about 0.6. The loop bench takes about 33 minutes at tt, of which the locked 1.5 µs run is 26 (24 to 27 over the corners), with KLU. The whole CI took 44 minutes of wall time with 8 jobs; on 2 cores it was not run.
 
 
 ## Blocks

@@ -11,4 +11,4 @@ We closed the loop on ideal blocks first and then swapped the blocks for transis
 | 4 | + VCO, buffer, quadrature generator, phase loads (`benches/loop.sh`), first run | 276 | 5.2 | -26.5 | The whole transistor deck locks, but the error first grows to 373 ps and swings to -458 ps before it settles. The PFD started with dn asserted, and the VCO drifted 0.56% over the first microsecond as its AC-coupled varactor gates settled (see `doc/failures.md`). |
 | 4 | the same, with the PFD, varactor gates and vint preset | 257 | 0.9 | -30.0 | The loop settles a 257 ps step like the ideal loop, with 60 ps of undershoot at 0.45 µs. At ss (1.71 V, 125 °C) the same bench gives 259 ps, 0.18 ps and -13.0 ps. |
 
-The last row is a run of `benches/loop.sh` through `scripts/devbench.sh` at tt on the schematic (with the limiters and single-stage polyphase now in `analog/`), which also drew `doc/lock_tt.png`; it measured 33.3 mW from the PLL's supply in lock. Step 0 used an ideal filter. Steps 2 and 3 load vprop with 0.18 pF for the varactors, as the filter's Cr was sized, while the real proportional varactors put about 0.53 pF there (pump bench, `vprop_cap_pf`), so the ripple pole of the whole deck sits near 4.8 MHz rather than 10.
+The last row is a run of `benches/loop.sh` through `scripts/devbench.sh` at tt on the schematic, made while the quadrature generator still had a two-stage polyphase filter; it measured 33.3 mW from the PLL's supply in lock. The sign-off run of the final blocks (README, Results) gave 256.8 ps, 5.9 ps and -12.9 ps at tt, with the same 60 ps undershoot and a slower drift of the static offset, and drew `doc/lock_tt.png`. Step 0 used an ideal filter. Steps 2 and 3 load vprop with 0.18 pF for the varactors, as the filter's Cr was sized, while the real proportional varactors put about 0.53 pF there (pump bench, `vprop_cap_pf`), so the ripple pole of the whole deck sits near 4.8 MHz rather than 10.

@@ -45,6 +45,8 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - A 2 mA buffer tail ran out of headroom at 1.71 V and cut the limiter input to 50 mV at ss. The tail is back at 1.5 mA. A larger tap with 500 Ohm loads raised the third harmonic to 2.2 to 2.75% and was not kept. 120 fF on each buffer output (a pole near 3 GHz) lowered it to 1.2 to 2.2%.
 - The quadrature bench first ran the whole VCO bench (about 6 minutes) in every one of its 28 runs. It now finds the band with a short binary search of its own (4 or 5 runs of 10 ns) and runs near one minute.
 
+- The I/Q spacing row at ss stays unmet after three recorded attempts: single-ended self-biased inverter chains on a single-stage RC-CR (-14 to -21.5 degrees over four seeds, quadrature bench in development runs); a two-stage polyphase with the differential limiters (4.66 degrees worst of eight seeds, but not the single-stage filter that the specification sets, so it was not kept); the differential limiters on the single-stage RC-CR (12.81 degrees worst of the 25 samples, 9.27 without mismatch, in the sign-off run). The limiter's delay still moves by about 2.5 degrees for each dB of input amplitude, and the single stage gives the I and Q limiters inputs 2.7 dB apart at ss and ff.
+
 ## Divider and PFD
 - At ff, 1.71 V and 125 °C the divider fails below 0.2 GHz: while a stage's clock is high its a node floats low and leaks up through the PMOS stack, and q4 glitches. Not changed, since that is 12 times below 2.5 GHz.
 - The first PFD delay line used L = 0.5 um inverters and gave a 570 ps reset pulse at tt. With L = 0.15 um the flag-to-reset delay is 162 ps and the pulse 280 ps.
