@@ -7,7 +7,7 @@ bin=${GIRQUAD_BIN:-$root/build/bin}
 dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
 ngspice=${NGSPICE:-ngspice}
-step_ps=${LOOP_STEP_PS:-250}
+step_ps=250
 stop=1.5u
 
 bench=loop.sh
