@@ -67,7 +67,7 @@ Every block is one subcircuit in one file under `analog/`, with the reason for e
 | Block | File | Ports (besides vdd, vss) |
 |---|---|---|
 | Bias, V/R pump reference | `bias.spice` | `ib_vco ib_buf ib_cpp ib_cpi vmid vref en` |
-| Coil model (never drawn) | `coil.spice` | `a b` |
+| Coil model (never drawn) | `coil.spice` | `a b` (and vss) |
 | VCO (parent) | `lcvco.spice` | `tp tn vint vprop band0..band3 ib_vco` |
 | Cross-coupled pairs and tail | `vco_core.spice` | `tp tn ib_vco` |
 | 4-bit MIM band bank | `vco_capbank.spice` | `tp tn band0..band3` |
@@ -75,7 +75,7 @@ Every block is one subcircuit in one file under `analog/`, with the reason for e
 | VCO buffer with capacitive tap | `vco_buffer.spice` | `inp inn outp outn ib_buf` |
 | Quadrature generator (parent) | `quadgen.spice` | `inp inn i q ib qb` |
 | RC-CR polyphase | `polyphase.spice` | `inp inn i q ib qb` |
-| Limiter and driver | `limiter.spice` | `in out` |
+| Differential limiter and drivers, one for each complementary pair | `limiter.spice` | `inp inn outp outn` |
 | TSPC divide by 16, dummy input | `divider.spice`, `divider_dummy.spice` | `clk div`, `clk` |
 | Reference receiver | `refbuf.spice` | `in out` |
 | TSPC PFD with delayed reset | `pfd.spice` | `ref div up upb dn dnb` |
@@ -104,13 +104,13 @@ The project needs `signoff`, the machine's sign-off command, which runs every be
 
 The whole transistor loop locks at typical in ngspice, every analog block of the loop is a first-cut transistor schematic with junction areas and estimated wire loads, and the block benches run at tt, ss and ff. The quadrature path misses its spacing and harmonic rows, and the monitor, the control logic, the C++ loop model, the layout of `quadgen`, the logic's flow, the four planted faults and the datasheet are not built yet. `signoff/pending` lists each of them with its figure or reason.
 
-The loop bench starts the whole deck from the VCO bench's band and vint at the corner. Three short runs of the same deck with the pumps off (20 ns each) first refine that preset. The first finds the running value of the AC-coupled varactor gates, whose bias settles with a time constant near 270 ns after the tank's swing builds up; a loop that has just finished band search starts with them settled, so every later run presets them there. The next two refine vint by a step along Kvi and a secant step, with the frequency referred back to vprop = vref through Kvp. The locked run then starts with the reference 250 ps ahead of the first divided edge and runs 1.5 µs at 8 ps maximum step with KLU. `girmeas phase` gives the phase error of every reference cycle at the PFD's inputs.
+The loop bench starts the whole deck from the VCO bench's band and vint at the corner. Four short runs of the same deck with the pumps off (20 ns each) first refine that preset. The first finds the running value of the AC-coupled varactor gates, whose bias settles with a time constant near 270 ns after the tank's swing builds up; a loop that has just finished band search starts with them settled, so every later run presets them there. The next two refine vint by a step along Kvi and a secant step, with the frequency referred back to vprop = vref through Kvp, and the fourth checks the result and finds the first divided edge and the reference buffer's delay. The locked run then starts with the reference 250 ps ahead of the first divided edge and runs 1.5 µs at 8 ps maximum step with KLU. `girmeas phase` gives the phase error of every reference cycle at the PFD's inputs.
 
 The bring-up from ideal blocks to the whole transistor deck is recorded in `doc/bringup.md`, the design failures met on the way in `doc/failures.md`, the review of the plan in `doc/design_review.rst`, and the gm/ID extraction in `doc/gmid.md`.
 
 Known departures from the plan:
 - The bias block has ports `ib_cpp` and `ib_cpi` (one V/R reference for each pump) and no `ib_amp`; the pumps bias their replica amplifiers themselves. `pll_core` has a separate `pump_en`, as the control logic's port list has.
 - The limiter is a differential block for each complementary pair (`limiter inp inn outp outn`): an AC-coupled nfet preamplifier ahead of two self-biased inverter chains.
-- The proportional varactors load vprop with about 0.53 pF, so vprop carries 0.64 to 0.69 pF in all rather than 0.3 pF, and the ripple pole sits near 4.8 MHz.
+- The proportional varactors load vprop with about 0.53 pF, so vprop carries 0.68 to 0.72 pF in all rather than 0.3 pF, and the ripple pole sits near 4.8 MHz.
 - The VCO's integral gain at the lock point is about 1.45 times its average over the pump window (the curve is flat below 0.55 V), more than the 0.6 to 1.3 the loop budget assumed.
 
