@@ -22,7 +22,7 @@ The monitor, the control logic (`ctrl`) and the C++ loop model are not built yet
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes from one run of `bash .ci/run` (which ends in `signoff run signoff/girquad.toml`) in a clean clone of commit 42997fd with CI's settings. Later commits changed only documents, plots and the pending list. The model rows, the monitor rows and the logic rows have no bench yet.
+Every figure below is from the schematic (no block is drawn yet) and comes from one run of `bash .ci/run` (which ends in `signoff run signoff/girquad.toml`) in a clean clone of commit 69982c5 with CI's settings (an earlier run on 42997fd gave the same figures). Later commits changed only documents. The model rows, the monitor rows and the logic rows have no bench yet.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The loop settles the 257 ps step with about 60 ps of undershoot near 0.5 µs (`d
 
 Other figures of the same run: Ip·Rp is 5.00, 4.76 and 5.24 V at tt, ss and ff, vprop carries 0.70, 0.72 and 0.68 pF, and the quadrature path (buffer and quadgen) draws 24.6 mW at tt.
 
-Run times on this 8-core machine, one ngspice thread a run: the VCO bench takes about 4 minutes of one core a corner, the quadrature bench about 1 minute a run (28 runs), the pump bench 1.5 to 2.5 minutes, the divider bench about 1.3 and the PFD bench about 0.6. The loop bench takes about 33 minutes at tt, of which the locked 1.5 µs run is 26 (24 to 27 over the corners), with KLU. The whole CI took 44 minutes of wall time with 8 jobs; on 2 cores it was not run.
+Run times on this 8-core machine, one ngspice thread a run: the VCO bench takes about 4 minutes of one core a corner, the quadrature bench about 1 minute a run (28 runs), the pump bench 1.5 to 2.5 minutes, the divider bench about 1.3 and the PFD bench about 0.6. The loop bench takes about 33 minutes at tt, of which the locked 1.5 µs run is 26 (24 to 27 over the corners), with KLU. The whole CI took 40 minutes of wall time with 8 jobs (44 in the earlier run, with other jobs on the machine); on 2 cores it was not run.
 
 
 ## Blocks
