@@ -17,9 +17,10 @@ tools:
 test: tools
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
 
-# whole sign-off, as CI runs it
+# whole sign-off on every configuration, as CI runs it
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: tools
-	signoff run $(CONFIG) -j $(JOBS)
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # the transistor loop at typical
 lock-tt: tools
