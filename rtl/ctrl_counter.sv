@@ -1,0 +1,72 @@
+// Divided-clock edge counter, windows marked from the logic clock
+//
+// Every mark from the logic clock closes the running window and opens the
+// next one, so consecutive windows are contiguous and no edge is lost. The
+// mark crosses into the divided domain as a toggle through two flops, and the
+// closed count comes back the same way; the count is read only after its
+// toggle has crossed, when it has been stable for at least one logic cycle.
+module ctrl_counter (
+  input  logic       clk_ref,
+  input  logic       rst_ref_n,
+  input  logic       clk_div,
+  input  logic       rst_div_n,
+  input  logic       mark,
+  output logic       result_valid,
+  output logic [9:0] result
+);
+
+  // logic clock side
+  logic mark_toggle;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) mark_toggle <= 1'b0;
+    else if (mark)  mark_toggle <= ~mark_toggle;
+
+  // divided clock side
+  // mark_meta is the first synchroniser stage. It is public so that a
+  // testbench can make it resolve one edge late, as a real flop may when the
+  // divided edge lands on the logic clock edge.
+  logic       mark_meta /*verilator public_flat_rw*/;
+  logic       mark_sync;
+  logic       mark_seen;
+  logic [9:0] running;
+  logic [9:0] held;
+
+  always_ff @(posedge clk_div or negedge rst_div_n)
+    if (!rst_div_n) begin
+      mark_meta <= 1'b0;
+      mark_sync <= 1'b0;
+      mark_seen <= 1'b0;
+      running   <= '0;
+      held      <= '0;
+    end else begin
+      mark_meta <= mark_toggle;
+      mark_sync <= mark_meta;
+      mark_seen <= mark_sync;
+      if (mark_sync != mark_seen) begin
+        held    <= running;
+        running <= 10'd1;
+      end else if (running != '1) begin
+        running <= running + 10'd1;
+      end
+    end
+
+  // back to the logic clock
+  logic done_meta, done_sync, done_seen;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      done_meta    <= 1'b0;
+      done_sync    <= 1'b0;
+      done_seen    <= 1'b0;
+      result_valid <= 1'b0;
+      result       <= '0;
+    end else begin
+      done_meta    <= mark_seen;
+      done_sync    <= done_meta;
+      done_seen    <= done_sync;
+      result_valid <= done_sync != done_seen;
+      if (done_sync != done_seen) result <= held;
+    end
+
+endmodule
