@@ -1,0 +1,177 @@
+// girmodel: loop figures of the event-driven model from the block benches' parameters
+#include "inputs.hpp"
+#include "loop.hpp"
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace {
+
+const char* usage =
+    "usage: girmodel --params FILE --bands FILE --charge FILE [options]\n"
+    "  --step-ps PS        phase step at the reference (default 250)\n"
+    "  --step-us US        length of the step run (default 10)\n"
+    "  --step-csv FILE     write the step response, time_s,phase_error_ps per reference cycle\n"
+    "  --compare FILE      transistor response (time,error_ps from girmeas phase): step_mismatch_pct\n"
+    "  --noise FILE        noise figures from the noise bench: jitter_ps\n"
+    "  --seeds N           cold starts, each with its own start phase and jitter seed (default 8)\n"
+    "  --verilated         require the Verilated ctrl (the cold start always uses it)\n"
+    "  --no-cold-start     leave out lock_time_us\n"
+    "  --no-transfer       leave out bandwidth_mhz and peaking_db\n";
+
+struct Usage : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+class Figures {
+ public:
+  void add(const std::string& name, double value) { lines_.push_back({name, value}); }
+  void print() const {
+    for (const auto& [name, value] : lines_) std::printf("%s = %.6g\n", name.c_str(), value);
+  }
+
+ private:
+  std::vector<std::pair<std::string, double>> lines_;
+};
+
+double number(const std::string& option, const std::string& text) {
+  char* end = nullptr;
+  const double value = std::strtod(text.c_str(), &end);
+  if (text.empty() || *end != '\0' || !std::isfinite(value)) throw Usage(option + " needs a number, got " + text);
+  return value;
+}
+
+int run(int argc, char** argv) {
+  std::map<std::string, std::string> values;
+  std::map<std::string, bool> flags = {{"verilated", false}, {"no-cold-start", false}, {"no-transfer", false}};
+  const std::vector<std::string> valued = {"params", "bands", "charge", "step-ps", "step-us", "step-csv", "compare", "noise", "seeds"};
+  for (int k = 1; k < argc; ++k) {
+    std::string option = argv[k];
+    if (option.rfind("--", 0) != 0) throw Usage("unexpected argument " + option);
+    option.erase(0, 2);
+    if (flags.count(option)) {
+      flags[option] = true;
+      continue;
+    }
+    if (std::find(valued.begin(), valued.end(), option) == valued.end()) throw Usage("unknown option --" + option);
+    if (k + 1 >= argc) throw Usage("--" + option + " needs a value");
+    values[option] = argv[++k];
+  }
+  for (const char* required : {"params", "bands", "charge"})
+    if (!values.count(required)) throw Usage(std::string("--") + required + " is required");
+  auto option = [&](const std::string& name, double fallback) {
+    return values.count(name) ? number("--" + name, values[name]) : fallback;
+  };
+  const double step_s = option("step-ps", 250) * 1e-12;
+  const double step_run_s = option("step-us", 10) * 1e-6;
+  const double seeds = option("seeds", 8);
+  if (!(step_s > 0)) throw Usage("--step-ps must be positive");
+  if (!(step_run_s >= 2e-6)) throw Usage("--step-us must be at least 2");
+  if (seeds < 1 || seeds != std::floor(seeds)) throw Usage("--seeds must be a whole number of at least 1");
+  const bool cold = !flags["no-cold-start"];
+  if ((cold || flags["verilated"]) && !girmodel::Loop::rtl_available())
+    throw girmodel::Error("this girmodel was built without the Verilated ctrl, so the cold start cannot run");
+  if (values.count("noise")) throw girmodel::Error("this girmodel was built without the noise estimate");
+
+  const girmodel::Inputs inputs{girmodel::read_params(values["params"]), girmodel::read_bands(values["bands"]),
+                                girmodel::read_charge(values["charge"])};
+  const auto& p = inputs.params;
+  Figures figures;
+
+  // the inputs against each other
+  const double vint_lock = inputs.bands.solve(p.band_lock, p.fref_hz * p.divide_ratio);
+  const double kvi_curve = inputs.bands.slope(p.band_lock, vint_lock);
+  const double kvi_ratio = kvi_curve / p.kvi_hz_per_v;
+  const double prop_gain = inputs.charge.prop_slope() / p.ip_a;
+  const double int_gain = inputs.charge.integral_slope() / p.ii_a;
+  figures.add("model_vint_lock_v", vint_lock);
+  figures.add("kvi_curve_mhz_per_v", kvi_curve * 1e-6);
+  figures.add("kvi_curve_ratio", kvi_ratio);
+  figures.add("charge_gain_prop", prop_gain);
+  figures.add("charge_gain_int", int_gain);
+  if (!(kvi_ratio > 0.5 && kvi_ratio < 2))
+    throw girmodel::Error("the band curve's slope at the lock point (" + std::to_string(kvi_curve * 1e-6) +
+                          " MHz/V) disagrees with kvi_hz_per_v by more than a factor of 2");
+  if (!(prop_gain > 0.3 && prop_gain < 3 && int_gain > 0.3 && int_gain < 3))
+    throw girmodel::Error("the pump charge against phase error is not near Ip and Ii (gains " + std::to_string(prop_gain) +
+                          ", " + std::to_string(int_gain) + "): wrong units or a swapped sign");
+
+  // linear loop
+  const auto linear = girmodel::linear_loop(p);
+  figures.add("linear_fc_mhz", linear.fc_hz * 1e-6);
+  figures.add("linear_fz_mhz", linear.fz_hz * 1e-6);
+  figures.add("linear_fp_mhz", linear.fp_hz * 1e-6);
+  figures.add("linear_unity_mhz", linear.unity_hz * 1e-6);
+  figures.add("linear_phase_margin_deg", linear.phase_margin_deg);
+  figures.add("linear_bandwidth_mhz", linear.bandwidth_hz * 1e-6);
+  figures.add("linear_peaking_db", linear.peaking_db);
+
+  // event-driven transfer
+  if (!flags["no-transfer"]) {
+    const auto transfer = girmodel::closed_loop_transfer(inputs);
+    figures.add("bandwidth_mhz", transfer.bandwidth_hz * 1e-6);
+    figures.add("peaking_db", transfer.peaking_db);
+  }
+
+  // phase step
+  const auto step = girmodel::step_response(inputs, step_s, step_run_s);
+  figures.add("settle_us", step.settle_s * 1e6);
+  figures.add("settle_band_ps", step.band_s * 1e12);
+  figures.add("step_final_ps", step.final_s * 1e12);
+  double lowest = 0;
+  for (const auto& sample : step.samples) lowest = std::min(lowest, sample.error);
+  figures.add("step_undershoot_ps", -lowest * 1e12);
+  figures.add("model_step_cpu_s", step.cpu_s);
+  if (values.count("step-csv")) girmodel::write_response_csv(values["step-csv"], step.samples);
+  if (values.count("compare")) {
+    const auto other = girmodel::read_response_csv(values["compare"]);
+    std::vector<double> model_ps;
+    for (const auto& sample : step.samples) model_ps.push_back(sample.error * 1e12);
+    figures.add("step_mismatch_pct", girmodel::largest_difference(model_ps, other) / (step_s * 1e12) * 100);
+    figures.add("compared_cycles", static_cast<double>(std::min(model_ps.size(), other.size())));
+  }
+
+  // cold start through ctrl, worst of the seeds
+  if (cold) {
+    const double horizon = 60e-6;
+    double worst = 0, sum = 0;
+    int failed = 0;
+    for (int seed = 1; seed <= static_cast<int>(seeds); ++seed) {
+      const double time = girmodel::cold_start(inputs, static_cast<std::uint32_t>(seed), horizon);
+      if (time < 0) {
+        ++failed;
+        worst = horizon;
+      } else {
+        worst = std::max(worst, time);
+        sum += time;
+      }
+    }
+    figures.add("lock_time_us", worst * 1e6);
+    if (failed < seeds) figures.add("lock_time_mean_us", sum / (seeds - failed) * 1e6);
+    figures.add("cold_start_unlocked", failed);
+  }
+
+  figures.print();
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    return run(argc, argv);
+  } catch (const Usage& error) {
+    std::fprintf(stderr, "girmodel: %s\n%s", error.what(), usage);
+    return 2;
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "girmodel: %s\n", error.what());
+    return 1;
+  }
+}

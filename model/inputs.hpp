@@ -1,0 +1,100 @@
+// Block-bench figures that the loop model is built from
+#pragma once
+
+#include <array>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace girmodel {
+
+struct Error : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// params.txt: `name = value` lines in SI units, # comments and blank lines allowed.
+// Every name below is required, and other names are kept in `extra`.
+struct Params {
+  double fref_hz = 0;
+  int divide_ratio = 0;
+  double vref_v = 0;
+  double vmid_v = 0;
+  double compliance_low_v = 0;
+  double compliance_high_v = 0;
+  double rp_ohm = 0;
+  double cprop_f = 0;  // filter, pumps and varactors
+  double ci_f = 0;
+  double kvp_hz_per_v = 0;  // dynamic, as the loop sees it
+  double kvi_hz_per_v = 0;  // dynamic, at the lock point
+  double prop_settle_s = 0;  // slow frequency tail after a vprop step, 0 for none
+  double int_settle_s = 0;
+  double ip_a = 0;
+  double ii_a = 0;
+  double pfd_reset_s = 0;
+  double div_delay_s = 0;
+  double vint_lock_v = 0;
+  int band_lock = 0;
+  std::map<std::string, double> extra;
+
+  double extra_or(const std::string& name, double fallback) const;
+};
+
+Params read_params(const std::string& path);
+Params parse_params(const std::string& text, const std::string& origin);
+
+// bands.csv: band,vint_v,freq_hz with every band 0..15 at five or more vint points.
+class BandCurves {
+ public:
+  static constexpr int bands = 16;
+  static constexpr int min_points = 5;
+
+  void add(int band, double vint, double freq);
+  void finish(const std::string& origin);  // sorts and checks
+
+  // Frequency at vprop = vref, linear between points and along the end segments outside them.
+  double freq(int band, double vint) const;
+  double slope(int band, double vint) const;
+  double vint_low(int band) const { return curves_.at(band).front().first; }
+  double vint_high(int band) const { return curves_.at(band).back().first; }
+
+  // vint at which the band reaches freq, from the curve (may lie outside the points)
+  double solve(int band, double freq) const;
+
+  // the whole set moved by a factor, for frequency drift cases
+  BandCurves scaled(double factor) const;
+
+ private:
+  std::array<std::vector<std::pair<double, double>>, bands> curves_;
+  std::size_t segment(int band, double vint) const;
+};
+
+BandCurves read_bands(const std::string& path);
+BandCurves parse_bands(const std::string& text, const std::string& origin);
+
+// charge.csv: phase_ps,q_prop_c,q_int_c, net charge per reference cycle, positive phase = reference leads.
+class ChargeTable {
+ public:
+  void add(double phase_s, double q_prop, double q_int);
+  void finish(const std::string& origin);
+
+  // Linear between points and along the end segments outside them.
+  double prop(double phase_s) const { return lookup(phase_s, 1); }
+  double integral(double phase_s) const { return lookup(phase_s, 2); }
+
+  // slope over +-100 ps around zero, in coulomb per second of phase error
+  double prop_slope() const;
+  double integral_slope() const;
+
+  ChargeTable negated() const;
+  static ChargeTable ideal(double ip, double ii);
+
+ private:
+  std::vector<std::array<double, 3>> rows_;
+  double lookup(double phase_s, int column) const;
+};
+
+ChargeTable read_charge(const std::string& path);
+ChargeTable parse_charge(const std::string& text, const std::string& origin);
+
+}  // namespace girmodel

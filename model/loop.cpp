@@ -1,0 +1,647 @@
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+#ifdef GIRMODEL_HAVE_CTRL
+#include "Vctrl.h"
+#include "verilated.h"
+#endif
+
+namespace girmodel {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+// The hold gate is a transmission gate onto Ci, about 1 kOhm when on.
+constexpr double hold_ohm_default = 1e3;
+
+}  // namespace
+
+bool Controls::operator==(const Controls& other) const {
+  return band == other.band && hold == other.hold && pump_en == other.pump_en && mon_sel == other.mon_sel &&
+         swap == other.swap && cmp_clk == other.cmp_clk && dac == other.dac && locked == other.locked &&
+         lol == other.lol && cal_done == other.cal_done && cal_fail == other.cal_fail;
+}
+
+#ifdef GIRMODEL_HAVE_CTRL
+struct Loop::RtlPort {
+  VerilatedContext context;
+  Vctrl top{&context, "ctrl"};
+};
+bool Loop::rtl_available() { return true; }
+#else
+struct Loop::RtlPort {};
+bool Loop::rtl_available() { return false; }
+#endif
+
+Loop::Loop(const Params& params, const BandCurves& bands, const ChargeTable& charge)
+    : params_(params), bands_(bands), charge_(charge) {
+  // Dynamic gains are what the loop sees at once. With a slow tail the static
+  // integral gain is the curve's slope, and the proportional port is taken to
+  // settle by the same ratio, since both ports use the same varactor and bias.
+  kvp_fast_ = params.kvp_hz_per_v;
+  kvi_fast_ = params.kvi_hz_per_v;
+  const double static_ratio = bands.slope(params.band_lock, params.vint_lock_v) / params.kvi_hz_per_v;
+  kvp_slow_ = params.prop_settle_s > 0 ? params.extra_or("kvp_static_hz_per_v", kvp_fast_ * static_ratio) : kvp_fast_;
+  prop_.current = params.ip_a;
+  int_.current = params.ii_a;
+  state_ = {params.vref_v, params.vmid_v, params.vref_v, params.vmid_v, 0.0, 1.0};
+  phase_target_ = params.divide_ratio / 2.0;
+  divider_high_ = true;
+  controls_.band = manual_band_ = params.band_lock;
+  history_.push_back({0.0, controls_});
+  jitter_random_.seed(1);
+}
+
+Loop::~Loop() {
+#ifdef GIRMODEL_HAVE_CTRL
+  if (rtl_port_) rtl_port_->top.final();
+#endif
+}
+
+// control
+
+void Loop::use_rtl(bool on) {
+  if (on && !rtl_available()) throw Error("the model was built without the Verilated ctrl");
+  rtl_ = on;
+#ifdef GIRMODEL_HAVE_CTRL
+  if (on && !rtl_port_) {
+    rtl_port_ = std::make_unique<RtlPort>();
+    auto& top = rtl_port_->top;
+    top.clk_ref = 0;
+    top.clk_div = 0;
+    top.rst_n = 0;
+    top.reg_write = 0;
+    top.reg_addr = 0;
+    top.reg_wdata = 0;
+    top.cmp = 0;
+    top.eval();
+    rst_n_ = false;
+    clk_ref_ = false;
+    take_outputs();
+  }
+#endif
+  if (!on) {
+    controls_.band = manual_band_;
+    controls_.hold = manual_hold_;
+    controls_.pump_en = manual_pump_;
+    if (!manual_pump_) stop_pumps();
+    note_controls();
+  }
+}
+
+void Loop::release_reset() {
+  if (!rtl_) throw Error("release_reset needs the RTL");
+  rst_n_ = true;
+#ifdef GIRMODEL_HAVE_CTRL
+  rtl_port_->top.rst_n = 1;
+  rtl_port_->top.eval();
+  take_outputs();
+#endif
+}
+
+void Loop::assert_reset() {
+  if (!rtl_) throw Error("assert_reset needs the RTL");
+  rst_n_ = false;
+#ifdef GIRMODEL_HAVE_CTRL
+  rtl_port_->top.rst_n = 0;
+  rtl_port_->top.eval();
+  take_outputs();
+#endif
+}
+
+void Loop::set_band(int band) {
+  if (band < 0 || band >= BandCurves::bands) throw Error("band code out of range");
+  manual_band_ = band;
+  if (!rtl_) {
+    controls_.band = band;
+    note_controls();
+  }
+}
+
+void Loop::set_hold(bool hold) {
+  manual_hold_ = hold;
+  if (!rtl_) {
+    controls_.hold = hold;
+    note_controls();
+  }
+}
+
+void Loop::set_pump_enable(bool enable) {
+  manual_pump_ = enable;
+  if (!rtl_) {
+    controls_.pump_en = enable;
+    if (!enable) stop_pumps();
+    note_controls();
+  }
+}
+
+void Loop::note_controls() {
+  if (history_.empty() || history_.back().second != controls_) history_.push_back({time_, controls_});
+}
+
+// presets
+
+void Loop::preset_nodes(double vprop, double vint) {
+  state_[0] = state_[2] = vprop;
+  state_[1] = state_[3] = vint;
+}
+
+void Loop::align_divider(double when) {
+  const double ahead = when - params_.div_delay_s - time_;
+  if (ahead < 0) throw Error("align_divider: the edge would fall before the divider delay has passed");
+  state_[4] = params_.divide_ratio - vco_freq() * ahead;
+  phase_target_ = params_.divide_ratio;
+  divider_high_ = false;
+  queue_.clear();
+  if (rtl_) schedule(time_, ctrl_div_fall);
+}
+
+// reference
+
+double Loop::ref_period() const { return (1 + ref_offset_ppm_ * 1e-6) / params_.fref_hz; }
+
+double Loop::next_ref_() const {
+  double edge = ref_base_ + ref_shift_;
+  if (modulation_amplitude_ != 0)
+    edge += modulation_amplitude_ * std::sin(2 * pi * modulation_freq_ * (ref_base_ - modulation_start_));
+  return std::max(edge, time_);
+}
+
+void Loop::start_reference(double first_edge) {
+  reference_on_ = true;
+  ref_base_ = first_edge;
+  ref_shift_ = 0;
+}
+
+void Loop::set_reference_offset_ppm(double ppm) { ref_offset_ppm_ = ppm; }
+void Loop::shift_reference(double seconds) { ref_shift_ += seconds; }
+
+void Loop::set_reference_modulation(double amplitude_s, double freq_hz) {
+  modulation_amplitude_ = amplitude_s;
+  modulation_freq_ = freq_hz;
+  modulation_start_ = time_;
+}
+
+void Loop::drop_reference(double from, double to) {
+  if (!(to > from)) throw Error("drop_reference: empty interval");
+  dropouts_.push_back({from, to});
+}
+
+// divider
+
+void Loop::slip(int cycles) { state_[4] -= static_cast<double>(cycles) * params_.divide_ratio; }
+
+void Loop::set_sync_jitter(double window_s, std::uint32_t seed) {
+  if (window_s < 0) throw Error("set_sync_jitter: negative window");
+  jitter_ = window_s;
+  jitter_random_.seed(seed);
+}
+
+void Loop::set_bands(const BandCurves& bands) { bands_ = bands; }
+void Loop::set_comparator(Comparator comparator) { comparator_ = std::move(comparator); }
+
+// registers
+
+void Loop::write_register(int address, std::uint16_t value) {
+  if (!rtl_) throw Error("register access needs the RTL");
+  if (address < 0 || address > 15) throw Error("register address out of range");
+  write_pending_ = true;
+  register_address_ = address;
+  register_data_ = value;
+  for (int cycles = 0; write_pending_; ++cycles) {
+    if (cycles > 8) throw Error("register write: clk_ref does not run (reference off?)");
+    run_for(ref_period());
+  }
+}
+
+std::uint16_t Loop::read_register(int address) {
+  if (!rtl_) throw Error("register access needs the RTL");
+  if (address < 0 || address > 15) throw Error("register address out of range");
+  register_address_ = address;
+  read_pending_ = true;
+  // the address is set up at one rising edge and the data read after the next
+  const std::uint64_t start = clk_ref_rising_;
+  for (int cycles = 0; clk_ref_rising_ < start + 2; ++cycles) {
+    if (cycles > 8) throw Error("register read: clk_ref does not run (reference off?)");
+    run_for(ref_period());
+  }
+  read_pending_ = false;
+#ifdef GIRMODEL_HAVE_CTRL
+  return static_cast<std::uint16_t>(rtl_port_->top.reg_rdata);
+#else
+  return 0;
+#endif
+}
+
+// logic clocks
+
+void Loop::clock_ctrl_ref(bool level) {
+  clk_ref_ = level;
+  if (level) ++clk_ref_rising_;
+  if (!rtl_) return;
+#ifdef GIRMODEL_HAVE_CTRL
+  auto& top = rtl_port_->top;
+  if (level) {
+    // inputs are set up ahead of the clock edge
+    if (write_pending_) {
+      top.reg_write = 1;
+      top.reg_addr = register_address_;
+      top.reg_wdata = register_data_;
+    } else if (read_pending_) {
+      top.reg_addr = register_address_;
+    }
+    top.eval();
+  }
+  top.clk_ref = level;
+  top.eval();
+  if (level && write_pending_) {
+    top.reg_write = 0;
+    top.eval();
+    write_pending_ = false;
+  }
+  take_outputs();
+  if (level && logic_callback_) logic_callback_(time_, controls_);
+#endif
+}
+
+void Loop::clock_ctrl_div(bool level) {
+  if (!rtl_) return;
+#ifdef GIRMODEL_HAVE_CTRL
+  rtl_port_->top.clk_div = level;
+  rtl_port_->top.eval();
+  take_outputs();
+#else
+  (void)level;
+#endif
+}
+
+void Loop::take_outputs() {
+#ifdef GIRMODEL_HAVE_CTRL
+  auto& top = rtl_port_->top;
+  const bool was_clocked = controls_.cmp_clk;
+  const bool pump_was = controls_.pump_en;
+  controls_.band = top.band;
+  controls_.hold = top.hold;
+  controls_.pump_en = top.pump_en;
+  controls_.mon_sel = top.mon_sel;
+  controls_.swap = top.swap;
+  controls_.cmp_clk = top.cmp_clk;
+  controls_.dac = top.dac;
+  controls_.locked = top.locked;
+  controls_.lol = top.lol;
+  controls_.cal_done = top.cal_done;
+  controls_.cal_fail = top.cal_fail;
+  if (pump_was && !controls_.pump_en) stop_pumps();
+
+  // The comparator resolves on the rising cmp_clk, long before ctrl samples it.
+  if (!was_clocked && controls_.cmp_clk) {
+    top.cmp = comparator_ ? comparator_(controls_.dac, controls_.swap, controls_.mon_sel) : 0;
+    top.eval();
+  }
+  note_controls();
+#endif
+}
+
+// events
+
+void Loop::schedule(double time, Kind kind) {
+  queue_.push_back({time, order_++, kind});
+  std::push_heap(queue_.begin(), queue_.end(), std::greater<Event>());
+}
+
+void Loop::clear_edges() {
+  ref_edges_.clear();
+  div_edges_.clear();
+}
+
+// dynamics
+
+void Loop::dynamics(Matrix& a) const {
+  a.fill(0.0);
+  auto at = [&a](int row, int column) -> double& { return a[row * size + column]; };
+  const double tau_p = params_.rp_ohm * params_.cprop_f;
+
+  // vprop: Rp to vref with the proportional pump
+  at(0, 0) = -1 / tau_p;
+  at(0, 5) = params_.vref_v / tau_p + prop_.rate / params_.cprop_f;
+
+  // vint: integral pump onto Ci, and the hold gate to vmid; the pump loses its current past compliance
+  double rate = int_.rate;
+  if ((state_[1] >= params_.compliance_high_v && rate > 0) || (state_[1] <= params_.compliance_low_v && rate < 0)) rate = 0;
+  at(1, 5) = rate / params_.ci_f;
+  if (controls_.hold) {
+    const double tau_h = params_.extra_or("hold_ohm", hold_ohm_default) * params_.ci_f;
+    at(1, 1) = -1 / tau_h;
+    at(1, 5) += params_.vmid_v / tau_h;
+  }
+
+  // varactor gate states
+  if (params_.prop_settle_s > 0) {
+    at(2, 0) = 1 / params_.prop_settle_s;
+    at(2, 2) = -1 / params_.prop_settle_s;
+  }
+  if (params_.int_settle_s > 0) {
+    at(3, 1) = 1 / params_.int_settle_s;
+    at(3, 3) = -1 / params_.int_settle_s;
+  }
+
+  // VCO frequency, the band curve linear around this interval's start
+  const int band = controls_.band;
+  if (params_.int_settle_s > 0) {
+    const double x0 = state_[3];
+    const double slope = bands_.slope(band, x0);
+    at(4, 3) += slope - kvi_fast_;
+    at(4, 1) += kvi_fast_;
+    at(4, 5) += bands_.freq(band, x0) - slope * x0;
+  } else {
+    const double v0 = state_[1];
+    const double slope = bands_.slope(band, v0);
+    at(4, 1) += slope;
+    at(4, 5) += bands_.freq(band, v0) - slope * v0;
+  }
+  if (params_.prop_settle_s > 0) {
+    at(4, 2) += kvp_slow_ - kvp_fast_;
+    at(4, 0) += kvp_fast_;
+    at(4, 5) -= kvp_slow_ * params_.vref_v;
+  } else {
+    at(4, 0) += kvp_fast_;
+    at(4, 5) -= kvp_fast_ * params_.vref_v;
+  }
+}
+
+// exp(a dt) applied to the state, by scaling and squaring of a Taylor series.
+// The scale follows the filter block alone: the phase row and the constant
+// column feed nothing back, so their size does not slow the series.
+Loop::State Loop::propagate(const Matrix& a, double dt) const {
+  if (dt <= 0) return state_;
+  double norm = 0;
+  for (int row = 0; row < 4; ++row) {
+    double sum = 0;
+    for (int column = 0; column < 4; ++column) sum += std::fabs(a[row * size + column]);
+    norm = std::max(norm, sum);
+  }
+  int squarings = 0;
+  double scaled = dt;
+  while (norm * scaled > 0.25) {
+    scaled /= 2;
+    ++squarings;
+  }
+
+  Matrix m, term, result, product;
+  for (int k = 0; k < size * size; ++k) m[k] = a[k] * scaled;
+  result.fill(0.0);
+  term.fill(0.0);
+  for (int k = 0; k < size; ++k) result[k * size + k] = term[k * size + k] = 1;
+  for (int order = 1; order <= 14; ++order) {
+    product.fill(0.0);
+    for (int i = 0; i < size; ++i)
+      for (int k = 0; k < size; ++k) {
+        const double value = term[i * size + k];
+        if (value == 0) continue;
+        for (int j = 0; j < size; ++j) product[i * size + j] += value * m[k * size + j];
+      }
+    for (int k = 0; k < size * size; ++k) {
+      term[k] = product[k] / order;
+      result[k] += term[k];
+    }
+  }
+  for (int s = 0; s < squarings; ++s) {
+    product.fill(0.0);
+    for (int i = 0; i < size; ++i)
+      for (int k = 0; k < size; ++k) {
+        const double value = result[i * size + k];
+        if (value == 0) continue;
+        for (int j = 0; j < size; ++j) product[i * size + j] += value * result[k * size + j];
+      }
+    result = product;
+  }
+
+  State next{};
+  for (int i = 0; i < size; ++i) {
+    double sum = 0;
+    for (int j = 0; j < size; ++j) sum += result[i * size + j] * state_[j];
+    next[i] = sum;
+  }
+  next[5] = 1;
+  return next;
+}
+
+double Loop::frequency(const State& state) const {
+  const int band = controls_.band;
+  double f;
+  if (params_.int_settle_s > 0)
+    f = bands_.freq(band, state[3]) + kvi_fast_ * (state[1] - state[3]);
+  else
+    f = bands_.freq(band, state[1]);
+  if (params_.prop_settle_s > 0)
+    f += kvp_slow_ * (state[2] - params_.vref_v) + kvp_fast_ * (state[0] - state[2]);
+  else
+    f += kvp_fast_ * (state[0] - params_.vref_v);
+  return f;
+}
+
+double Loop::vco_freq() const { return frequency(state_); }
+
+void Loop::clamp_nodes() {
+  state_[1] = std::clamp(state_[1], params_.compliance_low_v, params_.compliance_high_v);
+  if (params_.int_settle_s <= 0) state_[3] = state_[1];
+  if (params_.prop_settle_s <= 0) state_[2] = state_[0];
+}
+
+// Moves to `until`, or to the first divider transition before it.
+void Loop::advance(double until) {
+  if (time_ < until) {
+    Matrix a;
+    dynamics(a);
+    const double dt = until - time_;
+    State next = propagate(a, dt);
+    double tau = dt;
+    bool crossed = next[4] >= phase_target_;
+    if (crossed) {
+      // Newton on the phase, the frequency from the same linear row
+      auto rate = [&](const State& s) {
+        double f = 0;
+        for (int j = 0; j < size; ++j) f += a[4 * size + j] * s[j];
+        return f;
+      };
+      const double f0 = rate(state_);
+      tau = f0 > 0 ? std::clamp((phase_target_ - state_[4]) / f0, 0.0, dt) : dt / 2;
+      double low = 0, high = dt;
+      for (int iteration = 0; iteration < 60; ++iteration) {
+        next = propagate(a, tau);
+        const double miss = next[4] - phase_target_;
+        if (miss >= 0)
+          high = tau;
+        else
+          low = tau;
+        if (std::fabs(miss) < 1e-10) break;
+        const double f = rate(next);
+        double step = f > 0 ? tau - miss / f : (low + high) / 2;
+        if (!(step > low && step < high)) step = (low + high) / 2;
+        tau = step;
+      }
+      if (tau >= dt) crossed = next[4] >= phase_target_;
+    }
+    const double pumped = tau;
+    prop_.owed -= prop_.rate * pumped;
+    int_.owed -= int_.rate * pumped;
+    state_ = next;
+    time_ = crossed ? time_ + tau : until;
+    clamp_nodes();
+    if (!crossed) return;
+
+    // divider transition
+    const double n = params_.divide_ratio;
+    const double at = time_ + params_.div_delay_s;
+    if (!divider_high_) {
+      state_[4] -= n;
+      phase_target_ = n / 2;
+      divider_high_ = true;
+      schedule(at, div_rise);
+      if (rtl_) {
+        double seen = at;
+        if (jitter_ > 0) seen += std::uniform_real_distribution<double>(-jitter_, jitter_)(jitter_random_);
+        schedule(std::max(seen, time_), ctrl_div_rise);
+      }
+    } else {
+      phase_target_ = n;
+      divider_high_ = false;
+      if (rtl_) schedule(at, ctrl_div_fall);
+    }
+  }
+}
+
+// PFD and pumps
+
+double Loop::next_pump_end() const {
+  double end = INFINITY;
+  if (prop_.rate != 0) end = std::min(end, prop_.end);
+  if (int_.rate != 0) end = std::min(end, int_.end);
+  return end;
+}
+
+void Loop::settle_pump(Pump& pump) {
+  if (pump.rate != 0 && pump.end <= time_) {
+    pump.owed = 0;
+    pump.rate = 0;
+  }
+}
+
+void Loop::stop_pumps() {
+  prop_.owed = prop_.rate = 0;
+  int_.owed = int_.rate = 0;
+}
+
+// The PFD's net charge for this cycle comes from the table and flows as a
+// pulse of the pump's own current, starting when the cycle's second edge
+// arrives. Pulses that overlap queue up behind each other.
+void Loop::add_charge(double error) {
+  if (!controls_.pump_en) return;
+  auto push = [this](Pump& pump, double charge) {
+    pump.owed += charge;
+    if (pump.owed == 0 || pump.current <= 0) {
+      pump.rate = 0;
+      return;
+    }
+    pump.rate = pump.owed > 0 ? pump.current : -pump.current;
+    pump.end = time_ + std::fabs(pump.owed) / pump.current;
+  };
+  push(prop_, charge_.prop(error));
+  push(int_, charge_.integral(error));
+}
+
+void Loop::pfd_complete(double when) {
+  add_charge(dn_time_ - up_time_);
+  resetting_ = true;
+  schedule(when + params_.pfd_reset_s, pfd_reset);
+}
+
+void Loop::on_reference_edge() {
+  const double when = time_;
+  ref_base_ += ref_period();
+  ++ref_count_;
+  for (const auto& [from, to] : dropouts_)
+    if (when >= from && when < to) return;
+  if (record_) ref_edges_.push_back(when);
+  if (!resetting_ && !up_) {
+    up_ = true;
+    up_time_ = when;
+    if (dn_) pfd_complete(when);
+  }
+  clock_ctrl_ref(!clk_ref_);
+}
+
+void Loop::on_divided_edge(double when) {
+  if (record_) div_edges_.push_back(when);
+  if (!resetting_ && !dn_) {
+    dn_ = true;
+    dn_time_ = when;
+    if (up_) pfd_complete(when);
+  }
+}
+
+void Loop::run_until(double until) {
+  if (until < time_) throw Error("run_until: time runs backwards");
+  for (;;) {
+    double next = until;
+    const double ref = reference_on_ ? next_ref_() : INFINITY;
+    next = std::min(next, ref);
+    if (!queue_.empty()) next = std::min(next, queue_.front().time);
+    next = std::min(next, next_pump_end());
+    advance(next);
+    if (time_ < next) continue;  // a divider transition came first
+
+    settle_pump(prop_);
+    settle_pump(int_);
+    for (int pump = 0; pump < 2; ++pump) {
+      Pump& p = pump ? int_ : prop_;
+      if (p.rate != 0) p.end = time_ + std::fabs(p.owed) / p.current;
+    }
+
+    bool handled = false;
+    if (reference_on_ && next_ref_() <= time_) {
+      on_reference_edge();
+      handled = true;
+    } else if (!queue_.empty() && queue_.front().time <= time_) {
+      std::pop_heap(queue_.begin(), queue_.end(), std::greater<Event>());
+      const Event event = queue_.back();
+      queue_.pop_back();
+      switch (event.kind) {
+        case pfd_reset:
+          up_ = dn_ = resetting_ = false;
+          break;
+        case div_rise:
+          on_divided_edge(event.time);
+          break;
+        case ctrl_div_rise:
+          clock_ctrl_div(true);
+          break;
+        case ctrl_div_fall:
+        case div_fall:
+          clock_ctrl_div(false);
+          break;
+      }
+      handled = true;
+    }
+    if (!handled && time_ >= until) break;
+  }
+}
+
+// phase error per reference cycle
+
+std::vector<PhaseSample> phase_errors(const std::vector<double>& ref, const std::vector<double>& div, double period) {
+  std::vector<PhaseSample> result;
+  for (double edge : ref) {
+    const auto after = std::lower_bound(div.begin(), div.end(), edge);
+    double nearest = INFINITY;
+    if (after != div.end()) nearest = *after;
+    if (after != div.begin() && std::fabs(*(after - 1) - edge) < std::fabs(nearest - edge)) nearest = *(after - 1);
+    if (std::fabs(nearest - edge) <= period / 2) result.push_back({edge, nearest - edge});
+  }
+  return result;
+}
+
+}  // namespace girmodel
