@@ -23,10 +23,7 @@ module ctrl_counter (
     else if (mark)  mark_toggle <= ~mark_toggle;
 
   // divided clock side
-  // mark_meta is the first synchroniser stage. It is public so that a
-  // testbench can make it resolve one edge late, as a real flop may when the
-  // divided edge lands on the logic clock edge.
-  logic       mark_meta /*verilator public_flat_rw*/;
+  logic       mark_meta;
   logic       mark_sync;
   logic       mark_seen;
   logic [9:0] running;

@@ -109,8 +109,8 @@ module ctrl_lock (
         if (freq_windows == 3'd7) begin
           freq_start    <= next_sum;
           freq_diff_out <= saturate8(freq_diff[11:0]);
-          if (checking && (freq_diff < {{5{freq_low[7]}}, freq_low} ||
-                           freq_diff > {{5{freq_high[7]}}, freq_high}))
+          if (checking && (freq_diff < $signed({{5{freq_low[7]}}, freq_low}) ||
+                           freq_diff > $signed({{5{freq_high[7]}}, freq_high})))
             freq_error <= 1'b1;
           if (locked) checking <= 1'b1;
         end

@@ -1,0 +1,42 @@
+#!/bin/bash
+# Control logic: reset test in Icarus, then ctrl's loops closed around the loop model
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+bin=${GIRQUAD_BIN:-$root/build/bin}
+dir=${SIGNOFF_DIR:?}
+cases=$root/tests/cases/logic
+
+bench=logic.sh
+source "$root/benches/lib/common.sh"
+
+for tool in iverilog vvp; do
+  command -v "$tool" > /dev/null || fail "$tool is not installed"
+done
+[ -x "$bin/logic_bench" ] || fail "$bin/logic_bench is not built"
+for corner in tt ss ff; do
+  for file in params.txt bands.csv charge.csv; do
+    [ -s "$cases/$corner/$file" ] || fail "$cases/$corner/$file is missing"
+  done
+done
+
+# reset test, fixed seed for the random inputs
+iverilog -g2012 -o "$dir/reset.vvp" "$root"/rtl/*.sv "$root/tests/rtl/ctrl_reset_tb.sv" > "$dir/iverilog.log" 2>&1 ||
+  fail "iverilog failed, see $dir/iverilog.log"
+vvp -n "$dir/reset.vvp" +seed=1 > "$dir/reset.log" 2>&1 || fail "vvp failed, see $dir/reset.log"
+reset=$(cat "$dir/reset.log")
+samples=$(figure reset_samples "$reset")
+[ "$samples" -gt 0 ] || fail "the reset test sampled no outputs"
+unknown=$(figure reset_unknown_outputs "$reset")
+echo "reset_samples = $samples"
+echo "reset_unknown_outputs = $unknown"
+
+# closed-loop cases
+"$bin/logic_bench" --cases "$cases" > "$dir/bench.log" 2>&1 || {
+  cat "$dir/bench.log" >&2
+  fail "logic_bench failed, see $dir/bench.log"
+}
+result=$(cat "$dir/bench.log")
+grep '^case ' <<<"$result"
+echo "cases = $(figure cases "$result")"
+echo "failures = $(figure failures "$result")"
