@@ -1,5 +1,5 @@
 * Bias: beta multiplier for the VCO and buffer, V/R references for the pumps
-.subckt bias ib_vco ib_buf ib_cpp ib_cpi vmid vref en vdd vss
+.subckt bias ib_vco ib_buf ib_quad ib_cpp ib_cpi vmid vref en vdd vss
 
 * enable
 Xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, static
@@ -30,6 +30,12 @@ Xvs vs vgp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82
 Xvc ib_vco vcasp vs vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode, same density
 Xbs bs vgp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 4 x X3
 Xbc ib_buf vcasp bs vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode, same density
+
+* quadrature limiter tails, 100 uA
+* The beta multiplier's current falls as res_high_po rises and mobility falls, so the two roughly cancel
+* between ss and ff. A tail mirrored from a plain resistor would follow the corner instead.
+Xqs qs vgp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 4 x X3
+Xqc ib_quad vcasp qs vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode, same density
 
 * mid-supply string, 25 units of the Rp segment
 XRa1 s1 sb vss sky130_fd_pr__res_high_po w=0.69 l=25.39 $ 12.5 kOhm, the Rp segment

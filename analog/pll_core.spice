@@ -2,12 +2,12 @@
 .subckt pll_core ref_in i q ib qb tp tn vprop vint band0 band1 band2 band3 hold en pump_en vdd vss
 
 * bias and references
-xbias ib_vco ib_buf ib_cpp ib_cpi vmid vref en vdd vss bias
+xbias ib_vco ib_buf ib_quad ib_cpp ib_cpi vmid vref en vdd vss bias
 
 * oscillator, buffer, quadrature
 xvco tp tn vint vprop band0 band1 band2 band3 ib_vco vdd vss lcvco
 xbuffer tp tn bufp bufn ib_buf vdd vss vco_buffer
-xquad bufp bufn i q ib qb vdd vss quadgen
+xquad bufp bufn i q ib qb ib_quad vdd vss quadgen
 
 * divider on i, equal dummies on the other phases
 xdiv i div vdd vss divider

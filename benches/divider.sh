@@ -123,6 +123,15 @@ let skew_qb_ps = skew_qb * 1e12 - 300
 echo figure skew_q_ps = \$&skew_q_ps
 echo figure skew_ib_ps = \$&skew_ib_ps
 echo figure skew_qb_ps = \$&skew_qb_ps
+meas tran skew_fall_q trig v(i) val=$half fall=40 targ v(q) val=$half fall=40
+meas tran skew_fall_ib trig v(i) val=$half fall=40 targ v(ib) val=$half fall=40
+meas tran skew_fall_qb trig v(i) val=$half fall=40 targ v(qb) val=$half fall=40
+let skew_fall_q_ps = skew_fall_q * 1e12 - 100
+let skew_fall_ib_ps = skew_fall_ib * 1e12 - 200
+let skew_fall_qb_ps = skew_fall_qb * 1e12 - 300
+echo figure skew_fall_q_ps = \$&skew_fall_q_ps
+echo figure skew_fall_ib_ps = \$&skew_fall_ib_ps
+echo figure skew_fall_qb_ps = \$&skew_fall_qb_ps
 echo figure done = 1
 .endc
 .end
@@ -135,7 +144,7 @@ freq=$(figure div_freq_mhz "$log")
 delay=$(figure div_delay_ps "$log")
 power=$(figure div_power_mw "$log")
 edge=$(figure clk_edge_ps "$log")
-skews=$(for phase in q ib qb; do figure "skew_${phase}_ps" "$log"; done)
+skews=$(for phase in q ib qb fall_q fall_ib fall_qb; do figure "skew_${phase}_ps" "$log"; done)
 
 # One input frequency: true when div has a full swing and exactly 16 input periods in each of two cycles.
 divides() {
@@ -212,4 +221,6 @@ echo "div_power_mw = $power"
 echo "div_fmax_ghz = $fmax"
 echo "div_fmin_ghz = $fmin"
 echo "clk_edge_ps = $edge"
-awk '{ v = $1 < 0 ? -$1 : $1; if (v > worst) worst = v } END { printf "dummy_skew_ps = %.2f\n", worst }' <<<"$skews"
+# both edges of every phase, in degrees of the 2.5 GHz clock
+awk '{ v = $1 < 0 ? -$1 : $1; if (v > worst) worst = v }
+  END { printf "dummy_skew_ps = %.3f\ndummy_skew_deg = %.3f\n", worst, worst * 0.9 }' <<<"$skews"

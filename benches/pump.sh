@@ -55,7 +55,7 @@ echo "prop_compliance_high_v = $(figure prop_compliance_high_v "$window")"
 vbias vdd_bias 0 $vdd
 vsupply vdd 0 $vdd
 ven en 0 $vdd
-xbias vco buf cpp cpi vmid vref en vdd_bias 0 bias
+xbias vco buf quad cpp cpi vmid vref en vdd_bias 0 bias
 vsense_vco vco vco_load 0
 xload_vco vco_load vco_load 0 0 $diode
 xload_buf buf buf 0 0 $diode
@@ -99,7 +99,7 @@ awk -v up="$ip_up" -v dn="$ip_dn" -v rp="$rp" 'BEGIN { printf "ip_rp_v = %.4f\n"
   cat <<EOT
 vsupply vdd 0 $vdd
 ven en 0 $vdd
-xbias vco buf cpp cpi vmid vref en vdd 0 bias
+xbias vco buf quad cpp cpi vmid vref en vdd 0 bias
 xload_vco vco vco 0 0 $diode
 xload_buf buf buf 0 0 $diode
 xload_cpi cpi cpi 0 0 $diode
@@ -126,7 +126,7 @@ printf "vprop_cap_pf = %.4g\n" "$(figure vprop_cap_pf "$cap")"
   cat <<EOT
 vbias vdd_bias 0 pwl(0 0 1u $vdd)
 ren vdd_bias en 10k
-xbias vco buf cpp cpi vmid vref en vdd_bias 0 bias
+xbias vco buf quad cpp cpi vmid vref en vdd_bias 0 bias
 vsense_vco vco vco_load 0
 xload_vco vco_load vco_load 0 0 $diode
 xload_buf buf buf 0 0 $diode
@@ -173,7 +173,7 @@ half=$(awk -v p=$period 'BEGIN { printf "%.6g", p / 2 - 40e-12 }')
   cat <<EOT
 vsupply vdd 0 $vdd
 ven en 0 $vdd
-xbias vco buf cpp cpi vmid vref en vdd 0 bias
+xbias vco buf quad cpp cpi vmid vref en vdd 0 bias
 xload_vco vco vco 0 0 $diode
 xload_buf buf buf 0 0 $diode
 

@@ -4,7 +4,7 @@ vsup vdd 0 {vdd}
 vaux vdda 0 {vdd}
 
 * bias block, pump reference currents into stand-ins for the pumps' input diodes
-xbias ib_vco ib_buf ib_cpp ib_cpi vmid vref vdda vdda 0 bias
+xbias ib_vco ib_buf ib_quad ib_cpp ib_cpi vmid vref vdda vdda 0 bias
 xcpp ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcpi ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

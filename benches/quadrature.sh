@@ -1,5 +1,5 @@
 #!/bin/bash
-# Quadrature generation from the LC VCO to the lanes: spacing, duty, buffer harmonics, filter spacing and power
+# Quadrature generation from the LC VCO to the lanes at the lock point: spacing, duty, limiter slope, harmonics and power
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -18,63 +18,47 @@ measure() {
   "$bin/girmeas" "$@" || fail "girmeas $1 failed on $2"
 }
 
-# VCO on the bias block with the buffer, as every deck here uses it
-vco_part() {
-  local band=$1 vint=$2 bit
+# wrapper of a fixture: models, cells, the run's parameters and the fixture decks
+deck() {
+  local title=$1 band=$2 vint=$3 bit
+  shift 3
+  echo "* $title, corner $corner"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
   echo ".include $root/analog/coil.spice"
   echo ".include $root/analog/lcvco.spice"
-  echo ""
-  echo "* supplies: the buffer and quadgen alone on vquad, so their power can be read"
-  echo "vsup vdd 0 {vdd}"
-  echo "vquad vddq 0 {vdd}"
-  echo ""
-  echo "* bias, with the pump reference currents into stand-ins for the pumps' input diodes"
-  echo "xbias ib_vco ib_buf ib_cpp ib_cpi vmid vref vdd vdd 0 bias"
-  echo "xcpp ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-  echo "xcpi ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-  echo ""
-  echo "* VCO, vprop on vref as the loop filter holds it in lock"
-  for bit in 0 1 2 3; do
-    if ((band >> bit & 1)); then echo "vband$bit band$bit 0 $vdd"; else echo "vband$bit band$bit 0 0"; fi
-  done
-  echo "vint vint 0 $vint"
-  echo "xvco tp tn vint vref band0 band1 band2 band3 ib_vco vdd 0 lcvco"
-  echo "xbuf tp tn bufp bufn ib_buf vddq 0 vco_buffer"
-  echo ""
-  echo "* start-up kick"
-  echo "ikick tn tp pulse(0 2m 0 20p 20p 50p 1)"
-  echo ""
-  echo "* At ff with bank switches on, the default operating point fails and ngspice falls back to a transient op"
-  echo "* that runs the oscillator for minutes. A larger gmin and more iterations let source stepping converge."
-  echo ".options method=trap gmin=1e-10 itl1=300"
+  echo ".param vint=$vint band=$band"
+  for bit in 0 1 2 3; do echo ".param band$bit=$((band >> bit & 1))"; done
+  echo ".include $root/benches/quadrature_vco.sp"
+  for file in "$@"; do echo ".include $root/$file"; done
 }
 
 # vmid from the bias block
 {
-  echo "* quadrature bench, bias operating point, corner $corner"
-  vco_part 0 0.9
+  deck "quadrature bench, bias operating point" 0 0.9
+  echo "xtail ib_quad vtail vddq 0 quad_bias"
   echo ".control"
   echo "op"
   echo "echo figure vmid_v = \$&v(vmid)"
+  echo "echo figure ib_quad_ua = \$&@m.xbias.xqc.msky130_fd_pr__pfet_01v8[id]"
   echo ".endc"
   echo ".end"
 } > "$dir/quad_op.cir"
 simulate quad_op
-vmid=$(printf "%.4f" "$(figure vmid_v "$(sed -n 's/^figure //p' "$dir/quad_op.log")")")
+op=$(sed -n 's/^figure //p' "$dir/quad_op.log")
+vmid=$(printf "%.4f" "$(figure vmid_v "$op")")
 
-# frequency of one band at vmid, the polyphase filter and the limiters' coupling capacitors as the buffer's load
-band_frequency() {
-  local name=quad_band$1 result cycles
+# frequency of one band at one vint, with the polyphase filter and the limiters' coupling capacitors as the buffer's load
+frequency() {
+  local band=$1 vint=$2 name result cycles
+  name=quad_band${band}_$(printf "%.0f" "$(awk -v v="$vint" 'BEGIN { print v * 1e4 }')")
   {
-    echo "* quadrature bench, band $1 at vmid, corner $corner"
-    vco_part "$1" "$vmid"
+    deck "quadrature bench, band $band at vint $vint" "$band" "$vint"
     echo "xpoly bufp bufn fi fq fib fqb vddq 0 polyphase"
-    echo "cli fi 0 10f"
-    echo "clq fq 0 10f"
-    echo "clib fib 0 10f"
-    echo "clqb fqb 0 10f"
+    echo "cli fi 0 20f"
+    echo "clq fq 0 20f"
+    echo "clib fib 0 20f"
+    echo "clqb fqb 0 20f"
     echo ".save v(tp) v(tn)"
     echo ".control"
     echo "tran 5p 10n 0 5p"
@@ -89,64 +73,57 @@ band_frequency() {
   figure freq_hz "$result"
 }
 
-# band search from the MSB for the slowest band at or above 2.5 GHz, then the nearer of it and its slower neighbour
+# band search at vmid from the MSB for the slowest band at or above 2.5 GHz, then the nearer of it and its slower neighbour
 target=2.5e9
 declare -A hz
 band=0
 for bit in 3 2 1 0; do
   trial=$((band | 1 << bit))
-  hz[$trial]=$(band_frequency "$trial")
+  hz[$trial]=$(frequency "$trial" "$vmid")
   if awk -v f="${hz[$trial]}" -v t="$target" 'BEGIN { exit !(f >= t) }'; then band=$trial; fi
 done
 if ((band < 15)); then
   slower=$((band + 1))
-  [ -n "${hz[$band]:-}" ] || hz[$band]=$(band_frequency "$band")
-  [ -n "${hz[$slower]:-}" ] || hz[$slower]=$(band_frequency "$slower")
+  [ -n "${hz[$band]:-}" ] || hz[$band]=$(frequency "$band" "$vmid")
+  [ -n "${hz[$slower]:-}" ] || hz[$slower]=$(frequency "$slower" "$vmid")
   if awk -v a="${hz[$band]}" -v b="${hz[$slower]}" -v t="$target" 'BEGIN { exit !(t - b < a - t) }'; then
     band=$slower
   fi
 fi
-vint=$vmid
+
+# lock point: vint for 2.5 GHz on that band, a step along a typical Kvi and then a secant step
+vint_a=$vmid
+hz_a=${hz[$band]}
+vint_b=$(awk -v v="$vint_a" -v f="$hz_a" -v t="$target" 'BEGIN { printf "%.4f", v + (t - f) / 180e6 }')
+hz_b=$(frequency "$band" "$vint_b")
+vint=$(awk -v a="$vint_a" -v fa="$hz_a" -v b="$vint_b" -v fb="$hz_b" -v t="$target" \
+  'BEGIN { if (fb == fa) { print b; exit } v = b + (t - fb) * (b - a) / (fb - a == 0 ? 1 : fb - fa); printf "%.4f", v }')
+awk -v v="$vint" -v d="$vdd" 'BEGIN { exit !(v > 0.1 && v < d - 0.1) }' || fail "lock point vint $vint lies outside the supply"
 
 # settling: 20 ns for the tank to reach its swing, then 25 cycles measured at 200 steps a cycle
 from=20n
 to=30n
-
-cat > "$dir/quadrature.cir" <<EOF
-* quadrature bench, corner $corner, band $band, vint $vint V
-$(vco_part "$band" "$vint")
-.include $root/analog/quadgen.spice
-.include $root/benches/phase_load.spice
-vlane vddl 0 {vdd}
-
-* quadrature generator, lanes on every phase
-xquad bufp bufn i q ib qb vddq 0 quadgen
-xlane_i i vddl 0 phase_load
-xlane_q q vddl 0 phase_load
-xlane_ib ib vddl 0 phase_load
-xlane_qb qb vddl 0 phase_load
-
-* The loop hangs the divider on i and dummy divider inputs on q, ib and qb. We stand for them with 10 fF on each phase.
-cdiv_i i 0 10f
-cdiv_q q 0 10f
-cdiv_ib ib 0 10f
-cdiv_qb qb 0 10f
-
+{
+  deck "quadrature bench, band $band, vint $vint V" "$band" "$vint" benches/quadrature_path.sp
+  echo ".include $root/analog/quadgen.spice"
+  echo ".include $root/benches/phase_load.spice"
+  echo ".include $root/benches/monitor_load.spice"
+  # the divider has no reset, so its state is preset with i low
+  for stage in 1 2 3 4; do echo ".ic v(xdiv.q$stage)=0 v(xdiv.a$stage)=$vdd v(xdiv.b$stage)=$vdd"; done
+  cat <<EOF
 .save v(tp) v(tn) v(bufp) v(bufn) v(i) v(q) v(ib) v(qb) i(vquad)
 .save v(xquad.fi) v(xquad.fq) v(xquad.fib) v(xquad.fqb)
 .save v(xquad.xlimi.gp) v(xquad.xlimq.gp) v(xquad.xlimi.gn) v(xquad.xlimq.gn)
 
 .control
 tran 2p $to 0 2p
-meas tran quad_in_i pp v(xquad.xlimi.gp) from=$from to=$to
-meas tran quad_in_q pp v(xquad.xlimq.gp) from=$from to=$to
-meas tran quad_in_ib pp v(xquad.xlimi.gn) from=$from to=$to
-meas tran quad_in_qb pp v(xquad.xlimq.gn) from=$from to=$to
+let in_i = v(xquad.xlimi.gp) - v(xquad.xlimi.gn)
+let in_q = v(xquad.xlimq.gp) - v(xquad.xlimq.gn)
+meas tran quad_in_i pp in_i from=$from to=$to
+meas tran quad_in_q pp in_q from=$from to=$to
 echo figure in_i_v = \$&quad_in_i
 echo figure in_q_v = \$&quad_in_q
-echo figure in_ib_v = \$&quad_in_ib
-echo figure in_qb_v = \$&quad_in_qb
-* each limiter is AC-coupled, so the filter outputs are taken about their own means
+* the high-pass arms return to vss, so the filter outputs are taken about their own means
 meas tran quad_dc_i avg v(xquad.fi) from=$from to=$to
 meas tran quad_dc_q avg v(xquad.fq) from=$from to=$to
 meas tran quad_dc_ib avg v(xquad.fib) from=$from to=$to
@@ -159,14 +136,21 @@ let filter_i = v(xquad.fi) - quad_dc_i
 let filter_q = v(xquad.fq) - quad_dc_q
 let filter_ib = v(xquad.fib) - quad_dc_ib
 let filter_qb = v(xquad.fqb) - quad_dc_qb
+let filter_di = filter_ib - filter_i
+let filter_dq = filter_qb - filter_q
+meas tran quad_filter_i pp filter_di from=$from to=$to
+meas tran quad_filter_q pp filter_dq from=$from to=$to
+echo figure filter_i_v = \$&quad_filter_i
+echo figure filter_q_v = \$&quad_filter_q
 write $dir/quadrature.raw v(tp) v(tn) v(bufp) v(bufn) v(i) v(q) v(ib) v(qb) i(vquad) filter_i filter_q filter_ib filter_qb
 .endc
 .end
 EOF
-
+} > "$dir/quadrature.cir"
 simulate quadrature
 raw=$dir/quadrature.raw
 inputs=$(sed -n 's/^figure //p' "$dir/quadrature.log")
+for name in in_i_v in_q_v dc_i_v dc_q_v dc_ib_v dc_qb_v; do figure "$name" "$inputs" > /dev/null; done
 
 window=(--from "$from" --to "$to")
 freq=$(measure freq "$raw" --p "v(tp)" --n "v(tn)" "${window[@]}")
@@ -178,17 +162,52 @@ power=$(measure power "$raw" --source vquad --vdd "$vdd" "${window[@]}")
 cycles=$(figure cycles "$lanes")
 [ "$cycles" -ge 20 ] || fail "only $cycles cycles of i in $raw"
 
-# peak amplitudes at the limiters' preamplifier gates
-amplitudes=$(for phase in i q ib qb; do figure "in_${phase}_v" "$inputs"; done)
-for phase in i q ib qb; do figure "dc_${phase}_v" "$inputs" > /dev/null; done
+# limiter slope: two limiters on sines 3 dB apart, the smaller at the smaller filter output and the larger
+# a quarter cycle later, read as the I to Q spacing of their outputs
+low=$(awk -v a="$(figure filter_i_v "$inputs")" -v b="$(figure filter_q_v "$inputs")" 'BEGIN { print (a < b ? a : b) / 2 }')
+level_db=3
+{
+  echo "* quadrature bench, limiter slope, corner $corner"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo ".include $root/benches/phase_load.spice"
+  echo ".param amplitude=$low level_db=$level_db freq=2.5e9 rsource=700"
+  echo ".include $root/benches/quadrature_slope.sp"
+  echo ".save v(lowo) v(lowob) v(higho) v(highob)"
+  echo ".control"
+  echo "tran 2p 12n 0 2p"
+  echo "write $dir/quadrature_slope.raw v(lowo) v(lowob) v(higho) v(highob)"
+  echo ".endc"
+  echo ".end"
+} > "$dir/quadrature_slope.cir"
+simulate quadrature_slope
+levels=$(measure quad "$dir/quadrature_slope.raw" --i "v(lowo)" --q "v(higho)" --ib "v(lowob)" --qb "v(highob)" --vdd "$vdd" \
+  --from 4n --to 12n)
+slope=$(awk -v a="$(figure spacing_rise_iq_deg "$levels")" -v b="$(figure spacing_fall_iq_deg "$levels")" \
+  -v c="$(figure spacing_rise_qib_deg "$levels")" -v d="$(figure spacing_fall_qib_deg "$levels")" -v db="$level_db" \
+  'BEGIN { printf "%.4f", (a + b - c - d) / 4 / db }')
 
 echo "band = $band"
 echo "vint_v = $vint"
 awk -v f="$(figure freq_hz "$freq")" 'BEGIN { printf "freq_ghz = %.4f\n", f / 1e9 }'
 echo "spacing_error_deg = $(figure spacing_error_deg "$lanes")"
+echo "spacing_rise_error_deg = $(figure spacing_rise_error_deg "$lanes")"
+echo "spacing_fall_error_deg = $(figure spacing_fall_error_deg "$lanes")"
+for pair in iq qib ibqb qbi; do
+  for edge in rise fall; do
+    awk -v v="$(figure "spacing_${edge}_${pair}_deg" "$lanes")" -v n="spacing_${edge}_${pair}_signed_deg" \
+      'BEGIN { printf "%s = %.4f\n", n, v - 90 }'
+  done
+done
 echo "duty_error_pct = $(figure duty_error_pct "$lanes")"
 echo "buffer_h3_pct = $(figure h3_pct "$h3")"
 echo "filter_spacing_error_deg = $(figure spacing_error_deg "$filter")"
-awk '{ v = $1 * 500; if (NR == 1 || v < lo) lo = v; if (NR == 1 || v > hi) hi = v }
-  END { printf "limiter_in_min_mv = %.1f\nlimiter_in_max_mv = %.1f\n", lo, hi }' <<<"$amplitudes"
+awk -v a="$(figure in_i_v "$inputs")" -v b="$(figure in_q_v "$inputs")" -v fi="$(figure filter_i_v "$inputs")" \
+  -v fq="$(figure filter_q_v "$inputs")" 'BEGIN {
+    printf "limiter_in_i_mv = %.1f\nlimiter_in_q_mv = %.1f\n", a * 500, b * 500
+    printf "filter_i_mv = %.1f\nfilter_q_mv = %.1f\n", fi * 500, fq * 500
+    printf "limiter_in_ratio_db = %.2f\n", 20 * log(a / b) / log(10) }'
 echo "quad_power_mw = $(figure power_mw "$power")"
+echo "ib_quad_ua = $(awk -v i="$(figure ib_quad_ua "$op")" 'BEGIN { printf "%.2f", (i < 0 ? -i : i) * 1e6 }')"
+echo "limiter_slope_deg_per_db = ${slope#-}"
+echo "limiter_slope_signed_deg_per_db = $slope"

@@ -4,18 +4,17 @@
 vsup vdd 0 {vdd}
 vaux vdda 0 {vdd}
 
-* bias block, pump reference currents into stand-ins for the pumps' input diodes
-xbias ib_vco ib_buf ib_cpp ib_cpi vmid vref vdda vdda 0 bias
+* bias block, reference currents into stand-ins for their consumers' input diodes
+xbias ib_vco ib_buf ib_quad ib_cpp ib_cpi vmid vref vdda vdda 0 bias
 xcpp ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcpi ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xquad ib_quad ib_quad 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* controls
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2 0 0
-vband3 band3 0 0
-vint vint 0 0.9
-vprop vprop 0 0.9
+* band code, bit by bit, from the parameter file's code
+vband0 band0 0 {vdd * (code - 2 * floor(code / 2))}
+vband1 band1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vband2 band2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vband3 band3 0 {vdd * floor(code / 8)}
 
 * oscillator, buffer and polyphase filter
 xvco tp tn vint vprop band0 band1 band2 band3 ib_vco vdd 0 lcvco
@@ -33,4 +32,7 @@ clqb fqb 0 10f
 * A .ic kick is not used, because with it the transient operating point at ff and -40 C
 * falls back to ngspice's slow transient op whenever a large bank switch is on.
 ikick tn tp pulse(0 2m 0 20p 20p 50p 1)
-.options method=trap
+
+* The varactor gates and the bank's switch nodes are AC-coupled, and at the default reltol they
+* drift by about a millivolt with a sign that follows the time step.
+.options method=trap reltol=1e-4

@@ -63,11 +63,12 @@ Quadrature quadrature(const std::vector<double>& time, const std::vector<double>
                       const std::vector<double>& ib, const std::vector<double>& qb, double level, Window window) {
   const std::array<const std::vector<double>*, 4> phases{&i, &q, &ib, &qb};
   Quadrature result;
-  std::vector<double> spacing_errors, duty_errors;
+  std::vector<double> spacing_errors, rise_errors, fall_errors, duty_errors;
   for (Slope slope : {Slope::rise, Slope::fall})
     for (std::size_t k = 0; k < 4; ++k) {
       const double value = spacing(time, *phases[k], *phases[(k + 1) % 4], level, slope, window);
       (slope == Slope::rise ? result.rise : result.fall)[k] = value;
+      (slope == Slope::rise ? rise_errors : fall_errors).push_back(value - 90);
       spacing_errors.push_back(value - 90);
     }
   for (std::size_t k = 0; k < 4; ++k) {
@@ -75,6 +76,8 @@ Quadrature quadrature(const std::vector<double>& time, const std::vector<double>
     duty_errors.push_back(result.duty[k] - 50);
   }
   result.spacing_error = worst(spacing_errors);
+  result.rise_error = worst(rise_errors);
+  result.fall_error = worst(fall_errors);
   result.duty_error = worst(duty_errors);
   result.cycles = crossing_times(time, i, level, Slope::rise, window).size() - 1;
   return result;

@@ -27,6 +27,8 @@ struct Quadrature {
   // phases in the order I, Q, Ib, Qb
   std::array<double, 4> duty;
   double spacing_error;  // worst of rise and fall, minus 90
+  double rise_error;     // worst of the rising spacings, minus 90
+  double fall_error;     // worst of the falling spacings, minus 90
   double duty_error;     // worst, minus 50
   std::size_t cycles;    // whole cycles of I in the window
 };

@@ -127,6 +127,8 @@ void figures(const Scratch& scratch) {
     expect(file + " spacing_error_deg", quad, "spacing_error_deg", 8.2, 0.001);
     expect(file + " spacing_error_signed_deg", quad, "spacing_error_signed_deg", -8.2, 0.001);
     expect(file + " spacing_rise_iq_deg", quad, "spacing_rise_iq_deg", 93, 0.001);
+    expect(file + " spacing_rise_error_deg", quad, "spacing_rise_error_deg", 3, 0.001);
+    expect(file + " spacing_fall_error_deg", quad, "spacing_fall_error_deg", 8.2, 0.001);
     expect(file + " spacing_rise_qib_deg", quad, "spacing_rise_qib_deg", 88, 0.001);
     expect(file + " spacing_fall_qib_deg", quad, "spacing_fall_qib_deg", 95.2, 0.001);
     expect(file + " spacing_fall_ibqb_deg", quad, "spacing_fall_ibqb_deg", 81.8, 0.001);
@@ -134,7 +136,7 @@ void figures(const Scratch& scratch) {
     expect(file + " duty_error_signed_pct", quad, "duty_error_signed_pct", 2, 0.001);
     expect(file + " duty_ib_pct", quad, "duty_ib_pct", 52, 0.001);
     expect(file + " duty_q_pct", quad, "duty_q_pct", 50, 0.001);
-    check::report(quad.figures.size() == 17, file + " quad prints 17 figures", std::to_string(quad.figures.size()));
+    check::report(quad.figures.size() == 19, file + " quad prints 19 figures", std::to_string(quad.figures.size()));
   }
   const Result midrange = run(scratch, "quad '" + (scratch / "quad.raw") + "' --i i --q q --ib ib --qb qb --from 600p --to 4.4n");
   expect("quad at the midlevel", midrange, "spacing_error_signed_deg", -8.2, 0.001);

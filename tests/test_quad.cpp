@@ -51,12 +51,15 @@ void skew(const Scratch& scratch) {
     const auto result = measure(scratch, "i_early", squares({0, 93, 181, 270}, {50, 50, 50, 50}), true);
     expect_spacing("I early", result, {93, 88, 89, 90}, {93, 88, 89, 90}, 0.001);
     check::near("I early worst spacing error", result.spacing_error, 3, 0.001);
+    check::near("I early worst rising error", result.rise_error, 3, 0.001);
+    check::near("I early worst falling error", result.fall_error, 3, 0.001);
     check::report(result.cycles == 8, "I early whole cycles", std::to_string(result.cycles));
   });
   check::runs("Q early", [&] {
     const auto result = measure(scratch, "q_early", squares({0, 87, 179, 270}, {50, 50, 50, 50}), false);
     expect_spacing("Q early", result, {87, 92, 91, 90}, {87, 92, 91, 90}, 0.001);
     check::near("Q early worst spacing error", result.spacing_error, -3, 0.001);
+    check::near("Q early worst rising error", result.rise_error, -3, 0.001);
   });
 }
 
@@ -106,6 +109,8 @@ void edges_differ(const Scratch& scratch) {
     const auto result = measure(scratch, "edges", squares({0, 90, 180, 270}, {50, duty_q, duty_ib, 50}), true);
     expect_spacing("edges differ", result, {90, 90, 90, 90}, {92, 89, 89, 90}, 0.001);
     check::near("edges differ worst spacing error", result.spacing_error, 2, 0.001);
+    check::near("edges differ worst rising error", result.rise_error, 0, 0.001);
+    check::near("edges differ worst falling error", result.fall_error, 2, 0.001);
     check::near("edges differ duty of Q", result.duty[1], duty_q, 0.001);
   });
 }

@@ -201,6 +201,8 @@ Figures quad(const meas::Raw& raw, Arguments& args) {
   const char* phases[] = {"i", "q", "ib", "qb"};
   // The rows judge magnitudes, since a lone maximum must not pass on a negative error
   Figures figures{{"spacing_error_deg", std::fabs(result.spacing_error)}, {"spacing_error_signed_deg", result.spacing_error}};
+  figures.push_back({"spacing_rise_error_deg", std::fabs(result.rise_error)});
+  figures.push_back({"spacing_fall_error_deg", std::fabs(result.fall_error)});
   for (int k = 0; k < 4; ++k) figures.push_back({std::string("spacing_rise_") + pairs[k] + "_deg", result.rise[k]});
   for (int k = 0; k < 4; ++k) figures.push_back({std::string("spacing_fall_") + pairs[k] + "_deg", result.fall[k]});
   figures.push_back({"duty_error_pct", std::fabs(result.duty_error)});
