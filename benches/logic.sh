@@ -3,17 +3,15 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-bin=${GIRQUAD_BIN:-$root/build/bin}
 dir=${SIGNOFF_DIR:?}
 cases=$root/tests/cases/logic
 
 bench=logic.sh
 source "$root/benches/lib/common.sh"
 
-for tool in iverilog vvp; do
+for tool in iverilog vvp cmake verilator; do
   command -v "$tool" > /dev/null || fail "$tool is not installed"
 done
-[ -x "$bin/logic_bench" ] || fail "$bin/logic_bench is not built"
 for corner in tt ss ff; do
   for file in params.txt bands.csv charge.csv; do
     [ -s "$cases/$corner/$file" ] || fail "$cases/$corner/$file is missing"
@@ -31,8 +29,15 @@ unknown=$(figure reset_unknown_outputs "$reset")
 echo "reset_samples = $samples"
 echo "reset_unknown_outputs = $unknown"
 
+# ctrl and the bench are built here from this tree's RTL, so that the RTL
+# under test is always the one beside this script, patched or not
+cmake -S "$root" -B "$dir/build" -DCMAKE_BUILD_TYPE=Release > "$dir/build.log" 2>&1 ||
+  fail "cmake configure failed, see $dir/build.log"
+cmake --build "$dir/build" --target logic_bench -j 2 >> "$dir/build.log" 2>&1 ||
+  fail "the logic bench did not build, see $dir/build.log"
+
 # closed-loop cases
-"$bin/logic_bench" --cases "$cases" > "$dir/bench.log" 2>&1 || {
+"$dir/build/bin/logic_bench" --cases "$cases" > "$dir/bench.log" 2>&1 || {
   cat "$dir/bench.log" >&2
   fail "logic_bench failed, see $dir/bench.log"
 }

@@ -352,7 +352,7 @@ struct Bench {
     auto level = [&](int channel, double value) {
       return channel == 0 ? vdd / 2 - value * step : vdd * value / 100;
     };
-    auto threshold = [&](int code) { return (74 + code + 0.5) * step; };
+    auto threshold = [&](int code) { return (73.5 + code) * step; };
     auto search = [&](double input) {
       int code = 0;
       for (int k = 31; k >= 1; --k)

@@ -1,0 +1,92 @@
+# Control logic
+
+`ctrl` (`rtl/ctrl.sv`, with `ctrl_counter`, `ctrl_lock` and `ctrl_monitor` beside it) runs start-up, band search, lock detection and the monitor's conversions. It is clocked by `clk_ref` at 78.125 MHz, the reference divided by two, so one logic cycle spans two reference cycles. Every flop has an asynchronous reset from `rst_n`, released through a two-flop synchroniser in each clock domain.
+
+## Start-up and band search
+
+After reset we wait `bias_cycles` logic cycles (0.51 µs by default) for the bias to come up, with `hold` high and `pump_en` low, so vint sits at vmid and vprop at vref. The band is then searched from the MSB down. Each step sets one trial bit, waits 16 cycles (0.2 µs) for the VCO to settle, and counts divided-clock edges over a window of 128 reference cycles (256 for the last bit). A count at or above the window length means the VCO is at or above target, so the trial bit is kept and capacitance is added. Band codes add capacitance as they rise, so code 0 is the fastest band.
+
+After the last bit we know the chosen band (the slowest one that still counts at or above target) and its slower neighbour, and the last step has already counted one of them over 256 cycles. The other one is counted once more, and the band whose count lies nearer 256 is kept, with ties going to the slower band. This makes the residual two-sided. For example, if band 8 counts 258 and band 9 counts 253, band 8 is kept with a residual of about +0.8%.
+
+`cal_fail` is judged on the final band's own 256-cycle count, and only at an end of the range: band 0 counting more than `cal_reach` below 256, or band 15 counting more than `cal_reach` above it. The default reach of 6 counts sets `cal_fail` from 2.7% out, a little inside the integral path's ±3% reach. Either way the loop is then released on that band: `hold` drops, `pump_en` rises and `cal_done` is set. With the band override enabled the search is skipped and the loop is released on `band_override`.
+
+## Counting across the clock domains
+
+`ctrl_counter` counts in the divided-clock domain. Every mark from the logic clock closes the running window and opens the next, so consecutive windows are contiguous and no edge is lost. The mark crosses as a toggle through two flops. The closed count is held and its toggle crosses back through two flops, and the count is only read after that, when it has been stable for at least a logic cycle. At lock the divided edges land on the logic clock's edges, so the first synchroniser flop may resolve either way and every window boundary can read one count either side.
+
+## Lock and loss of lock
+
+Once the loop is released, windows of 64 reference cycles run back to back. `ctrl_lock` keeps a running sum of (divided count - 64), which is the phase drift in whole cycles since the loop was released. The first sum is the reference. `locked` is asserted after four more sums within ±1 of it, and a sum two or more away from it asserts `lol`, which stays high until it is cleared through CONTROL (`clear` or `restart`) or by reset. A loop that slips a cycle every few microseconds therefore raises `lol` by its second slip, however small its frequency error. Before lock, a sum outside ±1 simply becomes the new reference. With `lol_restart` set, `lol` also restarts the band search, and `lol` stays high through it.
+
+While locked, the same sum also checks the frequency. Every eight windows (512 reference cycles) the change in the sum is compared with the signed window `freq_low` to `freq_high` (±4 counts, 0.78%, by default), and `freq_error` is set if it falls outside. A period is only judged if the loop was already locked when it began.
+
+## Monitor
+
+A monitor pass converts five channels in turn: the spacing averager (`mon_sel` 0) and the duty averagers of I, Q, Ib and Qb (1 to 4). For each channel we select the averager, wait 16 cycles, and run a 5-bit successive search on `dac` with `swap` low and again with `swap` high. Each bit takes four cycles: the DAC code is set, `cmp_clk` rises one cycle later and stays high for two cycles, and `cmp` is sampled one cycle after the rising edge. With `swap` low, `cmp` high means the averager is above the DAC tap and the bit is kept. `swap` exchanges the comparator's inputs, so there a low `cmp` keeps the bit and the comparator's offset enters the two codes with opposite signs. The stored result is the sum of the two codes (twice their average, so half-step resolution), and a channel is flagged when that sum falls outside its window. A pass takes about 280 cycles (3.6 µs).
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| `clk_ref` | in | 1 | Logic clock, 78.125 MHz (reference divided by two) |
+| `clk_div` | in | 1 | Divided VCO clock, 156.25 MHz at lock |
+| `rst_n` | in | 1 | Asynchronous reset, active low |
+| `reg_write` | in | 1 | Register write strobe, sampled on `clk_ref` |
+| `reg_addr` | in | 4 | Register address |
+| `reg_wdata` | in | 16 | Write data |
+| `reg_rdata` | out | 16 | Read data of the address given one cycle earlier |
+| `band` | out | 4 | VCO band code, 0 is the fastest |
+| `hold` | out | 1 | Ties vint to vmid while high |
+| `pump_en` | out | 1 | Enables both charge pumps |
+| `mon_sel` | out | 3 | Monitor channel: 0 spacing, 1 to 4 duty of I, Q, Ib, Qb |
+| `swap` | out | 1 | Exchanges the comparator's inputs |
+| `cmp_clk` | out | 1 | Comparator clock |
+| `dac` | out | 5 | DAC code |
+| `cmp` | in | 1 | Comparator output |
+| `locked` | out | 1 | Loop locked |
+| `lol` | out | 1 | Loss of lock, held until cleared |
+| `cal_done` | out | 1 | Band search finished and loop released |
+| `cal_fail` | out | 1 | Final band at an end of the range and out of reach |
+
+## Registers
+
+Writes take effect at the `clk_ref` edge where `reg_write` is high. Fields marked "pulse" act once and read back as 0. Unlisted bits read as 0.
+
+| Address | Name | Bits | Field | Reset | Access |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | `cal_enable`: run start-up after reset or restart | 1 | rw |
+| | | 1 | `lol_restart`: restart the band search on `lol` | 0 | rw |
+| | | 2 | `restart`: clear status and run start-up again | 0 | pulse |
+| | | 3 | `clear`: clear `lol` and `freq_error` | 0 | pulse |
+| | | 4 | `monitor_start`: run one monitor pass | 0 | pulse |
+| | | 5 | `monitor_repeat`: run monitor passes back to back | 0 | rw |
+| | | 6 | `band_override_en` | 0 | rw |
+| | | 11:8 | `band_override` | 0 | rw |
+| | | 12 | `hold_override_en` | 0 | rw |
+| | | 13 | `hold_override`: value of `hold` when enabled | 0 | rw |
+| | | 14 | `pump_override_en` | 0 | rw |
+| | | 15 | `pump_override`: value of `pump_en` when enabled | 0 | rw |
+| 0x1 | SEQUENCE | 7:0 | `bias_cycles`: wait after reset, logic cycles | 40 | rw |
+| | | 11:8 | `cal_reach`: counts from 256 allowed at an end band | 6 | rw |
+| 0x2 | FREQ_WINDOW | 7:0 | `freq_low`, signed counts over 512 reference cycles | -4 | rw |
+| | | 15:8 | `freq_high`, signed | 4 | rw |
+| 0x3 to 0x7 | MON_WINDOW0 to 4 | 5:0 | `window_low`: lowest code sum not flagged | 26 | rw |
+| | | 13:8 | `window_high`: highest code sum not flagged | 38 | rw |
+| 0x8 | STATUS | 3:0 | `band` as driven | 0 | ro |
+| | | 4 | `locked` | 0 | ro |
+| | | 5 | `lol` | 0 | ro |
+| | | 6 | `cal_done` | 0 | ro |
+| | | 7 | `cal_fail` | 0 | ro |
+| | | 8 | `freq_error` | 0 | ro |
+| | | 9 | `monitor_done`: last pass finished | 0 | ro |
+| | | 10 | `monitor_busy` | 0 | ro |
+| | | 15:11 | `monitor_flag`, one bit per channel | 0 | ro |
+| 0x9 | COUNT | 9:0 | 256-cycle count of the final band | 0 | ro |
+| | | 15:10 | Last frequency-check difference, signed, saturated | 0 | ro |
+| 0xa | LOCK | 7:0 | Running sum, signed, saturated | 0 | ro |
+| | | 15:8 | Last 64-cycle window count, saturated at 255 | 0 | ro |
+| 0xb to 0xf | MON_CODE0 to 4 | 4:0 | Code with `swap` low | 0 | ro |
+| | | 9:5 | Code with `swap` high | 0 | ro |
+| | | 15:10 | Sum of the two codes | 0 | ro |
+
+The window resets (26 to 38) flag a channel more than 3 codes from mid-scale, which is 3° of spacing or 1.7% of duty.
