@@ -152,7 +152,7 @@ module ctrl (
   );
 
   // sequencer
-  typedef enum logic [2:0] {IDLE, BIAS, SETTLE, WINDOW, RESULT, TRACK} state_t;
+  typedef enum logic [2:0] {IDLE, BIAS, SETTLE, WINDOW, RESULT, DECIDE, TRACK} state_t;
   typedef enum logic [1:0] {SEARCH, NEIGHBOUR, FINAL} phase_t;
 
   state_t     state;
@@ -163,6 +163,7 @@ module ctrl (
   logic [3:0] chosen;
   logic       measuring_chosen;
   logic [9:0] count_chosen, count_neighbour, count_final;
+  logic [9:0] measured;
   logic       skip_first;
   logic       hold_sequence, pump_sequence;
   logic       lol_event;
@@ -170,8 +171,6 @@ module ctrl (
   // result of the window just closed
   logic       long_window;
   logic [7:0] window_cycles;
-  logic       result_ready;
-  logic [9:0] result_count;
   logic       fast;
   logic [9:0] chosen_value, neighbour_value;
   logic [9:0] chosen_error, neighbour_error;
@@ -180,11 +179,9 @@ module ctrl (
   always_comb begin
     long_window     = phase != SEARCH || bit_index == 2'd0;
     window_cycles   = long_window ? LONG_CYCLES : SHORT_CYCLES;
-    result_ready    = count_valid || timer == RESULT_TIMEOUT;
-    result_count    = count_valid ? count : 10'd0;
-    fast            = result_count >= (long_window ? LONG_TARGET : SHORT_TARGET);
-    chosen_value    = measuring_chosen ? result_count : count_chosen;
-    neighbour_value = measuring_chosen ? count_neighbour : result_count;
+    fast            = measured >= (long_window ? LONG_TARGET : SHORT_TARGET);
+    chosen_value    = measuring_chosen ? measured : count_chosen;
+    neighbour_value = measuring_chosen ? count_neighbour : measured;
     chosen_error    = chosen_value >= LONG_TARGET ? chosen_value - LONG_TARGET
                                                   : LONG_TARGET - chosen_value;
     neighbour_error = neighbour_value >= LONG_TARGET ? neighbour_value - LONG_TARGET
@@ -212,6 +209,7 @@ module ctrl (
       count_chosen     <= '0;
       count_neighbour  <= '0;
       count_final      <= '0;
+      measured         <= '0;
       skip_first       <= 1'b0;
       mark             <= 1'b0;
       hold_sequence    <= 1'b1;
@@ -241,8 +239,10 @@ module ctrl (
               timer <= '0;
               state <= SETTLE;
               if (band_override_en) begin
-                code  <= band_override;
-                phase <= FINAL;
+                // an override is never judged for cal_fail
+                code        <= band_override;
+                count_final <= LONG_TARGET;
+                phase       <= FINAL;
               end else begin
                 code      <= 4'b1000;
                 bit_index <= 2'd3;
@@ -256,6 +256,7 @@ module ctrl (
               mark  <= 1'b1;
               timer <= '0;
               if (phase == FINAL) begin
+                cal_fail      <= out_of_reach(code, count_final, cal_reach);
                 hold_sequence <= 1'b0;
                 pump_sequence <= 1'b1;
                 cal_done      <= 1'b1;
@@ -273,49 +274,52 @@ module ctrl (
               state <= RESULT;
             end
 
-          // fast (at or above target) keeps the trial bit, adding capacitance
+          // a divided clock that has stopped counts as zero
           RESULT:
-            if (result_ready) begin
-              timer <= '0;
-              state <= SETTLE;
-              if (phase == SEARCH && bit_index != 2'd0) begin
-                code[bit_index]        <= fast;
-                code[bit_index - 2'd1] <= 1'b1;
-                bit_index              <= bit_index - 2'd1;
-              end else if (phase == SEARCH) begin
-                if (fast) begin
-                  chosen       <= code;
-                  count_chosen <= result_count;
-                  if (code == 4'd15) begin
-                    count_final <= result_count;
-                    cal_fail    <= out_of_reach(code, result_count, cal_reach);
-                    phase       <= FINAL;
-                  end else begin
-                    code             <= code + 4'd1;
-                    measuring_chosen <= 1'b0;
-                    phase            <= NEIGHBOUR;
-                  end
+            if (count_valid || timer == RESULT_TIMEOUT) begin
+              measured <= count_valid ? count : 10'd0;
+              state    <= DECIDE;
+            end
+
+          // fast (at or above target) keeps the trial bit, adding capacitance
+          DECIDE: begin
+            timer <= '0;
+            state <= SETTLE;
+            if (phase == SEARCH && bit_index != 2'd0) begin
+              code[bit_index]        <= fast;
+              code[bit_index - 2'd1] <= 1'b1;
+              bit_index              <= bit_index - 2'd1;
+            end else if (phase == SEARCH) begin
+              if (fast) begin
+                chosen       <= code;
+                count_chosen <= measured;
+                if (code == 4'd15) begin
+                  count_final <= measured;
+                  phase       <= FINAL;
                 end else begin
-                  chosen           <= {code[3:1], 1'b0};
-                  count_neighbour  <= result_count;
-                  code             <= {code[3:1], 1'b0};
-                  measuring_chosen <= 1'b1;
+                  code             <= code + 4'd1;
+                  measuring_chosen <= 1'b0;
                   phase            <= NEIGHBOUR;
                 end
               end else begin
-                // nearer of the chosen band and its slower neighbour, ties to the slower
-                if (keep_chosen) begin
-                  code        <= chosen;
-                  count_final <= chosen_value;
-                  cal_fail    <= out_of_reach(chosen, chosen_value, cal_reach);
-                end else begin
-                  code        <= chosen + 4'd1;
-                  count_final <= neighbour_value;
-                  cal_fail    <= out_of_reach(chosen + 4'd1, neighbour_value, cal_reach);
-                end
-                phase <= FINAL;
+                chosen           <= {code[3:1], 1'b0};
+                count_neighbour  <= measured;
+                code             <= {code[3:1], 1'b0};
+                measuring_chosen <= 1'b1;
+                phase            <= NEIGHBOUR;
               end
+            end else begin
+              // nearer of the chosen band and its slower neighbour, ties to the slower
+              if (keep_chosen) begin
+                code        <= chosen;
+                count_final <= chosen_value;
+              end else begin
+                code        <= chosen + 4'd1;
+                count_final <= neighbour_value;
+              end
+              phase <= FINAL;
             end
+          end
 
           // contiguous lock windows
           TRACK: begin

@@ -31,8 +31,9 @@ module ctrl_lock (
   logic signed [11:0] freq_start;
   logic [2:0]         freq_windows;
   logic               checking;
+  logic               judge;
 
-  // next sum and its distance from the reference
+  // next sum, and the sum's distance from the reference a cycle later
   logic signed [11:0] difference;
   logic signed [12:0] sum_wide;
   logic signed [11:0] next_sum;
@@ -44,9 +45,9 @@ module ctrl_lock (
   assign sum_wide   = {sum[11], sum} + {difference[11], difference};
   assign next_sum   = sum_wide > 13'sd2047  ? 12'sd2047 :
                       sum_wide < -13'sd2047 ? -12'sd2047 : sum_wide[11:0];
-  assign deviation  = {next_sum[11], next_sum} - {reference[11], reference};
+  assign deviation  = {sum[11], sum} - {reference[11], reference};
   assign near       = deviation >= -13'sd1 && deviation <= 13'sd1;
-  assign freq_diff  = {next_sum[11], next_sum} - {freq_start[11], freq_start};
+  assign freq_diff  = {sum[11], sum} - {freq_start[11], freq_start};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -57,6 +58,7 @@ module ctrl_lock (
       freq_start     <= '0;
       freq_windows   <= '0;
       checking       <= 1'b0;
+      judge          <= 1'b0;
       locked         <= 1'b0;
       lol            <= 1'b0;
       lol_event      <= 1'b0;
@@ -66,6 +68,7 @@ module ctrl_lock (
       count_out      <= '0;
     end else begin
       lol_event <= 1'b0;
+      judge     <= 1'b0;
       if (clear) begin
         lol        <= 1'b0;
         freq_error <= 1'b0;
@@ -82,12 +85,14 @@ module ctrl_lock (
         locked         <= 1'b0;
       end else if (window_valid) begin
         sum       <= next_sum;
-        sum_out   <= saturate8(next_sum);
+        judge     <= 1'b1;
         count_out <= window_count > 10'd255 ? 8'd255 : window_count[7:0];
+      end else if (judge) begin
+        sum_out <= saturate8(sum);
 
         // lock and loss of lock
         if (!have_reference) begin
-          reference      <= next_sum;
+          reference      <= sum;
           have_reference <= 1'b1;
           stable         <= '0;
         end else if (near) begin
@@ -99,7 +104,7 @@ module ctrl_lock (
             lol       <= 1'b1;
             lol_event <= 1'b1;
           end
-          reference <= next_sum;
+          reference <= sum;
           stable    <= '0;
         end
 
@@ -107,7 +112,7 @@ module ctrl_lock (
         // A period is judged only if it began with the loop already locked.
         freq_windows <= freq_windows + 3'd1;
         if (freq_windows == 3'd7) begin
-          freq_start    <= next_sum;
+          freq_start    <= sum;
           freq_diff_out <= saturate8(freq_diff[11:0]);
           if (checking && (freq_diff < $signed({{5{freq_low[7]}}, freq_low}) ||
                            freq_diff > $signed({{5{freq_high[7]}}, freq_high})))
