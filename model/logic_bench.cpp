@@ -282,6 +282,30 @@ struct Bench {
                          lol ? format("%.2f", since_reset(*lol)).c_str() : "never")};
   }
 
+  // with lol_restart set, a dropout restarts the search and the loop locks again
+  Outcome restart(const Corner& c) {
+    Run run(c, c.bands);
+    run.loop.run_until(reset_time + cold_start_budget);
+    if (!run.rise(&gm::Controls::locked)) return {false, "never locked before the dropout"};
+    run.loop.write_register(control_address, cal_enable | 0x0002);
+    const double from = run.loop.time() + 1 * us, to = from + 1 * us;
+    run.loop.drop_reference(from, to);
+    run.loop.run_until(to + cold_start_budget);
+    const auto lol = run.rise(&gm::Controls::lol, from);
+    const auto search = lol ? run.rise(&gm::Controls::hold, *lol) : std::nullopt;
+    const auto relocked = search ? run.rise(&gm::Controls::locked, *search) : std::nullopt;
+    const bool pass = lol && search && relocked && *relocked - *lol <= cold_start_budget &&
+                      run.at_end(&gm::Controls::lol) && run.at_end(&gm::Controls::cal_done) &&
+                      !run.at_end(&gm::Controls::cal_fail);
+    auto when = [](const std::optional<double>& time) {
+      return time ? format("%.2f", since_reset(*time)) : std::string("never");
+    };
+    return {pass, format("dropout %.2f to %.2f us, lol at %s us, search again at %s us, locked again at %s us, "
+                         "band %d",
+                         since_reset(from), since_reset(to), when(lol).c_str(), when(search).c_str(),
+                         when(relocked).c_str(), run.band())};
+  }
+
   // +-1 count of synchroniser jitter at every boundary, cold start and 1 ms of lock
   Outcome jitter(const Corner& c) {
     Run run(c, c.bands, 0, 0.5e-9, 20261220);
@@ -464,6 +488,7 @@ int main(int argc, char** argv) {
     // loss of lock
     bench.report("slow_slip", bench.slow_slip(tt));
     bench.report("dropout", bench.dropout(tt));
+    bench.report("lol_restart", bench.restart(tt));
     bench.report("drift_3pct", bench.drift(tt));
     bench.report("sync_jitter_1ms", bench.jitter(tt));
 
