@@ -16,7 +16,7 @@ After the last bit we know the chosen band (the slowest one that still counts at
 
 ## Lock and loss of lock
 
-Once the loop is released, windows of 64 reference cycles run back to back. `ctrl_lock` keeps a running sum of (divided count - 64), which is the phase drift in whole cycles since the loop was released. The first sum is the reference. `locked` is asserted after four more sums within ±1 of it, and a sum two or more away from it asserts `lol`, which stays high until it is cleared through CONTROL (`clear` or `restart`) or by reset. A loop that slips a cycle every few microseconds therefore raises `lol` by its second slip, however small its frequency error. Before lock, a sum outside ±1 simply becomes the new reference. With `lol_restart` set, `lol` also restarts the band search, and `lol` stays high through it.
+Once the loop is released, windows of 64 reference cycles run back to back. `ctrl_lock` keeps a running sum of (divided count - 64), which is the phase drift in whole cycles since the loop was released. The first sum is the reference. `locked` is asserted after four more sums within ±1 of it, and a sum two or more away from it asserts `lol`, which stays high until it is cleared through CONTROL (`clear` or `restart`) or by reset. A slip moves the sum by one count for good, so a loop that slips now and then raises `lol` however small its frequency error. Because the reference itself may have been read one count off, `lol` comes with the second slip at best and the third at worst. Before lock, a sum outside ±1 simply becomes the new reference. With `lol_restart` set, `lol` also restarts the band search, and `lol` stays high through it.
 
 While locked, the same sum also checks the frequency. Every eight windows (512 reference cycles) the change in the sum is compared with the signed window `freq_low` to `freq_high` (±4 counts, 0.78%, by default), and `freq_error` is set if it falls outside. A period is only judged if the loop was already locked when it began.
 
