@@ -38,7 +38,7 @@ Xqs qs vgp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82
 Xqc ib_quad vcasp qs vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode, same density
 
 * mid-supply string, 25 units of the Rp segment
-XRa1 s1 sb vss sky130_fd_pr__res_high_po w=0.69 l=25.39 $ 12.5 kOhm, the Rp segment
+XRa1 s1 sb vss sky130_fd_pr__res_high_po w=0.69 l=25.39 $ 12.5 kOhm
 XRa2 s2 s1 vss sky130_fd_pr__res_high_po w=0.69 l=25.39
 XRa3 s3 s2 vss sky130_fd_pr__res_high_po w=0.69 l=25.39
 XRa4 s4 s3 vss sky130_fd_pr__res_high_po w=0.69 l=25.39
@@ -65,22 +65,22 @@ XRa24 s24 s23 vss sky130_fd_pr__res_high_po w=0.69 l=25.39
 XRa25 vdd s24 vss sky130_fd_pr__res_high_po w=0.69 l=25.39
 Xas sb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5.8 uA, drop under 1 mV
 
-* V/R pump references: vx across three Rp segments, 25 uA at 1.8 V
-Xrs rs vgr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 0.63 uA per square, Vsd near 0.2 V
+* V/R pump references: vx across three 10 kOhm Rp segments, 31 uA at 1.8 V
+Xrs rs vgr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 0.78 uA per square, Vsd near 0.2 V
 Xrc ry vcasp rs vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ cascode, same density
-XRb1 ry rb1 vss sky130_fd_pr__res_high_po w=0.69 l=25.39 $ Rp segment
-XRb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.69 l=25.39 $ Rp segment
-XRb3 rb2 vss vss sky130_fd_pr__res_high_po w=0.69 l=25.39 $ Rp segment
+XRb1 ry rb1 vss sky130_fd_pr__res_high_po w=0.69 l=20.12 $ Rp segment
+XRb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.69 l=20.12 $ Rp segment
+XRb3 rb2 vss vss sky130_fd_pr__res_high_po w=0.69 l=20.12 $ Rp segment
 Xq1 qd ry qt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair keeps the tail saturated at 0.52 vdd
 Xq2 vgr vx qt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xq1
 Xq3 qd qd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide load keeps the pair drains up at ss
 Xq4 vgr qd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to Xq3
 Xqt qt vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA tail
 XCq vdd vgr sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF dominant pole, referred to vdd
-Xps ps vgr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matched to Xrs
+Xps ps vgr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matched to Xrs, the proportional pump takes 8 x
 Xpc ib_cpp vcasp ps vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matched to Xrc
-Xis is vgr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matched to Xrs
-Xic ib_cpi vcasp is vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matched to Xrc
+Xis is vgr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 0.8 of Xrs, Ii = 25 uA
+Xic ib_cpi vcasp is vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 0.8 of Xrc
 
 * vref follower
 Xw1 wd vr wt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA a side

@@ -1,12 +1,11 @@
-* Loop filter: Rp and Cr on vprop, Ci on vint, hold preset to vmid
+* Loop filter: Rp on vprop, Ci on vint, hold preset to vmid
 .subckt loop_filter vprop vint vref vmid hold vdd vss
 
 * proportional path
-XRp1 vprop rp1 vss sky130_fd_pr__res_high_po w=0.69 l=25.39 $ 12.5 kOhm segment, matched to the bias V/R resistor
-XRp2 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.69 l=25.39 $ Rp segment
-XRp3 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.69 l=25.39 $ Rp segment
-XRp4 rp3 vref vss sky130_fd_pr__res_high_po w=0.69 l=25.39 $ Rp = 50 kOhm
-XCr vprop vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 0.1 pF, with 0.18 pF of varactor and 0.02 pF of pump drain makes 0.3 pF
+* No ripple capacitor: the proportional varactors and the pump already put about 0.6 pF on vprop, which
+* with 20 kOhm sets the ripple pole near 13 MHz, over five times the crossover.
+XRp1 vprop rp1 vss sky130_fd_pr__res_high_po w=0.69 l=20.12 $ 10 kOhm segment, matched to the bias V/R resistor
+XRp2 rp1 vref vss sky130_fd_pr__res_high_po w=0.69 l=20.12 $ Rp = 20 kOhm
 
 * integral path
 XCi vint vss sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6 $ 15 pF

@@ -1,32 +1,61 @@
-* Proportional charge pump, 100 uA
+* Proportional charge pump, 250 uA
 .subckt pump_prop up upb dn dnb out ib_cp en vdd vss
 
 * enable
 Xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, static
 Xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter, static
-Xoffn ib_cp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the reference gate, sinks the 25 uA from bias
+Xoffn ib_cp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the reference gate, sinks the 31 uA from bias
 Xoffa amp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the amplifier output low so vbp rises
 Xoffp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds every pfet source off
 
+* switch drivers
+* Each switch gate has its own two-stage driver gated by en, so the PFD only sees small gate inputs and
+* no switch moves while the pump is disabled. Both polarities pass a nand or nor and an inverter, so up
+* and upb, dn and dnb reach the switches with equal delay.
+Xua1 ua up vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nand(up, en)
+Xua2 ua en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xua3 ua up uax vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked pair, sized with Xub1 for equal edges
+Xua4 uax en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xub1 ubx upb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nor(upb, enb), stacked pfets
+Xub2 ub enb ubx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xub3 ub upb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xub4 ub enb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xun1 gun ua vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ gun = up and en, 20 ps edges on about 35 fF of switch gates
+Xun2 gun ua vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+Xup1 gup ub vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ gup = not (up and en)
+Xup2 gup ub vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+Xda1 da dn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the same for dn
+Xda2 da en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xda3 da dn dax vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xda4 dax en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdb1 dbx dnb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xdb2 db enb dbx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xdb3 db dnb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xdb4 db enb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xdn1 gdn da vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ gdn = dn and en
+Xdn2 gdn da vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+Xdp1 gdp db vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ gdp = not (dn and en)
+Xdp2 gdp db vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+
 * reference input, low-voltage cascode mirror
-Xnci ib_cp vcn nci vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ same as the stack cascodes
-Xnsi nci ib_cp vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ unit sink, 1 uA per square for a low Vdsat
+Xnci ib_cp vcn nci vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=15.87 ps=21.16 $ same as the stack cascodes
+Xnsi nci ib_cp vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=5 ad=4.35 as=5.22 pd=31.74 ps=37.74 $ unit sink, 1 uA per square for a low Vdsat
 
 * cascode gate biases
 Xbcn vcn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the vcp branch current, so vcn never waits for the replica loop
 Xdcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow diode sets vcn about 0.2 V above the cascode Vgs
-Xbcp vcp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of the nfet unit, about 6 uA
+Xbcp vcp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a fifth of the nfet unit, about 6 uA
 Xdcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow diode sets vcp about 0.2 V below the cascode gate
 
 * pfet gate driven from the replica amplifier
 Xgx vbp amp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ transconductor, about 6 uA at mid swing
-Xdx vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of the pfet unit
+Xdx vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a fifth of the pfet unit
 
-* replica stack at a quarter of Ip
-Xrps rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ pfet unit, 0.5 uA per square for a low Vdsat
-Xrpc rep vcp rps vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ pfet cascode unit
-Xrnc rep vcn rns vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ nfet cascode unit
-Xrns rns ib_cp vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ nfet unit
+* replica stack at an eighth of Ip
+Xrps rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=5 ad=4.35 as=5.22 pd=31.74 ps=37.74 $ pfet unit, 0.5 uA per square for a low Vdsat
+Xrpc rep vcp rps vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=5 ad=4.35 as=5.22 pd=31.74 ps=37.74 $ pfet cascode unit
+Xrnc rep vcn rns vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=15.87 ps=21.16 $ nfet cascode unit
+Xrns rns ib_cp vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=5 ad=4.35 as=5.22 pd=31.74 ps=37.74 $ nfet unit
 XRrep rep vx vss sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kOhm, lowers the replica node pole, no current at balance
 
 * replica amplifier
@@ -39,33 +68,35 @@ Xl2 amp ad vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps
 Xat at ib_cp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail about 0.5 uA, low gm for a slow loop
 XCc amp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF dominant pole, loop crossover near 3 MHz
 
-* output stacks
-Xps pm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ 4 pfet units, Ip = 100 uA
-Xpc pu vcp pm vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ 4 pfet cascode units
-Xnc pd vcn nm vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 4 nfet cascode units
-Xns nm ib_cp vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ 4 nfet units, Ip = 100 uA
+* output stacks, eight units each
+Xps pm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.2 $ Ip = 250 uA
+Xpc pu vcp pm vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.2
+Xnc pd vcn nm vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=125.8 ps=136.3
+Xns nm ib_cp vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.2 $ Ip = 250 uA
 
-* output switches
-Xsun pu up out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries the up current at the low end, 4 x the integral pump
-Xsup pu upb out vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ carries the up current at the high end of the window
-Xsdn out dn pd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries the down current at the low end
-Xsdp out dnb pd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ carries the down current at the high end
+* output switches, out on the inner diffusions
+* The switches stay small, about 0.1 V across at 250 uA, because their junctions and overlaps sit on vprop
+* and their gates set the drivers' edges.
+Xsun pu gun out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries the up current at the low end of the window
+Xsup pu gup out vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ carries the up current at the high end
+Xsdn out gdn pd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries the down current at the low end
+Xsdp out gdp pd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ carries the down current at the high end
 
 * steering to the park node while off
-* Off currents keep flowing into park, a mid-supply node, so pu and pd stay near out and little charge is
-* shared onto out at turn-on.
-Xkun pu upb park vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches Xsun
-Xkup pu up park vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches Xsup
-Xkdn park dnb pd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches Xsdn
-Xkdp park dn pd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches Xsdp
+* Off currents keep flowing into park, which sits at vref's share of vdd where vprop rests in lock, so pu
+* and pd start each pulse near out and share little charge with it.
+Xkun pu gup park vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches Xsun
+Xkup pu gun park vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches Xsup
+Xkdn park gdp pd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches Xsdn
+Xkdp park gdn pd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches Xsdp
 
 * mid-supply references
 XRx1 vdd vx vss sky130_fd_pr__res_high_po w=0.35 l=49.2 $ 50 kOhm
 XRx2 vx xb vss sky130_fd_pr__res_high_po w=0.35 l=49.2 $ 50 kOhm, stiff enough that rep cannot drag vx out of the pair's range
 Xxs xb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 9 uA, drop under 1 mV
 XCx vx vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF filter
-XRk1 vdd park vss sky130_fd_pr__res_high_po w=0.35 l=39.2 $ 40 kOhm
-XRk2 park kb vss sky130_fd_pr__res_high_po w=0.35 l=39.2 $ 40 kOhm
-Xks kb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 22 uA, drop under 2 mV
-XCk park vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF holds park through one-sided pulses
+XRk1 vdd park vss sky130_fd_pr__res_high_po w=0.69 l=21.05 $ 10.45 kOhm, 13 to 12 against XRk2 like vref in the bias string
+XRk2 park kb vss sky130_fd_pr__res_high_po w=0.69 l=19.38 $ 9.65 kOhm
+Xks kb en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 90 uA, drop under 2 mV
+XCk park vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, so a 300 ps one-sided pulse moves park by under 20 mV
 .ends pump_prop

@@ -41,7 +41,7 @@ xpump_b 0 high high 0 out_b ${ref/ib_/}_b en vdd 0 $block
 * the other references into diodes like their consumers
 EOT
 for side in a b; do
-  for output in vco buf cpp cpi; do
+  for output in vco buf quad cpp cpi; do
     [ "ib_$output" = "$ref" ] && continue
     echo "xload_${output}_$side ${output}_$side ${output}_$side 0 0 $diode" >> "$dir/window.cir"
   done
