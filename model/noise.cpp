@@ -116,6 +116,8 @@ std::map<std::string, double> read_noise_figures(const std::string& path) {
   int number = 0;
   while (std::getline(file, line)) {
     ++number;
+    // a last line without its newline was cut short, and its number may be too
+    if (file.eof()) throw NoiseError(path + ":" + std::to_string(number) + ": truncated (no newline at the end)");
     const std::string where = path + ":" + std::to_string(number);
     const std::size_t first = line.find_first_not_of(" \t\r");
     if (first == std::string::npos || line[first] == '#') continue;
@@ -163,6 +165,8 @@ NoiseSources noise_from_figures(const std::map<std::string, double>& figures) {
   sources.vco_f2 = required(figures, "vco_sphi_f2_rad2_hz");
   sources.vco_f3 = required(figures, "vco_sphi_f3_rad2_hz2");
   if (sources.vco_f2 < 0 || sources.vco_f3 < 0) throw NoiseError("negative VCO phase noise");
+  sources.vco_bias = spectrum_from_figures(figures, "vco_bias_a2_per_hz");
+  sources.vco_push = required(figures, "vco_push_hz_per_a");
   sources.pump_prop_on = spectrum_from_figures(figures, "pump_prop_on_a2_per_hz");
   sources.pump_int_on = spectrum_from_figures(figures, "pump_int_on_a2_per_hz");
   sources.filter_prop = spectrum_from_figures(figures, "filter_prop_a2_per_hz");
@@ -220,7 +224,7 @@ JitterEstimate estimate_jitter(const LoopParams& loop, const NoiseSources& sourc
 
   JitterEstimate result;
   PhaseNoiseTable& out = result.table;
-  out.sources = {"vco", "pump_prop", "pump_int", "filter_prop", "filter_int", "varactor_prop", "varactor_int",
+  out.sources = {"vco", "vco_bias", "pump_prop", "pump_int", "filter_prop", "filter_int", "varactor_prop", "varactor_int",
                  "pfd", "divider", "limiter"};
   out.sphi.assign(out.sources.size(), {});
 
@@ -245,6 +249,7 @@ JitterEstimate estimate_jitter(const LoopParams& loop, const NoiseSources& sourc
 
     const double values[] = {
         (sources.vco_f2 / (hz * hz) + sources.vco_f3 / (hz * hz * hz)) * error,
+        sources.vco_bias.at(hz) * std::pow(sources.vco_push / hz, 2) * error,
         gated(sources.pump_prop_on, hz) * std::norm(zprop * vco_prop) * error,
         gated(sources.pump_int_on, hz) * std::norm(zint * vco_int) * error,
         sources.filter_prop.at(hz) * std::norm(zprop * vco_prop) * error,
@@ -353,7 +358,7 @@ double VcoPhaseNoise::pn_dbc(double hz) const {
 }
 
 VcoPhaseNoise vco_phase_noise(const std::vector<IsfSample>& isf, const std::vector<BiasPoint>& points,
-                              double flicker_hz) {
+                              double flicker_hz, const std::vector<std::string>& exclude) {
   if (isf.size() < 2) throw NoiseError("the impulse sensitivity needs two or more kicks");
   if (points.size() < 4) throw NoiseError("four or more bias points are needed across the cycle");
   if (!(flicker_hz > 0)) throw NoiseError("flicker frequency must be positive");
@@ -370,6 +375,9 @@ VcoPhaseNoise vco_phase_noise(const std::vector<IsfSample>& isf, const std::vect
     white += h * h * point.white_a2_per_hz;
     for (const auto& [device, density] : point.flicker) {
       if (density < 0) throw NoiseError("negative flicker noise of " + device);
+      bool excluded = false;
+      for (const std::string& prefix : exclude) excluded = excluded || device.compare(0, prefix.size(), prefix) == 0;
+      if (excluded) continue;
       device_dc[device] += h * std::sqrt(density);
     }
   }

@@ -26,11 +26,14 @@ struct Spectrum {
 std::map<std::string, double> read_noise_figures(const std::string& path);
 
 // noise.txt: every source the bench measured, each a spectrum named
-// NAME_f<hz> (for example pump_prop_on_a2_per_hz_f100000), and the free-running
-// VCO as vco_sphi_f2_rad2_hz / f^2 + vco_sphi_f3_rad2_hz2 / f^3
+// NAME_f<hz> (for example pump_prop_on_a2_per_hz_f100000), the free-running
+// VCO as vco_sphi_f2_rad2_hz / f^2 + vco_sphi_f3_rad2_hz2 / f^3, and the tail's
+// reference noise with its frequency pushing (vco_push_hz_per_a)
 struct NoiseSources {
   double vco_f2 = 0;  // rad^2 Hz
   double vco_f3 = 0;  // rad^2 Hz^2
+  Spectrum vco_bias;       // A^2/Hz into the tail's reference node ib_vco
+  double vco_push = 0;     // Hz/A, frequency against current into ib_vco
   Spectrum pump_prop_on;   // A^2/Hz into vprop while both switches conduct
   Spectrum pump_int_on;    // A^2/Hz into vint, same
   Spectrum filter_prop;    // A^2/Hz into vprop from Rp and vref
@@ -131,8 +134,10 @@ struct VcoPhaseNoise {
 };
 
 // Bias points must cover one cycle. Each device's flicker is taken as one
-// source whose transfer keeps its sign over the cycle.
+// source whose transfer keeps its sign over the cycle. Devices whose names
+// start with an excluded prefix are left to another path (the tail's
+// reference, whose noise steers between the two sides and acts by pushing).
 VcoPhaseNoise vco_phase_noise(const std::vector<IsfSample>& isf, const std::vector<BiasPoint>& points,
-                              double flicker_hz);
+                              double flicker_hz, const std::vector<std::string>& exclude = {});
 
 }  // namespace girmodel

@@ -3,6 +3,7 @@
 #include "noise.hpp"
 #include "raw.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -22,10 +23,14 @@ const char* usage_text =
     "  isf      --raw ISF.raw --kicks FILE --charge Q\n"
     "           one line a kick: phase_rad rad_per_pc\n"
     "  vco      --raw ISF.raw --kicks FILE --charge Q --points FILE --noise-dir DIR --sense-ohm R\n"
-    "           --flicker-hz F\n"
+    "           --flicker-hz F [--exclude DEVICE_PREFIX ...]\n"
     "           reads DIR/point_<index>_carrier.raw and DIR/point_<index>_flicker.raw\n"
-    "  spectrum --raw NOISE.raw --name NAME [--vector V] [--scale S] --freq F [--freq F ...]\n"
-    "           NAME_f<hz> = S * V(f)^2 (V defaults to onoise_spectrum)\n"
+    "  spectrum --raw NOISE.raw [--minus NOISE.raw] --name NAME [--vector V] [--scale S] --freq F ...\n"
+    "           NAME_f<hz> = S * V(f)^2 (V defaults to onoise_spectrum), less the other run's\n"
+    "  timing   --raw NOISE.raw --name NAME --slope V_PER_S (--edge-hz F --gain-hz F | --carrier-hz F)\n"
+    "           [--stages K] --freq F ...\n"
+    "           edge timing noise in s^2/Hz from output noise over gain and input slope, or from\n"
+    "           the input-referred noise at the carrier\n"
     "  jitter   --params FILE --noise FILE [--table CSV]\n"
     "Only 'name = number' lines go to stdout. The jitter is an estimate from simulated\n"
     "sensitivities and device noise, and the reference's own noise is not among its sources.\n";
@@ -174,6 +179,7 @@ Figures vco(Arguments& args) {
   const std::string noise_dir = args.required("noise-dir");
   const double sense = args.number("sense-ohm");
   const double flicker_hz = args.number("flicker-hz");
+  const auto exclude = args.all("exclude");
   args.finish();
 
   const auto& time = raw.get("time");
@@ -199,19 +205,21 @@ Figures vco(Arguments& args) {
     girmodel::BiasPoint point;
     point.phase = phase;
     point.white_a2_per_hz = std::pow(noise_value(carrier, "onoise_spectrum") / sense, 2);
-    const std::string head = "onoise_", tail = "_1overf";
+    // ngspice writes onoise_<device>_1overf, and dots for the underscores in a raw file
+    const std::size_t head = 7, tail = 7;
     for (const std::string& name : flicker.names) {
-      if (name.size() <= head.size() + tail.size() || name.compare(0, head.size(), head) != 0 ||
-          name.compare(name.size() - tail.size(), tail.size(), tail) != 0)
+      if (name.size() <= head + tail || (name.compare(0, head, "onoise_") != 0 && name.compare(0, head, "onoise.") != 0))
         continue;
-      const std::string device = name.substr(head.size(), name.size() - head.size() - tail.size());
+      const std::string end = name.substr(name.size() - tail);
+      if (end != "_1overf" && end != ".1overf") continue;
+      const std::string device = name.substr(head, name.size() - head - tail);
       point.flicker[device] = std::pow(noise_value(flicker, name) / sense, 2);
     }
     if (point.flicker.empty()) throw girmodel::NoiseError(stem + "_flicker.raw has no device flicker vectors");
     bias.push_back(point);
   }
 
-  const auto pn = girmodel::vco_phase_noise(isf, bias, flicker_hz);
+  const auto pn = girmodel::vco_phase_noise(isf, bias, flicker_hz, exclude);
   double peak = 0;
   for (const auto& s : isf) peak = std::max(peak, std::fabs(s.rad_per_c));
   return {{"vco_freq_hz", 1 / cycle.period},
@@ -228,22 +236,23 @@ Figures vco(Arguments& args) {
           {"vco_pn_10mhz_dbc", pn.pn_dbc(1e7)}};
 }
 
-Figures spectrum(Arguments& args) {
-  const meas::Raw raw = meas::read_raw(args.required("raw"), "Noise");
-  const std::string name = args.required("name");
-  const std::string vector = args.optional("vector", "onoise_spectrum");
-  const double scale = parse_number(args.optional("scale", "1"));
-  const auto freqs = args.all("freq");
-  args.finish();
-  if (freqs.size() < 2) throw Usage("give two or more --freq");
+// squared noise density of one vector, as a spectrum over the sweep
+girmodel::Spectrum density(const meas::Raw& raw, const std::string& vector) {
   girmodel::Spectrum table;
   table.freq_hz = raw.get("frequency");
-  for (double value : raw.get(vector)) table.density.push_back(scale * value * value);
+  for (double value : raw.get(vector)) table.density.push_back(value * value);
+  if (table.freq_hz.size() < 2) throw girmodel::NoiseError(raw.path + ": fewer than two frequencies");
+  return table;
+}
+
+Figures tabulate(const girmodel::Spectrum& table, const std::string& name, const std::vector<std::string>& freqs,
+                 const std::string& origin) {
+  if (freqs.size() < 2) throw Usage("give two or more --freq");
   Figures figures;
   for (const auto& text : freqs) {
     const double hz = parse_number(text);
     if (hz < table.freq_hz.front() * 0.999 || hz > table.freq_hz.back() * 1.001)
-      throw girmodel::NoiseError(raw.path + ": " + text + " Hz lies outside the sweep");
+      throw girmodel::NoiseError(origin + ": " + text + " Hz lies outside the sweep");
     char key[64];
     std::snprintf(key, sizeof key, "_f%.0f", hz);
     figures.emplace_back(name + key, table.at(hz));
@@ -251,6 +260,75 @@ Figures spectrum(Arguments& args) {
   return figures;
 }
 
+Figures spectrum(Arguments& args) {
+  const meas::Raw raw = meas::read_raw(args.required("raw"), "Noise");
+  const std::string minus = args.optional("minus", "");
+  const std::string name = args.required("name");
+  const std::string vector = args.optional("vector", "onoise_spectrum");
+  const double scale = parse_number(args.optional("scale", "1"));
+  const auto freqs = args.all("freq");
+  args.finish();
+  girmodel::Spectrum table = density(raw, vector);
+  if (!minus.empty()) {
+    const girmodel::Spectrum other = density(meas::read_raw(minus, "Noise"), vector);
+    if (other.freq_hz != table.freq_hz) throw girmodel::NoiseError(minus + ": another frequency sweep");
+    for (std::size_t k = 0; k < table.density.size(); ++k)
+      table.density[k] = std::max(0.0, table.density[k] - other.density[k]);
+  }
+  for (double& value : table.density) value *= scale;
+  return tabulate(table, name, freqs, raw.path);
+}
+
+// Edge timing noise of a DC-coupled stage at its switching point: output noise
+// over the gain at gain-hz and the input slope. Noise slower than half the edge
+// rate moves the edges as it is, and the rest aliases onto a flat floor of
+// 2 sigma^2 / edge-hz.
+// A sine-driven, AC-coupled path (--carrier-hz) is judged by its input-referred
+// noise at the carrier instead, which gives 2 S_in / slope^2 at every offset.
+Figures timing(Arguments& args) {
+  const meas::Raw raw = meas::read_raw(args.required("raw"), "Noise");
+  const std::string name = args.required("name");
+  const double slope = args.number("slope");
+  const std::string carrier = args.optional("carrier-hz", "");
+  const double stages = parse_number(args.optional("stages", "1"));
+  const auto freqs = args.all("freq");
+  if (!(slope > 0) || !(stages > 0)) throw Usage("slope and stages must be positive");
+  const girmodel::Spectrum out = density(raw, "onoise_spectrum");
+  const girmodel::Spectrum in = density(raw, "inoise_spectrum");
+  const std::string stem = name.substr(0, name.find("_s2_per_hz"));
+
+  if (!carrier.empty()) {
+    args.finish();
+    const double hz = parse_number(carrier);
+    const double floor = stages * 2 * in.at(hz) / (slope * slope);
+    if (!std::isfinite(floor)) throw girmodel::NoiseError(raw.path + ": no input-referred noise at the carrier");
+    girmodel::Spectrum table{{1, 1e12}, {floor, floor}};
+    Figures figures = tabulate(table, name, freqs, raw.path);
+    figures.emplace_back(stem + "_input_v_per_rthz", std::sqrt(in.at(hz)));
+    return figures;
+  }
+
+  const double edge_hz = args.number("edge-hz");
+  const double gain_hz = args.number("gain-hz");
+  args.finish();
+  if (!(edge_hz > 0)) throw Usage("the edge rate must be positive");
+  const double gain2 = out.at(gain_hz) / in.at(gain_hz);
+  if (!(gain2 > 0) || !std::isfinite(gain2)) throw girmodel::NoiseError(raw.path + ": no gain at --gain-hz");
+  const double scale = stages / (gain2 * slope * slope);
+
+  double variance = 0;
+  for (std::size_t k = 1; k < out.freq_hz.size(); ++k) {
+    const double low = std::max(out.freq_hz[k - 1], edge_hz / 2), high = out.freq_hz[k];
+    if (high <= low) continue;
+    variance += 0.5 * (out.at(low) + out.at(high)) * (high - low);
+  }
+  const double floor = 2 * variance / edge_hz;
+  girmodel::Spectrum table = out;
+  for (double& value : table.density) value = scale * (value + floor);
+  Figures figures = tabulate(table, name, freqs, raw.path);
+  figures.emplace_back(stem + "_rms_fs", std::sqrt(scale * variance) * 1e15);
+  return figures;
+}
 Figures jitter(Arguments& args) {
   const auto loop = girmodel::read_loop_params(args.required("params"));
   const auto sources = girmodel::read_noise(args.required("noise"));
@@ -270,7 +348,7 @@ int main(int argc, char** argv) {
   try {
     Arguments args(argc, argv);
     const std::map<std::string, Figures (*)(Arguments&)> commands{
-        {"points", points}, {"isf", isf}, {"vco", vco}, {"spectrum", spectrum}, {"jitter", jitter}};
+        {"points", points}, {"isf", isf}, {"vco", vco}, {"spectrum", spectrum}, {"timing", timing}, {"jitter", jitter}};
     const auto command = commands.find(args.command);
     if (command == commands.end()) throw Usage("unknown command '" + args.command + "'");
     const Figures figures = command->second(args);
