@@ -86,6 +86,9 @@ class ChargeTable {
   double prop_slope() const;
   double integral_slope() const;
 
+  double low_phase() const { return rows_.front()[0]; }
+  double high_phase() const { return rows_.back()[0]; }
+
   ChargeTable negated() const;
   static ChargeTable ideal(double ip, double ii);
 

@@ -26,9 +26,20 @@ bool Controls::operator==(const Controls& other) const {
 }
 
 #ifdef GIRMODEL_HAVE_CTRL
+// A Verilated model's scopes unregister through the thread's current context,
+// which is the last one evaluated, so each port makes its own context current
+// before it goes. Without this, two models alive at once deadlock on exit.
 struct Loop::RtlPort {
   VerilatedContext context;
   Vctrl top{&context, "ctrl"};
+  void eval() {
+    Verilated::threadContextp(&context);
+    top.eval();
+  }
+  ~RtlPort() {
+    Verilated::threadContextp(&context);
+    top.final();
+  }
 };
 bool Loop::rtl_available() { return true; }
 #else
@@ -55,11 +66,7 @@ Loop::Loop(const Params& params, const BandCurves& bands, const ChargeTable& cha
   jitter_random_.seed(1);
 }
 
-Loop::~Loop() {
-#ifdef GIRMODEL_HAVE_CTRL
-  if (rtl_port_) rtl_port_->top.final();
-#endif
-}
+Loop::~Loop() = default;
 
 // control
 
@@ -77,7 +84,7 @@ void Loop::use_rtl(bool on) {
     top.reg_addr = 0;
     top.reg_wdata = 0;
     top.cmp = 0;
-    top.eval();
+    rtl_port_->eval();
     rst_n_ = false;
     clk_ref_ = false;
     take_outputs();
@@ -97,7 +104,7 @@ void Loop::release_reset() {
   rst_n_ = true;
 #ifdef GIRMODEL_HAVE_CTRL
   rtl_port_->top.rst_n = 1;
-  rtl_port_->top.eval();
+  rtl_port_->eval();
   take_outputs();
 #endif
 }
@@ -107,7 +114,7 @@ void Loop::assert_reset() {
   rst_n_ = false;
 #ifdef GIRMODEL_HAVE_CTRL
   rtl_port_->top.rst_n = 0;
-  rtl_port_->top.eval();
+  rtl_port_->eval();
   take_outputs();
 #endif
 }
@@ -253,13 +260,13 @@ void Loop::clock_ctrl_ref(bool level) {
     } else if (read_pending_) {
       top.reg_addr = register_address_;
     }
-    top.eval();
+    rtl_port_->eval();
   }
   top.clk_ref = level;
-  top.eval();
+  rtl_port_->eval();
   if (level && write_pending_) {
     top.reg_write = 0;
-    top.eval();
+    rtl_port_->eval();
     write_pending_ = false;
   }
   take_outputs();
@@ -271,7 +278,7 @@ void Loop::clock_ctrl_div(bool level) {
   if (!rtl_) return;
 #ifdef GIRMODEL_HAVE_CTRL
   rtl_port_->top.clk_div = level;
-  rtl_port_->top.eval();
+  rtl_port_->eval();
   take_outputs();
 #else
   (void)level;
@@ -299,7 +306,7 @@ void Loop::take_outputs() {
   // The comparator resolves on the rising cmp_clk, long before ctrl samples it.
   if (!was_clocked && controls_.cmp_clk) {
     top.cmp = comparator_ ? comparator_(controls_.dac, controls_.swap, controls_.mon_sel) : 0;
-    top.eval();
+    rtl_port_->eval();
   }
   note_controls();
 #endif
@@ -518,13 +525,13 @@ void Loop::advance(double until) {
 
 double Loop::next_pump_end() const {
   double end = INFINITY;
-  if (prop_.rate != 0) end = std::min(end, prop_.end);
-  if (int_.rate != 0) end = std::min(end, int_.end);
+  if (prop_.rate != 0 && !prop_.open) end = std::min(end, prop_.end);
+  if (int_.rate != 0 && !int_.open) end = std::min(end, int_.end);
   return end;
 }
 
 void Loop::settle_pump(Pump& pump) {
-  if (pump.rate != 0 && pump.end <= time_) {
+  if (pump.rate != 0 && !pump.open && pump.end <= time_) {
     pump.owed = 0;
     pump.rate = 0;
   }
@@ -533,24 +540,46 @@ void Loop::settle_pump(Pump& pump) {
 void Loop::stop_pumps() {
   prop_.owed = prop_.rate = 0;
   int_.owed = int_.rate = 0;
+  prop_.open = int_.open = false;
 }
 
-// The PFD's net charge for this cycle comes from the table and flows as a
-// pulse of the pump's own current, starting when the cycle's second edge
-// arrives. Pulses that overlap queue up behind each other.
+// A PFD output that is high alone runs its pumps at their own current. When
+// the cycle completes, the table's net charge for its error, less what has
+// flowed, follows as a pulse of the pump current. Past the table's ends the
+// pumps add their full current, since the switching losses that the table
+// holds come with the edges, not with the width.
+double Loop::table_charge(bool proportional, double error) const {
+  auto lookup = [&](double phase) { return proportional ? charge_.prop(phase) : charge_.integral(phase); };
+  const double current = proportional ? prop_.current : int_.current;
+  const double low = charge_.low_phase(), high = charge_.high_phase();
+  if (error > high) return lookup(high) + (lookup(high) >= 0 ? current : -current) * (error - high);
+  if (error < low) return lookup(low) + (lookup(low) <= 0 ? current : -current) * (error - low);
+  return lookup(error);
+}
+
+void Loop::open_pumps(bool up) {
+  if (!controls_.pump_en) return;
+  for (int which = 0; which < 2; ++which) {
+    Pump& pump = which ? int_ : prop_;
+    const double far = table_charge(which == 0, up ? charge_.high_phase() : charge_.low_phase());
+    pump.open = true;
+    pump.rate = far >= 0 ? pump.current : -pump.current;
+  }
+}
+
 void Loop::add_charge(double error) {
   if (!controls_.pump_en) return;
-  auto push = [this](Pump& pump, double charge) {
-    pump.owed += charge;
-    if (pump.owed == 0 || pump.current <= 0) {
-      pump.rate = 0;
-      return;
+  for (int which = 0; which < 2; ++which) {
+    Pump& pump = which ? int_ : prop_;
+    pump.open = false;
+    pump.owed += table_charge(which == 0, error);
+    if (std::fabs(pump.owed) < 1e-22 || pump.current <= 0) {
+      pump.owed = pump.rate = 0;
+      continue;
     }
     pump.rate = pump.owed > 0 ? pump.current : -pump.current;
     pump.end = time_ + std::fabs(pump.owed) / pump.current;
-  };
-  push(prop_, charge_.prop(error));
-  push(int_, charge_.integral(error));
+  }
 }
 
 void Loop::pfd_complete(double when) {
@@ -569,7 +598,10 @@ void Loop::on_reference_edge() {
   if (!resetting_ && !up_) {
     up_ = true;
     up_time_ = when;
-    if (dn_) pfd_complete(when);
+    if (dn_)
+      pfd_complete(when);
+    else
+      open_pumps(true);
   }
   clock_ctrl_ref(!clk_ref_);
 }
@@ -579,7 +611,10 @@ void Loop::on_divided_edge(double when) {
   if (!resetting_ && !dn_) {
     dn_ = true;
     dn_time_ = when;
-    if (up_) pfd_complete(when);
+    if (up_)
+      pfd_complete(when);
+    else
+      open_pumps(false);
   }
 }
 
@@ -598,7 +633,7 @@ void Loop::run_until(double until) {
     settle_pump(int_);
     for (int pump = 0; pump < 2; ++pump) {
       Pump& p = pump ? int_ : prop_;
-      if (p.rate != 0) p.end = time_ + std::fabs(p.owed) / p.current;
+      if (p.rate != 0 && !p.open) p.end = time_ + std::fabs(p.owed) / p.current;
     }
 
     bool handled = false;

@@ -129,6 +129,7 @@ class Loop {
     double owed = 0;     // charge still to deliver, signed
     double rate = 0;     // signed current now flowing
     double end = 0;      // when the owed charge is delivered
+    bool open = false;   // one PFD output alone is high: runs until the cycle completes
   };
   static constexpr int size = 6;  // vprop, vint, prop varactor, int varactor, VCO phase, 1
   using Matrix = std::array<double, size * size>;
@@ -199,7 +200,9 @@ class Loop {
   void on_reference_edge();
   void on_divided_edge(double when);
   void pfd_complete(double when);
+  void open_pumps(bool up);
   void add_charge(double error);
+  double table_charge(bool proportional, double error) const;
   void stop_pumps();
   double next_pump_end() const;
   void settle_pump(Pump& pump);
