@@ -2,6 +2,7 @@
 #include "inputs.hpp"
 #include "loop.hpp"
 #include "measure.hpp"
+#include "noise.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -78,7 +79,6 @@ int run(int argc, char** argv) {
   const bool cold = !flags["no-cold-start"];
   if ((cold || flags["verilated"]) && !girmodel::Loop::rtl_available())
     throw girmodel::Error("this girmodel was built without the Verilated ctrl, so the cold start cannot run");
-  if (values.count("noise")) throw girmodel::Error("this girmodel was built without the noise estimate");
 
   const girmodel::Inputs inputs{girmodel::read_params(values["params"]), girmodel::read_bands(values["bands"]),
                                 girmodel::read_charge(values["charge"])};
@@ -156,6 +156,36 @@ int run(int argc, char** argv) {
     figures.add("lock_time_us", worst * 1e6);
     if (failed < seeds) figures.add("lock_time_mean_us", sum / (seeds - failed) * 1e6);
     figures.add("cold_start_unlocked", failed);
+  }
+
+  // Jitter: each noise source through its own transfer, with the loop as the
+  // linear figures above see it, pump gains from the charge table
+  if (values.count("noise")) {
+    girmodel::LoopParams loop;
+    loop.ip = p.ip_a;
+    loop.ii = p.ii_a;
+    loop.prop_gain = prop_gain;
+    loop.int_gain = int_gain;
+    loop.rp = p.rp_ohm;
+    loop.cprop = p.cprop_f;
+    loop.ci = p.ci_f;
+    loop.kvp = p.kvp_hz_per_v;
+    loop.kvi = p.kvi_hz_per_v;
+    loop.divide_ratio = p.divide_ratio;
+    loop.fref = p.fref_hz;
+    loop.pfd_reset = p.pfd_reset_s;
+    if (p.int_settle_s > 0) {
+      // static gain Ks with a fast gain Kd: Ks (1 + s tau Kd / Ks) / (1 + s tau)
+      loop.kvi = kvi_curve;
+      loop.pz_pole_hz = 1 / (2 * 3.14159265358979323846 * p.int_settle_s);
+      loop.pz_zero_hz = loop.pz_pole_hz * kvi_curve / p.kvi_hz_per_v;
+    }
+    const auto estimate = girmodel::estimate_jitter(loop, girmodel::read_noise(values["noise"]));
+    for (const auto& part : estimate.parts) figures.add("jitter_" + part.name + "_ps", part.jitter_ps);
+    figures.add("jitter_ps", estimate.jitter_ps);
+    std::fprintf(stderr,
+                 "girmodel: jitter_ps is an estimate from simulated sensitivities and device noise, 10 kHz to 40 MHz,"
+                 " without the reference's own noise\n");
   }
 
   figures.print();
