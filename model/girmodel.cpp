@@ -103,7 +103,7 @@ int run(int argc, char** argv) {
     throw girmodel::Error("the pump charge against phase error is not near Ip and Ii (gains " + std::to_string(prop_gain) +
                           ", " + std::to_string(int_gain) + "): wrong units or a swapped sign");
 
-  // linear loop
+  // linear loop, with the static pump currents and then with the table's charge gains
   const auto linear = girmodel::linear_loop(p);
   figures.add("linear_fc_mhz", linear.fc_hz * 1e-6);
   figures.add("linear_fz_mhz", linear.fz_hz * 1e-6);
@@ -112,6 +112,12 @@ int run(int argc, char** argv) {
   figures.add("linear_phase_margin_deg", linear.phase_margin_deg);
   figures.add("linear_bandwidth_mhz", linear.bandwidth_hz * 1e-6);
   figures.add("linear_peaking_db", linear.peaking_db);
+  auto charged = p;
+  charged.ip_a *= prop_gain;
+  charged.ii_a *= int_gain;
+  const auto table = girmodel::linear_loop(charged);
+  figures.add("linear_table_bandwidth_mhz", table.bandwidth_hz * 1e-6);
+  figures.add("linear_table_peaking_db", table.peaking_db);
 
   // event-driven transfer
   if (!flags["no-transfer"]) {

@@ -1,0 +1,128 @@
+// girmodel as the model bench runs it
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <string>
+
+namespace {
+
+int failures = 0;
+const std::string cases = GIRQUAD_CASES;
+const std::string bin = GIRQUAD_BIN;
+
+void report(bool ok, const std::string& name, const std::string& detail = "") {
+  std::printf("%s %s%s%s\n", ok ? "pass" : "FAIL", name.c_str(), detail.empty() ? "" : "  ", detail.c_str());
+  if (!ok) ++failures;
+}
+
+void near(const std::string& name, double got, double want, double tolerance) {
+  char detail[160];
+  std::snprintf(detail, sizeof detail, "got %.6g want %.6g +- %.3g", got, want, tolerance);
+  report(std::isfinite(got) && std::fabs(got - want) <= tolerance, name, detail);
+}
+
+struct Run {
+  int status;
+  std::map<std::string, double> figures;
+  std::string errors;
+};
+
+Run girmodel(const std::string& arguments) {
+  const std::string out = "girmodel_test.out", err = "girmodel_test.err";
+  const std::string command = bin + "/girmodel " + arguments + " > " + out + " 2> " + err;
+  Run run;
+  run.status = std::system(command.c_str());
+  std::ifstream lines(out);
+  std::string name, equals;
+  double value;
+  while (lines >> name >> equals >> value) run.figures[name] = value;
+  std::ifstream errors(err);
+  std::getline(errors, run.errors);
+  std::remove(out.c_str());
+  std::remove(err.c_str());
+  return run;
+}
+
+std::string inputs(const std::string& params = "model_params.txt", const std::string& bands = "model_bands.csv",
+                   const std::string& charge = "model_charge.csv") {
+  return "--params " + cases + "/" + params + " --bands " + cases + "/" + bands + " --charge " + cases + "/" + charge;
+}
+
+double figure(const Run& run, const std::string& name) {
+  const auto found = run.figures.find(name);
+  return found == run.figures.end() ? NAN : found->second;
+}
+
+void planned() {
+  const Run run = girmodel(inputs() + " --step-csv girmodel_step.csv --seeds 2");
+  report(run.status == 0, "planned loop runs", run.errors);
+  near("bandwidth beside the linear loop (MHz)", figure(run, "bandwidth_mhz"), figure(run, "linear_bandwidth_mhz"), 0.1);
+  near("peaking beside the linear loop (dB)", figure(run, "peaking_db"), figure(run, "linear_peaking_db"), 0.2);
+  report(figure(run, "lock_time_us") > 2 && figure(run, "lock_time_us") < 15, "cold start within 15 us",
+         std::to_string(figure(run, "lock_time_us")));
+  report(figure(run, "settle_us") > 0.3 && figure(run, "settle_us") < 8, "settling time",
+         std::to_string(figure(run, "settle_us")));
+  report(run.figures.count("model_step_cpu_s") == 1, "step run's CPU time printed");
+
+  // the model against its own response, then against one cycle moved by 10% of the step
+  std::ifstream file("girmodel_step.csv");
+  std::stringstream text;
+  text << file.rdbuf();
+  std::string csv = text.str();
+  std::ofstream("girmodel_same.csv") << csv;
+  const Run same = girmodel(inputs() + " --no-cold-start --no-transfer --compare girmodel_same.csv");
+  near("mismatch against itself (%)", figure(same, "step_mismatch_pct"), 0, 1e-3);
+
+  std::istringstream rows(csv);
+  std::string line, moved;
+  for (int row = 0; std::getline(rows, line); ++row) {
+    if (row == 40) {
+      const auto comma = line.find(',');
+      char value[64];
+      std::snprintf(value, sizeof value, "%.6f", std::stod(line.substr(comma + 1)) - 25.0);
+      line = line.substr(0, comma + 1) + value;
+    }
+    moved += line + "\n";
+  }
+  std::ofstream("girmodel_moved.csv") << moved;
+  const Run shifted = girmodel(inputs() + " --no-cold-start --no-transfer --compare girmodel_moved.csv");
+  near("one cycle 25 ps off a 250 ps step (%)", figure(shifted, "step_mismatch_pct"), 10, 1e-3);
+
+  std::ofstream("girmodel_cut.csv") << csv.substr(0, csv.size() / 2 - 3);
+  const Run cut = girmodel(inputs() + " --no-cold-start --no-transfer --compare girmodel_cut.csv");
+  report(cut.status != 0 && cut.figures.count("step_mismatch_pct") == 0, "truncated transistor response fails", cut.errors);
+  for (const char* name : {"girmodel_step.csv", "girmodel_same.csv", "girmodel_moved.csv", "girmodel_cut.csv"})
+    std::remove(name);
+}
+
+void refusals() {
+  const std::string quick = " --no-cold-start --no-transfer";
+  for (const char* params : {"model_params_missing.txt", "model_params_garbled.txt", "model_params_truncated.txt"}) {
+    const Run run = girmodel(inputs(params) + quick);
+    report(run.status != 0 && run.figures.empty(), std::string("refuses ") + params, run.errors);
+  }
+  for (const char* bands : {"model_bands_truncated.csv", "model_bands_garbled.csv", "model_bands_short.csv"}) {
+    const Run run = girmodel(inputs("model_params.txt", bands) + quick);
+    report(run.status != 0 && run.figures.empty(), std::string("refuses ") + bands, run.errors);
+  }
+  for (const char* charge : {"model_charge_truncated.csv", "model_charge_garbled.csv", "model_charge_units.csv"}) {
+    const Run run = girmodel(inputs("model_params.txt", "model_bands.csv", charge) + quick);
+    report(run.status != 0 && run.figures.empty(), std::string("refuses ") + charge, run.errors);
+  }
+  const Run noise = girmodel(inputs() + quick + " --noise " + cases + "/noise_garbled.txt");
+  report(noise.status != 0 && noise.figures.empty(), "refuses a garbled noise file", noise.errors);
+  const Run missing = girmodel("--params " + cases + "/model_params.txt" + quick);
+  report(missing.status != 0 && missing.figures.empty(), "refuses a run without band curves", missing.errors);
+}
+
+}  // namespace
+
+int main() {
+  planned();
+  refusals();
+  std::printf("%d failure(s)\n", failures);
+  return failures == 0 ? 0 : 1;
+}
