@@ -22,6 +22,12 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - Kvi at ff was 138 MHz/V, under 150, because the pump window is wider than planned and the curve flattens at its ends. The integral varactor went to 420 um with 4.1 pF of coupling and the fixed MIM to 1.13 pF.
 - With a wide nfet_01v8 bank switch on at ff and -40 °C, ngspice's gmin and source stepping fail. The switches are nfet_01v8_lvt, which converges; the whole VCO still falls back to the slower transient operating point there.
 - Not fixed: the AC-coupled varactor gates settle with a time constant near 270 ns after the tank's swing builds up, because their bias resistors (40 kOhm) face the 4.1 pF coupling capacitors. A VCO fixture at tt read 2491 MHz 10 ns after start and 2505 MHz after 600 ns. The VCO bench measures 4 to 12 ns after its kick, so its absolute frequencies read about 0.6% low (the band and tune rows keep margins of 3% and more). The loop bench presets the gates to their running value, which cut the drift to 0.03% over 300 ns.
+- Measured from a small step inside one transient, the AC-coupled varactors gave the loop only 0.80 to 0.87 of their static gain, with pole-zero pairs near 4 to 5 MHz on the proportional port and at 0.44 and 0.51 MHz on the integral port, inside the 2 MHz crossover. The integral gates recovered through 40 kOhm plus the shared, unbypassed 13.6 kOhm divider, the proportional gates through 40 kOhm. The gates now return to vdd, to a follower or to a stiff divider through 1.2 to 5.8 kOhm, and the slowest tail after a step is 6.5 ns (24 MHz) at tt.
+- The integral port's gain at the lock point was 1.45 times its average over the pump window, because its single C-V step sat at one end of the window. The port is now two sections whose steps lie about 0.7 V apart (nfet_01v8_lvt with its gates at vdd, nfet_01v8 with its gates at vlow, about 0.56 vdd), so the curve is nearly straight across the window. At tt the gain at lock is 0.95 of the window average.
+- The first vlow source, a pfet follower driven from a fixed divider, moved from 1.21 V at -40 °C to 0.72 V at 125 °C, because its Vsg at low current falls steeply with temperature. A diode-connected replica fed from a divider tap now shifts the gate down by the same Vsg. The first replica hung on a 40 kOhm and 100 kOhm divider whose tap it pulled by 0.2 V over temperature; the divider was made four times stiffer.
+- With one proportional section and its gates at vdd, the step-measured Kvp ran from 37 MHz/V at the fast-hot crossing to 63 MHz/V at the slow-cold crossing, because vref sat on the lower edge of the swing-smeared C-V step, where the slope follows threshold and swing. Two staggered sections around vref (gates at vdd and at a 2 kOhm divider at 0.57 vdd) brought the slow-cold value to within 4% of tt, and they load vprop with 0.46 pF instead of 0.53 pF.
+- The tail's Vds less Vdsat was 0.02 V at its lowest point in the cycle at the fast-hot 1.71 V crossing, with the mean 0.1 V higher, because the tail node ripples at twice the oscillation frequency. The tail device went from 720 to 1080 um, which gives 0.06 V at the lowest point.
+- With five settled vint levels for each of the 16 bands, the VCO bench takes about 6 CPU-minutes a corner instead of the planned 3. Each level needs about 18 ns for the gates to settle, and 5 to 6 ps steps are needed for the frequency.
 
 ## Bias and pumps
 - The pump's DC sweep failed Newton at every point under ngspice's hsa compatibility mode (25 to 60 s a corner). The window is now found from a 20 us transient ramp of the output (about 2 s).
@@ -61,3 +67,15 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 
 ## Control logic
 - The frequency check flagged every locked loop in the logic bench's first run. The window bounds were sign-extended by concatenation, which in Verilog is unsigned, so the signed difference was compared as unsigned. The bounds are now cast with `$signed`.
+
+## Noise
+- The first bias-point runs wrote the integrated-noise plot instead of the spectrum, because a swept `noise` leaves ngspice on its second plot. Every swept run now selects `noise1` before it writes.
+- Sweeping the reference buffer's input to find its trip point took minutes with a PFD instance on its output, since every DC point of the TSPC stages went through gmin stepping. The sweep now loads the buffer with 30 fF of MIM for the PFD's input and wire.
+- Output noise over the small-signal gain at the carrier gave 565 fs a edge for the quadrature path, because at its self-biased operating point the chain has a gain of about 2e4 near 200 MHz against 48 at 2.5 GHz. The path is now judged by its input-referred noise at the carrier (59 nV/rtHz on the tank, 22 fs over the band).
+- The bias block's flicker noise read through the impulse sensitivity's average set a flicker corner near 1.9 MHz. That noise reaches the tank as tail current, which steers between the two sides with the sign of the swing, so the constant-sign reading overstated it. The tail's reference is now taken through the VCO's frequency pushing (a step of 5 uA into ib_vco inside one transient) and its own noise at ib_vco, and the bias devices and the tail's input diode are left out of the sensitivity sum.
+- Not fixed (VCO): the tail's reference is unfiltered, so the bias block's noise at ib_vco (about 0.3 nA/rtHz at 10 kHz, mirrored 45 times) moves the VCO by pushing (near -3e11 Hz per A into ib_vco). It is the largest part of the estimate, about 1.0 ps of 1.1 at tt with the 250 uA pump, which misses the 1.2 ps stretch row. An RC low-pass between the tail's diode and its gate (res_high_po and MIM, corner well under the 2 to 4 MHz bandwidth) would remove most of it.
+
+## Loop model
+- The model's first pump delivered each cycle's tabled charge only once both PFD edges had arrived. With the reference dropped, dn stays high and no cycle completes, so the VCO never moved and a dropout looked harmless. A PFD output that is high alone now runs its pumps at their own current, and the table's charge, less what has flowed, follows when the cycle completes.
+- Two Verilated ctrl models alive at once deadlocked on exit. Verilator unregisters a model's scopes through the thread's current context, which was the other model's, already gone. Each model now makes its own context current before it evaluates and before it is destroyed.
+- With a ripple pole far above the loop (0.01 pF on vprop) the model's bandwidth read 5% above the second-order closed form at 2.9 MHz. The proportional charge then acts within the reference cycle, and at fc/fref near 2% the loop's sampling shows. The closed-form test runs at a quarter of the gain (0.73 MHz), where the two agree within 1.2%, and the planned loop (ripple pole at 11 MHz) agrees with the linear one within 0.8%.
