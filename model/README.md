@@ -1,0 +1,53 @@
+# Loop model
+
+The loop model runs the PLL as a sequence of events: reference edges, divided edges (after the divider's delay), PFD resets, the ends of pump pulses and the control logic's clock edges. Between two events the pump currents are constant, so the filter nodes, the varactor states and the VCO phase follow the exact solution of a small linear system, which we get from a matrix exponential. The band curve is taken as linear around the start of each interval. The control logic is `rtl/ctrl.sv` itself, compiled by Verilator into the model, so cold start, band search and lock detection run the real RTL.
+
+The loop is built from each corner's block benches:
+
+- The PFD raises up or down on the first edge and resets `pfd_reset_s` after the second. Edges that arrive during the reset are lost, as in the TSPC circuit.
+- While one PFD output is high alone, both pumps run at their own current (Ip, Ii). When the cycle completes, the net charge that `charge.csv` gives for that phase error, less what has already flowed, follows as a pulse of the pump current. Beyond the table's ±300 ps the pumps add their full current, because the switching losses that the table holds come with the edges and not with the width.
+- The proportional pump drives Rp to vref with the whole vprop capacitance (ripple pole). The integral pump charges Ci, and `hold` ties vint to vmid through about 1 kΩ. vint stops at the compliance limits.
+- The VCO frequency is the band curve at vint (vprop = vref) plus Kvp (vprop - vref). When the VCO bench reports a slow tail (`prop_settle_s`, `int_settle_s`), the port's gain is its dynamic value at once and settles to the static value with that time constant. The static integral gain is the curve's slope, and the proportional port is taken to settle by the same ratio.
+
+`girmodel` checks the curve's slope at the lock point against `kvi_hz_per_v` and refuses a run where they differ by more than a factor of 2, or where the table's charge slope is not within 0.3 to 3 times the pump current (wrong units or a swapped sign).
+
+## girmodel
+
+```
+girmodel --params params.txt --bands bands.csv --charge charge.csv [--noise noise.txt]
+         [--step-ps 250] [--step-csv FILE] [--compare phase.csv] [--seeds 8]
+```
+
+| Figure | How it is made |
+|---|---|
+| `bandwidth_mhz`, `peaking_db` | Loop in lock on `band_lock`, hold low, reference phase modulated by 20 ps. The divided edges are fitted to a sine at the modulation frequency over whole periods, 16 frequencies from 0.1 to 30 MHz, then a golden-section search around the peak and a bisection for the -3 dB point. |
+| `lock_time_us` | Worst of `--seeds` cold starts (reset released, ctrl's band search, acquisition, until `locked`), each with its own start phase. Every clk_div edge that ctrl sees is moved by up to ±100 ps, so edges next to a clk_ref edge land on either side of it (±1 count at each window boundary). An unlocked run counts as the 60 µs horizon and is counted in `cold_start_unlocked`. |
+| `settle_us`, `step_final_ps` | Phase step of `--step-ps` at the reference, pumps enabled with it, from a settled VCO at N·fref. Settled means within `settle_band_ps` (1 ps) of the mean of the last 64 cycles. |
+| `model_step_cpu_s` | CPU time of the step run. |
+| `step_mismatch_pct` | Largest difference of the model's and the transistor's step responses, paired cycle by cycle from the step's edge, in % of the step. |
+| `jitter_ps` and its parts | The noise estimate (`noise.hpp`) with the linear loop and the table's charge gains. It is an estimate from simulated sensitivities and device noise. |
+| `linear_*` | The s-domain dual-path loop: crossover Ip·Rp·Kvp/N, zero Ii·Kvi/(Ci·Ip·Rp·Kvp), ripple pole 1/(Rp·Cprop), the unity-gain frequency, phase margin, bandwidth and peaking. `linear_table_*` repeats the last two with the pumps scaled by the table's charge gains. |
+
+The step CSV (`time_s,phase_error_ps`) has one row for each reference edge, time from the step's edge, error = divided edge minus reference edge at the PFD (positive when the divided clock lags), as `girmeas phase` writes it for the transistor run.
+
+## Using the library
+
+`girmodel_lib` holds the model without a main file. A testbench builds a `girmodel::Loop` from the three inputs and drives it through these calls (`loop.hpp` has the details):
+
+| Call | Effect |
+|---|---|
+| `use_rtl(true)`, `release_reset()`, `assert_reset()` | ctrl drives band, hold and pump_en, rst_n low until released. ctrl ignores register writes for the two clk_ref cycles of its reset synchroniser. |
+| `set_band`, `set_hold`, `set_pump_enable` | Manual control, when ctrl is not used. |
+| `preset_nodes(vprop, vint)`, `align_divider(t)` | Node presets, and the next divided edge at the PFD at time t. |
+| `start_reference(t)`, `set_reference_offset_ppm`, `shift_reference`, `set_reference_modulation`, `drop_reference(from, to)` | Reference edges, a frequency offset on the period, a phase step, sinusoidal phase modulation and dropouts. |
+| `slip(n)` | The divider drops n edges (inserts them when n is negative). |
+| `set_sync_jitter(window, seed)` | Random timing of ctrl's clk_div edges (the PFD keeps the true edge). |
+| `set_bands(curves)` | New band curves in the middle of a run, for a temperature move after lock. |
+| `set_comparator(f)` | The monitor comparator, `cmp = f(dac, swap, mon_sel)`, evaluated on each rising cmp_clk. |
+| `write_register`, `read_register` | The register port, clocked on clk_ref (up to three logic cycles each). |
+| `run_until`, `run_for`, `controls()`, `history()`, `on_logic_clock(f)` | Running, and band, hold, pump_en, locked, lol, cal_done and cal_fail now, at every change, or at every clk_ref edge. |
+| `record_edges(true)`, `ref_edges()`, `div_edges()`, `phase_errors(...)` | Edge times at the PFD and the error per reference cycle. |
+
+## Tests
+
+`tests/test_model_*.cpp` run the model against known answers. With straight band curves and ideal pumps at ζ = 0.71, the bandwidth and peaking agree with the second-order closed form within 1.2% and 0.01 dB, and the step response within 0.7% of the step at every reference cycle. Doubling Ip doubles the crossover (2.001), a swapped pump sign never settles and never reports lock, and a 500 ppm reference offset moves vint by the amount the curve predicts. On the planned values (`tests/cases/model_params.txt`, written by `tests/cases/model_make.py`) the model gives 2.72 MHz and 0.74 dB against 2.70 MHz and 0.74 dB from the linear loop, and ctrl locks from a cold start in 10.1 µs on band 7. Missing, truncated and garbled parameter, band, charge, noise and response files are refused.
