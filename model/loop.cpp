@@ -331,14 +331,18 @@ void Loop::dynamics(Matrix& a) const {
   auto at = [&a](int row, int column) -> double& { return a[row * size + column]; };
   const double tau_p = params_.rp_ohm * params_.cprop_f;
 
+  // Each pump loses its current past its compliance limits.
+  auto delivered = [this](const Pump& pump, double node) {
+    if ((node >= params_.compliance_high_v && pump.rate > 0) || (node <= params_.compliance_low_v && pump.rate < 0)) return 0.0;
+    return pump.rate;
+  };
+
   // vprop: Rp to vref with the proportional pump
   at(0, 0) = -1 / tau_p;
-  at(0, 5) = params_.vref_v / tau_p + prop_.rate / params_.cprop_f;
+  at(0, 5) = params_.vref_v / tau_p + delivered(prop_, state_[0]) / params_.cprop_f;
 
-  // vint: integral pump onto Ci, and the hold gate to vmid; the pump loses its current past compliance
-  double rate = int_.rate;
-  if ((state_[1] >= params_.compliance_high_v && rate > 0) || (state_[1] <= params_.compliance_low_v && rate < 0)) rate = 0;
-  at(1, 5) = rate / params_.ci_f;
+  // vint: integral pump onto Ci, and the hold gate to vmid
+  at(1, 5) = delivered(int_, state_[1]) / params_.ci_f;
   if (controls_.hold) {
     const double tau_h = params_.extra_or("hold_ohm", hold_ohm_default) * params_.ci_f;
     at(1, 1) = -1 / tau_h;
@@ -453,6 +457,7 @@ double Loop::frequency(const State& state) const {
 double Loop::vco_freq() const { return frequency(state_); }
 
 void Loop::clamp_nodes() {
+  state_[0] = std::clamp(state_[0], params_.compliance_low_v, params_.compliance_high_v);
   state_[1] = std::clamp(state_[1], params_.compliance_low_v, params_.compliance_high_v);
   if (params_.int_settle_s <= 0) state_[3] = state_[1];
   if (params_.prop_settle_s <= 0) state_[2] = state_[0];
