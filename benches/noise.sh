@@ -41,6 +41,64 @@ simulate_noise() {
   fi
 }
 
+# one instance of a block, each port on the net of its own name unless mapped (port=net)
+instance() {
+  local name=$1 cell=$2 file=$root/analog/$2.spice port net map
+  shift 2
+  [ -f "$file" ] || fail "no $file"
+  local ports
+  ports=$(awk -v cell="$cell" 'tolower($1) == ".subckt" && $2 == cell { for (k = 3; k <= NF; k++) print $k; exit }' "$file")
+  [ -n "$ports" ] || fail "no subcircuit $cell in $file"
+  printf "%s" "$name"
+  for port in $ports; do
+    net=$port
+    [ "$port" = vss ] && net=0
+    for map in "$@"; do
+      [ "${map%%=*}" = "$port" ] && net=${map#*=}
+    done
+    printf " %s" "$net"
+  done
+  printf " %s\n" "$cell"
+}
+
+# bias block with a kit diode on every reference output that the deck does not use itself
+# Arguments are the outputs in use and any port=net mapping.
+bias_block() {
+  local port used name maps=()
+  for name in "$@"; do [[ $name == *=* ]] && maps+=("$name"); done
+  instance xbias bias "${maps[@]}"
+  for port in $(awk 'tolower($1) == ".subckt" && $2 == "bias" { for (k = 3; k <= NF; k++) print $k; exit }' \
+    "$root/analog/bias.spice"); do
+    case "$port" in ib_*) ;; *) continue ;; esac
+    used=0
+    for name in "$@"; do [ "$name" = "$port" ] && used=1; done
+    [ "$used" = 1 ] || echo "xload_$port $port $port 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+  done
+}
+
+# VCO with its bias, buffer and polyphase filter, band and tuning set from each deck's control
+# The polyphase outputs carry the limiters' AC-coupled inputs, about 10 fF each. The limiters themselves
+# are left out because their edges would set the time step.
+vco_fixture() {
+  echo ".include $root/analog/coil.spice"
+  echo ".include $root/analog/lcvco.spice"
+  echo "vsup vdd 0 $vdd"
+  echo "vaux vdda 0 $vdd"
+  bias_block ib_vco ib_buf en=vdda vdd=vdda
+  echo "vband0 band0 0 0"
+  echo "vband1 band1 0 0"
+  echo "vband2 band2 0 0"
+  echo "vband3 band3 0 0"
+  echo "vint vint 0 0.9"
+  echo "vprop vprop 0 0.9"
+  instance xvco lcvco
+  instance xbuf vco_buffer inp=tp inn=tn outp=bufp outn=bufn vdd=vdda
+  instance xpoly polyphase inp=bufp inn=bufn i=fi q=fq ib=fib qb=fqb vdd=vdda
+  for phase in fi fq fib fqb; do echo "xc$phase $phase 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2"; done
+  echo "ikick tn tp pulse(0 2m 0 20p 20p 50p 1)"
+  echo ".options method=trap reltol=1e-4"
+}
+
 # kicks: 10 ps triangles, each a little later in the cycle than the one before
 awk -v n="$kicks" -v q="$kick_charge" -v t0="$kick_start" -v step="$kick_spacing" 'BEGIN {
   width = 5e-12
@@ -59,9 +117,7 @@ awk -v n="$kicks" -v q="$kick_charge" -v t0="$kick_start" -v step="$kick_spacing
 kick_end=$(awk -v n="$kicks" -v t0="$kick_start" -v step="$kick_spacing" 'BEGIN { printf "%.4e", t0 + n * step + 1e-9 }')
 {
   deck_head "VCO impulse sensitivity from charge kicks"
-  echo ".include $root/analog/coil.spice"
-  echo ".include $root/analog/lcvco.spice"
-  echo ".include $root/benches/vco_fixture.sp"
+  vco_fixture
   echo ".include $dir/noise_kicks.spice"
   echo "ipush 0 ib_vco dc 0"
   echo ".save v(tp) v(tn) v(vmid) v(vref) v(ib_vco)"
@@ -126,15 +182,15 @@ kick_end=$(awk -v n="$kicks" -v t0="$kick_start" -v step="$kick_spacing" 'BEGIN 
   echo "echo figure vint_lock_v = \$vlock"
   echo "alter vint dc = \$vlock"
 
-  # frequency pushing by the tail's reference current, 2 uA either way of its 100 uA
+  # frequency pushing by the tail's reference current, 5 uA either way of its 100 uA
   for side in low high; do
-    if [ "$side" = low ]; then echo "alter ipush dc = -2u"; else echo "alter ipush dc = 2u"; fi
-    echo "tran 5p 13n 0 5p"
+    if [ "$side" = low ]; then echo "alter ipush dc = -5u"; else echo "alter ipush dc = 5u"; fi
+    echo "tran 5p 22n 0 5p"
     echo "let vd = v(tp) - v(tn)"
-    echo "meas tran push_${side}_a when vd=0 rise=6"
-    echo "meas tran push_${side}_b when vd=0 rise=26"
+    echo "meas tran push_${side}_a when vd=0 rise=10"
+    echo "meas tran push_${side}_b when vd=0 rise=50"
     echo "meas tran push_${side}_v avg v(ib_vco) from=push_${side}_a to=push_${side}_b"
-    echo "let value = 20 / (push_${side}_b - push_${side}_a)"
+    echo "let value = 40 / (push_${side}_b - push_${side}_a)"
     echo "echo figure push_${side}_hz = \$&value"
     echo "echo figure push_${side}_v = \$&push_${side}_v"
     echo "destroy all"
@@ -153,9 +209,9 @@ vlock=$(figure vint_lock_v "$lock")
 vmid=$(figure vmid_v "$lock")
 vref=$(figure vref_v "$lock")
 push_hz_per_a=$(awk -v a="$(figure push_low_hz "$lock")" -v b="$(figure push_high_hz "$lock")" \
-  'BEGIN { printf "%.6e", (b - a) / 4e-6 }')
+  'BEGIN { printf "%.6e", (b - a) / 10e-6 }')
 push_ohm=$(awk -v a="$(figure push_low_v "$lock")" -v b="$(figure push_high_v "$lock")" \
-  'BEGIN { printf "%.6e", (b - a) / 4e-6 }')
+  'BEGIN { printf "%.6e", (b - a) / 10e-6 }')
 awk -v z="$push_ohm" 'BEGIN { exit !(z > 0) }' || fail "ib_vco does not rise with the current pushed into it"
 echo "noise_band = $band"
 echo "noise_vint_v = $vlock"
@@ -180,9 +236,7 @@ band_levels() {
 # The varactor gates' noise is read at the first point, where only their bias network matters.
 {
   deck_head "VCO device noise at bias points across the cycle"
-  echo ".include $root/analog/coil.spice"
-  echo ".include $root/analog/lcvco.spice"
-  echo ".include $root/benches/vco_fixture.sp"
+  vco_fixture
   echo ".include $root/benches/noise_tank.sp"
   echo ".param sense_ohm = $sense_ohm"
   echo ".options sparse"
@@ -222,39 +276,6 @@ vco=$("$bin/girnoise" vco --raw "$dir/noise_isf.raw" --kicks "$dir/noise_kicks.t
   --points "$dir/noise_points.txt" --noise-dir "$dir" --sense-ohm "$sense_ohm" --flicker-hz "$flicker_hz" \
   --exclude m.xbias. --exclude m.xvco.xcore.xmd.) ||
   fail "girnoise vco failed"
-
-# one instance of a block, each port on the net of its own name unless mapped (port=net)
-instance() {
-  local name=$1 cell=$2 file=$root/analog/$2.spice port net map
-  shift 2
-  [ -f "$file" ] || fail "no $file"
-  local ports
-  ports=$(awk -v cell="$cell" 'tolower($1) == ".subckt" && $2 == cell { for (k = 3; k <= NF; k++) print $k; exit }' "$file")
-  [ -n "$ports" ] || fail "no subcircuit $cell in $file"
-  printf "%s" "$name"
-  for port in $ports; do
-    net=$port
-    [ "$port" = vss ] && net=0
-    for map in "$@"; do
-      [ "${map%%=*}" = "$port" ] && net=${map#*=}
-    done
-    printf " %s" "$net"
-  done
-  printf " %s\n" "$cell"
-}
-
-# bias block with a kit diode on every reference output that the deck does not use itself
-bias_block() {
-  local port used
-  instance xbias bias
-  for port in $(awk 'tolower($1) == ".subckt" && $2 == "bias" { for (k = 3; k <= NF; k++) print $k; exit }' \
-    "$root/analog/bias.spice"); do
-    case "$port" in ib_*) ;; *) continue ;; esac
-    used=0
-    for name in "$@"; do [ "$name" = "$port" ] && used=1; done
-    [ "$used" = 1 ] || echo "xload_$port $port $port 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-  done
-}
 
 # pumps, loop filter and bias with vprop at vref and vint at the lock point
 # Both switches of both pumps conduct, as in the reset pulse, then neither. The difference is the pumps'

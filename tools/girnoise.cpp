@@ -336,6 +336,9 @@ Figures jitter(Arguments& args) {
   args.finish();
   const auto estimate = girmodel::estimate_jitter(loop, sources);
   if (!table.empty()) girmodel::write_table(table, estimate.table);
+  std::fprintf(stderr,
+               "girnoise: the jitter is an estimate from simulated sensitivities and device noise, 10 kHz to 40 MHz;"
+               " the reference's own noise is excluded\n");
   Figures figures;
   for (const auto& part : estimate.parts) figures.emplace_back("jitter_" + part.name + "_ps", part.jitter_ps);
   figures.emplace_back("jitter_ps", estimate.jitter_ps);

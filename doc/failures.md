@@ -64,6 +64,9 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The first whole-deck lock at tt held 5.2 ps peak to peak, but its error grew from 276 to 373 ps and swung to -458 ps before settling. Two causes were found. The TSPC PFD's operating point with div high left dn asserted from t = 0 until the first reference edge, which pulled vprop down 0.6 V in 7 ns. The loop bench now presets both PFD flip-flops to their reset state. The VCO's AC-coupled varactor gates also drifted the frequency by 0.56% over the first microsecond (see VCO). The bench now presets them to their running value, measured in a first short run with the pumps off.
 - The VCO bench's vint put the whole deck 0.06 to 0.9% off 2.5 GHz, because the deck loads the tank a little differently and the bench reads the frequency before the varactor gates settle. The loop bench refines vint with two more short runs (a step along Kvi, then a secant step) before the locked run.
 - With ngspice's default sparse solver the 1.5 us lock run took 33 minutes at tt with the machine loaded. KLU cut it to 27.
+- The lock deck ran its transient twice. `ngspice -b` runs the deck's `.tran` again after a `.control` block that ends without `quit`, so the 1.5 us lock run (24 to 27 minutes) did the same work twice. The loop decks now end their `.control` block with `quit`.
+- The lock run did not start from a settled VCO. Its `.ic` kick across the tank is solved as an operating point with the coil as a short, which put about 30 mA in the coil at t = 0 and stepped vint by 30 mV and vprop by 134 mV with the pumps detached. The deck now starts the tank with the 100 fC current kick of the VCO bench, holds `pump_en` low for 40 ns while the tank, the varactor gates and vprop settle, and raises it half a reference cycle ahead of the step.
+- The VCO bench's vint put the settled loop deck 0.78% below 2.5 GHz at tt (band 7, vint 0.867 V), because the deck's tank carries the buffer, quadrature generator and divider. One step along Kvi brought it to +612 ppm, and a secant step follows.
 
 ## Control logic
 - The frequency check flagged every locked loop in the logic bench's first run. The window bounds were sign-extended by concatenation, which in Verilog is unsigned, so the signed difference was compared as unsigned. The bounds are now cast with `$signed`.
