@@ -100,9 +100,9 @@ vint=$(awk -v a="$vint_a" -v fa="$hz_a" -v b="$vint_b" -v fb="$hz_b" -v t="$targ
   'BEGIN { if (fb == fa) { print b; exit } v = b + (t - fb) * (b - a) / (fb - a == 0 ? 1 : fb - fa); printf "%.4f", v }')
 awk -v v="$vint" -v d="$vdd" 'BEGIN { exit !(v > 0.1 && v < d - 0.1) }' || fail "lock point vint $vint lies outside the supply"
 
-# settling: 20 ns for the tank to reach its swing, then 25 cycles measured at 200 steps a cycle
-from=20n
-to=30n
+# settling: 12 ns for the tank and the coupling nodes, then 21 cycles measured at 200 steps a cycle
+from=12n
+to=20.5n
 {
   deck "quadrature bench, band $band, vint $vint V" "$band" "$vint" benches/quadrature_path.sp
   echo ".include $root/analog/quadgen.spice"
@@ -123,21 +123,18 @@ meas tran quad_in_i pp in_i from=$from to=$to
 meas tran quad_in_q pp in_q from=$from to=$to
 echo figure in_i_v = \$&quad_in_i
 echo figure in_q_v = \$&quad_in_q
-* the high-pass arms return to vss, so the filter outputs are taken about their own means
-meas tran quad_dc_i avg v(xquad.fi) from=$from to=$to
-meas tran quad_dc_q avg v(xquad.fq) from=$from to=$to
-meas tran quad_dc_ib avg v(xquad.fib) from=$from to=$to
-meas tran quad_dc_qb avg v(xquad.fqb) from=$from to=$to
+* Each limiter sees its pair differentially, so the filter is read the same way: the common mode still
+* drifts as the tank settles, and the high-pass arms sit at vss while the low-pass arms sit at the buffer's.
+let filter_di = v(xquad.fib) - v(xquad.fi)
+let filter_dq = v(xquad.fqb) - v(xquad.fq)
+meas tran quad_dc_i avg filter_di from=$from to=$to
+meas tran quad_dc_q avg filter_dq from=$from to=$to
 echo figure dc_i_v = \$&quad_dc_i
 echo figure dc_q_v = \$&quad_dc_q
-echo figure dc_ib_v = \$&quad_dc_ib
-echo figure dc_qb_v = \$&quad_dc_qb
-let filter_i = v(xquad.fi) - quad_dc_i
-let filter_q = v(xquad.fq) - quad_dc_q
-let filter_ib = v(xquad.fib) - quad_dc_ib
-let filter_qb = v(xquad.fqb) - quad_dc_qb
-let filter_di = filter_ib - filter_i
-let filter_dq = filter_qb - filter_q
+let filter_i = filter_di - quad_dc_i
+let filter_q = filter_dq - quad_dc_q
+let filter_ib = -filter_i
+let filter_qb = -filter_q
 meas tran quad_filter_i pp filter_di from=$from to=$to
 meas tran quad_filter_q pp filter_dq from=$from to=$to
 echo figure filter_i_v = \$&quad_filter_i
@@ -150,7 +147,7 @@ EOF
 simulate quadrature
 raw=$dir/quadrature.raw
 inputs=$(sed -n 's/^figure //p' "$dir/quadrature.log")
-for name in in_i_v in_q_v dc_i_v dc_q_v dc_ib_v dc_qb_v; do figure "$name" "$inputs" > /dev/null; done
+for name in in_i_v in_q_v dc_i_v dc_q_v; do figure "$name" "$inputs" > /dev/null; done
 
 window=(--from "$from" --to "$to")
 freq=$(measure freq "$raw" --p "v(tp)" --n "v(tn)" "${window[@]}")
@@ -175,14 +172,14 @@ level_db=3
   echo ".include $root/benches/quadrature_slope.sp"
   echo ".save v(lowo) v(lowob) v(higho) v(highob)"
   echo ".control"
-  echo "tran 2p 12n 0 2p"
+  echo "tran 2p 9n 0 2p"
   echo "write $dir/quadrature_slope.raw v(lowo) v(lowob) v(higho) v(highob)"
   echo ".endc"
   echo ".end"
 } > "$dir/quadrature_slope.cir"
 simulate quadrature_slope
 levels=$(measure quad "$dir/quadrature_slope.raw" --i "v(lowo)" --q "v(higho)" --ib "v(lowob)" --qb "v(highob)" --vdd "$vdd" \
-  --from 4n --to 12n)
+  --from 4n --to 9n)
 slope=$(awk -v a="$(figure spacing_rise_iq_deg "$levels")" -v b="$(figure spacing_fall_iq_deg "$levels")" \
   -v c="$(figure spacing_rise_qib_deg "$levels")" -v d="$(figure spacing_fall_qib_deg "$levels")" -v db="$level_db" \
   'BEGIN { printf "%.4f", (a + b - c - d) / 4 / db }')
