@@ -197,8 +197,9 @@ LoopParams loop_params_from_figures(const std::map<std::string, double>& figures
   loop.int_gain = optional(figures, "int_gain", 1);
   loop.pz_zero_hz = optional(figures, "pz_zero_hz", 0);
   loop.pz_pole_hz = optional(figures, "pz_pole_hz", 0);
+  loop.prop_pz_zero_hz = optional(figures, "prop_pz_zero_hz", 0);
+  loop.prop_pz_pole_hz = optional(figures, "prop_pz_pole_hz", 0);
   if (!(loop.prop_gain > 0) || !(loop.int_gain > 0)) throw NoiseError("pump gains must be positive");
-  if ((loop.pz_zero_hz > 0) != (loop.pz_pole_hz > 0)) throw NoiseError("a pole-zero pair needs both frequencies");
   return loop;
 }
 
@@ -211,6 +212,8 @@ JitterEstimate estimate_jitter(const LoopParams& loop, const NoiseSources& sourc
     throw NoiseError("loop quantities must all be positive");
   if (!(options.from_hz > 0) || !(options.to_hz > options.from_hz) || options.points_per_decade < 10)
     throw NoiseError("bad integration band");
+  if ((loop.pz_zero_hz > 0) != (loop.pz_pole_hz > 0) || (loop.prop_pz_zero_hz > 0) != (loop.prop_pz_pole_hz > 0))
+    throw NoiseError("a pole-zero pair needs both frequencies");
 
   const double f0 = loop.divide_ratio * loop.fref;
   const double duty = std::min(1.0, loop.pfd_reset * loop.fref);
@@ -234,12 +237,13 @@ JitterEstimate estimate_jitter(const LoopParams& loop, const NoiseSources& sourc
     const double hz = options.from_hz * std::pow(options.to_hz / options.from_hz, static_cast<double>(k) / points);
     const Complex s(0, 2 * pi * hz);
 
-    Complex pz(1, 0);
-    if (loop.pz_zero_hz > 0) pz = (1.0 + s / (2 * pi * loop.pz_zero_hz)) / (1.0 + s / (2 * pi * loop.pz_pole_hz));
+    auto pair = [s](double zero, double pole) {
+      return zero > 0 ? (1.0 + s / (2 * pi * zero)) / (1.0 + s / (2 * pi * pole)) : Complex(1, 0);
+    };
     const Complex zprop = loop.rp / (1.0 + s * loop.rp * loop.cprop);
     const Complex zint = 1.0 / (s * loop.ci);
-    const Complex vco_prop = 2 * pi * loop.kvp * pz / s;  // rad per volt on vprop
-    const Complex vco_int = 2 * pi * loop.kvi * pz / s;
+    const Complex vco_prop = 2 * pi * loop.kvp * pair(loop.prop_pz_zero_hz, loop.prop_pz_pole_hz) / s;  // rad/V
+    const Complex vco_int = 2 * pi * loop.kvi * pair(loop.pz_zero_hz, loop.pz_pole_hz) / s;
     const Complex gain = (loop.ip * loop.prop_gain / (2 * pi) * zprop * vco_prop +
                           loop.ii * loop.int_gain / (2 * pi) * zint * vco_int) /
                          loop.divide_ratio;

@@ -59,7 +59,9 @@ struct LoopParams {
   double divide_ratio = 0;
   double fref = 0;                // Hz
   double pfd_reset = 0;           // s, both pumps on for this long each reference cycle
-  double pz_zero_hz = 0, pz_pole_hz = 0;  // optional pole-zero pair on the VCO's gain, 0 for none
+  // optional pole-zero pairs on each port's gain (an AC-coupled varactor's slow tail), 0 for none
+  double pz_zero_hz = 0, pz_pole_hz = 0;            // integral port
+  double prop_pz_zero_hz = 0, prop_pz_pole_hz = 0;  // proportional port
 };
 
 LoopParams read_loop_params(const std::string& path);

@@ -157,6 +157,33 @@ int main() {
          std::sqrt(2) * part(estimate_jitter(loop, white), "pump_prop"), 1e-9);
   }
 
+  // a pole-zero pair shapes its own port's gain, and a pair that cancels does nothing
+  {
+    NoiseSources sources = silent();
+    sources.varactor_prop = flat(1e-16);
+    sources.varactor_int = flat(1e-16);
+    LoopParams same = loop, slow = loop;
+    same.pz_zero_hz = same.pz_pole_hz = 1e5;
+    slow.pz_zero_hz = 2e5;
+    slow.pz_pole_hz = 1e5;
+    const auto plain = estimate_jitter(loop, sources);
+    near("a cancelling pair changes nothing", part(estimate_jitter(same, sources), "varactor_int"),
+         part(plain, "varactor_int"), 1e-9);
+    const auto tail = estimate_jitter(slow, sources);
+    report(std::fabs(part(tail, "varactor_int") / part(plain, "varactor_int") - 1) > 0.01,
+           "the integral port's pair moves its own source", "");
+    LoopParams prop = loop;
+    prop.prop_pz_zero_hz = 2e5;
+    prop.prop_pz_pole_hz = 1e5;
+    report(std::fabs(part(estimate_jitter(prop, sources), "varactor_prop") / part(plain, "varactor_prop") - 1) > 0.01,
+           "the proportional port's pair moves its own source", "");
+    throws("a pair without its pole fails", [&] {
+      LoopParams half = loop;
+      half.pz_zero_hz = 1e5;
+      estimate_jitter(half, sources);
+    });
+  }
+
   // impulse sensitivity: known jumps read back with their sign and phase
   {
     const double period = 400e-12, charge = 50e-15;
