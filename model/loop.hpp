@@ -1,10 +1,4 @@
-// Event-driven model of the girquad loop, with the control logic inside
-//
-// Reference edges, divided edges, PFD resets, pump pulse ends and logic clock
-// edges are events. Between events the filter nodes, the varactor states and
-// the VCO phase follow the exact solution of the linear filter with constant
-// pump currents, and the band curve is linear around the interval's start.
-// Times are in seconds from the start of the run.
+// Event-driven loop model with the Verilated ctrl inside (times in seconds from the start of the run)
 #pragma once
 
 #include "inputs.hpp"
