@@ -20,6 +20,7 @@ const char* usage =
     "  --step-ps PS        phase step at the reference (default 250)\n"
     "  --step-us US        length of the step run (default 10)\n"
     "  --step-csv FILE     write the step response, time_s,phase_error_ps per reference cycle\n"
+    "  --start-ppm PPM     VCO frequency error at the step, as in the transistor run's preset (default 0)\n"
     "  --compare FILE      transistor response (time,error_ps from girmeas phase): step_mismatch_pct\n"
     "  --noise FILE        noise figures from the noise bench: jitter_ps\n"
     "  --seeds N           cold starts, each with its own start phase and jitter seed (default 8)\n"
@@ -52,7 +53,8 @@ double number(const std::string& option, const std::string& text) {
 int run(int argc, char** argv) {
   std::map<std::string, std::string> values;
   std::map<std::string, bool> flags = {{"verilated", false}, {"no-cold-start", false}, {"no-transfer", false}};
-  const std::vector<std::string> valued = {"params", "bands", "charge", "step-ps", "step-us", "step-csv", "compare", "noise", "seeds"};
+  const std::vector<std::string> valued = {"params", "bands", "charge", "step-ps", "step-us", "step-csv", "compare", "noise", "seeds",
+                                         "start-ppm"};
   for (int k = 1; k < argc; ++k) {
     std::string option = argv[k];
     if (option.rfind("--", 0) != 0) throw Usage("unexpected argument " + option);
@@ -73,6 +75,8 @@ int run(int argc, char** argv) {
   const double step_s = option("step-ps", 250) * 1e-12;
   const double step_run_s = option("step-us", 10) * 1e-6;
   const double seeds = option("seeds", 8);
+  const double start_ppm = option("start-ppm", 0);
+  if (std::fabs(start_ppm) > 1e4) throw Usage("--start-ppm must lie within 1%");
   if (!(step_s > 0)) throw Usage("--step-ps must be positive");
   if (!(step_run_s >= 2e-6)) throw Usage("--step-us must be at least 2");
   if (seeds < 1 || seeds != std::floor(seeds)) throw Usage("--seeds must be a whole number of at least 1");
@@ -127,7 +131,7 @@ int run(int argc, char** argv) {
   }
 
   // phase step
-  const auto step = girmodel::step_response(inputs, step_s, step_run_s);
+  const auto step = girmodel::step_response(inputs, step_s, step_run_s, 1e-12, start_ppm);
   figures.add("settle_us", step.settle_s * 1e6);
   figures.add("settle_band_ps", step.band_s * 1e12);
   figures.add("step_final_ps", step.final_s * 1e12);

@@ -99,12 +99,13 @@ LinearLoop linear_loop(const Params& p) {
 
 // event-driven runs
 
-void start_locked(Loop& loop, const Inputs& inputs, double first_edge, double error_s, bool pumps_on) {
+void start_locked(Loop& loop, const Inputs& inputs, double first_edge, double error_s, bool pumps_on,
+                  double start_ppm) {
   const Params& p = inputs.params;
   loop.set_band(p.band_lock);
   loop.set_hold(false);
   loop.set_pump_enable(false);
-  const double vint = inputs.bands.solve(p.band_lock, p.fref_hz * p.divide_ratio);
+  const double vint = inputs.bands.solve(p.band_lock, p.fref_hz * p.divide_ratio * (1 + start_ppm * 1e-6));
   if (vint < p.compliance_low_v || vint > p.compliance_high_v)
     throw Error("band " + std::to_string(p.band_lock) + " reaches N fref only at vint = " + std::to_string(vint) +
                 " V, outside the compliance window");
@@ -206,7 +207,7 @@ Transfer closed_loop_transfer(const Inputs& inputs) {
   return result;
 }
 
-StepResponse step_response(const Inputs& inputs, double step_s, double duration_s, double band_s) {
+StepResponse step_response(const Inputs& inputs, double step_s, double duration_s, double band_s, double start_ppm) {
   const Params& p = inputs.params;
   const double period = 1 / p.fref_hz;
   const double first = 10e-9;
@@ -214,7 +215,7 @@ StepResponse step_response(const Inputs& inputs, double step_s, double duration_
   const std::clock_t cpu = std::clock();
 
   Loop loop(p, inputs.bands, inputs.charge);
-  start_locked(loop, inputs, first, step_s, true);
+  start_locked(loop, inputs, first, step_s, true, start_ppm);
   loop.record_edges(true);
   loop.run_until(first + duration_s);
   result.samples = phase_errors(loop.ref_edges(), loop.div_edges(), period);

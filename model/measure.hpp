@@ -29,8 +29,10 @@ std::complex<double> linear_open_loop(const Params& params, double freq_hz);
 LinearLoop linear_loop(const Params& params);
 
 // A loop in lock on band_lock, hold low, pumps on, vint preset where the band
-// curve meets N fref, the divided edge on the reference edge at `first_edge`.
-void start_locked(Loop& loop, const Inputs& inputs, double first_edge, double error_s, bool pumps_on);
+// curve meets N fref (times 1 + start_ppm), the divided edge error_s after the
+// reference edge at `first_edge`.
+void start_locked(Loop& loop, const Inputs& inputs, double first_edge, double error_s, bool pumps_on,
+                  double start_ppm = 0);
 
 // Closed-loop response to small sinusoidal phase modulation of the reference.
 std::complex<double> closed_loop_response(const Inputs& inputs, double freq_hz, double amplitude_s = 20e-12);
@@ -50,7 +52,8 @@ struct StepResponse {
   double band_s;
   double cpu_s;
 };
-StepResponse step_response(const Inputs& inputs, double step_s, double duration_s, double band_s = 1e-12);
+StepResponse step_response(const Inputs& inputs, double step_s, double duration_s, double band_s = 1e-12,
+                           double start_ppm = 0);
 
 // Cold start through ctrl: reset, band search, acquisition, until locked, with
 // synchroniser jitter. Returns the time from reset release, or a negative value
