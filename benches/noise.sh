@@ -76,6 +76,16 @@ bias_block() {
   done
 }
 
+# the varactor gates of one port, as nodes of the whole VCO (xvco.INSTANCE.GATE)
+# A varactor is a MOS device with drain and source on the port, and its gate is the second node.
+varactor_gates() {
+  local cell=$1 port=$2 inst
+  inst=$(awk -v cell="$cell" '$NF == cell && tolower($1) ~ /^x/ { print $1; exit }' "$root/analog/lcvco.spice")
+  [ -n "$inst" ] || fail "no $cell instance in analog/lcvco.spice"
+  awk -v port="$port" -v inst="$inst" 'tolower($1) ~ /^x/ && $2 == port && $4 == port && $6 ~ /fet/ {
+    print "xvco." inst "." $3 }' "$root/analog/$cell.spice"
+}
+
 # VCO with its bias, buffer and polyphase filter, band and tuning set from each deck's control
 # The polyphase outputs carry the limiters' AC-coupled inputs, about 10 fF each. The limiters themselves
 # are left out because their edges would set the time step.
@@ -231,6 +241,10 @@ band_levels() {
   done
 }
 
+mapfile -t prop_gates < <(varactor_gates vco_varprop vprop)
+mapfile -t int_gates < <(varactor_gates vco_varint vint)
+[ "${#prop_gates[@]}" -ge 2 ] && [ "${#int_gates[@]}" -ge 2 ] || fail "varactor gates not found in analog/vco_var*.spice"
+
 # device noise at each bias point, tank nodes held by sources whose currents are sensed
 # The sense resistor is large so that its own noise lies far below the devices'.
 # The varactor gates' noise is read at the first point, where only their bias network matters.
@@ -258,7 +272,7 @@ band_levels() {
       echo "setplot noise1"
       echo "write $dir/tail_reference.raw"
       echo "destroy all"
-      for gate in xvco.xint.gp xvco.xint.gn xvco.xprop.gp xvco.xprop.gn; do
+      for gate in "${prop_gates[@]}" "${int_gates[@]}"; do
         echo "noise v($gate) vholdp dec 10 1e3 1e9"
         echo "setplot noise1"
         echo "write $dir/gate_$gate.raw"
@@ -392,14 +406,14 @@ timing() {
 sense_scale=$(awk -v r="$sense_ohm" 'BEGIN { printf "%.6e", 1 / (r * r) }')
 reference_slope=$(awk -v v="$vdd" 'BEGIN { printf "%.6e", v / 100e-12 }')
 
-# Each varactor gate is referred to its port at its full noise. The two gates of a port share their
-# bias divider, so this is the bound for fully correlated gates.
+# The gates of a port are referred to it as the mean of their spectra, which bounds both the
+# correlated case (a shared bias) and the uncorrelated one.
 gate_port() {
-  local gp gn
-  gp=$(spectrum --raw "$dir/gate_$1.gp.raw" --name "$2")
-  gn=$(spectrum --raw "$dir/gate_$1.gn.raw" --name "$2")
-  awk 'NR == FNR { value[$1] = $3; next } { printf "%s = %.6e\n", $1, (value[$1] + $3) / 2 }' \
-    <(echo "$gp") <(echo "$gn")
+  local name=$1 gate
+  shift
+  for gate in "$@"; do spectrum --raw "$dir/gate_$gate.raw" --name "$name"; done |
+    awk -v n="$#" '{ sum[$1] += $3; if (!($1 in order)) { order[$1] = ++count; key[count] = $1 } }
+      END { for (k = 1; k <= count; k++) printf "%s = %.6e\n", key[k], sum[key[k]] / n }'
 }
 
 {
@@ -414,8 +428,8 @@ gate_port() {
     --scale "$sense_scale"
   spectrum --raw "$dir/loop_prop_off.raw" --name filter_prop_a2_per_hz --scale "$sense_scale"
   spectrum --raw "$dir/loop_int_off.raw" --name filter_int_a2_per_hz --scale "$sense_scale"
-  gate_port xvco.xprop varactor_prop_v2_per_hz
-  gate_port xvco.xint varactor_int_v2_per_hz
+  gate_port varactor_prop_v2_per_hz "${prop_gates[@]}"
+  gate_port varactor_int_v2_per_hz "${int_gates[@]}"
   timing --raw "$dir/edge_limiter.raw" --name limiter_timing_s2_per_hz --slope "$tank_slope" \
     --carrier-hz "$carrier_hz"
   # The PFD's three switching stages and the divider's eight are taken at half the reference
