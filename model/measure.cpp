@@ -212,30 +212,34 @@ StepResponse step_response(const Inputs& inputs, double step_s, double duration_
   const double period = 1 / p.fref_hz;
   const double first = 10e-9;
   StepResponse result{};
+  result.band_s = band_s;
   const std::clock_t cpu = std::clock();
 
   Loop loop(p, inputs.bands, inputs.charge);
   start_locked(loop, inputs, first, step_s, true, start_ppm);
   loop.record_edges(true);
-  loop.run_until(first + duration_s);
-  result.samples = phase_errors(loop.ref_edges(), loop.div_edges(), period);
-  result.cpu_s = static_cast<double>(std::clock() - cpu) / CLOCKS_PER_SEC;
 
-  if (result.samples.size() < 128) throw Error("step run: too few cycles paired");
-  if (std::fabs(result.samples.front().time - first) > period / 4) throw Error("step run: the step's reference edge is missing");
-  for (auto& sample : result.samples) sample.time -= first;
+  // A slow tail extends the run, up to four times its length, until the error
+  // has stayed in the band for the last 128 cycles.
+  for (int extension = 1;; ++extension) {
+    loop.run_until(first + extension * duration_s);
+    result.samples = phase_errors(loop.ref_edges(), loop.div_edges(), period);
+    if (result.samples.size() < 256) throw Error("step run: too few cycles paired");
+    if (std::fabs(result.samples.front().time - first) > period / 4) throw Error("step run: the step's reference edge is missing");
 
-  double sum = 0;
-  for (std::size_t k = result.samples.size() - 64; k < result.samples.size(); ++k) sum += result.samples[k].error;
-  result.final_s = sum / 64;
-  result.band_s = band_s;
-  result.settle_s = 0;
-  for (std::size_t k = result.samples.size(); k-- > 0;)
-    if (std::fabs(result.samples[k].error - result.final_s) > band_s) {
-      if (k + 1 >= result.samples.size()) throw Error("step run: the error has not settled by the end of the run");
-      result.settle_s = result.samples[k + 1].time + period;
+    double sum = 0;
+    for (std::size_t k = result.samples.size() - 64; k < result.samples.size(); ++k) sum += result.samples[k].error;
+    result.final_s = sum / 64;
+    std::size_t inside = result.samples.size();
+    while (inside > 0 && std::fabs(result.samples[inside - 1].error - result.final_s) <= band_s) --inside;
+    if (result.samples.size() - inside >= 128) {
+      result.settle_s = inside == 0 ? 0 : result.samples[inside].time - first + period;
       break;
     }
+    if (extension == 4) throw Error("step run: the error has not settled by the end of the run");
+  }
+  for (auto& sample : result.samples) sample.time -= first;
+  result.cpu_s = static_cast<double>(std::clock() - cpu) / CLOCKS_PER_SEC;
   return result;
 }
 
