@@ -135,33 +135,34 @@ std::complex<double> closed_loop_response(const Inputs& inputs, double freq_hz, 
   loop.run_until(measure_from + window + period);
   const auto samples = phase_errors(loop.ref_edges(), loop.div_edges(), period);
 
-  // least squares of the divided edge's deviation on sin, cos and a constant,
-  // over whole modulation periods of the unmodulated reference times
-  double normal[3][4] = {};
+  // least squares of the divided edge's deviation on sin, cos, a constant and a
+  // slow drift, over whole modulation periods of the unmodulated reference times
+  constexpr int terms = 4;
+  double normal[terms][terms + 1] = {};
   std::size_t used = 0;
   for (const auto& sample : samples) {
     const double base = first + std::round((sample.time - first) / period) * period;
     if (base < measure_from || base >= measure_from + window) continue;
     const double angle = 2 * pi * freq_hz * (base - start);
-    const double row[3] = {std::sin(angle), std::cos(angle), 1.0};
+    const double row[terms] = {std::sin(angle), std::cos(angle), 1.0, (base - measure_from) / window - 0.5};
     const double deviation = sample.time + sample.error - base;
-    for (int a = 0; a < 3; ++a) {
-      for (int b = 0; b < 3; ++b) normal[a][b] += row[a] * row[b];
-      normal[a][3] += row[a] * deviation;
+    for (int a = 0; a < terms; ++a) {
+      for (int b = 0; b < terms; ++b) normal[a][b] += row[a] * row[b];
+      normal[a][terms] += row[a] * deviation;
     }
     ++used;
   }
   if (used < 16) throw Error("modulation run: too few cycles paired");
-  for (int pivot = 0; pivot < 3; ++pivot) {
-    for (int row = pivot + 1; row < 3; ++row) {
+  for (int pivot = 0; pivot < terms; ++pivot) {
+    for (int row = pivot + 1; row < terms; ++row) {
       const double factor = normal[row][pivot] / normal[pivot][pivot];
-      for (int column = pivot; column < 4; ++column) normal[row][column] -= factor * normal[pivot][column];
+      for (int column = pivot; column <= terms; ++column) normal[row][column] -= factor * normal[pivot][column];
     }
   }
-  double solution[3];
-  for (int row = 2; row >= 0; --row) {
-    double sum = normal[row][3];
-    for (int column = row + 1; column < 3; ++column) sum -= normal[row][column] * solution[column];
+  double solution[terms];
+  for (int row = terms - 1; row >= 0; --row) {
+    double sum = normal[row][terms];
+    for (int column = row + 1; column < terms; ++column) sum -= normal[row][column] * solution[column];
     solution[row] = sum / normal[row][row];
   }
   return std::complex<double>(solution[0], solution[1]) / amplitude_s;
