@@ -10,8 +10,8 @@ xmp1 tp tn vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 p
 xmp2 tn tp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 $ matched to xmp1
 
 * tail mirror, 1:45 from ib_vco
-xmd ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ input diode, 100 uA
-xmt tail ib_vco vss vss sky130_fd_pr__nfet_01v8_lvt w=720 l=0.5 nf=144 ad=104.4 as=105.8 pd=761.8 ps=772.3 $ 4.5 mA at IC 3.2 (0.98 uA a square at L = 0.5), Vdsat about 0.14 V
+xmd ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ input diode, 100 uA
+xmt tail ib_vco vss vss sky130_fd_pr__nfet_01v8_lvt w=1080 l=0.5 nf=216 ad=156.6 as=158.05 pd=1142.6 ps=1153.2 $ 4.5 mA at IC 2.1 (0.98 uA a square at L = 0.5); wide for headroom at twice the current in the fast-hot corner
 
 * wire to the buffer, estimate
 cwp tp vss 50f

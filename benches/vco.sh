@@ -1,5 +1,5 @@
 #!/bin/bash
-# LC VCO: 16 bands across the pump window, then Kvp, swing and tail on the searched band
+# LC VCO: 16 bands across the pump window with the varactor gates settled, then Kvp, Kvi, swing and tail at the lock point
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -15,33 +15,48 @@ for tool in girmeas vcoband; do
   [ -x "$bin/$tool" ] || fail "$bin/$tool is not built"
 done
 
-deck_head() {
-  echo "* $1, corner ${SIGNOFF_CORNER:-unknown}"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  echo ".include $root/analog/coil.spice"
-  echo ".include $root/analog/lcvco.spice"
-  echo ".include $root/benches/vco_fixture.sp"
+prop_step=0.05
+int_step=0.02
+
+# the decks' parameter include, rewritten as the bench learns each value
+params() {
+  {
+    echo "* VCO bench parameters, corner ${SIGNOFF_CORNER:-unknown}"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $root/analog/coil.spice"
+    echo ".include $root/analog/lcvco.spice"
+    echo ".param code = ${code:-0}"
+    echo ".param vref_v = ${vref:-0.9} vint_lock_v = ${vlock:-0.9}"
+    echo ".param prop_step_v = $prop_step int_step_v = $int_step"
+    for k in 0 1 2 3 4; do
+      echo ".param vint${k}_v = ${points[k]:-0.9}"
+    done
+  } > "$dir/vco_param.sp"
 }
 
-# frequency over the last 8 ns of one raw file, with a cycle count that catches a cut-short run
+# The decks include vco_param.sp from the run folder and vco_fixture.sp from beside themselves.
+run_deck() {
+  if ! (cd "$dir" && "$ngspice" -b "$root/benches/$1.sp" > "$1.log" 2>&1); then
+    fail "ngspice failed on benches/$1.sp in $dir, see $1.log"
+  fi
+  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error|measurement .* failed" "$dir/$1.log"; then
+    fail "simulation trouble in $dir/$1.log"
+  fi
+  # With bank switches on in the cold, ngspice may fall back to a transient operating point without an error.
+  op_fallbacks=$((op_fallbacks + $(grep -ci "transient op" "$dir/$1.log" || true)))
+}
+op_fallbacks=0
+
+deck_figures() { sed -n 's/^figure //p' "$dir/$1.log"; }
+
+# frequency of one window of a raw file, with a cycle count that catches a cut-short run
 frequency() {
   local result cycles
-  result=$("$bin/girmeas" freq "$1" --p "v(tp)" --n "v(tn)" --from 4n --to 12n) || fail "girmeas failed on $1"
+  result=$("$bin/girmeas" freq "$1" --p "v(tp)" --n "v(tn)" --from "$2" --to "$3") || fail "girmeas failed on $1"
   cycles=$(figure cycles "$result")
-  [ "$cycles" -ge 15 ] || fail "only $cycles cycles in $1"
+  [ "$cycles" -ge "$4" ] || fail "only $cycles cycles in $1 from $2 to $3"
   figure freq_hz "$result"
-}
-
-band_levels() {
-  local bit
-  for bit in 0 1 2 3; do
-    if (($1 >> bit & 1)); then
-      echo "alter vband$bit dc = $vdd"
-    else
-      echo "alter vband$bit dc = 0"
-    fi
-  done
 }
 
 # pump compliance window
@@ -52,118 +67,103 @@ awk -v l="$low" -v h="$high" 'BEGIN { exit !(h > l) }' || fail "empty compliance
 echo "compliance_low_v = $low"
 echo "compliance_high_v = $high"
 
-# bias operating point: vmid for the search, vref for vprop
-{
-  deck_head "VCO bias operating point"
-  echo ".control"
-  echo "op"
-  echo "echo figure vmid_v = \$&v(vmid)"
-  echo "echo figure vref_v = \$&v(vref)"
-  echo ".endc"
-  echo ".end"
-} > "$dir/vco_op.cir"
-simulate vco_op
-op=$(sed -n 's/^figure //p' "$dir/vco_op.log")
+# bias operating point
+params
+run_deck vco_op
+op=$(deck_figures vco_op)
 vmid=$(printf "%.4f" "$(figure vmid_v "$op")")
 vref=$(printf "%.4f" "$(figure vref_v "$op")")
 awk -v l="$low" -v h="$high" -v m="$vmid" 'BEGIN { exit !(m > l && m < h) }' || fail "vmid $vmid lies outside the window"
 echo "vmid_v = $vmid"
 echo "vref_v = $vref"
 
-# every band at five points across the window, vmid among them, all in one run
+# every band at five levels across the window, vmid among them
 points=($(awk -v l="$low" -v m="$vmid" -v h="$high" 'BEGIN { printf "%.4f %.4f %.4f %.4f %.4f", l, (l + m) / 2, m, (m + h) / 2, h }'))
-{
-  deck_head "VCO bands"
-  echo ".save v(tp) v(tn)"
-  echo ".control"
-  echo "alter vprop dc = $vref"
-  for code in $(seq 0 15); do
-    band_levels "$code"
-    for k in "${!points[@]}"; do
-      echo "alter vint dc = ${points[k]}"
-      echo "tran 5p 12n 0 5p"
-      echo "write $dir/vco_band${code}_$k.raw v(tp) v(tn)"
-      echo "destroy all"
-    done
-  done
-  echo ".endc"
-  echo ".end"
-} > "$dir/vco_bands.cir"
-rm -f "$dir"/vco_band*_?.raw
-simulate vco_bands
+params
+rm -f "$dir"/vco_band[0-9]*
+run_deck vco_bands
 
+# Each level is read over its last 5 ns, and once more over the 5 ns before, to show that the gates settled.
+level_end=(28 46 64 82 100)
 table=$dir/vco_bands.txt
-echo "# band vint_v freq_hz, corner ${SIGNOFF_CORNER:-unknown}" > "$table"
+echo "# band vint_v freq_hz, corner ${SIGNOFF_CORNER:-unknown}, vprop at $vref" > "$table"
+echo "band,vint_v,freq_hz" > "$dir/bands.csv"
+settle_worst=0
 for code in $(seq 0 15); do
-  for k in "${!points[@]}"; do
-    hz=$(frequency "$dir/vco_band${code}_$k.raw")
+  raw=$dir/vco_band$code
+  [ -s "$raw" ] || fail "no raw file for band $code"
+  for k in 0 1 2 3 4; do
+    end=${level_end[k]}
+    hz=$(frequency "$raw" "$((end - 5))n" "${end}n" 9)
+    early=$(frequency "$raw" "$((end - 10))n" "$((end - 5))n" 9)
+    settle_worst=$(awk -v a="$hz" -v b="$early" -v w="$settle_worst" 'BEGIN { d = (a - b) / a * 100; d = d < 0 ? -d : d; print (d > w ? d : w) }')
     echo "$code ${points[k]} $hz" >> "$table"
+    echo "$code,${points[k]},$hz" >> "$dir/bands.csv"
   done
 done
+printf "band_settle_pct = %.4f\n" "$settle_worst"
+echo "op_fallbacks = $op_fallbacks"
 
-# band set and the searched band
+# band set, the searched band and its lock point
 status=0
 bands=$("$bin/vcoband" --table "$table" --low "$low" --high "$high" --vmid "$vmid" --curves) || status=$?
-echo "$bands"
 [ "$status" = 0 ] || fail "vcoband failed on $table"
-chosen=$(figure band_chosen "$bands")
+sed 's/^kvi_mhz_per_v /kvi_window_mhz_per_v /' <<<"$bands"
+code=$(figure band_chosen "$bands")
 vlock=$(figure vint_lock_v "$bands")
+kvi_window=$(figure kvi_mhz_per_v "$bands")
 
-# Kvp, swing, tail and power on that band at the lock point
-tail_device=m.xvco.xcore.xmt.msky130_fd_pr__nfet_01v8_lvt
-vprops=($(awk -v r="$vref" 'BEGIN { printf "%.4f %.4f %.4f", r - 0.1, r, r + 0.1 }'))
-{
-  deck_head "VCO at the lock point"
-  echo ".save v(tp) v(tn) v(xvco.xcore.tail) i(vsup) @$tail_device[id] @$tail_device[vdsat]"
-  echo ".control"
-  band_levels "$chosen"
-  echo "alter vint dc = $vlock"
-  for k in 0 1 2; do
-    echo "alter vprop dc = ${vprops[k]}"
-    echo "tran 5p 12n 0 5p"
-    echo "write $dir/vco_lock_$k.raw v(tp) v(tn)"
-    if [ "$k" = 1 ]; then
-      echo "let vd = v(tp) - v(tn)"
-      echo "meas tran lock_vd_max max vd from=4n to=12n"
-      echo "meas tran lock_vd_min min vd from=4n to=12n"
-      echo "meas tran lock_tail_id avg @$tail_device[id] from=4n to=12n"
-      echo "meas tran lock_tail_vds avg v(xvco.xcore.tail) from=4n to=12n"
-      echo "meas tran lock_tail_vdsat avg @$tail_device[vdsat] from=4n to=12n"
-      echo "meas tran lock_supply avg i(vsup) from=4n to=12n"
-      echo "echo figure vd_max_v = \$&lock_vd_max"
-      echo "echo figure vd_min_v = \$&lock_vd_min"
-      echo "echo figure tail_a = \$&lock_tail_id"
-      echo "echo figure tail_vds_v = \$&lock_tail_vds"
-      echo "echo figure tail_vdsat_v = \$&lock_tail_vdsat"
-      echo "echo figure supply_a = \$&lock_supply"
-    fi
-    echo "destroy all"
+# steps at the lock point: vprop by 50 mV at 60 ns, vint by 20 mV at 140 ns
+params
+run_deck vco_step
+step=$(deck_figures vco_step)
+raw=$dir/vco_step.raw
+
+# frequency in 4 ns windows, 20 ns before each step and 76 ns after it
+step_windows() {
+  local at=$1 file=$2 start k
+  : > "$file"
+  for k in 5 4 3 2 1; do
+    start=$(awk -v a="$at" -v k="$k" 'BEGIN { print a - 4 * k }')
+    echo "$(awk -v s="$start" -v a="$at" 'BEGIN { printf "%.4e", (s + 2 - a) * 1e-9 }') $(frequency "$raw" "${start}n" "$((start + 4))n" 7)" >> "$file"
   done
-  echo ".endc"
-  echo ".end"
-} > "$dir/vco_lock.cir"
-rm -f "$dir"/vco_lock_?.raw
-simulate vco_lock
+  for k in $(seq 0 18); do
+    start=$(awk -v a="$at" -v k="$k" 'BEGIN { print a + 0.5 + 4 * k }')
+    echo "$(awk -v s="$start" -v a="$at" 'BEGIN { printf "%.4e", (s + 2 - a) * 1e-9 }') $(frequency "$raw" "${start}n" "$(awk -v s="$start" 'BEGIN { print s + 4 }')n" 7)" >> "$file"
+  done
+}
+step_windows 60 "$dir/vco_step_prop.txt"
+step_windows 140 "$dir/vco_step_int.txt"
+prop=$("$bin/vcoband" --step "$dir/vco_step_prop.txt" --size "$prop_step") || fail "vcoband failed on the vprop step"
+int=$("$bin/vcoband" --step "$dir/vco_step_int.txt" --size "$int_step") || fail "vcoband failed on the vint step"
 
-f_minus=$(frequency "$dir/vco_lock_0.raw")
-f_lock=$(frequency "$dir/vco_lock_1.raw")
-f_plus=$(frequency "$dir/vco_lock_2.raw")
-lock=$(sed -n 's/^figure //p' "$dir/vco_lock.log")
-vd_max=$(figure vd_max_v "$lock")
-vd_min=$(figure vd_min_v "$lock")
-tail_a=$(figure tail_a "$lock")
-tail_vds=$(figure tail_vds_v "$lock")
-tail_vdsat=$(figure tail_vdsat_v "$lock")
-supply=$(figure supply_a "$lock")
-
-awk -v fm="$f_minus" -v f0="$f_lock" -v fp="$f_plus" -v hi="$vd_max" -v lo="$vd_min" \
-  -v id="$tail_a" -v vds="$tail_vds" -v vdsat="$tail_vdsat" -v isup="$supply" -v vdd="$vdd" 'BEGIN {
-  printf "f_lock_ghz = %.4f\n", f0 / 1e9
-  printf "kvp_mhz_per_v = %.2f\n", (fp - fm) / 0.2 / 1e6
+awk -v f0="$(awk 'NR == 5 { print $2 }' "$dir/vco_step_prop.txt")" \
+  -v kvp="$(figure gain_mhz_per_v "$prop")" -v kvp_fast="$(figure fast_gain_mhz_per_v "$prop")" \
+  -v prop_settle="$(figure settle_ns "$prop")" -v prop_drift="$(figure late_drift_mhz_per_v "$prop")" \
+  -v kvi="$(figure gain_mhz_per_v "$int")" -v kvi_fast="$(figure fast_gain_mhz_per_v "$int")" \
+  -v int_settle="$(figure settle_ns "$int")" -v int_drift="$(figure late_drift_mhz_per_v "$int")" \
+  -v kvi_window="$kvi_window" -v dp="$prop_step" -v di="$int_step" \
+  -v qpb="$(figure qprop_before_c "$step")" -v qpa="$(figure qprop_after_c "$step")" \
+  -v qib="$(figure qint_before_c "$step")" -v qia="$(figure qint_after_c "$step")" \
+  -v hi="$(figure vd_max_v "$step")" -v lo="$(figure vd_min_v "$step")" \
+  -v id="$(figure tail_a "$step")" -v vds="$(figure tail_vds_v "$step")" -v vdsat="$(figure tail_vdsat_v "$step")" \
+  -v margin="$(figure tail_margin_min_v "$step")" -v isup="$(figure supply_a "$step")" -v vdd="$vdd" 'BEGIN {
+  printf "f_lock_ghz = %.5f\n", f0 / 1e9
+  printf "kvp_mhz_per_v = %.2f\n", kvp
+  printf "kvp_fast_mhz_per_v = %.2f\n", kvp_fast
+  printf "prop_settle_ns = %.2f\n", prop_settle
+  printf "prop_late_drift_mhz_per_v = %.2f\n", prop_drift
+  printf "kvi_mhz_per_v = %.2f\n", kvi
+  printf "kvi_fast_mhz_per_v = %.2f\n", kvi_fast
+  printf "int_settle_ns = %.2f\n", int_settle
+  printf "int_late_drift_mhz_per_v = %.2f\n", int_drift
+  printf "kvi_lock_over_window = %.3f\n", kvi / kvi_window
+  printf "cvprop_varactor_f = %.4g\n", -(qpa - qpb) / dp
+  printf "cvint_varactor_f = %.4g\n", -(qia - qib) / di
   printf "swing_v = %.3f\n", (hi - lo) / 2
   printf "tail_ma = %.3f\n", id * 1e3
   printf "tail_vds_v = %.3f\n", vds
   printf "tail_vdsat_v = %.3f\n", vdsat
-  printf "tail_sat_margin_v = %.3f\n", vds - vdsat
+  printf "tail_sat_margin_v = %.3f\n", margin
   printf "vco_power_mw = %.2f\n", -isup * vdd * 1e3
 }'

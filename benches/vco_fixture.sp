@@ -1,4 +1,4 @@
-* LC VCO on the bias block, with the buffer and quadrature generator as its load
+* LC VCO on the bias block, with the buffer and quadrature generator as its load; each deck sets vint and vprop
 
 * supplies: the VCO alone on vsup, so its power can be read
 vsup vdd 0 {vdd}

@@ -16,9 +16,7 @@ struct Result {
   std::map<std::string, double> figures;
 };
 
-Result run(const std::string& table, const std::string& extra = "") {
-  const std::string command = std::string(GIRQUAD_BIN) + "/vcoband --table " + GIRQUAD_CASES + "/" + table +
-                              " --low 0.35 --high 1.45 --vmid 0.9 " + extra + " 2>/dev/null";
+Result run_command(const std::string& command) {
   Result result;
   FILE* pipe = popen(command.c_str(), "r");
   if (!pipe) return result;
@@ -32,6 +30,16 @@ Result run(const std::string& table, const std::string& extra = "") {
   const int status = pclose(pipe);
   result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
   return result;
+}
+
+Result run(const std::string& table, const std::string& extra = "") {
+  return run_command(std::string(GIRQUAD_BIN) + "/vcoband --table " + GIRQUAD_CASES + "/" + table +
+                     " --low 0.35 --high 1.45 --vmid 0.9 " + extra + " 2>/dev/null");
+}
+
+Result run_step(const std::string& file, const std::string& size) {
+  return run_command(std::string(GIRQUAD_BIN) + "/vcoband --step " + GIRQUAD_CASES + "/" + file + " --size " + size +
+                     " 2>/dev/null");
 }
 
 void expect(const std::string& what, const Result& result, const std::string& name, double want, double tolerance) {
@@ -94,6 +102,25 @@ int main() {
   expect_failure("garbled", run("vcoband_garbled.txt"));
   expect_failure("missing band", run("vcoband_missing_band.txt"));
   expect_failure("window outside the table", run("vcoband_exact.txt", "--high 1.6"));
+
+  // control steps: 40 MHz/V with a 5 ns tail, no tail, and a 170 MHz/V step down with a 3 ns tail
+  const Result tail = run_step("vcoband_step_tail.txt", "0.05");
+  expect("step tail", tail, "gain_mhz_per_v", 40, 0.05);
+  expect("step tail", tail, "fast_gain_mhz_per_v", 40 * (1 - 0.2 * std::exp(-0.5)), 0.05);
+  expect("step tail", tail, "settle_ns", 5, 0.1);
+  const Result flat = run_step("vcoband_step_flat.txt", "0.05");
+  expect("step flat", flat, "gain_mhz_per_v", 40, 0.05);
+  expect("step flat", flat, "settle_ns", 0, 0);
+  const Result down = run_step("vcoband_step_down.txt", "-0.02");
+  expect("step down", down, "gain_mhz_per_v", 170, 0.1);
+  expect("step down", down, "fast_gain_mhz_per_v", 170 * (1 - 0.15 * std::exp(-2.5 / 3)), 0.1);
+  expect("step down", down, "settle_ns", 3, 0.06);
+  expect("step with the wrong sign", run_step("vcoband_step_down.txt", "0.02"), "gain_mhz_per_v", -170, 0.1);
+  expect_failure("step truncated", run_step("vcoband_step_truncated.txt", "0.05"));
+  expect_failure("step garbled", run_step("vcoband_step_garbled.txt", "0.05"));
+  expect_failure("step too short", run_step("vcoband_step_short.txt", "0.05"));
+  expect_failure("step missing", run_step("vcoband_step_absent.txt", "0.05"));
+  expect_failure("step of zero size", run_step("vcoband_step_tail.txt", "0"));
 
   if (failures) std::printf("%d failures\n", failures);
   else std::printf("vcoband: all cases pass\n");

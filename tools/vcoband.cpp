@@ -1,4 +1,5 @@
-// vcoband: band coverage, the searched band and its tuning rows from the VCO band table
+// vcoband: band coverage, the searched band and its tuning rows from the VCO band table,
+// and the gain and settling of a small control step
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -24,8 +25,8 @@ using Curve = std::vector<Point>;
 using Table = std::map<int, Curve>;
 
 struct Options {
-  std::string table;
-  double low = NAN, high = NAN, vmid = NAN, target = 2.5e9;
+  std::string table, step;
+  double low = NAN, high = NAN, vmid = NAN, target = 2.5e9, size = NAN;
   bool curves = false;
 };
 
@@ -49,13 +50,20 @@ Options parse(int argc, char** argv) {
     if (k + 1 >= argc) fail("option " + flag + " needs a value");
     const std::string value = argv[++k];
     if (flag == "--table") options.table = value;
+    else if (flag == "--step") options.step = value;
+    else if (flag == "--size") options.size = number(value, flag);
     else if (flag == "--low") options.low = number(value, flag);
     else if (flag == "--high") options.high = number(value, flag);
     else if (flag == "--vmid") options.vmid = number(value, flag);
     else if (flag == "--target") options.target = number(value, flag);
     else fail("unknown option " + flag);
   }
-  if (options.table.empty()) fail("--table is required");
+  if (!options.step.empty()) {
+    if (!options.table.empty()) fail("--step and --table do not go together");
+    if (!std::isfinite(options.size) || options.size == 0) fail("--step needs a non-zero --size in volts");
+    return options;
+  }
+  if (options.table.empty()) fail("--table or --step is required");
   if (std::isnan(options.low) || std::isnan(options.high) || std::isnan(options.vmid))
     fail("--low, --high and --vmid are required");
   if (!(options.high > options.low)) fail("the window's high end must lie above its low end");
@@ -154,7 +162,98 @@ void print(const std::string& name, double value, int digits) {
   std::printf("%s = %.*f\n", name.c_str(), digits, value);
 }
 
+
+// Step file rows are "time_s freq_hz": window centres before (t < 0) and after (t > 0) the step.
+struct Window {
+  double t, hz;
+};
+
+std::vector<Window> read_step(const std::string& path) {
+  std::ifstream file(path);
+  if (!file) fail(path + ": cannot open");
+  std::vector<Window> windows;
+  std::string line;
+  int line_number = 0;
+  bool ended = false;
+  while (std::getline(file, line)) {
+    ++line_number;
+    const std::string where = path + ":" + std::to_string(line_number);
+    ended = file.eof();
+    std::istringstream fields(line);
+    std::vector<std::string> words;
+    for (std::string word; fields >> word;) words.push_back(word);
+    if (words.empty() || words[0][0] == '#') continue;
+    if (words.size() != 2) fail(where + ": expected time and frequency");
+    const double t = number(words[0], where);
+    const double hz = number(words[1], where);
+    if (!(hz > 0)) fail(where + ": frequency must be positive");
+    if (!windows.empty() && !(t > windows.back().t)) fail(where + ": times must rise");
+    windows.push_back({t, hz});
+  }
+  if (line_number == 0) fail(path + ": empty");
+  if (ended) fail(path + ": last row has no newline, the file looks truncated");
+  return windows;
+}
+
+// Gain from the mean before the step to the mean of the last two windows after it, the fast gain
+// from the first window after it, and the time constant of the tail in between: a log-linear fit
+// of the windows that still sit more than four times the before-step scatter from the end value.
+int run_step(const Options& options) {
+  const std::vector<Window> windows = read_step(options.step);
+  std::vector<double> before;
+  std::vector<Window> after;
+  for (const Window& w : windows) {
+    if (w.t < 0) before.push_back(w.hz);
+    else if (w.t > 0) after.push_back(w);
+  }
+  if (before.size() < 2) fail(options.step + ": fewer than two windows before the step");
+  if (after.size() < 4) fail(options.step + ": fewer than four windows after the step");
+
+  double mean = 0;
+  for (double hz : before) mean += hz;
+  mean /= before.size();
+  double scatter = 0;
+  for (double hz : before) scatter += (hz - mean) * (hz - mean);
+  scatter = std::sqrt(scatter / (before.size() - 1));
+  const double noise = std::max(scatter, 1e-7 * mean);
+
+  const double end = (after[after.size() - 1].hz + after[after.size() - 2].hz) / 2;
+  const double gain = (end - mean) / options.size;
+  const double fast = (after.front().hz - mean) / options.size;
+  if (std::fabs(end - mean) < 10 * noise) fail(options.step + ": the step moves the frequency by less than ten times its scatter");
+
+  // tail: leading windows that still differ from the end value, all on one side
+  double sum_t = 0, sum_y = 0, sum_tt = 0, sum_ty = 0;
+  int count = 0;
+  const double sign = after.front().hz < end ? 1 : -1;
+  for (std::size_t k = 0; k + 2 < after.size(); ++k) {
+    const double offset = sign * (end - after[k].hz);
+    if (offset <= 4 * noise) break;
+    const double y = std::log(offset);
+    sum_t += after[k].t;
+    sum_y += y;
+    sum_tt += after[k].t * after[k].t;
+    sum_ty += after[k].t * y;
+    ++count;
+  }
+  double settle = 0;
+  if (count >= 2) {
+    const double slope = (count * sum_ty - sum_t * sum_y) / (count * sum_tt - sum_t * sum_t);
+    if (!(slope < 0)) fail(options.step + ": the tail after the step grows instead of settling");
+    settle = -1 / slope;
+  }
+  const double drift = (after[after.size() - 1].hz - after[after.size() - 2].hz) / options.size;
+
+  print("gain_mhz_per_v", gain / 1e6, 3);
+  print("fast_gain_mhz_per_v", fast / 1e6, 3);
+  print("settle_ns", settle * 1e9, 3);
+  print("late_drift_mhz_per_v", drift / 1e6, 3);
+  print("scatter_hz", scatter, 0);
+  return 0;
+}
+
 int run(const Options& options) {
+  if (!options.step.empty()) return run_step(options);
   const Table table = read_table(options.table);
   const double target = options.target;
 
@@ -217,7 +316,8 @@ int main(int argc, char** argv) {
     return run(parse(argc, argv));
   } catch (const std::exception& error) {
     std::cerr << "vcoband: " << error.what() << "\n"
-              << "usage: vcoband --table FILE --low V --high V --vmid V [--target HZ] [--curves]\n";
+              << "usage: vcoband --table FILE --low V --high V --vmid V [--target HZ] [--curves]\n"
+              << "       vcoband --step FILE --size V\n";
     return 2;
   }
 }

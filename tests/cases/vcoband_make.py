@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Writes the vcoband test tables (tests/cases/vcoband_*.txt) from straight-line band curves."""
+import math
 import os
 
 here = os.path.dirname(os.path.abspath(__file__))
@@ -51,3 +52,31 @@ with open(os.path.join(here, "vcoband_garbled.txt"), "w") as out:
     out.write("".join(garbled))
 with open(os.path.join(here, "vcoband_missing_band.txt"), "w") as out:
     out.write("".join(line for line in lines if not line.startswith("11 ")))
+
+
+# control steps: window centres and frequencies, before (t < 0) and after (t > 0) the step
+def step(name, size, gain, fast_share, tau, note):
+    with open(os.path.join(here, f"vcoband_step_{name}.txt"), "w") as out:
+        out.write(f"# written by vcoband_make.py: {note}\n")
+        out.write("# time_s freq_hz\n")
+        for k, t in enumerate([-18e-9, -14e-9, -10e-9, -6e-9, -2e-9]):
+            out.write(f"{t:.4e} {2.5e9 + (2e3 if k % 2 else -2e3):.1f}\n")
+        for k in range(20):
+            t = 2.5e-9 + 4e-9 * k
+            tail = (1 - fast_share) * math.exp(-t / tau) if tau > 0 else 0
+            out.write(f"{t:.4e} {2.5e9 + gain * 1e6 * size * (1 - tail):.1f}\n")
+
+
+step("tail", 0.05, 40.0, 0.8, 5e-9, "40 MHz/V over 50 mV, 80% at once, the rest with 5 ns")
+step("flat", 0.05, 40.0, 1.0, 0, "40 MHz/V over 50 mV, no tail")
+step("down", -0.02, 170.0, 0.85, 3e-9, "170 MHz/V over a 20 mV step down, 85% at once, the rest with 3 ns")
+with open(os.path.join(here, "vcoband_step_tail.txt")) as source:
+    lines = source.readlines()
+with open(os.path.join(here, "vcoband_step_truncated.txt"), "w") as out:
+    out.write("".join(lines[:12]) + lines[12][:8])
+with open(os.path.join(here, "vcoband_step_garbled.txt"), "w") as out:
+    garbled = list(lines)
+    garbled[9] = garbled[9].replace("e", "x", 1)
+    out.write("".join(garbled))
+with open(os.path.join(here, "vcoband_step_short.txt"), "w") as out:
+    out.write("".join(lines[:10]))
