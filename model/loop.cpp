@@ -162,7 +162,9 @@ void Loop::align_divider(double when) {
   state_[4] = params_.divide_ratio - vco_freq() * ahead;
   phase_target_ = params_.divide_ratio;
   divider_high_ = false;
-  queue_.clear();
+  queue_.erase(std::remove_if(queue_.begin(), queue_.end(), [](const Event& event) { return event.kind != pfd_reset; }),
+               queue_.end());
+  std::make_heap(queue_.begin(), queue_.end(), std::greater<Event>());
   if (rtl_) schedule(time_, ctrl_div_fall);
 }
 
@@ -596,7 +598,6 @@ void Loop::pfd_complete(double when) {
 void Loop::on_reference_edge() {
   const double when = time_;
   ref_base_ += ref_period();
-  ++ref_count_;
   for (const auto& [from, to] : dropouts_)
     if (when >= from && when < to) return;
   if (record_) ref_edges_.push_back(when);
@@ -660,7 +661,6 @@ void Loop::run_until(double until) {
           clock_ctrl_div(true);
           break;
         case ctrl_div_fall:
-        case div_fall:
           clock_ctrl_div(false);
           break;
       }

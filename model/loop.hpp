@@ -111,7 +111,7 @@ class Loop {
   double ref_period() const;
 
  private:
-  enum Kind { pfd_reset, div_rise, div_fall, ctrl_div_rise, ctrl_div_fall };
+  enum Kind { pfd_reset, div_rise, ctrl_div_rise, ctrl_div_fall };
   struct Event {
     double time;
     std::uint64_t order;
@@ -146,7 +146,6 @@ class Loop {
   double ref_shift_ = 0;
   double modulation_amplitude_ = 0, modulation_freq_ = 0, modulation_start_ = 0;
   std::vector<std::pair<double, double>> dropouts_;
-  std::uint64_t ref_count_ = 0;
   double next_ref_() const;
 
   // PFD and pumps
