@@ -21,6 +21,7 @@ const char* usage =
     "  --step-us US        length of the step run (default 10)\n"
     "  --step-csv FILE     write the step response, time_s,phase_error_ps per reference cycle\n"
     "  --start-ppm PPM     VCO frequency error at the step, as in the transistor run's preset (default 0)\n"
+    "  --transfer-csv FILE write the closed-loop magnitude, freq_hz,model_db,linear_db\n"
     "  --compare FILE      transistor response (time,error_ps from girmeas phase): step_mismatch_pct\n"
     "  --noise FILE        noise figures from the noise bench: jitter_ps\n"
     "  --seeds N           cold starts, each with its own start phase and jitter seed (default 8)\n"
@@ -54,7 +55,7 @@ int run(int argc, char** argv) {
   std::map<std::string, std::string> values;
   std::map<std::string, bool> flags = {{"verilated", false}, {"no-cold-start", false}, {"no-transfer", false}};
   const std::vector<std::string> valued = {"params", "bands", "charge", "step-ps", "step-us", "step-csv", "compare", "noise", "seeds",
-                                         "start-ppm"};
+                                         "start-ppm", "transfer-csv"};
   for (int k = 1; k < argc; ++k) {
     std::string option = argv[k];
     if (option.rfind("--", 0) != 0) throw Usage("unexpected argument " + option);
@@ -128,6 +129,16 @@ int run(int argc, char** argv) {
     const auto transfer = girmodel::closed_loop_transfer(inputs);
     figures.add("bandwidth_mhz", transfer.bandwidth_hz * 1e-6);
     figures.add("peaking_db", transfer.peaking_db);
+    if (values.count("transfer-csv")) {
+      std::FILE* file = std::fopen(values["transfer-csv"].c_str(), "w");
+      if (!file) throw girmodel::Error("cannot write " + values["transfer-csv"]);
+      std::fprintf(file, "freq_hz,model_db,linear_db\n");
+      for (const auto& [freq, model_db] : transfer.points) {
+        const auto g = girmodel::linear_open_loop(p, freq);
+        std::fprintf(file, "%.6g,%.4f,%.4f\n", freq, model_db, 20 * std::log10(std::abs(g / (1.0 + g))));
+      }
+      if (std::fclose(file) != 0) throw girmodel::Error("cannot write " + values["transfer-csv"]);
+    }
   }
 
   // phase step

@@ -205,6 +205,9 @@ Transfer closed_loop_transfer(const Inputs& inputs) {
   const double low = std::max(below > top ? grid[below - 1].first : peak_f, peak_f);
   result.bandwidth_hz = bisect_log([&](double f) { return magnitude(f) - std::sqrt(0.5); }, low, grid[below].first, 8);
   std::sort(result.points.begin(), result.points.end());
+  result.points.erase(std::unique(result.points.begin(), result.points.end(),
+                                  [](const auto& a, const auto& b) { return a.first == b.first; }),
+                      result.points.end());
   return result;
 }
 

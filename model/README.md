@@ -16,11 +16,12 @@ The loop is built from each corner's block benches:
 ```
 girmodel --params params.txt --bands bands.csv --charge charge.csv [--noise noise.txt]
          [--step-ps 250] [--step-csv FILE] [--start-ppm 0] [--compare phase.csv] [--seeds 8]
+         [--transfer-csv FILE]
 ```
 
 | Figure | How it is made |
 |---|---|
-| `bandwidth_mhz`, `peaking_db` | Loop in lock on `band_lock`, hold low, reference phase modulated by 20 ps. The divided edges are fitted to a sine at the modulation frequency over whole periods, 16 frequencies from 0.1 to 30 MHz, then a golden-section search around the peak and a bisection for the -3 dB point. |
+| `bandwidth_mhz`, `peaking_db` | Loop in lock on `band_lock`, hold low, reference phase modulated by 20 ps. The divided edges are fitted to a sine at the modulation frequency over whole periods, 16 frequencies from 0.1 to 30 MHz, then a golden-section search around the peak and a bisection for the -3 dB point. `--transfer-csv` writes every point beside the linear loop's. |
 | `lock_time_us` | Worst of `--seeds` cold starts (reset released, ctrl's band search, acquisition, until `locked`), each with its own start phase. Every clk_div edge that ctrl sees is moved by up to ±100 ps, so edges next to a clk_ref edge land on either side of it (±1 count at each window boundary). An unlocked run counts as the 60 µs horizon and is counted in `cold_start_unlocked`. |
 | `settle_us`, `step_final_ps` | Phase step of `--step-ps` at the reference, pumps enabled with it, from a settled VCO at N·fref, or `--start-ppm` away from it to match the transistor run's preset. Settled means within `settle_band_ps` (1 ps) of the mean of the last 64 cycles. |
 | `model_step_cpu_s` | CPU time of the step run. |
