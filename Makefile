@@ -22,9 +22,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: tools
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
-# the transistor loop at typical
+# The transistor loop at typical, judged on lock_tt alone: signoff sim also judges the loop
+# bench's other rows and exits non-zero on any of them, so its status is not used here.
 lock-tt: tools
-	signoff sim $(CONFIG) loop --corner tt
+	rm -rf $(BUILD)/signoff/girquad.sim.loop
+	-signoff sim $(CONFIG) loop --corner tt
+	python3 scripts/judge_row.py $(BUILD)/signoff/girquad.sim.loop/spec/values.csv --config $(CONFIG) --row lock_tt --where tt
 
 # one bench at one corner, e.g. make vco CORNER=ss
 vco quadrature pump divider pfd loop gmid: tools
@@ -48,7 +51,8 @@ SIM := $(BUILD)/signoff
 plots:
 	python3 scripts/plot_gmid.py $(SIM)/girquad.sim.gmid/spec/gmid/tt
 	python3 scripts/plot_tuning.py $(SIM)/girquad.sim.vco/spec/vco/tt --run "signoff sim, vco bench at tt"
-	python3 scripts/plot_lock.py $(SIM)/girquad.sim.loop/spec/loop/tt/phase.csv
+	python3 scripts/plot_lock.py $(SIM)/girquad.sim.loop/spec/loop/tt/phase.csv \
+	  --model $(SIM)/girquad.sim.loop/spec/loop/tt/model_loop_step.csv
 
 pending:
 	@cat signoff/pending

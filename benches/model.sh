@@ -1,0 +1,256 @@
+#!/bin/bash
+# Loop model from this corner's block benches, and with "loop" the whole transistor PLL on the same phase step
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+bin=${GIRQUAD_BIN:-$root/build/bin}
+dir=${SIGNOFF_DIR:?}
+vdd=${SIGNOFF_VDD:?}
+corner=${SIGNOFF_CORNER:-unknown}
+ngspice=${NGSPICE:-ngspice}
+mode=${1:-model}
+step_ps=250
+fref=156.25e6
+divide=16
+
+bench="model.sh $mode"
+source "$root/benches/lib/common.sh"
+source "$root/benches/lib/blocks.sh"
+
+case "$mode" in
+  model) tools=(girmodel) ;;
+  loop) tools=(girmodel girmeas girstep) ;;
+  *) fail "unknown mode $mode (model or loop)" ;;
+esac
+for tool in "${tools[@]}"; do
+  [ -x "$bin/$tool" ] || fail "$bin/$tool is not built"
+done
+
+# Block benches in two lanes, the VCO in one and the rest in the other. The loop's
+# settling runs follow the VCO in its lane, since they need only its band and vint.
+lane=(pump pfd divider)
+[ "$corner" = tt ] && lane+=(noise)
+block_run vco &
+vco_job=$!
+(for name in "${lane[@]}"; do block_run "$name"; done) &
+lane_job=$!
+trap 'kill_tree $vco_job; kill_tree $lane_job' EXIT
+wait "$vco_job"
+block_check vco
+
+vco_figure() { block_figure vco "$1"; }
+band=$(vco_figure band_chosen)
+[[ $band =~ ^[0-9]+$ ]] && [ "$band" -le 15 ] || fail "band_chosen is not a band code: $band"
+vint_lock=$(vco_figure vint_lock_v)
+vref=$(vco_figure vref_v)
+vmid=$(vco_figure vmid_v)
+low=$(vco_figure compliance_low_v)
+high=$(vco_figure compliance_high_v)
+kvp=$(vco_figure kvp_mhz_per_v)
+kvi=$(vco_figure kvi_mhz_per_v)
+cvprop_varactor=$(vco_figure cvprop_varactor_f)
+cvint_varactor=$(vco_figure cvint_varactor_f)
+prop_settle=$(vco_figure prop_settle_ns)
+int_settle=$(vco_figure int_settle_ns)
+[ -s "$dir/vco/bands.csv" ] || fail "the vco bench wrote no bands.csv"
+
+# Whole PLL. Every run has its own folder, with the deck as a thin wrapper around
+# benches/loop_pll.sp and a generated .param include.
+settle_ns=40
+hold_cycles=32
+reltol=1e-3
+half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
+target=$(awk -v f="$fref" -v n="$divide" 'BEGIN { printf "%.6e", f * n }')
+
+loop_run() {
+  local name=$1 vint=$2 vprop=$3 ref_delay=$4 pump_on=$5 stop=$6 extra=${7:-} bit
+  rm -rf "${dir:?}/$name"
+  mkdir -p "$dir/$name"
+  {
+    echo ".param vdd=$vdd"
+    for bit in 0 1 2 3; do
+      echo ".param band$bit=$( (( band >> bit & 1 )) && echo "$vdd" || echo 0)"
+    done
+    echo ".param vint_preset=$vint vprop_preset=$vprop"
+    echo ".param ref_delay=$ref_delay pump_on=$pump_on stop=$stop settle=${settle_ns}n"
+    echo ".param reltol=$reltol"
+  } > "$dir/$name/loop_params.spice"
+  {
+    echo "* girquad loop, $corner, $name"
+    echo ".include $dir/$name/loop_params.spice"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    for file in analog/coil.spice analog/lcvco.spice analog/quadgen.spice analog/pll_core.spice \
+        benches/phase_load.spice benches/monitor_load.spice benches/loop_pll.sp $extra; do
+      echo ".include $root/$file"
+    done
+    echo ".end"
+  } > "$dir/$name/loop.cir"
+  (dir=$dir/$name; timed "$dir/cpu.txt" simulate loop) || exit 1
+}
+
+run_figure() { figure "$2" "$(sed -n 's/^\(\w*\) *= *\(\S*\).*/\1 = \2/p' "$dir/$1/loop.log")"; }
+
+run_frequency() {
+  local result
+  result=$("$bin/girmeas" freq "$dir/$1/loop.raw" --p "v(tp)" --n "v(tn)" --from "$2" --to "$3") ||
+    fail "girmeas freq failed on $dir/$1/loop.raw"
+  figure freq_hz "$result"
+}
+
+ppm() { awk -v f="$1" -v t="$target" 'BEGIN { printf "%.1f", (f / t - 1) * 1e6 }'; }
+
+# Preset vint from the VCO bench, refined in settling runs (pumps off) until the settled VCO is
+# within 100 ppm of 2.5 GHz: a step along Kvi, then secant steps, at most three runs in all.
+if [ "$mode" = loop ]; then
+  vint=$vint_lock
+  vprop=$vref
+  runs=0
+  previous_vint=""
+  previous_freq=""
+  while :; do
+    runs=$((runs + 1))
+    awk -v v="$vint" -v lo="$low" -v hi="$high" 'BEGIN { exit !(v > lo && v < hi) }' ||
+      fail "the preset vint $vint lies outside the pump window $low to $high"
+    loop_run "settle$runs" "$vint" "$vprop" 1n 1 "$((settle_ns + 13))n" benches/loop_settle.sp
+    freq=$(run_frequency "settle$runs" "$((settle_ns - 10))n" "${settle_ns}n")
+    error=$(ppm "$freq")
+    awk -v e="$error" 'BEGIN { exit !(e * e <= 100 * 100) }' && break
+    [ "$runs" -lt 3 ] || fail "the settled VCO is still $error ppm off 2.5 GHz after $runs settling runs"
+    next=$(awk -v v="$vint" -v f="$freq" -v t="$target" -v k="$kvi" -v pv="$previous_vint" -v pf="$previous_freq" 'BEGIN {
+      slope = k * 1e6
+      if (pv != "" && pf != f && pv != v) slope = (f - pf) / (v - pv)
+      if (slope <= 0) exit 1
+      printf "%.5f", v - (f - t) / slope
+    }') || fail "no positive tuning slope between the settling runs"
+    previous_vint=$vint
+    previous_freq=$freq
+    vint=$next
+  done
+  settled=settle$runs
+  drift=$(ppm "$(run_frequency "$settled" "$((settle_ns - 20))n" "$((settle_ns - 10))n")")
+  drift=$(awk -v a="$drift" -v b="$error" 'BEGIN { printf "%.1f", b - a }')
+fi
+
+wait "$lane_job"
+block_check "${lane[@]}"
+trap - EXIT
+
+# what the model takes from the other benches
+pump_figure() { block_figure pump "$1"; }
+[ -s "$dir/pump/charge.csv" ] || fail "the pump bench wrote no charge.csv"
+ip=$(pump_figure ip_ua)
+ii=$(pump_figure ii_ua)
+rp=$(pump_figure rp_ohm)
+cprop_filter=$(pump_figure cprop_filter_f)
+ci_filter=$(pump_figure ci_f)
+prop_gain=$(pump_figure prop_gain)
+int_gain=$(pump_figure int_gain)
+reset=$(block_figure pfd reset_pulse_ps)
+div_delay=$(block_figure divider div_delay_ps)
+
+awk -v fref="$fref" -v n="$divide" -v vref="$vref" -v vmid="$vmid" -v low="$low" -v high="$high" \
+  -v rp="$rp" -v cpf="$cprop_filter" -v cpv="$cvprop_varactor" -v cif="$ci_filter" -v civ="$cvint_varactor" \
+  -v kvp="$kvp" -v kvi="$kvi" -v ps="$prop_settle" -v is="$int_settle" -v ip="$ip" -v ii="$ii" \
+  -v reset="$reset" -v dd="$div_delay" -v vlock="$vint_lock" -v band="$band" 'BEGIN {
+  printf "fref_hz = %.9g\ndivide_ratio = %d\n", fref, n
+  printf "vref_v = %s\nvmid_v = %s\ncompliance_low_v = %s\ncompliance_high_v = %s\n", vref, vmid, low, high
+  printf "rp_ohm = %.6g\ncprop_f = %.6g\nci_f = %.6g\n", rp, cpf + cpv, cif + civ
+  printf "kvp_hz_per_v = %.6g\nkvi_hz_per_v = %.6g\n", kvp * 1e6, kvi * 1e6
+  printf "prop_settle_s = %.6g\nint_settle_s = %.6g\n", ps * 1e-9, is * 1e-9
+  printf "ip_a = %.6g\nii_a = %.6g\n", ip * 1e-6, ii * 1e-6
+  printf "pfd_reset_s = %.6g\ndiv_delay_s = %.6g\n", reset * 1e-12, dd * 1e-12
+  printf "vint_lock_v = %s\nband_lock = %d\n", vlock, band
+}' > "$dir/params.txt"
+
+# the model's own run: transfer, step, cold start, and jitter at tt
+model_inputs=(--params "$dir/params.txt" --bands "$dir/vco/bands.csv" --charge "$dir/pump/charge.csv")
+model_options=(--step-ps "$step_ps" --step-csv "$dir/model_step.csv")
+if [ "$corner" = tt ]; then
+  [ -s "$dir/noise/noise.txt" ] || fail "the noise bench wrote no noise.txt"
+  model_options+=(--noise "$dir/noise/noise.txt")
+fi
+timed "$dir/model.cpu" "$bin/girmodel" "${model_inputs[@]}" "${model_options[@]}" > "$dir/model.txt" 2> "$dir/model.err" ||
+  fail "girmodel failed: $(tail -n 3 "$dir/model.err" | tr '\n' ' ')"
+model=$(cat "$dir/model.txt")
+for name in bandwidth_mhz peaking_db lock_time_us settle_us; do
+  echo "$name = $(figure "$name" "$model")"
+done
+[ "$corner" != tt ] || echo "jitter_ps = $(figure jitter_ps "$model")"
+
+# the block figures it used
+echo "band_lock = $band"
+echo "vint_lock_v = $vint_lock"
+echo "kvp_mhz_per_v = $kvp"
+echo "kvi_mhz_per_v = $kvi"
+echo "ip_ua = $ip"
+echo "ii_ua = $ii"
+awk -v rp="$rp" -v cpf="$cprop_filter" -v cpv="$cvprop_varactor" -v cif="$ci_filter" -v civ="$cvint_varactor" 'BEGIN {
+  printf "rp_kohm = %.4g\ncprop_pf = %.4g\nci_pf = %.4g\n", rp / 1e3, (cpf + cpv) * 1e12, (cif + civ) * 1e12
+}'
+echo "prop_gain = $prop_gain"
+echo "int_gain = $int_gain"
+echo "prop_settle_ns = $prop_settle"
+echo "int_settle_ns = $int_settle"
+echo "pfd_reset_ps = $reset"
+echo "div_delay_ps = $div_delay"
+for name in vco "${lane[@]}"; do
+  echo "cpu_${name}_s = $(block_cpu "$name")"
+done
+echo "cpu_model_s = $(cat "$dir/model.cpu")"
+[ "$mode" = loop ] || exit 0
+
+# Step timing: the reference edge that reaches the PFD step_ps ahead of the first divided edge
+# after the settling time, with the pumps enabled half a cycle ahead of it.
+div_next=$(run_figure "$settled" div_next)
+refp_first=$(run_figure "$settled" refp_first)
+read -r ref_delay step_time pump_on < <(awk -v d="$div_next" -v r="$refp_first" -v s="$step_ps" -v f="$fref" 'BEGIN {
+  period = 1 / f
+  edge = d - s * 1e-12
+  delay = edge - (r - 1e-9)
+  while (delay >= 0.5e-9 + period) delay -= period
+  printf "%.6e %.6e %.6e\n", delay, edge, edge - period / 2
+}')
+
+# The model's step from the same start, off 2.5 GHz by the settled preset's error. The run ends
+# once the model's error has stayed within half the lock limit (5 ps peak to peak) over every
+# 32-cycle window, at the end of the first such window.
+step_options=(--step-ps "$step_ps" --start-ppm "$error" --no-cold-start --no-transfer --step-csv "$dir/model_loop_step.csv")
+timed "$dir/model_loop.cpu" "$bin/girmodel" "${model_inputs[@]}" "${step_options[@]}" > "$dir/model_loop.txt" 2> "$dir/model_loop.err" ||
+  fail "girmodel failed on the loop's start: $(tail -n 3 "$dir/model_loop.err" | tr '\n' ' ')"
+hold=$("$bin/girstep" "$dir/model_loop_step.csv" --cycles "$hold_cycles" --pp 5) ||
+  fail "girstep failed on $dir/model_loop_step.csv"
+stop=$(awk -v t="$step_time" -v h="$(figure hold_end_s "$hold")" -v f="$fref" 'BEGIN { printf "%.4e", t + h + 1.5 / f }')
+loop_run lock "$vint" "$vprop" "$ref_delay" "$pump_on" "$stop"
+
+# phase error per reference cycle from the step's edge, power over the hold window
+from=$(awk -v t="$step_time" 'BEGIN { printf "%.6e", t - 1e-9 }')
+"$bin/girmeas" phase "$dir/lock/loop.raw" --ref "v(x1.refp)" --div "v(x1.div)" --level "$half" --from "$from" \
+  --last "$hold_cycles" --csv "$dir/phase.csv" > "$dir/phase.txt" || fail "girmeas phase failed on $dir/lock/loop.raw"
+hold_from=$(awk -v s="$stop" -v n="$hold_cycles" -v f="$fref" 'BEGIN { printf "%.6e", s - (n + 1) / f }')
+"$bin/girmeas" power "$dir/lock/loop.raw" --source vdd --vdd "$vdd" --from "$hold_from" --to "$stop" > "$dir/power.txt" ||
+  fail "girmeas power failed on $dir/lock/loop.raw"
+phase=$(cat "$dir/phase.txt")
+first_edge=$(awk -F, 'NR == 2 { print $1 }' "$dir/phase.csv")
+awk -v a="$first_edge" -v t="$step_time" 'BEGIN { exit !(a - t < 100e-12 && t - a < 100e-12) }' ||
+  fail "the first reference edge compared is at $first_edge s, not at the step's $step_time s"
+
+# the same step on the model, cycle by cycle
+"$bin/girmodel" "${model_inputs[@]}" "${step_options[@]}" --compare "$dir/phase.csv" > "$dir/compare.txt" 2> "$dir/compare.err" ||
+  fail "girmodel --compare failed: $(tail -n 3 "$dir/compare.err" | tr '\n' ' ')"
+compare=$(cat "$dir/compare.txt")
+
+echo "step_ps = $(figure step_ps "$phase")"
+echo "hold_pp_ps = $(figure hold_pp_ps "$phase")"
+echo "final_ps = $(figure final_ps "$phase")"
+echo "power_mw = $(figure power_mw "$(cat "$dir/power.txt")")"
+echo "step_mismatch_pct = $(figure step_mismatch_pct "$compare")"
+echo "compared_cycles = $(figure compared_cycles "$compare")"
+echo "preset_vint_v = $vint"
+echo "start_error_ppm = $error"
+echo "settle_drift_ppm = $drift"
+echo "settling_runs = $runs"
+echo "lock_stop_us = $(awk -v s="$stop" 'BEGIN { printf "%.4f", s * 1e6 }')"
+echo "cpu_settle_s = $(cat "$dir"/settle*/cpu.txt | awk '{ sum += $1 } END { printf "%.1f", sum }')"
+echo "cpu_lock_s = $(cat "$dir/lock/cpu.txt")"
+echo "cpu_model_loop_s = $(cat "$dir/model_loop.cpu")"
