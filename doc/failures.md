@@ -82,3 +82,12 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The model's first pump delivered each cycle's tabled charge only once both PFD edges had arrived. With the reference dropped, dn stays high and no cycle completes, so the VCO never moved and a dropout looked harmless. A PFD output that is high alone now runs its pumps at their own current, and the table's charge, less what has flowed, follows when the cycle completes.
 - Two Verilated ctrl models alive at once deadlocked on exit. Verilator unregisters a model's scopes through the thread's current context, which was the other model's, already gone. Each model now makes its own context current before it evaluates and before it is destroyed.
 - With a ripple pole far above the loop (0.01 pF on vprop) the model's bandwidth read 5% above the second-order closed form at 2.9 MHz. The proportional charge then acts within the reference cycle, and at fc/fref near 2% the loop's sampling shows. The closed-form test runs at a quarter of the gain (0.73 MHz), where the two agree within 1.2%, and the planned loop (ripple pole at 11 MHz) agrees with the linear one within 0.8%.
+
+## Quadrature
+The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) was worked in three attempts on the single-stage RC-CR. Each was run with the `quadrature` bench at the lock point with the divider, its dummies, the lanes and the monitor's loads (schematic). The random skew was first estimated on a two-limiter test deck (equal inputs, mismatch on, six seeds at ss) before the 25-sample run.
+
+- Attempt 1 (limiter with an AC-coupled 24 um nfet_01v8_lvt preamplifier at 1 mA into 1 kOhm, then four AC-coupled current-steering stages of 8, 8, 8 and 16 um at 0.5, 0.5, 0.5 and 1 mA into 800, 800, 800 and 400 Ohm, tails mirrored from the bias block's new ib_quad, one small self-biased inverter and one DC-coupled inverter ahead of the taper). Spacing 0.99 deg at ss and 1.15 at tt without mismatch, slope 0.47 deg/dB at ss and 0.20 at tt, but 31.7 mW at tt. The test deck gave about 2.6 ps rms of skew between two limiters, most of it from the DC-coupled second inverter, whose trip point is not self-biased.
+- Attempt 2 (the second inverter self-biased and AC-coupled, the preamplifier at 0.5 mA into 1.5 kOhm, the last steering stage at 0.7 mA into 570 Ohm, taper and drivers about 20% smaller). 28.2 mW at tt, slope 0.13, 0.35 and 0.006 deg/dB at tt, ss and ff, spacing 0.97, 1.00 and 1.48 deg, but duty errors of -1.7% at tt and -1.9% at ff because the smaller drivers' rise into the lane load came about 4 ps late. The test deck gave about 1 ps rms of skew between two limiters.
+- Attempt 3 (driver pfets from 33 to 36 um). Duty errors 0.61, 1.06 and 0.87% at tt, ss and ff, slope 0.11, 0.30 and 0.008 deg/dB, spacing 1.04, 1.08 and 1.70 deg without mismatch, 28.4 mW at tt. A 40 um pfet overshot to +2.5% at ss, since the ss edges are slow enough that the pfet ratio moves the duty three times as far there.
+- Variants tried on the test deck and not kept: three steering stages instead of four (slope 0.53 deg/dB at ss, since the last stage was not yet fully switched), a 250 fF input coupling capacitor (0.52), 12 um steering pairs (0.53), a larger first inverter driven from a 1 mA stage (0.69). The slope arises in the preamplifier and the first three steering stages, which are all partly switched at the smallest ss input (about 34 mV a side at the preamplifier's gates), each adding 0.1 to 0.15 ps/dB. Meeting 0.25 deg/dB there needs either more linear gain ahead of the first switching stage or steering stages near 10 ps, and both cost more than the 1.6 mW left under the 30 mW budget at tt.
+- The skew between two limiters follows their gain mismatch through the same slope: a tail-current or load mismatch of a stage that is still partly switching acts like a change of input amplitude. Halving the slope would roughly halve the random skew.
