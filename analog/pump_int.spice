@@ -9,33 +9,25 @@ Xoffa amp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 Xoffp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds every pfet source off
 
 * switch drivers
-* Each switch gate has its own two-stage driver gated by en, so the PFD only sees small gate inputs and
-* no switch moves while the pump is disabled. Both polarities pass a nand or nor and an inverter, so up
-* and upb, dn and dnb reach the switches with equal delay.
-Xua1 ua up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand(up, en)
-Xua2 ua en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xua3 ua up uax vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at twice the inverter's width
-Xua4 uax en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xub1 ubx upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nor(upb, enb), stacked pfets
-Xub2 ub enb ubx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xub3 ub upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xub4 ub enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xun1 gun ua vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gun = up and en, about 10 fF of switch gates
-Xun2 gun ua vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xup1 gup ub vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gup = not (up and en)
-Xup2 gup ub vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xda1 da dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the same for dn
-Xda2 da en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xda3 da dn dax vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xda4 dax en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdb1 dbx dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdb2 db enb dbx vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdb3 db dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdb4 db enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdn1 gdn da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gdn = dn and en
-Xdn2 gdn da vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdp1 gdp db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gdp = not (dn and en)
-Xdp2 gdp db vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* One gate per switch gate, gated by en, so no switch moves while the pump is disabled. gup is
+* nand(up, en) and gun is nor(upb, enb): the PFD matches up and upb, and the two gates are mirror
+* images (pfets 2.5 times the nfets), so the n and p switches turn on and off together.
+Xua1 gup up vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ nand(up, en), about 20 ps edges on 10 fF of switch gates
+Xua2 gup en vdd vdd sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 nf=2 ad=1.269 as=2.537 pd=9.33 ps=18.66
+Xua3 gup up uxa vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xua4 uxa en vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 pd=5.83 ps=5.83
+Xub1 uxb upb vdd vdd sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 nf=2 ad=1.269 as=2.537 pd=9.33 ps=18.66 $ nor(upb, enb)
+Xub2 gun enb uxb vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.15 nf=2 ad=2.537 as=5.075 pd=18.08 ps=36.16
+Xub3 gun upb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xub4 gun enb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xda1 gdp dn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ the same for dn
+Xda2 gdp en vdd vdd sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 nf=2 ad=1.269 as=2.537 pd=9.33 ps=18.66
+Xda3 gdp dn dxa vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xda4 dxa en vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 pd=5.83 ps=5.83
+Xdb1 dxb dnb vdd vdd sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 nf=2 ad=1.269 as=2.537 pd=9.33 ps=18.66
+Xdb2 gdn enb dxb vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.15 nf=2 ad=2.537 as=5.075 pd=18.08 ps=36.16
+Xdb3 gdn dnb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xdb4 gdn enb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * reference input, low-voltage cascode mirror
 Xnci ib_cp vcn nci vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ same as the stack cascodes
