@@ -86,6 +86,15 @@ varactor_gates() {
     print "xvco." inst "." $3 }' "$root/analog/$cell.spice"
 }
 
+# the gate of the VCO's tail device (the MOS whose drain is the core's tail node), as a node of the deck
+tail_gate() {
+  local gate
+  gate=$(awk 'tolower($1) ~ /^x/ && $2 == "tail" && $6 ~ /fet/ { print $3; exit }' "$root/analog/vco_core.spice")
+  [ -n "$gate" ] || fail "no tail device in analog/vco_core.spice"
+  if [ "$gate" = ib_vco ]; then echo ib_vco; else echo "xvco.xcore.$gate"; fi
+}
+tail=$(tail_gate)
+
 # VCO with its bias, buffer and polyphase filter, band and tuning set from each deck's control
 # The polyphase outputs carry the limiters' AC-coupled inputs, about 10 fF each. The limiters themselves
 # are left out because their edges would set the time step.
@@ -130,7 +139,7 @@ kick_end=$(awk -v n="$kicks" -v t0="$kick_start" -v step="$kick_spacing" 'BEGIN 
   vco_fixture
   echo ".include $dir/noise_kicks.spice"
   echo "ipush 0 ib_vco dc 0"
-  echo ".save v(tp) v(tn) v(vmid) v(vref) v(ib_vco)"
+  echo ".save v(tp) v(tn) v(vmid) v(vref) v($tail)"
   echo ".control"
   echo "op"
   echo "let value = v(vmid)"
@@ -193,13 +202,15 @@ kick_end=$(awk -v n="$kicks" -v t0="$kick_start" -v step="$kick_spacing" 'BEGIN 
   echo "alter vint dc = \$vlock"
 
   # frequency pushing by the tail's reference current, 5 uA either way of its 100 uA
+  # The tail gate's noise is referred back to a current at ib_vco through the same steps' DC
+  # transresistance, so that a filter between the two is counted.
   for side in low high; do
     if [ "$side" = low ]; then echo "alter ipush dc = -5u"; else echo "alter ipush dc = 5u"; fi
     echo "tran 5p 22n 0 5p"
     echo "let vd = v(tp) - v(tn)"
     echo "meas tran push_${side}_a when vd=0 rise=10"
     echo "meas tran push_${side}_b when vd=0 rise=50"
-    echo "meas tran push_${side}_v avg v(ib_vco) from=push_${side}_a to=push_${side}_b"
+    echo "meas tran push_${side}_v avg v($tail) from=push_${side}_a to=push_${side}_b"
     echo "let value = 40 / (push_${side}_b - push_${side}_a)"
     echo "echo figure push_${side}_hz = \$&value"
     echo "echo figure push_${side}_v = \$&push_${side}_v"
@@ -222,7 +233,7 @@ push_hz_per_a=$(awk -v a="$(figure push_low_hz "$lock")" -v b="$(figure push_hig
   'BEGIN { printf "%.6e", (b - a) / 10e-6 }')
 push_ohm=$(awk -v a="$(figure push_low_v "$lock")" -v b="$(figure push_high_v "$lock")" \
   'BEGIN { printf "%.6e", (b - a) / 10e-6 }')
-awk -v z="$push_ohm" 'BEGIN { exit !(z > 0) }' || fail "ib_vco does not rise with the current pushed into it"
+awk -v z="$push_ohm" 'BEGIN { exit !(z > 0) }' || fail "the tail's gate does not rise with the current pushed into ib_vco"
 echo "noise_band = $band"
 echo "noise_vint_v = $vlock"
 
@@ -268,7 +279,7 @@ mapfile -t int_gates < <(varactor_gates vco_varint vint)
     echo "write $dir/point_${index}_flicker.raw"
     echo "destroy all"
     if [ "$index" = 0 ]; then
-      echo "noise v(ib_vco) vholdp dec 10 1e3 1e9"
+      echo "noise v($tail) vholdp dec 10 1e3 1e9"
       echo "setplot noise1"
       echo "write $dir/tail_reference.raw"
       echo "destroy all"
@@ -419,7 +430,7 @@ gate_port() {
 {
   echo "$vco"
   echo "vco_push_hz_per_a = $push_hz_per_a"
-  echo "vco_reference_ohm = $push_ohm"
+  echo "vco_tail_gate_ohm = $push_ohm"
   spectrum --raw "$dir/tail_reference.raw" --name vco_bias_a2_per_hz \
     --scale "$(awk -v z="$push_ohm" 'BEGIN { printf "%.6e", 1 / (z * z) }')"
   spectrum --raw "$dir/loop_prop_on.raw" --minus "$dir/loop_prop_off.raw" --name pump_prop_on_a2_per_hz \
