@@ -33,11 +33,14 @@ run_figures() {
   sed -n 's/^figure //p' "$dir/$1.log"
 }
 
-# a noise run must not use KLU, and a failed measurement is never a figure
+# a failed measurement is never a figure, and a noise analysis must not run on KLU
 simulate_noise() {
   simulate "$1"
-  if grep -Eiq "measurement.*failed|KLU" "$dir/$1.log"; then
-    fail "a measurement failed or KLU was used in $dir/$1.log"
+  if grep -Eiq "measurement.*failed" "$dir/$1.log"; then
+    fail "a measurement failed in $dir/$1.log"
+  fi
+  if grep -q "^noise " "$dir/$1.cir" && grep -q "Using KLU" "$dir/$1.log"; then
+    fail "a noise analysis ran on KLU in $dir/$1.log"
   fi
 }
 
@@ -258,7 +261,7 @@ mapfile -t int_gates < <(varactor_gates vco_varint vint)
 
 # device noise at each bias point, tank nodes held by sources whose currents are sensed
 # The sense resistor is large so that its own noise lies far below the devices'.
-# The varactor gates' noise is read at the first point, where only their bias network matters.
+# The tail's gate and the varactor gates are read once, at the first point, on their bias networks.
 {
   deck_head "VCO device noise at bias points across the cycle"
   vco_fixture
