@@ -99,7 +99,7 @@ def y_range(columns):
 # ImageMagick drawing, for machines without matplotlib
 def plot_magick(freqs, columns, jitter, title, caption, output):
     width, height = 820, 540
-    left, right, top, bottom = 70, 560, 40, 470
+    left, right, top, bottom = 70, 560, 48, 470
     low_y, high_y = y_range(columns)
     low_x, high_x = math.log10(freqs[0]), math.log10(freqs[-1])
 
@@ -119,7 +119,7 @@ def plot_magick(freqs, columns, jitter, title, caption, output):
     for dbc in range(int(low_y), int(high_y) + 1, 10):
         y = y_of(dbc)
         lines += ["stroke #dddddd", f"line {left},{y:.1f} {right},{y:.1f}", "stroke none", "fill black",
-                  f'text {left - 40},{y + 4:.1f} "{dbc}"']
+                  f'text {left - 36},{y + 4:.1f} "{dbc}"']
     lines += ["stroke black", "fill none", f"rectangle {left},{top} {right},{bottom}"]
     for index, (colour, (name, values)) in enumerate(zip(COLOURS, columns.items())):
         points = " ".join(f"{x_of(hz):.1f},{y_of(value):.1f}" for hz, value in zip(freqs, values))
@@ -130,9 +130,13 @@ def plot_magick(freqs, columns, jitter, title, caption, output):
         lines += [f"stroke {colour}", f"stroke-width {stroke}", f"line {right + 12},{y - 4} {right + 36},{y - 4}",
                   "stroke-width 1", "stroke none", "fill black",
                   f'text {right + 42},{y} "{label(name, jitter)}"']
-    lines += ["stroke none", "fill black", "font-size 12", f'text {left},{top - 14} "{title}"', "font-size 11",
+    heading, run = title.split("\n")
+    lines += ["stroke none", "fill black", "font-size 12", f'text {left},{top - 22} "{heading}"', "font-size 10",
+              f'text {left},{top - 8} "{run}"', "font-size 11",
               f'text {left + 150},{bottom + 36} "offset frequency (Hz)"',
-              f'text 8,{top - 14} "dBc/Hz"', "font-size 10", f'text 8,{height - 10} "{caption}"']
+              "push graphic-context", f"translate 16,{(top + bottom) / 2 + 40:.0f}", "rotate -90",
+              'text 0,0 "L(f), dBc/Hz"', "pop graphic-context",
+              "font-size 10", f'text 8,{height - 10} "{caption}"']
     with tempfile.NamedTemporaryFile("w", suffix=".mvg", delete=False) as file:
         file.write("\n".join(lines) + "\n")
         drawing = file.name
@@ -152,7 +156,7 @@ def main():
 
     freqs, columns = read_table(args.table)
     jitter = read_jitter(args.jitter) if args.jitter else {}
-    title = f"Output phase noise by source, tt, estimate from .noise and impulse sensitivity ({args.run})"
+    title = f"Output phase noise by source at tt, an estimate from .noise and impulse sensitivity\n{args.run}"
     caption = ("Drawn by scripts/plot_noise.py. Model of the loop with schematic block figures, "
                "10 kHz to 40 MHz, reference noise excluded.")
     try:

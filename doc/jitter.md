@@ -1,0 +1,50 @@
+# Jitter estimate
+
+The rms jitter of the outputs from 10 kHz to 40 MHz is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so we measure each noise source with `.noise` at its own operating point, simulate how strongly it moves the phase, and carry it to the output through its own transfer function in the linear loop model. The reference's own phase noise is not a source here, because it belongs to whatever clock the SerDes supplies. The specification asks for at most 1.5 ps rms at tt (1.2 ps as a stretch).
+
+`benches/noise.sh` measures the sources at tt and writes `noise.txt`. The model bench runs it beside the other block benches and passes it to the model, which calls `estimate_jitter()` in `model/noise.cpp` with the loop quantities of the same run. `girnoise jitter --params params.txt --noise noise.txt --table table.csv` does the same on its own and prints `jitter_ps` with one `jitter_SOURCE_ps` line for each source.
+
+## VCO
+
+The VCO's own phase noise comes from its impulse sensitivity function (ISF). One transient at the lock point kicks the tank 24 times with 50 fC, 3 ns apart, each kick a little later in the cycle than the one before. Straight lines through the zero crossings before each kick and after it has settled give the phase shift it caused. The band and vint are found first in the same run, from the top bit down as the start-up sequence does, and the ISF peaks at the zero crossings (0.42 rad/pC in the run below). The bench's own search can land a band or two from the VCO bench's choice (band 5 at 0.78 V against band 7 at 0.96 V in that run), because it reads the frequency before the varactor gates have fully settled.
+
+The noise comes from `.noise` at 16 bias points across one cycle. At each point the tank nodes are held at that instant's voltages by two sources, and the differential current that the pairs, the tail, the coil's loss, the bank switches, the varactors and the buffer push into them is sensed. The white part at the carrier gives the 1/f² region, S = mean(h² S_i) / (2π f)². Each device's flicker at 100 kHz is weighted by the ISF's average over the cycle and gives the 1/f³ region. The common-mode part of the noise is left out.
+
+The tail's reference current needs a path of its own. Its noise steers between the two sides with the sign of the swing, so the ISF's average does not describe it. It acts by pushing instead: the same run steps the current into `ib_vco` by 5 µA either way and reads the frequency and the tail's gate voltage. `.noise` gives the noise at the tail's gate, which is referred back to a current at `ib_vco` through that DC step, so a filter between the two counts.
+
+## Loop and other sources
+
+| Source | Measured as | Reaches the output through |
+|---|---|---|
+| VCO devices and coil | ISF and bias-point noise, above | 1/(1+G) |
+| VCO tail reference | pushing and the noise at the tail's gate | Kpush/f, then 1/(1+G) |
+| Proportional and integral pumps | short-circuit noise at vprop and vint with both switches on, less both off | the filter's transimpedance and Kv/s, then 1/(1+G) |
+| Rp and vref, vint hold gate | the same with the pumps off | the same |
+| Varactor gate bias | noise at each gate, referred to its port | Kv/s, then 1/(1+G) |
+| Reference buffer and PFD, divider | input-referred noise at the buffer's trip point over the reference edge (1.8 V in 100 ps) | G/(1+G) |
+| Buffer, polyphase filter and limiters | input-referred noise at the carrier, from the tank to `i`, over the tank's slope | directly |
+
+The pumps are on only during the PFD's reset pulse, so their white noise is scaled by the duty (reset pulse times fref) and their slower noise by its square. The loop gain is G(s) = [Ip·Zp(s)·Kvp + Ii·Kvi/(s·Ci)] / (s·N) with Zp = Rp / (1 + s·Rp·Cprop) and Kv in Hz/V, which is the continuous-time form (the crossover is about fref/50). The PFD is taken as three switching stages and the divider as eight, each at half the reference buffer's two-inverter figure, which is the roughest part of the estimate. It is also among the smallest.
+
+## Results at tt
+
+These figures come from the model bench at tt (`signoff sim signoff/girquad.toml model --corner tt` on commit 36680e8, every block a schematic). Its loop had Ip = 250 µA, Rp = 20 kΩ, Kvp = 39.8 MHz/V and Kvi = 189 MHz/V, a 2.22 MHz bandwidth, and a 238 ps reset pulse. The noise bench took 68 s of one core.
+
+| Source | rms jitter, 10 kHz to 40 MHz |
+|---|---|
+| VCO tail reference, by pushing | 3.41 ps |
+| Proportional pump | 0.23 ps |
+| Integral pump | 0.22 ps |
+| Integral varactor gate bias | 0.17 ps |
+| Rp and vref | 0.10 ps |
+| VCO devices and coil | 0.07 ps |
+| Proportional varactor gate bias, vint hold gate, reference buffer and PFD, divider, quadrature path | 0.02 ps each |
+| Root sum square | 3.44 ps |
+
+The estimate misses the specification's 1.5 ps. The VCO itself is quiet (L = -122.8 dBc/Hz at 1 MHz from its own devices and coil, flicker corner near 6 kHz), but its tail mirror copies the bias block's noise at `ib_vco` 45 times, unfiltered, and the tail current pushes the frequency by about -21 MHz/mA. A trial in a scratch copy with a 200 kΩ res_high_po and an 8 pF MIM between the tail's diode and its gate brought the estimate to 0.69 ps (the noise bench on that copy, then `girnoise jitter` with this run's `params.txt`), so the fix belongs in `vco_core`.
+
+The plot below was drawn from the same run's `params.txt` and `noise.txt` by `girnoise jitter`, with the model's pump gains and pole-zero pair added, which reads 3.40 ps.
+
+![Output phase noise by source at tt](phase_noise_tt.png)
+
+The plot is drawn by `scripts/plot_noise.py` from the table that `girnoise jitter --table` writes. It uses matplotlib where python3 has it and ImageMagick otherwise.
