@@ -47,7 +47,7 @@ ikick tn tp pulse(0 2m 0 20p 20p 50p 1)
 .ic v(x1.xpfd.rst)=0 v(x1.up)=0 v(x1.dn)=0
 
 .options method=trap klu reltol={reltol}
-.save v(x1.refp) v(x1.div) v(vprop) v(vint) v(tp) v(tn) v(x1.vref) v(pump_en) i(vdd)
+.save v(x1.refp) v(x1.div) v(x1.up) v(x1.dn) v(vprop) v(vint) v(tp) v(tn) v(x1.vref) v(pump_en) i(vdd)
 .tran 8p {stop} 0 8p
 .control
 run

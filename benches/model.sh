@@ -28,8 +28,9 @@ done
 
 # Block benches in two lanes, the VCO in one and the rest in the other. The loop's
 # settling runs follow the VCO in its lane, since they need only its band and vint.
+# The lock needs no noise figures, so the noise bench runs for the model alone.
 lane=(pump pfd divider)
-[ "$corner" = tt ] && lane+=(noise)
+[ "$corner" = tt ] && [ "$mode" = model ] && lane+=(noise)
 block_run vco &
 vco_job=$!
 (for name in "${lane[@]}"; do block_run "$name"; done) &
@@ -166,7 +167,7 @@ awk -v fref="$fref" -v n="$divide" -v vref="$vref" -v vmid="$vmid" -v low="$low"
 # the model's own run: transfer, step, cold start, and jitter at tt
 model_inputs=(--params "$dir/params.txt" --bands "$dir/vco/bands.csv" --charge "$dir/pump/charge.csv")
 model_options=(--step-ps "$step_ps" --step-csv "$dir/model_step.csv")
-if [ "$corner" = tt ]; then
+if [ "$corner" = tt ] && [ "$mode" = model ]; then
   [ -s "$dir/noise/noise.txt" ] || fail "the noise bench wrote no noise.txt"
   model_options+=(--noise "$dir/noise/noise.txt")
 fi
@@ -176,7 +177,7 @@ model=$(cat "$dir/model.txt")
 for name in bandwidth_mhz peaking_db lock_time_us settle_us; do
   echo "$name = $(figure "$name" "$model")"
 done
-[ "$corner" != tt ] || echo "jitter_ps = $(figure jitter_ps "$model")"
+[ "$corner" != tt ] || [ "$mode" != model ] || echo "jitter_ps = $(figure jitter_ps "$model")"
 
 # the block figures it used
 echo "band_lock = $band"

@@ -6,7 +6,7 @@ timed() {
   local out=$1 status=0
   shift
   local TIMEFORMAT='%3U %3S'
-  { time "$@"; } 2> "$out.time" || status=$?
+  { time "$@" 2>&3; } 3>&2 2> "$out.time" || status=$?
   awk 'NF == 2 && $1 ~ /^[0-9.]+$/ && $2 ~ /^[0-9.]+$/ { printf "%.1f\n", $1 + $2; found = 1 } END { exit !found }' \
     "$out.time" > "$out" || { echo "no CPU time in $out.time" >&2; return 1; }
   return $status
