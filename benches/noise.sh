@@ -121,6 +121,13 @@ vco_fixture() {
   echo ".options method=trap reltol=1e-4"
 }
 
+band_levels() {
+  local bit
+  for bit in 0 1 2 3; do
+    if (($1 >> bit & 1)); then echo "alter vband$bit dc = $vdd"; else echo "alter vband$bit dc = 0"; fi
+  done
+}
+
 # kicks: 10 ps triangles, each a little later in the cycle than the one before
 awk -v n="$kicks" -v q="$kick_charge" -v t0="$kick_start" -v step="$kick_spacing" 'BEGIN {
   width = 5e-12
@@ -135,7 +142,8 @@ awk -v n="$kicks" -v q="$kick_charge" -v t0="$kick_start" -v step="$kick_spacing
 
 # lock point and the kicked run
 # The band is searched from the top bit down on vint = vmid, as the start-up sequence does, unless
-# NOISE_BAND and NOISE_VINT give the VCO bench's figures from the same run.
+# NOISE_BAND and NOISE_VINT give the VCO bench's figures from the same run. Each trial reads 10 cycles
+# from 8 ns on, once the swing has built up.
 kick_end=$(awk -v n="$kicks" -v t0="$kick_start" -v step="$kick_spacing" 'BEGIN { printf "%.4e", t0 + n * step + 1e-9 }')
 {
   deck_head "VCO impulse sensitivity from charge kicks"
@@ -160,21 +168,48 @@ kick_end=$(awk -v n="$kicks" -v t0="$kick_start" -v step="$kick_spacing" 'BEGIN 
     echo "set band = $NOISE_BAND"
   else
     echo "set band = 0"
+    echo "set f_band = $target_hz"
     for bit in 3 2 1 0; do
       echo "alter vband$bit dc = $vdd"
-      echo "tran 5p 9n 0 5p"
+      echo "tran 5p 14n 0 5p"
       echo "let vd = v(tp) - v(tn)"
-      echo "meas tran search${bit}_a when vd=0 rise=6"
-      echo "meas tran search${bit}_b when vd=0 rise=16"
+      echo "meas tran search${bit}_a when vd=0 rise=20"
+      echo "meas tran search${bit}_b when vd=0 rise=30"
       echo "let f = 10 / (search${bit}_b - search${bit}_a)"
       echo "if f > $target_hz"
       echo "  let value = \$band + $((1 << bit))"
       echo "  set band = \"\$&value\""
+      echo "  set f_band = \"\$&f\""
       echo "else"
       echo "  alter vband$bit dc = 0"
       echo "end"
       echo "destroy all"
     done
+
+    # the slower neighbour when it lands nearer, as the start-up sequence decides
+    echo "if \$band < 15"
+    for code in $(seq 0 14); do
+      echo "  if \$band eq $code"
+      band_levels $((code + 1)) | sed 's/^/    /'
+      echo "  end"
+    done
+    echo "  tran 5p 14n 0 5p"
+    echo "  let vd = v(tp) - v(tn)"
+    echo "  meas tran slower_a when vd=0 rise=20"
+    echo "  meas tran slower_b when vd=0 rise=30"
+    echo "  let f = 10 / (slower_b - slower_a)"
+    echo "  if abs(f - $target_hz) < abs(\$f_band - $target_hz)"
+    echo "    let value = \$band + 1"
+    echo "    set band = \"\$&value\""
+    echo "  else"
+    for code in $(seq 0 14); do
+      echo "    if \$band eq $code"
+      band_levels "$code" | sed 's/^/      /'
+      echo "    end"
+    done
+    echo "  end"
+    echo "  destroy all"
+    echo "end"
   fi
   echo "echo figure band = \$band"
   if [ -n "${NOISE_VINT:-}" ]; then
@@ -184,10 +219,10 @@ kick_end=$(awk -v n="$kicks" -v t0="$kick_start" -v step="$kick_spacing" 'BEGIN 
       if [ "$side" = low ]; then echo "let value = \$vmid - 0.15"; else echo "let value = \$vmid + 0.15"; fi
       echo "set v_$side = \"\$&value\""
       echo "alter vint dc = \$v_$side"
-      echo "tran 5p 9n 0 5p"
+      echo "tran 5p 14n 0 5p"
       echo "let vd = v(tp) - v(tn)"
-      echo "meas tran vint_${side}_a when vd=0 rise=6"
-      echo "meas tran vint_${side}_b when vd=0 rise=16"
+      echo "meas tran vint_${side}_a when vd=0 rise=20"
+      echo "meas tran vint_${side}_b when vd=0 rise=30"
       echo "let value = 10 / (vint_${side}_b - vint_${side}_a)"
       echo "set f_$side = \"\$&value\""
       echo "destroy all"
@@ -247,13 +282,6 @@ echo "noise_vint_v = $vlock"
 carrier=$("$bin/girmeas" freq "$dir/noise_isf.raw" --p "v(tp)" --n "v(tn)" --from 3n --to "$kick_start") ||
   fail "girmeas failed on noise_isf.raw"
 carrier_hz=$(figure freq_hz "$carrier")
-
-band_levels() {
-  local bit
-  for bit in 0 1 2 3; do
-    if (($1 >> bit & 1)); then echo "alter vband$bit dc = $vdd"; else echo "alter vband$bit dc = 0"; fi
-  done
-}
 
 mapfile -t prop_gates < <(varactor_gates vco_varprop vprop)
 mapfile -t int_gates < <(varactor_gates vco_varint vint)

@@ -32,7 +32,7 @@ std::map<std::string, double> read_noise_figures(const std::string& path);
 struct NoiseSources {
   double vco_f2 = 0;  // rad^2 Hz
   double vco_f3 = 0;  // rad^2 Hz^2
-  Spectrum vco_bias;       // A^2/Hz into the tail's reference node ib_vco
+  Spectrum vco_bias;       // A^2/Hz at ib_vco, the tail gate's noise referred back to it
   double vco_push = 0;     // Hz/A, frequency against current into ib_vco
   Spectrum pump_prop_on;   // A^2/Hz into vprop while both switches conduct
   Spectrum pump_int_on;    // A^2/Hz into vint, same
