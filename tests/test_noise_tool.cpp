@@ -2,6 +2,7 @@
 #include "test_raw_support.hpp"
 
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <map>
 #include <sys/wait.h>
@@ -110,6 +111,84 @@ int main() {
   check::report(cut.status != 0 && cut.figures.empty(), "a truncated noise raw fails", "");
   const Result outside = run(scratch, "spectrum --raw " + flat + " --name x --freq 1e4 --freq 1e12");
   check::report(outside.status != 0 && outside.figures.empty(), "a frequency outside the sweep fails", "");
+
+  // tank waveform: 2.5 GHz, 0.75 V a side around 1 V, phase advanced by 0.02 rad at every kick
+  const double hz = 2.5e9, jump = 0.02, charge = 50e-15;
+  std::vector<double> kicks;
+  for (int k = 0; k < 8; ++k) kicks.push_back(10e-9 + k * 3e-9 + k * 50e-12);
+  {
+    meas::Raw raw;
+    raw.title = "kicked tank";
+    raw.plot = "Transient Analysis";
+    raw.names = {"time", "v(tp)", "v(tn)"};
+    raw.types = {"time", "voltage", "voltage"};
+    raw.values.assign(3, {});
+    for (double t = 0; t < 36e-9; t += 1e-12) {
+      double phase = 2 * M_PI * hz * t;
+      for (double kick : kicks)
+        if (t > kick) phase += jump;
+      raw.values[0].push_back(t);
+      raw.values[1].push_back(1 + 0.75 * std::sin(phase));
+      raw.values[2].push_back(1 - 0.75 * std::sin(phase));
+    }
+    meas::write_raw(scratch / "isf.raw", raw);
+    std::ofstream list(scratch / "kicks.txt");
+    for (double kick : kicks) list << kick << "\n";
+  }
+  const std::string isf = "--raw " + (scratch / "isf.raw");
+
+  // bias points start at the rising crossing: a quarter cycle on, tp is at its top
+  {
+    const std::string command = "'" + tool + "' points " + isf + " --before 10e-9 --count 8";
+    FILE* pipe = popen(command.c_str(), "r");
+    std::vector<std::vector<double>> rows;
+    char line[256];
+    while (pipe && std::fgets(line, sizeof line, pipe)) {
+      double index, phase, vtp, vtn;
+      if (std::sscanf(line, "%lf %lf %lf %lf", &index, &phase, &vtp, &vtn) == 4) rows.push_back({phase, vtp, vtn});
+    }
+    if (pipe) pclose(pipe);
+    check::report(rows.size() == 8, "eight bias points", std::to_string(rows.size()));
+    if (rows.size() == 8) {
+      check::near("point 2 at a quarter cycle", rows[2][0], M_PI / 2, 1e-9);
+      check::near("tp at its top there", rows[2][1], 1.75, 1e-3);
+      check::near("tn at its bottom there", rows[2][2], 0.25, 1e-3);
+    }
+    std::ofstream points(scratch / "points.txt");
+    for (std::size_t k = 0; k < rows.size(); ++k)
+      points << k << " " << rows[k][0] << " " << rows[k][1] << " " << rows[k][2] << "\n";
+  }
+
+  // every point: 1e-22 A^2/Hz at the carrier, one device with 4e-20 A^2/Hz of flicker, sensed on 1 MOhm
+  auto write_point = [&](int index, const std::string& kind, const std::string& vector, double density) {
+    meas::Raw raw;
+    raw.title = "bias point";
+    raw.plot = "Noise Spectral Density Curves";
+    raw.names = {"frequency", vector};
+    raw.types = {"frequency", "voltage-density"};
+    raw.values = {{kind == "carrier" ? hz : 1e5}, {std::sqrt(density) * 1e6}};
+    meas::write_raw(scratch / ("point_" + std::to_string(index) + "_" + kind + ".raw"), raw);
+  };
+  for (int k = 0; k < 8; ++k) {
+    write_point(k, "carrier", "onoise_spectrum", 1e-22);
+    write_point(k, "flicker", "onoise.m.xvco.xcore.xmn1.1overf", 4e-20);
+  }
+  const std::string vco_args = "vco " + isf + " --kicks " + (scratch / "kicks.txt") + " --charge 50e-15 --points " +
+                               (scratch / "points.txt") + " --noise-dir " + scratch.path() +
+                               " --sense-ohm 1e6 --flicker-hz 1e5";
+  const Result vco = run(scratch, vco_args);
+  check::report(vco.status == 0 && vco.clean, "vco runs on the synthetic tank", "");
+  const double h = jump / charge;
+  check::near("vco: flat sensitivity read back", figure(vco, "vco_isf_rms_rad_per_pc"), h * 1e-12, h * 1e-12 * 1e-3);
+  const double white = h * h * 1e-22 / (4 * M_PI * M_PI);
+  check::near("vco: white part", figure(vco, "vco_sphi_f2_rad2_hz"), white, white * 2e-3);
+  check::near("vco: flicker part", figure(vco, "vco_sphi_f3_rad2_hz2"), h * h * 4e-20 * 1e5 / (4 * M_PI * M_PI),
+              h * h * 4e-18 / 1e3);
+  check::near("vco: excluded device", figure(run(scratch, vco_args + " --exclude m.xvco.xcore.xmn1"), "vco_sphi_f3_rad2_hz2"),
+              0, 0);
+  std::remove((scratch / "point_5_flicker.raw").c_str());
+  const Result short_of_points = run(scratch, vco_args);
+  check::report(short_of_points.status != 0 && short_of_points.figures.empty(), "vco: a missing bias-point run fails", "");
 
   // the standalone estimate from the case files
   const std::string cases = GIRQUAD_CASES;
