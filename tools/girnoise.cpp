@@ -32,8 +32,9 @@ const char* usage_text =
     "           edge timing noise in s^2/Hz from output noise over gain and input slope, or from\n"
     "           the input-referred noise at the carrier\n"
     "  jitter   --params FILE --noise FILE [--table CSV]\n"
-    "Only 'name = number' lines go to stdout. The jitter is an estimate from simulated\n"
-    "sensitivities and device noise, and the reference's own noise is not among its sources.\n";
+    "Apart from the data lines of points and isf, only 'name = number' lines go to stdout. The\n"
+    "jitter is an estimate from simulated sensitivities and device noise, and the reference's own\n"
+    "noise is not among its sources.\n";
 
 struct Usage : std::runtime_error {
   using std::runtime_error::runtime_error;
