@@ -195,11 +195,12 @@ int run(int argc, char** argv) {
     loop.divide_ratio = p.divide_ratio;
     loop.fref = p.fref_hz;
     loop.pfd_reset = p.pfd_reset_s;
-    if (p.int_settle_s > 0) {
-      // static gain Ks with a fast gain Kd: Ks (1 + s tau Kd / Ks) / (1 + s tau)
-      loop.kvi = kvi_curve;
+    // settled gain Ks with a fast gain Kd: Ks (1 + s tau Kd / Ks) / (1 + s tau)
+    loop.kvi = kvi_curve;
+    const double kvi_fast = p.extra_or("kvi_fast_hz_per_v", p.kvi_hz_per_v);
+    if (p.int_settle_s > 0 && kvi_fast != p.kvi_hz_per_v) {
       loop.pz_pole_hz = 1 / (2 * 3.14159265358979323846 * p.int_settle_s);
-      loop.pz_zero_hz = loop.pz_pole_hz * kvi_curve / p.kvi_hz_per_v;
+      loop.pz_zero_hz = loop.pz_pole_hz * p.kvi_hz_per_v / kvi_fast;
     }
     const auto estimate = girmodel::estimate_jitter(loop, girmodel::read_noise(values["noise"]));
     for (const auto& part : estimate.parts) figures.add("jitter_" + part.name + "_ps", part.jitter_ps);

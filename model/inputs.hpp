@@ -14,7 +14,8 @@ struct Error : std::runtime_error {
 };
 
 // params.txt: `name = value` lines in SI units, # comments and blank lines allowed.
-// Every name below is required, and other names are kept in `extra`.
+// Every name below is required, and other names are kept in `extra` (kvp_fast_hz_per_v and
+// kvi_fast_hz_per_v, the gains right after a step, size the slow tails; hold_ohm sets the hold gate).
 struct Params {
   double fref_hz = 0;
   int divide_ratio = 0;
@@ -25,8 +26,8 @@ struct Params {
   double rp_ohm = 0;
   double cprop_f = 0;  // filter, pumps and varactors
   double ci_f = 0;
-  double kvp_hz_per_v = 0;  // dynamic, as the loop sees it
-  double kvi_hz_per_v = 0;  // dynamic, at the lock point
+  double kvp_hz_per_v = 0;  // step inside one transient, once settled
+  double kvi_hz_per_v = 0;  // the same at the lock point, a check on the band curve's slope
   double prop_settle_s = 0;  // slow frequency tail after a vprop step, 0 for none
   double int_settle_s = 0;
   double ip_a = 0;

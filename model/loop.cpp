@@ -49,13 +49,13 @@ bool Loop::rtl_available() { return false; }
 
 Loop::Loop(const Params& params, const BandCurves& bands, const ChargeTable& charge)
     : params_(params), bands_(bands), charge_(charge) {
-  // Dynamic gains are what the loop sees at once. With a slow tail the static
-  // integral gain is the curve's slope, and the proportional port is taken to
-  // settle by the same ratio, since both ports use the same varactor and bias.
-  kvp_fast_ = params.kvp_hz_per_v;
-  kvi_fast_ = params.kvi_hz_per_v;
-  const double static_ratio = bands.slope(params.band_lock, params.vint_lock_v) / params.kvi_hz_per_v;
-  kvp_slow_ = params.prop_settle_s > 0 ? params.extra_or("kvp_static_hz_per_v", kvp_fast_ * static_ratio) : kvp_fast_;
+  // kvp_hz_per_v and the band curves are the gains once a step has settled.
+  // A slow tail needs the gain right after the step as well (kvp_fast_hz_per_v,
+  // kvi_fast_hz_per_v), and without it the tail is taken as too small to see.
+  kvp_slow_ = params.kvp_hz_per_v;
+  kvp_fast_ = params.extra_or("kvp_fast_hz_per_v", kvp_slow_);
+  kvi_fast_ratio_ = params.extra_or("kvi_fast_hz_per_v", params.kvi_hz_per_v) / params.kvi_hz_per_v;
+  if (!(kvp_fast_ > 0) || !(kvi_fast_ratio_ > 0)) throw Error("fast VCO gains must be positive");
   prop_.current = params.ip_a;
   int_.current = params.ii_a;
   state_ = {params.vref_v, params.vmid_v, params.vref_v, params.vmid_v, 0.0, 1.0};
@@ -366,8 +366,9 @@ void Loop::dynamics(Matrix& a) const {
   if (params_.int_settle_s > 0) {
     const double x0 = state_[3];
     const double slope = bands_.slope(band, x0);
-    at(4, 3) += slope - kvi_fast_;
-    at(4, 1) += kvi_fast_;
+    const double fast = kvi_fast_ratio_ * slope;
+    at(4, 3) += slope - fast;
+    at(4, 1) += fast;
     at(4, 5) += bands_.freq(band, x0) - slope * x0;
   } else {
     const double v0 = state_[1];
@@ -380,8 +381,8 @@ void Loop::dynamics(Matrix& a) const {
     at(4, 0) += kvp_fast_;
     at(4, 5) -= kvp_slow_ * params_.vref_v;
   } else {
-    at(4, 0) += kvp_fast_;
-    at(4, 5) -= kvp_fast_ * params_.vref_v;
+    at(4, 0) += kvp_slow_;
+    at(4, 5) -= kvp_slow_ * params_.vref_v;
   }
 }
 
@@ -446,13 +447,13 @@ double Loop::frequency(const State& state) const {
   const int band = controls_.band;
   double f;
   if (params_.int_settle_s > 0)
-    f = bands_.freq(band, state[3]) + kvi_fast_ * (state[1] - state[3]);
+    f = bands_.freq(band, state[3]) + kvi_fast_ratio_ * bands_.slope(band, state[3]) * (state[1] - state[3]);
   else
     f = bands_.freq(band, state[1]);
   if (params_.prop_settle_s > 0)
     f += kvp_slow_ * (state[2] - params_.vref_v) + kvp_fast_ * (state[0] - state[2]);
   else
-    f += kvp_fast_ * (state[0] - params_.vref_v);
+    f += kvp_slow_ * (state[0] - params_.vref_v);
   return f;
 }
 

@@ -132,7 +132,7 @@ class Loop {
   Params params_;
   BandCurves bands_;
   ChargeTable charge_;
-  double kvp_fast_, kvp_slow_, kvi_fast_;
+  double kvp_fast_, kvp_slow_, kvi_fast_ratio_;
 
   double time_ = 0;
   State state_{};
