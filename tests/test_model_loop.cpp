@@ -186,6 +186,26 @@ void dropout_and_hold() {
   near("hold ties vint to vmid (mV)", loop.vint() * 1e3, inputs.params.vmid_v * 1e3, 0.1);
 }
 
+// A tail far slower than the loop leaves it on the fast gain, a fast one on the settled gain.
+void varactor_tail() {
+  auto fast_only = ideal(250e-6, 25e-6, 0.7e-12);
+  fast_only.params.kvp_hz_per_v = 20e6;
+  auto slow_tail = ideal(250e-6, 25e-6, 0.7e-12);
+  slow_tail.params.extra["kvp_fast_hz_per_v"] = 20e6;
+  slow_tail.params.prop_settle_s = 1e-3;
+  auto quick_tail = slow_tail;
+  quick_tail.params.prop_settle_s = 1e-9;
+  const auto settled = ideal(250e-6, 25e-6, 0.7e-12);
+
+  const double fast_bw = girmodel::closed_loop_transfer(fast_only).bandwidth_hz;
+  const double slow_bw = girmodel::closed_loop_transfer(slow_tail).bandwidth_hz;
+  const double quick_bw = girmodel::closed_loop_transfer(quick_tail).bandwidth_hz;
+  const double settled_bw = girmodel::closed_loop_transfer(settled).bandwidth_hz;
+  near("1 ms tail: bandwidth of the fast gain (MHz)", slow_bw * 1e-6, fast_bw * 1e-6, 0.02 * fast_bw * 1e-6);
+  near("1 ns tail: bandwidth of the settled gain (MHz)", quick_bw * 1e-6, settled_bw * 1e-6, 0.02 * settled_bw * 1e-6);
+  report(settled_bw > 1.3 * fast_bw, "halving Kvp lowers the bandwidth");
+}
+
 }  // namespace
 
 int main() {
@@ -196,6 +216,7 @@ int main() {
     swapped_pumps();
     reference_offset();
     dropout_and_hold();
+    varactor_tail();
   } catch (const std::exception& error) {
     report(false, "model run", error.what());
   }
