@@ -288,7 +288,7 @@ mapfile -t int_gates < <(varactor_gates vco_varint vint)
 [ "${#prop_gates[@]}" -ge 2 ] && [ "${#int_gates[@]}" -ge 2 ] || fail "varactor gates not found in analog/vco_var*.spice"
 
 # device noise at each bias point, tank nodes held by sources whose currents are sensed
-# The sense resistor is large so that its own noise lies far below the devices'.
+# The sense resistors are noiseless (noisy=0), so that only the circuit is read.
 # The tail's gate and the varactor gates are read once, at the first point, on their bias networks.
 {
   deck_head "VCO device noise at bias points across the cycle"
