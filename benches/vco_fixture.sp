@@ -34,5 +34,8 @@ clqb fqb 0 10f
 ikick tn tp pulse(0 2m 0 20p 20p 50p 1)
 
 * The varactor gates and the bank's switch nodes are AC-coupled, and at the default reltol they
-* drift by about a millivolt with a sign that follows the time step.
-.options method=trap reltol=1e-4
+* drift by about a millivolt with a sign that follows the time step. At ff and -40 C with bank
+* switches on, gmin and source stepping fail at the default gmin, and ngspice's fallback, a
+* transient operating point that runs the oscillator, takes minutes. A larger gmin and more
+* iterations let source stepping converge.
+.options method=trap reltol=1e-4 gmin=1e-10 itl1=300
