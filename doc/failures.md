@@ -28,6 +28,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - With one proportional section and its gates at vdd, the step-measured Kvp ran from 37 MHz/V at the fast-hot crossing to 63 MHz/V at the slow-cold crossing, because vref sat on the lower edge of the swing-smeared C-V step, where the slope follows threshold and swing. Two staggered sections around vref (gates at vdd and at a 2 kOhm divider at 0.57 vdd) brought the slow-cold value to within 4% of tt, and they load vprop with 0.46 pF instead of 0.53 pF.
 - The tail's Vds less Vdsat was 0.02 V at its lowest point in the cycle at the fast-hot 1.71 V crossing, with the mean 0.1 V higher, because the tail node ripples at twice the oscillation frequency. The tail device went from 720 to 1080 um, which gives 0.06 V at the lowest point.
 - With five settled vint levels for each of the 16 bands, the VCO bench takes about 6 CPU-minutes a corner instead of the planned 3. Each level needs about 18 ns for the gates to settle, and 5 to 6 ps steps are needed for the frequency.
+- At ff (-40 °C) the bands deck stalled for over 7 CPU-minutes on its third band, because with a large bank switch on the operating point failed gmin and source stepping and ngspice fell back to a transient operating point. The VCO fixture now sets gmin to 1e-10 with 300 iterations, and source stepping converges for every band.
 
 ## Bias and pumps
 - The pump's DC sweep failed Newton at every point under ngspice's hsa compatibility mode (25 to 60 s a corner). The window is now found from a 20 us transient ramp of the output (about 2 s).
@@ -91,3 +92,14 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - Attempt 3 (driver pfets from 33 to 36 um). Duty errors 0.61, 1.06 and 0.87% at tt, ss and ff, slope 0.11, 0.30 and 0.008 deg/dB, spacing 1.04, 1.08 and 1.70 deg without mismatch, 28.4 mW at tt. A 40 um pfet overshot to +2.5% at ss, since the ss edges are slow enough that the pfet ratio moves the duty three times as far there.
 - Variants tried on the test deck and not kept: three steering stages instead of four (slope 0.53 deg/dB at ss, since the last stage was not yet fully switched), a 250 fF input coupling capacitor (0.52), 12 um steering pairs (0.53), a larger first inverter driven from a 1 mA stage (0.69). The slope arises in the preamplifier and the first three steering stages, which are all partly switched at the smallest ss input (about 34 mV a side at the preamplifier's gates), each adding 0.1 to 0.15 ps/dB. Meeting 0.25 deg/dB there needs either more linear gain ahead of the first switching stage or steering stages near 10 ps, and both cost more than the 1.6 mW left under the 30 mW budget at tt.
 - The skew between two limiters follows their gain mismatch through the same slope: a tail-current or load mismatch of a stage that is still partly switching acts like a change of input amplitude. Halving the slope would roughly halve the random skew.
+
+## Pumps and PFD
+- With `pump_en` low the pumps still pushed 4 to 9 uA into vprop and 3 to 4.5 uA into vint, because only the current sources were turned off and the PFD kept switching the output switches onto the charged pu and pd nodes. Each switch gate now has its own gate in the pump (nand of up and en, nor of upb and enb, the same for dn), so nothing moves while the pump is disabled. The pump bench reads 0.001 to 0.07 fC a cycle into vprop with the PFD running.
+- The PFD drove the switches of both pumps directly (50 to 60 fF a line) with 200 to 250 ps edges. During the edges neither the out switch nor the park switch of a side conducted, so pu rose and pd fell by up to 0.3 V and emptied into vprop at the next edge. On the first pumps (100 uA) a development run of the charge deck gave 1.04 and 1.30 of Ip per ps of phase error below and above zero, and +15 ps at zero error, at tt. Drivers in the pumps give sharp edges at the switches and leave the PFD only small gate inputs.
+- Two-stage drivers (nand or nor, then an inverter) left the p-switch gates 47 to 50 ps behind the n-switch gates, because the nor's stacked pfets rise slowly, which gave -105 ps of integral offset at tt. Single-gate drivers with mirror sizing, and a PFD with stronger outputs and a wider pass gate for upb, bring the skews within about 10 ps and the offsets to -2.4 ps (proportional) and -5.7 ps (integral) at tt.
+- The PFD's pulse-width difference was 1.2 times the phase error at 50 ps, because the flip-flop that fired first came out of reset about 10 ps later than the other through its 0.5 um clear and 1 um restore devices. Wider clear, restore and flag devices bring it to 1.01 to 1.03 over the corners and cut the reset pulse from 363 to 238 ps at tt.
+- At 250 uA the proportional charge per ps of phase error was 0.71 of Ip. The pu and pd nodes ride on vprop during a pulse (vprop moves about 0.4 V/ns on 0.6 pF) and give that charge to park afterwards, and the 240 um cascodes and their switches put about 150 fF there. Cascodes narrowed to 48 and 24 um and switches halved raise it to 0.89 to 0.92 over tt, ss and ff (pump bench), against 0.95. The rest is the narrow pfet cascode near the edge of saturation, because pu sits about 0.25 V above vprop behind the smaller switches.
+- The charge gain is reported unmet after these attempts: the switch drivers alone (0.70 to 0.72), cascodes of 96 and 48 um (0.79), cascodes of 48 and 24 um with lower vcp (0.85 to 0.87) or higher vcp (0.88, and the window failed with a 1 um by 0.5 um diode), cascodes at L = 0.15 um (the replica and the output no longer agreed), and the switches moved between each source and its own cascodes to out and park (0.50, since the idle cascode's source floated and leaked into out).
+- Sixteen phase-error cases in one netlist ran for over 14 CPU minutes, since every case's edges set the time step of all. Each case is now its own run from the operating point, with the first reference cycle measured, about 8 s each.
+- A `.ic` on vint moved it by 0.17 V within the first nanosecond with the new integral varactors in the deck. The charge deck holds vint at vmid through the hold gate until 0.5 ns instead.
+- The integral offset stays at -5 to -7 ps over tt, ss and ff against 5 ps. Attempts at tt: the single-gate drivers at the first PFD sizes (-16 ps), integral-pump gates twice and 3.5 times the unit (-8 and -5.7 ps), and the enable devices of the up gates made stronger or weaker to move only the turn-on edge (-7.7 and -8.5 ps). What remains is the charge that pu and pd gather while neither switch of a side conducts, which the two sides do not return in equal parts.
