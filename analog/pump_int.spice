@@ -12,7 +12,7 @@ Xoffp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * One gate per switch gate, gated by en, so no switch moves while the pump is disabled. gup is
 * nand(up, en) and gun is nor(upb, enb): the PFD matches up and upb, and the two gates are mirror
 * images (pfets 2.5 times the nfets), so the n and p switches turn on and off together.
-Xua1 gup up vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ nand(up, en), about 20 ps edges on 10 fF of switch gates
+Xua1 gup up vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ nand(up, en), sized for quick edges; the PFD sees it with the proportional pump's gate
 Xua2 gup en vdd vdd sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 nf=2 ad=1.269 as=2.537 pd=9.33 ps=18.66
 Xua3 gup up uxa vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xua4 uxa en vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 pd=5.83 ps=5.83
@@ -67,26 +67,27 @@ Xnc pd vcn nm vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.
 Xns nm ib_cp vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ nfet unit, Ii = 25 uA
 
 * output switches
-Xsun pu gun out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the up current at the low end of the window
-Xsup pu gup out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the up current at the high end of the window
-Xsdn out gdn pd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the down current at the low end
-Xsdp out gdp pd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the down current at the high end
+Xsun pu gun out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: the charge pu and pd gather between the edges grows with the switches, most at -40 C
+Xsup pu gup out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the up current at the high end of the window
+Xsdn out gdn pd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the down current at the low end
+Xsdp out gdp pd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the down current at the high end
 
 * steering to the park node while off
 * Off currents keep flowing into park, a mid-supply node, so pu and pd stay near out and little charge is
 * shared onto out at turn-on.
-Xkun pu gup park vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xsun
-Xkup pu gun park vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xsup
-Xkdn park gdp pd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xsdn
-Xkdp park gdn pd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xsdp
+Xkun pu gup park vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches Xsun
+Xkup pu gun park vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xsup
+Xkdn park gdp pd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches Xsdn
+Xkdp park gdn pd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xsdp
 
 * mid-supply references
+* The park divider stays on with en low. Switched off, it let park rise to vdd, and at 125 C the p switches
+* then leaked about 0.3 uA from pu and pd into out at zero Vsg.
 XRx1 vdd vx vss sky130_fd_pr__res_high_po w=0.35 l=49.2 $ 50 kOhm
 XRx2 vx xb vss sky130_fd_pr__res_high_po w=0.35 l=49.2 $ 50 kOhm, stiff enough that rep cannot drag vx out of the pair's range
 Xxs xb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 9 uA, drop under 1 mV
 XCx vx vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF filter
 XRk1 vdd park vss sky130_fd_pr__res_high_po w=0.35 l=39.2 $ 40 kOhm
-XRk2 park kb vss sky130_fd_pr__res_high_po w=0.35 l=39.2 $ 40 kOhm
-Xks kb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 22 uA, drop under 2 mV
+XRk2 park vss vss sky130_fd_pr__res_high_po w=0.35 l=39.2 $ 40 kOhm, 22 uA
 XCk park vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF holds park through one-sided pulses
 .ends pump_int

@@ -12,7 +12,7 @@ Xoffp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * One gate per switch gate, gated by en, so no switch moves while the pump is disabled. gup is
 * nand(up, en) and gun is nor(upb, enb): the PFD matches up and upb, and the two gates are mirror
 * images (pfets 2.5 times the nfets), so the n and p switches turn on and off together.
-Xua1 gup up vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nand(up, en), about 25 ps edges on 35 fF of switch gates
+Xua1 gup up vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nand(up, en), about 20 ps edges on 20 fF of switch gates
 Xua2 gup en vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 Xua3 gup up uxa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xua4 uxa en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -30,14 +30,14 @@ Xdb3 gdn dnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 Xdb4 gdn enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reference input, low-voltage cascode mirror
-Xnci ib_cp vcn nci vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=15.87 ps=21.16 $ same as the stack cascodes
+Xnci ib_cp vcn nci vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the stack cascodes
 Xnsi nci ib_cp vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=5 ad=4.35 as=5.22 pd=31.74 ps=37.74 $ unit sink, 1 uA per square for a low Vdsat
 
 * cascode gate biases
 Xbcn vcn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the vcp branch current, so vcn never waits for the replica loop
-Xdcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow diode sets vcn about 0.2 V above the cascode Vgs
+Xdcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode sets vcn high enough for the narrow cascodes
 Xbcp vcp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a fifth of the nfet unit, about 6 uA
-Xdcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow diode sets vcp about 0.2 V below the cascode gate
+Xdcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode sets vcp low enough for the narrow cascodes
 
 * pfet gate driven from the replica amplifier
 Xgx vbp amp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ transconductor, about 6 uA at mid swing
@@ -45,8 +45,8 @@ Xdx vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 p
 
 * replica stack at an eighth of Ip
 Xrps rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=5 ad=4.35 as=5.22 pd=31.74 ps=37.74 $ pfet unit, 0.5 uA per square for a low Vdsat
-Xrpc rep vcp rps vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=5 ad=4.35 as=5.22 pd=31.74 ps=37.74 $ pfet cascode unit
-Xrnc rep vcn rns vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=15.87 ps=21.16 $ nfet cascode unit
+Xrpc rep vcp rps vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pfet cascode unit
+Xrnc rep vcn rns vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nfet cascode unit
 Xrns rns ib_cp vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=5 ad=4.35 as=5.22 pd=31.74 ps=37.74 $ nfet unit
 XRrep rep vx vss sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kOhm, lowers the replica node pole, no current at balance
 
@@ -61,34 +61,36 @@ Xat at ib_cp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 XCc amp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF dominant pole, loop crossover near 3 MHz
 
 * output stacks, eight units each
+* pu and pd ride on vprop during a pulse and give that charge to park afterwards, so the loss is their
+* capacitance against vprop's. The cascodes are narrow and the switches small to keep it near 10%, which
+* leaves the window at about 0.25 to vdd - 0.45 V, enough for vprop around vref.
 Xps pm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.2 $ Ip = 250 uA
-Xpc pu vcp pm vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.2
-Xnc pd vcn nm vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=125.8 ps=136.3
+Xpc pu vcp pm vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ a fifth of the source's width
+Xnc pd vcn nm vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 Xns nm ib_cp vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.2 $ Ip = 250 uA
 
 * output switches, out on the inner diffusions
-* The switches stay small, about 0.1 V across at 250 uA, because their junctions and overlaps sit on vprop
-* and their gates set the drivers' edges.
-Xsun pu gun out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries the up current at the low end of the window
-Xsup pu gup out vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ carries the up current at the high end
-Xsdn out gdn pd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries the down current at the low end
-Xsdp out gdp pd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ carries the down current at the high end
+Xsun pu gun out vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the up current at the low end of the window
+Xsup pu gup out vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries the up current at the high end
+Xsdn out gdn pd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the down current at the low end
+Xsdp out gdp pd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries the down current at the high end
 
 * steering to the park node while off
 * Off currents keep flowing into park, which sits at vref's share of vdd where vprop rests in lock, so pu
 * and pd start each pulse near out and share little charge with it.
-Xkun pu gup park vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches Xsun
-Xkup pu gun park vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches Xsup
-Xkdn park gdp pd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches Xsdn
-Xkdp park gdn pd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches Xsdp
+Xkun pu gup park vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xsun
+Xkup pu gun park vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches Xsup
+Xkdn park gdp pd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xsdn
+Xkdp park gdn pd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches Xsdp
 
 * mid-supply references
+* The park divider stays on with en low. Switched off, it let park rise to vdd, and at 125 C the p switches
+* then leaked about 0.3 uA from pu and pd into out at zero Vsg.
 XRx1 vdd vx vss sky130_fd_pr__res_high_po w=0.35 l=49.2 $ 50 kOhm
 XRx2 vx xb vss sky130_fd_pr__res_high_po w=0.35 l=49.2 $ 50 kOhm, stiff enough that rep cannot drag vx out of the pair's range
 Xxs xb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 9 uA, drop under 1 mV
 XCx vx vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF filter
 XRk1 vdd park vss sky130_fd_pr__res_high_po w=0.69 l=21.05 $ 10.45 kOhm, 13 to 12 against XRk2 like vref in the bias string
-XRk2 park kb vss sky130_fd_pr__res_high_po w=0.69 l=19.38 $ 9.65 kOhm
-Xks kb en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 90 uA, drop under 2 mV
+XRk2 park vss vss sky130_fd_pr__res_high_po w=0.69 l=19.38 $ 9.65 kOhm, 90 uA
 XCk park vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, so a 300 ps one-sided pulse moves park by under 20 mV
 .ends pump_prop
