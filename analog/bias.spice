@@ -33,7 +33,7 @@ Xbc ib_buf vcasp bs vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 
 
 * quadrature limiter tails, 100 uA
 * The beta multiplier's current falls as res_high_po rises and mobility falls, so the two roughly cancel
-* between ss and ff. A tail mirrored from a plain resistor would follow the corner instead.
+* between ss and ff. It still moves with temperature, to about 0.6x at ss and -40 C and 1.5x at ff and 125 C.
 Xqs qs vgp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 4 x X3
 Xqc ib_quad vcasp qs vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode, same density
 

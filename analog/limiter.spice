@@ -30,8 +30,8 @@ XRs1n s1gn vs vss sky130_fd_pr__res_high_po w=0.35 l=20
 XM1a s1n s1gp s1t vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ switches fully on about 0.15 V
 XM1b s1p s1gn s1t vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMt1 s1t vtail vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=3.625 as=4.35 pd=26.45 ps=31.74  $ 0.5 mA
-XRL1p vdd s1n vss sky130_fd_pr__res_high_po w=1.41 l=3.6  $ 800 Ohm, 0.4 V swing and under 20 ps with its load
-XRL1n vdd s1p vss sky130_fd_pr__res_high_po w=1.41 l=3.6
+XRL1p vdd s1n vss sky130_fd_pr__res_high_po w=1.41 l=4.5  $ 1 kOhm, 0.5 V swing and about 25 ps with its load
+XRL1n vdd s1p vss sky130_fd_pr__res_high_po w=1.41 l=4.5
 
 * current-steering stage 2
 XCs2p s1n s2gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -41,8 +41,8 @@ XRs2n s2gn vs vss sky130_fd_pr__res_high_po w=0.35 l=20
 XM2a s2n s2gp s2t vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XM2b s2p s2gn s2t vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMt2 s2t vtail vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=3.625 as=4.35 pd=26.45 ps=31.74
-XRL2p vdd s2n vss sky130_fd_pr__res_high_po w=1.41 l=3.6
-XRL2n vdd s2p vss sky130_fd_pr__res_high_po w=1.41 l=3.6
+XRL2p vdd s2n vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+XRL2n vdd s2p vss sky130_fd_pr__res_high_po w=1.41 l=4.5
 
 * current-steering stage 3
 XCs3p s2n s3gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -52,8 +52,8 @@ XRs3n s3gn vs vss sky130_fd_pr__res_high_po w=0.35 l=20
 XM3a s3n s3gp s3t vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XM3b s3p s3gn s3t vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMt3 s3t vtail vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=3.625 as=4.35 pd=26.45 ps=31.74
-XRL3p vdd s3n vss sky130_fd_pr__res_high_po w=1.41 l=3.6
-XRL3n vdd s3p vss sky130_fd_pr__res_high_po w=1.41 l=3.6
+XRL3p vdd s3n vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+XRL3n vdd s3p vss sky130_fd_pr__res_high_po w=1.41 l=4.5
 
 * current-steering stage 4, more current for the inverter's gate
 XCs4p s3n s4gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -67,14 +67,14 @@ XRL4p vdd s4n vss sky130_fd_pr__res_high_po w=2.85 l=4.9  $ 570 Ohm, 0.4 V swing
 XRL4n vdd s4p vss sky130_fd_pr__res_high_po w=2.85 l=4.9
 
 * inverter 1, self-biased
-XCc1p s4p a1p sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 100 fF, 3x the gate
-XCc1n s4n a1n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCc1p s4p a1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF, 3x the gate
+XCc1n s4n a1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRf1p a1p b1p vss sky130_fd_pr__res_high_po w=0.35 l=100  $ 100 kOhm self-bias, high-pass corner far below 2.5 GHz
 XRf1n a1n b1n vss sky130_fd_pr__res_high_po w=0.35 l=100
-XMn1p b1p a1p vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.653 as=1.305 pd=5.08 ps=10.16  $ small, since its gate is the last stage's load
-XMp1p b1p a1p vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=3 ad=1.566 as=2.088 pd=11.67 ps=15.56  $ 2.4x the nfet, trip point near mid-supply
-XMn1n b1n a1n vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.653 as=1.305 pd=5.08 ps=10.16
-XMp1n b1n a1n vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=3 ad=1.566 as=2.088 pd=11.67 ps=15.56
+XMn1p b1p a1p vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=4 ad=1.305 as=1.958 pd=10.16 ps=15.24  $ needs this size to toggle the chain at ss and -40 C, where ib_quad is 0.6x
+XMp1p b1p a1p vdd vdd sky130_fd_pr__pfet_01v8 w=21.6 l=0.15 nf=6 ad=3.132 as=4.176 pd=23.34 ps=31.12  $ 2.4x the nfet, trip point near mid-supply
+XMn1n b1n a1n vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=4 ad=1.305 as=1.958 pd=10.16 ps=15.24
+XMp1n b1n a1n vdd vdd sky130_fd_pr__pfet_01v8 w=21.6 l=0.15 nf=6 ad=3.132 as=4.176 pd=23.34 ps=31.12
 
 * inverter 2, self-biased
 XCc2p b1p a2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -172,14 +172,14 @@ level_db=3
   echo ".include $root/benches/quadrature_slope.sp"
   echo ".save v(lowo) v(lowob) v(higho) v(highob)"
   echo ".control"
-  echo "tran 2p 9n 0 2p"
+  echo "tran 2p 11n 0 2p"
   echo "write $dir/quadrature_slope.raw v(lowo) v(lowob) v(higho) v(highob)"
   echo ".endc"
   echo ".end"
 } > "$dir/quadrature_slope.cir"
 simulate quadrature_slope
 levels=$(measure quad "$dir/quadrature_slope.raw" --i "v(lowo)" --q "v(higho)" --ib "v(lowob)" --qb "v(highob)" --vdd "$vdd" \
-  --from 4n --to 9n)
+  --from 5n --to 11n)
 slope=$(awk -v a="$(figure spacing_rise_iq_deg "$levels")" -v b="$(figure spacing_fall_iq_deg "$levels")" \
   -v c="$(figure spacing_rise_qib_deg "$levels")" -v d="$(figure spacing_fall_qib_deg "$levels")" -v db="$level_db" \
   'BEGIN { printf "%.4f", (a + b - c - d) / 4 / db }')
