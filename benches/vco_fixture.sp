@@ -34,8 +34,10 @@ clqb fqb 0 10f
 ikick tn tp pulse(0 2m 0 20p 20p 50p 1)
 
 * The varactor gates and the bank's switch nodes are AC-coupled, and at the default reltol they
-* drift by about a millivolt with a sign that follows the time step. At ff and -40 C with bank
-* switches on, gmin and source stepping fail at the default gmin, and ngspice's fallback, a
-* transient operating point that runs the oscillator, takes minutes. A larger gmin and more
-* iterations let source stepping converge.
+* drift by about a millivolt with a sign that follows the time step. At -40 C with bank bits 2
+* or 3 on, gmin and source stepping fail from ngspice's first guess, and its fallback, a
+* transient operating point that runs the oscillator, takes minutes. Starting the switch nodes
+* at 0 V, with a larger gmin and more iterations, lets gmin stepping converge for every band.
 .options method=trap reltol=1e-4 gmin=1e-10 itl1=300
+.nodeset v(xvco.xbank.x0)=0 v(xvco.xbank.y0)=0 v(xvco.xbank.x1)=0 v(xvco.xbank.y1)=0
++ v(xvco.xbank.x2)=0 v(xvco.xbank.y2)=0 v(xvco.xbank.x3)=0 v(xvco.xbank.y3)=0
