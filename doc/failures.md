@@ -29,6 +29,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The tail's Vds less Vdsat was 0.02 V at its lowest point in the cycle at the fast-hot 1.71 V crossing, with the mean 0.1 V higher, because the tail node ripples at twice the oscillation frequency. The tail device went from 720 to 1080 um, which gives 0.06 V at the lowest point.
 - With five settled vint levels for each of the 16 bands, the VCO bench takes about 6 CPU-minutes a corner instead of the planned 3. Each level needs about 18 ns for the gates to settle, and 5 to 6 ps steps are needed for the frequency.
 - At ff (-40 °C) the bands deck stalled for over 7 CPU-minutes on its third band, because with a large bank switch on the operating point failed gmin and source stepping and ngspice fell back to a transient operating point. The VCO fixture now sets gmin to 1e-10 with 300 iterations, and source stepping converges for every band.
+- At ss and -40 °C the same fallback remained for every band with bit 2 or 3 on (12 of 16), and the bench took 8 CPU-minutes. A nodeset of 0 V on the bank's switch nodes lets dynamic gmin stepping converge at every corner.
 
 ## Bias and pumps
 - The pump's DC sweep failed Newton at every point under ngspice's hsa compatibility mode (25 to 60 s a corner). The window is now found from a 20 us transient ramp of the output (about 2 s).
