@@ -90,17 +90,20 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 
 - Attempt 1 (limiter with an AC-coupled 24 um nfet_01v8_lvt preamplifier at 1 mA into 1 kOhm, then four AC-coupled current-steering stages of 8, 8, 8 and 16 um at 0.5, 0.5, 0.5 and 1 mA into 800, 800, 800 and 400 Ohm, tails mirrored from the bias block's new ib_quad, one small self-biased inverter and one DC-coupled inverter ahead of the taper). Spacing 0.99 deg at ss and 1.15 at tt without mismatch, slope 0.47 deg/dB at ss and 0.20 at tt, but 31.7 mW at tt. The test deck gave about 2.6 ps rms of skew between two limiters, most of it from the DC-coupled second inverter, whose trip point is not self-biased.
 - Attempt 2 (the second inverter self-biased and AC-coupled, the preamplifier at 0.5 mA into 1.5 kOhm, the last steering stage at 0.7 mA into 570 Ohm, taper and drivers about 20% smaller). 28.2 mW at tt, slope 0.13, 0.35 and 0.006 deg/dB at tt, ss and ff, spacing 0.97, 1.00 and 1.48 deg, but duty errors of -1.7% at tt and -1.9% at ff because the smaller drivers' rise into the lane load came about 4 ps late. The test deck gave about 1 ps rms of skew between two limiters.
-- Attempt 3 (driver pfets from 33 to 36 um). Duty errors 0.61, 1.06 and 0.87% at tt, ss and ff, slope 0.11, 0.30 and 0.008 deg/dB, spacing 1.04, 1.08 and 1.70 deg without mismatch, 28.4 mW at tt. A 40 um pfet overshot to +2.5% at ss, since the ss edges are slow enough that the pfet ratio moves the duty three times as far there.
+- Attempt 3 (driver pfets from 33 to 36 um). Duty errors 0.61, 1.06 and 0.87% at tt, ss and ff, slope 0.11, 0.30 and 0.008 deg/dB, spacing 1.04, 1.08 and 1.70 deg without mismatch, 28.4 mW at tt. A 40 um pfet overshot to +2.5% at ss, since the ss edges are slow enough that the pfet ratio moves the duty three times as far there. On 25 ss samples `iq_spacing` read 4.35 deg worst (4 samples above 3), `duty` 1.44% worst, and the signed I to Q rising spacing 1.10 deg rms (1.12 deg pooled over all eight spacings).
+- At ss and -40 C the same limiter never toggled: ib_quad, copied from the beta multiplier, fell to 56 uA (96 uA at ss and 125 C, 143 uA at ff, 1.71 V and 125 C), and the small first inverter then gave 0.37 V of swing, which the taper's cross-coupled pair held. Mirroring ib_quad from the V/R loop instead (74 to 124 uA over the same points) made the whole quadrature deck's operating point fail at ff (gmin and source stepping both failed, and ngspice fell back to a transient operating point), so ib_quad stays on the beta multiplier. The first inverter went to 9/21.6 um behind 200 fF, and the first three steering stages to 1 kOhm loads, which toggles the chain at 56 uA (51.7% duty on a test deck at ss and -40 C).
 - Variants tried on the test deck and not kept: three steering stages instead of four (slope 0.53 deg/dB at ss, since the last stage was not yet fully switched), a 250 fF input coupling capacitor (0.52), 12 um steering pairs (0.53), a larger first inverter driven from a 1 mA stage (0.69). The slope arises in the preamplifier and the first three steering stages, which are all partly switched at the smallest ss input (about 34 mV a side at the preamplifier's gates), each adding 0.1 to 0.15 ps/dB. Meeting 0.25 deg/dB there needs either more linear gain ahead of the first switching stage or steering stages near 10 ps, and both cost more than the 1.6 mW left under the 30 mW budget at tt.
 - The skew between two limiters follows their gain mismatch through the same slope: a tail-current or load mismatch of a stage that is still partly switching acts like a change of input amplitude. Halving the slope would roughly halve the random skew.
 
 ## Pumps and PFD
-- With `pump_en` low the pumps still pushed 4 to 9 uA into vprop and 3 to 4.5 uA into vint, because only the current sources were turned off and the PFD kept switching the output switches onto the charged pu and pd nodes. Each switch gate now has its own gate in the pump (nand of up and en, nor of upb and enb, the same for dn), so nothing moves while the pump is disabled. The pump bench reads 0.001 to 0.07 fC a cycle into vprop with the PFD running.
+- With `pump_en` low the pumps still pushed 4 to 9 uA into vprop and 3 to 4.5 uA into vint, because only the current sources were turned off and the PFD kept switching the output switches onto the charged pu and pd nodes. Each switch gate now has its own gate in the pump (nand of up and en, nor of upb and enb, the same for dn), so nothing moves while the pump is disabled. The pump bench reads under 0.001 fC a cycle into either node with the PFD running, at every corner and both crossings.
 - The PFD drove the switches of both pumps directly (50 to 60 fF a line) with 200 to 250 ps edges. During the edges neither the out switch nor the park switch of a side conducted, so pu rose and pd fell by up to 0.3 V and emptied into vprop at the next edge. On the first pumps (100 uA) a development run of the charge deck gave 1.04 and 1.30 of Ip per ps of phase error below and above zero, and +15 ps at zero error, at tt. Drivers in the pumps give sharp edges at the switches and leave the PFD only small gate inputs.
 - Two-stage drivers (nand or nor, then an inverter) left the p-switch gates 47 to 50 ps behind the n-switch gates, because the nor's stacked pfets rise slowly, which gave -105 ps of integral offset at tt. Single-gate drivers with mirror sizing, and a PFD with stronger outputs and a wider pass gate for upb, bring the skews within about 10 ps and the offsets to -2.4 ps (proportional) and -5.7 ps (integral) at tt.
 - The PFD's pulse-width difference was 1.2 times the phase error at 50 ps, because the flip-flop that fired first came out of reset about 10 ps later than the other through its 0.5 um clear and 1 um restore devices. Wider clear, restore and flag devices bring it to 1.01 to 1.03 over the corners and cut the reset pulse from 363 to 238 ps at tt.
-- At 250 uA the proportional charge per ps of phase error was 0.71 of Ip. The pu and pd nodes ride on vprop during a pulse (vprop moves about 0.4 V/ns on 0.6 pF) and give that charge to park afterwards, and the 240 um cascodes and their switches put about 150 fF there. Cascodes narrowed to 48 and 24 um and switches halved raise it to 0.89 to 0.92 over tt, ss and ff (pump bench), against 0.95. The rest is the narrow pfet cascode near the edge of saturation, because pu sits about 0.25 V above vprop behind the smaller switches.
-- The charge gain is reported unmet after these attempts: the switch drivers alone (0.70 to 0.72), cascodes of 96 and 48 um (0.79), cascodes of 48 and 24 um with lower vcp (0.85 to 0.87) or higher vcp (0.88, and the window failed with a 1 um by 0.5 um diode), cascodes at L = 0.15 um (the replica and the output no longer agreed), and the switches moved between each source and its own cascodes to out and park (0.50, since the idle cascode's source floated and leaked into out).
+- At 250 uA the proportional charge per ps of phase error was 0.71 of Ip. The pu and pd nodes ride on vprop during a pulse (vprop moves about 0.4 V/ns on 0.6 pF) and give that charge to park afterwards, and the 240 um cascodes and their switches put about 150 fF there. Cascodes narrowed to 48 and 24 um and switches halved raise it to 0.89 to 0.93 over tt, ss, ff and both crossings (pump bench, schematic), against 0.95. The rest is the narrow pfet cascode near the edge of saturation, because pu sits about 0.25 V above vprop behind the smaller switches.
+- Not fixed: the proportional charge gain, after these attempts: the switch drivers alone (0.70 to 0.72), cascodes of 96 and 48 um (0.79), cascodes of 48 and 24 um with lower vcp (0.85 to 0.87) or higher vcp (0.88, and the window failed with a 1 um by 0.5 um diode), cascodes at L = 0.15 um (the replica and the output no longer agreed), and the switches moved between each source and its own cascodes to out and park (0.50, since the idle cascode's source floated and leaked into out).
 - Sixteen phase-error cases in one netlist ran for over 14 CPU minutes, since every case's edges set the time step of all. Each case is now its own run from the operating point, with the first reference cycle measured, about 8 s each.
 - A `.ic` on vint moved it by 0.17 V within the first nanosecond with the new integral varactors in the deck. The charge deck holds vint at vmid through the hold gate until 0.5 ns instead.
-- The integral offset stays at -5 to -7 ps over tt, ss and ff against 5 ps. Attempts at tt: the single-gate drivers at the first PFD sizes (-16 ps), integral-pump gates twice and 3.5 times the unit (-8 and -5.7 ps), and the enable devices of the up gates made stronger or weaker to move only the turn-on edge (-7.7 and -8.5 ps). What remains is the charge that pu and pd gather while neither switch of a side conducts, which the two sides do not return in equal parts.
+- The integral offset was -5 to -7 ps at tt, ss and ff but -43 ps at the slow-cold crossing, where the integral switches (2 and 4 um) barely conduct at mid-supply and pu and pd swing far between the edges. Switches of 1 and 2 um gave -9 ps at tt and -10 ps at slow-cold in development runs (6 and 12 um gave -29 and -100 ps). The figures of the corner runs are in the sign-off table.
+- With `pump_en` low the park dividers were switched off, so park rose to vdd and the p switches leaked from pu and pd into out at zero Vsg: 1.8 fC a cycle into vprop and 0.8 fC into vint at ff, 1.71 V, 125 C. The dividers now stay on (0.2 mW), and the same case reads under 0.001 fC.
+- Not fixed: the integral offset is -11.1, -5.5 and -8.2 ps at tt, ss and ff (-11.2 and -8.2 ps at the crossings) against 5 ps, and the integral gain 1.04 to 1.07 against 1.05 (pump bench, schematic). Attempts at tt before the switch change: the single-gate drivers at the first PFD sizes (-16 ps), integral-pump gates twice and 3.5 times the unit (-8 and -5.7 ps), and the enable devices of the up gates made stronger or weaker to move only the turn-on edge (-7.7 and -8.5 ps). What remains is the charge that pu and pd gather while neither switch of a side conducts, which the two sides do not return in equal parts. A park node that follows vint through a buffer, or make-before-break switch timing, would be the next step.
