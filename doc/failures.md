@@ -104,6 +104,6 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - Not fixed: the proportional charge gain, after these attempts: the switch drivers alone (0.70 to 0.72), cascodes of 96 and 48 um (0.79), cascodes of 48 and 24 um with lower vcp (0.85 to 0.87) or higher vcp (0.88, and the window failed with a 1 um by 0.5 um diode), cascodes at L = 0.15 um (the replica and the output no longer agreed), and the switches moved between each source and its own cascodes to out and park (0.50, since the idle cascode's source floated and leaked into out).
 - Sixteen phase-error cases in one netlist ran for over 14 CPU minutes, since every case's edges set the time step of all. Each case is now its own run from the operating point, with the first reference cycle measured, about 8 s each.
 - A `.ic` on vint moved it by 0.17 V within the first nanosecond with the new integral varactors in the deck. The charge deck holds vint at vmid through the hold gate until 0.5 ns instead.
-- The integral offset was -5 to -7 ps at tt, ss and ff but -43 ps at the slow-cold crossing, where the integral switches (2 and 4 um) barely conduct at mid-supply and pu and pd swing far between the edges. Switches of 1 and 2 um gave -9 ps at tt and -10 ps at slow-cold in development runs (6 and 12 um gave -29 and -100 ps). The figures of the corner runs are in the sign-off table.
+- The integral offset was -5 to -7 ps at tt, ss and ff but -43 ps at the slow-cold crossing, where the integral switches (2 and 4 um) barely conduct at mid-supply and pu and pd swing far between the edges. Switches of 1 and 2 um gave -9 ps at tt and -10 ps at slow-cold in development runs (6 and 12 um gave -29 and -100 ps).
 - With `pump_en` low the park dividers were switched off, so park rose to vdd and the p switches leaked from pu and pd into out at zero Vsg: 1.8 fC a cycle into vprop and 0.8 fC into vint at ff, 1.71 V, 125 C. The dividers now stay on (0.2 mW), and the same case reads under 0.001 fC.
 - Not fixed: the integral offset is -11.1, -5.5 and -8.2 ps at tt, ss and ff (-11.2 and -8.2 ps at the crossings) against 5 ps, and the integral gain 1.04 to 1.07 against 1.05 (pump bench, schematic). Attempts at tt before the switch change: the single-gate drivers at the first PFD sizes (-16 ps), integral-pump gates twice and 3.5 times the unit (-8 and -5.7 ps), and the enable devices of the up gates made stronger or weaker to move only the turn-on edge (-7.7 and -8.5 ps). What remains is the charge that pu and pd gather while neither switch of a side conducts, which the two sides do not return in equal parts. A park node that follows vint through a buffer, or make-before-break switch timing, would be the next step.
