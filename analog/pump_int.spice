@@ -12,13 +12,13 @@ Xoffp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * One gate per switch gate, gated by en, so no switch moves while the pump is disabled. gup is
 * nand(up, en) and gun is nor(upb, enb): the PFD matches up and upb, and the two gates are mirror
 * images (pfets 2.5 times the nfets), so the n and p switches turn on and off together.
-Xua1 gup up vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ nand(up, en), sized for quick edges; the PFD sees it with the proportional pump's gate
+Xua1 gup up vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ nand(up, en); this pull-up and Xub3 are weaker than the mirror sizing
 Xua2 gup en vdd vdd sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 nf=2 ad=1.269 as=2.537 pd=9.33 ps=18.66
 Xua3 gup up uxa vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xua4 uxa en vss vss sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.7612 as=0.7612 pd=5.83 ps=5.83
 Xub1 uxb upb vdd vdd sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 nf=2 ad=1.269 as=2.537 pd=9.33 ps=18.66 $ nor(upb, enb)
 Xub2 gun enb uxb vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.15 nf=2 ad=2.537 as=5.075 pd=18.08 ps=36.16
-Xub3 gun upb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xub3 gun upb vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ so the up switches open about 10 ps late, which cancels the charge pu and pd keep
 Xub4 gun enb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xda1 gdp dn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ the same for dn
 Xda2 gdp en vdd vdd sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 nf=2 ad=1.269 as=2.537 pd=9.33 ps=18.66
