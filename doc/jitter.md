@@ -6,7 +6,7 @@ The rms jitter of the outputs from 10 kHz to 40 MHz is an estimate from simulate
 
 ## VCO
 
-The VCO's own phase noise comes from its impulse sensitivity function (ISF). One transient at the lock point kicks the tank 24 times with 50 fC, 3 ns apart, each kick a little later in the cycle than the one before. Straight lines through the zero crossings before each kick and after it has settled give the phase shift it caused. The band and vint are found first in the same run, from the top bit down as the start-up sequence does, and the ISF peaks at the zero crossings (0.42 rad/pC in the run below). The bench's own search can land a band or two from the VCO bench's choice (band 5 at 0.78 V against band 7 at 0.96 V in that run), because it reads the frequency before the varactor gates have fully settled.
+The VCO's own phase noise comes from its impulse sensitivity function (ISF). One transient at the lock point kicks the tank 24 times with 50 fC, 3 ns apart, each kick a little later in the cycle than the one before. Straight lines through the zero crossings before each kick and after it has settled give the phase shift it caused. The band and vint are found first in the same run, from the top bit down with the slower neighbour kept when it lands nearer, as the start-up sequence does. The ISF peaks at the zero crossings.
 
 The noise comes from `.noise` at 16 bias points across one cycle. At each point the tank nodes are held at that instant's voltages by two sources, and the differential current that the pairs, the tail, the coil's loss, the bank switches, the varactors and the buffer push into them is sensed. The white part at the carrier gives the 1/f² region, S = mean(h² S_i) / (2π f)². Each device's flicker at 100 kHz is weighted by the ISF's average over the cycle and gives the 1/f³ region. The common-mode part of the noise is left out.
 
@@ -28,23 +28,31 @@ The pumps are on only during the PFD's reset pulse, so their white noise is scal
 
 ## Results at tt
 
-These figures come from the model bench at tt (`signoff sim signoff/girquad.toml model --corner tt` on commit 36680e8, every block a schematic). Its loop had Ip = 250 µA, Rp = 20 kΩ, Kvp = 39.8 MHz/V and Kvi = 189 MHz/V, a 2.22 MHz bandwidth, and a 238 ps reset pulse. The noise bench took 68 s of one core.
+These figures come from the model bench at tt (`signoff sim signoff/girquad.toml model --corner tt` on commit 852822e, every block a schematic). Its loop had Ip = 250 µA, Rp = 20 kΩ, Kvp = 39.9 MHz/V and Kvi = 189 MHz/V, a 2.48 MHz bandwidth with 0.88 dB of peaking, and a 238 ps reset pulse. The noise bench took 98 s of one core.
 
 | Source | rms jitter, 10 kHz to 40 MHz |
 |---|---|
-| VCO tail reference, by pushing | 3.41 ps |
-| Proportional pump | 0.23 ps |
-| Integral pump | 0.22 ps |
-| Integral varactor gate bias | 0.17 ps |
-| Rp and vref | 0.10 ps |
+| VCO tail reference, by pushing | 2.79 ps |
+| Proportional pump | 0.26 ps |
+| Integral pump | 0.20 ps |
+| Integral varactor gate bias | 0.15 ps |
+| Rp and vref | 0.09 ps |
 | VCO devices and coil | 0.07 ps |
-| Proportional varactor gate bias, vint hold gate, reference buffer and PFD, divider, quadrature path | 0.02 ps each |
-| Root sum square | 3.44 ps |
+| Quadrature path, divider, proportional varactor gate bias, reference buffer and PFD | 0.02 ps each |
+| vint hold gate | below 0.01 ps |
+| Root sum square | 2.82 ps |
 
-The estimate misses the specification's 1.5 ps. The VCO itself is quiet (L = -122.8 dBc/Hz at 1 MHz from its own devices and coil, flicker corner near 6 kHz), but its tail mirror copies the bias block's noise at `ib_vco` 45 times, unfiltered, and the tail current pushes the frequency by about -21 MHz/mA. A trial in a scratch copy with a 200 kΩ res_high_po and an 8 pF MIM between the tail's diode and its gate brought the estimate to 0.69 ps (the noise bench on that copy, then `girnoise jitter` with this run's `params.txt`), so the fix belongs in `vco_core`.
+The estimate misses the specification's 1.5 ps. The VCO itself is quiet (L = -122.7 dBc/Hz at 1 MHz from its own devices and coil, flicker corner near 4 kHz), but its tail mirror copies the bias block's noise at `ib_vco` 45 times, unfiltered, and the tail current pushes the frequency by about -20 MHz/mA. Most of that noise comes from the beta multiplier's core devices. A trial on a scratch copy of the same commit, with a 200 kΩ res_high_po and an 8 pF MIM between the tail's diode and its gate, brought `girnoise jitter` on this run's `params.txt` from 2.65 ps to 0.66 ps, the tail's part from 2.62 to 0.56 ps. The fix therefore belongs in `vco_core`.
 
-The plot below was drawn from the same run's `params.txt` and `noise.txt` by `girnoise jitter`, with the model's pump gains and pole-zero pair added, which reads 3.40 ps.
+The noise bench found its own lock point on band 6 at vint = 0.85 V, where the VCO bench chose band 7 at 0.96 V. The ISF peaked at 0.45 rad/pC.
+
+The plot below was drawn by `girnoise jitter` from the same run's `params.txt` and `noise.txt`. It reads 2.65 ps, because `params.txt` carries neither the pumps' charge gains (0.90 and 1.06 in this run) nor the integral port's pole-zero pair, which the model adds.
 
 ![Output phase noise by source at tt](phase_noise_tt.png)
 
-The plot is drawn by `scripts/plot_noise.py` from the table that `girnoise jitter --table` writes. It uses matplotlib where python3 has it and ImageMagick otherwise.
+The plot is drawn by `scripts/plot_noise.py` from the table that `girnoise jitter --table` writes, and it uses matplotlib where python3 has it and ImageMagick otherwise. With the model bench's folder in `run` (`build/signoff/girquad.sim.model/spec/model/tt` after `signoff sim`), it is redrawn by:
+
+```
+build/bin/girnoise jitter --params $run/params.txt --noise $run/noise/noise.txt --table table.csv > jitter.txt
+python3 scripts/plot_noise.py table.csv --jitter jitter.txt --run "signoff sim, model bench at tt, commit ..."
+```
