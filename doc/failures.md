@@ -30,6 +30,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - With five settled vint levels for each of the 16 bands, the VCO bench takes about 6 CPU-minutes a corner instead of the planned 3. Each level needs about 18 ns for the gates to settle, and 5 to 6 ps steps are needed for the frequency.
 - At ff (-40 °C) the bands deck stalled for over 7 CPU-minutes on its third band, because with a large bank switch on the operating point failed gmin and source stepping and ngspice fell back to a transient operating point. The VCO fixture now sets gmin to 1e-10 with 300 iterations, and source stepping converges for every band.
 - At ss and -40 °C the same fallback remained for every band with bit 2 or 3 on (12 of 16), and the bench took 8 CPU-minutes. A nodeset of 0 V on the bank's switch nodes lets dynamic gmin stepping converge at every corner.
+- A 200 kOhm and 8 pF low-pass between the tail's diode and its gate (pole near 100 kHz), which keeps the bias block's noise at ib_vco from pushing the frequency, was tried and not kept. Its gate node takes about 1.6 us to recover from the charge that the tail node's ripple couples in through Cgd at start-up, so in the VCO bench's 220 ns step run the tail current was still moving: Kvp read 44.8 MHz/V at tt and 33.1 at the fast-hot crossing, with 35 and 97 ns tails. The filter needs a bench that starts its gate settled and a start-up wait of about 8 us before band search.
 
 ## Bias and pumps
 - The pump's DC sweep failed Newton at every point under ngspice's hsa compatibility mode (25 to 60 s a corner). The window is now found from a 20 us transient ramp of the output (about 2 s).
