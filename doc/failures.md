@@ -30,7 +30,6 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - With five settled vint levels for each of the 16 bands, the VCO bench takes about 6 CPU-minutes a corner instead of the planned 3. Each level needs about 18 ns for the gates to settle, and 5 to 6 ps steps are needed for the frequency.
 - At ff (-40 °C) the bands deck stalled for over 7 CPU-minutes on its third band, because with a large bank switch on the operating point failed gmin and source stepping and ngspice fell back to a transient operating point. The VCO fixture now sets gmin to 1e-10 with 300 iterations, and source stepping converges for every band.
 - At ss and -40 °C the same fallback remained for every band with bit 2 or 3 on (12 of 16), and the bench took 8 CPU-minutes. A nodeset of 0 V on the bank's switch nodes lets dynamic gmin stepping converge at every corner.
-- A 200 kOhm and 8 pF low-pass between the tail's diode and its gate (pole near 100 kHz), which keeps the bias block's noise at ib_vco from pushing the frequency, was tried and not kept. Its gate node takes about 1.6 us to recover from the charge that the tail node's ripple couples in through Cgd at start-up, so in the VCO bench's 220 ns step run the tail current was still moving: Kvp read 44.8 MHz/V at tt and 33.1 at the fast-hot crossing, with 35 and 97 ns tails. The filter needs a bench that starts its gate settled and a start-up wait of about 8 us before band search.
 
 ## Bias and pumps
 - The pump's DC sweep failed Newton at every point under ngspice's hsa compatibility mode (25 to 60 s a corner). The window is now found from a 20 us transient ramp of the output (about 2 s).
@@ -93,6 +92,7 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - Attempt 2 (the second inverter self-biased and AC-coupled, the preamplifier at 0.5 mA into 1.5 kOhm, the last steering stage at 0.7 mA into 570 Ohm, taper and drivers about 20% smaller). 28.2 mW at tt, slope 0.13, 0.35 and 0.006 deg/dB at tt, ss and ff, spacing 0.97, 1.00 and 1.48 deg, but duty errors of -1.7% at tt and -1.9% at ff because the smaller drivers' rise into the lane load came about 4 ps late. The test deck gave about 1 ps rms of skew between two limiters.
 - Attempt 3 (driver pfets from 33 to 36 um). Duty errors 0.61, 1.06 and 0.87% at tt, ss and ff, slope 0.11, 0.30 and 0.008 deg/dB, spacing 1.04, 1.08 and 1.70 deg without mismatch, 28.4 mW at tt. A 40 um pfet overshot to +2.5% at ss, since the ss edges are slow enough that the pfet ratio moves the duty three times as far there. On 25 ss samples `iq_spacing` read 4.35 deg worst (4 samples above 3), `duty` 1.44% worst, and the signed I to Q rising spacing 1.10 deg rms (1.12 deg pooled over all eight spacings).
 - At ss and -40 C the same limiter never toggled: ib_quad, copied from the beta multiplier, fell to 56 uA (96 uA at ss and 125 C, 143 uA at ff, 1.71 V and 125 C), and the small first inverter then gave 0.37 V of swing, which the taper's cross-coupled pair held. Mirroring ib_quad from the V/R loop instead (74 to 124 uA over the same points) made the whole quadrature deck's operating point fail at ff (gmin and source stepping both failed, and ngspice fell back to a transient operating point), so ib_quad stays on the beta multiplier. The first inverter went to 9/21.6 um behind 200 fF, and the first three steering stages to 1 kOhm loads, which toggles the chain at 56 uA (51.7% duty on a test deck at ss and -40 C).
+- With those changes (commit 7e098b0, schematic) the bench reads, without mismatch: spacing 1.03, 1.23 and 1.94 deg at tt, ss and ff, duty 0.17, 0.93 and 0.51%, slope 0.12, 0.34 and 0.02 deg/dB, 29.3 mW at tt. On 25 ss samples `iq_spacing` reads 3.64 deg worst (4 samples above 3), `duty` 1.31% worst, and the random skew 1.17 deg rms on the I to Q rising spacing (1.02 deg pooled over the eight spacings). At the fast-hot crossing (ff, 1.71 V, 125 C) the spacing is 2.31 deg and the slope 0.42 deg/dB, since ib_quad is 143 uA there and the steering stages leave saturation. At the slow-cold crossing the lanes read 1.18 deg and 1.97% duty, but the bench fails in its slope deck, where the limiter fed 3 dB above the smaller filter output misses cycles (1.18 GHz out of 2.5). That is not resolved.
 - Variants tried on the test deck and not kept: three steering stages instead of four (slope 0.53 deg/dB at ss, since the last stage was not yet fully switched), a 250 fF input coupling capacitor (0.52), 12 um steering pairs (0.53), a larger first inverter driven from a 1 mA stage (0.69). The slope arises in the preamplifier and the first three steering stages, which are all partly switched at the smallest ss input (about 34 mV a side at the preamplifier's gates), each adding 0.1 to 0.15 ps/dB. Meeting 0.25 deg/dB there needs either more linear gain ahead of the first switching stage or steering stages near 10 ps, and both cost more than the 1.6 mW left under the 30 mW budget at tt.
 - The skew between two limiters follows their gain mismatch through the same slope: a tail-current or load mismatch of a stage that is still partly switching acts like a change of input amplitude. Halving the slope would roughly halve the random skew.
 
