@@ -90,3 +90,22 @@ Writes take effect at the `clk_ref` edge where `reg_write` is high. Fields marke
 | | | 15:10 | Sum of the two codes | 0 | ro |
 
 The window resets (26 to 38) flag a channel more than 3 codes from mid-scale, which is 3° of spacing or 1.7% of duty.
+
+## Results
+
+The logic bench (`benches/logic.sh`, run by `signoff sim signoff/girquad.toml logic` at commit cce03d7) closes ctrl's loops around the event-driven loop model, with the block figures in `tests/cases/logic`. All figures below come from the model with the RTL inside, and the Icarus reset test found no unknown output in 3999 samples after reset.
+
+| Case | What it checks | Result |
+|---|---|---|
+| Cold start at tt, ss, ff | locked within 15 µs, residual within ±1.3%, no `cal_fail`, no `lol` | pass: `cal_done` at 7.97 µs and `locked` at 10.11 µs at every corner, residuals -0.50%, -0.17% and -0.02% |
+| Band edge +0.4%, +0.75%, +1.8% over 16 divider phases | residual within ±1.3% every time | pass: worst -0.56%, -0.22% and -0.26% |
+| Band 0 at -0.4%, band 15 at +0.4% | end band kept, locks, no `cal_fail` | pass |
+| Band 0 at -3% | `cal_fail` | pass (count 248) |
+| 0.3% shortfall at both rails | `cal_fail`, and never `locked` or `lol` by the second slip | fail: the model locks without slipping (see the failure notes) |
+| A slip every 2 µs after lock | `lol` by the third slip | pass |
+| 1 µs reference dropout | `lol` | pass, 0.25 µs after the reference returns |
+| `lol_restart` with a dropout | search again and relock | pass, relocked 9.6 µs after `lol` |
+| 3% drift beyond the integral reach | `lol` or `freq_error` | pass, `lol` 5.5 µs after vint reaches its rail |
+| ±1 count of synchroniser jitter, cold start and 1 ms | locked in budget, no `lol` | pass, window counts read 63 to 65 |
+| Monitor on two sets of skews | codes and flags as expected | pass |
+| Register reset values and read-back | | pass |
