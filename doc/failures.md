@@ -72,6 +72,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 
 ## Control logic
 - The frequency check flagged every locked loop in the logic bench's first run. The window bounds were sign-extended by concatenation, which in Verilog is unsigned, so the signed difference was compared as unsigned. The bounds are now cast with `$signed`.
+- The logic bench's 0.3% shortfall case (band 0 short of target with vint and vprop both at the top of compliance) reports `locked` with no slips in the loop model, at a steady phase error of 5.1 ns. The model applies the pumps' compliance limit only at event boundaries, so within each up pulse vprop runs past the rail and the VCO gains phase it cannot have. In a trial copy of the model with its step held to 20 ps the same case slips 19 times in 30 µs and `lol` rises before the second slip. Not fixed in the logic, and the case stays in the bench as a failure until the model stops the pumps at the rail inside an interval.
 
 ## Noise
 - The first bias-point runs wrote the integrated-noise plot instead of the spectrum, because a swept `noise` leaves ngspice on its second plot. Every swept run now selects `noise1` before it writes.
@@ -108,4 +109,3 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - The integral offset was -5 to -7 ps at tt, ss and ff but -43 ps at the slow-cold crossing, where the integral switches (2 and 4 um) barely conduct at mid-supply and pu and pd swing far between the edges. Switches of 1 and 2 um gave -9 ps at tt and -10 ps at slow-cold in development runs (6 and 12 um gave -29 and -100 ps).
 - With `pump_en` low the park dividers were switched off, so park rose to vdd and the p switches leaked from pu and pd into out at zero Vsg: 1.8 fC a cycle into vprop and 0.8 fC into vint at ff, 1.71 V, 125 C. The dividers now stay on (0.2 mW), and the same case reads under 0.001 fC.
 - Not fixed: the integral offset is -11.1, -5.5 and -8.2 ps at tt, ss and ff (-11.2 and -8.2 ps at the crossings) against 5 ps, and the integral gain 1.04 to 1.07 against 1.05 (pump bench, schematic). Attempts at tt before the switch change: the single-gate drivers at the first PFD sizes (-16 ps), integral-pump gates twice and 3.5 times the unit (-8 and -5.7 ps), and the enable devices of the up gates made stronger or weaker to move only the turn-on edge (-7.7 and -8.5 ps). What remains is the charge that pu and pd gather while neither switch of a side conducts, which the two sides do not return in equal parts. A park node that follows vint through a buffer, or make-before-break switch timing, would be the next step.
-- The logic bench's 0.3% shortfall case (band 0 short of target with vint and vprop both at the top of compliance) reports `locked` with no slips in the loop model, at a steady phase error of 5.1 ns. The model applies the pumps' compliance limit only at event boundaries, so within each up pulse vprop runs past the rail and the VCO gains phase it cannot have. In a trial copy of the model with its step held to 20 ps the same case slips 19 times in 30 µs and `lol` rises before the second slip. Not fixed in the logic, and the case stays in the bench as a failure until the model stops the pumps at the rail inside an interval.
