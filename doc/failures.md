@@ -108,4 +108,5 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - A `.ic` on vint moved it by 0.17 V within the first nanosecond with the new integral varactors in the deck. The charge deck holds vint at vmid through the hold gate until 0.5 ns instead.
 - The integral offset was -5 to -7 ps at tt, ss and ff but -43 ps at the slow-cold crossing, where the integral switches (2 and 4 um) barely conduct at mid-supply and pu and pd swing far between the edges. Switches of 1 and 2 um gave -9 ps at tt and -10 ps at slow-cold in development runs (6 and 12 um gave -29 and -100 ps).
 - With `pump_en` low the park dividers were switched off, so park rose to vdd and the p switches leaked from pu and pd into out at zero Vsg: 1.8 fC a cycle into vprop and 0.8 fC into vint at ff, 1.71 V, 125 C. The dividers now stay on (0.2 mW), and the same case reads under 0.001 fC.
-- Not fixed: the integral offset is -11.1, -5.5 and -8.2 ps at tt, ss and ff (-11.2 and -8.2 ps at the crossings) against 5 ps, and the integral gain 1.04 to 1.07 against 1.05 (pump bench, schematic). Attempts at tt before the switch change: the single-gate drivers at the first PFD sizes (-16 ps), integral-pump gates twice and 3.5 times the unit (-8 and -5.7 ps), and the enable devices of the up gates made stronger or weaker to move only the turn-on edge (-7.7 and -8.5 ps). What remains is the charge that pu and pd gather while neither switch of a side conducts, which the two sides do not return in equal parts. A park node that follows vint through a buffer, or make-before-break switch timing, would be the next step.
+- With 1 and 2 um integral switches the integral offset was -11.1, -5.5 and -8.2 ps at tt, ss and ff against 5 ps. Earlier attempts at tt: the single-gate drivers at the first PFD sizes (-16 ps), integral-pump gates twice and 3.5 times the unit (-8 and -5.7 ps), and the enable devices of the up gates made stronger or weaker to move only the turn-on edge (-7.7 and -8.5 ps). The charge that pu and pd gather while neither switch of a side conducts comes back in unequal parts, about -0.1 to -0.3 fC a cycle at every corner. The up switches now open about 10 ps late (weaker turn-off devices in the up gates), which gives -3.5, +4.2 and -0.5 ps at tt, ss and ff and +0.5 and +0.7 ps at the slow-cold and fast-hot crossings (pump bench, schematic). It is a trim against a fixed charge, so a park node that follows vint, or make-before-break switch timing, would be the sounder fix.
+- Not fixed: the integral charge gain is 1.04 to 1.07 against 1.05 at tt and ss (1.053 and 1.065), about 1.6% of it from the PFD, whose pulse-width difference is 1.02 times the phase error.
