@@ -69,6 +69,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The lock deck ran its transient twice. `ngspice -b` runs the deck's `.tran` again after a `.control` block that ends without `quit`, so the 1.5 us lock run (24 to 27 minutes) did the same work twice. The loop decks now end their `.control` block with `quit`.
 - The lock run did not start from a settled VCO. Its `.ic` kick across the tank is solved as an operating point with the coil as a short, which put about 30 mA in the coil at t = 0 and stepped vint by 30 mV and vprop by 134 mV with the pumps detached. The deck now starts the tank with the 100 fC current kick of the VCO bench, holds `pump_en` low for 40 ns while the tank, the varactor gates and vprop settle, and raises it half a reference cycle ahead of the step.
 - The VCO bench's vint put the settled loop deck 0.78% below 2.5 GHz at tt (band 7, vint 0.867 V), because the deck's tank carries the buffer, quadrature generator and divider. One step along Kvi brought it to +612 ppm, and a secant step follows.
+- With the settled start the tt lock ran away (loop bench at tt on the tree of 23:23, pumps of 682b4b4). The error held at 250 ps for 35 ns after `pump_en` rose, as if the pumps were still off, then vprop fell from 0.85 to 0.45 V within 20 ns and vref sagged from 0.862 to 0.787 V, and the error grew by about 50 ps a cycle until the divided clock slipped a cycle at 0.41 us. Two 150 ns runs of the same deck with `pump_en` rising at 5 ns and at 25 ns did the same, each 35 to 40 ns after the rise. With `pump_en` high from the operating point the same deck pulled the same 209 ps error down to 36 ps in 150 ns with vref steady. So the fault is the pumps' start from `pump_en` low (the reference gate shorted and vbp held at vdd while disabled), which a real start-up meets when band search ends. The loop bench keeps the settled start, which shows the fault. The fix belongs in the pumps, which must start from `pump_en` low without pulling vref down, and the pump bench should toggle `pump_en` to show it.
 
 ## Control logic
 - The frequency check flagged every locked loop in the logic bench's first run. The window bounds were sign-extended by concatenation, which in Verilog is unsigned, so the signed difference was compared as unsigned. The bounds are now cast with `$signed`.
