@@ -214,12 +214,13 @@ read -r ref_delay step_time pump_on < <(awk -v d="$div_next" -v r="$refp_first" 
 }')
 
 # The model's step from the same start, off 2.5 GHz by the settled preset's error. The run ends
-# once the model's error has stayed within half the lock limit (5 ps peak to peak) over every
-# 32-cycle window, at the end of the first such window.
+# once the model's error has stayed within 7 ps peak to peak (0.7 of the lock limit) over every
+# 32-cycle window, at the end of the first such window. A 5 ps bound would also wait out the
+# integral path's slow tail and double the run.
 step_options=(--step-ps "$step_ps" --start-ppm "$error" --no-cold-start --no-transfer --step-csv "$dir/model_loop_step.csv")
 timed "$dir/model_loop.cpu" "$bin/girmodel" "${model_inputs[@]}" "${step_options[@]}" > "$dir/model_loop.txt" 2> "$dir/model_loop.err" ||
   fail "girmodel failed on the loop's start: $(tail -n 3 "$dir/model_loop.err" | tr '\n' ' ')"
-hold=$("$bin/girstep" "$dir/model_loop_step.csv" --cycles "$hold_cycles" --pp 5) ||
+hold=$("$bin/girstep" "$dir/model_loop_step.csv" --cycles "$hold_cycles" --pp 7) ||
   fail "girstep failed on $dir/model_loop_step.csv"
 stop=$(awk -v t="$step_time" -v h="$(figure hold_end_s "$hold")" -v f="$fref" 'BEGIN { printf "%.4e", t + h + 1.5 / f }')
 loop_run lock "$vint" "$vprop" "$ref_delay" "$pump_on" "$stop"

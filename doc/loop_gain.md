@@ -1,0 +1,79 @@
+# Loop gain: transistors against the sum of the parts
+
+The loop's gain is the product of a few block figures: the charge that the PFD and both pumps deliver per reference cycle against phase error, Rp and the capacitance on vprop (which set the ripple pole), Ci, and the VCO's gains Kvp and Kvi as the loop sees them. Each block bench measures its own figure at the corner, the C++ model is built from those figures alone, and the whole transistor PLL and the model then take the same 250 ps phase step. If the two responses agree cycle by cycle, the transistor loop's gain is the sum of its parts. If they do not, the difference says which part is missing.
+
+## How the two benches run
+
+`benches/model.sh` serves two sign-off benches. As `model` it runs the VCO bench in one lane and the pump, PFD, divider and (at tt) noise benches in another, each in its own sub-folder, writes `params.txt` for the model and runs `girmodel`. As `loop` it goes on to the whole transistor deck (`benches/loop_pll.sp`, with a generated `.param` include for each run).
+
+| Model parameter | Taken from |
+|---|---|
+| `kvp_hz_per_v`, `kvi_hz_per_v` | VCO bench: a 50 mV vprop step and a 20 mV vint step at the lock point, in one transient with the gates settled |
+| `cprop_f` | pump bench `cprop_filter_f` plus VCO bench `cvprop_varactor_f` |
+| `ci_f` | pump bench `ci_f` plus VCO bench `cvint_varactor_f` |
+| `rp_ohm`, `ip_a`, `ii_a` | pump bench |
+| charge against phase error | pump bench `charge.csv` (reference buffer, PFD and both pumps as in the loop) |
+| band curves, band and vint at lock | VCO bench `bands.csv`, `band_chosen`, `vint_lock_v` |
+| `pfd_reset_s`, `div_delay_s` | PFD bench `reset_pulse_ps`, divider bench `div_delay_ps` |
+
+The transistor step starts from a settled VCO. The deck kicks the tank with 100 fC at t = 0 and holds `pump_en` low while the tank, the varactor gates and vprop settle (40 ns). The reference runs from the start, and its delay is chosen so that the edge after the settling time reaches the PFD 250 ps ahead of the divided edge. `pump_en` rises half a reference cycle before that edge. The model starts the same way: pumps enabled at the step, vprop at vref, and the VCO off 2.5 GHz by the error that the transistor deck's settling run measured (`--start-ppm`).
+
+Before the locked run, settling runs of the same deck with the pumps off (53 ns each) refine vint until the settled VCO is within 100 ppm of 2.5 GHz. The first one uses the VCO bench's vint, the second steps along Kvi, and a third takes a secant step. The lock deck loads the tank with the buffer, the quadrature generator and the divider, so the VCO bench's vint lands 0.8% low at tt.
+
+The locked run stops once the model says that the step has settled: `girstep` finds the first 32-cycle window after which the model's error stays within 5 ps peak to peak (half the lock limit), and the run ends one and a half cycles after that window. `hold_pp_ps` is then read over the last 32 cycles of the transistor run.
+
+`step_mismatch_pct` is the largest difference between the two responses, cycle by cycle from the step's reference edge, in percent of the step. It is computed by `girmodel --compare` on the CSV that `girmeas phase` writes from the lock run.
+
+## Simulator settings
+
+The lock deck runs with trapezoidal integration, KLU, an 8 ps maximum step (50 steps a VCO cycle) and ngspice's default reltol of 1e-3. A 20 ns piece of the deck takes 2553 time points, so the step count is set by the 8 ps limit and the run time by the length of the run. reltol = 1e-4 was needed while the varactor gates recovered through 40 kΩ, because their charge drifted with the time step. The gates now recover through 2.2 kΩ and 6 kΩ (a few ns), so no AC-coupled high-impedance node is left in the frequency path. We compared the two settings on the same 53 ns settling run at tt (band 7, vint 0.867 V, pumps off):
+
+| reltol | CPU time | Frequency, 30 to 40 ns | Drift to 40 to 50 ns |
+|---|---|---|---|
+| 1e-3 | 73 s | 2479.040 MHz | +9 ppm |
+| 1e-4 | 148 s | 2480.640 MHz | +7 ppm |
+
+The tighter setting costs 2.0 to 2.2 times the CPU time (164 against 76 s in a second pair of runs). It moves the settled frequency by 640 ppm, but it does not change the drift, and the offset is static: the settling runs and the locked run share the setting, so vint is refined against the same offset that the locked run sees.
+
+## What the parts predict at tt
+
+These figures come from one `signoff sim` run of the loop bench at tt on the schematic at commit 0fd557d, whose block benches fed the model.
+
+| Part | Figure | Bench |
+|---|---|---|
+| Proportional pump | Ip 249.7 µA, charge gain 0.889 of Ip·e | pump |
+| Integral pump | Ii 26.0 µA, charge gain 1.04 of Ii·e | pump |
+| Rp, capacitance on vprop | 20.0 kΩ, 0.547 pF (0.466 pF of it varactor), ripple pole 14.5 MHz | pump, VCO |
+| Ci | 18.0 pF (2.96 pF of it varactor) | pump, VCO |
+| Kvp | 39.9 MHz/V after settling, 37.4 MHz/V in the first nanoseconds, tail 3.2 ns | VCO |
+| Kvi | 189 MHz/V after settling, 171 MHz/V at first, tail 5.6 ns | VCO |
+
+With these the model gives a crossover of 1.98 MHz, a zero at 0.22 MHz, 76° of phase margin, 2.63 MHz of closed-loop bandwidth and 0.80 dB of peaking. Its answer to the 250 ps step crosses zero near 0.2 µs and undershoots by 16.5 ps, which then decays with the integral zero's time constant (about 0.7 µs). A 32-cycle window of that tail stays within 5 ps only from 0.68 µs on, so a 5 ps bound would run the transistor deck for 0.93 µs. The bench takes 7 ps, which the model reaches at the bottom of the undershoot (0.24 µs) and holds from then on.
+
+## What the transistors did
+
+The settled-start lock at tt did not lock (the loop section of the failure notes has the details). For 35 ns after `pump_en` rose the error stayed at 250 ps, as if the pumps were still off, and then vprop fell by 0.4 V and vref by 75 mV, and the divided clock slipped a cycle at 0.41 µs. Short runs with `pump_en` rising 40 ns and 20 ns ahead of the step did the same, 35 to 40 ns after the rise, so the step's timing plays no part. The pumps' start from `pump_en` low is the fault, and no comparison of the settled step could be made.
+
+A 150 ns run of the same deck with `pump_en` high from the operating point (the VCO not settled, the first error 209 ps) gives a partial answer. Against the model on the same 209 ps step, cycle by cycle over its 22 cycles:
+
+| Model start | step_mismatch_pct |
+|---|---|
+| at 2.5 GHz | 11.2 |
+| 500 ppm low | 9.4 |
+| 1000 ppm low | 26.2 |
+
+The transistor error first rises from 209 to 219 ps, because the VCO is still some 1000 ppm slow from its start, and then decays with a time constant of 71 ns between 25 and 134 ns, against 58 ns for the model. On that evidence the transistor loop acts with about 0.8 of the proportional gain that its parts predict. The run is too short and its start too unsettled to say which part is short, so the question is open until the settled-start lock runs.
+
+## Run time
+
+CPU seconds of one thread for each part of the loop bench at tt, from the same run (the machine carried five to seven other ngspice runs at the time):
+
+| Part | CPU time |
+|---|---|
+| VCO bench | 395 s |
+| pump, PFD and divider benches (the second lane) | 206, 76 and 86 s |
+| settling runs, 53 ns each (two) | 98 and 96 s |
+| model | 2.6 s |
+| lock run, 0.93 µs | 1571 s |
+
+The deck costs about 1.7 s a nanosecond with the monitor's loads (1.4 s without them), 13 ms for each of its 8 ps steps. The bench prints these as `cpu_vco_s`, `cpu_pump_s`, `cpu_pfd_s`, `cpu_divider_s`, `cpu_model_s`, `cpu_settle_s` and `cpu_lock_s`. The VCO bench and the settling runs lie on the critical path (about 10 minutes), the other block benches run beside them, and the lock run follows. With the 7 ps bound the tt lock run would end near 0.5 µs (about 14 minutes), for about 25 minutes of wall time in all. The two benches are not yet timed at ss and ff.
