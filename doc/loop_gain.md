@@ -76,4 +76,6 @@ CPU seconds of one thread for each part of the loop bench at tt, from the same r
 | model | 2.6 s |
 | lock run, 0.93 µs | 1571 s |
 
-The deck costs about 1.7 s a nanosecond with the monitor's loads (1.4 s without them), 13 ms for each of its 8 ps steps. The bench prints these as `cpu_vco_s`, `cpu_pump_s`, `cpu_pfd_s`, `cpu_divider_s`, `cpu_model_s`, `cpu_settle_s` and `cpu_lock_s`. The VCO bench and the settling runs lie on the critical path (about 10 minutes), the other block benches run beside them, and the lock run follows. With the 7 ps bound the tt lock run would end near 0.5 µs (about 14 minutes), for about 25 minutes of wall time in all. The two benches are not yet timed at ss and ff.
+The deck costs about 1.7 s a nanosecond with the monitor's loads (1.4 s without them), 13 ms for each of its 8 ps steps. The bench prints these as `cpu_vco_s`, `cpu_pump_s`, `cpu_pfd_s`, `cpu_divider_s`, `cpu_model_s`, `cpu_settle_s` and `cpu_lock_s`. The VCO bench and the settling runs lie on the critical path (about 10 minutes), the other block benches run beside them, and the lock run follows. With the 7 ps bound the tt lock run would end near 0.5 µs (about 14 minutes), for about 25 minutes of wall time in all.
+
+The `model` bench at ss (one `signoff sim` run at commit 6343858) took 7 minutes of wall time: 415 s for the VCO bench, 270, 66 and 89 s for the pump, PFD and divider benches, and 2.4 s for the model. It gave 2.67 MHz of bandwidth, 0.62 dB of peaking and a 10.1 µs cold start. The loop bench is not yet timed at ss and ff.
