@@ -4,9 +4,8 @@
 * enable
 Xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, static
 Xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter, static
-Xoffn ib_cp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the reference gate, sinks the 25 uA from bias
-Xoffa amp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the amplifier output low so vbp rises
-Xoffp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds every pfet source off
+* The sources, the replica loop and vx stay on with en low and steer into park, so that enabling moves
+* only the switches. Started from off, vbp slewed for about 35 ns and the nfet sink pulled vprop down 0.4 V.
 
 * switch drivers
 * One gate per switch gate, gated by en, so no switch moves while the pump is disabled. gup is
@@ -85,7 +84,7 @@ Xkdp park gdn pd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * then leaked about 0.3 uA from pu and pd into out at zero Vsg.
 XRx1 vdd vx vss sky130_fd_pr__res_high_po w=0.35 l=49.2 $ 50 kOhm
 XRx2 vx xb vss sky130_fd_pr__res_high_po w=0.35 l=49.2 $ 50 kOhm, stiff enough that rep cannot drag vx out of the pair's range
-Xxs xb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 9 uA, drop under 1 mV
+Xxs xb vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 9 uA, drop under 1 mV
 XCx vx vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF filter
 XRk1 vdd park vss sky130_fd_pr__res_high_po w=0.35 l=39.2 $ 40 kOhm
 XRk2 park vss vss sky130_fd_pr__res_high_po w=0.35 l=39.2 $ 40 kOhm, 22 uA
