@@ -21,17 +21,17 @@ The plan was reviewed before design work by reviewers who had no part in it, giv
      - The zero and the ripple pole move with R·C (x0.73 at ff), vprop carries 0.1 to 0.25 pF of varactor and pump capacitance, and Kvi at the lock point need not track Kvp. At ff with Kvp 20% low the first plan reaches 2.6 dB of peaking and 4.2 MHz of bandwidth.
      - blocks peaking, bandwidth
      - Ci of 15 pF, Kvi at least 150 MHz/V, Cr sized for 0.3 pF in total on vprop, Kvp held within ±15%.
-     - Project rows ``vco_kvp``, ``vco_kvp_cold``, ``vco_kvp_hot`` and ``vco_kvi`` of the ``vco`` bench. The model bench at every corner is not built yet and stands in the pending list.
+     - Project rows ``vco_kvp``, ``vco_kvp_cold``, ``vco_kvp_hot`` and ``vco_kvi`` of the ``vco`` bench, and the ``model`` bench at tt, ss and ff, which takes Kvp and Kvi at the lock point and the capacitance on vprop from the block benches of the same run.
    * - R3
      - The search kept the last band that counts fast, so it always landed 0 to 2% fast, and cooling after lock moves the VCO further the same way, out of compliance. The VCO bench judged the nearest band, not the one the search picks. A search ending at band 0 judged ``cal_fail`` on band 1's count.
      - blocks tune_down; false cal_fail
      - Decide at or above target, 256-cycle counts for the last bit, compare the chosen band with its slower neighbour and keep the nearer, judge ``cal_fail`` on the final band's own count, integral reach at least ±3%.
-     - The ``vco`` bench judges tune_down and tune_up on the band that the search rule picks (``vcoband``, with its own ctest cases). The logic bench cases are not built yet and stand in the pending list.
+     - The ``vco`` bench judges tune_down and tune_up on the band that the search rule picks (``vcoband``, with its own ctest cases). The ``logic`` bench runs the band-edge cases (0.4, 0.75 and 1.8% above target over 16 divider start phases) and band 0 at -0.4% and -3% on the RTL inside the loop model.
    * - R4
      - ``lol`` needed a count difference of two in one 64-cycle window, so a loop slipping once every 2.1 µs read as locked.
      - blocks logic_failures
      - Running sum of count differences over contiguous windows, ``lol`` when it moves by two.
-     - Logic bench cases, not built yet (pending).
+     - ``logic`` bench cases: the 0.3% shortfall, a slip every 2 µs, a reference dropout, a 3% drift after lock, and 1 ms of lock with ±1 count of synchroniser jitter.
    * - R5
      - In a single commutator a switching delay shifts the reading by 0.9 degree per ps, and a truncating 5-bit search reads half a step low.
      - blocks monitor_accuracy
@@ -52,3 +52,85 @@ The plan was reviewed before design work by reviewers who had no part in it, giv
      - degrades margin (CI)
      - A 1.5 µs lock run, loop runs first, about 165 CPU-minutes.
      - The CPU time of each bench and the whole CI wall time are recorded in the README.
+
+The first loop on transistors was reviewed by reading every netlist and bench and fitting its lock transient. Its findings (R9 to R17) and those of the review of the revised plan (R18 to R22) follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The tt lock transient fitted to about 0.45 of the planned loop gain. The pumps delivered 0.80 to 0.92 (proportional) and 1.01 to 1.19 (integral) of their planned charge, still pushed charge with ``pump_en`` low, the AC-coupled varactors' fast gain was 0.80 to 0.87 of their static gain, and the lock run started from a tank kick that stepped vint and vprop.
+     - blocks bandwidth, peaking, model_agreement
+     - Switch drivers gated by ``pump_en`` with the sources left running into park, smaller cascodes and switches, a stronger PFD. Varactor gates biased through 0.8 to 5.8 kΩ from stiff nodes. Kv read from steps inside one transient. The lock run holds ``pump_en`` low until the tank and varactor nodes settle, then enables it with the step.
+     - ``pump`` bench rows ``pump_prop_gain``, ``pump_int_gain``, ``pump_prop_offset``, ``pump_int_offset``, ``pump_prop_off`` and ``pump_int_off``. ``vco`` bench rows on the step-measured Kvp and Kvi. ``loop`` bench ``step_mismatch_pct`` (row ``model_agreement``). The parts against the whole are compared in ``doc/loop_gain.md``.
+   * - R10
+     - ``iq_spacing`` read 12.81 degrees worst of 25 at ss, because the limiter's delay moved 3 to 4 ps per dB and the single-stage RC-CR gives the I and Q limiters inputs 2.7 dB apart.
+     - blocks iq_spacing
+     - An AC-coupled preamplifier and four AC-coupled current-steering stages on tails from ``ib_quad``, ahead of self-biased inverters, within 30 mW at tt.
+     - ``quadrature`` bench rows ``limiter_slope``, ``quad_power``, ``iq_skew_random`` and ``iq_spacing`` on 25 ss samples. Three attempts are recorded in ``doc/failures.md``.
+   * - R11
+     - vprop carried 0.70 pF, putting the ripple pole near 4.5 MHz, and Kvi at the lock point was 1.45 times its window average.
+     - degrades bandwidth and peaking margin
+     - Rp of 20 kΩ with Ip of 250 µA (Ip·Rp still 5 V), no ripple capacitor, smaller proportional varactors, and two staggered integral varactor sections with the steep region at the lock point.
+     - ``pump`` bench row ``pump_ripple_pole``, the ``vco`` bench figure ``kvi_lock_over_window``, and ``bandwidth`` and ``peaking`` from the ``model`` bench at every corner.
+   * - R12
+     - CI took 29 to 44 minutes on 8 cores, and the loop bench reran the whole VCO bench and a 1.5 µs lock run.
+     - degrades margin (CI)
+     - The lock run stops once the model says the step has settled, and the block benches run in two lanes beside each other.
+     - The ``loop`` bench prints the CPU time of each part (``cpu_*``), recorded in ``doc/loop_gain.md`` and the README with the whole CI's wall time.
+   * - R13
+     - The monitor's commutators load I and Ib with gates and Q and Qb with channels, so the monitor skews the phases that it measures.
+     - blocks iq_spacing and monitor_accuracy once the monitor is built
+     - Every phase carries the same monitor load, dummies included.
+     - The ``quadrature`` bench and the loop deck carry the planned monitor loads (``benches/monitor_load.spice``). Open until the monitor itself is built.
+   * - R14
+     - The PFD bench loaded each output with an ideal 15 fF and judged the mean of the up and down pulses.
+     - degrades margin (dead zone hidden)
+     - The PFD is loaded by both pumps, the bias, the filter and the wire, and the shorter pulse is judged.
+     - ``pfd`` bench row ``pfd_reset``.
+   * - R15
+     - ``vco_tail_hot`` subtracted mean Vdsat from mean Vds while the tail node ripples by about 0.25 V.
+     - degrades margin
+     - The minimum of Vds less Vdsat over the cycle is judged, and the tail was widened to 1080 µm.
+     - ``vco`` bench row ``vco_tail_hot`` at the fast-hot 1.71 V crossing.
+   * - R16
+     - The quadrature bench loaded the phases with ideal capacitors and ran at vmid.
+     - degrades iq_spacing accuracy
+     - The bench instantiates the divider and its dummies as ``pll_core`` does and runs at the lock point.
+     - ``quadrature`` bench, and the ``divider`` bench row ``divider_dummy_skew``.
+   * - R17
+     - At the default reltol the AC-coupled varactor gates drifted with the time step.
+     - degrades accuracy of frequency figures
+     - The gates now recover in a few ns. reltol = 1e-4 stays in the VCO bench's decks, at 16% more CPU time.
+     - ``vco`` bench, and the reltol comparison in ``doc/loop_gain.md``.
+   * - R18
+     - A transmission gate loads its phase only while its clock is high, so rising and falling spacings part by about 0.06 ps per fF of node capacitance and the monitor's average hides it.
+     - blocks iq_spacing margin
+     - Four clocked dummy gates onto nodes equal to the real ones.
+     - ``quadrature`` bench prints ``spacing_rise_error_deg`` and ``spacing_fall_error_deg`` apart, with the planned monitor loads. Open until the monitor is built.
+   * - R19
+     - The integral varactor gates recovered through 40 kΩ plus the shared 13.6 kΩ divider, putting a pole-zero pair near 0.5 MHz.
+     - blocks bandwidth, peaking, model_agreement margin
+     - Gate bias from a pfet follower of about 0.3 kΩ and a 2 kΩ divider, with gate resistors of 0.8 to 5.8 kΩ.
+     - ``vco`` bench figures ``prop_settle_ns`` and ``int_settle_ns`` (3 to 7 ns) from a step inside one transient.
+   * - R20
+     - With 0.8 degree rms per spacing beside about 1.35 degrees of systematic error, the worst of eight spacings in 25 samples exceeds 3 degrees in most seed sets.
+     - blocks iq_spacing
+     - Random term budgeted at 0.5 degree rms.
+     - ``quadrature`` bench row ``iq_skew_random`` (sigma over the 25 ss samples).
+   * - R21
+     - A limiting stage with 0.15 V overdrive and a 30 ps pole gives 0.22 to 0.44 degree per dB alone.
+     - blocks iq_spacing
+     - Drive with at least four times the full-switch voltage, or an output time constant of 20 ps or less, with the preamplifier and stages budgeted together at 0.25 degree per dB.
+     - ``quadrature`` bench row ``limiter_slope``.
+   * - R22
+     - With ±1 count of synchroniser jitter, "four windows with no change" needs five equal readings in a row, on average 31 windows.
+     - blocks cold_start
+     - ``locked`` after four windows within ±1 of the first, ``lol`` at a move of two.
+     - ``logic`` bench case with ±1 count of jitter through cold start and 1 ms of lock, and ``cold_start`` from the ``model`` bench, whose cold starts carry the same jitter.
