@@ -333,22 +333,26 @@ void Loop::dynamics(Matrix& a) const {
   auto at = [&a](int row, int column) -> double& { return a[row * size + column]; };
   const double tau_p = params_.rp_ohm * params_.cprop_f;
 
-  // Each pump loses its current past its compliance limits.
-  auto delivered = [this](const Pump& pump, double node) {
-    if ((node >= params_.compliance_high_v && pump.rate > 0) || (node <= params_.compliance_low_v && pump.rate < 0)) return 0.0;
-    return pump.rate;
-  };
-
   // vprop: Rp to vref with the proportional pump
   at(0, 0) = -1 / tau_p;
-  at(0, 5) = params_.vref_v / tau_p + delivered(prop_, state_[0]) / params_.cprop_f;
+  at(0, 5) = params_.vref_v / tau_p + prop_.rate / params_.cprop_f;
 
   // vint: integral pump onto Ci, and the hold gate to vmid
-  at(1, 5) = delivered(int_, state_[1]) / params_.ci_f;
+  at(1, 5) = int_.rate / params_.ci_f;
   if (controls_.hold) {
     const double tau_h = params_.extra_or("hold_ohm", hold_ohm_default) * params_.ci_f;
     at(1, 1) = -1 / tau_h;
     at(1, 5) += params_.vmid_v / tau_h;
+  }
+
+  // A node on a compliance limit stays there while its pump still pushes
+  // outward. The pump's output stage leaves saturation and its current falls
+  // to what holds the node at the limit.
+  for (int node = 0; node < 2; ++node) {
+    const double v = state_[node];
+    const double drift = at(node, node) * v + at(node, 5);
+    if ((v >= params_.compliance_high_v && drift > 0) || (v <= params_.compliance_low_v && drift < 0))
+      at(node, node) = at(node, 5) = 0;
   }
 
   // varactor gate states
@@ -466,12 +470,43 @@ void Loop::clamp_nodes() {
   if (params_.prop_settle_s <= 0) state_[2] = state_[0];
 }
 
-// Moves to `until`, or to the first divider transition before it.
+// Time from now at which vprop (node 0) or vint (node 1) reaches the
+// compliance limit it is moving towards, from the node's own closed form.
+double Loop::limit_time(const Matrix& a, int node, double& limit) const {
+  const double v = state_[node];
+  const double alpha = a[node * size + node], beta = a[node * size + 5];
+  const double drift = alpha * v + beta;
+  if (drift == 0) return INFINITY;
+  limit = drift > 0 ? params_.compliance_high_v : params_.compliance_low_v;
+  if (drift > 0 ? v >= limit : v <= limit) return INFINITY;
+  if (alpha == 0) return (limit - v) / beta;
+
+  // exponential towards -beta / alpha, which must lie beyond the limit
+  const double final_v = -beta / alpha;
+  const double share = (limit - v) / (v - final_v);
+  if (!(share > -1 && share < 0)) return INFINITY;
+  return std::log1p(share) / alpha;
+}
+
+// Moves to `until`, or to the first divider transition before it. A node that
+// reaches a compliance limit ends a sub-interval there, so the VCO never sees
+// a control voltage beyond the limit.
 void Loop::advance(double until) {
-  if (time_ < until) {
+  while (time_ < until) {
     Matrix a;
     dynamics(a);
-    const double dt = until - time_;
+    double dt = until - time_;
+    int limited = -1;
+    double limit = 0;
+    for (int node = 0; node < 2; ++node) {
+      double level = 0;
+      const double reach = limit_time(a, node, level);
+      if (reach < dt) {
+        dt = reach;
+        limited = node;
+        limit = level;
+      }
+    }
     State next = propagate(a, dt);
     double tau = dt;
     bool crossed = next[4] >= phase_target_;
@@ -500,13 +535,21 @@ void Loop::advance(double until) {
       }
       if (tau >= dt) crossed = next[4] >= phase_target_;
     }
+    // The pulse width is set by the PFD, so charge that a limit held back is
+    // still counted against the pulse.
     const double pumped = tau;
     prop_.owed -= prop_.rate * pumped;
     int_.owed -= int_.rate * pumped;
     state_ = next;
-    time_ = crossed ? time_ + tau : until;
+    if (crossed)
+      time_ += tau;
+    else if (limited >= 0) {
+      time_ += dt;
+      state_[limited] = limit;
+    } else
+      time_ = until;
     clamp_nodes();
-    if (!crossed) return;
+    if (!crossed) continue;
 
     // divider transition
     const double n = params_.divide_ratio;
@@ -526,6 +569,7 @@ void Loop::advance(double until) {
       divider_high_ = false;
       if (rtl_) schedule(at, ctrl_div_fall);
     }
+    return;
   }
 }
 

@@ -188,6 +188,7 @@ class Loop {
   void dynamics(Matrix& a) const;
   State propagate(const Matrix& a, double dt) const;
   double frequency(const State& state) const;
+  double limit_time(const Matrix& a, int node, double& limit) const;
   void advance(double until);
   void clamp_nodes();
   void on_reference_edge();
