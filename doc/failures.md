@@ -73,7 +73,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 
 ## Control logic
 - The frequency check flagged every locked loop in the logic bench's first run. The window bounds were sign-extended by concatenation, which in Verilog is unsigned, so the signed difference was compared as unsigned. The bounds are now cast with `$signed`.
-- The logic bench's 0.3% shortfall case (band 0 short of target with vint and vprop both at the top of compliance) reports `locked` with no slips in the loop model, at a steady phase error of 5.1 ns. The model applies the pumps' compliance limit only at event boundaries, so within each up pulse vprop runs past the rail and the VCO gains phase it cannot have. In a trial copy of the model with its step held to 20 ps the same case slips 19 times in 30 µs and `lol` rises before the second slip. Not fixed in the logic, and the case stays in the bench as a failure until the model stops the pumps at the rail inside an interval.
+- The logic bench's 0.3% shortfall case (band 0 short of target with vint and vprop both at the top of compliance) reports `locked` with no slips in the loop model, at a steady phase error of 5.1 ns. The model applies the pumps' compliance limit only at event boundaries, so within each up pulse vprop runs past the rail and the VCO gains phase it cannot have. In a trial copy of the model with its step held to 20 ps the same case slips 19 times in 30 µs and `lol` rises before the second slip. The logic was right. The case passes since the model stops the pumps at the rail inside an interval (see Loop model).
 
 ## Noise
 - The first bias-point runs wrote the integrated-noise plot instead of the spectrum, because a swept `noise` leaves ngspice on its second plot. Every swept run now selects `noise1` before it writes.

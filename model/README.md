@@ -6,7 +6,7 @@ The loop is built from each corner's block benches:
 
 - The PFD raises up or down on the first edge and resets `pfd_reset_s` after the second. Edges that arrive during the reset are lost, as in the TSPC circuit.
 - While one PFD output is high alone, both pumps run at their own current (Ip, Ii). When the cycle completes, the net charge that `charge.csv` gives for that phase error, less what has already flowed, follows as a pulse of the pump current. Beyond the table's ±300 ps the pumps add their full current, because the switching losses that the table holds come with the edges and not with the width.
-- The proportional pump drives Rp to vref with the whole vprop capacitance (ripple pole). The integral pump charges Ci, and `hold` ties vint to vmid through about 1 kΩ. Each pump loses its current past the compliance limits, so vprop and vint stop there (a long up or down pulse in acquisition would otherwise drive vprop several volts past its rail).
+- The proportional pump drives Rp to vref with the whole vprop capacitance (ripple pole). The integral pump charges Ci, and `hold` ties vint to vmid through about 1 kΩ. The time at which vprop or vint reaches a compliance limit is found from the node's closed form inside an interval. The node then stays on the limit while its pump pushes outward, because the pump leaves saturation there (a long up or down pulse in acquisition would otherwise drive vprop several volts past its rail).
 - The VCO frequency is the band curve at vint (vprop = vref) plus Kvp (vprop - vref). Both are the gains once a step has settled. When the VCO bench reports a slow tail (`prop_settle_s`, `int_settle_s`) and params.txt also gives the gain right after the step (`kvp_fast_hz_per_v`, `kvi_fast_hz_per_v`), the port starts at the fast gain and settles to the other with that time constant. Without the fast gain the tail is taken as too small to see.
 
 `girmodel` checks the curve's slope at the lock point against `kvi_hz_per_v` and refuses a run where they differ by more than a factor of 2, or where the table's charge slope is not within 0.3 to 3 times the pump current (wrong units or a swapped sign).
