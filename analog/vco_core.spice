@@ -9,9 +9,21 @@ xmn2 tn tp tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15
 xmp1 tp tn vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 $ IC 13, gm/ID about 7; wider would add tank capacitance for little drop in Vsg
 xmp2 tn tp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 $ matched to xmp1
 
-* tail mirror, 1:45 from ib_vco
+* reference filter, 80 kHz
+* The filter sits ahead of a second mirror rather than on the tail's gate. On the tail's gate it would
+* take the tail's Cgd kick when the swing builds up (about 7 mV) and hold it for microseconds.
 xmd ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ input diode, 100 uA
-xmt tail ib_vco vss vss sky130_fd_pr__nfet_01v8_lvt w=1080 l=0.5 nf=216 ad=156.6 as=158.05 pd=1142.6 ps=1153.2 $ 4.5 mA at IC 2.1 (0.98 uA a square at L = 0.5); wide for headroom at twice the current in the fast-hot corner
+xrf ib_vco filt vss sky130_fd_pr__res_high_po w=0.35 l=196 $ 200 kOhm
+xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pF; with xrf a corner at 80 kHz, under the 250 kHz or so that the jitter budget allows
+xmi pgate filt vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matched to xmd
+
+* turn-around mirror, 100 uA
+xpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ Vsg near 1.2 V at 100 uA, so xmi's Vds matches xmd's and xpm's matches xpd's
+xpm gate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ matched to xpd
+
+* tail mirror, 1:45
+xmg gate gate vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ tail's diode, recovers from the start-up kick in about 10 ns
+xmt tail gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1080 l=0.5 nf=216 ad=156.6 as=158.05 pd=1142.6 ps=1153.2 $ 4.5 mA at IC 2.1 (0.98 uA a square at L = 0.5); wide for headroom at twice the current in the fast-hot corner
 
 * wire to the buffer, estimate
 cwp tp vss 50f

@@ -112,3 +112,23 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - With `pump_en` low the park dividers were switched off, so park rose to vdd and the p switches leaked from pu and pd into out at zero Vsg: 1.8 fC a cycle into vprop and 0.8 fC into vint at ff, 1.71 V, 125 C. The dividers now stay on (0.2 mW), and the same case reads under 0.001 fC.
 - With 1 and 2 um integral switches the integral offset was -11.1, -5.5 and -8.2 ps at tt, ss and ff against 5 ps. Earlier attempts at tt: the single-gate drivers at the first PFD sizes (-16 ps), integral-pump gates twice and 3.5 times the unit (-8 and -5.7 ps), and the enable devices of the up gates made stronger or weaker to move only the turn-on edge (-7.7 and -8.5 ps). The charge that pu and pd gather while neither switch of a side conducts comes back in unequal parts, about -0.1 to -0.3 fC a cycle at every corner. The up switches now open about 10 ps late (weaker turn-off devices in the up gates), which gives -3.5, +4.2 and -0.5 ps at tt, ss and ff and +0.5 and +0.7 ps at the slow-cold and fast-hot crossings (pump bench, schematic). It is a trim against a fixed charge, so a park node that follows vint, or make-before-break switch timing, would be the sounder fix.
 - Not fixed: the integral charge gain is 1.04 to 1.07 against 1.05 at tt and ss (1.053 and 1.065), about 1.6% of it from the PFD, whose pulse-width difference is 1.02 times the phase error.
+
+## VCO tail noise
+- The bias block's noise at `ib_vco` reached the tail through its 1:45 mirror unfiltered and gave 2.79 ps of the model bench's 2.82 ps at tt. A 200 kOhm res_high_po with an 8 pF MIM between the tail's diode and its gate brought the estimate to about 0.66 ps on a scratch copy, but the VCO bench then read Kvp as 44.8 MHz/V at tt and 33.1 MHz/V at the fast-hot crossing. At the operating point the tank is still and the tail node sits at 0.18 V. Once the swing has built up it sits at 0.44 V, and the tail's Cgd lifts the filtered gate by about 7 mV, which held the tank 7.5 MHz low at tt and decayed with the filter's 1.8 us. The 220 ns step run read that drift as gain.
+- A pair of diode-connected devices across the resistor would not clear a 7 mV offset, because neither conducts that close to zero. A shorter time constant does not meet the budget either. Scaling the measured spectra through the filter, the corner must sit near 250 kHz or lower (50 kOhm with 11 pF, 290 kHz, gives 1.18 ps against 0.66 ps at 72 kHz), so every bench would still see a drift of about 0.5 us.
+- The filter now sits ahead of a second mirror. The input diode's voltage goes through 200 kOhm and 10 pF (80 kHz) to a copy of that diode, whose 100 uA is turned around by a pfet mirror into a new diode that drives the tail. Only the new diode's gate takes the tail's kick, and it recovers within about 10 ns, as the unfiltered mirror did. The pfets run at a Vsg near 1.2 V, so that each mirror's two devices see nearly equal drain voltages. The two extra branches cost 0.25 mW at tt.
+- The model bench at tt now reads 0.91 ps (0.82 ps from the tail's reference), with 2.50 MHz of bandwidth and 0.83 dB of peaking. Above about 1 MHz the tail's part is mostly the second mirror's own noise, which the filter does not reach, and the filter resistor's. The noise bench alone on the same netlist, through `girnoise jitter` with an earlier run's loop parameters, gave 0.87 ps.
+- The VCO bench on the schematic, with the old figures in parentheses where the old design was run:
+
+| Figure | tt | ss | ff | ss, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|
+| Kvp (MHz/V) | 39.74 (39.85) | 40.62 | 38.56 | 42.43 (42.54) | 38.77 (38.80) |
+| Kvi (MHz/V) | 187.95 (189.26) | 202.36 | 171.87 | 238.96 (218.39) | 165.85 (166.87) |
+| Swing (V) | 1.280 (1.289) | 1.176 | 1.409 | 1.028 (1.087) | 1.341 (1.349) |
+| Tail Vds less Vdsat, lowest (V) | 0.269 (0.265) | 0.257 | 0.198 | 0.196 (0.197) | 0.091 (0.084) |
+| Tail current (mA) | 4.03 (4.07) | 3.43 | 4.96 | 2.32 (2.46) | 6.33 (6.39) |
+| Tune down and up (%) | 5.89, 4.76 | 6.40, 5.09 | 5.09, 4.66 | 6.81, 5.45 | 4.76, 3.75 |
+
+- The slow-cold tail current fell by 6%, because there the pfets' Vsg rises and the mirrors' drain voltages part. The swing keeps 0.23 V of margin.
+- Not fixed: when `en` rises, the filter node starts from 0 V and charges through 200 kOhm with a 2 us time constant, which is longer than the 0.51 us that the start-up sequence waits for the bias by default. No bench brings the bias up from `en` with the VCO running, so this was not simulated.
+- The noise bench leaves only the bias block and the input diode out of the VCO's sensitivity sum, so the second mirror is counted both there and through pushing. The VCO's own part stayed at 0.065 ps, although its flicker corner moved from about 4 kHz to 27 kHz, so the double count is small.

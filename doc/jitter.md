@@ -44,6 +44,8 @@ These figures come from the model bench at tt (`signoff sim signoff/girquad.toml
 
 The estimate misses the specification's 1.5 ps. The VCO itself is quiet (L = -122.7 dBc/Hz at 1 MHz from its own devices and coil, flicker corner near 4 kHz), but its tail mirror copies the bias block's noise at `ib_vco` 45 times, unfiltered, and the tail current pushes the frequency by about -20 MHz/mA. Most of that noise comes from the beta multiplier's core devices. A trial on a scratch copy of the same commit, with a 200 kΩ res_high_po and an 8 pF MIM between the tail's diode and its gate, brought `girnoise jitter` on this run's `params.txt` from 2.65 ps to 0.66 ps, the tail's part from 2.62 to 0.56 ps. The fix therefore belongs in `vco_core`.
 
+The tail's reference is now filtered in `vco_core` (200 kΩ and 10 pF, 80 kHz), ahead of a second mirror, so that the tail's own start-up kick stays off the filter. The model bench at tt (`signoff sim`, every block a schematic) then reads 0.91 ps, of which 0.82 ps is the tail's reference by pushing, and every other source is within 0.01 ps of the table above. The run took 17 CPU-minutes. The tail's remaining part comes mostly from the second mirror's own noise and from the filter resistor.
+
 The noise bench found its own lock point on band 6 at vint = 0.85 V, where the VCO bench chose band 7 at 0.96 V. The ISF peaked at 0.45 rad/pC.
 
 The plot below was drawn by `girnoise jitter` from the same run's `params.txt` and `noise.txt`. It reads 2.65 ps, because `params.txt` carries neither the pumps' charge gains (0.90 and 1.06 in this run) nor the integral port's pole-zero pair, which the model adds.
