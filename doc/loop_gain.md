@@ -52,17 +52,19 @@ With these the model gives a crossover of 1.98 MHz, a zero at 0.22 MHz, 76° of 
 
 ## What the transistors did
 
-The settled-start lock at tt did not lock (the loop section of the failure notes has the details). For 35 ns after `pump_en` rose the error stayed at 250 ps, as if the pumps were still off, and then vprop fell by 0.4 V and vref by 75 mV, and the divided clock slipped a cycle at 0.41 µs. Short runs with `pump_en` rising 40 ns and 20 ns ahead of the step did the same, 35 to 40 ns after the rise, so the step's timing plays no part. The pumps' start from `pump_en` low is the fault, and no comparison of the settled step could be made.
+With the pumps' start from `pump_en` low mended (their sources stay on and steer into park while disabled), one `signoff sim` run of the loop bench at tt on the schematic (commit 2a847ba with that pump change in the tree) gave:
 
-A 150 ns run of the same deck with `pump_en` high from the operating point (the VCO not settled, the first error 209 ps) gives a partial answer. Against the model on the same 209 ps step, cycle by cycle over its 22 cycles:
-
-| Model start | step_mismatch_pct |
+| Figure | tt |
 |---|---|
-| at 2.5 GHz | 11.2 |
-| 500 ppm low | 9.4 |
-| 1000 ppm low | 26.2 |
+| step_ps (first cycle) | 250.0 |
+| hold_pp_ps, last 32 cycles | 5.60 |
+| final_ps | 3.36 |
+| step_mismatch_pct, 69 cycles | 8.79 |
+| power_mw in lock | 39.7 |
+| start error of the settled VCO | -2.8 ppm after two settling runs |
+| lock run | 0.49 µs, 852 s of CPU |
 
-The transistor error first rises from 209 to 219 ps, because the VCO is still some 1000 ppm slow from its start, and then decays with a time constant of 71 ns between 25 and 134 ns, against 58 ns for the model. On that evidence the transistor loop acts with about 0.8 of the proportional gain that its parts predict. The run is too short and its start too unsettled to say which part is short, so the question is open until the settled-start lock runs.
+The transistor step stays within 8.8% of the step (22 ps) of the model's, cycle by cycle over 69 cycles, so at tt the loop's gain is the sum of its parts as the block benches measure them: the pump path's charge gain (0.89 of Ip·e), the dynamic Kvp and Kvi, the 14.5 MHz ripple pole and the settled start. The first settled-start run failed because the pumps started badly from `pump_en` low (the failure notes have it). A 150 ns run with `pump_en` high from the operating point and an unsettled VCO had decayed 0.8 times as fast as the model, which the settled start removes. ss and ff are not run yet with this bench.
 
 ## Run time
 
@@ -74,7 +76,8 @@ CPU seconds of one thread for each part of the loop bench at tt, from the same r
 | pump, PFD and divider benches (the second lane) | 206, 76 and 86 s |
 | settling runs, 53 ns each (two) | 98 and 96 s |
 | model | 2.6 s |
-| lock run, 0.93 µs | 1571 s |
+| lock run, 0.93 µs (first run) | 1571 s |
+| lock run, 0.49 µs (second run) | 852 s |
 
 The deck costs about 1.7 s a nanosecond with the monitor's loads (1.4 s without them), 13 ms for each of its 8 ps steps. The bench prints these as `cpu_vco_s`, `cpu_pump_s`, `cpu_pfd_s`, `cpu_divider_s`, `cpu_model_s`, `cpu_settle_s` and `cpu_lock_s`. The VCO bench and the settling runs lie on the critical path (about 10 minutes), the other block benches run beside them, and the lock run follows. With the 7 ps bound the tt lock run would end near 0.5 µs (about 14 minutes), for about 25 minutes of wall time in all.
 
