@@ -78,5 +78,6 @@ echo figure skew_dn_on_ps = $&skew_dn_on
 echo figure skew_dn_off_ps = $&skew_dn_off
 echo figure net_ps = $&net
 echo figure done = 1
+quit
 .endc
 .end

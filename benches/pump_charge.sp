@@ -16,5 +16,6 @@ meas tran q_int integ i(vsense_int) from=$&from to=$&to
 meas tran vprop_start find v(vprop) at=$&from
 meas tran vint_start find v(vint) at=$&from
 echo figure done = 1
+quit
 .endc
 .end

@@ -22,5 +22,6 @@ meas tran quadrature integ vprop_sin from=$&from to=$&to
 let fundamental = 2e3*sqrt(in_phase^2 + quadrature^2)/(to - from)
 echo figure vprop_ripple_fund_mv = $&fundamental
 echo figure done = 1
+quit
 .endc
 .end
