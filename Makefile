@@ -5,7 +5,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 export GIRQUAD_BIN := $(CURDIR)/$(BUILD)/bin
 
-.PHONY: all tools test signoff lock-tt bench vco quadrature pump divider pfd loop gmid \
+.PHONY: all tools test signoff lock-tt vco quadrature pump divider pfd model loop gmid logic \
         crossings behavioural plots pending clean
 
 all: tools
@@ -22,16 +22,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: tools
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
-# The transistor loop at typical, judged on lock_tt alone: signoff sim also judges the loop
-# bench's other rows and exits non-zero on any of them, so its status is not used here.
+# the transistor loop at typical: signoff sim judges the loop bench's own rows at tt
 lock-tt: tools
-	rm -rf $(BUILD)/signoff/girquad.sim.loop
-	-signoff sim $(CONFIG) loop --corner tt
-	python3 scripts/judge_row.py $(BUILD)/signoff/girquad.sim.loop/spec/values.csv --config $(CONFIG) --row lock_tt --where tt
+	signoff sim $(CONFIG) loop --corner tt
+	@echo "lock-tt judged the loop bench's rows at tt only (lock_tt, lock, lock_step, model_agreement, power)."
+	@echo "Other corners, the block benches, the model bench and the logic are judged by make signoff."
 
 # one bench at one corner, e.g. make vco CORNER=ss
-vco quadrature pump divider pfd loop gmid: tools
+vco quadrature pump divider pfd model loop gmid: tools
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# control logic: Icarus reset test and the cases around the loop model (no corners)
+logic: tools
+	signoff sim $(CONFIG) logic
 
 # shortest block benches at the crossings, outside CI (slow-cold and fast-hot at 1.71 V)
 crossings: tools

@@ -2,12 +2,9 @@
 # Control logic: reset test in Icarus, then ctrl's loops closed around the loop model
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/.." && pwd)
-dir=${SIGNOFF_DIR:?}
-cases=$root/tests/cases/logic
-
 bench=logic.sh
-source "$root/benches/lib/common.sh"
+source "$(dirname "$0")/lib/common.sh"
+cases=$root/tests/cases/logic
 
 for tool in iverilog vvp cmake verilator; do
   command -v "$tool" > /dev/null || fail "$tool is not installed"

@@ -2,19 +2,15 @@
 # Loop model from this corner's block benches, and with "loop" the whole transistor PLL on the same phase step
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/.." && pwd)
-bin=${GIRQUAD_BIN:-$root/build/bin}
-dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
 corner=${SIGNOFF_CORNER:-unknown}
-ngspice=${NGSPICE:-ngspice}
 mode=${1:-model}
 step_ps=250
 fref=156.25e6
 divide=16
 
 bench="model.sh $mode"
-source "$root/benches/lib/common.sh"
+source "$(dirname "$0")/lib/common.sh"
 source "$root/benches/lib/blocks.sh"
 
 case "$mode" in

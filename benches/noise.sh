@@ -2,16 +2,12 @@
 # Noise sources at the lock point: VCO impulse sensitivity and device noise, pumps, filter and bias, edges
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/.." && pwd)
-bin=${GIRQUAD_BIN:-$root/build/bin}
-dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
-ngspice=${NGSPICE:-ngspice}
 
 bench=noise.sh
-source "$root/benches/lib/common.sh"
+source "$(dirname "$0")/lib/common.sh"
 
-[ -x "$bin/girnoise" ] || fail "$bin/girnoise is not built"
+need_tools girnoise
 
 target_hz=2.5e9
 kicks=24

@@ -2,12 +2,8 @@
 # Reference buffer and PFD under both pumps' load: reset pulse, complement skew and net up-minus-dn time
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/.." && pwd)
-dir=${SIGNOFF_DIR:?}
-ngspice=${NGSPICE:-ngspice}
-
 bench=pfd.sh
-source "$root/benches/lib/common.sh"
+source "$(dirname "$0")/lib/common.sh"
 
 # run pfd_load.sp in its own folder at one phase error (ps, positive when ref leads)
 run_case() {

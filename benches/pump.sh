@@ -2,15 +2,11 @@
 # Pumps, bias and loop filter: window, Ip*Rp, node capacitances, net charge against phase error, ripple and spur
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/.." && pwd)
-bin=${GIRQUAD_BIN:-$root/build/bin}
-dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
-ngspice=${NGSPICE:-ngspice}
 
 bench=pump.sh
-source "$root/benches/lib/common.sh"
-[ -x "$bin/girmeas" ] || fail "$bin/girmeas is not built"
+source "$(dirname "$0")/lib/common.sh"
+need_tools girmeas
 
 # run DECK in its own folder NAME under a generated setup.spice, then check its log
 run_deck() {

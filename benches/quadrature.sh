@@ -2,17 +2,13 @@
 # Quadrature generation from the LC VCO to the lanes at the lock point: spacing, duty, limiter slope, harmonics and power
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/.." && pwd)
-bin=${GIRQUAD_BIN:-$root/build/bin}
-dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
 corner=${SIGNOFF_CORNER:?}
-ngspice=${NGSPICE:-ngspice}
 
 bench=quadrature.sh
-source "$root/benches/lib/common.sh"
+source "$(dirname "$0")/lib/common.sh"
 
-[ -x "$bin/girmeas" ] || fail "$bin/girmeas is not built"
+need_tools girmeas
 
 measure() {
   "$bin/girmeas" "$@" || fail "girmeas $1 failed on $2"

@@ -2,18 +2,12 @@
 # LC VCO: 16 bands across the pump window with the varactor gates settled, then Kvp, Kvi, swing and tail at the lock point
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/.." && pwd)
-bin=${GIRQUAD_BIN:-$root/build/bin}
-dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
-ngspice=${NGSPICE:-ngspice}
 
 bench=vco.sh
-source "$root/benches/lib/common.sh"
+source "$(dirname "$0")/lib/common.sh"
 
-for tool in girmeas vcoband; do
-  [ -x "$bin/$tool" ] || fail "$bin/$tool is not built"
-done
+need_tools girmeas vcoband
 
 prop_step=0.05
 int_step=0.02

@@ -1,9 +1,22 @@
-# Shared by the command benches: failure, figure parsing and checked ngspice runs.
-# The sourcing script sets bench (its name for messages), dir (run folder) and ngspice.
+# Shared by the command benches: paths, failure, figure parsing and checked ngspice runs.
+# The sourcing script sets bench, its name for messages, before it sources this file.
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+bin=${GIRQUAD_BIN:-$root/build/bin}
+dir=${SIGNOFF_DIR:?}
+ngspice=${NGSPICE:-ngspice}
 
 fail() {
   echo "$bench: $*" >&2
   exit 1
+}
+
+# project tools that a bench calls
+need_tools() {
+  local tool
+  for tool in "$@"; do
+    [ -x "$bin/$tool" ] || fail "$bin/$tool is not built"
+  done
 }
 
 # one figure from name = value lines, checked to be a number

@@ -80,7 +80,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - Sweeping the reference buffer's input to find its trip point took minutes with a PFD instance on its output, since every DC point of the TSPC stages went through gmin stepping. The sweep now loads the buffer with 30 fF of MIM for the PFD's input and wire.
 - Output noise over the small-signal gain at the carrier gave 565 fs a edge for the quadrature path, because at its self-biased operating point the chain has a gain of about 2e4 near 200 MHz against 48 at 2.5 GHz. The path is now judged by its input-referred noise at the carrier (59 nV/rtHz on the tank, 22 fs over the band).
 - The bias block's flicker noise read through the impulse sensitivity's average set a flicker corner near 1.9 MHz. That noise reaches the tank as tail current, which steers between the two sides with the sign of the swing, so the constant-sign reading overstated it. The tail's reference is now taken through the VCO's frequency pushing (a step of 5 uA into ib_vco inside one transient) and its own noise at ib_vco, and the bias devices and the tail's input diode are left out of the sensitivity sum.
-- Not fixed (VCO): the tail's reference is unfiltered, so the bias block's noise at ib_vco (about 0.3 nA/rtHz at 10 kHz and 50 pA/rtHz at 1 MHz, mostly the beta multiplier's X1 to X4, mirrored 45 times) moves the VCO by pushing (about -9e11 Hz per A into ib_vco, -20 MHz/mA of tail). It is 2.79 ps of the model bench's 2.82 ps at tt (commit 852822e), against the specification's 1.5 ps. On a scratch copy of that commit, a 200 kOhm res_high_po and an 8 pF MIM between the tail's diode and its gate brought the estimate from 2.65 to 0.66 ps (girnoise on the run's params.txt), so the fix is a filter of that kind in vco_core.
+- The tail's reference was unfiltered, so the bias block's noise at ib_vco (about 0.3 nA/rtHz at 10 kHz and 50 pA/rtHz at 1 MHz, mostly the beta multiplier's X1 to X4, mirrored 45 times) moves the VCO by pushing (about -9e11 Hz per A into ib_vco, -20 MHz/mA of tail). It is 2.79 ps of the model bench's 2.82 ps at tt (commit 852822e), against the specification's 1.5 ps. On a scratch copy of that commit, a 200 kOhm res_high_po and an 8 pF MIM between the tail's diode and its gate brought the estimate from 2.65 to 0.66 ps (girnoise on the run's params.txt), so the fix is a filter of that kind in vco_core. It is now in place ahead of a second mirror (see VCO tail noise).
 
 ## Loop model
 - The model's first pump delivered each cycle's tabled charge only once both PFD edges had arrived. With the reference dropped, dn stays high and no cycle completes, so the VCO never moved and a dropout looked harmless. A PFD output that is high alone now runs its pumps at their own current, and the table's charge, less what has flowed, follows when the cycle completes.
