@@ -1,9 +1,9 @@
 # girquad
 
-girquad is a 2.5 GHz four-phase receive clock PLL for a SerDes macro on SKY130, at 1.8 V ±5% from -40 to 125 °C. One PLL serves four lanes whose phase interpolators need accurate quadrature. An integer-N loop (N = 16) locks a current-reuse LC VCO to a 156.25 MHz reference. The VCO is tapped through a capacitive divider into a linear buffer that drives a single-stage RC-CR polyphase filter, and self-biased limiting inverters square its four outputs (I, Q, Ib, Qb) up for the lanes. The loop is dual-path: a proportional pump into Rp and a ripple capacitor, and an integral pump onto a 15 pF MIM capacitor, each with its own varactor port.
+girquad is a 2.5 GHz four-phase receive clock PLL for a SerDes macro on SKY130, at 1.8 V ±5% from -40 to 125 °C. One PLL serves four lanes whose phase interpolators need accurate quadrature. An integer-N loop (N = 16) locks a current-reuse LC VCO to a 156.25 MHz reference. The VCO is tapped through a capacitive divider into a linear buffer that drives a single-stage RC-CR polyphase filter, and limiters (a preamplifier, four current-steering stages and self-biased inverters) square its four outputs (I, Q, Ib, Qb) up for the lanes. The loop is dual-path: a 250 µA proportional pump into a 20 kΩ Rp, and a 25 µA integral pump onto a 15 pF MIM capacitor, each with its own varactor port. A small controller (`ctrl`, SystemVerilog at 78.125 MHz) runs start-up, band search and lock detection, and an event-driven C++ model with the Verilated `ctrl` inside describes the loop at each corner from that corner's block benches.
 
 ```
- ref 156.25M ──► refbuf ──► PFD ─┬─ up/dn ─► prop pump ─► vprop (Rp to vref, Cr)
+ ref 156.25M ──► refbuf ──► PFD ─┬─ up/dn ─► prop pump ─► vprop (Rp to vref)    
                             ▲    └─ up/dn ─► int pump ──► vint (Ci, hold gate to vmid)
                             │                                  │ vprop, vint
                   div 156.25M         band[3:0]                ▼
@@ -18,47 +18,66 @@ girquad is a 2.5 GHz four-phase receive clock PLL for a SerDes macro on SKY130, 
                                  (each phase: 4 x 15 fF interpolator inputs + 150 fF wire)
 ```
 
-The monitor, the control logic (`ctrl`) and the C++ loop model are not built yet (see Status).
+The quadrature and duty monitor is not built yet; the benches carry its planned loads (see Status).
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes from one run of `bash .ci/run` (which ends in `signoff run signoff/girquad.toml`) in a clean clone of commit 69982c5 with CI's settings (an earlier run on 42997fd gave the same figures). Later commits changed only documents. The model rows, the monitor rows and the logic rows have no bench yet.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit b7fd659 with CI's settings (`signoff run signoff/girquad.toml`, 8 jobs). Later commits moved the benches' shared header into `benches/lib/common.sh`, lengthened bench time-outs and changed documents; their benches were rerun one corner at a time with the same figures. Model rows come from the C++ model with that run's block benches at the same corner, the others from the schematic (nothing is drawn yet).
 
-| Row | Limit | tt | ss | ff | Bench | Status |
+| Row | Limit | tt | ss | ff | Bench, source | Status |
 |---|---|---|---|---|---|---|
-| band_low | at most 2.45 GHz | 2.237 | 2.152 | 2.320 | vco | met |
-| band_high | at least 2.55 GHz | 2.935 | 2.846 | 3.021 | vco | met |
-| band_overlap | at least 25% | 89.9 | 88.6 | 91.1 | vco | met |
-| tune_down (searched band) | at least 1% | 4.41 (band 8) | 4.47 (band 5) | 4.01 (band 11) | vco | met |
-| tune_up (searched band) | at least 1% | 5.68 | 5.77 | 5.88 | vco | met |
-| iq_spacing, worst of 25 samples | at most 3 deg at ss | | 12.81 | | quadrature | unmet |
-| duty, worst of 25 samples | at most 2% at ss | | 0.59 | | quadrature | met |
-| lock_tt, lock: peak to peak, last 32 cycles | at most 10 ps | 5.90 | 0.28 | 0.68 | loop | met |
-| lock_step: error at the start | at least 200 ps | 256.8 | 258.0 | 256.5 | loop | met |
-| power in lock | at most 48 mW at tt | 33.3 | | | loop | met |
-| ref_spur (stretch) | at most -45 dBc | -83.6 | -79.5 | -93.6 | pump | met |
+| band_low (GHz) | at most 2.45 | 2.188 | 2.105 | 2.267 | vco, schematic | met |
+| band_high (GHz) | at least 2.55 | 2.865 | 2.761 | 2.959 | vco, schematic | met |
+| band_overlap (%) | at least 25 | 91.0 | 88.9 | 92.2 | vco, schematic | met |
+| tune_down (%), searched band | at least 1 | 5.89 (band 7) | 5.73 (band 4) | 5.47 (band 10) | vco, schematic | met |
+| tune_up (%), searched band | at least 1 | 4.76 | 4.46 | 5.35 | vco, schematic | met |
+| iq_spacing (deg), worst of 25 samples | at most 3 at ss | | 3.62 | | quadrature, schematic | unmet |
+| duty (%), worst of 25 samples | at most 2 at ss | | 1.30 | | quadrature, schematic | met |
+| bandwidth (MHz) | 2 to 4 | 2.50 | 2.53 | 2.49 | model | met |
+| peaking (dB) | at most 2 | 0.83 | 0.68 | 0.99 | model | met |
+| jitter (ps rms, 10 kHz to 40 MHz) | at most 1.5 at tt (stretch 1.2) | 0.91 | | | model, estimate | met |
+| cold_start (µs) | at most 15 | 10.1 | 10.1 | 10.1 | model with the RTL | met |
+| lock_tt, lock (ps peak to peak, last 32 cycles) | at most 10 | 6.04 | 6.81 | 4.28 | loop, schematic | met |
+| lock_step (ps) | at least 200 | 250.1 | 250.0 | 250.1 | loop, schematic | met |
+| model_agreement (%) | at most 20 | 9.3 | 10.8 | 3.6 | loop, model against schematic | met |
+| power (mW) in lock | at most 48 at tt | 39.9 | | | loop, schematic | met |
+| logic_failures, logic_cases | 0, at least 6 | 0 of 17 | | | logic, RTL in the model | met |
+| reset_unknown | 0 | 0 | | | logic, Icarus | met |
+| ref_spur (dBc, stretch) | at most -45 | -88.9 | -86.3 | -87.2 | pump, schematic | met |
+| monitor_accuracy, monitor_mismatch | within 1.5 deg | | | | monitor | not built |
+| slack_slow, slack_fast, route_violations, flow_derate, logic_period | | | | | flow | not built |
 
-Project rows beside the locked ones (design-review findings R1, R6 and R7):
+The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from 24 charge kicks and `.noise` at 16 bias points of the cycle, each source through its own transfer function), with the reference's own noise excluded; `doc/jitter.md` gives it by source. The cold start is the worst of 8 seeds with ±1 count of synchroniser jitter at every window boundary.
+
+Project rows beside the locked ones:
 
 | Row | Limit | tt | ss | ff | Crossings | Status |
 |---|---|---|---|---|---|---|
-| vco_kvp, _cold, _hot | 34 to 46 MHz/V | 38.9 | 39.0 | 38.9 | 44.0 slow-cold, 39.3 fast-hot | met |
-| vco_kvi (window average) | at least 150 MHz/V | 181 | 203 | 165 | | met |
-| vco_swing_cold | at least 0.8 V at slow-cold | | | | 1.55 | met |
-| vco_tail_hot (Vds less Vdsat) | at least 0 V at fast-hot 1.71 V | | | | 0.075 | met |
-| buffer_h3 | at most 1% | 1.54 | 1.33 | 2.31 | | unmet |
-| filter_spacing | at most 1 deg | 2.00 | 2.21 | 3.18 | | unmet |
-| iq_spacing_nominal | at most 3 deg | 0.24 | | 6.22 | | unmet at ff |
-| duty_nominal | at most 2% | 0.16 | | 0.78 | | met |
-| divider_ratio | 156.2 to 156.3 MHz | 156.25 | 156.25 | 156.25 | | met |
-| pfd_reset | at least 100 ps | 280 | 391 | 212 | | met |
+| vco_kvp, _cold, _hot (MHz/V, step in one transient) | 34 to 46 | 39.7 | 41.5 | 37.8 | 42.4 slow-cold, 38.8 fast-hot | met |
+| vco_kvi (MHz/V, step at the lock point) | at least 150 | 188 | 196 | 165 | | met |
+| vco_swing_cold (V) | at least 0.8 at slow-cold | | | | 1.03 | met |
+| vco_tail_hot (V, lowest Vds less Vdsat in the cycle) | at least 0 at fast-hot 1.71 V | | | | 0.091 | met |
+| pump_prop_gain (charge per ps of error over Ip) | 0.95 to 1.05 | 0.901 | 0.917 | 0.892 | | unmet |
+| pump_int_gain | 0.95 to 1.05 | 1.057 | 1.067 | 1.041 | | unmet at tt, ss |
+| pump_prop_offset, pump_int_offset (ps) | within ±5 | -1.3, -3.3 | 2.8, 4.1 | -1.3, -0.7 | | met |
+| pump_prop_off, pump_int_off (fC a cycle, pump_en low) | within ±0.32, ±0.1 | 0.000 | 0.000 | 0.001 | | met |
+| pump_ripple_pole (MHz) | at least 10 | 13.6 | 11.3 | 16.3 | | met |
+| pfd_reset (ps, shorter pulse under both pumps) | at least 100 | 238 | 332 | 177 | | met |
+| divider_ratio (MHz) | 156.2 to 156.3 | 156.25 | 156.25 | 156.25 | | met |
+| divider_dummy_skew (deg) | at most 0.2 | 0.153 | 0.173 | 0.133 | | met |
+| buffer_h3 (%) | at most 1 | 1.31 | 1.15 | 1.64 | | unmet |
+| filter_spacing (deg) | at most 1 | 1.96 | 1.86 | 2.41 | | unmet |
+| iq_spacing_nominal (deg) | at most 3 at tt, ff | 1.01 | | 1.46 | | met |
+| duty_nominal (%) | at most 2 at tt, ff | 0.17 | | 0.51 | | met |
+| limiter_slope (deg/dB) | at most 0.25 | 0.12 | 0.34 | 0.02 | | unmet at ss |
+| iq_skew_random (deg rms over 25 ss samples) | at most 0.5 | | 0.87 | | | unmet |
+| quad_power (mW) | at most 30 at tt | 29.3 | | | | met |
 
-The loop settles the 257 ps step with about 60 ps of undershoot near 0.5 µs (`doc/lock_tt.png`). Its static phase offset at the end is -12.9, +22.0 and -17.7 ps at tt, ss and ff, which the bring-up traced to the pumps' dynamic up/down mismatch (`doc/bringup.md`), and at tt the offset still drifts by 0.2 ps a cycle over the last 32 cycles, which is most of the 5.9 ps. The PLL draws 33.3 mW at tt in lock, from its own supply, with the limiter drivers and their loads' gate charge included (31.1 mW at ss and 36.7 mW at ff).
+Ip·Rp is 5.00, 4.75 and 5.24 V at tt, ss and ff, the V/R reference making it follow vdd. The whole PLL draws 39.9 mW at tt in lock, with the limiter drivers and their loads' gate charge included, of which the quadrature path takes 29.3 mW.
 
-Other figures of the same run: Ip·Rp is 5.00, 4.76 and 5.24 V at tt, ss and ff, vprop carries 0.70, 0.72 and 0.68 pF, and the quadrature path (buffer and quadgen) draws 24.6 mW at tt.
+The transistor loop starts from a settled VCO: the pumps are held off for 40 ns after a 100 fC kick on the tank, then enabled half a reference cycle ahead of a 250 ps step. Its step response stays within 9.3%, 10.8% and 3.6% (tt, ss, ff) of the model's, cycle by cycle, so the loop's gain is the sum of its parts as the block benches measure them (`doc/loop_gain.md`, with `doc/lock_tt.png`). The run stops once the model's error stays within 7 ps over every 32-cycle window.
 
-Run times on this 8-core machine, one ngspice thread a run: the VCO bench takes about 4 minutes of one core a corner, the quadrature bench about 1 minute a run (28 runs), the pump bench 1.5 to 2.5 minutes, the divider bench about 1.3 and the PFD bench about 0.6. The loop bench takes about 33 minutes at tt, of which the locked 1.5 µs run is 26 (24 to 27 over the corners), with KLU. The whole CI took 40 minutes of wall time with 8 jobs (44 in the earlier run, with other jobs on the machine); on 2 cores it was not run.
-
+CI took 62 minutes of wall time on this 8-core machine, against the 35 minutes aimed at. The loop bench is the longest: at ff its block benches took 18 CPU-minutes in two lanes, its two settling runs 3, and its 0.9 µs lock run 24. At tt and ss the lock runs stop at 0.50 µs and took 13 CPU-minutes each. The VCO bench takes 7.5 to 9 CPU-minutes a corner, the pump bench 4.5 to 6, a quadrature sample about 2, and the logic bench about 1 (most of it building). It was not run on 2 cores.
 
 ## Blocks
 
@@ -66,16 +85,17 @@ Every block is one subcircuit in one file under `analog/`, with the reason for e
 
 | Block | File | Ports (besides vdd, vss) |
 |---|---|---|
-| Bias, V/R pump reference | `bias.spice` | `ib_vco ib_buf ib_cpp ib_cpi vmid vref en` |
+| Bias, V/R pump reference | `bias.spice` | `ib_vco ib_buf ib_quad ib_cpp ib_cpi vmid vref en` |
 | Coil model (never drawn) | `coil.spice` | `a b` (and vss) |
 | VCO (parent) | `lcvco.spice` | `tp tn vint vprop band0..band3 ib_vco` |
-| Cross-coupled pairs and tail | `vco_core.spice` | `tp tn ib_vco` |
+| Cross-coupled pairs, filtered tail mirror | `vco_core.spice` | `tp tn ib_vco` |
 | 4-bit MIM band bank | `vco_capbank.spice` | `tp tn band0..band3` |
-| Proportional and integral varactors | `vco_varprop.spice`, `vco_varint.spice` | `tp tn vprop`, `tp tn vint` |
+| Proportional and integral varactors, two staggered sections each | `vco_varprop.spice`, `vco_varint.spice` | `tp tn vprop`, `tp tn vint` |
 | VCO buffer with capacitive tap | `vco_buffer.spice` | `inp inn outp outn ib_buf` |
-| Quadrature generator (parent) | `quadgen.spice` | `inp inn i q ib qb` |
+| Quadrature generator (parent) | `quadgen.spice` | `inp inn i q ib qb ib_quad` |
 | RC-CR polyphase | `polyphase.spice` | `inp inn i q ib qb` |
-| Differential limiter and drivers, one for each complementary pair | `limiter.spice` | `inp inn outp outn` |
+| Limiter tail bias | `quad_bias.spice` | `ib_quad vtail` |
+| Differential limiter and drivers, one for each complementary pair | `limiter.spice` | `inp inn outp outn vtail` |
 | TSPC divide by 16, dummy input | `divider.spice`, `divider_dummy.spice` | `clk div`, `clk` |
 | Reference receiver | `refbuf.spice` | `in out` |
 | TSPC PFD with delayed reset | `pfd.spice` | `ref div up upb dn dnb` |
@@ -83,9 +103,9 @@ Every block is one subcircuit in one file under `analog/`, with the reason for e
 | Loop filter and hold gate | `loop_filter.spice` | `vprop vint vref vmid hold` |
 | PLL core (parent) | `pll_core.spice` | `ref_in i q ib qb tp tn vprop vint band0..band3 hold en pump_en` |
 
-Band codes add capacitance as they rise, so code 0 is the fastest band. Frequency rises with vint and vprop, the pumps source current while up is high, and the PFD raises up when the reference leads.
+The control logic `ctrl` is SystemVerilog under `rtl/` (`doc/ctrl.md` has its ports and registers), and the event-driven loop model, which runs the Verilated `ctrl` inside, is C++ under `model/` (`model/README.md`).
 
-The VCO's pairs and tail are sized by inversion coefficient from gm/ID curves that the project extracts from the kit's nfet_01v8_lvt and pfet_01v8 (`benches/gmid.sh`, `tools/gmid.cpp`, described in `doc/gmid.md`).
+Band codes add capacitance as they rise, so code 0 is the fastest band. Frequency rises with vint and vprop, the pumps source current while up is high, and the PFD raises up when the reference leads.
 
 ## Using it
 
@@ -93,24 +113,22 @@ Two commands set everything up on a fresh machine and run it:
 
 | Command | What it does |
 |---|---|
-| `make lock-tt` | Builds the tools and runs the whole transistor loop at typical (`signoff sim signoff/girquad.toml loop --corner tt`). |
-| `bash .ci/run` | Installs the packages, builds, runs the unit tests (`make test`, ctest) and the whole sign-off (`make signoff`), as CI does. |
+| `make lock-tt` | Builds the tools and runs the loop bench at typical (`signoff sim signoff/girquad.toml loop --corner tt`): the block benches, the model and the whole transistor PLL on the same phase step. It judges that bench's rows at tt (lock_tt, lock, lock_step, model_agreement, power) and names what it did not judge. |
+| `bash .ci/run` | Installs the packages, builds, runs the unit tests (`make test`, ctest) and the whole sign-off on every configuration in `signoff/` (`make signoff`), as CI does. |
 
-`make vco CORNER=ss` (or `quadrature`, `pump`, `divider`, `pfd`, `loop`) runs one bench at one corner, `make crossings` runs the short block benches at the slow-cold and fast-hot 1.71 V crossings, `make behavioural` runs the loop on ideal blocks, and `make plots` redraws the PNGs in `doc/` from the last runs.
+`make vco CORNER=ss` (or `quadrature`, `pump`, `divider`, `pfd`, `model`, `loop`) runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the short block benches at the slow-cold and fast-hot 1.71 V crossings, `make behavioural` runs the loop on ideal blocks, and `make plots` redraws the PNGs in `doc/` from the last runs (it needs matplotlib).
 
-The project needs `signoff`, the machine's sign-off command, which runs every bench at the corners of `signoff/girquad.limits.toml` and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it. It also needs ngspice, CMake and a C++17 compiler.
+The project needs `signoff`, the machine's sign-off command, which runs every bench at the corners of `signoff/girquad.limits.toml` and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it. The project also needs ngspice, Verilator and Icarus Verilog (which the machine provides), and CMake and a C++17 compiler (which `.ci/run` installs).
 
 ## Status
 
-The whole transistor loop locks at typical in ngspice, every analog block of the loop is a first-cut transistor schematic with junction areas and estimated wire loads, and the block benches run at tt, ss and ff. The quadrature path misses its spacing and harmonic rows, and the monitor, the control logic, the C++ loop model, the layout of `quadgen`, the logic's flow, the four planted faults and the datasheet are not built yet. `signoff/pending` lists each of them with its figure or reason.
+The loop locks on transistors at tt, ss and ff from a settled start and agrees with the model within 11% of the step, the model meets bandwidth, peaking, jitter and cold start at every corner with the RTL calibrating it, and the logic bench passes all 17 of its cases. The quadrature path runs on the redesigned limiters and misses `iq_spacing` (3.62 deg worst of 25 at ss) through its random skew. The monitor, the layout of `quadgen` (`signoff/quadgen.toml` stands with `layout = ""`), the logic's OpenROAD flow, the two circuit faults, the layout fault and the datasheet are not built yet. `signoff/pending` lists each of them with its figure or reason, and the logic fault (`tests/faults/logic_running_sum.patch`) is caught by the logic bench.
 
-The loop bench starts the whole deck from the VCO bench's band and vint at the corner. Four short runs of the same deck with the pumps off (20 ns each) first refine that preset. The first finds the running value of the AC-coupled varactor gates, whose bias settles with a time constant near 270 ns after the tank's swing builds up; a loop that has just finished band search starts with them settled, so every later run presets them there. The next two refine vint by a step along Kvi and a secant step, with the frequency referred back to vprop = vref through Kvp, and the fourth checks the result and finds the first divided edge and the reference buffer's delay. The locked run then starts with the reference 250 ps ahead of the first divided edge and runs 1.5 µs at 8 ps maximum step with KLU. `girmeas phase` gives the phase error of every reference cycle at the PFD's inputs.
-
-The bring-up from ideal blocks to the whole transistor deck is recorded in `doc/bringup.md`, the design failures met on the way in `doc/failures.md`, the review of the plan in `doc/design_review.rst`, and the gm/ID extraction in `doc/gmid.md`.
+The bring-up from ideal blocks to the whole transistor deck is recorded in `doc/bringup.md`, the design failures and every recorded attempt in `doc/failures.md`, the review of the plan and of the first loop in `doc/design_review.rst`, the loop's gain against its parts in `doc/loop_gain.md`, the jitter estimate in `doc/jitter.md`, the control logic in `doc/ctrl.md`, and the gm/ID extraction in `doc/gmid.md`.
 
 Known departures from the plan:
-- The bias block has ports `ib_cpp` and `ib_cpi` (one V/R reference for each pump) and no `ib_amp`; the pumps bias their replica amplifiers themselves. `pll_core` has a separate `pump_en`, as the control logic's port list has.
-- The limiter is a differential block for each complementary pair (`limiter inp inn outp outn`): an AC-coupled nfet preamplifier ahead of two self-biased inverter chains.
-- The proportional varactors load vprop with about 0.53 pF, so vprop carries 0.68 to 0.72 pF in all rather than 0.3 pF, and the ripple pole sits near 4.8 MHz.
-- The VCO's integral gain at the lock point is about 1.45 times its average over the pump window (the curve is flat below 0.55 V), more than the 0.6 to 1.3 the loop budget assumed.
-
+- The bias block has one V/R reference for each pump (`ib_cpp`, `ib_cpi`) and an `ib_quad` output for the limiters' tails. `ib_quad` comes from the beta multiplier and moves from 56 µA (slow-cold) to 143 µA (fast-hot), not corner-independent as planned, because a copy from the V/R loop broke the quadrature deck's operating point at ff.
+- The proportional pump's window is about 0.25 V to vdd - 0.45 V, narrower than the planned 0.35 V to vdd - 0.35 V at its top, which still holds vprop around vref.
+- The VCO's tail reference is filtered at about 80 kHz (200 kΩ and 10 pF) ahead of a second mirror, which brought the jitter estimate from 2.82 to 0.91 ps. The filter node charges with about a 2 µs time constant when the bias comes up from `en`, longer than the 0.51 µs that `ctrl` waits by default before band search. No bench covers a start from `en` low yet.
+- The loop bench runs at ngspice's default reltol, because no high-impedance AC-coupled node is left in the frequency path (the varactor gates recover within a few ns). The VCO bench keeps reltol = 1e-4.
+- At the slow-cold crossing the quadrature bench's slope deck fails (the limiter fed 3 dB above the smaller filter output misses cycles); the crossing is outside CI and the case stays open in `doc/failures.md`.

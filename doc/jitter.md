@@ -28,27 +28,23 @@ The pumps are on only during the PFD's reset pulse, so their white noise is scal
 
 ## Results at tt
 
-These figures come from the model bench at tt (`signoff sim signoff/girquad.toml model --corner tt` on commit 852822e, every block a schematic). Its loop had Ip = 250 µA, Rp = 20 kΩ, Kvp = 39.9 MHz/V and Kvi = 189 MHz/V, a 2.48 MHz bandwidth with 0.88 dB of peaking, and a 238 ps reset pulse. The noise bench took 98 s of one core.
+These figures come from the model bench at tt in one run of `signoff run signoff/girquad.toml` with CI's settings on commit b7fd659, every block a schematic. Its loop had Ip = 250 µA, Rp = 20 kΩ, Kvp = 39.7 MHz/V and Kvi = 188 MHz/V, 2.50 MHz of bandwidth with 0.83 dB of peaking, and a 238 ps reset pulse. They are estimates from simulated sensitivities and device noise.
 
 | Source | rms jitter, 10 kHz to 40 MHz |
 |---|---|
-| VCO tail reference, by pushing | 2.79 ps |
+| VCO tail reference, by pushing | 0.82 ps |
 | Proportional pump | 0.26 ps |
-| Integral pump | 0.20 ps |
+| Integral pump | 0.19 ps |
 | Integral varactor gate bias | 0.15 ps |
 | Rp and vref | 0.09 ps |
 | VCO devices and coil | 0.07 ps |
-| Quadrature path, divider, proportional varactor gate bias, reference buffer and PFD | 0.02 ps each |
+| Quadrature path, divider, proportional varactor gate bias, reference buffer and PFD | about 0.02 ps each |
 | vint hold gate | below 0.01 ps |
-| Root sum square | 2.82 ps |
+| Root sum square | 0.91 ps |
 
-The estimate misses the specification's 1.5 ps. The VCO itself is quiet (L = -122.7 dBc/Hz at 1 MHz from its own devices and coil, flicker corner near 4 kHz), but its tail mirror copies the bias block's noise at `ib_vco` 45 times, unfiltered, and the tail current pushes the frequency by about -20 MHz/mA. Most of that noise comes from the beta multiplier's core devices. A trial on a scratch copy of the same commit, with a 200 kΩ res_high_po and an 8 pF MIM between the tail's diode and its gate, brought `girnoise jitter` on this run's `params.txt` from 2.65 ps to 0.66 ps, the tail's part from 2.62 to 0.56 ps. The fix therefore belongs in `vco_core`.
+The VCO itself is quiet (L = -122.7 dBc/Hz at 1 MHz from its own devices and coil). Its tail mirror copies the bias block's noise at `ib_vco` 45 times, and the tail current pushes the frequency by about -20 MHz/mA, so the tail's reference is filtered at about 80 kHz (200 kΩ and 10 pF) in `vco_core`, ahead of a second mirror, so that the tail's own start-up kick stays off the filter. Without the filter the same estimate read 2.82 ps, 2.79 ps of it from the tail's reference (model bench at tt on commit 852822e). The remaining tail part comes mostly from the second mirror's own noise and from the filter resistor.
 
-The tail's reference is now filtered in `vco_core` (200 kΩ and 10 pF, 80 kHz), ahead of a second mirror, so that the tail's own start-up kick stays off the filter. The model bench at tt (`signoff sim`, every block a schematic) then reads 0.91 ps, of which 0.82 ps is the tail's reference by pushing, and every other source is within 0.01 ps of the table above. The run took 17 CPU-minutes. The tail's remaining part comes mostly from the second mirror's own noise and from the filter resistor.
-
-The noise bench found its own lock point on band 6 at vint = 0.85 V, where the VCO bench chose band 7 at 0.96 V. The ISF peaked at 0.45 rad/pC.
-
-The plot below was drawn by `girnoise jitter` from the same run's `params.txt` and `noise.txt`. It reads 2.65 ps, because `params.txt` carries neither the pumps' charge gains (0.90 and 1.06 in this run) nor the integral port's pole-zero pair, which the model adds.
+The plot below was drawn by `girnoise jitter` from the same run's `params.txt` and `noise.txt`. It reads 0.87 ps, because `params.txt` carries neither the pumps' charge gains (0.90 and 1.06 in this run) nor the integral port's pole-zero pair, which the model adds.
 
 ![Output phase noise by source at tt](phase_noise_tt.png)
 
