@@ -64,7 +64,7 @@ With the pumps' start from `pump_en` low mended (their sources stay on and steer
 | start error of the settled VCO | -2.8 ppm after two settling runs |
 | lock run | 0.49 µs, 852 s of CPU |
 
-The transistor step stays within 8.8% of the step (22 ps) of the model's, cycle by cycle over 69 cycles, so at tt the loop's gain is the sum of its parts as the block benches measure them: the pump path's charge gain (0.89 of Ip·e), the dynamic Kvp and Kvi, the 14.5 MHz ripple pole and the settled start. The first settled-start run failed because the pumps started badly from `pump_en` low (the failure notes have it). A 150 ns run with `pump_en` high from the operating point and an unsettled VCO had decayed 0.8 times as fast as the model, which the settled start removes. ss and ff are not run yet with this bench.
+The transistor step stays within 8.8% of the step (22 ps) of the model's, cycle by cycle over 69 cycles, so at tt the loop's gain is the sum of its parts as the block benches measure them: the pump path's charge gain (0.89 of Ip·e), the dynamic Kvp and Kvi, the 14.5 MHz ripple pole and the settled start. The first settled-start run failed because the pumps started badly from `pump_en` low (the failure notes have it). A 150 ns run with `pump_en` high from the operating point and an unsettled VCO had decayed 0.8 times as fast as the model, which the settled start removes. The CI-settings run below covers ss and ff.
 
 ## Run time
 
@@ -81,4 +81,22 @@ CPU seconds of one thread for each part of the loop bench at tt, from the same r
 
 The deck costs about 1.7 s a nanosecond with the monitor's loads (1.4 s without them), 13 ms for each of its 8 ps steps. The bench prints these as `cpu_vco_s`, `cpu_pump_s`, `cpu_pfd_s`, `cpu_divider_s`, `cpu_model_s`, `cpu_settle_s` and `cpu_lock_s`. The VCO bench and the settling runs lie on the critical path (about 10 minutes), the other block benches run beside them, and the lock run follows. With the 7 ps bound the tt lock run would end near 0.5 µs (about 14 minutes), for about 25 minutes of wall time in all.
 
-The `model` bench at ss (one `signoff sim` run at commit 6343858) took 7 minutes of wall time: 415 s for the VCO bench, 270, 66 and 89 s for the pump, PFD and divider benches, and 2.4 s for the model. It gave 2.67 MHz of bandwidth, 0.62 dB of peaking and a 10.1 µs cold start. The loop bench is not yet timed at ss and ff.
+The `model` bench at ss (one `signoff sim` run at commit 6343858) took 7 minutes of wall time: 415 s for the VCO bench, 270, 66 and 89 s for the pump, PFD and divider benches, and 2.4 s for the model. It gave 2.67 MHz of bandwidth, 0.62 dB of peaking and a 10.1 µs cold start.
+
+## Every corner
+
+One run of `signoff run signoff/girquad.toml` with CI's settings (8 jobs, clean clone of commit b7fd659, schematic) gave the loop bench's figures at all three corners:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| step_ps | 250.1 | 250.0 | 250.1 |
+| hold_pp_ps, last 32 cycles | 6.04 | 6.81 | 4.28 |
+| step_mismatch_pct | 9.3 | 10.8 | 3.6 |
+| power_mw in lock | 39.9 | 37.5 | 43.3 |
+| model bandwidth (MHz), peaking (dB) | 2.50, 0.83 | 2.53, 0.68 | 2.49, 0.99 |
+| proportional, integral charge gain | 0.90, 1.06 | 0.92, 1.07 | 0.89, 1.04 |
+| lock run (µs), CPU (s) | 0.50, 773 | 0.50, 756 | 0.90, 1451 |
+| VCO bench, pump bench CPU (s) | 494, 371 | 463, 274 | 537, 338 |
+
+At every corner the transistor step stays within 11% of the step of the model's, so the loop's gain is the sum of its parts at each corner. The transistors settle a little slower than the model and undershoot less (about -5 ps against -22 ps at tt, `doc/lock_tt.png`), which is where most of the difference lies. At ff the model's larger peaking holds the 7 ps window back to 0.90 µs, which makes the ff loop bench the longest part of CI. The whole run took 62 minutes of wall time on 8 cores, because the loop and model benches each run two lanes of ngspice beside the other benches.
+
