@@ -22,7 +22,7 @@ The quadrature and duty monitor is not built yet; the benches carry its planned 
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit b7fd659 with CI's settings (`signoff run signoff/girquad.toml`, 8 jobs). Later commits moved the benches' shared header into `benches/lib/common.sh`, lengthened bench time-outs and changed documents; their benches were rerun one corner at a time with the same figures. Model rows come from the C++ model with that run's block benches at the same corner, the others from the schematic (nothing is drawn yet).
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit b7fd659 with CI's settings (`signoff run signoff/girquad.toml`, 8 jobs). Later commits moved the benches' shared header into `benches/lib/common.sh`, lengthened the block benches' time-outs and changed documents. After them the vco, pump, pfd, quadrature and model benches were rerun at tt with `signoff sim` and gave the same figures, and the logic bench gave the same 17 passing cases. Model rows come from the C++ model with that run's block benches at the same corner, the others from the schematic (nothing is drawn yet).
 
 | Row | Limit | tt | ss | ff | Bench, source | Status |
 |---|---|---|---|---|---|---|
