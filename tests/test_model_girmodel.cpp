@@ -1,4 +1,6 @@
 // girmodel as the model bench runs it
+#include "test_raw_support.hpp"
+
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -9,20 +11,11 @@
 
 namespace {
 
-int failures = 0;
+using check::failures;
+using check::report;
+using check::near;
 const std::string cases = GIRQUAD_CASES;
 const std::string bin = GIRQUAD_BIN;
-
-void report(bool ok, const std::string& name, const std::string& detail = "") {
-  std::printf("%s %s%s%s\n", ok ? "pass" : "FAIL", name.c_str(), detail.empty() ? "" : "  ", detail.c_str());
-  if (!ok) ++failures;
-}
-
-void near(const std::string& name, double got, double want, double tolerance) {
-  char detail[160];
-  std::snprintf(detail, sizeof detail, "got %.6g want %.6g +- %.3g", got, want, tolerance);
-  report(std::isfinite(got) && std::fabs(got - want) <= tolerance, name, detail);
-}
 
 struct Run {
   int status;

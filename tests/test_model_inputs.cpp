@@ -1,6 +1,7 @@
 // Loop model inputs: params.txt, bands.csv, charge.csv and response CSVs
 #include "inputs.hpp"
 #include "measure.hpp"
+#include "test_raw_support.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -10,13 +11,9 @@
 
 namespace {
 
-int failures = 0;
+using check::failures;
+using check::report;
 const std::string cases = GIRQUAD_CASES;
-
-void report(bool ok, const std::string& name, const std::string& detail = "") {
-  std::printf("%s %s%s%s\n", ok ? "pass" : "FAIL", name.c_str(), detail.empty() ? "" : "  ", detail.c_str());
-  if (!ok) ++failures;
-}
 
 void near(const std::string& name, double got, double want, double tolerance) {
   char detail[160];

@@ -2,6 +2,7 @@
 #include "inputs.hpp"
 #include "loop.hpp"
 #include "measure.hpp"
+#include "test_raw_support.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -12,20 +13,11 @@
 
 namespace {
 
-int failures = 0;
+using check::failures;
+using check::report;
+using check::near;
 const std::string cases = GIRQUAD_CASES;
 constexpr double pi = 3.14159265358979323846;
-
-void report(bool ok, const std::string& name, const std::string& detail = "") {
-  std::printf("%s %s%s%s\n", ok ? "pass" : "FAIL", name.c_str(), detail.empty() ? "" : "  ", detail.c_str());
-  if (!ok) ++failures;
-}
-
-void near(const std::string& name, double got, double want, double tolerance) {
-  char detail[160];
-  std::snprintf(detail, sizeof detail, "got %.6g want %.6g +- %.3g", got, want, tolerance);
-  report(std::isfinite(got) && std::fabs(got - want) <= tolerance, name, detail);
-}
 
 // Ideal blocks: straight band curves of exactly Kvi, pumps that deliver I times the error.
 girmodel::Inputs ideal(double ip, double ii, double cprop) {

@@ -2,6 +2,7 @@
 #include "inputs.hpp"
 #include "loop.hpp"
 #include "measure.hpp"
+#include "test_raw_support.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -9,13 +10,9 @@
 
 namespace {
 
-int failures = 0;
+using check::failures;
+using check::report;
 const std::string cases = GIRQUAD_CASES;
-
-void report(bool ok, const std::string& name, const std::string& detail = "") {
-  std::printf("%s %s%s%s\n", ok ? "pass" : "FAIL", name.c_str(), detail.empty() ? "" : "  ", detail.c_str());
-  if (!ok) ++failures;
-}
 
 girmodel::Inputs planned() {
   return {girmodel::read_params(cases + "/model_params.txt"), girmodel::read_bands(cases + "/model_bands.csv"),
