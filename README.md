@@ -18,7 +18,7 @@ girquad is a 2.5 GHz four-phase receive clock PLL for a SerDes macro on SKY130, 
                                  (each phase: 4 x 15 fF interpolator inputs + 150 fF wire)
 ```
 
-The quadrature and duty monitor is not built yet; the benches carry its planned loads (see Status).
+The quadrature and duty monitor is not built yet, and the benches carry its planned loads (see Status).
 
 ## Results
 
