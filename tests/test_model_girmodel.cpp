@@ -116,6 +116,5 @@ void refusals() {
 int main() {
   planned();
   refusals();
-  std::printf("%d failure(s)\n", failures);
-  return failures == 0 ? 0 : 1;
+  return check::finish();
 }

@@ -144,6 +144,5 @@ int main() {
   row_order();
   bad_files();
   responses();
-  std::printf("%d failure(s)\n", failures);
-  return failures == 0 ? 0 : 1;
+  return check::finish();
 }

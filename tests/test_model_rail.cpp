@@ -130,6 +130,5 @@ int main() {
   } catch (const std::exception& error) {
     report(false, "model run", error.what());
   }
-  std::printf("%d failure(s)\n", failures);
-  return failures == 0 ? 0 : 1;
+  return check::finish();
 }

@@ -112,6 +112,5 @@ int main() {
       report(false, "model run", error.what());
     }
   }
-  std::printf("%d failure(s)\n", failures);
-  return failures == 0 ? 0 : 1;
+  return check::finish();
 }
