@@ -15,12 +15,7 @@ run_case() {
     echo ".include $SIGNOFF_NETLIST"
     echo ".param error=${error}p"
   } > "$dir/$name/setup.spice"
-  (cd "$dir/$name" && "$ngspice" -b "$root/benches/pfd_load.sp" > run.log 2>&1) ||
-    fail "ngspice failed, see $dir/$name/run.log"
-  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error|measurement.*failed" "$dir/$name/run.log"; then
-    fail "simulation trouble in $dir/$name/run.log"
-  fi
-  grep -q "^figure done = 1" "$dir/$name/run.log" || fail "pfd_load.sp did not finish in $dir/$name"
+  run_in_folder "$dir/$name" "$root/benches/pfd_load.sp"
   sed -n 's/^figure //p' "$dir/$name/run.log"
 }
 

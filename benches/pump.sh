@@ -21,12 +21,7 @@ run_deck() {
     echo ".include $root/analog/lcvco.spice"
     for line in "$@"; do echo ".param $line"; done
   } > "$dir/$name/setup.spice"
-  (cd "$dir/$name" && "$ngspice" -b "$root/benches/$deck" > run.log 2>&1) ||
-    fail "ngspice failed on $deck, see $dir/$name/run.log"
-  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error|measurement.*failed" "$dir/$name/run.log"; then
-    fail "simulation trouble in $dir/$name/run.log"
-  fi
-  grep -q "^figure done = 1" "$dir/$name/run.log" || fail "$deck did not finish, see $dir/$name/run.log"
+  run_in_folder "$dir/$name" "$root/benches/$deck"
 }
 
 # figures echoed as "figure name = value" and measures printed as "name = value from= ..."

@@ -38,3 +38,13 @@ simulate() {
     fail "simulation trouble in $dir/$name.log"
   fi
 }
+
+# a plain deck run in its own folder beside its setup.spice, log checked, "figure done" required
+run_in_folder() {
+  local folder=$1 deck=$2
+  (cd "$folder" && "$ngspice" -b "$deck" > run.log 2>&1) || fail "ngspice failed on $deck, see $folder/run.log"
+  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error|measurement.*failed" "$folder/run.log"; then
+    fail "simulation trouble in $folder/run.log"
+  fi
+  grep -q "^figure done = 1" "$folder/run.log" || fail "$deck did not finish, see $folder/run.log"
+}
