@@ -1,0 +1,304 @@
+# Placement and wiring procedures shared by the quadgen layout scripts (Magic, SKY130)
+
+namespace eval lay {
+    variable scratch ""
+    variable terms
+    array set terms {}
+}
+
+# Session
+# Every generated device cell is written once to the scratch folder, where its metal is read back.
+proc lay::start {scratch_folder} {
+    variable scratch
+    set scratch [file normalize $scratch_folder]
+    file mkdir $scratch
+    cd $scratch
+    drc off
+    snap internal
+    crashbackups stop
+}
+
+proc lay::new_cell {name} {
+    cellname delete $name
+    cellname create $name
+    load $name
+    select clear
+}
+
+proc lay::write_gds {cell path} {
+    load $cell
+    file mkdir [file dirname $path]
+    gds library $cell
+    gds write [file normalize $path]
+}
+
+# Units
+proc lay::um {value} {
+    return [expr {round($value * 200.0)}]i
+}
+
+proc lay::box_um {x1 y1 x2 y2} {
+    box [lay::um [expr {min($x1, $x2)}]] [lay::um [expr {min($y1, $y2)}]] \
+        [lay::um [expr {max($x1, $x2)}]] [lay::um [expr {max($y1, $y2)}]]
+}
+
+proc lay::paint_um {layer x1 y1 x2 y2} {
+    lay::box_um $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Generated device geometry
+# Reads the rectangles of one layer from a device cell written by the generator, in um about its origin.
+proc lay::cell_rects {cell layer} {
+    variable scratch
+    set path [file join $scratch $cell.mag]
+    if {![file exists $path]} {
+        set current [cellname list self]
+        load $cell
+        save $path
+        load $current
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set scale 0.005
+    regexp {magscale (\d+) (\d+)} $text -> numerator denominator
+    if {[info exists numerator]} {
+        set scale [expr {0.01 * $numerator / double($denominator)}]
+    }
+    set rects {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {$inside && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend rects [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                               [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    return $rects
+}
+
+# Merges touching rectangles of one layer into separate shapes, returned as bounding boxes.
+proc lay::shapes {rects} {
+    set groups {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set joined [list $rect]
+        set others {}
+        foreach group $groups {
+            lassign $group gx1 gy1 gx2 gy2
+            if {$gx1 <= $x2 && $x1 <= $gx2 && $gy1 <= $y2 && $y1 <= $gy2} {
+                lappend joined $group
+            } else {
+                lappend others $group
+            }
+        }
+        set bx1 $x1; set by1 $y1; set bx2 $x2; set by2 $y2
+        foreach member $joined {
+            lassign $member mx1 my1 mx2 my2
+            set bx1 [expr {min($bx1, $mx1)}]; set by1 [expr {min($by1, $my1)}]
+            set bx2 [expr {max($bx2, $mx2)}]; set by2 [expr {max($by2, $my2)}]
+        }
+        set groups [concat $others [list [list $bx1 $by1 $bx2 $by2]]]
+    }
+    return $groups
+}
+
+proc lay::center {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Maps a point of a device cell into the parent for an orientation (N, FN, S, FS) at origin x y.
+proc lay::transform {point orient x y} {
+    lassign $point px py
+    switch -- $orient {
+        N  { return [list [expr {$x + $px}] [expr {$y + $py}]] }
+        FN { return [list [expr {$x - $px}] [expr {$y + $py}]] }
+        S  { return [list [expr {$x - $px}] [expr {$y - $py}]] }
+        FS { return [list [expr {$x + $px}] [expr {$y - $py}]] }
+    }
+    error "unknown orientation $orient"
+}
+
+proc lay::orient_word {orient} {
+    return [dict get {N 0 FN h S 180 FS v} $orient]
+}
+
+# Instances
+# Places a cell with its origin at x y (um) and names the instance.
+proc lay::place_cell {cell name x y {orient N}} {
+    select clear
+    lay::box_um $x $y $x $y
+    set word [lay::orient_word $orient]
+    if {$word eq "0"} {
+        getcell $cell child 0 0 parent [lay::um $x] [lay::um $y]
+    } else {
+        getcell $cell $word child 0 0 parent [lay::um $x] [lay::um $y]
+    }
+    identify $name
+    select clear
+}
+
+# Places a kit device centred at x y (um) and returns its terminals as a dict of point lists (um):
+#   MOSFET  d s g b        (metal1; s and d alternate from the left, g holds both gate rows)
+#   res     p n b          (metal1; p is the upper head)
+#   MIM     top bottom     (metal4 contact column and metal3 plate)
+# Parameters follow Magic's generator, where a MOSFET's w is one finger's width.
+proc lay::place_device {model name x y args} {
+    set orient N
+    if {[dict exists $args orient]} {
+        set orient [dict get $args orient]
+        dict unset args orient
+    }
+    switch -glob -- $model {
+        *fet* {
+            set args [dict merge {guard 1 viagb 100 viagt 0 viagl 0 viagr 0} $args]
+        }
+        *res_high_po* {
+            set args [dict merge {guard 1 viagb 100} $args]
+        }
+    }
+    set cell [magic::gencell_makecell sky130::$model {*}$args]
+    lay::place_cell $cell $name $x $y $orient
+
+    set result [dict create cell $cell]
+    switch -glob -- $model {
+        *fet* {
+            set gates {}
+            set strips {}
+            set body {}
+            foreach shape [lay::shapes [lay::cell_rects $cell metal1]] {
+                lassign $shape x1 y1 x2 y2
+                set point [lay::transform [lay::center $shape] $orient $x $y]
+                if {$y2 - $y1 > 0.4 && $x2 - $x1 < 0.6} {
+                    lappend strips [list [lindex [lay::center $shape] 0] $point]
+                } elseif {$x2 - $x1 > 0.6 && $y2 < 0 && $y1 < -0.2 && ($y2 - $y1) < 0.4 && [lay::is_ring $cell $shape]} {
+                    lappend body $point
+                } else {
+                    lappend gates $point
+                }
+            }
+            set strips [lsort -real -index 0 $strips]
+            set source {}
+            set drain {}
+            set k 0
+            foreach strip $strips {
+                if {$k % 2 == 0} { lappend source [lindex $strip 1] } else { lappend drain [lindex $strip 1] }
+                incr k
+            }
+            dict set result s $source
+            dict set result d $drain
+            dict set result g $gates
+            dict set result b $body
+        }
+        *res_high_po* {
+            set heads {}
+            set body {}
+            foreach shape [lay::shapes [lay::cell_rects $cell metal1]] {
+                if {[lay::is_ring $cell $shape]} {
+                    lappend body [lay::transform [lay::center $shape] $orient $x $y]
+                } else {
+                    lappend heads [list [lindex [lay::center $shape] 1] [lay::transform [lay::center $shape] $orient $x $y]]
+                }
+            }
+            set heads [lsort -real -decreasing -index 0 $heads]
+            dict set result p [list [lindex $heads 0 1]]
+            dict set result n [list [lindex $heads end 1]]
+            dict set result b $body
+        }
+        *cap_mim* {
+            set contacts {}
+            foreach shape [lay::shapes [lay::cell_rects $cell via3]] {
+                lappend contacts [lay::transform [lay::center $shape] $orient $x $y]
+            }
+            set plates {}
+            foreach shape [lay::shapes [lay::cell_rects $cell metal3]] {
+                lappend plates [lay::transform [lay::center $shape] $orient $x $y]
+            }
+            dict set result top $contacts
+            dict set result bottom $plates
+        }
+    }
+    return $result
+}
+
+# A metal1 shape lies on the guard ring when it overlaps the ring's local interconnect outside the device.
+proc lay::is_ring {cell shape} {
+    lassign $shape x1 y1 x2 y2
+    foreach layer {psubdiffcont nsubdiffcont} {
+        foreach rect [lay::cell_rects $cell $layer] {
+            lassign $rect rx1 ry1 rx2 ry2
+            if {$rx1 < $x2 && $x1 < $rx2 && $ry1 < $y2 && $y1 < $ry2} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+proc lay::terminal {device term {index 0}} {
+    return [lindex [dict get $device $term] $index]
+}
+
+# Wiring
+# Draws a path of straight segments through points {x y} on a metal, width in um.
+proc lay::wire {layer width points} {
+    set half [expr {$width / 2.0}]
+    set previous ""
+    foreach point $points {
+        if {$previous ne ""} {
+            lassign $previous x1 y1
+            lassign $point x2 y2
+            lay::paint_um $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+                [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+        }
+        set previous $point
+    }
+}
+
+# Via stack between two metals at a point, size in um (each cut layer is drawn as Magic's contact type).
+proc lay::via {from to point {width 0.32} {height ""}} {
+    if {$height eq ""} { set height $width }
+    set order {li locali 1 metal1 2 metal2 3 metal3 4 metal4 5 metal5}
+    set names {li metal1 metal2 metal3 metal4 metal5}
+    set cuts {mcon via1 via2 via3 via4}
+    set first [lsearch $names [lay::layer_name $from]]
+    set last [lsearch $names [lay::layer_name $to]]
+    if {$first > $last} { lassign [list $first $last] last first }
+    lassign $point x y
+    for {set level $first} {$level < $last} {incr level} {
+        set cut [lindex $cuts $level]
+        set w $width
+        set h $height
+        if {$cut eq "via3" || $cut eq "via4"} {
+            set w [expr {max($w, 0.4)}]
+            set h [expr {max($h, 0.4)}]
+        }
+        lay::paint_um $cut [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+    }
+}
+
+proc lay::layer_name {layer} {
+    switch -- $layer {
+        li - locali { return li }
+        m1 - metal1 { return metal1 }
+        m2 - metal2 { return metal2 }
+        m3 - metal3 { return metal3 }
+        m4 - metal4 { return metal4 }
+        m5 - metal5 { return metal5 }
+    }
+    error "unknown metal $layer"
+}
+
+# Ports
+# Labels a port on a metal at a point, over a small square of that metal.
+proc lay::pin {name layer point {size 0.3}} {
+    set layer [lay::layer_name $layer]
+    lassign $point x y
+    set half [expr {$size / 2.0}]
+    lay::paint_um $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    label $name c $layer
+    port make
+}
