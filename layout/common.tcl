@@ -2,6 +2,7 @@
 
 namespace eval lay {
     variable scratch ""
+    variable root ""
     variable terms
     array set terms {}
 }
@@ -10,6 +11,8 @@ namespace eval lay {
 # Every generated device cell is written once to the scratch folder, where its metal is read back.
 proc lay::start {scratch_folder} {
     variable scratch
+    variable root
+    set root [pwd]
     set scratch [file normalize $scratch_folder]
     file mkdir $scratch
     cd $scratch
@@ -25,11 +28,13 @@ proc lay::new_cell {name} {
     select clear
 }
 
+# Relative paths are taken from the folder where lay::start was called.
 proc lay::write_gds {cell path} {
+    variable root
+    set path [file join $root $path]
     load $cell
     file mkdir [file dirname $path]
-    gds library $cell
-    gds write [file normalize $path]
+    gds write $path
 }
 
 # Units
@@ -144,7 +149,7 @@ proc lay::place_cell {cell name x y {orient N}} {
 # Places a kit device centred at x y (um) and returns its terminals as a dict of point lists (um):
 #   MOSFET  d s g b        (metal1; s and d alternate from the left, g holds both gate rows)
 #   res     p n b          (metal1; p is the upper head)
-#   MIM     top bottom     (metal4 contact column and metal3 plate)
+#   MIM     top bottom     (metal4 over the top plate, metal4 column on the bottom plate)
 # Parameters follow Magic's generator, where a MOSFET's w is one finger's width.
 proc lay::place_device {model name x y args} {
     set orient N
@@ -209,16 +214,16 @@ proc lay::place_device {model name x y args} {
             dict set result b $body
         }
         *cap_mim* {
+            set plate {}
+            foreach shape [lay::shapes [lay::cell_rects $cell mimcapcontact]] {
+                lappend plate [lay::transform [lay::center $shape] $orient $x $y]
+            }
             set contacts {}
             foreach shape [lay::shapes [lay::cell_rects $cell via3]] {
                 lappend contacts [lay::transform [lay::center $shape] $orient $x $y]
             }
-            set plates {}
-            foreach shape [lay::shapes [lay::cell_rects $cell metal3]] {
-                lappend plates [lay::transform [lay::center $shape] $orient $x $y]
-            }
-            dict set result top $contacts
-            dict set result bottom $plates
+            dict set result top $plate
+            dict set result bottom $contacts
         }
     }
     return $result
@@ -258,25 +263,27 @@ proc lay::wire {layer width points} {
     }
 }
 
-# Via stack between two metals at a point, size in um (each cut layer is drawn as Magic's contact type).
-proc lay::via {from to point {width 0.32} {height ""}} {
-    if {$height eq ""} { set height $width }
-    set order {li locali 1 metal1 2 metal2 3 metal3 4 metal4 5 metal5}
+# Via stack between two metals at a point. Each metal gets a square pad that meets its enclosure and area
+# rules, and each cut is Magic's contact type at its drawn size; width and height stretch the pads.
+proc lay::via {from to point {width 0} {height 0}} {
     set names {li metal1 metal2 metal3 metal4 metal5}
     set cuts {mcon via1 via2 via3 via4}
+    set cut_size {0.17 0.26 0.28 0.32 1.18}
+    set below {0.33 0.38 0.45 0.5 1.56}
+    set above {0.35 0.38 0.5 0.5 2.0}
     set first [lsearch $names [lay::layer_name $from]]
     set last [lsearch $names [lay::layer_name $to]]
     if {$first > $last} { lassign [list $first $last] last first }
     lassign $point x y
     for {set level $first} {$level < $last} {incr level} {
-        set cut [lindex $cuts $level]
-        set w $width
-        set h $height
-        if {$cut eq "via3" || $cut eq "via4"} {
-            set w [expr {max($w, 0.4)}]
-            set h [expr {max($h, 0.4)}]
+        foreach layer [list [lindex $names $level] [lindex $names $level+1]] \
+                size [list [lindex $below $level] [lindex $above $level]] {
+            set w [expr {max($width, $size) / 2.0}]
+            set h [expr {max($height, $size) / 2.0}]
+            lay::paint_um $layer [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
         }
-        lay::paint_um $cut [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+        set half [expr {[lindex $cut_size $level] / 2.0}]
+        lay::paint_um [lindex $cuts $level] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }
 
@@ -301,4 +308,24 @@ proc lay::pin {name layer point {size 0.3}} {
     lay::paint_um $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     label $name c $layer
     port make
+}
+
+# Checks
+# Runs Magic's full DRC on a cell and prints each rule that fails with its count and first place (um).
+# Write the GDS first: after a full DRC, Magic's GDS output loses the resistor implant (86/20).
+proc lay::drc_report {cell} {
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set total 0
+    foreach {why places} [drc listall why] {
+        set first [lindex $places 0]
+        set where [lmap value $first {expr {$value / 200.0}}]
+        puts "drc: $why ([llength $places]) at $where"
+        incr total [llength $places]
+    }
+    puts "drc: $cell has $total errors"
+    return $total
 }
