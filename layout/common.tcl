@@ -263,14 +263,15 @@ proc lay::wire {layer width points} {
     }
 }
 
-# Via stack between two metals at a point. Each metal gets a square pad that meets its enclosure and area
-# rules, and each cut is Magic's contact type at its drawn size; width and height stretch the pads.
+# Via stack between two metals at a point. Each metal gets a pad that meets its enclosure and area rules,
+# narrow in x where the rules allow so that a via fits on a finger, and each cut is Magic's contact type
+# at its drawn size. Width and height stretch the pads.
 proc lay::via {from to point {width 0} {height 0}} {
     set names {li metal1 metal2 metal3 metal4 metal5}
     set cuts {mcon via1 via2 via3 via4}
     set cut_size {0.17 0.26 0.28 0.32 1.18}
-    set below {0.33 0.38 0.45 0.5 1.56}
-    set above {0.35 0.38 0.5 0.5 2.0}
+    set below {{0.17 0.35} {0.32 0.38} {0.45 0.45} {0.5 0.5} {1.56 1.56}}
+    set above {{0.23 0.37} {0.32 0.38} {0.5 0.5} {0.5 0.5} {2.0 2.0}}
     set first [lsearch $names [lay::layer_name $from]]
     set last [lsearch $names [lay::layer_name $to]]
     if {$first > $last} { lassign [list $first $last] last first }
@@ -278,8 +279,8 @@ proc lay::via {from to point {width 0} {height 0}} {
     for {set level $first} {$level < $last} {incr level} {
         foreach layer [list [lindex $names $level] [lindex $names $level+1]] \
                 size [list [lindex $below $level] [lindex $above $level]] {
-            set w [expr {max($width, $size) / 2.0}]
-            set h [expr {max($height, $size) / 2.0}]
+            set w [expr {max($width, [lindex $size 0]) / 2.0}]
+            set h [expr {max($height, [lindex $size 1]) / 2.0}]
             lay::paint_um $layer [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
         }
         set half [expr {[lindex $cut_size $level] / 2.0}]
