@@ -1,0 +1,59 @@
+# quad_bias: tail gate for the limiters' current-steering stages
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc draw_quad_bias {} {
+    lay::new_cell quad_bias
+
+    set left -21.0
+    set bottom -14.0
+
+    set filter [lay::place_device sky130_fd_pr__cap_mim_m3_1 XCf 0 0 w 22.4 l 22.4]
+    set resistor [lay::place_device sky130_fd_pr__res_high_po_0p35 XRf -17 0 w 0.35 l 20]
+    set diode [lay::place_device sky130_fd_pr__nfet_01v8 XMref -17 17 w 5 l 0.5 nf 1]
+
+    # vss frame
+    lay::wire metal1 1.0 [list [list $left 21.0] [list $left $bottom] [list 12.5 $bottom]]
+    lay::wire metal1 0.3 [list [lay::terminal $diode b] [list $left [lindex [lay::terminal $diode b] 1]]]
+    lay::wire metal1 0.3 [list [lay::terminal $resistor b] [list $left [lindex [lay::terminal $resistor b] 1]]]
+    set source [lay::terminal $diode s]
+    lay::via metal1 metal2 $source
+    lay::wire metal2 0.4 [list $source [list $left [lindex $source 1]]]
+    lay::via metal2 metal1 [list $left [lindex $source 1]]
+    set plate [lay::terminal $filter bottom]
+    lay::wire metal4 0.5 [list $plate [list [lindex $plate 0] $bottom]]
+    lay::via metal4 metal1 [list [lindex $plate 0] $bottom]
+
+    # Diode and ib_quad
+    set drain [lay::terminal $diode d]
+    set head [lay::terminal $resistor p]
+    set gate_top [lay::terminal $diode g 0]
+    set gate_bottom [lay::terminal $diode g 1]
+    foreach point [list $drain $head $gate_top $gate_bottom] {
+        lay::via metal1 metal2 $point
+    }
+    set spine -15.8
+    foreach point [list $drain $head $gate_top $gate_bottom] {
+        lay::wire metal2 0.4 [list $point [list $spine [lindex $point 1]]]
+    }
+    lay::wire metal2 0.4 [list [list $spine [lindex $head 1]] [list $spine 23.0]]
+    lay::pin ib_quad metal2 [list $spine 23.0] 0.4
+
+    # vtail to the top plate
+    # The wire climbs to metal4 beside the capacitor, because a via stack inside it would land on the bottom plate.
+    set tail [lay::terminal $resistor n]
+    lay::via metal1 metal4 $tail
+    lay::wire metal4 0.5 [list $tail [list -17 0] [lay::terminal $filter top]]
+    lay::pin vtail metal4 {-17 -3.0} 0.5
+
+    lay::pin vss metal1 [list $left 0] 0.6
+    lay::pin vdd metal1 {0 14.0} 0.6
+}
+
+if {![info exists ::quadgen_top]} {
+    lay::start build/layout/quad_bias
+    draw_quad_bias
+    lay::write_gds quad_bias build/gds/quad_bias.gds
+    lay::drc_report quad_bias
+    quit -noprompt
+}
