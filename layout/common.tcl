@@ -66,7 +66,7 @@ proc lay::cell_rects {cell layer} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    set scale 0.005
+    set scale 0.01
     regexp {magscale (\d+) (\d+)} $text -> numerator denominator
     if {[info exists numerator]} {
         set scale [expr {0.01 * $numerator / double($denominator)}]
@@ -82,6 +82,30 @@ proc lay::cell_rects {cell layer} {
         }
     }
     return $rects
+}
+
+# Reads the labels of a finished cell: a dict of name to label centre {x y} in um about its origin.
+proc lay::cell_labels {cell} {
+    variable scratch
+    set path [file join $scratch $cell.mag]
+    set current [cellname list self]
+    load $cell
+    save $path
+    load $current
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set scale 0.01
+    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
+        set scale [expr {0.01 * $numerator / double($denominator)}]
+    }
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^[rf]label \S+ (?:\S+ )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> x1 y1 x2 y2 name]} {
+            dict set found $name [list [expr {($x1 + $x2) * $scale / 2.0}] [expr {($y1 + $y2) * $scale / 2.0}]]
+        }
+    }
+    return $found
 }
 
 # Merges touching rectangles of one layer into separate shapes, returned as bounding boxes.
