@@ -6,7 +6,7 @@ JOBS    ?= $(shell nproc)
 export GIRQUAD_BIN := $(CURDIR)/$(BUILD)/bin
 
 .PHONY: all tools test signoff lock-tt vco quadrature pump divider pfd model loop gmid logic \
-        crossings behavioural plots pending clean
+        crossings behavioural plots pending clean layout
 
 all: tools
 
@@ -56,6 +56,16 @@ plots:
 	python3 scripts/plot_tuning.py $(SIM)/girquad.sim.vco/spec/vco/tt --run "signoff sim, vco bench at tt"
 	python3 scripts/plot_lock.py $(SIM)/girquad.sim.loop/spec/loop/tt/phase.csv \
 	  --model $(SIM)/girquad.sim.loop/spec/loop/tt/model_loop_step.csv
+
+# quadgen layout: Magic draws polyphase, quad_bias, limiter and the top cell into build/gds/quadgen.gds
+PDK_ROOT ?= /opt/pdk
+layout:
+	rm -f $(BUILD)/gds/quadgen.gds
+	mkdir -p $(BUILD)/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/quadgen.tcl \
+	  < /dev/null > $(BUILD)/gds/quadgen.log 2>&1 || { tail -20 $(BUILD)/gds/quadgen.log; exit 1; }
+	@grep "^drc:" $(BUILD)/gds/quadgen.log
+	test -s $(BUILD)/gds/quadgen.gds
 
 pending:
 	@cat signoff/pending
