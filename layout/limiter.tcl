@@ -9,13 +9,13 @@ namespace eval limiter {
 
     # Columns of the left half (um); the right half is its mirror image about x = 0
     variable pair_edge -4.3
-    variable load_x -12.8
-    variable bias_x -17.6
-    variable cap_edge -33.3
-    variable track {-34.7 -35.5}
-    variable vss_x -36.375
-    variable vdd_x -37.35
-    variable edge 37.9
+    variable load_x -12.5
+    variable track {-15.3 -16.3}
+    variable cap_right -17.7
+    variable bias_x -29.1
+    variable vss_x -32.675
+    variable vdd_x -33.65
+    variable edge 34.2
 
     # Row bases, from the preamplifier up
     variable row_base
@@ -143,19 +143,15 @@ proc limiter::resistor {model w l x bottom} {
     return [dict create low [expr {$y - $head}] high [expr {$y + $head}] x $x]
 }
 
-# A MIM capacitor by its left edge and centre height, with the bottom-plate column on the right unless
-# flipped. Returns the centre and the metal4 extent of the top plate.
-proc limiter::mim {size left y {flip 0}} {
+# A MIM capacitor by its right edge and centre height. Flipped, its bottom-plate column is on the left and
+# its top plate reaches the right edge. Returns the centre, the edges and the right end of the top plate.
+proc limiter::mim {size right y {flip 1}} {
     set cell [limiter::cell sky130_fd_pr__cap_mim_m3_1 w $size l $size]
-    set x [expr {$flip ? $left + $size / 2.0 + 0.93 : $left + $size / 2.0 + 0.93}]
-    limiter::place $cell $x $y [expr {$flip ? "FN" : "N"}]
     set half [expr {$size / 2.0}]
-    if {$flip} {
-        set plate [list [expr {$x - $half + 0.925}] [expr {$x + $half + 0.535}]]
-    } else {
-        set plate [list [expr {$x - $half - 0.535}] [expr {$x + $half - 0.925}]]
-    }
-    return [dict create x $x left [expr {$x - $half - 0.93}] right [expr {$x + $half + 0.93}] plate $plate \
+    set x [expr {$right - $half - 0.93}]
+    limiter::place $cell $x $y [expr {$flip ? "FN" : "N"}]
+    set plate_end [expr {$flip ? $x + $half + 0.535 : $x + $half - 0.925}]
+    return [dict create x $x left [expr {$x - $half - 0.93}] right $right plate_end $plate_end \
                 low [expr {$y - $half - 0.2}] high [expr {$y + $half + 0.2}]]
 }
 
@@ -172,9 +168,9 @@ proc limiter::vwire {layer x y1 y2 {width 0.4}} {
 proc limiter::rails {base head} {
     variable vss_x
     variable vdd_x
-    lay::paint_um metal1 -36.7 [expr {$base - 0.25}] 0 [expr {$base + 0.25}]
+    lay::paint_um metal1 [expr {$vss_x - 0.325}] [expr {$base - 0.25}] 0 [expr {$base + 0.25}]
     lay::via metal1 metal3 [list $vss_x $base]
-    lay::paint_um metal1 -37.7 [expr {$head - 0.25}] 0 [expr {$head + 0.25}]
+    lay::paint_um metal1 [expr {$vdd_x - 0.35}] [expr {$head - 0.25}] 0 [expr {$head + 0.25}]
     lay::via metal1 metal3 [list $vdd_x $head]
 }
 
@@ -200,9 +196,9 @@ proc limiter::riser {from_x from_y track to_y plate_x} {
 proc limiter::draw_half {} {
     variable pair_edge
     variable load_x
-    variable bias_x
-    variable cap_edge
     variable track
+    variable cap_right
+    variable bias_x
     variable vss_x
     variable vdd_x
     variable row_base
@@ -210,14 +206,16 @@ proc limiter::draw_half {} {
     variable bottom
     variable top
     lassign $track inner outer
+    set bias_inner [expr {$bias_x + 1.245}]
+    set bias_outer [expr {$bias_x - 1.245}]
 
     lay::new_cell limiter_half
 
     foreach row {p s1 s2 s3 s4 i1 i2 d} {
         limiter::rails $row_base($row) $row_top($row)
     }
-    lay::paint_um metal3 -36.7 $bottom -36.05 $row_top(d)
-    lay::paint_um metal3 -37.7 $bottom -37.0 $top
+    lay::paint_um metal3 [expr {$vss_x - 0.325}] $bottom [expr {$vss_x + 0.325}] $row_base(d)
+    lay::paint_um metal3 [expr {$vdd_x - 0.35}] $bottom [expr {$vdd_x + 0.35}] $top
 
     # Preamplifier
     set y $row_base(p)
@@ -225,28 +223,25 @@ proc limiter::draw_half {} {
     limiter::hwire metal2 [dict get $amp source y] [lindex [dict get $amp source strips] 0] 0 0.38
     set load [limiter::resistor sky130_fd_pr__res_high_po_1p41 1.41 7 $load_x $y]
     set gate_bias [limiter::snake 5.94 4 $bias_x $y 1]
-    set input_cap [limiter::mim 7 $cap_edge [expr {$y + 7.0}]]
+    set input_cap [limiter::mim 7 $cap_right [expr {$y + 7.0}]]
 
     set drain_y [dict get $amp drain y]
     lay::via metal1 metal2 [list $load_x $drain_y]
     limiter::vwire metal1 $load_x [dict get $load high] $row_top(p) 0.5
 
-    # inp reaches the top plate from the bottom edge
-    limiter::vwire metal3 $inner $bottom [expr {$y + 6.0}]
-    lay::via metal3 metal4 [list $inner [expr {$y + 6.0}]]
-    limiter::hwire metal4 [expr {$y + 6.0}] $inner [expr {[lindex [dict get $input_cap plate] 0] + 1.5}] 0.5
+    # inp comes up from the bottom edge on the inner track
+    set entry_y [expr {$y + 6.0}]
+    limiter::vwire metal3 $inner $bottom $entry_y
+    lay::via metal3 metal4 [list $inner $entry_y]
+    limiter::hwire metal4 $entry_y $inner [expr {[dict get $input_cap plate_end] - 1.5}] 0.5
 
-    # gp: capacitor bottom plate, bias resistor and gates
-    set stub_y [expr {$y + 5.0}]
-    set gate_x [dict get $amp gate x]
-    limiter::hwire metal3 $stub_y [expr {[dict get $input_cap right] - 0.3}] $gate_x 0.4
-    lay::via li metal3 [list [dict get $gate_bias outer] $stub_y]
-    lay::via metal1 metal3 [list $gate_x $stub_y]
+    # gp: the bottom plate reaches the gates on metal2 under the capacitor and the bias resistor on metal3
+    limiter::coupled $input_cap [dict get $amp gate x] [expr {$y + 5.4}] $bias_outer [expr {$y + 5.0}]
 
-    # vb enters from the bias row below
+    # vb comes up from the bias row
     set vb_y [expr {$y + 6.3}]
-    lay::via li metal4 [list [dict get $gate_bias inner] $vb_y]
-    limiter::vwire metal4 [dict get $gate_bias inner] -1.8 $vb_y
+    lay::via li metal4 [list $bias_inner $vb_y]
+    limiter::vwire metal4 $bias_inner -1.8 $vb_y
 
     set previous [list [lindex [dict get $amp drain strips] end] $drain_y]
     set previous_track $outer
@@ -265,29 +260,25 @@ proc limiter::draw_half {} {
             set load [limiter::resistor sky130_fd_pr__res_high_po_1p41 1.41 4.5 $load_x $y]
         }
         set gate_bias [limiter::snake 5.94 4 $bias_x $y 1]
-        set coupling [limiter::mim 5 $cap_edge [expr {$y + 6.5}]]
+        set coupling [limiter::mim 5 $cap_right [expr {$y + 6.5}]]
 
         # Input from the stage below
         lassign $previous from_x from_y
-        limiter::riser $from_x $from_y $previous_track [expr {$y + 6.0}] [expr {[lindex [dict get $coupling plate] 0] + 1.5}]
+        limiter::riser $from_x $from_y $previous_track [expr {$y + 6.0}] [expr {[dict get $coupling plate_end] - 1.5}]
 
         set drain_y [dict get $pair drain y]
         lay::via metal1 metal2 [list $load_x $drain_y]
         limiter::vwire metal1 $load_x [dict get $load high] $row_top($row) 0.5
 
-        set stub_y [expr {$y + 5.0}]
-        set gate_x [dict get $pair gate x]
-        limiter::hwire metal3 $stub_y [expr {[dict get $coupling right] - 0.3}] $gate_x 0.4
-        lay::via li metal3 [list [dict get $gate_bias inner] $stub_y]
-        lay::via metal1 metal3 [list $gate_x $stub_y]
-        lay::via li metal4 [list [dict get $gate_bias outer] [expr {$y + 6.3}]]
+        limiter::coupled $coupling [dict get $pair gate x] [expr {$y + 5.4}] $bias_inner [expr {$y + 5.0}]
+        lay::via li metal4 [list $bias_outer [expr {$y + 6.3}]]
 
         set previous [list [lindex [dict get $pair drain strips] end] $drain_y]
         set previous_track [expr {$previous_track == $outer ? $inner : $outer}]
     }
 
     # vs runs up past every gate resistor from the bias row
-    limiter::vwire metal4 [expr {$bias_x - 1.245}] -2.6 [expr {$row_base(s4) + 6.3}]
+    limiter::vwire metal4 $bias_outer -2.6 [expr {$row_base(s4) + 6.3}]
 
     # Self-biased inverters
     foreach stage {1 2} {
@@ -296,11 +287,11 @@ proc limiter::draw_half {} {
         set head $row_top($row)
         set nmos [limiter::mos sky130_fd_pr__nfet_01v8 2.25 0.15 4 [expr {$pair_edge - 1.74}] [expr {$y + 2.12}] source -0.56 drain 0.56]
         set pmos [limiter::mos sky130_fd_pr__pfet_01v8 3.6 0.15 6 [expr {$pair_edge - 2.275}] [expr {$head - 2.895}] source 0.9 drain -0.9]
-        set feedback [limiter::snake 12.91 8 -15.2 $y]
-        set coupling [limiter::mim 10 $cap_edge [expr {$y + 6.0}]]
+        set feedback [limiter::snake 12.91 8 -13.355 $y]
+        set coupling [limiter::mim 10 $cap_right [expr {$y + 6.0}]]
 
         lassign $previous from_x from_y
-        limiter::riser $from_x $from_y $previous_track [expr {$y + 6.0}] [expr {[lindex [dict get $coupling plate] 0] + 1.5}]
+        limiter::riser $from_x $from_y $previous_track [expr {$y + 6.0}] [expr {[dict get $coupling plate_end] - 1.5}]
 
         limiter::supply_jog $nmos $y
         limiter::supply_jog $pmos $head
@@ -317,11 +308,10 @@ proc limiter::draw_half {} {
         limiter::vwire metal2 $joint_x $drain_y [dict get $pmos drain y] 0.38
         lay::via li metal2 [list [dict get $feedback inner] $drain_y]
 
-        # Input node a
-        set stub_y [expr {$y + 1.2}]
-        limiter::hwire metal3 $stub_y [expr {[dict get $coupling right] - 0.3}] $gate_x 0.4
-        lay::via li metal3 [list [dict get $feedback outer] $stub_y]
-        lay::via metal1 metal3 [list $gate_x $stub_y]
+        # Input node a, which also takes the feedback resistor's outer head on its way
+        set a_y [expr {$y + 1.2}]
+        limiter::coupled $coupling $gate_x $a_y {} {}
+        lay::via li metal2 [list [dict get $feedback outer] $a_y]
 
         set previous [list [lindex [dict get $nmos drain strips] 0] $drain_y]
         set previous_track [expr {$previous_track == $outer ? $inner : $outer}]
@@ -334,8 +324,8 @@ proc limiter::draw_half {} {
     set taper_p [limiter::mos sky130_fd_pr__pfet_01v8 4.8 0.15 4 [expr {$pair_edge - 1.795}] [expr {$head - 3.495}] source 1.5 drain -1.0]
     set cross_n [limiter::mos sky130_fd_pr__nfet_01v8 1.5 0.15 1 -1.3 [expr {$y + 1.745}] source -0.375 drain 0.375]
     set cross_p [limiter::mos sky130_fd_pr__pfet_01v8 3.6 0.15 1 -1.3 [expr {$head - 2.895}] source 0.9 drain -0.9]
-    set driver_n [limiter::mos sky130_fd_pr__nfet_01v8 3.5 0.15 4 -13.0 [expr {$y + 2.745}] gate_side 1]
-    set driver_p [limiter::mos sky130_fd_pr__pfet_01v8 4.5 0.15 8 -13.0 [expr {$head - 3.345}] source 1.0 drain -1.0 gate_side 1]
+    set driver_n [limiter::mos sky130_fd_pr__nfet_01v8 3.5 0.15 4 -12.5 [expr {$y + 2.745}] gate_side 1]
+    set driver_p [limiter::mos sky130_fd_pr__pfet_01v8 4.5 0.15 8 -12.5 [expr {$head - 3.345}] source 1.0 drain -1.0 gate_side 1]
     foreach device [list $taper_n $cross_n $driver_n] {
         limiter::supply_jog $device $y
     }
@@ -357,11 +347,7 @@ proc limiter::draw_half {} {
 
     # b4n: taper and cross-coupled drains, driver gates
     set joint_x -3.9
-    foreach device [list $taper_n $taper_p] {
-        set bus [dict get $device drain]
-        limiter::hwire metal2 [dict get $bus y] [lindex [dict get $bus strips] 0] $joint_x 0.38
-    }
-    foreach device [list $cross_n $cross_p] {
+    foreach device [list $taper_n $taper_p $cross_n $cross_p] {
         set bus [dict get $device drain]
         limiter::hwire metal2 [dict get $bus y] [lindex [dict get $bus strips] 0] $joint_x 0.38
     }
@@ -376,8 +362,8 @@ proc limiter::draw_half {} {
     limiter::hwire metal1 [dict get $cross_n gate high] $cross_x -1.3 0.23
     limiter::hwire metal1 [dict get $cross_p gate low] $cross_x -1.3 0.23
 
-    # outn leaves from the drivers' drains at the top edge
-    set out_x -16.2
+    # outn leaves from the drivers' drains at the top edge, above the end of the outer track
+    set out_x -17.3
     foreach device [list $driver_n $driver_p] {
         set bus [dict get $device drain]
         limiter::hwire metal2 [dict get $bus y] [lindex [dict get $bus strips] end] $out_x 0.38
@@ -389,6 +375,21 @@ proc limiter::draw_half {} {
     limiter::vwire metal3 $out_x $out_high $top
 
     return [dict create cross_x $cross_x joint_x $joint_x out_x $out_x]
+}
+
+# The bottom plate of a coupling capacitor to its stage's gate column on metal2, which leaves the plate beside
+# the bottom-plate contacts and passes under the capacitor and the riser tracks. A bias resistor head, when
+# given, is reached on metal3 from the plate's left edge.
+proc limiter::coupled {cap gate_x gate_y head_x head_y} {
+    set margin_x [expr {[dict get $cap left] + 0.8}]
+    lay::via metal2 metal3 [list $margin_x $gate_y]
+    limiter::hwire metal2 $gate_y $margin_x $gate_x 0.38
+    lay::via metal1 metal2 [list $gate_x $gate_y]
+    limiter::vwire metal1 $gate_x [expr {$gate_y - 0.5}] $gate_y 0.3
+    if {$head_x ne ""} {
+        limiter::hwire metal3 $head_y [expr {[dict get $cap left] + 0.3}] $head_x 0.4
+        lay::via li metal3 [list $head_x $head_y]
+    }
 }
 
 # Tail of one stage on the axis, level with its pair
@@ -441,29 +442,31 @@ proc draw_limiter {} {
     # Bias row
     set foot -15.0
     set head -0.9
-    lay::paint_um metal1 -36.7 [expr {$foot - 0.25}] 36.7 [expr {$foot + 0.25}]
-    lay::via metal1 metal3 [list $limiter::vss_x $foot]
-    lay::via metal1 metal3 [list [expr {-$limiter::vss_x}] $foot]
-    lay::paint_um metal1 -37.7 [expr {$head - 0.25}] 37.7 [expr {$head + 0.25}]
-    lay::via metal1 metal3 [list $limiter::vdd_x $head]
-    lay::via metal1 metal3 [list [expr {-$limiter::vdd_x}] $head]
+    set vss_x $limiter::vss_x
+    set vdd_x $limiter::vdd_x
+    lay::paint_um metal1 [expr {$vss_x - 0.325}] [expr {$foot - 0.25}] [expr {0.325 - $vss_x}] [expr {$foot + 0.25}]
+    lay::paint_um metal1 [expr {$vdd_x - 0.35}] [expr {$head - 0.25}] [expr {0.35 - $vdd_x}] [expr {$head + 0.25}]
+    foreach side {-1 1} {
+        lay::via metal1 metal3 [list [expr {-$side * $vss_x}] $foot]
+        lay::via metal1 metal3 [list [expr {-$side * $vdd_x}] $head]
+    }
 
     # vb and vs cross the axis on metal2 below the preamplifier
     set vb_y -1.8
     set vs_y -2.6
     set vb_x [expr {$limiter::bias_x + 1.245}]
     set vs_x [expr {$limiter::bias_x - 1.245}]
-    limiter::hwire metal2 $vb_y -21.0 21.0 0.4
-    limiter::hwire metal2 $vs_y -21.0 21.0 0.4
+    limiter::hwire metal2 $vb_y $vb_x [expr {-$vb_x}] 0.4
+    limiter::hwire metal2 $vs_y $vs_x [expr {-$vs_x}] 0.4
     foreach side {-1 1} {
         lay::via metal2 metal4 [list [expr {$side * $vb_x}] $vb_y]
         lay::via metal2 metal4 [list [expr {$side * $vs_x}] $vs_y]
     }
 
-    set cb [limiter::mim 10 -25.0 -9.8]
-    set cs [limiter::mim 10 13.14 -9.8 1]
+    set cb [limiter::mim 10 -16.07 -9.8 0]
+    set cs [limiter::mim 10 27.93 -9.8 1]
     foreach cap [list $cb $cs] level [list $vb_y $vs_y] side {-1 1} {
-        set x [expr {$side * 21.0}]
+        set x [expr {$side * 24.0}]
         limiter::vwire metal4 $x -6.0 $level 0.5
         lay::via metal2 metal4 [list $x $level]
         set plate_x [expr {[dict get $cap x] - $side * 4.85}]
