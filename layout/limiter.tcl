@@ -13,9 +13,9 @@ namespace eval limiter {
     variable track {-15.3 -16.3}
     variable cap_right -17.7
     variable bias_x -29.1
-    variable vss_x -32.675
-    variable vdd_x -33.65
-    variable edge 34.2
+    variable vss_x -31.7
+    variable vdd_x -33.4
+    variable trunk 1.4
 
     # Row bases, from the preamplifier up
     variable row_base
@@ -168,10 +168,23 @@ proc limiter::vwire {layer x y1 y2 {width 0.4}} {
 proc limiter::rails {base head} {
     variable vss_x
     variable vdd_x
-    lay::paint_um metal1 [expr {$vss_x - 0.325}] [expr {$base - 0.25}] 0 [expr {$base + 0.25}]
-    lay::via metal1 metal3 [list $vss_x $base]
-    lay::paint_um metal1 [expr {$vdd_x - 0.35}] [expr {$head - 0.25}] 0 [expr {$head + 0.25}]
-    lay::via metal1 metal3 [list $vdd_x $head]
+    variable trunk
+    foreach x [list $vss_x $vdd_x] y [list $base $head] {
+        lay::paint_um metal1 [expr {$x - $trunk / 2.0}] [expr {$y - 0.25}] 0 [expr {$y + 0.25}]
+        limiter::tie $x $y
+    }
+}
+
+# A row of cuts from a rail up to its trunk, which carries a stage's whole supply current
+proc limiter::tie {x y} {
+    variable trunk
+    set half [expr {$trunk / 2.0}]
+    foreach layer {metal1 metal2} {
+        lay::paint_um $layer [expr {$x - $half}] [expr {$y - 0.25}] [expr {$x + $half}] [expr {$y + 0.25}]
+    }
+    foreach cut {via1 via2} {
+        lay::paint_um $cut [expr {$x - $half + 0.1}] [expr {$y - 0.15}] [expr {$x + $half - 0.1}] [expr {$y + 0.15}]
+    }
 }
 
 # A source bus tied down to vss or up to vdd through a metal2 jog at one strip
@@ -214,8 +227,10 @@ proc limiter::draw_half {} {
     foreach row {p s1 s2 s3 s4 i1 i2 d} {
         limiter::rails $row_base($row) $row_top($row)
     }
-    lay::paint_um metal3 [expr {$vss_x - 0.325}] $bottom [expr {$vss_x + 0.325}] $row_base(d)
-    lay::paint_um metal3 [expr {$vdd_x - 0.35}] $bottom [expr {$vdd_x + 0.35}] $top
+    variable trunk
+    foreach x [list $vss_x $vdd_x] {
+        lay::paint_um metal3 [expr {$x - $trunk / 2.0}] $bottom [expr {$x + $trunk / 2.0}] $top
+    }
 
     # Preamplifier
     set y $row_base(p)
@@ -442,13 +457,11 @@ proc draw_limiter {} {
     # Bias row
     set foot -15.0
     set head -0.9
-    set vss_x $limiter::vss_x
-    set vdd_x $limiter::vdd_x
-    lay::paint_um metal1 [expr {$vss_x - 0.325}] [expr {$foot - 0.25}] [expr {0.325 - $vss_x}] [expr {$foot + 0.25}]
-    lay::paint_um metal1 [expr {$vdd_x - 0.35}] [expr {$head - 0.25}] [expr {0.35 - $vdd_x}] [expr {$head + 0.25}]
-    foreach side {-1 1} {
-        lay::via metal1 metal3 [list [expr {-$side * $vss_x}] $foot]
-        lay::via metal1 metal3 [list [expr {-$side * $vdd_x}] $head]
+    set half_trunk [expr {$limiter::trunk / 2.0}]
+    foreach x [list $limiter::vss_x $limiter::vdd_x] y [list $foot $head] {
+        lay::paint_um metal1 [expr {$x - $half_trunk}] [expr {$y - 0.25}] [expr {$half_trunk - $x}] [expr {$y + 0.25}]
+        limiter::tie $x $y
+        limiter::tie [expr {-$x}] $y
     }
 
     # vb and vs cross the axis on metal2 below the preamplifier
