@@ -137,4 +137,4 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - The first folded bias and feedback resistors extracted at 20.36, 16.36, 12.36 and 105.55 um against 20, 16, 12 and 100 um. The script had spread a fixed 1.26 um a bend over the legs, which holds for a fold of four legs (3.77 um short in all) but not of eight (3.25 um short in all), and legs such as 5.945 um fall on a half step that the generator rounds the wrong way. The legs are now given directly in whole hundredths (5.94, 4.94 and 3.94 um for four legs, 12.91 um for eight), and Magic extracts 19.99, 15.99, 11.99 and 100.03 um.
 - Magic's full rules keep unrelated metal3 1.34 um away from a MIM's capm (capm.11). The first riser tracks ran 0.6 um from the coupling capacitors, and the vb and vs stacks of the bias row sat above Cb and Cs, which gave 27 markers. The tracks now keep 1.35 um and the bias row sits 1.5 um lower.
 - The two cross-coupled pfets stood 0.49 um apart in their own wells (nwell.2a), so one well now covers both. A lone gate contact of a one-finger device is under metal1's minimum area, so every gate strap is drawn at least 0.4 um long.
-- With the coupling capacitors at the cell's outer edge, each stage output ran about 30 um of metal2 out to its riser, and signoff's extraction put 10.8 fF of wiring on s1n and 25.5 fF on b1n. With the capacitors beside the loads and the risers between them, the same extraction gives 8.8 fF on s1n (3.1 fF of it to the supplies) and 22.1 fF on b1n, most of which is coupling to a2n across Cc2.
+- With the coupling capacitors at the cell's outer edge, each stage output ran about 30 um of metal2 out to its riser, and signoff's extraction put 10.8 fF of wiring on s1n and 25.5 fF on b1n. With the capacitors beside the loads and the risers between them, the same extraction gives 8.8 fF on s1n (3.1 fF of it to the supplies) and 22.1 fF on b1n, of which 9.7 fF lies across Cc2 to a2n and 10.0 fF goes to the supplies.
