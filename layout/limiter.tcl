@@ -17,6 +17,10 @@ namespace eval limiter {
     variable vdd_x -33.4
     variable trunk 1.4
 
+    # vb and vs cross the axis below the preamplifier
+    variable vb_level -1.8
+    variable vs_level -2.6
+
     # Row bases, from the preamplifier up
     variable row_base
     array set row_base {p 0.0 s1 13.75 s2 25.45 s3 37.15 s4 48.85 i1 60.6 i2 77.35 d 94.1}
@@ -46,16 +50,17 @@ proc limiter::place {cell x y {orient N}} {
 }
 
 # A MOSFET from the generator, with its own metal2 buses over the source and drain strips and its gates
-# strapped in metal1. Sources take the even strips counted from the left. Fingers of 0.15 um alternate their
-# gate contacts between the top and bottom rows, so both rows are strapped and joined by a metal1 column
-# beside the device (gate_side -1 or 1).
+# strapped in metal1. Sources take the even strips counted from the left. At 0.15 um length the fingers take
+# their gate contacts in turn from the top and bottom rows, so both rows are strapped and joined by a metal1
+# column beside the device (gate_side -1 or 1).
 proc limiter::mos {model w l nf x y args} {
-    set options [dict merge {source -1.0 drain 1.0 gate_side -1 reach {}} $args]
+    set options [dict merge {source -1.0 drain 1.0 gate_side -1} $args]
     set pfet [string match *pfet* $model]
     set ring [expr {$pfet ? {viagt 100 viagb 0} : {viagb 100 viagt 0}}]
     set cell [limiter::cell $model w $w l $l nf $nf guard 1 {*}$ring viagl 0 viagr 0]
     lassign [limiter::place $cell $x $y] x1 y1 x2 y2
     set half_width [expr {($x2 - $x1) / 2.0}]
+    set result [dict create]
 
     set pitch [expr {$l < 0.3 ? 0.48 : 0.79}]
     set pad [expr {$l < 0.3 ? 0.29 : 0.46}]
@@ -63,7 +68,6 @@ proc limiter::mos {model w l nf x y args} {
     set alternate [expr {$l < 0.3 && $nf > 1}]
 
     # Source and drain buses
-    set result [dict create left $x1 right $x2 bottom $y1 top $y2]
     foreach term {source drain} parity {0 1} {
         set bus_y [expr {$y + [dict get $options $term]}]
         set strips {}
@@ -114,7 +118,7 @@ proc limiter::mos {model w l nf x y args} {
 }
 
 # A high-resistance poly resistor of 0.35 um folded into legs, both heads at one end (the top when flipped).
-# Magic extracts a fold of four legs 3.76 um shorter than its legs' sum and one of eight 3.25 um shorter, so
+# Magic extracts a fold of four legs 3.77 um shorter than its legs' sum and one of eight 3.25 um shorter, so
 # the legs are given here rather than the schematic's length. Legs must be whole hundredths of a um, since the
 # generator rounds a half step the wrong way.
 proc limiter::snake {leg legs x bottom {flip 0}} {
@@ -129,30 +133,28 @@ proc limiter::snake {leg legs x bottom {flip 0}} {
     } else {
         set pin_low [expr {$bottom + 0.775}]
     }
-    return [dict create outer [expr {$x - $heads}] inner [expr {$x + $heads}] low $pin_low high [expr {$pin_low + 2.16}] \
-                top [expr {$bottom + 2 * $half_height}]]
+    return [dict create outer [expr {$x - $heads}] inner [expr {$x + $heads}] low $pin_low]
 }
 
-# A straight resistor standing on its row; returns the centres of its lower and upper metal1 heads.
+# A straight resistor standing on its row; returns the height of its upper metal1 head.
 proc limiter::resistor {model w l x bottom} {
     set cell [limiter::cell $model w $w l $l guard 1 viagb 100 viagt 0]
     set half_height [expr {$l / 2.0 + 2.855}]
     set y [expr {$bottom + $half_height}]
     limiter::place $cell $x $y
     set head [expr {$l / 2.0 + 1.0}]
-    return [dict create low [expr {$y - $head}] high [expr {$y + $head}] x $x]
+    return [dict create high [expr {$y + $head}]]
 }
 
 # A MIM capacitor by its right edge and centre height. Flipped, its bottom-plate column is on the left and
-# its top plate reaches the right edge. Returns the centre, the edges and the right end of the top plate.
+# its top plate reaches the right edge. Returns the centre, the left edge and the right end of the top plate.
 proc limiter::mim {size right y {flip 1}} {
     set cell [limiter::cell sky130_fd_pr__cap_mim_m3_1 w $size l $size]
     set half [expr {$size / 2.0}]
     set x [expr {$right - $half - 0.93}]
     limiter::place $cell $x $y [expr {$flip ? "FN" : "N"}]
     set plate_end [expr {$flip ? $x + $half + 0.535 : $x + $half - 0.925}]
-    return [dict create x $x left [expr {$x - $half - 0.93}] right $right plate_end $plate_end \
-                low [expr {$y - $half - 0.2}] high [expr {$y + $half + 0.2}]]
+    return [dict create x $x left [expr {$x - $half - 0.93}] plate_end $plate_end]
 }
 
 # Wiring
@@ -216,6 +218,9 @@ proc limiter::draw_half {} {
     variable vdd_x
     variable row_base
     variable row_top
+    variable trunk
+    variable vb_level
+    variable vs_level
     variable bottom
     variable top
     lassign $track inner outer
@@ -227,7 +232,6 @@ proc limiter::draw_half {} {
     foreach row {p s1 s2 s3 s4 i1 i2 d} {
         limiter::rails $row_base($row) $row_top($row)
     }
-    variable trunk
     foreach x [list $vss_x $vdd_x] {
         lay::paint_um metal3 [expr {$x - $trunk / 2.0}] $bottom [expr {$x + $trunk / 2.0}] $top
     }
@@ -256,7 +260,7 @@ proc limiter::draw_half {} {
     # vb comes up from the bias row
     set vb_y [expr {$y + 6.3}]
     lay::via li metal4 [list $bias_inner $vb_y]
-    limiter::vwire metal4 $bias_inner -1.8 $vb_y
+    limiter::vwire metal4 $bias_inner $vb_level $vb_y
 
     set previous [list [lindex [dict get $amp drain strips] end] $drain_y]
     set previous_track $outer
@@ -293,7 +297,7 @@ proc limiter::draw_half {} {
     }
 
     # vs runs up past every gate resistor from the bias row
-    limiter::vwire metal4 $bias_outer -2.6 [expr {$row_base(s4) + 6.3}]
+    limiter::vwire metal4 $bias_outer $vs_level [expr {$row_base(s4) + 6.3}]
 
     # Self-biased inverters
     foreach stage {1 2} {
@@ -464,9 +468,9 @@ proc draw_limiter {} {
         limiter::tie [expr {-$x}] $y
     }
 
-    # vb and vs cross the axis on metal2 below the preamplifier
-    set vb_y -1.8
-    set vs_y -2.6
+    # vb and vs cross the axis on metal2
+    set vb_y $limiter::vb_level
+    set vs_y $limiter::vs_level
     set vb_x [expr {$limiter::bias_x + 1.245}]
     set vs_x [expr {$limiter::bias_x - 1.245}]
     limiter::hwire metal2 $vb_y $vb_x [expr {-$vb_x}] 0.4
