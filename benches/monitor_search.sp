@@ -1,0 +1,83 @@
+* Monitor conversions: averagers settled, then the logic's 5-bit search with swap low and high
+
+.control
+set noaskquit
+let search_half = search_vdd / 2
+
+* settling from the skew's own value
+* Each averager settles where its resistors carry no mean current, so its value is the mean of what
+* drives it, taken over whole cycles. One preset from that leaves about 2% of the first guess's error.
+tran 5p 2n
+meas tran settle_ca avg v(xmon.xspacing.ca) from=0.4n to=2n
+meas tran settle_cb avg v(xmon.xspacing.cb) from=0.4n to=2n
+meas tran settle_da avg v(xmon.xdummy.da) from=0.4n to=2n
+meas tran settle_db avg v(xmon.xdummy.db) from=0.4n to=2n
+meas tran settle_i avg v(i) from=0.4n to=2n
+meas tran settle_q avg v(q) from=0.4n to=2n
+meas tran settle_ib avg v(ib) from=0.4n to=2n
+meas tran settle_qb avg v(qb) from=0.4n to=2n
+let settle_avg = (settle_ca + settle_cb) / 2
+let settle_dummy = (settle_da + settle_db) / 2
+alterparam preset_avg = $&settle_avg
+alterparam preset_dummy = $&settle_dummy
+alterparam preset_i = $&settle_i
+alterparam preset_q = $&settle_q
+alterparam preset_ib = $&settle_ib
+alterparam preset_qb = $&settle_qb
+reset
+
+* phases for the reference reading, and each commutator's own mean
+tran 2p 5.2n
+write monitor_phases.raw v(i) v(q) v(ib) v(qb)
+meas tran phase_ca avg v(xmon.xspacing.ca) from=1.2n to=5.2n
+meas tran phase_cb avg v(xmon.xspacing.cb) from=1.2n to=5.2n
+meas tran phase_avg avg v(xmon.avg) from=1.2n to=5.2n
+meas tran phase_i avg v(i) from=1.2n to=5.2n
+meas tran phase_power avg i(vmon) from=1.2n to=5.2n
+let drift_avg = phase_avg - (phase_ca + phase_cb) / 2
+let drift_i = v(xmon.ai)[length(time) - 1] - phase_i
+let power = -phase_power * search_vdd * 1e3
+echo figure mean_ca_v = $&phase_ca
+echo figure mean_cb_v = $&phase_cb
+echo figure mean_i_v = $&phase_i
+echo figure settle_residual_v = $&drift_avg
+echo figure settle_residual_i_v = $&drift_i
+echo figure monitor_power_mw = $&power
+
+* searches on the spacing channel (sel 0) and the duty of i (sel 1)
+* Every decision starts from the settled averagers with its code in place, since the logic sets
+* the code a whole cycle ahead of cmp_clk. cmp is read 0.8 ns after the clock's rising edge.
+foreach channel 0 1
+  let search_level = $channel * search_vdd
+  alter vsel0 dc = $&search_level
+  foreach swap 0 1
+    let search_level = $swap * search_vdd
+    alter vswap dc = $&search_level
+    set code = 0
+    foreach weight 16 8 4 2 1
+      let search_trial = $code + $weight
+      let search_level = (search_trial - 2 * floor(search_trial / 2)) * search_vdd
+      alter vdac0 dc = $&search_level
+      let search_level = (floor(search_trial / 2) - 2 * floor(search_trial / 4)) * search_vdd
+      alter vdac1 dc = $&search_level
+      let search_level = (floor(search_trial / 4) - 2 * floor(search_trial / 8)) * search_vdd
+      alter vdac2 dc = $&search_level
+      let search_level = (floor(search_trial / 8) - 2 * floor(search_trial / 16)) * search_vdd
+      alter vdac3 dc = $&search_level
+      let search_level = floor(search_trial / 16) * search_vdd
+      alter vdac4 dc = $&search_level
+      tran 5p 1.2n
+      let search_cmp = v(cmp)[length(time) - 1]
+      let search_margin = abs(search_cmp - search_half)
+      echo figure decision_margin_v = $&search_margin
+      let search_high = search_cmp gt search_half
+      if search_high ne $swap
+        let search_trial = $code + $weight
+        set code = "$&search_trial"
+      end
+    end
+    echo figure code_$channel$swap = $code
+  end
+end
+echo figure done = 1
+.endc

@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Writes analog/monitor_dac.spice: the monitor's 180-unit string and its 32-to-1 tap tree."""
+from pathlib import Path
+
+UNITS = 180
+FIRST_TAP = 73  # code 0 reads tap 73, at 73.5 units
+BITS = 5
+
+NFET = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+PFET = "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+UNIT = "sky130_fd_pr__res_high_po w=1.41 l=1"
+
+
+def main():
+    lines = [
+        "* monitor_dac: ratiometric 1-degree taps around mid-supply, written by tools/monitor_dac_netlist.py",
+        ".subckt monitor_dac " + " ".join(f"dac{bit}" for bit in range(BITS)) + " tap vdd vss",
+        "",
+        "* control inverters",
+    ]
+    for bit in range(BITS):
+        lines.append(f"XMni{bit} dacb{bit} dac{bit} vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58")
+        lines.append(f"XMpi{bit} dacb{bit} dac{bit} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58")
+
+    lines += [
+        "",
+        "* string",
+        "* The end segments are two units in parallel, so tap k sits at k + 0.5 units and every code's",
+        "* threshold lies half a step under its value. The truncating search then rounds.",
+        f"* Unit about 510 Ohm ({UNITS} make 92 kOhm, 20 uA, 23 kOhm at mid-string for fast settling)",
+        f"XRlow0 t0 vss vss {UNIT}",
+        f"XRlow1 t0 vss vss {UNIT}",
+    ]
+    for k in range(UNITS - 1):
+        lines.append(f"XRs{k} t{k + 1} t{k} vss {UNIT}")
+    lines.append(f"XRhigh0 vdd t{UNITS - 1} vss {UNIT}")
+    lines.append(f"XRhigh1 vdd t{UNITS - 1} vss {UNIT}")
+
+    # tap tree, LSB first
+    nodes = [f"t{FIRST_TAP + code}" for code in range(2 ** BITS)]
+    for bit in range(BITS):
+        lines += ["", f"* tree level {bit + 1}, dac{bit}"]
+        merged = []
+        for pair in range(len(nodes) // 2):
+            out = "tap" if len(nodes) == 2 else f"l{bit + 1}_{pair}"
+            low, high = nodes[2 * pair], nodes[2 * pair + 1]
+            lines.append(f"XMn{bit}_{pair}a {low} dacb{bit} {out} vss {NFET}")
+            lines.append(f"XMp{bit}_{pair}a {low} dac{bit} {out} vdd {PFET}")
+            lines.append(f"XMn{bit}_{pair}b {high} dac{bit} {out} vss {NFET}")
+            lines.append(f"XMp{bit}_{pair}b {high} dacb{bit} {out} vdd {PFET}")
+            merged.append(out)
+        nodes = merged
+
+    lines += ["", "Cwtap tap vss 10f  $ wire to the comparator, estimate", ".ends monitor_dac", ""]
+    path = Path(__file__).resolve().parent.parent / "analog" / "monitor_dac.spice"
+    path.write_text("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
