@@ -40,9 +40,9 @@ awk -v p="$(figure input_swing_p_v "$inputs")" -v n="$(figure input_swing_n_v "$
   fail "loaded swing $(figure input_swing_p_v "$inputs") V peak to peak against $swing V asked"
 
 lanes=$("$bin/girmeas" quad "$dir/phases.raw" --i "v(i)" --q "v(q)" --ib "v(ib)" --qb "v(qb)" --vdd "$vdd" \
-  --from 6.4n --to 12.4n) || fail "girmeas quad failed on $dir/phases.raw"
+  --from 12.4n --to 24.4n) || fail "girmeas quad failed on $dir/phases.raw"
 cycles=$(figure cycles "$lanes")
-[ "$cycles" -ge 12 ] || fail "only $cycles cycles of i in $dir/phases.raw"
+[ "$cycles" -ge 28 ] || fail "only $cycles cycles of i in $dir/phases.raw"
 
 echo "spacing_error_deg = $(figure spacing_error_deg "$lanes")"
 echo "spacing_rise_error_deg = $(figure spacing_rise_error_deg "$lanes")"

@@ -38,10 +38,11 @@ let open = op1.wanted / ratio
 echo figure open_swing_v = $&open
 alterparam swing = $&open
 reset
-tran 2p 12.4n 0 2p
-meas tran phases_swing_p pp v(bufp) from=6.4n to=12.4n
-meas tran phases_swing_n pp v(bufn) from=6.4n to=12.4n
-meas tran phases_level_p avg v(bufp) from=6.4n to=12.4n
+* The limiters' self-biased inverters take about 12 ns to settle at ss, so 30 cycles after that are read.
+tran 2p 24.4n 0 2p
+meas tran phases_swing_p pp v(bufp) from=12.4n to=24.4n
+meas tran phases_swing_n pp v(bufn) from=12.4n to=24.4n
+meas tran phases_level_p avg v(bufp) from=12.4n to=24.4n
 echo figure input_swing_p_v = $&phases_swing_p
 echo figure input_swing_n_v = $&phases_swing_n
 echo figure input_level_v = $&phases_level_p
