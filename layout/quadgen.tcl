@@ -44,13 +44,16 @@ proc draw_quadgen {} {
     }
 
     # vtail from the tail reference to both limiters
+    # Its run past fib and fqb continues as far past fi and fq, so that each pair sees the same coupling.
     set tail [lay::transform [dict get $bias_labels vtail] N $bias_x 0]
+    set far [lindex [limiter_port $labels inn N 0 0] 0]
     foreach {orient y} {N 1 FS -1} {
         set end [limiter_port $labels vtail $orient 0 [expr {$y * $offset}]]
-        set turn [expr {$y * 33.0}]
+        set turn [expr {$y * 31.5}]
         lay::wire metal4 0.5 [list $tail [list [lindex $tail 0] $turn]]
         lay::via metal4 metal3 [list [lindex $tail 0] $turn]
-        lay::wire metal3 0.4 [list [list [lindex $tail 0] $turn] [list [lindex $end 0] $turn] $end]
+        lay::wire metal3 0.4 [list [list [lindex $tail 0] $turn] [list $far $turn]]
+        lay::wire metal3 0.4 [list [list [lindex $end 0] $turn] $end]
     }
 
     # Supplies
