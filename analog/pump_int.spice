@@ -1,4 +1,4 @@
-* Integral charge pump, 25 uA
+* Integral charge pump, 20 uA
 .subckt pump_int up upb dn dnb out ib_cp en vdd vss
 
 * enable
@@ -42,7 +42,7 @@ Xdcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 Xgx vbp amp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ transconductor, about 6 uA at mid swing
 Xdx vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of the pfet unit
 
-* replica stack at 25 uA
+* replica stack at Ii
 Xrps rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ pfet unit, 0.5 uA per square for a low Vdsat
 Xrpc rep vcp rps vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ pfet cascode unit
 Xrnc rep vcn rns vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ nfet cascode unit
@@ -60,10 +60,10 @@ Xat at ib_cp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 XCc amp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF dominant pole, loop crossover near 3 MHz
 
 * output stacks
-Xps pm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ pfet unit, Ii = 25 uA
+Xps pm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ pfet unit, Ii = 20 uA
 Xpc pu vcp pm vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ pfet cascode unit
 Xnc pd vcn nm vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ nfet cascode unit
-Xns nm ib_cp vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ nfet unit, Ii = 25 uA
+Xns nm ib_cp vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ nfet unit, Ii = 20 uA
 
 * output switches
 Xsun pu gun out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: the charge pu and pd gather between the edges grows with the switches, most at -40 C

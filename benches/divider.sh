@@ -1,5 +1,5 @@
 #!/bin/bash
-# Divide-by-16 at 2.5 GHz from limiter-like drivers, then its highest and lowest working input frequency
+# Divide-by-16 at 2.5 GHz from limiter-like drivers, then its highest and lowest working input frequency ("delay": the 2.5 GHz run alone)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -7,11 +7,16 @@ dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
 corner=${SIGNOFF_CORNER:?}
 ngspice=${NGSPICE:-ngspice}
+scope=${1:-full}
 
 fail() {
   echo "divider.sh: $*" >&2
   exit 1
 }
+case "$scope" in
+  full | delay) ;;
+  *) fail "unknown scope $scope (full, or delay for the 2.5 GHz run alone)" ;;
+esac
 
 # one figure from the "figure name = value" lines of a log, checked to be a number
 figure() {
@@ -145,6 +150,12 @@ delay=$(figure div_delay_ps "$log")
 power=$(figure div_power_mw "$log")
 edge=$(figure clk_edge_ps "$log")
 skews=$(for phase in q ib qb fall_q fall_ib fall_qb; do figure "skew_${phase}_ps" "$log"; done)
+
+if [ "$scope" = delay ]; then
+  echo "div_freq_mhz = $freq"
+  echo "div_delay_ps = $delay"
+  exit 0
+fi
 
 # One input frequency: true when div has a full swing and exactly 16 input periods in each of two cycles.
 divides() {

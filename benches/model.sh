@@ -22,14 +22,17 @@ for tool in "${tools[@]}"; do
   [ -x "$bin/$tool" ] || fail "$bin/$tool is not built"
 done
 
-# Block benches in two lanes, the VCO in one and the rest in the other. The loop's
-# settling runs follow the VCO in its lane, since they need only its band and vint.
-# The lock needs no noise figures, so the noise bench runs for the model alone.
+# Block benches in two lanes, the VCO in one and the rest in the other, each measuring only what
+# the model takes. The cold start needs every band, the loop's step the searched band alone. The
+# loop's settling runs follow the VCO in its lane, since they need only its band and vint. The lock
+# needs no noise figures, so the noise bench runs for the model alone.
 lane=(pump pfd divider)
 [ "$corner" = tt ] && [ "$mode" = model ] && lane+=(noise)
-block_run vco &
+declare -A scope=([pump]=charge [pfd]=reset [divider]=delay [noise]="")
+if [ "$mode" = model ]; then vco_scope=full; else vco_scope=lock; fi
+block_run vco "$vco_scope" &
 vco_job=$!
-(for name in "${lane[@]}"; do block_run "$name"; done) &
+(for name in "${lane[@]}"; do block_run "$name" ${scope[$name]}; done) &
 lane_job=$!
 trap 'kill_tree $vco_job; kill_tree $lane_job' EXIT
 wait "$vco_job"
@@ -160,17 +163,21 @@ awk -v fref="$fref" -v n="$divide" -v vref="$vref" -v vmid="$vmid" -v low="$low"
   printf "vint_lock_v = %s\nband_lock = %d\n", vlock, band
 }' > "$dir/params.txt"
 
-# the model's own run: transfer, step, cold start, and jitter at tt
+# the model's own run: transfer, step, and with every band the cold start, and jitter at tt
 model_inputs=(--params "$dir/params.txt" --bands "$dir/vco/bands.csv" --charge "$dir/pump/charge.csv")
 model_options=(--step-ps "$step_ps" --step-csv "$dir/model_step.csv")
-if [ "$corner" = tt ] && [ "$mode" = model ]; then
+model_figures=(bandwidth_mhz peaking_db lock_time_us settle_us)
+if [ "$mode" = loop ]; then
+  model_options+=(--no-cold-start)
+  model_figures=(bandwidth_mhz peaking_db settle_us)
+elif [ "$corner" = tt ]; then
   [ -s "$dir/noise/noise.txt" ] || fail "the noise bench wrote no noise.txt"
   model_options+=(--noise "$dir/noise/noise.txt")
 fi
 timed "$dir/model.cpu" "$bin/girmodel" "${model_inputs[@]}" "${model_options[@]}" > "$dir/model.txt" 2> "$dir/model.err" ||
   fail "girmodel failed: $(tail -n 3 "$dir/model.err" | tr '\n' ' ')"
 model=$(cat "$dir/model.txt")
-for name in bandwidth_mhz peaking_db lock_time_us settle_us; do
+for name in "${model_figures[@]}"; do
   echo "$name = $(figure "$name" "$model")"
 done
 [ "$corner" != tt ] || [ "$mode" != model ] || echo "jitter_ps = $(figure jitter_ps "$model")"

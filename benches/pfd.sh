@@ -2,8 +2,13 @@
 # Reference buffer and PFD under both pumps' load: reset pulse, complement skew and net up-minus-dn time
 set -euo pipefail
 
-bench=pfd.sh
+scope=${1:-full}
+bench="pfd.sh $scope"
 source "$(dirname "$0")/lib/common.sh"
+case "$scope" in
+  full | reset) ;;
+  *) fail "unknown scope $scope (full, or reset for the reset pulse alone)" ;;
+esac
 
 # run pfd_load.sp in its own folder at one phase error (ps, positive when ref leads)
 run_case() {
@@ -28,6 +33,7 @@ printf "reset_delay_ps = %.2f\n" "$(figure reset_delay_ps "$zero")"
 for edge in up_on up_off dn_on dn_off; do figure "skew_${edge}_ps" "$zero"; done |
   awk '{ v = $1 < 0 ? -$1 : $1; if (v > worst) worst = v; n++ } END { if (n != 4) exit 1; printf "complement_skew_ps = %.2f\n", worst }'
 printf "net_zero_ps = %.3f\n" "$(figure net_ps "$zero")"
+[ "$scope" = full ] || exit 0
 
 for case in p50:50 m50:-50; do
   result=$(run_case "${case%%:*}" "${case#*:}")

@@ -1,12 +1,18 @@
 #!/bin/bash
-# Pumps, bias and loop filter: window, Ip*Rp, node capacitances, net charge against phase error, ripple and spur
+# Pumps, bias and loop filter: window, Ip*Rp, node capacitances, net charge against phase error, ripple and spur.
+# With "charge" it stops after what the loop model takes: currents, Rp, capacitances and the charge table.
 set -euo pipefail
 
 vdd=${SIGNOFF_VDD:?}
+scope=${1:-full}
 
-bench=pump.sh
+bench="pump.sh $scope"
 source "$(dirname "$0")/lib/common.sh"
 need_tools girmeas
+case "$scope" in
+  full | charge) ;;
+  *) fail "unknown scope $scope (full or charge)" ;;
+esac
 
 # run DECK in its own folder NAME under a generated setup.spice, then check its log
 run_deck() {
@@ -59,25 +65,21 @@ done
 awk -v r="$rp" -v c="$(figure cprop_total_f "$cap")" 'BEGIN { printf "ripple_pole_mhz = %.3f\n", 1e-6 / (2 * 3.14159265 * r * c) }'
 
 # bias start-up; a reference that never comes up leaves no crossing, or one far from the operating point
-run_deck start pump_start.sp
-start=$(deck_figures start)
-awk -v a="$(figure bias_start_vco_ua "$start")" -v b="$(figure ib_vco_ua "$op")" 'BEGIN { exit !(a > 0.9 * b && a < 1.1 * b) }' ||
-  fail "ib_vco after start-up is off its operating point"
-printf "bias_start_us = %.4g\n" "$(figure bias_start_us "$start")"
+if [ "$scope" = full ]; then
+  run_deck start pump_start.sp
+  start=$(deck_figures start)
+  awk -v a="$(figure bias_start_vco_ua "$start")" -v b="$(figure ib_vco_ua "$op")" 'BEGIN { exit !(a > 0.9 * b && a < 1.1 * b) }' ||
+    fail "ib_vco after start-up is off its operating point"
+  printf "bias_start_us = %.4g\n" "$(figure bias_start_us "$start")"
+fi
 
-# net charge in one reference cycle against phase error, then with the pumps disabled while the PFD runs
+# net charge in one reference cycle against phase error
 errors=(-300 -200 -100 -50 -20 -10 0 10 20 50 100 200 300)
 echo "phase_ps,q_prop_c,q_int_c" > "$dir/charge.csv"
 for error in "${errors[@]}"; do
   run_deck "charge_$error" pump_charge.sp "error=${error}p" "pump_en=$vdd"
   result=$(measures "charge_$error")
   echo "$error,$(figure q_prop "$result"),$(figure q_int "$result")" >> "$dir/charge.csv"
-done
-off=""
-for error in -300 0 300; do
-  run_deck "off_$error" pump_charge.sp "error=${error}p" "pump_en=0"
-  result=$(measures "off_$error")
-  off+="$error $(figure q_prop "$result") $(figure q_int "$result")"$'\n'
 done
 
 # gain: least-squares slope over +-100 ps divided by the static current; offset: charge at zero error
@@ -93,6 +95,15 @@ awk -F, -v ip="$ip" -v ii="$ii" 'NR > 1 {
     printf "prop_offset_ps = %.2f\n", zp / (ip * 1e-6) * 1e12
     printf "int_offset_ps = %.2f\n", zi / (ii * 1e-6) * 1e12
   }' "$dir/charge.csv" || fail "charge.csv is incomplete"
+[ "$scope" = full ] || exit 0
+
+# the same with the pumps disabled while the PFD runs
+off=""
+for error in -300 0 300; do
+  run_deck "off_$error" pump_charge.sp "error=${error}p" "pump_en=0"
+  result=$(measures "off_$error")
+  off+="$error $(figure q_prop "$result") $(figure q_int "$result")"$'\n'
+done
 
 # off charge: the largest in size of the three cases, with its sign
 awk 'NF == 3 { n++; if ($2 ^ 2 > p ^ 2) p = $2; if ($3 ^ 2 > q ^ 2) q = $3 }

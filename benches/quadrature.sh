@@ -155,6 +155,32 @@ power=$(measure power "$raw" --source vquad --vdd "$vdd" "${window[@]}")
 cycles=$(figure cycles "$lanes")
 [ "$cycles" -ge 20 ] || fail "only $cycles cycles of i in $raw"
 
+echo "band = $band"
+echo "vint_v = $vint"
+awk -v f="$(figure freq_hz "$freq")" 'BEGIN { printf "freq_ghz = %.4f\n", f / 1e9 }'
+echo "spacing_error_deg = $(figure spacing_error_deg "$lanes")"
+echo "spacing_rise_error_deg = $(figure spacing_rise_error_deg "$lanes")"
+echo "spacing_fall_error_deg = $(figure spacing_fall_error_deg "$lanes")"
+for pair in iq qib ibqb qbi; do
+  for edge in rise fall; do
+    awk -v v="$(figure "spacing_${edge}_${pair}_deg" "$lanes")" -v n="spacing_${edge}_${pair}_signed_deg" \
+      'BEGIN { printf "%s = %.4f\n", n, v - 90 }'
+  done
+done
+echo "duty_error_pct = $(figure duty_error_pct "$lanes")"
+echo "buffer_h3_pct = $(figure h3_pct "$h3")"
+echo "filter_spacing_error_deg = $(figure spacing_error_deg "$filter")"
+awk -v a="$(figure in_i_v "$inputs")" -v b="$(figure in_q_v "$inputs")" -v fi="$(figure filter_i_v "$inputs")" \
+  -v fq="$(figure filter_q_v "$inputs")" 'BEGIN {
+    printf "limiter_in_i_mv = %.1f\nlimiter_in_q_mv = %.1f\n", a * 500, b * 500
+    printf "filter_i_mv = %.1f\nfilter_q_mv = %.1f\n", fi * 500, fq * 500
+    printf "limiter_in_ratio_db = %.2f\n", 20 * log(a / b) / log(10) }'
+echo "quad_power_mw = $(figure power_mw "$power")"
+echo "ib_quad_ua = $(awk -v i="$(figure ib_quad_ua "$op")" 'BEGIN { printf "%.2f", (i < 0 ? -i : i) * 1e6 }')"
+
+# A mismatch sample serves the spacing, duty and random skew rows; the slope is judged on the corners.
+[ -z "${SIGNOFF_SEED:-}" ] || exit 0
+
 # limiter slope: two limiters on sines 3 dB apart, the smaller at the smaller filter output and the larger
 # a quarter cycle later, read as the I to Q spacing of their outputs
 low=$(awk -v a="$(figure filter_i_v "$inputs")" -v b="$(figure filter_q_v "$inputs")" 'BEGIN { print (a < b ? a : b) / 2 }')
@@ -180,27 +206,5 @@ slope=$(awk -v a="$(figure spacing_rise_iq_deg "$levels")" -v b="$(figure spacin
   -v c="$(figure spacing_rise_qib_deg "$levels")" -v d="$(figure spacing_fall_qib_deg "$levels")" -v db="$level_db" \
   'BEGIN { printf "%.4f", (a + b - c - d) / 4 / db }')
 
-echo "band = $band"
-echo "vint_v = $vint"
-awk -v f="$(figure freq_hz "$freq")" 'BEGIN { printf "freq_ghz = %.4f\n", f / 1e9 }'
-echo "spacing_error_deg = $(figure spacing_error_deg "$lanes")"
-echo "spacing_rise_error_deg = $(figure spacing_rise_error_deg "$lanes")"
-echo "spacing_fall_error_deg = $(figure spacing_fall_error_deg "$lanes")"
-for pair in iq qib ibqb qbi; do
-  for edge in rise fall; do
-    awk -v v="$(figure "spacing_${edge}_${pair}_deg" "$lanes")" -v n="spacing_${edge}_${pair}_signed_deg" \
-      'BEGIN { printf "%s = %.4f\n", n, v - 90 }'
-  done
-done
-echo "duty_error_pct = $(figure duty_error_pct "$lanes")"
-echo "buffer_h3_pct = $(figure h3_pct "$h3")"
-echo "filter_spacing_error_deg = $(figure spacing_error_deg "$filter")"
-awk -v a="$(figure in_i_v "$inputs")" -v b="$(figure in_q_v "$inputs")" -v fi="$(figure filter_i_v "$inputs")" \
-  -v fq="$(figure filter_q_v "$inputs")" 'BEGIN {
-    printf "limiter_in_i_mv = %.1f\nlimiter_in_q_mv = %.1f\n", a * 500, b * 500
-    printf "filter_i_mv = %.1f\nfilter_q_mv = %.1f\n", fi * 500, fq * 500
-    printf "limiter_in_ratio_db = %.2f\n", 20 * log(a / b) / log(10) }'
-echo "quad_power_mw = $(figure power_mw "$power")"
-echo "ib_quad_ua = $(awk -v i="$(figure ib_quad_ua "$op")" 'BEGIN { printf "%.2f", (i < 0 ? -i : i) * 1e6 }')"
 echo "limiter_slope_deg_per_db = ${slope#-}"
 echo "limiter_slope_signed_deg_per_db = $slope"

@@ -1,11 +1,17 @@
 #!/bin/bash
-# LC VCO: 16 bands across the pump window with the varactor gates settled, then Kvp, Kvi, swing and tail at the lock point
+# LC VCO: 16 bands across the pump window with the varactor gates settled, then Kvp, Kvi, swing and tail at the lock point.
+# With "lock" the bands are searched at vmid as the logic does and only the searched band is swept.
 set -euo pipefail
 
 vdd=${SIGNOFF_VDD:?}
+scope=${1:-full}
 
-bench=vco.sh
+bench="vco.sh $scope"
 source "$(dirname "$0")/lib/common.sh"
+case "$scope" in
+  full | lock) ;;
+  *) fail "unknown scope $scope (full or lock)" ;;
+esac
 
 need_tools girmeas vcoband
 
@@ -21,6 +27,7 @@ params() {
     echo ".include $root/analog/coil.spice"
     echo ".include $root/analog/lcvco.spice"
     echo ".param code = ${code:-0}"
+    echo ".param vint_search_v = ${vmid:-0.9}"
     echo ".param vref_v = ${vref:-0.9} vint_lock_v = ${vlock:-0.9}"
     echo ".param prop_step_v = $prop_step int_step_v = $int_step"
     for k in 0 1 2 3 4; do
@@ -71,11 +78,8 @@ awk -v l="$low" -v h="$high" -v m="$vmid" 'BEGIN { exit !(m > l && m < h) }' || 
 echo "vmid_v = $vmid"
 echo "vref_v = $vref"
 
-# every band at five levels across the window, vmid among them
+# five levels across the window, vmid among them
 points=($(awk -v l="$low" -v m="$vmid" -v h="$high" 'BEGIN { printf "%.4f %.4f %.4f %.4f %.4f", l, (l + m) / 2, m, (m + h) / 2, h }'))
-params
-rm -f "$dir"/vco_band[0-9]*
-run_deck vco_bands
 
 # Each level is read over its last 5 ns, and once more over the 5 ns before, to show that the gates settled.
 level_end=(28 46 64 82 100)
@@ -83,8 +87,8 @@ table=$dir/vco_bands.txt
 echo "# band vint_v freq_hz, corner ${SIGNOFF_CORNER:-unknown}, vprop at $vref" > "$table"
 echo "band,vint_v,freq_hz" > "$dir/bands.csv"
 settle_worst=0
-for code in $(seq 0 15); do
-  raw=$dir/vco_band$code
+read_levels() {
+  local code=$1 raw=$2 k end hz early
   [ -s "$raw" ] || fail "no raw file for band $code"
   for k in 0 1 2 3 4; do
     end=${level_end[k]}
@@ -94,16 +98,62 @@ for code in $(seq 0 15); do
     echo "$code ${points[k]} $hz" >> "$table"
     echo "$code,${points[k]},$hz" >> "$dir/bands.csv"
   done
-done
+}
+
+if [ "$scope" = full ]; then
+  params
+  rm -f "$dir"/vco_band[0-9]*
+  run_deck vco_bands
+  for code in $(seq 0 15); do
+    read_levels "$code" "$dir/vco_band$code"
+  done
+
+  # band set, the searched band and its lock point
+  status=0
+  bands=$("$bin/vcoband" --table "$table" --low "$low" --high "$high" --vmid "$vmid" --curves) || status=$?
+  [ "$status" = 0 ] || fail "vcoband failed on $table"
+  sed 's/^kvi_mhz_per_v /kvi_window_mhz_per_v /' <<<"$bands"
+  code=$(figure band_chosen "$bands")
+else
+  # The logic's search at vmid: bits from the MSB down, a bit kept at or above 2.5 GHz, then the
+  # slower neighbour if it lands nearer.
+  declare -A searched
+  search_run() {
+    [ -n "${searched[$1]:-}" ] && return 0
+    code=$1
+    params
+    rm -f "$dir/vco_search"
+    run_deck vco_search
+    searched[$1]=$(frequency "$dir/vco_search" 20n 28n 16)
+  }
+  chosen=0
+  for bit in 8 4 2 1; do
+    trial=$((chosen | bit))
+    search_run "$trial"
+    awk -v f="${searched[$trial]}" 'BEGIN { exit !(f >= 2.5e9) }' && chosen=$trial
+  done
+  if [ "$chosen" -lt 15 ]; then
+    slower=$((chosen + 1))
+    search_run "$chosen"
+    search_run "$slower"
+    awk -v a="${searched[$chosen]}" -v b="${searched[$slower]}" \
+      'BEGIN { exit !((b - 2.5e9) ^ 2 < (a - 2.5e9) ^ 2) }' && chosen=$slower
+  fi
+  code=$chosen
+  echo "search_runs = ${#searched[@]}"
+  echo "band_chosen = $code"
+
+  params
+  rm -f "$dir/vco_band"
+  run_deck vco_band
+  read_levels "$code" "$dir/vco_band"
+  status=0
+  bands=$("$bin/vcoband" --table "$table" --low "$low" --high "$high" --vmid "$vmid" --band "$code") || status=$?
+  [ "$status" = 0 ] || fail "vcoband failed on $table"
+  sed 's/^kvi_mhz_per_v /kvi_window_mhz_per_v /' <<<"$bands"
+fi
 printf "band_settle_pct = %.4f\n" "$settle_worst"
 echo "op_fallbacks = $op_fallbacks"
-
-# band set, the searched band and its lock point
-status=0
-bands=$("$bin/vcoband" --table "$table" --low "$low" --high "$high" --vmid "$vmid" --curves) || status=$?
-[ "$status" = 0 ] || fail "vcoband failed on $table"
-sed 's/^kvi_mhz_per_v /kvi_window_mhz_per_v /' <<<"$bands"
-code=$(figure band_chosen "$bands")
 vlock=$(figure vint_lock_v "$bands")
 kvi_window=$(figure kvi_mhz_per_v "$bands")
 

@@ -85,9 +85,12 @@ int run(int argc, char** argv) {
   if ((cold || flags["verilated"]) && !girmodel::Loop::rtl_available())
     throw girmodel::Error("this girmodel was built without the Verilated ctrl, so the cold start cannot run");
 
-  const girmodel::Inputs inputs{girmodel::read_params(values["params"]), girmodel::read_bands(values["bands"]),
+  // The cold start searches every band; a step or a transfer needs the lock band's curve alone.
+  const girmodel::Inputs inputs{girmodel::read_params(values["params"]), girmodel::read_bands(values["bands"], cold),
                                 girmodel::read_charge(values["charge"])};
   const auto& p = inputs.params;
+  if (!inputs.bands.has(p.band_lock))
+    throw girmodel::Error(values["bands"] + " has no curve for the lock band " + std::to_string(p.band_lock));
   Figures figures;
 
   // the inputs against each other

@@ -178,9 +178,12 @@ void BandCurves::add(int band, double vint, double freq) {
   curves_[band].emplace_back(vint, freq);
 }
 
-void BandCurves::finish(const std::string& origin) {
+void BandCurves::finish(const std::string& origin, bool every_band) {
+  int present = 0;
   for (int band = 0; band < bands; ++band) {
     auto& curve = curves_[band];
+    if (curve.empty() && !every_band) continue;
+    ++present;
     if (curve.size() < static_cast<std::size_t>(min_points))
       throw Error(origin + ": band " + std::to_string(band) + " has " + std::to_string(curve.size()) + " points, " +
                   std::to_string(min_points) + " needed");
@@ -190,6 +193,7 @@ void BandCurves::finish(const std::string& origin) {
     for (const auto& point : curve)
       if (!(point.second > 0)) throw Error(origin + ": band " + std::to_string(band) + " has a frequency that is not positive");
   }
+  if (present == 0) throw Error(origin + ": no band has a curve");
 }
 
 std::size_t BandCurves::segment(int band, double vint) const {
@@ -241,7 +245,7 @@ BandCurves BandCurves::scaled(double factor) const {
   return result;
 }
 
-BandCurves parse_bands(const std::string& text, const std::string& origin) {
+BandCurves parse_bands(const std::string& text, const std::string& origin, bool every_band) {
   BandCurves curves;
   read_table(text, origin, "band,vint_v,freq_hz", [&](const double* values, const std::string& at) {
     if (values[0] != std::floor(values[0]) || values[0] < 0 || values[0] >= BandCurves::bands)
@@ -249,11 +253,13 @@ BandCurves parse_bands(const std::string& text, const std::string& origin) {
     if (!(values[2] > 1e6 && values[2] < 1e11)) throw Error(at + ": frequency is not in hertz");
     curves.add(static_cast<int>(values[0]), values[1], values[2]);
   });
-  curves.finish(origin);
+  curves.finish(origin, every_band);
   return curves;
 }
 
-BandCurves read_bands(const std::string& path) { return parse_bands(slurp(path, "band file"), path); }
+BandCurves read_bands(const std::string& path, bool every_band) {
+  return parse_bands(slurp(path, "band file"), path, every_band);
+}
 
 // pump charge
 

@@ -51,7 +51,8 @@ class BandCurves {
   static constexpr int min_points = 5;
 
   void add(int band, double vint, double freq);
-  void finish(const std::string& origin);  // sorts and checks
+  void finish(const std::string& origin, bool every_band = true);  // sorts and checks
+  bool has(int band) const { return !curves_.at(band).empty(); }
 
   // Frequency at vprop = vref, linear between points and along the end segments outside them.
   double freq(int band, double vint) const;
@@ -70,8 +71,8 @@ class BandCurves {
   std::size_t segment(int band, double vint) const;
 };
 
-BandCurves read_bands(const std::string& path);
-BandCurves parse_bands(const std::string& text, const std::string& origin);
+BandCurves read_bands(const std::string& path, bool every_band = true);
+BandCurves parse_bands(const std::string& text, const std::string& origin, bool every_band = true);
 
 // charge.csv: phase_ps,q_prop_c,q_int_c, net charge per reference cycle, positive phase = reference leads.
 class ChargeTable {

@@ -137,6 +137,20 @@ void responses() {
   std::remove(path.c_str());
 }
 
+
+// The lock band alone serves a step or a transfer, never a cold start.
+void lock_band_only() {
+  std::string text = "band,vint_v,freq_hz\n";
+  for (int k = 0; k < 5; ++k) text += "9," + std::to_string(0.2 + 0.3 * k) + "," + std::to_string(2.4e9 + 50e6 * k) + "\n";
+  const auto bands = girmodel::parse_bands(text, "lock band", false);
+  report(bands.has(9) && !bands.has(8) && !bands.has(0), "lock band alone read");
+  near("lock band slope", bands.slope(9, 0.6), 50e6 / 0.3, 1);
+  refused("lock band alone for a cold start", [&] { girmodel::parse_bands(text, "lock band"); });
+  refused("no band at all", [] { girmodel::parse_bands("band,vint_v,freq_hz\n", "empty", false); });
+  refused("lock band with four points", [] {
+    girmodel::parse_bands("band,vint_v,freq_hz\n9,0.2,2.4e9\n9,0.5,2.45e9\n9,0.8,2.5e9\n9,1.1,2.55e9\n", "short", false);
+  });
+}
 }  // namespace
 
 int main() {
@@ -144,5 +158,6 @@ int main() {
   row_order();
   bad_files();
   responses();
+  lock_band_only();
   return check::finish();
 }

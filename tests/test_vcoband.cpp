@@ -122,6 +122,21 @@ int main() {
   expect_failure("step missing", run_step("vcoband_step_absent.txt", "0.05"));
   expect_failure("step of zero size", run_step("vcoband_step_tail.txt", "0"));
 
+  // one band alone, as the loop bench measures it
+  const Result alone = run("vcoband_band8.txt", "--band 8");
+  expect("band alone", alone, "tune_down_pct", 3.3, 0.001);
+  expect("band alone", alone, "tune_up_pct", 3.3, 0.001);
+  expect("band alone", alone, "kvi_mhz_per_v", 150, 0.01);
+  expect("band alone", alone, "vint_lock_v", 0.9, 0.0001);
+  if (alone.figures.count("band_low_ghz") || alone.figures.count("band_chosen")) {
+    std::printf("FAIL band alone: band rows printed from one band\n");
+    ++failures;
+  }
+  expect_failure("band alone, another band asked", run("vcoband_band8.txt", "--band 7"));
+  expect_failure("band alone from a whole table", run("vcoband_exact.txt", "--band 8"));
+  expect_failure("band alone with curves", run("vcoband_band8.txt", "--band 8 --curves"));
+  expect_failure("band out of range", run("vcoband_band8.txt", "--band 16"));
+
   if (failures) std::printf("%d failures\n", failures);
   else std::printf("vcoband: all cases pass\n");
   return failures ? 1 : 0;

@@ -27,6 +27,7 @@ using Table = std::map<int, Curve>;
 struct Options {
   std::string table, step;
   double low = NAN, high = NAN, vmid = NAN, target = 2.5e9, size = NAN;
+  int band = -1;
   bool curves = false;
 };
 
@@ -56,10 +57,16 @@ Options parse(int argc, char** argv) {
     else if (flag == "--high") options.high = number(value, flag);
     else if (flag == "--vmid") options.vmid = number(value, flag);
     else if (flag == "--target") options.target = number(value, flag);
+    else if (flag == "--band") {
+      const double band = number(value, flag);
+      if (band != std::floor(band) || band < 0 || band >= band_count) fail("--band takes a code 0 to 15");
+      options.band = static_cast<int>(band);
+    }
     else fail("unknown option " + flag);
   }
   if (!options.step.empty()) {
     if (!options.table.empty()) fail("--step and --table do not go together");
+    if (options.band >= 0) fail("--band goes with --table");
     if (!std::isfinite(options.size) || options.size == 0) fail("--step needs a non-zero --size in volts");
     return options;
   }
@@ -69,11 +76,13 @@ Options parse(int argc, char** argv) {
   if (!(options.high > options.low)) fail("the window's high end must lie above its low end");
   if (options.vmid < options.low || options.vmid > options.high) fail("vmid lies outside the window");
   if (!(options.target > 0)) fail("--target must be positive");
+  if (options.band >= 0 && options.curves) fail("--curves needs every band, not --band");
   return options;
 }
 
 // Rows are "band vint_v freq_hz"; blank lines and lines starting with # are skipped.
-Table read_table(const std::string& path) {
+// With only >= 0 the table holds that band alone.
+Table read_table(const std::string& path, int only) {
   std::ifstream file(path);
   if (!file) fail(path + ": cannot open");
   Table table;
@@ -99,8 +108,11 @@ Table read_table(const std::string& path) {
   // A table that stops inside a row has no final newline.
   if (line_number == 0) fail(path + ": empty");
   if (ended) fail(path + ": last row has no newline, the table looks truncated");
+  if (only >= 0 && (table.size() != 1 || !table.count(only)))
+    fail(path + ": expected band " + std::to_string(only) + " alone");
   for (int band = 0; band < band_count; ++band) {
     auto found = table.find(band);
+    if (only >= 0 && band != only) continue;
     if (found == table.end()) fail(path + ": band " + std::to_string(band) + " is missing");
     auto& curve = found->second;
     if (curve.size() < 3) fail(path + ": band " + std::to_string(band) + " has fewer than three points");
@@ -252,9 +264,27 @@ int run_step(const Options& options) {
   return 0;
 }
 
+// tuning of one band and its lock point
+int run_band(const Curve& curve, int band, const Options& options) {
+  const double target = options.target;
+  const double f_low = frequency_at(curve, options.low, band);
+  const double f_high = frequency_at(curve, options.high, band);
+  print("tune_down_pct", 100 * (target - f_low) / target, 3);
+  print("tune_up_pct", 100 * (f_high - target) / target, 3);
+  print("kvi_mhz_per_v", (f_high - f_low) / (options.high - options.low) / 1e6, 2);
+  const double vint_lock = lock_point(curve, options.low, options.high, target);
+  if (std::isnan(vint_lock)) {
+    std::cerr << "vcoband: band " << band << " does not reach " << target / 1e9 << " GHz inside the window\n";
+    return 1;
+  }
+  print("vint_lock_v", vint_lock, 4);
+  return 0;
+}
+
 int run(const Options& options) {
   if (!options.step.empty()) return run_step(options);
-  const Table table = read_table(options.table);
+  const Table table = read_table(options.table, options.band);
+  if (options.band >= 0) return run_band(table.at(options.band), options.band, options);
   const double target = options.target;
 
   // band ranges over the window
@@ -280,13 +310,7 @@ int run(const Options& options) {
 
   // searched band and its tuning
   const int chosen = search(table, options.vmid, target);
-  const Curve& curve = table.at(chosen);
-  const double f_low = frequency_at(curve, options.low, chosen);
-  const double f_high = frequency_at(curve, options.high, chosen);
   print("band_chosen", chosen, 0);
-  print("tune_down_pct", 100 * (target - f_low) / target, 3);
-  print("tune_up_pct", 100 * (f_high - target) / target, 3);
-  print("kvi_mhz_per_v", (f_high - f_low) / (options.high - options.low) / 1e6, 2);
 
   if (options.curves) {
     char name[64];
@@ -300,13 +324,7 @@ int run(const Options& options) {
     }
   }
 
-  const double vint_lock = lock_point(curve, options.low, options.high, target);
-  if (std::isnan(vint_lock)) {
-    std::cerr << "vcoband: band " << chosen << " does not reach " << target / 1e9 << " GHz inside the window\n";
-    return 1;
-  }
-  print("vint_lock_v", vint_lock, 4);
-  return 0;
+  return run_band(table.at(chosen), chosen, options);
 }
 
 }  // namespace
@@ -316,7 +334,7 @@ int main(int argc, char** argv) {
     return run(parse(argc, argv));
   } catch (const std::exception& error) {
     std::cerr << "vcoband: " << error.what() << "\n"
-              << "usage: vcoband --table FILE --low V --high V --vmid V [--target HZ] [--curves]\n"
+              << "usage: vcoband --table FILE --low V --high V --vmid V [--target HZ] [--curves | --band N]\n"
               << "       vcoband --step FILE --size V\n";
     return 2;
   }

@@ -12,9 +12,10 @@ timed() {
   return $status
 }
 
-# block_run NAME: benches/NAME.sh in $dir/NAME, its figures, stderr, CPU time and exit status there
+# block_run NAME [ARGUMENT...]: benches/NAME.sh in $dir/NAME, its figures, stderr, CPU time and exit status there
 block_run() {
   local name=$1
+  shift
   rm -rf "${dir:?}/$name"
   mkdir -p "$dir/$name"
   if [ ! -f "$root/benches/$name.sh" ]; then
@@ -22,7 +23,7 @@ block_run() {
     echo 1 > "$dir/$name/status"
     return 0
   fi
-  if (export SIGNOFF_DIR=$dir/$name; timed "$dir/$name/cpu.txt" bash "$root/benches/$name.sh" \
+  if (export SIGNOFF_DIR=$dir/$name; timed "$dir/$name/cpu.txt" bash "$root/benches/$name.sh" "$@" \
       > "$dir/$name/figures.txt" 2> "$dir/$name/stderr.txt"); then
     echo 0 > "$dir/$name/status"
   else
