@@ -325,7 +325,9 @@ proc limiter::draw_half {} {
         limiter::hwire metal2 $drain_y [lindex [dict get $nmos drain strips] 0] $joint_x 0.38
         limiter::hwire metal2 [dict get $pmos drain y] [lindex [dict get $pmos drain strips] 0] $joint_x 0.38
         limiter::vwire metal2 $joint_x $drain_y [dict get $pmos drain y] 0.38
+        limiter::hwire metal2 $drain_y [lindex [dict get $nmos drain strips] 0] [dict get $feedback inner] 0.38
         lay::via li metal2 [list [dict get $feedback inner] $drain_y]
+        set joint_top [list $joint_x [dict get $pmos drain y]]
 
         # Input node a, which also takes the feedback resistor's outer head on its way
         set a_y [expr {$y + 1.2}]
@@ -355,13 +357,12 @@ proc limiter::draw_half {} {
         limiter::vwire metal1 [dict get $lower gate x] [dict get $lower gate high] [dict get $upper gate low] 0.3
     }
 
-    # b2n arrives on the outer track and turns in on metal3 to the taper gates
-    lassign $previous from_x from_y
-    set turn_y [expr {$y + 4.0}]
-    limiter::hwire metal2 $from_y $from_x $previous_track 0.38
-    lay::via metal2 metal3 [list $previous_track $from_y]
-    limiter::vwire metal3 $previous_track $from_y $turn_y
-    limiter::hwire metal3 $turn_y $previous_track [dict get $taper_n gate x]
+    # b2n goes straight up from the last inverter's joint to the taper gates
+    lassign $joint_top joint_x joint_y
+    set turn_y [expr {$y + 2.9}]
+    lay::via metal2 metal3 $joint_top
+    limiter::vwire metal3 $joint_x $joint_y $turn_y
+    limiter::hwire metal3 $turn_y $joint_x [dict get $taper_n gate x]
     lay::via metal1 metal3 [list [dict get $taper_n gate x] $turn_y]
 
     # b4n: taper and cross-coupled drains, driver gates
@@ -381,7 +382,7 @@ proc limiter::draw_half {} {
     limiter::hwire metal1 [dict get $cross_n gate high] $cross_x -1.3 0.23
     limiter::hwire metal1 [dict get $cross_p gate low] $cross_x -1.3 0.23
 
-    # outn leaves from the drivers' drains at the top edge, above the end of the outer track
+    # outn leaves from the drivers' drains at the top edge
     set out_x -17.3
     foreach device [list $driver_n $driver_p] {
         set bus [dict get $device drain]
