@@ -138,3 +138,18 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - Magic's full rules keep unrelated metal3 1.34 um away from a MIM's capm (capm.11). The first riser tracks ran 0.6 um from the coupling capacitors, and the vb and vs stacks of the bias row sat above Cb and Cs, which gave 27 markers. The tracks now keep 1.35 um and the bias row sits 1.5 um lower.
 - The two cross-coupled pfets stood 0.49 um apart in their own wells (nwell.2a), so one well now covers both. A lone gate contact of a one-finger device is under metal1's minimum area, so every gate strap is drawn at least 0.4 um long.
 - With the coupling capacitors at the cell's outer edge, each stage output ran about 30 um of metal2 out to its riser, and signoff's extraction put 10.8 fF of wiring on s1n and 25.5 fF on b1n. With the capacitors beside the loads and the risers between them, the same extraction gives 8.8 fF on s1n (3.1 fF of it to the supplies) and 22.1 fF on b1n, of which 9.7 fF lies across Cc2 to a2n and 10.0 fF goes to the supplies.
+
+## Monitor
+- With the planned 1 um nfet and 2 um pfet in every commutator gate, commutator B read about 18 deg above commutator A instead of the opposite error. At B's switching edges a new gate must pull its node up through the pfet against the old gate's nfet, which holds it down until the clock is nearly through, while at A's edges the strong nfet pulls down against the pfet. The two switching delays were about 0.5 and 13 ps, so they did not cancel. With the nfet a third of the pfet's width (0.6 and 2 um) both commutators switched alike and the pair read within 0.4 deg of the waveform at 2.5 deg of skew (development run at tt).
+- With those 0.6 and 2 um gates the spacing channel read -12 deg at -8.4 deg and 10 deg at +8.4 deg, a gain of about 1.3. Each commutator's output is a pair of 100 ps pulses a cycle, and its node (about 20 fF) behind 3 to 5 kOhm never settled within a pulse, so the mean no longer followed the pulse width linearly. Gates three times wider (1.8 and 6 um) bring the node's time constant near 25 ps and the gain to 1.0 within the DAC's step, at the cost of about 20 fF more on each phase than the planned loads.
+- At 1.8 and 6 um the pair still read 0.9 to 1.0 deg high at every skew at tt. A 6.7 um pfet moves A's and B's errors to -11.4 and +11.3 deg at -4.5 deg, which cancel within 0.1 deg.
+- The StrongARM's input pair was first tied straight to the mux and the DAC tap. Its kickback moved both inputs by about 60 mV during a decision, and the two recovered at different rates through the mux (three gates to a 2 pF averager) and the tap tree (five gates and the string), so a 12 mV difference came out the wrong way and every search ended at code 15. A resistively loaded preamplifier (40 uA, gain near 6) now takes the inputs, and the latch kicks only its outputs.
+
+## Quadrature layout
+- The first GDS of the polyphase filter extracted its four resistors as res_generic_po. After a full DRC in the same Magic session, the GDS output left out the resistor implant (86/20), although the output style was still gdsii. Each layout script now writes its GDS before it runs DRC.
+- In the first quad_bias the ib_quad strap on metal2 ran over the diode's source via, and signoff's LVS found ib_quad shorted to vss. The strap now runs beside the drain.
+- With limI flipped left to right, its inp came to the right and the fib and fi wires crossed, which shorted two filter outputs. limI now stands as drawn and limQ is its mirror image about the filter's horizontal axis, so both limiters take inp on the left.
+- The phases bench first read 15 cycles from 6.4 ns and gave 8.18 deg at ss on the extracted netlist, with i at 53.9% duty. The I limiter's self-biased inverters had not settled. A 30 ns run gave 7.0, 2.7, 2.3 and 2.4 deg in successive 6 ns windows, so the bench now reads 30 cycles after 12.4 ns (2.73 deg at ss).
+- With the vtail run at 33 um, 1.5 um under limI's input row, ss read 2.73 deg. At 31.5 um it read 2.42 deg. Mirroring the run past fi and fq as well, so that both wires of each pair see the same 0.12 fF to vtail, left it at 2.42 deg. The cause of the first 0.3 deg was not traced further.
+- Most of what the layout adds at ss comes from the limiters. With the extracted filter and the limiters' schematic, ss gives 1.46 deg, the same as the whole schematic, while the whole extraction gives 2.42 deg (signoff run of the quadgen configuration, capacitance only). The remaining margin to 3 deg at ss therefore depends on the limiter's wiring.
+- A full common centroid would split each filter resistor into two series halves, but every half brings its own pair of heads, which by the kit's model gives about 1047 Ohm against 975 Ohm. The arms stay single devices, and each mirrored pair (Ri and Rib, Rq and Rqb, and the same for the capacitors) shares the array's centroid, with a dummy at each end.
