@@ -3,8 +3,6 @@
 namespace eval lay {
     variable scratch ""
     variable root ""
-    variable terms
-    array set terms {}
 }
 
 # Session
@@ -53,11 +51,11 @@ proc lay::paint_um {layer x1 y1 x2 y2} {
 }
 
 # Generated device geometry
-# Reads the rectangles of one layer from a device cell written by the generator, in um about its origin.
-proc lay::cell_rects {cell layer} {
+# Saves a cell to the scratch folder if it is not there yet and returns its text and its unit in um.
+proc lay::read_cell {cell {fresh 0}} {
     variable scratch
     set path [file join $scratch $cell.mag]
-    if {![file exists $path]} {
+    if {$fresh || ![file exists $path]} {
         set current [cellname list self]
         load $cell
         save $path
@@ -66,43 +64,35 @@ proc lay::cell_rects {cell layer} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    set scale 0.01
-    regexp {magscale (\d+) (\d+)} $text -> numerator denominator
-    if {[info exists numerator]} {
-        set scale [expr {0.01 * $numerator / double($denominator)}]
+    set unit 0.01
+    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
+        set unit [expr {0.01 * $numerator / double($denominator)}]
     }
+    return [list $text $unit]
+}
+
+# Rectangles of one layer of a cell, in um about its origin
+proc lay::cell_rects {cell layer} {
+    lassign [lay::read_cell $cell] text unit
     set rects {}
     set inside 0
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> name]} {
             set inside [expr {$name eq $layer}]
         } elseif {$inside && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            lappend rects [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
-                               [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+            lappend rects [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
         }
     }
     return $rects
 }
 
-# Reads the labels of a finished cell: a dict of name to label centre {x y} in um about its origin.
+# Labels of a finished cell: a dict of name to label centre {x y} in um about its origin
 proc lay::cell_labels {cell} {
-    variable scratch
-    set path [file join $scratch $cell.mag]
-    set current [cellname list self]
-    load $cell
-    save $path
-    load $current
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set scale 0.01
-    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
-        set scale [expr {0.01 * $numerator / double($denominator)}]
-    }
+    lassign [lay::read_cell $cell 1] text unit
     set found [dict create]
     foreach line [split $text \n] {
         if {[regexp {^[rf]label \S+ (?:\S+ )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> x1 y1 x2 y2 name]} {
-            dict set found $name [list [expr {($x1 + $x2) * $scale / 2.0}] [expr {($y1 + $y2) * $scale / 2.0}]]
+            dict set found $name [list [expr {($x1 + $x2) * $unit / 2.0}] [expr {($y1 + $y2) * $unit / 2.0}]]
         }
     }
     return $found
@@ -201,10 +191,10 @@ proc lay::place_device {model name x y args} {
             foreach shape [lay::shapes [lay::cell_rects $cell metal1]] {
                 lassign $shape x1 y1 x2 y2
                 set point [lay::transform [lay::center $shape] $orient $x $y]
-                if {$y2 - $y1 > 0.4 && $x2 - $x1 < 0.6} {
-                    lappend strips [list [lindex [lay::center $shape] 0] $point]
-                } elseif {$x2 - $x1 > 0.6 && $y2 < 0 && $y1 < -0.2 && ($y2 - $y1) < 0.4 && [lay::is_ring $cell $shape]} {
+                if {[lay::is_ring $cell $shape]} {
                     lappend body $point
+                } elseif {$y2 - $y1 > 0.4 && $x2 - $x1 < 0.6} {
+                    lappend strips [list [lindex [lay::center $shape] 0] $point]
                 } else {
                     lappend gates $point
                 }
@@ -253,7 +243,7 @@ proc lay::place_device {model name x y args} {
     return $result
 }
 
-# A metal1 shape lies on the guard ring when it overlaps the ring's local interconnect outside the device.
+# Whether a metal1 shape sits on the guard ring's tap contacts
 proc lay::is_ring {cell shape} {
     lassign $shape x1 y1 x2 y2
     foreach layer {psubdiffcont nsubdiffcont} {
