@@ -138,6 +138,7 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - Magic's full rules keep unrelated metal3 1.34 um away from a MIM's capm (capm.11). The first riser tracks ran 0.6 um from the coupling capacitors, and the vb and vs stacks of the bias row sat above Cb and Cs, which gave 27 markers. The tracks now keep 1.35 um and the bias row sits 1.5 um lower.
 - The two cross-coupled pfets stood 0.49 um apart in their own wells (nwell.2a), so one well now covers both. A lone gate contact of a one-finger device is under metal1's minimum area, so every gate strap is drawn at least 0.4 um long.
 - With the coupling capacitors at the cell's outer edge, each stage output ran about 30 um of metal2 out to its riser, and signoff's extraction put 10.8 fF of wiring on s1n and 25.5 fF on b1n. With the capacitors beside the loads and the risers between them, the same extraction gives 8.8 fF on s1n (3.1 fF of it to the supplies) and 22.1 fF on b1n, of which 9.7 fF lies across Cc2 to a2n and 10.0 fF goes to the supplies.
+- Not fixed: the extracted limiter has less gain at ss than its schematic. With the schematic filter and tail driving two extracted limiters (development run at ss), the preamplifier output swings 0.19 V peak to peak instead of 0.25 V on the smaller (I) input, and b1 1.12 V instead of 1.59 V. That limiter's two inverter chains then part, and i and ib come out at 50.6% and 48.0% duty, while the Q limiter stays within 0.2% of 50%. The extracted halves match within 0.12 fF on every net, so the split comes from the partly switched chain, not from the drawing. The largest added loads are on and op (13.7 fF, 5.5 fF of it between the preamplifier's interleaved drain and source strips), gp and gn (14.2 fF), b2n and b2p (14.3 fF) and b4n and b4p (18.7 fF). The phases bench on the drawn quadgen gives 0.61, 2.39 and 1.27 deg of spacing error at tt, ss and ff (0.12, 1.46 and 0.13 deg on the schematic) and 0.75, 1.20 and 0.89% of duty error (0.12, 0.99 and 0.51%). The schematic needs these loads and the gain to carry them at ss.
 
 ## Monitor
 - With the planned 1 um nfet and 2 um pfet in every commutator gate, commutator B read about 18 deg above commutator A instead of the opposite error. At B's switching edges a new gate must pull its node up through the pfet against the old gate's nfet, which holds it down until the clock is nearly through, while at A's edges the strong nfet pulls down against the pfet. The two switching delays were about 0.5 and 13 ps, so they did not cancel. With the nfet a third of the pfet's width (0.6 and 2 um) both commutators switched alike and the pair read within 0.4 deg of the waveform at 2.5 deg of skew (development run at tt).
