@@ -6,13 +6,14 @@ xbias ib_vco ib_buf ib_quad ib_cpp ib_cpi vmid vref vdd vdd 0 bias
 
 * buffer outputs
 * Each output is the buffer's own load resistor and capacitor behind a sine of its open-circuit swing,
-* which the control block scales until the loaded swing at the filter equals the buffer bench's.
+* which the control block scales until the loaded swing at the filter equals the quadrature bench's.
 vbufp srcp 0 sin({common_mode} {swing} {freq} 0 0 0) ac 1
 vbufn srcn 0 sin({common_mode} {-swing} {freq} 0 0 0) ac 1 180
 XRLp srcp bufp 0 sky130_fd_pr__res_high_po w=5.73 l=6.5
 XRLn srcn bufn 0 sky130_fd_pr__res_high_po w=5.73 l=6.5
 XCLp bufp 0 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 XCLn bufn 0 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+* vtarget only carries loaded_swing into the control block
 vtarget target 0 {loaded_swing}
 
 xquad bufp bufn i q ib qb ib_quad vddq 0 quadgen
