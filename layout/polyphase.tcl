@@ -61,7 +61,7 @@ proc draw_polyphase {} {
 
     # Outputs
     # The low-pass outputs leave upwards at y = 1.5 and the high-pass outputs downwards at y = -1.5, both
-    # through the gaps at x = -10 and 10, so that all four wires have the same shape and length.
+    # through the gaps at x = -10 and 10, so that the four wires match from the channel on.
     foreach k {1 2 3 4} {
         set x $column($k)
         set head [lay::terminal $resistor($k) n]
@@ -105,9 +105,14 @@ proc draw_polyphase {} {
 }
 
 if {![info exists ::quadgen_top]} {
-    lay::start build/layout/polyphase
-    draw_polyphase
-    lay::write_gds polyphase build/gds/polyphase.gds
-    lay::drc_report polyphase
+    if {[catch {
+        lay::start build/layout/polyphase
+        draw_polyphase
+        lay::write_gds polyphase build/gds/polyphase.gds
+        lay::drc_report polyphase
+    }]} {
+        puts stderr "polyphase.tcl: $::errorInfo"
+        exit 1
+    }
     quit -noprompt
 }

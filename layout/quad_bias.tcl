@@ -47,13 +47,20 @@ proc draw_quad_bias {} {
     lay::pin vtail metal4 {-17 -3.0} 0.5
 
     lay::pin vss metal1 [list $left 0] 0.6
+
+    # vdd is unused here and only labelled, as in the subcircuit
     lay::pin vdd metal1 {0 14.0} 0.6
 }
 
 if {![info exists ::quadgen_top]} {
-    lay::start build/layout/quad_bias
-    draw_quad_bias
-    lay::write_gds quad_bias build/gds/quad_bias.gds
-    lay::drc_report quad_bias
+    if {[catch {
+        lay::start build/layout/quad_bias
+        draw_quad_bias
+        lay::write_gds quad_bias build/gds/quad_bias.gds
+        lay::drc_report quad_bias
+    }]} {
+        puts stderr "quad_bias.tcl: $::errorInfo"
+        exit 1
+    }
     quit -noprompt
 }
