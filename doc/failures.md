@@ -152,5 +152,6 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - With limI flipped left to right, its inp came to the right and the fib and fi wires crossed, which shorted two filter outputs. limI now stands as drawn and limQ is its mirror image about the filter's horizontal axis, so both limiters take inp on the left.
 - The phases bench first read 15 cycles from 6.4 ns and gave 8.18 deg at ss on the extracted netlist, with i at 53.9% duty. The I limiter's self-biased inverters had not settled. A 30 ns run gave 7.0, 2.7, 2.3 and 2.4 deg in successive 6 ns windows, so the bench now reads 30 cycles after 12.4 ns (2.73 deg at ss).
 - With the vtail run at 33 um, 1.5 um under limI's input row, ss read 2.73 deg. At 31.5 um it read 2.42 deg. Mirroring the run past fi and fq as well, so that both wires of each pair see the same 0.12 fF to vtail, left it at 2.42 deg. The cause of the first 0.3 deg was not traced further.
-- Most of what the layout adds at ss comes from the limiters. With the extracted filter and the limiters' schematic, ss gives 1.46 deg, the same as the whole schematic, while the whole extraction gives 2.42 deg (signoff run of the quadgen configuration, capacitance only). The remaining margin to 3 deg at ss therefore depends on the limiter's wiring.
+- Most of what the layout adds at ss comes from the limiters. With the extracted filter and the limiters' schematic, ss gives 1.46 deg, the same as the whole schematic, while the whole extraction gives 2.39 deg (signoff run of the quadgen configuration, capacitance only). The remaining margin to 3 deg at ss therefore depends on the limiter's wiring.
+- To see which wiring costs the spacing at ss, groups of wiring capacitors were deleted from the extracted netlist one at a time and the phases deck rerun (ss, 30 cycles after 12.4 ns). The whole extraction gave 2.39 deg, without the limiters' wiring 1.28, without the preamplifier's nodes 1.70, without the steering stages' nodes 0.85 (drains only 1.40, gates only 1.29, s2 and s3 alone 1.18) and without the inverters' nodes 2.41. The steering stages' 9 to 12 fF of wiring a node slow them enough at ss that their delay follows the 2.7 dB between the I and Q inputs.
 - A full common centroid would split each filter resistor into two series halves, but every half brings its own pair of heads, which by the kit's model gives about 1047 Ohm against 975 Ohm. The arms stay single devices, and each mirrored pair (Ri and Rib, Rq and Rqb, and the same for the capacitors) shares the array's centroid, with a dummy at each end.
