@@ -16,9 +16,9 @@ awk -v s="$skew" 'BEGIN { exit !(s >= -15 && s <= 15) }' || fail "skew_deg $skew
 # parameters
 {
   echo "* monitor bench parameters, corner $corner, written by benches/monitor.sh"
-  echo ".param skew_deg=$skew period=400p edge=30p tclk=0.4n"
+  echo ".param skew_deg=$skew period=400p edge=30p tclk=0.2n"
   echo ".param skew={skew_deg/360*period}"
-  echo ".param preset_avg={vdd*(90-skew_deg)/180} preset_dummy={vdd/2}"
+  echo ".param preset_avg={vdd*(90-skew_deg)/180} preset_avgm={vdd*(90+skew_deg)/180}"
   echo ".param preset_i={vdd/2} preset_q={vdd/2} preset_ib={vdd/2} preset_qb={vdd/2}"
   echo ".csparam search_vdd={vdd}"
 } > "$dir/monitor_params.sp"
@@ -37,15 +37,18 @@ awk -v s="$skew" 'BEGIN { exit !(s >= -15 && s <= 15) }' || fail "skew_deg $skew
 simulate monitor
 log=$(sed -n 's/^figure //p' "$dir/monitor.log")
 [ "$(figure done "$log")" = 1 ] || fail "the search did not finish, see $dir/monitor.log"
-decisions=$(grep -c "^decision_margin_v = " <<<"$log" || true)
+decisions=$(grep -c "^decision_split_v = " <<<"$log" || true)
 [ "$decisions" -eq 20 ] || fail "$decisions comparator decisions in $dir/monitor.log, 20 expected"
-margin=$(awk '$1 == "decision_margin_v" { if (min == "" || $3 < min) min = $3 } END { print min }' <<<"$log")
+settle=$(figure dac_settle_ns "$log")
+awk -v t="$settle" 'BEGIN { exit !(t > 0 && t < 12.8) }' || fail "the DAC tap took $settle ns to settle, the logic gives it 12.8 ns"
+split=$(awk '$1 == "decision_split_v" { if (min == "" || $3 < min) min = $3 } END { print min }' <<<"$log")
+awk -v s="$split" -v v="$vdd" 'BEGIN { exit !(s > v / 2) }' || fail "the comparator left a decision unresolved ($split V apart)"
 
 # reference reading on the same phases
 phases=$("$bin/girmeas" quad "$dir/monitor_phases.raw" --i "v(i)" --q "v(q)" --ib "v(ib)" --qb "v(qb)" --vdd "$vdd" \
-  --from 1.2n --to 5.2n) || fail "girmeas quad failed on $dir/monitor_phases.raw"
+  --from 0.8n --to 3.2n) || fail "girmeas quad failed on $dir/monitor_phases.raw"
 cycles=$(figure cycles "$phases")
-[ "$cycles" -ge 8 ] || fail "only $cycles cycles of i in $dir/monitor_phases.raw"
+[ "$cycles" -ge 5 ] || fail "only $cycles cycles of i in $dir/monitor_phases.raw"
 
 # The spacing channel averages the rising and falling spacings of i to q and ib to qb.
 truth=$(awk -v a="$(figure spacing_rise_iq_deg "$phases")" -v b="$(figure spacing_fall_iq_deg "$phases")" \
@@ -53,6 +56,7 @@ truth=$(awk -v a="$(figure spacing_rise_iq_deg "$phases")" -v b="$(figure spacin
   'BEGIN { printf "%.4f", (a + b + c + d) / 4 - 90 }')
 
 # code sums: tap 73 + code lies at 73.5 + code units of 180, so a sum s reads 74 + s/2 units
+# (for spacing, the averager's difference from its complement against the tap's from its mirror)
 sum_spacing=$(($(figure code_00 "$log") + $(figure code_01 "$log")))
 sum_duty=$(($(figure code_10 "$log") + $(figure code_11 "$log")))
 reading=$(awk -v s="$sum_spacing" 'BEGIN { printf "%.4f", 90 - (74 + s / 2) }')
@@ -60,10 +64,13 @@ error=$(awk -v r="$reading" -v t="$truth" 'BEGIN { printf "%.4f", r - t }')
 duty_reading=$(awk -v s="$sum_duty" 'BEGIN { printf "%.4f", (74 + s / 2) / 180 * 100 }')
 duty_error=$(awk -v r="$duty_reading" -v t="$(figure duty_i_pct "$phases")" 'BEGIN { printf "%.4f", r - t }')
 
-# each commutator alone, from the mean of its own output
+# each commutator alone and each pair, from the means of their own outputs
 commutator() {
-  awk -v m="$(figure "$1" "$log")" -v v="$vdd" -v t="$truth" 'BEGIN { printf "%.4f", 90 - 180 * m / v - t }'
+  awk -v m="$1" -v v="$vdd" -v t="$truth" 'BEGIN { printf "%.4f", 90 - 180 * m / v - t }'
 }
+pair=$(awk -v a="$(figure mean_ca_v "$log")" -v b="$(figure mean_cb_v "$log")" 'BEGIN { print (a + b) / 2 }')
+pairm=$(awk -v a="$(figure mean_ma_v "$log")" -v b="$(figure mean_mb_v "$log")" 'BEGIN { print (a + b) / 2 }')
+analog=$(awk -v x="$pair" -v y="$pairm" -v v="$vdd" -v t="$truth" 'BEGIN { printf "%.4f", 90 - 90 * (x - y + v) / v - t }')
 
 echo "skew_deg = $skew"
 echo "spacing_deg = $truth"
@@ -73,8 +80,11 @@ echo "read_error_signed_deg = $error"
 echo "code_low = $(figure code_00 "$log")"
 echo "code_high = $(figure code_01 "$log")"
 echo "code_sum = $sum_spacing"
-echo "read_a_error_deg = $(commutator mean_ca_v)"
-echo "read_b_error_deg = $(commutator mean_cb_v)"
+echo "read_a_error_deg = $(commutator "$(figure mean_ca_v "$log")")"
+echo "read_b_error_deg = $(commutator "$(figure mean_cb_v "$log")")"
+echo "read_pair_error_deg = $(commutator "$pair")"
+echo "read_pairm_error_deg = $(commutator "$(awk -v p="$pairm" -v v="$vdd" 'BEGIN { print v - p }')")"
+echo "read_analog_error_deg = $analog"
 echo "duty_i_pct = $(figure duty_i_pct "$phases")"
 echo "duty_mean_pct = $(awk -v m="$(figure mean_i_v "$log")" -v v="$vdd" 'BEGIN { printf "%.4f", 100 * m / v }')"
 echo "duty_reading_pct = $duty_reading"
@@ -83,5 +93,6 @@ echo "duty_read_error_signed_pct = $duty_error"
 echo "duty_code_sum = $sum_duty"
 echo "phase_duty_error_pct = $(figure duty_error_pct "$phases")"
 echo "settle_residual_mv = $(awk -v v="$(figure settle_residual_v "$log")" 'BEGIN { printf "%.3f", v * 1e3 }')"
-echo "decision_margin_v = $margin"
+echo "decision_split_v = $split"
+echo "dac_settle_ns = $settle"
 echo "monitor_power_mw = $(awk -v p="$(figure monitor_power_mw "$log")" 'BEGIN { printf "%.4f", p }')"

@@ -54,7 +54,7 @@ xmon i q ib qb sel0 sel1 sel2 swap cmp_clk dac0 dac1 dac2 dac3 dac4 cmp vddm 0 m
 ccmp cmp 0 5f
 
 * averagers start at their settled values
-.ic v(xmon.avg)={preset_avg} v(xmon.xdummy.davg)={preset_dummy}
+.ic v(xmon.avg)={preset_avg} v(xmon.avgm)={preset_avgm}
 .ic v(xmon.ai)={preset_i} v(xmon.aq)={preset_q} v(xmon.aib)={preset_ib} v(xmon.aqb)={preset_qb}
 
 .options method=trap

@@ -7,19 +7,19 @@ let search_half = search_vdd / 2
 * settling from the skew's own value
 * Each averager settles where its resistors carry no mean current, so its value is the mean of what
 * drives it, taken over whole cycles. One preset from that leaves about 2% of the first guess's error.
-tran 5p 2n
+tran 10p 2n
 meas tran settle_ca avg v(xmon.xspacing.ca) from=0.4n to=2n
 meas tran settle_cb avg v(xmon.xspacing.cb) from=0.4n to=2n
-meas tran settle_da avg v(xmon.xdummy.da) from=0.4n to=2n
-meas tran settle_db avg v(xmon.xdummy.db) from=0.4n to=2n
+meas tran settle_ma avg v(xmon.xspacingm.ca) from=0.4n to=2n
+meas tran settle_mb avg v(xmon.xspacingm.cb) from=0.4n to=2n
 meas tran settle_i avg v(i) from=0.4n to=2n
 meas tran settle_q avg v(q) from=0.4n to=2n
 meas tran settle_ib avg v(ib) from=0.4n to=2n
 meas tran settle_qb avg v(qb) from=0.4n to=2n
 let settle_avg = (settle_ca + settle_cb) / 2
-let settle_dummy = (settle_da + settle_db) / 2
+let settle_avgm = (settle_ma + settle_mb) / 2
 alterparam preset_avg = $&settle_avg
-alterparam preset_dummy = $&settle_dummy
+alterparam preset_avgm = $&settle_avgm
 alterparam preset_i = $&settle_i
 alterparam preset_q = $&settle_q
 alterparam preset_ib = $&settle_ib
@@ -27,18 +27,25 @@ alterparam preset_qb = $&settle_qb
 reset
 
 * phases for the reference reading, and each commutator's own mean
-tran 2p 5.2n
+tran 2p 3.2n
 write monitor_phases.raw v(i) v(q) v(ib) v(qb)
-meas tran phase_ca avg v(xmon.xspacing.ca) from=1.2n to=5.2n
-meas tran phase_cb avg v(xmon.xspacing.cb) from=1.2n to=5.2n
-meas tran phase_avg avg v(xmon.avg) from=1.2n to=5.2n
-meas tran phase_i avg v(i) from=1.2n to=5.2n
-meas tran phase_power avg i(vmon) from=1.2n to=5.2n
+meas tran phase_ca avg v(xmon.xspacing.ca) from=0.8n to=3.2n
+meas tran phase_cb avg v(xmon.xspacing.cb) from=0.8n to=3.2n
+meas tran phase_ma avg v(xmon.xspacingm.ca) from=0.8n to=3.2n
+meas tran phase_mb avg v(xmon.xspacingm.cb) from=0.8n to=3.2n
+meas tran phase_avg avg v(xmon.avg) from=0.8n to=3.2n
+meas tran phase_avgm avg v(xmon.avgm) from=0.8n to=3.2n
+meas tran phase_i avg v(i) from=0.8n to=3.2n
+meas tran phase_power avg i(vmon) from=0.8n to=3.2n
 let drift_avg = phase_avg - (phase_ca + phase_cb) / 2
 let drift_i = v(xmon.ai)[length(time) - 1] - phase_i
 let power = -phase_power * search_vdd * 1e3
 echo figure mean_ca_v = $&phase_ca
 echo figure mean_cb_v = $&phase_cb
+echo figure mean_ma_v = $&phase_ma
+echo figure mean_mb_v = $&phase_mb
+echo figure mean_avg_v = $&phase_avg
+echo figure mean_avgm_v = $&phase_avgm
 echo figure mean_i_v = $&phase_i
 echo figure settle_residual_v = $&drift_avg
 echo figure settle_residual_i_v = $&drift_i
@@ -46,7 +53,8 @@ echo figure monitor_power_mw = $&power
 
 * searches on the spacing channel (sel 0) and the duty of i (sel 1)
 * Every decision starts from the settled averagers with its code in place, since the logic sets
-* the code a whole cycle ahead of cmp_clk. cmp is read 0.8 ns after the clock's rising edge.
+* the code a whole cycle ahead of cmp_clk. cmp is read 0.7 ns after the clock's rising edge, or
+* 2.6 ns after it when the latch has not split by then (the logic reads it a cycle later).
 foreach channel 0 1
   let search_level = $channel * search_vdd
   alter vsel0 dc = $&search_level
@@ -66,10 +74,14 @@ foreach channel 0 1
       alter vdac3 dc = $&search_level
       let search_level = floor(search_trial / 16) * search_vdd
       alter vdac4 dc = $&search_level
-      tran 5p 1.2n
+      tran 10p 0.9n
+      let search_split = abs(v(xmon.xcmp.outp)[length(time) - 1] - v(xmon.xcmp.outn)[length(time) - 1])
+      if search_split lt search_half
+        tran 10p 2.8n
+        let search_split = abs(v(xmon.xcmp.outp)[length(time) - 1] - v(xmon.xcmp.outn)[length(time) - 1])
+      end
+      echo figure decision_split_v = $&search_split
       let search_cmp = v(cmp)[length(time) - 1]
-      let search_margin = abs(search_cmp - search_half)
-      echo figure decision_margin_v = $&search_margin
       let search_high = search_cmp gt search_half
       if search_high ne $swap
         let search_trial = $code + $weight
@@ -79,5 +91,26 @@ foreach channel 0 1
     echo figure code_$channel$swap = $code
   end
 end
+
+* DAC settling from code 31 to 16, the largest move at the start of a search
+* The phases stop after their first edge here, since their edges would set the time step.
+alter @vsrc_i[pulse] = [ 0 $&search_vdd 0 30p 30p 1u 2u ]
+alter @vsrc_ib[pulse] = [ $&search_vdd 0 0 30p 30p 1u 2u ]
+alter @vsrc_q[pulse] = [ 0 $&search_vdd 0 30p 30p 1u 2u ]
+alter @vsrc_qb[pulse] = [ $&search_vdd 0 0 30p 30p 1u 2u ]
+alter vdac4 dc = $&search_vdd
+alter @vdac0[pulse] = [ $&search_vdd 0 0.2n 50p 50p 20n 40n ]
+alter @vdac1[pulse] = [ $&search_vdd 0 0.2n 50p 50p 20n 40n ]
+alter @vdac2[pulse] = [ $&search_vdd 0 0.2n 50p 50p 20n 40n ]
+alter @vdac3[pulse] = [ $&search_vdd 0 0.2n 50p 50p 20n 40n ]
+tran 20p 8n
+meas tran dac_final find v(xmon.tap) at=8n
+meas tran dac_finalm find v(xmon.tapm) at=8n
+let dac_level = dac_final + 1e-3
+let dac_levelm = dac_finalm - 1e-3
+meas tran dac_settle when v(xmon.tap)=$&dac_level fall=last
+meas tran dac_settlem when v(xmon.tapm)=$&dac_levelm rise=last
+let dac_settle_ns = (max(dac_settle, dac_settlem) - 0.2e-9) * 1e9
+echo figure dac_settle_ns = $&dac_settle_ns
 echo figure done = 1
 .endc

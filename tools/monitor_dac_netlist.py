@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Writes analog/monitor_dac.spice: the monitor's 180-unit string and its 32-to-1 tap tree."""
+"""Writes analog/monitor_dac.spice: the monitor's 180-unit string and its two 32-to-1 tap trees."""
 from pathlib import Path
 
 UNITS = 180
 FIRST_TAP = 73  # code 0 reads tap 73, at 73.5 units
+MIRROR_TAP = 106  # and tap 106 on the mirror tree, as far from the top
 BITS = 5
 
 NFET = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
@@ -13,8 +14,8 @@ UNIT = "sky130_fd_pr__res_high_po w=1.41 l=1"
 
 def main():
     lines = [
-        "* monitor_dac: ratiometric 1-degree taps around mid-supply, written by tools/monitor_dac_netlist.py",
-        ".subckt monitor_dac " + " ".join(f"dac{bit}" for bit in range(BITS)) + " tap vdd vss",
+        "* monitor_dac: ratiometric 1-degree tap and its mirror about mid-supply, written by tools/monitor_dac_netlist.py",
+        ".subckt monitor_dac " + " ".join(f"dac{bit}" for bit in range(BITS)) + " tap tapm vdd vss",
         "",
         "* control inverters",
     ]
@@ -36,22 +37,24 @@ def main():
     lines.append(f"XRhigh0 vdd t{UNITS - 1} vss {UNIT}")
     lines.append(f"XRhigh1 vdd t{UNITS - 1} vss {UNIT}")
 
-    # tap tree, LSB first
-    nodes = [f"t{FIRST_TAP + code}" for code in range(2 ** BITS)]
-    for bit in range(BITS):
-        lines += ["", f"* tree level {bit + 1}, dac{bit}"]
-        merged = []
-        for pair in range(len(nodes) // 2):
-            out = "tap" if len(nodes) == 2 else f"l{bit + 1}_{pair}"
-            low, high = nodes[2 * pair], nodes[2 * pair + 1]
-            lines.append(f"XMn{bit}_{pair}a {low} dacb{bit} {out} vss {NFET}")
-            lines.append(f"XMp{bit}_{pair}a {low} dac{bit} {out} vdd {PFET}")
-            lines.append(f"XMn{bit}_{pair}b {high} dac{bit} {out} vss {NFET}")
-            lines.append(f"XMp{bit}_{pair}b {high} dacb{bit} {out} vdd {PFET}")
-            merged.append(out)
-        nodes = merged
+    # tap trees, LSB first
+    # The mirror tree picks tap MIRROR_TAP - code, as far below vdd as the tap lies above vss.
+    for name, first, step, prefix in (("tap", FIRST_TAP, 1, ""), ("tapm", MIRROR_TAP, -1, "m")):
+        nodes = [f"t{first + step * code}" for code in range(2 ** BITS)]
+        for bit in range(BITS):
+            lines += ["", f"* {name} tree level {bit + 1}, dac{bit}"]
+            merged = []
+            for pair in range(len(nodes) // 2):
+                out = name if len(nodes) == 2 else f"{prefix}l{bit + 1}_{pair}"
+                low, high = nodes[2 * pair], nodes[2 * pair + 1]
+                lines.append(f"XM{prefix}n{bit}_{pair}a {low} dacb{bit} {out} vss {NFET}")
+                lines.append(f"XM{prefix}p{bit}_{pair}a {low} dac{bit} {out} vdd {PFET}")
+                lines.append(f"XM{prefix}n{bit}_{pair}b {high} dac{bit} {out} vss {NFET}")
+                lines.append(f"XM{prefix}p{bit}_{pair}b {high} dacb{bit} {out} vdd {PFET}")
+                merged.append(out)
+            nodes = merged
 
-    lines += ["", "Cwtap tap vss 10f  $ wire to the comparator, estimate", ".ends monitor_dac", ""]
+    lines += ["", "Cwtap tap vss 10f  $ wire to the comparator, estimate", "Cwtapm tapm vss 10f", ".ends monitor_dac", ""]
     path = Path(__file__).resolve().parent.parent / "analog" / "monitor_dac.spice"
     path.write_text("\n".join(lines))
 
