@@ -32,14 +32,27 @@ XMp8 sign swapb a2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * preamplifier, two pairs into shared loads
 * It keeps the latch's kickback off the averagers and the DAC taps. Their source resistances differ,
 * so a kick on all four would settle unevenly during the decision.
-XMpa1 pa a1 ps1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 5 mV of offset before the swap
-XMpb1 pb b1 ps1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpa2 pa a2 ps2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpb2 pb b2 ps2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRps1 ps1 vss vss sky130_fd_pr__res_high_po w=0.35 l=14  $ 15 kOhm, 20 uA a pair from a 0.9 V input
-XRps2 ps2 vss vss sky130_fd_pr__res_high_po w=0.35 l=14
+XMpa1 pa a1 d1a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low threshold leaves the tail 0.2 V at the lowest tap
+XMpb1 pb b1 d1b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpa2 pa a2 d2a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpb2 pb b2 d2b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each pair sees up to 0.1 V between its inputs at a balanced decision, since the two spacing
+* averagers need not add up to vdd, so the pairs are degenerated for a linear range near 0.2 V.
+XRd1a d1a ps1 vss sky130_fd_pr__res_high_po w=0.35 l=8  $ 8.7 kOhm, about 4x the pair's own 1/gm
+XRd1b d1b ps1 vss sky130_fd_pr__res_high_po w=0.35 l=8
+XRd2a d2a ps2 vss sky130_fd_pr__res_high_po w=0.35 l=8
+XRd2b d2b ps2 vss sky130_fd_pr__res_high_po w=0.35 l=8
+XMt1 ps1 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ 20 uA, the same for both pairs
+XMt2 ps2 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+
 XRpa vdd pa vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 21 kOhm, 0.1 ns at the latch's input
 XRpb vdd pb vss sky130_fd_pr__res_high_po w=0.35 l=20
+
+* preamplifier bias
+* The two pairs can sit 0.2 V apart in common mode, so their tails are current sources, which keep
+* the pairs' gains equal.
+XRb vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=50  $ 50 kOhm, about 20 uA
+XMb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * StrongARM, inputs crossed since the preamplifier inverts
 XMtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ resolves 10 mV within 0.4 ns at ss and 125 C
