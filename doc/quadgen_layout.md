@@ -36,7 +36,7 @@ Every port is labelled in the top cell. Positions are in um from the filter's ce
 
 `signoff run signoff/quadgen.toml` checks DRC (the kit's KLayout deck and Magic's full rules), LVS against `analog/quadgen.spice` and its children, and the `phases` row on the netlist that Magic extracts with capacitance only. The `phases` bench (`benches/phases.sh`) drives the block alone. Each input is the VCO buffer's own load resistor and capacitor behind a 2.5 GHz sine. An AC run scales that sine until the loaded swing at the filter equals what the quadrature bench sees there (161, 125 and 194 mV at 1.213, 1.022 and 1.410 V for tt, ss and ff). Four `phase_load` lanes and the monitor's loads are placed on the outputs, and `girmeas quad` reads 30 cycles after 12.4 ns.
 
-Runs were made in a clean clone of commit 78885ed (limiter script of e9e59e6).
+The signoff run was made in a clean clone of commit 78885ed (limiter script of e9e59e6). The schematic figure comes from an earlier `signoff sim` with the same schematics.
 
 | Check | Result | Run |
 |---|---|---|
