@@ -9,6 +9,9 @@ corner=${SIGNOFF_CORNER:?}
 ngspice=${NGSPICE:-ngspice}
 scope=${1:-full}
 
+# below the loop bench's lock run, as in benches/lib/common.sh
+[ "${loop_priority:-0}" = 1 ] || renice -n 10 -p $$ > /dev/null
+
 fail() {
   echo "divider.sh: $*" >&2
   exit 1

@@ -10,6 +10,7 @@ fref=156.25e6
 divide=16
 
 bench="model.sh $mode"
+[ "$mode" != loop ] || export loop_priority=1
 source "$(dirname "$0")/lib/common.sh"
 source "$root/benches/lib/blocks.sh"
 

@@ -6,6 +6,11 @@ bin=${GIRQUAD_BIN:-$root/build/bin}
 dir=${SIGNOFF_DIR:?}
 ngspice=${NGSPICE:-ngspice}
 
+# The loop bench's lock run is the longest chain of a whole sign-off run, so every other bench
+# runs at a lower priority and gives way to it. The loop bench exports loop_priority=1 before it
+# starts its block benches.
+[ "${loop_priority:-0}" = 1 ] || renice -n 10 -p $$ > /dev/null
+
 fail() {
   echo "$bench: $*" >&2
   exit 1
