@@ -4,23 +4,23 @@ The loop's gain is the product of a few block figures: the charge that the PFD a
 
 ## How the two benches run
 
-`benches/model.sh` serves two sign-off benches. As `model` it runs the VCO bench in one lane and the pump, PFD, divider and (at tt) noise benches in another, each in its own sub-folder, writes `params.txt` for the model and runs `girmodel`. As `loop` it goes on to the whole transistor deck (`benches/loop_pll.sp`, with a generated `.param` include for each run).
+`benches/model.sh` serves two sign-off benches. As `model` it runs the VCO bench in one lane and the pump, PFD, divider and (at tt) noise benches in another, each in its own sub-folder, writes `params.txt` for the model and runs `girmodel`. As `loop` it goes on to the whole transistor deck (`benches/loop_pll.sp`, with a generated `.param` include for each run). Each block bench runs only the part that the model takes: the pump bench stops after its charge table (`charge`), the PFD bench after the reset pulse (`reset`) and the divider bench after its 2.5 GHz run (`delay`). The model's cold start needs every band, so `model` sweeps all 16. The loop's step needs the searched band alone, so `loop` runs the VCO bench as `lock`: the logic's search at vmid from 28 ns runs, then the five-level sweep of the chosen band and the steps.
 
 | Model parameter | Taken from |
 |---|---|
 | `kvp_hz_per_v`, `kvi_hz_per_v` | VCO bench: a 50 mV vprop step and a 20 mV vint step at the lock point, in one transient with the gates settled |
 | `cprop_f` | pump bench `cprop_filter_f` plus VCO bench `cvprop_varactor_f` |
 | `ci_f` | pump bench `ci_f` plus VCO bench `cvint_varactor_f` |
-| `rp_ohm`, `ip_a`, `ii_a` | pump bench |
+| `rp_ohm`, `ip_a`, `ii_a` | pump bench (Ii is 20 µA since the ff lock was shortened, see the failure notes) |
 | charge against phase error | pump bench `charge.csv` (reference buffer, PFD and both pumps as in the loop) |
-| band curves, band and vint at lock | VCO bench `bands.csv`, `band_chosen`, `vint_lock_v` |
+| band curves, band and vint at lock | VCO bench `bands.csv` (every band for `model`, the searched band for `loop`), `band_chosen`, `vint_lock_v` |
 | `pfd_reset_s`, `div_delay_s` | PFD bench `reset_pulse_ps`, divider bench `div_delay_ps` |
 
 The transistor step starts from a settled VCO. The deck kicks the tank with 100 fC at t = 0 and holds `pump_en` low while the tank, the varactor gates and vprop settle (40 ns). The reference runs from the start, and its delay is chosen so that the edge after the settling time reaches the PFD 250 ps ahead of the divided edge. `pump_en` rises half a reference cycle before that edge. The model starts the same way: pumps enabled at the step, vprop at vref, and the VCO off 2.5 GHz by the error that the transistor deck's settling run measured (`--start-ppm`).
 
 Before the locked run, settling runs of the same deck with the pumps off (53 ns each) refine vint until the settled VCO is within 100 ppm of 2.5 GHz. The first one uses the VCO bench's vint, the second steps along Kvi, and a third takes a secant step. The lock deck loads the tank with the buffer, the quadrature generator and the divider, so the VCO bench's vint lands 0.8% low at tt.
 
-The locked run stops once the model says that the step has settled: `girstep` finds the first 32-cycle window after which the model's error stays within 5 ps peak to peak (half the lock limit), and the run ends one and a half cycles after that window. `hold_pp_ps` is then read over the last 32 cycles of the transistor run.
+The locked run stops once the model says that the step has settled: `girstep` finds the first 32-cycle window after which the model's error stays within 7 ps peak to peak (0.7 of the lock limit), and the run ends one and a half cycles after that window. `hold_pp_ps` is then read over the last 32 cycles of the transistor run.
 
 `step_mismatch_pct` is the largest difference between the two responses, cycle by cycle from the step's reference edge, in percent of the step. It is computed by `girmodel --compare` on the CSV that `girmeas phase` writes from the lock run.
 
