@@ -42,8 +42,8 @@ XRd1a d1a ps1 vss sky130_fd_pr__res_high_po w=0.35 l=8  $ 8.7 kOhm, about 4x the
 XRd1b d1b ps1 vss sky130_fd_pr__res_high_po w=0.35 l=8
 XRd2a d2a ps2 vss sky130_fd_pr__res_high_po w=0.35 l=8
 XRd2b d2b ps2 vss sky130_fd_pr__res_high_po w=0.35 l=8
-XMt1 ps1 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ 20 uA, the same for both pairs
-XMt2 ps2 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMt1 ps1 bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ 20 uA, the same for both pairs
+XMt2 ps2 bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 XRpa vdd pa vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 21 kOhm, 0.1 ns at the latch's input
 XRpb vdd pb vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -51,8 +51,8 @@ XRpb vdd pb vss sky130_fd_pr__res_high_po w=0.35 l=20
 * preamplifier bias
 * The two pairs can sit 0.2 V apart in common mode, so their tails are current sources, which keep
 * the pairs' gains equal.
-XRb vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=50  $ 50 kOhm, about 20 uA
-XMb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XRb vdd bias vss sky130_fd_pr__res_high_po w=0.35 l=50  $ 50 kOhm, about 20 uA
+XMb bias bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * StrongARM, inputs crossed since the preamplifier inverts
 XMtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ resolves 10 mV within 0.4 ns at ss and 125 C
