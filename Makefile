@@ -5,7 +5,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 export GIRQUAD_BIN := $(CURDIR)/$(BUILD)/bin
 
-.PHONY: all tools test signoff lock-tt vco quadrature pump divider pfd model loop gmid logic \
+.PHONY: all tools test signoff lock-tt vco vco_lock quadrature pump divider pfd model loop gmid monitor logic \
         crossings behavioural plots pending clean layout
 
 all: tools
@@ -19,7 +19,7 @@ test: tools
 
 # whole sign-off on every configuration, as CI runs it
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: tools
+signoff: tools layout
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # the transistor loop at typical: signoff sim judges the loop bench's own rows at tt
@@ -29,7 +29,7 @@ lock-tt: tools
 	@echo "Other corners, the block benches, the model bench and the logic are judged by make signoff."
 
 # one bench at one corner, e.g. make vco CORNER=ss
-vco quadrature pump divider pfd model loop gmid: tools
+vco vco_lock quadrature pump divider pfd model loop gmid monitor: tools
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # control logic: Icarus reset test and the cases around the loop model (no corners)
@@ -38,7 +38,7 @@ logic: tools
 
 # shortest block benches at the crossings, outside CI (slow-cold and fast-hot at 1.71 V)
 crossings: tools
-	for bench in divider pfd pump vco; do \
+	for bench in divider pfd pump vco_lock; do \
 	  signoff sim $(CONFIG) $$bench --corner ss --at temp=-40 || exit 1; \
 	  signoff sim $(CONFIG) $$bench --corner ff --at vdd=1.71 --at temp=125 || exit 1; \
 	done
