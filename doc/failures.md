@@ -70,6 +70,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The lock run did not start from a settled VCO. Its `.ic` kick across the tank is solved as an operating point with the coil as a short, which put about 30 mA in the coil at t = 0 and stepped vint by 30 mV and vprop by 134 mV with the pumps detached. The deck now starts the tank with the 100 fC current kick of the VCO bench, holds `pump_en` low for 40 ns while the tank, the varactor gates and vprop settle, and raises it half a reference cycle ahead of the step.
 - The VCO bench's vint put the settled loop deck 0.78% below 2.5 GHz at tt (band 7, vint 0.867 V), because the deck's tank carries the buffer, quadrature generator and divider. One step along Kvi brought it to +612 ppm, and a secant step follows.
 - With the settled start the tt lock ran away (loop bench at tt on the tree of 23:23, pumps of 682b4b4). The error held at 250 ps for 35 ns after `pump_en` rose, as if the pumps were still off, then vprop fell from 0.85 to 0.45 V within 20 ns and vref sagged from 0.862 to 0.787 V, and the error grew by about 50 ps a cycle until the divided clock slipped a cycle at 0.41 us. Two 150 ns runs of the same deck with `pump_en` rising at 5 ns and at 25 ns did the same, each 35 to 40 ns after the rise. With `pump_en` high from the operating point the same deck pulled the same 209 ps error down to 36 ps in 150 ns with vref steady. So the fault is the pumps' start from `pump_en` low (the reference gate shorted and vbp held at vdd while disabled), which a real start-up meets when band search ends. The loop bench keeps the settled start, which shows the fault. The fix belongs in the pumps, which must start from `pump_en` low without pulling vref down, and the pump bench should toggle `pump_en` to show it.
+- CI took 62 minutes on 8 cores (clean-clone run of b7fd659), against the 35 aimed at. The loop and model benches each ran the whole VCO bench (16 bands over 100 ns, 7.5 to 9 CPU-minutes) and the whole pump bench, the crossings ran the whole VCO bench for four figures, and the ff lock ran 0.90 µs against 0.50 µs at tt and ss. At ff the integral zero sits 21% higher (res and cap both low raise Ii by 25% and lower Ci by 9%), so the undershoot recovers faster and a 32-cycle window of it moved by up to 9.9 ps, and the model's 7 ps bound held only from 0.85 µs on. Ii went from 25 to 20 µA (0.59 of the reference mirror), which moves the ff zero from 0.26 to 0.21 MHz, keeps the bandwidth more than 20% above its floor at every corner, and ends the ff lock at 0.52 µs (loop bench at ff, schematic, hold 5.30 ps, model agreement 3.3%). The benches also measure only what their figures need: the loop bench and the crossings search the bands at vmid as the logic does and sweep the searched band alone, the model takes only the pump's charge table, the PFD's reset pulse and the divider's delay, and a mismatch sample of the quadrature bench skips the limiter slope.
 
 ## Control logic
 - The frequency check flagged every locked loop in the logic bench's first run. The window bounds were sign-extended by concatenation, which in Verilog is unsigned, so the signed difference was compared as unsigned. The bounds are now cast with `$signed`.
@@ -141,17 +142,14 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - Not fixed: the extracted limiter has less gain at ss than its schematic. With the schematic filter and tail driving two extracted limiters (development run at ss), the preamplifier output swings 0.19 V peak to peak instead of 0.25 V on the smaller (I) input, and b1 1.12 V instead of 1.59 V. That limiter's two inverter chains then part, and i and ib come out at 50.6% and 48.0% duty, while the Q limiter stays within 0.2% of 50%. The extracted halves match within 0.12 fF on every net, so the split comes from the partly switched chain, not from the drawing. The largest added loads are on and op (13.7 fF, 5.5 fF of it between the preamplifier's interleaved drain and source strips), gp and gn (14.2 fF), b2n and b2p (14.3 fF) and b4n and b4p (18.7 fF). The phases bench on the drawn quadgen gives 0.61, 2.39 and 1.27 deg of spacing error at tt, ss and ff (0.12, 1.46 and 0.13 deg on the schematic) and 0.75, 1.20 and 0.89% of duty error (0.12, 0.99 and 0.51%). The schematic needs these loads and the gain to carry them at ss.
 
 ## Monitor
-- With the planned 1 um nfet and 2 um pfet in every commutator gate, commutator B read about 18 deg above commutator A instead of the opposite error. At B's switching edges a new gate must pull its node up through the pfet against the old gate's nfet, which holds it down until the clock is nearly through, while at A's edges the strong nfet pulls down against the pfet. The two switching delays were about 0.5 and 13 ps, so they did not cancel. With the nfet a third of the pfet's width (0.6 and 2 um) both commutators switched alike and the pair read within 0.4 deg of the waveform at 2.5 deg of skew (development run at tt).
-- With those 0.6 and 2 um gates the spacing channel read -12 deg at -8.4 deg and 10 deg at +8.4 deg, a gain of about 1.3. Each commutator's output is a pair of 100 ps pulses a cycle, and its node (about 20 fF) behind 3 to 5 kOhm never settled within a pulse, so the mean no longer followed the pulse width linearly. Gates three times wider (1.8 and 6 um) bring the node's time constant near 25 ps and the gain to 1.0 within the DAC's step, at the cost of about 20 fF more on each phase than the planned loads.
-- At 1.8 and 6 um the pair still read 0.9 to 1.0 deg high at every skew at tt. A 6.7 um pfet moves A's and B's errors to -11.4 and +11.3 deg at -4.5 deg, which cancel within 0.1 deg.
-- The StrongARM's input pair was first tied straight to the mux and the DAC tap. Its kickback moved both inputs by about 60 mV during a decision, and the two recovered at different rates through the mux (three gates to a 2 pF averager) and the tap tree (five gates and the string), so a 12 mV difference came out the wrong way and every search ended at code 15. A resistively loaded preamplifier (40 uA, gain near 6) now takes the inputs, and the latch kicks only its outputs.
-
-## Quadrature layout
-- The first GDS of the polyphase filter extracted its four resistors as res_generic_po. After a full DRC in the same Magic session, the GDS output left out the resistor implant (86/20), although the output style was still gdsii. Each layout script now writes its GDS before it runs DRC.
-- In the first quad_bias the ib_quad strap on metal2 ran over the diode's source via, and signoff's LVS found ib_quad shorted to vss. The strap now runs beside the drain.
-- With limI flipped left to right, its inp came to the right and the fib and fi wires crossed, which shorted two filter outputs. limI now stands as drawn and limQ is its mirror image about the filter's horizontal axis, so both limiters take inp on the left.
-- The phases bench first read 15 cycles from 6.4 ns and gave 8.18 deg at ss on the extracted netlist, with i at 53.9% duty. The I limiter's self-biased inverters had not settled. A 30 ns run gave 7.0, 2.7, 2.3 and 2.4 deg in successive 6 ns windows, so the bench now reads 30 cycles after 12.4 ns (2.73 deg at ss).
-- With the vtail run at 33 um, 1.5 um under limI's input row, ss read 2.73 deg. At 31.5 um it read 2.42 deg. Mirroring the run past fi and fq as well, so that both wires of each pair see the same 0.12 fF to vtail, left it at 2.42 deg. The cause of the first 0.3 deg was not traced further.
-- Most of what the layout adds at ss comes from the limiters. With the extracted filter and the limiters' schematic, ss gives 1.46 deg, the same as the whole schematic, while the whole extraction gives 2.39 deg (signoff run of the quadgen configuration, capacitance only). The remaining margin to 3 deg at ss therefore depends on the limiter's wiring.
-- To see which wiring costs the spacing at ss, groups of wiring capacitors were deleted from the extracted netlist one at a time and the phases deck rerun (ss, 30 cycles after 12.4 ns). The whole extraction gave 2.39 deg, without the limiters' wiring 1.28, without the preamplifier's nodes 1.70, without the steering stages' nodes 0.85 (drains only 1.40, gates only 1.29, s2 and s3 alone 1.18) and without the inverters' nodes 2.41. The steering stages' 9 to 12 fF of wiring a node slow them enough at ss that their delay follows the 2.7 dB between the I and Q inputs.
-- A full common centroid would split each filter resistor into two series halves, but every half brings its own pair of heads, which by the kit's model gives about 1047 Ohm against 975 Ohm. The arms stay single devices, and each mirrored pair (Ri and Rib, Rq and Rqb, and the same for the capacitors) shares the array's centroid, with a dummy at each end.
+- With the planned 1 um nfet and 2 um pfet in every commutator gate, commutator B read about 18 deg above commutator A instead of the opposite error. At B's switching edges a new gate pulls its node up through the pfet against the old gate's nfet, while at A's the strong nfet pulls down against the pfet, so the two switching delays (about 0.5 and 13 ps) did not cancel. Balancing nfet and pfet (0.6 and 2 um) fixed that at tt, but the pair then read -12 deg at -8.4 deg and 10 deg at +8.4 deg. Each commutator's node carries 100 ps pulses and did not settle within one, so its mean stopped following the pulse width. Gates of 1.8 and 6 um, then 6.7 um, brought the tt readings within 0.2 deg (development runs).
+- Those tt readings were partly luck. The bench's drivers leave I and Ib both high for 51 to 52% of the cycle, and a single commutator pair reads 3.6 deg low for every percent that a complementary pair overlaps. With the source duty trimmed for 50% at the phases, the pair read +1.3 deg at tt, -3.3 deg at ss and +2.6 deg at ff at zero skew, and no gate ratio could serve all three, since A's and B's switching delays follow the nfet to pfet strength, which moves with corner and temperature.
+- The planned clocked dummies are a commutator pair with q and qb exchanged, which reads the complement. Comparing the difference of the two averagers with the difference of a tap and its mirror removes both the leftover switching delay and any duty error that a complementary pair shares. At zero skew the difference read within 0.1 deg at tt, ss and ff where each pair alone was up to 6 deg off. The comparator gained a second input pair and the DAC a mirror tree.
+- At ss the difference still had a gain near 1.37 (-3.2 deg at -8.9 deg), from the same slow commutator nodes, now fed by phases with 80 to 100 ps edges. Wider gates did not help (-2.5 deg at twice the width), since their own capacitance grows with them. A three-stage buffer on each phase, 0.6 and 2.25 um gates and a separate 8 um head on each averaging resistor bring it to about -1.1 deg at -8 deg (development runs at ss). Two-stage buffers read -5.2 deg, and no buffers with these small gates -4.5 deg. The buffers cost about 3.5 mW against the 0.5 mW planned for the whole monitor.
+- The StrongARM's input pair was first tied straight to the mux and the DAC tap. Its kickback moved both inputs by about 60 mV during a decision, and the two recovered at different rates through the mux (three gates to a 2 pF averager) and the tap tree (five gates and the string), so a 12 mV difference came out the wrong way and every search ended at code 15. A resistively loaded preamplifier now takes the inputs, and the latch kicks only its outputs.
+- At ss and 125 C the first StrongARM (2 um pair, 4 um tail) took about 0.6 ns to split behind the preamplifier, so the bench's first decision windows read the SR latch's previous state. A 4 um pair and an 8 um tail resolve within about 0.5 ns, and the bench now checks that the latch has split before it reads `cmp`.
+- The comparator's two input pairs first had resistor tails. At ss each spacing pair alone is about 10 deg off in opposite directions, so X and Y do not add up to vdd, and at a balanced decision each input pair sees about 90 mV while their common modes lie 0.15 V apart. The pairs' gains then differed and the reading ran up to 5 deg past a difference that was within 1.1 deg (ss, +8 deg). Current-source tails alone let both pairs saturate, and every search ended near mid-scale. Low-threshold pairs degenerated by 8.7 kOhm, on 20 uA current-source tails, read within 1.0 and 1.5 deg at -8 and +8 deg at ss.
+- The preamplifier's bias node was first named like the SR latch's stack node, so the tails' gate sat on the latch. Depending on the latch's state the bias fell to 40 mV, the preamplifier went dark and the search followed the StrongARM's own offset (codes 25 and 15 for a true 17 at ss, -1 deg). The bias node has its own name now.
+- With the bias fixed, the ss readings still ran about 0.8 deg high at every skew (2.0 deg at +8 deg). A gain difference between the two input pairs multiplies the 90 mV that each pair sees at balance, and the swap did not remove it, since each pair kept its inputs. The swap now also trades the pairs' inputs, so that difference enters the two codes with opposite signs.
+- Not fixed: monitor_accuracy at ss, +8 deg, reads 2.0 deg off (1.5 deg at +2.5 and +6 deg, at most 0.5 deg at tt and ff). About 1.1 deg of it is the commutators' gain at ss and about half a step sits in the comparator path with the same sign in both codes. Attempts recorded above: balanced gates, wider gates, the complementary pair read differentially, buffered phases, degenerated input pairs with current-source tails, and swapping the pairs' inputs.
+- Not fixed: monitor_mismatch, with 2 of 8 samples outside 1.5 deg at -8 deg and 3 at +8 deg (worst 2.32 deg, tt). The spread is already in X - Y before the comparator (about 0.65 deg rms), from the buffers' and commutator gates' small devices. Larger devices there were not tried.
