@@ -2,8 +2,8 @@
 .subckt monitor_spacing i q ib qb avg vdd vss
 
 * commutator A: q while i is high, qb while ib is high
-* Its output falls at the switching edges, where commutator B's rises, so equal resistors into one
-* node cancel the switches' delay.
+* Its output falls at the switching edges, where commutator B's rises, so through equal resistors
+* into one node their switching delays enter with opposite signs.
 XMna1 q i ca vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ small, since the gates' own capacitance sets the node's speed
 XMpa1 q ib ca vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.653 as=0.653 pd=5.08 ps=5.08  $ as strong as the nfet
 XMna2 qb ib ca vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
