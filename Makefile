@@ -18,9 +18,15 @@ test: tools
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
 
 # whole sign-off on every configuration, as CI runs it
+# The configurations run side by side, each into its own log, which is printed once it ends.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: tools layout
-	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+	@runs=""; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  signoff run $$config -j $(JOBS) > $(BUILD)/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	status=0; for run in $$runs; do \
+	  wait $${run%%:*} || status=1; echo "== signoff run signoff/$${run#*:}.toml"; cat $(BUILD)/signoff-$${run#*:}.log; \
+	done; exit $$status
 
 # the transistor loop at typical: signoff sim judges the loop bench's own rows at tt
 lock-tt: tools

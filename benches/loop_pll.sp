@@ -29,7 +29,7 @@ xload_i i vdd_lanes 0 phase_load
 xload_q q vdd_lanes 0 phase_load
 xload_ib ib vdd_lanes 0 phase_load
 xload_qb qb vdd_lanes 0 phase_load
-xmonitor i q ib qb vdd 0 monitor_load
+xmonitor i q ib qb vdd 0 monitor_held
 
 * start-up kick: 100 fC across the tank in the first 90 ps
 * A .ic across the tank is not used, because its operating point puts about 30 mA in the coil,

@@ -25,7 +25,8 @@ esac
   echo ".include $SIGNOFF_NETLIST"
   echo ".include $root/analog/bias.spice"
   echo ".include $root/benches/phase_load.spice"
-  echo ".include $root/benches/monitor_load.spice"
+  for part in buffer spacing average mux comparator; do echo ".include $root/analog/monitor_$part.spice"; done
+  echo ".include $root/benches/monitor_held.spice"
   echo ".param common_mode=$level loaded_swing=$swing swing=$swing freq=2.5e9"
   echo ".include $root/benches/phases.sp"
   echo ".end"

@@ -26,7 +26,7 @@ xlane_ib ib vddl 0 phase_load
 xlane_qb qb vddl 0 phase_load
 
 * monitor
-xmonitor i q ib qb vddl 0 monitor_load
+xmonitor i q ib qb vddl 0 monitor_held
 
 .save v(bufp) v(bufn) v(i) v(q) v(ib) v(qb) v(target)
 
