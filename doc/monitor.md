@@ -70,17 +70,9 @@ The monitor draws about 3.6 mW at tt, almost all of it in the four buffers, whic
 
 ## Loads on the phases
 
-Every phase sees one buffer input (1 um nfet and 2.5 um pfet, about 6 fF) and one 100 kOhm resistor, on both edges alike. The planned load in `benches/monitor_load.spice` put four transmission gates' gates and channels on each phase instead, so the real monitor is lighter, by roughly 10 fF a phase, and the same on all four.
+Every phase sees one buffer input (1 um nfet and 2.5 um pfet, about 6 fF) and one 100 kOhm resistor, on both edges alike. The loads first planned for the monitor put four transmission gates' gates and channels on each phase instead, so the real monitor is lighter, by roughly 10 fF a phase, and the same on all four.
 
-To place the monitor with its controls idle, for instance in the quadrature bench or the loop deck, tie every control to vss and leave `cmp` on a small load:
-
-```
-.include $root/analog/monitor.spice
-xmonitor i q ib qb 0 0 0 0 0 0 0 0 0 0 mon_cmp vddl 0 monitor
-cmon mon_cmp 0 5f
-```
-
-The bench's `cell` list must then also name the six monitor cells. With `cmp_clk` low the StrongARM stays precharged. The buffers still switch and draw their 3.5 mW from the monitor's supply (here `vddl`).
+The quadrature bench, the loop deck and the `phases` bench of `quadgen.toml` carry the monitor in lock through `benches/monitor_held.spice`: every control held low through 1 kOhm and `cmp` on 5 fF. It leaves out the DAC, whose 183 resistors and 258 transistors are static with `cmp_clk` low and reach no phase, because they doubled the loop deck's run time. Two dividers hold the taps at mid-supply instead. With `cmp_clk` low the StrongARM stays precharged. The buffers still switch and draw their 3.5 mW, which the loop's power figure includes.
 
 ## Monitor bench
 
