@@ -88,7 +88,7 @@ The first loop on transistors was reviewed by reading every netlist and bench an
      - The monitor's commutators load I and Ib with gates and Q and Qb with channels, so the monitor skews the phases that it measures.
      - blocks iq_spacing and monitor_accuracy once the monitor is built
      - Every phase carries the same monitor load, dummies included.
-     - Each phase drives one monitor buffer's gate and one duty averager, the same on every phase. The ``quadrature`` bench, the loop deck and the ``phases`` bench of ``quadgen.toml`` carry the monitor itself (``benches/monitor_held.spice``, without its static DAC).
+     - Each phase drives one monitor buffer's gate and one duty averager, the same on every phase. The loop deck and the ``phases`` bench of ``quadgen.toml`` carry the monitor itself (``benches/monitor_held.spice``, without its static DAC). The ``quadrature`` bench still carries the first planned loads, because with the monitor its operating point fails at ff and -40 C. Open for the quadrature bench.
    * - R14
      - The PFD bench loaded each output with an ideal 15 fF and judged the mean of the up and down pulses.
      - degrades margin (dead zone hidden)
@@ -113,7 +113,7 @@ The first loop on transistors was reviewed by reading every netlist and bench an
      - A transmission gate loads its phase only while its clock is high, so rising and falling spacings part by about 0.06 ps per fF of node capacitance and the monitor's average hides it.
      - blocks iq_spacing margin
      - Four clocked dummy gates onto nodes equal to the real ones.
-     - The monitor buffers every phase, so the transmission gates switch the buffers' outputs and each phase sees one inverter gate on both edges. The second spacing averager, with Q and Qb exchanged, is the set of clocked dummies. ``quadrature`` bench prints ``spacing_rise_error_deg`` and ``spacing_fall_error_deg`` apart with the monitor on the phases.
+     - The monitor buffers every phase, so the transmission gates switch the buffers' outputs and each phase sees one inverter gate on both edges. The second spacing averager, with Q and Qb exchanged, is the set of clocked dummies. ``quadrature`` bench prints ``spacing_rise_error_deg`` and ``spacing_fall_error_deg`` apart, still with the planned loads (four transmission gates and their clocked dummies on each phase).
    * - R19
      - The integral varactor gates recovered through 40 kΩ plus the shared 13.6 kΩ divider, putting a pole-zero pair near 0.5 MHz.
      - blocks bandwidth, peaking, model_agreement margin

@@ -71,7 +71,8 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The VCO bench's vint put the settled loop deck 0.78% below 2.5 GHz at tt (band 7, vint 0.867 V), because the deck's tank carries the buffer, quadrature generator and divider. One step along Kvi brought it to +612 ppm, and a secant step follows.
 - With the settled start the tt lock ran away (loop bench at tt on the tree of 23:23, pumps of 682b4b4). The error held at 250 ps for 35 ns after `pump_en` rose, as if the pumps were still off, then vprop fell from 0.85 to 0.45 V within 20 ns and vref sagged from 0.862 to 0.787 V, and the error grew by about 50 ps a cycle until the divided clock slipped a cycle at 0.41 us. Two 150 ns runs of the same deck with `pump_en` rising at 5 ns and at 25 ns did the same, each 35 to 40 ns after the rise. With `pump_en` high from the operating point the same deck pulled the same 209 ps error down to 36 ps in 150 ns with vref steady. So the fault is the pumps' start from `pump_en` low (the reference gate shorted and vbp held at vdd while disabled), which a real start-up meets when band search ends. The loop bench keeps the settled start, which shows the fault. The fix belongs in the pumps, which must start from `pump_en` low without pulling vref down, and the pump bench should toggle `pump_en` to show it.
 - CI took 62 minutes on 8 cores (clean-clone run of b7fd659), against the 35 aimed at. The loop and model benches each ran the whole VCO bench (16 bands over 100 ns, 7.5 to 9 CPU-minutes) and the whole pump bench, the crossings ran the whole VCO bench for four figures, and the ff lock ran 0.90 µs against 0.50 µs at tt and ss. At ff the integral zero sits 21% higher (res and cap both low raise Ii by 25% and lower Ci by 9%), so the undershoot recovers faster and a 32-cycle window of it moved by up to 9.9 ps, and the model's 7 ps bound held only from 0.85 µs on. Ii went from 25 to 20 µA (0.59 of the reference mirror), which moves the ff zero from 0.26 to 0.21 MHz, keeps the bandwidth more than 20% above its floor at every corner, and ends the ff lock at 0.52 µs (loop bench at ff, schematic, hold 5.30 ps, model agreement 3.3%). The benches also measure only what their figures need: the loop bench and the crossings search the bands at vmid as the logic does and sweep the searched band alone, the model takes only the pump's charge table, the PFD's reset pulse and the divider's delay, and a mismatch sample of the quadrature bench skips the limiter slope.
-- With the monitor itself in the loop deck, a 60 ns piece of the tt lock run took 196 s of CPU against 88 s with the planned loads. Most of the difference (89 s) was the DAC's string and tap trees (183 resistors and 258 transistors), which are static in lock and reach no phase. The loop deck, the quadrature bench and the `phases` bench now carry the monitor without its DAC (`benches/monitor_held.spice`), with the taps held at mid-supply by two dividers, and the monitor bench keeps the whole monitor.
+- With the monitor itself in the loop deck, a 60 ns piece of the tt lock run took 196 s of CPU against 88 s with the planned loads. Most of the difference (89 s) was the DAC's string and tap trees (183 resistors and 258 transistors), which are static in lock and reach no phase. The loop deck and the `phases` bench now carry the monitor without its DAC (`benches/monitor_held.spice`), with the taps held at mid-supply by two dividers, and the monitor bench keeps the whole monitor.
+- With that monitor on the phases, the quadrature bench's operating point failed at ff and -40 C (band 10, two bank switches on): gmin and source stepping both failed and ngspice's transient operating point had not finished when the bench's 30 minutes ran out (clean-clone CI run of 91f27b9). The same deck passed at tt and ss and on all 25 ss samples, and the loop deck and the `phases` bench passed at ff. The limiter outputs sit at their inverters' trip points in the operating point, and the monitor's three-stage buffers add another high-gain chain on each phase. The quadrature bench keeps the monitor's first planned loads (`benches/monitor_load.spice`) until its operating point is given a start that converges at ff.
 
 ## Control logic
 - The frequency check flagged every locked loop in the logic bench's first run. The window bounds were sign-extended by concatenation, which in Verilog is unsigned, so the signed difference was compared as unsigned. The bounds are now cast with `$signed`.

@@ -72,7 +72,7 @@ The monitor draws about 3.6 mW at tt, almost all of it in the four buffers, whic
 
 Every phase sees one buffer input (1 um nfet and 2.5 um pfet, about 6 fF) and one 100 kOhm resistor, on both edges alike. The loads first planned for the monitor put four transmission gates' gates and channels on each phase instead, so the real monitor is lighter, by roughly 10 fF a phase, and the same on all four.
 
-The quadrature bench, the loop deck and the `phases` bench of `quadgen.toml` carry the monitor in lock through `benches/monitor_held.spice`: every control held low through 1 kOhm and `cmp` on 5 fF. It leaves out the DAC, whose 183 resistors and 258 transistors are static with `cmp_clk` low and reach no phase, because they doubled the loop deck's run time. Two dividers hold the taps at mid-supply instead. With `cmp_clk` low the StrongARM stays precharged. The buffers still switch and draw their 3.5 mW, which the loop's power figure includes.
+The loop deck and the `phases` bench of `quadgen.toml` carry the monitor in lock through `benches/monitor_held.spice`: every control held low through 1 kOhm and `cmp` on 5 fF. It leaves out the DAC, whose 183 resistors and 258 transistors are static with `cmp_clk` low and reach no phase, because they doubled the loop deck's run time. Two dividers hold the taps at mid-supply instead. With `cmp_clk` low the StrongARM stays precharged. The buffers still switch and draw their 3.5 mW, which the loop's power figure includes. The quadrature bench still carries the first planned loads, because with the monitor itself its operating point fails at ff and -40 C (see the failure notes).
 
 ## Monitor bench
 

@@ -34,17 +34,17 @@ Every port is labelled in the top cell. Positions are in um from the filter's ce
 
 ## Sign-off
 
-`signoff run signoff/quadgen.toml` checks DRC (the kit's KLayout deck and Magic's full rules), LVS against `analog/quadgen.spice` and its children, and the `phases` row on the netlist that Magic extracts with capacitance only. The `phases` bench (`benches/phases.sh`) drives the block alone. Each input is the VCO buffer's own load resistor and capacitor behind a 2.5 GHz sine. An AC run scales that sine until the loaded swing at the filter equals what the quadrature bench sees there (161, 125 and 194 mV at 1.213, 1.022 and 1.410 V for tt, ss and ff). Four `phase_load` lanes and the monitor's loads are placed on the outputs, and `girmeas quad` reads 30 cycles after 12.4 ns.
+`signoff run signoff/quadgen.toml` checks DRC (the kit's KLayout deck and Magic's full rules), LVS against `analog/quadgen.spice` and its children, and the `phases` row on the netlist that Magic extracts with capacitance only. The `phases` bench (`benches/phases.sh`) drives the block alone. Each input is the VCO buffer's own load resistor and capacitor behind a 2.5 GHz sine. An AC run scales that sine until the loaded swing at the filter equals what the quadrature bench sees there (161, 125 and 194 mV at 1.213, 1.022 and 1.410 V for tt, ss and ff). Four `phase_load` lanes and the monitor are placed on the outputs, and `girmeas quad` reads 30 cycles after 12.4 ns.
 
-The signoff run was made in a clean clone of commit 78885ed (limiter script of e9e59e6). The schematic figure comes from an earlier `signoff sim` with the same schematics.
+The figures come from `make signoff` in a clean clone of commit 91f27b9 with CI's settings (`bash .ci/run`), where the outputs carry the monitor itself (`benches/monitor_held.spice`). The schematic figure comes from an earlier `signoff sim` of `phases` with `--schematic`, with the monitor's first planned loads.
 
 | Check | Result | Run |
 |---|---|---|
 | DRC | no violation | signoff run, quadgen configuration |
 | LVS | 169 devices and 9 ports match | same |
-| Wiring | 1436 fF | same |
-| spacing_error_deg, extracted | 0.61 at tt, 2.39 at ss, 1.27 at ff (limit 3) | same |
+| spacing_error_deg, extracted | 0.43 at tt, 2.50 at ss, 1.08 at ff (limit 3) | same |
 | spacing_error_deg, schematic | 1.46 at ss | signoff sim of phases with --schematic |
-| Layout fault (fi routed round limI) | caught, 4.96 at ss | same |
+| Layout fault (fi routed round limI) | caught | same |
+| Wiring | 1436 fF | signoff run in a clean clone of 78885ed |
 
 The extracted filter alone changes the ss figure by less than 0.01 deg, so nearly all of the step from 1.46 to 2.39 deg comes from the limiters' wiring.
