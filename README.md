@@ -1,6 +1,6 @@
 # girquad
 
-girquad is a 2.5 GHz four-phase receive clock PLL for a SerDes macro on SKY130, at 1.8 V ±5% from -40 to 125 °C. One PLL serves four lanes whose phase interpolators need accurate quadrature. An integer-N loop (N = 16) locks a current-reuse LC VCO to a 156.25 MHz reference. The VCO is tapped through a capacitive divider into a linear buffer that drives a single-stage RC-CR polyphase filter, and limiters (a preamplifier, four current-steering stages and self-biased inverters) square its four outputs (I, Q, Ib, Qb) up for the lanes. The loop is dual-path: a 250 µA proportional pump into a 20 kΩ Rp, and a 25 µA integral pump onto a 15 pF MIM capacitor, each with its own varactor port. A small controller (`ctrl`, SystemVerilog at 78.125 MHz) runs start-up, band search and lock detection, and an event-driven C++ model with the Verilated `ctrl` inside describes the loop at each corner from that corner's block benches.
+girquad is a 2.5 GHz four-phase receive clock PLL for a SerDes macro on SKY130, at 1.8 V ±5% from -40 to 125 °C. One PLL serves four lanes whose phase interpolators need accurate quadrature. An integer-N loop (N = 16) locks a current-reuse LC VCO to a 156.25 MHz reference. The VCO is tapped through a capacitive divider into a linear buffer that drives a single-stage RC-CR polyphase filter, and limiters (a preamplifier, four current-steering stages and self-biased inverters) square its four outputs (I, Q, Ib, Qb) up for the lanes. The loop is dual-path: a 250 µA proportional pump into a 20 kΩ Rp, and a 20 µA integral pump onto a 15 pF MIM capacitor, each with its own varactor port. A monitor reads the quadrature spacing and the four duty cycles against a ratiometric DAC. A small controller (`ctrl`, SystemVerilog at 78.125 MHz) runs start-up, band search, lock detection and the monitor's conversions, and an event-driven C++ model with the Verilated `ctrl` inside describes the loop at each corner from that corner's block benches.
 
 ```
  ref 156.25M ──► refbuf ──► PFD ─┬─ up/dn ─► prop pump ─► vprop (Rp to vref)    
@@ -18,33 +18,37 @@ girquad is a 2.5 GHz four-phase receive clock PLL for a SerDes macro on SKY130, 
                                  (each phase: 4 x 15 fF interpolator inputs + 150 fF wire)
 ```
 
-The quadrature and duty monitor is not built yet, and the benches carry its planned loads (see Status).
+The quadrature generator (`quadgen`: the polyphase filter, its tail reference and both limiters) is drawn in Magic and signed off alone on its extracted netlist, and the rest of the PLL is still simulated as schematics (see Status).
+
+![quadgen layout](doc/quadgen_layout.png)
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit b7fd659 with CI's settings (`signoff run signoff/girquad.toml`, 8 jobs). Later commits moved the benches' shared header into `benches/lib/common.sh`, lengthened the block benches' time-outs and changed documents. After them the vco, pump, pfd, quadrature and model benches were rerun at tt with `signoff sim` and gave the same figures, and the logic bench gave the same 17 passing cases. Model rows come from the C++ model with that run's block benches at the same corner, the others from the schematic (nothing is drawn yet).
+Unless a row says otherwise, every figure below comes from one run of `bash .ci/run` in a clean clone of commit 91f27b9 with CI's settings (`make signoff`, 8 jobs). In that commit the quadrature bench carried the monitor itself, and its operating point failed at ff (see Status). The next commit, 7100ea2, put the monitor's planned loads back on the quadrature bench and changed nothing else that CI runs, so the quadrature rows are those of the clean-clone run of commit 65ffb0d (the same quadrature bench and circuits) and of `signoff sim` runs of the quadrature bench at tt, ss and ff on 7100ea2, which gave the same nominal figures. Model rows come from the C++ model with that run's block benches at the same corner, `spacing` from the extracted layout of `quadgen`, and the others from the schematic.
 
 | Row | Limit | tt | ss | ff | Bench, source | Status |
 |---|---|---|---|---|---|---|
-| band_low (GHz) | at most 2.45 | 2.188 | 2.105 | 2.267 | vco, schematic | met |
-| band_high (GHz) | at least 2.55 | 2.865 | 2.761 | 2.959 | vco, schematic | met |
-| band_overlap (%) | at least 25 | 91.0 | 88.9 | 92.2 | vco, schematic | met |
-| tune_down (%), searched band | at least 1 | 5.89 (band 7) | 5.73 (band 4) | 5.47 (band 10) | vco, schematic | met |
-| tune_up (%), searched band | at least 1 | 4.76 | 4.46 | 5.35 | vco, schematic | met |
-| iq_spacing (deg), worst of 25 samples | at most 3 at ss | | 3.62 | | quadrature, schematic | unmet |
-| duty (%), worst of 25 samples | at most 2 at ss | | 1.30 | | quadrature, schematic | met |
-| bandwidth (MHz) | 2 to 4 | 2.50 | 2.53 | 2.49 | model | met |
-| peaking (dB) | at most 2 | 0.83 | 0.68 | 0.99 | model | met |
-| jitter (ps rms, 10 kHz to 40 MHz) | at most 1.5 at tt (stretch 1.2) | 0.91 | | | model, estimate | met |
+| band_low (GHz) | at most 2.45 | 2.186 | 2.104 | 2.266 | vco, schematic | met |
+| band_high (GHz) | at least 2.55 | 2.871 | 2.767 | 2.966 | vco, schematic | met |
+| band_overlap (%) | at least 25 | 91.2 | 89.2 | 92.4 | vco, schematic | met |
+| tune_down (%), searched band | at least 1 | 5.95 (band 7) | 5.82 (band 4) | 5.52 (band 10) | vco, schematic | met |
+| tune_up (%), searched band | at least 1 | 4.96 | 4.66 | 5.55 | vco, schematic | met |
+| iq_spacing (deg), worst of 25 samples | at most 3 at ss | | 3.62 | | quadrature, schematic (65ffb0d) | unmet |
+| duty (%), worst of 25 samples | at most 2 at ss | | 1.30 | | quadrature, schematic (65ffb0d) | met |
+| spacing (deg), quadgen alone | at most 3 | 0.43 | 2.50 | 1.08 | phases in `quadgen.toml`, extracted | met |
+| monitor_accuracy (deg), skews -8 to +8 | within 1.5 | 0.50 | 2.00 (at +8) | 0.50 | monitor, schematic | unmet at ss |
+| monitor_mismatch (deg), 8 samples at -8 and +8 | within 1.5 | 2.32 | | | monitor, schematic | unmet |
+| bandwidth (MHz) | 2 to 4 | 2.43 | 2.48 | 2.43 | model | met |
+| peaking (dB) | at most 2 | 0.69 | 0.56 | 0.84 | model | met |
+| jitter (ps rms, 10 kHz to 40 MHz) | at most 1.5 at tt (stretch 1.2) | 0.98 | | | model, estimate | met |
 | cold_start (µs) | at most 15 | 10.1 | 10.1 | 10.1 | model with the RTL | met |
-| lock_tt, lock (ps peak to peak, last 32 cycles) | at most 10 | 6.04 | 6.81 | 4.28 | loop, schematic | met |
-| lock_step (ps) | at least 200 | 250.1 | 250.0 | 250.1 | loop, schematic | met |
-| model_agreement (%) | at most 20 | 9.3 | 10.8 | 3.6 | loop, model against schematic | met |
-| power (mW) in lock | at most 48 at tt | 39.9 | | | loop, schematic | met |
+| lock_tt, lock (ps peak to peak, last 32 cycles) | at most 10 | 5.89 | 6.21 | 5.23 | loop, schematic | met |
+| lock_step (ps) | at least 200 | 250.1 | 250.0 | 250.0 | loop, schematic | met |
+| model_agreement (%) | at most 20 | 10.0 | 10.3 | 3.3 | loop, model against schematic | met |
+| power (mW) in lock | at most 48 at tt | 43.5 | | | loop, schematic | met |
 | logic_failures, logic_cases | 0, at least 6 | 0 of 17 | | | logic, RTL in the model | met |
 | reset_unknown | 0 | 0 | | | logic, Icarus | met |
 | ref_spur (dBc, stretch) | at most -45 | -88.9 | -86.3 | -87.2 | pump, schematic | met |
-| monitor_accuracy, monitor_mismatch | within 1.5 deg | | | | monitor | not built |
 | slack_slow, slack_fast, route_violations, flow_derate, logic_period | | | | | flow | not built |
 
 The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from 24 charge kicks and `.noise` at 16 bias points of the cycle, each source through its own transfer function), with the reference's own noise excluded; `doc/jitter.md` gives it by source. The cold start is the worst of 8 seeds with ±1 count of synchroniser jitter at every window boundary.
@@ -53,31 +57,31 @@ Project rows beside the locked ones:
 
 | Row | Limit | tt | ss | ff | Crossings | Status |
 |---|---|---|---|---|---|---|
-| vco_kvp, _cold, _hot (MHz/V, step in one transient) | 34 to 46 | 39.7 | 41.5 | 37.8 | 42.4 slow-cold, 38.8 fast-hot | met |
+| vco_kvp, _cold, _hot (MHz/V, step in one transient) | 34 to 46 | 39.7 | 41.6 | 37.8 | 42.4 slow-cold, 38.9 fast-hot | met |
 | vco_kvi (MHz/V, step at the lock point) | at least 150 | 188 | 196 | 165 | | met |
 | vco_swing_cold (V) | at least 0.8 at slow-cold | | | | 1.03 | met |
 | vco_tail_hot (V, lowest Vds less Vdsat in the cycle) | at least 0 at fast-hot 1.71 V | | | | 0.091 | met |
 | pump_prop_gain (charge per ps of error over Ip) | 0.95 to 1.05 | 0.901 | 0.917 | 0.892 | | unmet |
-| pump_int_gain | 0.95 to 1.05 | 1.057 | 1.067 | 1.041 | | unmet at tt, ss |
-| pump_prop_offset, pump_int_offset (ps) | within ±5 | -1.3, -3.3 | 2.8, 4.1 | -1.3, -0.7 | | met |
+| pump_int_gain | 0.95 to 1.05 | 1.062 | 1.071 | 1.039 | | unmet at tt, ss |
+| pump_prop_offset, pump_int_offset (ps) | within ±5 | -1.3, -3.3 | 2.8, 3.1 | -1.3, 0.0 | | met |
 | pump_prop_off, pump_int_off (fC a cycle, pump_en low) | within ±0.32, ±0.1 | 0.000 | 0.000 | 0.001 | | met |
 | pump_ripple_pole (MHz) | at least 10 | 13.6 | 11.3 | 16.3 | | met |
 | pfd_reset (ps, shorter pulse under both pumps) | at least 100 | 238 | 332 | 177 | | met |
 | divider_ratio (MHz) | 156.2 to 156.3 | 156.25 | 156.25 | 156.25 | | met |
 | divider_dummy_skew (deg) | at most 0.2 | 0.153 | 0.173 | 0.133 | | met |
-| buffer_h3 (%) | at most 1 | 1.31 | 1.15 | 1.64 | | unmet |
-| filter_spacing (deg) | at most 1 | 1.96 | 1.86 | 2.41 | | unmet |
-| iq_spacing_nominal (deg) | at most 3 at tt, ff | 1.01 | | 1.46 | | met |
-| duty_nominal (%) | at most 2 at tt, ff | 0.17 | | 0.51 | | met |
-| limiter_slope (deg/dB) | at most 0.25 | 0.12 | 0.34 | 0.02 | | unmet at ss |
-| iq_skew_random (deg rms over 25 ss samples) | at most 0.5 | | 0.87 | | | unmet |
-| quad_power (mW) | at most 30 at tt | 29.3 | | | | met |
+| buffer_h3 (%), quadrature bench on 7100ea2 | at most 1 | 1.31 | 1.15 | 1.64 | | unmet |
+| filter_spacing (deg), same | at most 1 | 1.96 | 1.86 | 2.41 | | unmet |
+| iq_spacing_nominal (deg), same | at most 3 at tt, ff | 1.01 | | 1.46 | | met |
+| duty_nominal (%), same | at most 2 at tt, ff | 0.17 | | 0.51 | | met |
+| limiter_slope (deg/dB), same | at most 0.25 | 0.12 | 0.34 | 0.02 | | unmet at ss |
+| iq_skew_random (deg rms over 25 ss samples), 65ffb0d | at most 0.5 | | 0.87 | | | unmet |
+| quad_power (mW), same as the nominal rows | at most 30 at tt | 29.3 | | | | met |
 
-Ip·Rp is 5.00, 4.75 and 5.24 V at tt, ss and ff, the V/R reference making it follow vdd. The whole PLL draws 39.9 mW at tt in lock, with the limiter drivers and their loads' gate charge included, of which the quadrature path takes 29.3 mW.
+Ip·Rp is 5.00, 4.75 and 5.24 V at tt, ss and ff, the V/R reference making it follow vdd. Ii is 20.7, 16.3 and 26.2 µA. The whole PLL draws 43.5 mW at tt in lock, with the limiter drivers, their loads' gate charge and the monitor's phase buffers (about 3.5 mW) included. The quadrature path takes 29.3 mW of it.
 
-The transistor loop starts from a settled VCO: the pumps are held off for 40 ns after a 100 fC kick on the tank, then enabled half a reference cycle ahead of a 250 ps step. Its step response stays within 9.3%, 10.8% and 3.6% (tt, ss, ff) of the model's, cycle by cycle, so the loop's gain is the sum of its parts as the block benches measure them (`doc/loop_gain.md`, with `doc/lock_tt.png`). The run stops once the model's error stays within 7 ps over every 32-cycle window.
+The transistor loop starts from a settled VCO: the pumps are held off for 40 ns after a 100 fC kick on the tank, then enabled half a reference cycle ahead of a 250 ps step. Its step response stays within 10.0%, 10.3% and 3.3% (tt, ss, ff) of the model's, cycle by cycle, so the loop's gain is the sum of its parts as the block benches measure them (`doc/loop_gain.md`, with `doc/lock_tt.png`). The run stops once the model's error stays within 7 ps over every 32-cycle window, which the 20 µA integral pump reaches at 0.51 to 0.52 µs at every corner.
 
-CI took 62 minutes of wall time on this 8-core machine, against the 35 minutes aimed at. The loop bench is the longest: at ff its block benches took 18 CPU-minutes in two lanes, its two settling runs 3, and its 0.9 µs lock run 24. At tt and ss the lock runs stop at 0.50 µs and took 13 CPU-minutes each. The VCO bench takes 7.5 to 9 CPU-minutes a corner, the pump bench 4.5 to 6, a quadrature sample about 2, and the logic bench about 1 (most of it building). It was not run on 2 cores.
+CI took 62.6 minutes of wall time on this 8-core machine for commit 91f27b9, against the 35 minutes aimed at. About 13 of them were the quadrature bench at ff waiting on ngspice's transient operating point, which the next commit removes, so the same work takes about 50 minutes. The locked rows put the 25 quadrature samples and the 37 monitor points ahead of the model and loop benches in signoff's queue, so the loop benches started 19 minutes in. The ff loop bench then took 23 minutes: 126 CPU-seconds for its VCO run (the band search and the searched band), 281 for two settling runs and 1283 for its 0.52 µs lock run, on a machine that gives each of eight busy jobs about half a core's speed (the same lock run takes about 700 CPU-seconds alone). The model bench takes 468 CPU-seconds for the whole VCO sweep and 225 for the pump's charge table, a quadrature sample about 200 s of wall time, a monitor point 60 to 100 s. Every bench but the loop bench runs at nice 10 so that the lock runs keep their cores. It was not run on 2 cores.
 
 ## Blocks
 
@@ -102,8 +106,11 @@ Every block is one subcircuit in one file under `analog/`, with the reason for e
 | Proportional and integral pumps | `pump_prop.spice`, `pump_int.spice` | `up upb dn dnb out ib_cp en` |
 | Loop filter and hold gate | `loop_filter.spice` | `vprop vint vref vmid hold` |
 | PLL core (parent) | `pll_core.spice` | `ref_in i q ib qb tp tn vprop vint band0..band3 hold en pump_en` |
+| Monitor (parent) | `monitor.spice` | `i q ib qb sel0..sel2 swap cmp_clk dac0..dac4 cmp` |
+| Phase buffer, spacing commutators and averager, duty averager | `monitor_buffer.spice`, `monitor_spacing.spice`, `monitor_average.spice` | `in out`, `i q ib qb avg`, `in out` |
+| Channel mux, 180-unit DAC with mirror tap, offset-swapped comparator | `monitor_mux.spice`, `monitor_dac.spice`, `monitor_comparator.spice` | see `doc/monitor.md` |
 
-The control logic `ctrl` is SystemVerilog under `rtl/` (`doc/ctrl.md` has its ports and registers), and the event-driven loop model, which runs the Verilated `ctrl` inside, is C++ under `model/` (`model/README.md`).
+`quadgen` is drawn by `layout/quadgen.tcl` (with `layout/common.tcl` and one script for each child cell) in Magic from the kit's device generators, and `make layout` builds its GDS into `build/gds` (`doc/quadgen_layout.md`). The control logic `ctrl` is SystemVerilog under `rtl/` (`doc/ctrl.md` has its ports and registers), and the event-driven loop model, which runs the Verilated `ctrl` inside, is C++ under `model/` (`model/README.md`).
 
 Band codes add capacitance as they rise, so code 0 is the fastest band. Frequency rises with vint and vprop, the pumps source current while up is high, and the PFD raises up when the reference leads.
 
@@ -116,19 +123,22 @@ Two commands set everything up on a fresh machine and run it:
 | `make lock-tt` | Builds the tools and runs the loop bench at typical (`signoff sim signoff/girquad.toml loop --corner tt`): the block benches, the model and the whole transistor PLL on the same phase step. It judges that bench's rows at tt (lock_tt, lock, lock_step, model_agreement, power) and names what it did not judge. |
 | `bash .ci/run` | Installs the packages, builds, runs the unit tests (`make test`, ctest) and the whole sign-off on every configuration in `signoff/` (`make signoff`), as CI does. |
 
-`make vco CORNER=ss` (or `quadrature`, `pump`, `divider`, `pfd`, `model`, `loop`) runs one bench at one corner, `make logic` runs the logic bench, `make crossings` runs the short block benches at the slow-cold and fast-hot 1.71 V crossings, `make behavioural` runs the loop on ideal blocks, and `make plots` redraws the PNGs in `doc/` from the last runs (it needs matplotlib).
+`make vco CORNER=ss` (or `vco_lock`, `quadrature`, `pump`, `divider`, `pfd`, `model`, `loop`) runs one bench at one corner, `make monitor CORNER=tt` needs a skew (`signoff sim signoff/girquad.toml monitor --corner tt --at skew_deg=2.5`), `make layout` draws `quadgen`, `make logic` runs the logic bench, `make crossings` runs the short block benches at the slow-cold and fast-hot 1.71 V crossings, `make behavioural` runs the loop on ideal blocks, and `make plots` redraws the PNGs in `doc/` from the last runs (it needs matplotlib).
 
-The project needs `signoff`, the machine's sign-off command, which runs every bench at the corners of `signoff/girquad.limits.toml` and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it. The project also needs ngspice, Verilator and Icarus Verilog (which the machine provides), and CMake and a C++17 compiler (which `.ci/run` installs).
+The project needs `signoff`, the machine's sign-off command, which runs every bench at the corners of `signoff/girquad.limits.toml` and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it. The project also needs ngspice, Verilator, Icarus Verilog, Magic, Netgen and KLayout (which the machine provides), and CMake and a C++17 compiler (which `.ci/run` installs).
 
 ## Status
 
-The loop locks on transistors at tt, ss and ff from a settled start and agrees with the model within 11% of the step, the model meets bandwidth, peaking, jitter and cold start at every corner with the RTL calibrating it, and the logic bench passes all 17 of its cases. The quadrature path runs on the redesigned limiters and misses `iq_spacing` (3.62 deg worst of 25 at ss) through its random skew. The monitor, the layout of `quadgen` (`signoff/quadgen.toml` stands with `layout = ""`), the logic's OpenROAD flow, the two circuit faults, the layout fault and the datasheet are not built yet. `signoff/pending` lists each of them with its figure or reason, and the logic fault (`tests/faults/logic_running_sum.patch`) is caught by the logic bench.
+The loop locks on transistors at tt, ss and ff from a settled start and agrees with the model within 11% of the step, the model meets bandwidth, peaking, jitter and cold start at every corner with the RTL calibrating it, and the logic bench passes all 17 of its cases. The quadrature path runs on the redesigned limiters and misses `iq_spacing` (3.62 deg worst of 25 at ss) through its random skew. The monitor is built (`doc/monitor.md`) and misses `monitor_accuracy` at ss (2.0 deg at +8 deg of skew) and `monitor_mismatch` (2.32 deg). `quadgen` is drawn and signed off alone (`signoff run signoff/quadgen.toml` ends in SIGNOFF PASS, with DRC, LVS, the extracted `spacing` row and the layout fault), but the girquad benches still simulate its schematic. The logic's OpenROAD flow, the two circuit faults and the datasheet are not built yet. `signoff/pending` lists each of them with its figure or reason. The logic fault (`tests/faults/logic_running_sum.patch`) is caught by the logic bench and the layout fault (`tests/faults/quadgen_long_fi.patch`) by the `phases` bench.
 
-The bring-up from ideal blocks to the whole transistor deck is recorded in `doc/bringup.md`, the design failures and every recorded attempt in `doc/failures.md`, the review of the plan and of the first loop in `doc/design_review.rst`, the loop's gain against its parts in `doc/loop_gain.md`, the jitter estimate in `doc/jitter.md`, the control logic in `doc/ctrl.md`, and the gm/ID extraction in `doc/gmid.md`.
+The bring-up from ideal blocks to the whole transistor deck is recorded in `doc/bringup.md`, the design failures and every recorded attempt in `doc/failures.md`, the review of the plan and of the first loop in `doc/design_review.rst`, the loop's gain against its parts in `doc/loop_gain.md`, the jitter estimate in `doc/jitter.md`, the control logic in `doc/ctrl.md`, the monitor in `doc/monitor.md`, the layout of `quadgen` in `doc/quadgen_layout.md`, and the gm/ID extraction in `doc/gmid.md`.
 
 Known departures from the plan:
 - The bias block has one V/R reference for each pump (`ib_cpp`, `ib_cpi`) and an `ib_quad` output for the limiters' tails. `ib_quad` comes from the beta multiplier and moves from 56 µA (slow-cold) to 143 µA (fast-hot), not corner-independent as planned, because a copy from the V/R loop broke the quadrature deck's operating point at ff.
 - The proportional pump's window is about 0.25 V to vdd - 0.45 V, narrower than the planned 0.35 V to vdd - 0.35 V at its top, which still holds vprop around vref.
 - The VCO's tail reference is filtered at about 80 kHz (200 kΩ and 10 pF) ahead of a second mirror, which brought the jitter estimate from 2.82 to 0.91 ps. The filter node charges with about a 2 µs time constant when the bias comes up from `en`, longer than the 0.51 µs that `ctrl` waits by default before band search. No bench covers a start from `en` low yet.
+- The monitor draws about 3.6 mW, not the planned 0.5 mW, almost all of it in the four phase buffers, which must run continuously because the averagers take about 500 ns to settle. Its bench takes about 58 core-minutes for its 37 points against the 40 planned.
+- The loop deck and the `phases` bench carry the monitor without its DAC (`benches/monitor_held.spice`), because the DAC's 441 static devices doubled the loop deck's run time. The quadrature bench still carries the monitor's planned loads, because with the monitor itself its operating point fails at ff and -40 °C.
+- Ii is 20 µA, not 25, so that the ff corner's higher integral zero (res and cap both low) settles the lock run as soon as tt does.
 - The loop bench runs at ngspice's default reltol, because no high-impedance AC-coupled node is left in the frequency path (the varactor gates recover within a few ns). The VCO bench keeps reltol = 1e-4.
 - At the slow-cold crossing the quadrature bench's slope deck fails (the limiter fed 3 dB above the smaller filter output misses cycles); the crossing is outside CI and the case stays open in `doc/failures.md`.

@@ -85,18 +85,16 @@ The `model` bench at ss (one `signoff sim` run at commit 6343858) took 7 minutes
 
 ## Every corner
 
-One run of `signoff run signoff/girquad.toml` with CI's settings (8 jobs, clean clone of commit b7fd659, schematic) gave the loop bench's figures at all three corners:
+One run of `bash .ci/run` with CI's settings (8 jobs, clean clone of commit 91f27b9, schematic, with the monitor's phase buffers on the loop deck and Ii at 20 µA) gave the loop bench's figures at all three corners:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| step_ps | 250.1 | 250.0 | 250.1 |
-| hold_pp_ps, last 32 cycles | 6.04 | 6.81 | 4.28 |
-| step_mismatch_pct | 9.3 | 10.8 | 3.6 |
-| power_mw in lock | 39.9 | 37.5 | 43.3 |
-| model bandwidth (MHz), peaking (dB) | 2.50, 0.83 | 2.53, 0.68 | 2.49, 0.99 |
+| step_ps | 250.1 | 250.0 | 250.0 |
+| hold_pp_ps, last 32 cycles | 5.89 | 6.21 | 5.23 |
+| step_mismatch_pct | 10.0 | 10.3 | 3.3 |
+| power_mw in lock | 43.5 | 40.9 | |
+| model bandwidth (MHz), peaking (dB) | 2.43, 0.69 | 2.48, 0.56 | 2.43, 0.84 |
 | proportional, integral charge gain | 0.90, 1.06 | 0.92, 1.07 | 0.89, 1.04 |
-| lock run (µs), CPU (s) | 0.50, 773 | 0.50, 756 | 0.90, 1451 |
-| VCO bench, pump bench CPU (s) | 494, 371 | 463, 274 | 537, 338 |
+| lock run (µs) | 0.52 | 0.51 | 0.52 |
 
-At every corner the transistor step stays within 11% of the step of the model's, so the loop's gain is the sum of its parts at each corner. The transistors settle a little slower than the model and undershoot less (about -5 ps against -22 ps at tt, `doc/lock_tt.png`), which is where most of the difference lies. At ff the model's larger peaking holds the 7 ps window back to 0.90 µs, which makes the ff loop bench the longest part of CI. The whole run took 62 minutes of wall time on 8 cores, because the loop and model benches each run two lanes of ngspice beside the other benches.
-
+At every corner the transistor step stays within 11% of the step of the model's, so the loop's gain is the sum of its parts at each corner. The transistors settle a little slower than the model and undershoot less (about -5 ps against -22 ps at tt, `doc/lock_tt.png`), which is where most of the difference lies. With Ii at 25 µA the ff lock ran 0.90 µs (run of b7fd659: hold 4.28 ps, agreement 3.6%), because the ff corner's integral zero sits about 21% higher and the undershoot's recovery moved a 32-cycle window by up to 9.9 ps. At 20 µA the model's window holds from 0.46 µs at every corner, and the bandwidth stays at least 21% above its 2 MHz floor.
