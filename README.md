@@ -81,7 +81,7 @@ Ip·Rp is 5.00, 4.75 and 5.24 V at tt, ss and ff, the V/R reference making it fo
 
 The transistor loop starts from a settled VCO: the pumps are held off for 40 ns after a 100 fC kick on the tank, then enabled half a reference cycle ahead of a 250 ps step. Its step response stays within 10.0%, 10.3% and 3.3% (tt, ss, ff) of the model's, cycle by cycle, so the loop's gain is the sum of its parts as the block benches measure them (`doc/loop_gain.md`, with `doc/lock_tt.png`). The run stops once the model's error stays within 7 ps over every 32-cycle window, which the 20 µA integral pump reaches at 0.51 to 0.52 µs at every corner.
 
-CI took 62.6 minutes of wall time on this 8-core machine for commit 91f27b9, against the 35 minutes aimed at. About 13 of them were the quadrature bench at ff waiting on ngspice's transient operating point, which the next commit removes, so the same work takes about 50 minutes. The locked rows put the 25 quadrature samples and the 37 monitor points ahead of the model and loop benches in signoff's queue, so the loop benches started 19 minutes in. The ff loop bench then took 23 minutes: 126 CPU-seconds for its VCO run (the band search and the searched band), 281 for two settling runs and 1283 for its 0.52 µs lock run, on a machine that gives each of eight busy jobs about half a core's speed (the same lock run takes about 700 CPU-seconds alone). The model bench takes 468 CPU-seconds for the whole VCO sweep and 225 for the pump's charge table, a quadrature sample about 200 s of wall time, a monitor point 60 to 100 s. Every bench but the loop bench runs at nice 10 so that the lock runs keep their cores. It was not run on 2 cores.
+A clean-clone `bash .ci/run` of commit 7100ea2 (empty HOME, CI=true) passed in 43.9 minutes of wall time on this 8-core machine, against the 35 minutes aimed at: ctest 19 of 19, girquad SIGNOFF OPEN with every failure pending, quadgen SIGNOFF PASS. It gave the quadrature figures above. The run of 91f27b9 took 62.6 minutes, about 13 of them the quadrature bench at ff waiting on ngspice's transient operating point. The locked rows put the 25 quadrature samples and the 37 monitor points ahead of the model and loop benches in signoff's queue, so the loop benches started 19 minutes in. The ff loop bench then took 23 minutes: 126 CPU-seconds for its VCO run (the band search and the searched band), 281 for two settling runs and 1283 for its 0.52 µs lock run, on a machine that gives each of eight busy jobs about half a core's speed (the same lock run takes about 700 CPU-seconds alone). The model bench takes 468 CPU-seconds for the whole VCO sweep and 225 for the pump's charge table, a quadrature sample about 200 s of wall time, a monitor point 60 to 100 s. Every bench but the loop bench runs at nice 10 so that the lock runs keep their cores. It was not run on 2 cores.
 
 ## Blocks
 
