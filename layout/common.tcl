@@ -344,3 +344,18 @@ proc lay::drc_report {cell} {
     puts "drc: $cell has $total errors"
     return $total
 }
+
+# A cell script run alone draws its cell, writes its GDS and reports DRC; any error exits non-zero.
+proc lay::run_alone {cell} {
+    if {[info exists ::quadgen_top]} return
+    if {[catch {
+        lay::start build/layout/$cell
+        draw_$cell
+        lay::write_gds $cell build/gds/$cell.gds
+        lay::drc_report $cell
+    }]} {
+        puts stderr "$cell.tcl: $::errorInfo"
+        exit 1
+    }
+    quit -noprompt
+}

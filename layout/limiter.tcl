@@ -522,10 +522,4 @@ proc draw_limiter {} {
     lay::pin outp metal3 [list [expr {-$out_x}] [expr {$top - 0.3}]] 0.4
 }
 
-if {![info exists ::quadgen_top]} {
-    lay::start build/layout/limiter
-    draw_limiter
-    lay::write_gds limiter build/gds/limiter.gds
-    lay::drc_report limiter
-    quit -noprompt
-}
+lay::run_alone limiter

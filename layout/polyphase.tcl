@@ -104,15 +104,4 @@ proc draw_polyphase {} {
     lay::pin vdd metal1 [list 0 [expr {$top_bus + 3.0}]] 0.6
 }
 
-if {![info exists ::quadgen_top]} {
-    if {[catch {
-        lay::start build/layout/polyphase
-        draw_polyphase
-        lay::write_gds polyphase build/gds/polyphase.gds
-        lay::drc_report polyphase
-    }]} {
-        puts stderr "polyphase.tcl: $::errorInfo"
-        exit 1
-    }
-    quit -noprompt
-}
+lay::run_alone polyphase

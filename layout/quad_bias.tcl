@@ -52,15 +52,4 @@ proc draw_quad_bias {} {
     lay::pin vdd metal1 {0 14.0} 0.6
 }
 
-if {![info exists ::quadgen_top]} {
-    if {[catch {
-        lay::start build/layout/quad_bias
-        draw_quad_bias
-        lay::write_gds quad_bias build/gds/quad_bias.gds
-        lay::drc_report quad_bias
-    }]} {
-        puts stderr "quad_bias.tcl: $::errorInfo"
-        exit 1
-    }
-    quit -noprompt
-}
+lay::run_alone quad_bias
