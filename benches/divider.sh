@@ -2,42 +2,28 @@
 # Divide-by-16 at 2.5 GHz from limiter-like drivers, then its highest and lowest working input frequency ("delay": the 2.5 GHz run alone)
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/.." && pwd)
-dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
 corner=${SIGNOFF_CORNER:?}
-ngspice=${NGSPICE:-ngspice}
 scope=${1:-full}
 
-# below the loop bench's lock run, as in benches/lib/common.sh
-[ "${loop_priority:-0}" = 1 ] || renice -n 10 -p $$ > /dev/null
-
-fail() {
-  echo "divider.sh: $*" >&2
-  exit 1
-}
+bench="divider.sh $scope"
+source "$(dirname "$0")/lib/common.sh"
 case "$scope" in
   full | delay) ;;
   *) fail "unknown scope $scope (full, or delay for the 2.5 GHz run alone)" ;;
 esac
 
-# one figure from the "figure name = value" lines of a log, checked to be a number
-figure() {
-  local value
-  value=$(awk -v name="$1" '$1 == "figure" && $2 == name && $3 == "=" { print $4; found = 1 } END { exit !found }' "$2") ||
-    fail "no $1 in $2"
-  [[ $value =~ ^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] || fail "$1 is not a number in $2: $value"
-  echo "$value"
-}
+# the "figure name = value" lines of a log
+log_figures() { sed -n 's/^figure //p' "$1"; }
 
-simulate() {
+# A sweep point whose measure finds no edge is a divider that stopped, judged by its figures, so
+# unlike common.sh's simulate this check lets a failed measure through.
+simulate_tolerant() {
   (cd "$dir" && "$ngspice" -b "$1.cir" > "$1.log" 2>&1) || fail "ngspice failed on $dir/$1.cir, see $1.log"
-  # ngspice carries on after a failed analysis inside .control, so the log is checked too
-  # (a measure that finds no edge is judged by its figure, not here)
   if grep -Ei "aborted|timestep too small|singular matrix|^error" "$dir/$1.log" | grep -Eivq "measure|rhs|no such variable"; then
     fail "simulation trouble in $dir/$1.log"
   fi
-  [ "$(figure done "$dir/$1.log")" = 1 ] || fail "$1 did not finish"
+  grep -q "^figure done = 1" "$dir/$1.log" || fail "$1 did not finish"
 }
 
 # Preset used by every deck: all q low and clk low, so div rises on clk edges 1, 17, 33 and so on.
@@ -145,8 +131,8 @@ echo figure done = 1
 .end
 EOF
 } > "$dir/divider_nominal.cir"
-simulate divider_nominal
-log=$dir/divider_nominal.log
+simulate_tolerant divider_nominal
+log=$(log_figures "$dir/divider_nominal.log")
 
 freq=$(figure div_freq_mhz "$log")
 delay=$(figure div_delay_ps "$log")
@@ -204,7 +190,7 @@ echo figure low = \$&sweep_low
 .end
 EOF
   } > "$dir/$name.cir"
-  simulate "$name"
+  simulate_tolerant "$name"
   # a missing edge is a divider that stopped, not a failed run
   local first second third high low
   first=$(awk '$1 == "figure" && $2 == "first" { print $4 }' "$dir/$name.log")
