@@ -1,0 +1,143 @@
+# girquad datasheet
+
+girquad is a 2.5 GHz four-phase clock PLL for the receive side of a SerDes macro on SKY130. It locks a current-reuse LC VCO to a 156.25 MHz reference with a fixed divide-by-16, and delivers four phases (I, Q, Ib, Qb) to the lanes' phase interpolators through an RC-CR polyphase filter and limiters. A monitor reads the quadrature spacing and the four duty cycles, and a small controller (`ctrl`) calibrates the band, detects lock and runs the monitor. It works from 1.8 V ±5% over -40 to 125 °C.
+
+```
+ ref 156.25M ──► refbuf ──► PFD ─┬─ up/dn ─► prop pump ─► vprop (Rp to vref)
+                            ▲    └─ up/dn ─► int pump ──► vint (Ci, hold gate to vmid)
+                            │                                  │ vprop, vint
+                  div 156.25M         band[3:0]                ▼
+                 ┌──────────┴──┐    ┌────────────────────────────────┐  coil (pi model,
+                 │ TSPC /2 x4  │◄─I─│ LC VCO: NMOS+PMOS pairs, tail, │◄─ outside every
+                 └─────────────┘    │ MIM bank, prop and int varactors│   block)
+                                    └──────────────┬─────────────────┘
+        ctrl (78.125M) ◄── cmp ──┐                 ▼ 1:4 capacitive tap
+          registers, start-up,   │         linear buffer
+          band search, lock,  monitor ◄──          ▼
+          monitor search      (commutators,  quadgen: RC-CR polyphase, limiters,
+                               averagers,    drivers ──► I Q Ib Qb
+                               DAC, cmp)     (each: 4 x 15 fF + 150 fF wire)
+```
+
+The loop is type II with two paths. A 250 µA proportional pump drives vprop, which sits on a 20 kΩ Rp to vref and tunes a small varactor port (about 40 MHz/V). A 20 µA integral pump charges a 15 pF MIM capacitor on vint, which tunes a larger varactor port (about 190 MHz/V). The closed-loop bandwidth is about 2.4 MHz with under 1 dB of peaking. A 4-bit MIM bank sets 16 bands, and code 0 is the fastest band.
+
+## Pins
+
+The analog core (`analog/pll_core.spice` with `quadgen` and the monitor) and the logic (`rtl/ctrl.sv`) are delivered as separate blocks, to be joined at the macro's top level.
+
+| Pin | Block | Direction | Description |
+|---|---|---|---|
+| `vdd`, `vss` | all | supply | 1.8 V ±5% and ground |
+| `ref_in` | core | in | 156.25 MHz reference, CMOS levels |
+| `i`, `q`, `ib`, `qb` | core | out | 2.5 GHz phases, rail to rail, for 4 x 15 fF + 150 fF each |
+| `band0` to `band3` | core | in | band code from `ctrl` |
+| `hold`, `pump_en`, `en` | core | in | vint tied to vmid while `hold` is high, pumps enabled, bias enabled |
+| `sel0` to `sel2`, `swap`, `cmp_clk`, `dac0` to `dac4` | monitor | in | monitor channel, comparator swap and clock, DAC code from `ctrl` |
+| `cmp` | monitor | out | comparator decision to `ctrl` |
+| `clk_ref`, `clk_div`, `rst_n` | ctrl | in | logic clock (the reference divided by two, 78.125 MHz), divided clock, reset |
+| `reg_write`, `reg_addr[3:0]`, `reg_wdata[15:0]`, `reg_rdata[15:0]` | ctrl | in, out | register port, synchronous to `clk_ref` |
+| `locked`, `lol`, `cal_done`, `cal_fail` | ctrl | out | status |
+
+`tp`, `tn`, `vprop` and `vint` are brought out of the core for test only and must not be loaded. The core does not bring out its divided clock yet: `ctrl`'s `clk_div` must be tapped from the divider's output (`div` inside `pll_core`) through a buffer, and `clk_ref` made from the reference by a divide-by-two, both at the macro's top level, which is not built. The registers (CONTROL, SEQUENCE, FREQ_WINDOW, five monitor windows, STATUS, COUNT, LOCK and five monitor codes) are described bit by bit in the control logic's document (Registers).
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.71 to 1.89 V |
+| Junction temperature | -40 to 125 °C |
+| Reference | 156.25 MHz, 50 Ω source, edges of 50 ps or faster; its own phase noise adds to the output jitter and is not counted below |
+| Load on each phase | four interpolator inputs of 15 fF and 150 fF of wire, equal on all four phases |
+| Corners signed off | tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, -40 °C, low R and C) |
+
+## Start-up
+
+After `rst_n` is released, `ctrl` holds `hold` high and `pump_en` low for `bias_cycles` (0.51 µs by default) while the bias comes up, then searches the band from the MSB down. Each trial waits 0.2 µs and counts divided edges over 128 reference cycles (256 for the last bit), and the chosen band and its slower neighbour are compared once more over 256 cycles. `hold` then drops, the pumps start and `cal_done` is asserted. `locked` follows after five 64-cycle windows whose running sums agree within one count.
+
+| Event | Time from reset (model with the RTL, worst of 8 seeds at every corner) |
+|---|---|
+| `cal_done` | 7.97 µs |
+| `locked` | 10.1 µs (limit 15) |
+
+Note that the VCO's tail reference is filtered at about 80 kHz and takes about 2 µs to charge from `en`, so `en` must be high for at least 2 µs before `rst_n` is released. No bench starts from `en` low yet.
+
+## Results
+
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 7100ea2 with CI's settings, except where a row names another run. "Model" figures come from the C++ loop model built from the block benches of the same run at the same corner, "schematic" from transistor-level simulation of the schematics, and "extracted" from the netlist that Magic extracts from `quadgen`'s layout.
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| Lowest band's low end (GHz) | at most 2.45 | 2.186 | 2.104 | 2.266 | schematic | met |
+| Highest band's high end (GHz) | at least 2.55 | 2.871 | 2.767 | 2.966 | schematic | met |
+| Band overlap (%) | at least 25 | 91.2 | 89.2 | 92.4 | schematic | met |
+| Tuning down, up from lock on the integral port (%) | at least 1 | 5.95, 4.96 | 5.82, 4.66 | 5.52, 5.55 | schematic | met |
+| I/Q spacing error, worst of 25 samples (deg) | at most 3 at ss | | 3.62 | | schematic | not met |
+| Duty error, worst of 25 samples (%) | at most 2 at ss | | 1.30 | | schematic | met |
+| I/Q spacing error of `quadgen` alone (deg) | at most 3 | 0.43 | 2.50 | 1.08 | extracted | met |
+| Monitor reading error, skews -8 to +8 deg (deg) | within 1.5 | 0.50 | 2.00 | 0.50 | schematic | not met at ss |
+| Monitor reading error, 8 samples (deg) | within 1.5 | 2.32 | | | schematic | not met |
+| Closed-loop bandwidth (MHz) | 2 to 4 | 2.43 | 2.48 | 2.43 | model | met |
+| Peaking (dB) | at most 2 | 0.69 | 0.56 | 0.84 | model | met |
+| Jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 at tt | 0.98 | | | model, estimate | met |
+| Cold start to lock (µs) | at most 15 | 10.1 | 10.1 | 10.1 | model with the RTL | met |
+| Phase error in lock, last 32 cycles (ps peak to peak) | at most 10 | 5.89 | 6.21 | 5.23 | schematic | met |
+| Model against transistors on a 250 ps step (%) | at most 20 | 10.0 | 10.3 | 3.3 | model, schematic | met |
+| Power in lock (mW) | at most 48 at tt | 43.5 | | | schematic | met |
+| Reference spur (dBc, stretch) | at most -45 | -88.9 | -86.3 | -87.2 | schematic | met |
+
+The jitter is an estimate from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient, so each source is measured with `.noise` at its operating point and carried to the output through its own transfer function. The jitter document gives the method.
+
+## Power by block
+
+| Block | Power at tt (mW) | Run |
+|---|---|---|
+| Quadrature path (VCO buffer, polyphase filter, limiters and drivers with their loads) | 29.3 | quadrature bench at tt, 7100ea2 |
+| Monitor phase buffers | about 3.5 | monitor bench |
+| VCO, bias, pumps, PFD, divider and reference buffer | about 10.7, by difference | loop bench at tt less the two above |
+| Whole PLL in lock | 43.5 | loop bench at tt |
+
+## Jitter by source
+
+The estimate at tt, from the model bench (schematic) with its noise bench. The reference is excluded.
+
+| Source | ps rms, 10 kHz to 40 MHz |
+|---|---|
+| VCO tail reference, by pushing | 0.82 |
+| Proportional pump | 0.26 |
+| Integral pump | 0.19 |
+| Integral varactor gate bias | 0.15 |
+| Rp and vref | 0.09 |
+| VCO devices and coil | 0.07 |
+| Quadrature path, divider, proportional varactor bias, reference buffer and PFD | about 0.02 each |
+| Root sum square | 0.91 |
+
+These per-source figures come from the model bench at tt on commit b7fd659, the last run that printed them by source. The CI run above gives 0.98 ps in all, with the integral pump at 20 µA.
+
+![Output phase noise by source at tt](phase_noise_tt.png)
+
+## Plots
+
+![Band tuning curves at tt](tuning_tt.png)
+
+![Lock transient at tt, transistors against the model](lock_tt.png)
+
+![quadgen layout](quadgen_layout.png)
+
+## Integration notes
+
+- Load every phase equally. The spacing figures hold for four 15 fF interpolator inputs and 150 fF of wire on each phase, with the divider's clock on `i` balanced by dummies on the other three and the monitor's front end on all four.
+- Keep the coil outside every drawn block and route it symmetrically. The tank is modelled as a 2 nH pi section with Q of 10 at 2.5 GHz.
+- The reference's phase noise reaches the output inside the loop bandwidth (about 2.4 MHz) and is not part of the jitter figure above.
+- The quadrature path draws most of the power, and its drivers switch the lanes' load at 2.5 GHz, so give `vdd` low-impedance decoupling at the drivers.
+
+## Rows not met
+
+| Row | Best figure | Reason |
+|---|---|---|
+| I/Q spacing error, worst of 25 samples | 3.62 deg at ss (schematic) against 3 | random skew between the limiters, 0.87 deg rms against 0.5 budgeted; three attempts are recorded in the failure notes |
+| Monitor reading error at ss | 2.0 deg at +8 deg of skew against 1.5 | about 1.1 deg is the commutators' gain at ss, the rest appears after the comparator in both swap codes |
+| Monitor reading error over mismatch | 2.32 deg at +8 deg of skew against 1.5 | about 0.65 deg rms of spread is already on the averagers |
+| Limiter slope, buffer third harmonic, filter spacing (project rows) | 0.34 deg/dB, 1.31%, 1.96 deg | see the failure notes |
+| Pump charge gains (project rows) | 0.90 proportional, 1.062 integral, against 0.95 to 1.05 | the model carries the measured charge table, so the loop's figures include them |
+
+`signoff/pending` lists every row that is not met, with its figure and reason.
