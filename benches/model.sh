@@ -81,7 +81,7 @@ loop_run() {
     echo ".include $dir/$name/loop_params.spice"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    for file in analog/coil.spice analog/lcvco.spice analog/quadgen.spice analog/pll_core.spice \
+    for file in analog/coil.spice analog/lcvco.spice analog/pll_core.spice \
         benches/phase_load.spice benches/monitor_held.spice benches/loop_pll.sp $extra; do
       echo ".include $root/$file"
     done

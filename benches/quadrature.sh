@@ -96,12 +96,14 @@ vint=$(awk -v a="$vint_a" -v fa="$hz_a" -v b="$vint_b" -v fb="$hz_b" -v t="$targ
   'BEGIN { if (fb == fa) { print b; exit } v = b + (t - fb) * (b - a) / (fb - a == 0 ? 1 : fb - fa); printf "%.4f", v }')
 awk -v v="$vint" -v d="$vdd" 'BEGIN { exit !(v > 0.1 && v < d - 0.1) }' || fail "lock point vint $vint lies outside the supply"
 
+# quadgen's limiter inputs: an extracted quadgen is flat, so xlimi.gp becomes xlimi_gp
+if grep -qi "xlimi_gp" "$SIGNOFF_NETLIST"; then inner=_; else inner=.; fi
+
 # settling: 12 ns for the tank and the coupling nodes, then 21 cycles measured at 200 steps a cycle
 from=12n
 to=20.5n
 {
   deck "quadrature bench, band $band, vint $vint V" "$band" "$vint" benches/quadrature_path.sp
-  echo ".include $root/analog/quadgen.spice"
   echo ".include $root/benches/phase_load.spice"
   echo ".include $root/benches/monitor_load.spice"
   # the divider has no reset, so its state is preset with i low
@@ -109,12 +111,12 @@ to=20.5n
   cat <<EOF
 .save v(tp) v(tn) v(bufp) v(bufn) v(i) v(q) v(ib) v(qb) i(vquad)
 .save v(xquad.fi) v(xquad.fq) v(xquad.fib) v(xquad.fqb)
-.save v(xquad.xlimi.gp) v(xquad.xlimq.gp) v(xquad.xlimi.gn) v(xquad.xlimq.gn)
+.save v(xquad.xlimi${inner}gp) v(xquad.xlimq${inner}gp) v(xquad.xlimi${inner}gn) v(xquad.xlimq${inner}gn)
 
 .control
 tran 2p $to 0 2p
-let in_i = v(xquad.xlimi.gp) - v(xquad.xlimi.gn)
-let in_q = v(xquad.xlimq.gp) - v(xquad.xlimq.gn)
+let in_i = v(xquad.xlimi${inner}gp) - v(xquad.xlimi${inner}gn)
+let in_q = v(xquad.xlimq${inner}gp) - v(xquad.xlimq${inner}gn)
 meas tran quad_in_i pp in_i from=$from to=$to
 meas tran quad_in_q pp in_q from=$from to=$to
 echo figure in_i_v = \$&quad_in_i
@@ -131,6 +133,10 @@ let filter_i = filter_di - quad_dc_i
 let filter_q = filter_dq - quad_dc_q
 let filter_ib = -filter_i
 let filter_qb = -filter_q
+meas tran quad_buffer_level avg v(bufp) from=$from to=$to
+meas tran quad_buffer_swing pp v(bufp) from=$from to=$to
+echo figure buffer_level_v = \$&quad_buffer_level
+echo figure buffer_swing_v = \$&quad_buffer_swing
 meas tran quad_filter_i pp filter_di from=$from to=$to
 meas tran quad_filter_q pp filter_dq from=$from to=$to
 echo figure filter_i_v = \$&quad_filter_i
@@ -143,7 +149,7 @@ EOF
 simulate quadrature
 raw=$dir/quadrature.raw
 inputs=$(sed -n 's/^figure //p' "$dir/quadrature.log")
-for name in in_i_v in_q_v dc_i_v dc_q_v; do figure "$name" "$inputs" > /dev/null; done
+for name in in_i_v in_q_v dc_i_v dc_q_v buffer_level_v buffer_swing_v; do figure "$name" "$inputs" > /dev/null; done
 
 window=(--from "$from" --to "$to")
 freq=$(measure freq "$raw" --p "v(tp)" --n "v(tn)" "${window[@]}")
@@ -175,6 +181,8 @@ awk -v a="$(figure in_i_v "$inputs")" -v b="$(figure in_q_v "$inputs")" -v fi="$
     printf "limiter_in_i_mv = %.1f\nlimiter_in_q_mv = %.1f\n", a * 500, b * 500
     printf "filter_i_mv = %.1f\nfilter_q_mv = %.1f\n", fi * 500, fq * 500
     printf "limiter_in_ratio_db = %.2f\n", 20 * log(a / b) / log(10) }'
+awk -v l="$(figure buffer_level_v "$inputs")" -v s="$(figure buffer_swing_v "$inputs")" \
+  'BEGIN { printf "buffer_level_v = %.4f\nbuffer_swing_v = %.4f\n", l, s / 2 }'
 echo "quad_power_mw = $(figure power_mw "$power")"
 echo "ib_quad_ua = $(awk -v i="$(figure ib_quad_ua "$op")" 'BEGIN { printf "%.2f", (i < 0 ? -i : i) * 1e6 }')"
 
