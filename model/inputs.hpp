@@ -44,11 +44,11 @@ struct Params {
 Params read_params(const std::string& path);
 Params parse_params(const std::string& text, const std::string& origin);
 
-// bands.csv: band,vint_v,freq_hz with every band 0..15 at five or more vint points.
+// bands.csv: band,vint_v,freq_hz with every band 0..15 at three or more vint points.
 class BandCurves {
  public:
   static constexpr int bands = 16;
-  static constexpr int min_points = 5;
+  static constexpr int min_points = 3;
 
   void add(int band, double vint, double freq);
   void finish(const std::string& origin, bool every_band = true);  // sorts and checks

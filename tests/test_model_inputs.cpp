@@ -147,8 +147,25 @@ void lock_band_only() {
   near("lock band slope", bands.slope(9, 0.6), 50e6 / 0.3, 1);
   refused("lock band alone for a cold start", [&] { girmodel::parse_bands(text, "lock band"); });
   refused("no band at all", [] { girmodel::parse_bands("band,vint_v,freq_hz\n", "empty", false); });
-  refused("lock band with four points", [] {
-    girmodel::parse_bands("band,vint_v,freq_hz\n9,0.2,2.4e9\n9,0.5,2.45e9\n9,0.8,2.5e9\n9,1.1,2.55e9\n", "short", false);
+  refused("lock band with two points", [] {
+    girmodel::parse_bands("band,vint_v,freq_hz\n9,0.2,2.4e9\n9,1.1,2.55e9\n", "short", false);
+  });
+}
+
+// Three points a band, as the VCO bench writes them: two segments that meet at vmid.
+void three_points() {
+  const std::string rising = "band,vint_v,freq_hz\n9,0.2,2.40e9\n9,0.9,2.47e9\n9,1.6,2.61e9\n";
+  const std::string falling = "band,vint_v,freq_hz\n9,1.6,2.61e9\n9,0.9,2.47e9\n9,0.2,2.40e9\n";
+  for (const auto& [name, text] : {std::make_pair("rows rising", rising), std::make_pair("rows falling", falling)}) {
+    const auto bands = girmodel::parse_bands(text, name, false);
+    near(std::string("lower segment, ") + name, bands.freq(9, 0.55), 2.435e9, 1);
+    near(std::string("upper segment, ") + name, bands.freq(9, 1.25), 2.54e9, 1);
+    near(std::string("upper slope, ") + name, bands.slope(9, 1.0), 200e6, 1e-3);
+    near(std::string("lock on the upper segment, ") + name, bands.solve(9, 2.5e9), 1.05, 1e-9);
+    near(std::string("below the curve, ") + name, bands.solve(9, 2.39e9), 0.1, 1e-9);
+  }
+  refused("three points cut inside the last row", [&] {
+    girmodel::parse_bands(rising.substr(0, rising.size() - 5), "cut", false);
   });
 }
 }  // namespace
@@ -159,5 +176,6 @@ int main() {
   bad_files();
   responses();
   lock_band_only();
+  three_points();
   return check::finish();
 }

@@ -92,6 +92,25 @@ int main() {
   expect("overlap narrow later", run("vcoband_overlap_a.txt"), "overlap_min_pct", 100 * 10.0 / 55.0, 0.01);
   expect("overlap narrow earlier", run("vcoband_overlap_b.txt"), "overlap_min_pct", 100 * 10.0 / 55.0, 0.01);
 
+  // the same table with each band's rows from high vint to low
+  const Result reversed = run("vcoband_reversed.txt");
+  expect("reversed rows", reversed, "band_chosen", 8, 0);
+  expect("reversed rows", reversed, "vint_lock_v", 0.9, 0.0001);
+  expect("reversed rows", reversed, "band_low_ghz", 2.2425, 0.0001);
+  expect("reversed rows", reversed, "band_high_ghz", 2.7825, 0.0001);
+
+  // curves bent at vmid (100 MHz/V below, 200 above): band 8 sits 10 MHz under target and locks on
+  // the upper segment at 0.95 V, where the lower slope would give 1.0 V
+  const Result bent = run("vcoband_bent.txt");
+  expect("bent", bent, "band_chosen", 8, 0);
+  expect("bent", bent, "vint_lock_v", 0.95, 0.0001);
+  expect("bent", bent, "tune_down_pct", 2.6, 0.001);
+  expect("bent", bent, "tune_up_pct", 4.0, 0.001);
+  expect("bent", bent, "kvi_mhz_per_v", 150, 0.01);
+  expect("bent", bent, "band_low_ghz", 2.26, 0.0001);
+  expect("bent", bent, "band_high_ghz", 2.80, 0.0001);
+  expect("bent", bent, "overlap_min_pct", 100 * 140.0 / 165.0, 0.01);
+
   // a target that moves the answer: 2.45 GHz is met by band 10 at vmid
   expect("target", run("vcoband_exact.txt", "--target 2.45e9"), "band_chosen", 10, 0);
 
@@ -101,6 +120,7 @@ int main() {
   expect_failure("truncated", run("vcoband_truncated.txt"));
   expect_failure("garbled", run("vcoband_garbled.txt"));
   expect_failure("missing band", run("vcoband_missing_band.txt"));
+  expect_failure("two points a band", run("vcoband_two_points.txt"));
   expect_failure("window outside the table", run("vcoband_exact.txt", "--high 1.6"));
 
   // control steps: 40 MHz/V with a 5 ns tail, no tail, and a 170 MHz/V step down with a 3 ns tail

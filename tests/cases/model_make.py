@@ -62,7 +62,7 @@ write("model_params_noequals.txt", params.replace("ip_a = 250e-6", "ip_a 250e-6"
 write("model_bands_truncated.csv", bands[: len(bands) - 9])
 write("model_bands_garbled.csv", bands.replace("7,0.790", "7,0.7q0"))
 band12 = [line for line in bands.splitlines() if line.startswith("12,")]
-write("model_bands_short.csv", "\n".join(line for line in bands.splitlines() if line not in band12[4:]) + "\n")
+write("model_bands_short.csv", "\n".join(line for line in bands.splitlines() if line not in band12[2:]) + "\n")
 write("model_bands_header.csv", bands.replace("band,vint_v,freq_hz", "band,vint,freq"))
 write("model_charge_truncated.csv", charge[: len(charge) - 5])
 write("model_charge_garbled.csv", charge.replace("50,", "5O,", 1))

@@ -4,18 +4,20 @@ import math
 import os
 
 here = os.path.dirname(os.path.abspath(__file__))
-points = [0.35, 0.625, 0.9, 1.175, 1.45]
+points = [0.35, 0.9, 1.45]
 vmid = 0.9
 
 
-def table(name, centre, slope, note):
-    """centre(band) in GHz at vmid, slope(band) in MHz/V."""
+def table(name, centre, slope, note, upper=None, order=points, bands=range(16)):
+    """centre(band) in GHz at vmid, slope(band) in MHz/V, upper(band) above vmid when the curve bends there."""
+    upper = upper or slope
     with open(os.path.join(here, f"vcoband_{name}.txt"), "w") as out:
         out.write(f"# written by vcoband_make.py: {note}\n")
         out.write("# band vint_v freq_hz\n")
-        for band in range(16):
-            for vint in points:
-                hz = centre(band) * 1e9 + slope(band) * 1e6 * (vint - vmid)
+        for band in bands:
+            for vint in order:
+                gain = upper(band) if vint > vmid else slope(band)
+                hz = centre(band) * 1e9 + gain * 1e6 * (vint - vmid)
                 out.write(f"{band} {vint} {hz:.1f}\n")
 
 
@@ -40,12 +42,20 @@ table("overlap_b",
       lambda band: narrow_earlier.get(band, (0, 150.0))[1],
       "band 4 narrow (55 MHz), 10 MHz shared with the wider band 5")
 table("short", lambda band: 3.0 - 0.01 * band, flat, "every band above 2.7 GHz, so no band reaches 2.5 GHz")
+table("reversed", default_centre(0.0), flat, "vcoband_exact.txt with each band's rows from high vint to low",
+      order=points[::-1])
+table("bent", default_centre(-0.01), lambda band: 100.0,
+      "band 8 at 2.49 GHz at vmid, 100 MHz/V below vmid and 200 MHz/V above, so it locks at 0.95 V",
+      upper=lambda band: 200.0)
+table("band8", default_centre(0.0), flat, "band 8 of vcoband_exact.txt alone", bands=[8])
+table("two_points", default_centre(0.0), flat, "vcoband_exact.txt read at the window's ends only",
+      order=[points[0], points[-1]])
 
 # broken inputs
 with open(os.path.join(here, "vcoband_exact.txt")) as source:
     lines = source.readlines()
 with open(os.path.join(here, "vcoband_truncated.txt"), "w") as out:
-    out.write("".join(lines[:57]) + lines[57][:6])
+    out.write("".join(lines[:40]) + lines[40][:6])
 with open(os.path.join(here, "vcoband_garbled.txt"), "w") as out:
     garbled = list(lines)
     garbled[30] = garbled[30].replace(".", ",", 1)
