@@ -18,13 +18,12 @@ CURVES = [
     ("pfet_l050", "pfet_01v8 L 0.5", "tab:orange"),
 ]
 
-# VCO operating points as (label, curve file, inversion coefficient) with an optional label offset
-# in points, marked on that curve's measured gm/ID even when the curve itself is not drawn
-OPERATING_POINTS = [
-    ("nmos pair", "nlvt_l015", 2.5, (-58, 6)),
-    ("pmos pair", "pfet_l015", 13),
-    ("tail", "nlvt_l050_vds03", 3.2, (4, -12)),
-]
+# labels of the VCO core's sized devices, with an optional label offset in points
+LABELS = {
+    "xmn1": ("nmos pair", (6, -12)),
+    "xmp1": ("pmos pair", (4, 4)),
+    "xmt": ("tail", (-26, 5)),
+}
 
 HEADER = ["vgs_v", "id_a", "ic", "gmid_measured", "gmid_ekv"]
 
@@ -57,6 +56,22 @@ def gmid_at(ic, measured, target):
     raise ValueError(f"IC {target} is outside the curve")
 
 
+def read_operating_points(path):
+    with open(path, newline="") as file:
+        rows = list(csv.reader(file))
+    if not rows or rows[0] != ["device", "curve", "ic"] or len(rows) < 2:
+        raise ValueError(f"{path}: expected the header device,curve,ic and at least one device")
+    points = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != 3:
+            raise ValueError(f"{path}:{number}: expected 3 columns")
+        ic = float(row[2])
+        if not math.isfinite(ic) or ic <= 0:
+            raise ValueError(f"{path}:{number}: bad inversion coefficient")
+        points.append((row[0], row[1], ic))
+    return points
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="/tmp/girquad-dev/gmid/tt", help="run folder of the gmid bench at tt")
@@ -71,11 +86,13 @@ def main():
         axes.semilogx([ic[k] for k in shown], [measured[k] for k in shown], color=colour, label=label)
         axes.semilogx([ic[k] for k in shown], [ekv[k] for k in shown], color=colour, linestyle="--", linewidth=0.8)
 
-    for label, name, target, *offset in OPERATING_POINTS:
+    # the core's DC operating point at this corner, each device on the curve of its own length and drain voltage
+    for device, name, target in read_operating_points(run / "gmid_op.csv"):
+        label, offset = LABELS.get(device, (device, (4, 4)))
         ic, measured, _ = read_curve(run / f"gmid_{name}.csv")
         value = gmid_at(ic, measured, target)
         axes.plot(target, value, "ko", markersize=4)
-        axes.annotate(label, (target, value), textcoords="offset points", xytext=offset[0] if offset else (4, 4), fontsize=8)
+        axes.annotate(label, (target, value), textcoords="offset points", xytext=offset, fontsize=8)
 
     axes.plot([], [], color="grey", linestyle="--", linewidth=0.8, label="EKV with the extracted n")
     axes.set_xlabel("inversion coefficient IC = ID / (Ispec W/L)")

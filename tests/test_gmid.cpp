@@ -189,6 +189,29 @@ int main() {
   }
   check(fails(run(arguments(folder + "/garbled.raw", "base"))), "garbled raw file fails");
 
+  // inversion coefficient of a biased device: 2.25 mA in W/L = 100/0.15 at 1361 nA a square is IC 2.48
+  const Run pair = run("op --device xmn1,2.25e-3,100e-6,0.15e-6,1361,2.5");
+  check(pair.status == 0 && near(figure(pair, "xmn1_ic"), 2.25e-3 / (1361e-9 * 100 / 0.15), 0.002), "IC of a known bias");
+  check(near(figure(pair, "xmn1_ic_ratio"), 2.25e-3 / (1361e-9 * 100 / 0.15) / 2.5, 0.002), "IC over the stated IC");
+  const Run pmos = run("op --device xmp1,-1.8e-3,240e-6,0.15e-6,110,13");
+  check(pmos.status == 0 && near(figure(pmos, "xmp1_ic"), 1.8e-3 / (110e-9 * 1600), 0.002), "a negative drain current reads by magnitude");
+
+  // the worst is the ratio farthest from 1 on a log scale, in either order
+  const std::string low = "--device low,0.6e-6,1,1,1000,1", high = "--device high,1.5e-6,1,1,1000,1";
+  check(near(figure(run("op " + low + " " + high), "ic_ratio_worst"), 0.6, 1e-3), "0.6 is worse than 1.5");
+  check(near(figure(run("op " + high + " " + low), "ic_ratio_worst"), 0.6, 1e-3), "0.6 is worse than 1.5, reversed");
+  const std::string mild = "--device mild,0.7e-6,1,1,1000,1", far = "--device far,1.6e-6,1,1,1000,1";
+  check(near(figure(run("op " + mild + " " + far), "ic_ratio_worst"), 1.6, 1e-3), "1.6 is worse than 0.7");
+  check(near(figure(run("op " + far + " " + mild), "ic_ratio_worst"), 1.6, 1e-3), "1.6 is worse than 0.7, reversed");
+
+  // bad operating points
+  check(fails(run("op")), "no device fails");
+  check(fails(run("op --device xmn1,2.25e-3,100e-6,0.15e-6,1361")), "a missing field fails");
+  check(fails(run("op --device xmn1,2.25x-3,100e-6,0.15e-6,1361,2.5")), "a garbled current fails");
+  check(fails(run("op --device xmn1,0,100e-6,0.15e-6,1361,2.5")), "no drain current fails");
+  check(fails(run("op --device xmn1,2.25e-3,100e-6,0.15e-6,0,2.5")), "zero specific current fails");
+  check(fails(run("op --device xmn1,2.25e-3,100e-6,0.15e-6,1361,2.5 --w 5")), "an unknown option fails");
+
   std::cout << (failures == 0 ? "all gmid checks passed" : std::to_string(failures) + " gmid checks failed") << "\n";
   return failures == 0 ? 0 : 1;
 }

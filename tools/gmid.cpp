@@ -1,4 +1,5 @@
-// gm/ID, slope factor and EKV specific current of one transistor from a DC gate sweep
+// gm/ID, slope factor and EKV specific current of one transistor from a DC gate sweep, and
+// inversion coefficients of biased devices from those specific currents
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -32,7 +33,8 @@ struct Result {
 
 void usage() {
   std::cerr << "usage: gmid --raw FILE --current VECTOR --w UM --l UM --temp C --name PREFIX\n"
-               "            [--gate VECTOR] [--plot NAME] [--floor A] [--targets IC,IC,...] [--csv FILE]\n";
+               "            [--gate VECTOR] [--plot NAME] [--floor A] [--targets IC,IC,...] [--csv FILE]\n"
+               "       gmid op --device NAME,ID_A,W,L,ISPEC_NA,IC_STATED [--device ...]\n";
 }
 
 std::string text(double value) {
@@ -173,10 +175,63 @@ Result extract(const Options& options) {
   return result;
 }
 
+struct Biased {
+  std::string name;
+  double current = 0, width = 0, length = 0, ispec = 0, stated = 0, ic = 0, ratio = 0;
+};
+
+Biased biased(const std::string& spec) {
+  std::vector<std::string> fields;
+  std::size_t start = 0;
+  while (start <= spec.size()) {
+    const std::size_t comma = std::min(spec.find(',', start), spec.size());
+    fields.push_back(spec.substr(start, comma - start));
+    start = comma + 1;
+  }
+  if (fields.size() != 6) fail("--device: expected NAME,ID_A,W,L,ISPEC_NA,IC_STATED, got '" + spec + "'");
+  Biased device;
+  device.name = fields[0];
+  if (device.name.empty() || device.name.find_first_of(" =") != std::string::npos) fail("--device: bad name '" + device.name + "'");
+  device.current = std::fabs(number("--device " + device.name, fields[1]));
+  device.width = number("--device " + device.name, fields[2]);
+  device.length = number("--device " + device.name, fields[3]);
+  device.ispec = number("--device " + device.name, fields[4]) * 1e-9;
+  device.stated = number("--device " + device.name, fields[5]);
+  if (!(device.current > 0)) fail("--device " + device.name + ": no drain current");
+  if (!(device.width > 0 && device.length > 0 && device.ispec > 0 && device.stated > 0))
+    fail("--device " + device.name + ": width, length, specific current and stated IC must be positive");
+  device.ic = device.current / (device.ispec * device.width / device.length);
+  device.ratio = device.ic / device.stated;
+  return device;
+}
+
+// IC of each biased device against the value it was sized for. The worst is the ratio farthest
+// from 1 on a log scale, so half and twice the stated IC count the same.
+int operating(int argc, char** argv) {
+  std::vector<Biased> devices;
+  for (int k = 2; k < argc; ++k) {
+    const std::string flag = argv[k];
+    if (flag != "--device") fail("unknown option " + flag);
+    if (k + 1 >= argc) fail(flag + ": missing value");
+    devices.push_back(biased(argv[++k]));
+  }
+  if (devices.empty()) fail("op: at least one --device is required");
+  const Biased* worst = &devices.front();
+  for (const Biased& device : devices)
+    if (std::fabs(std::log(device.ratio)) > std::fabs(std::log(worst->ratio))) worst = &device;
+  for (const Biased& device : devices) {
+    std::printf("%s_ic = %.3f\n", device.name.c_str(), device.ic);
+    std::printf("%s_ic_ratio = %.3f\n", device.name.c_str(), device.ratio);
+  }
+  std::printf("ic_ratio_worst = %.3f\n", worst->ratio);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
   try {
+    if (argc > 1 && std::string(argv[1]) == "op") return operating(argc, argv);
     const Options options = parse(argc, argv);
     const Result result = extract(options);
     std::printf("%s_n = %.4f\n", options.name.c_str(), result.n);
