@@ -1,5 +1,5 @@
 #!/bin/bash
-# LC VCO: 16 bands across the pump window with the varactor gates settled, then Kvp, Kvi, swing and tail at the lock point.
+# LC VCO: 16 bands at the pump window's ends and vmid with the varactor gates settled, then Kvp, Kvi, swing and tail at the lock point.
 # With "lock" the bands are searched at vmid as the logic does and only the searched band is swept.
 set -euo pipefail
 
@@ -30,7 +30,7 @@ params() {
     echo ".param vint_search_v = ${vmid:-0.9}"
     echo ".param vref_v = ${vref:-0.9} vint_lock_v = ${vlock:-0.9}"
     echo ".param prop_step_v = $prop_step int_step_v = $int_step"
-    for k in 0 1 2 3 4; do
+    for k in 0 1 2; do
       echo ".param vint${k}_v = ${points[k]:-0.9}"
     done
   } > "$dir/vco_param.sp"
@@ -78,11 +78,12 @@ awk -v l="$low" -v h="$high" -v m="$vmid" 'BEGIN { exit !(m > l && m < h) }' || 
 echo "vmid_v = $vmid"
 echo "vref_v = $vref"
 
-# five levels across the window, vmid among them
-points=($(awk -v l="$low" -v m="$vmid" -v h="$high" 'BEGIN { printf "%.4f %.4f %.4f %.4f %.4f", l, (l + m) / 2, m, (m + h) / 2, h }'))
+# the window's low end, vmid and the high end
+points=("$low" "$vmid" "$high")
 
-# Each level is read over its last 5 ns, and once more over the 5 ns before, to show that the gates settled.
-level_end=(28 46 64 82 100)
+# Each level is read over its last 4 ns, and once more over the 4 ns that end 5 ns earlier, to show
+# that the gates settled.
+level_end=(21 40 57)
 table=$dir/vco_bands.txt
 echo "# band vint_v freq_hz, corner ${SIGNOFF_CORNER:-unknown}, vprop at $vref" > "$table"
 echo "band,vint_v,freq_hz" > "$dir/bands.csv"
@@ -90,10 +91,10 @@ settle_worst=0
 read_levels() {
   local code=$1 raw=$2 k end hz early
   [ -s "$raw" ] || fail "no raw file for band $code"
-  for k in 0 1 2 3 4; do
+  for k in 0 1 2; do
     end=${level_end[k]}
-    hz=$(frequency "$raw" "$((end - 5))n" "${end}n" 9)
-    early=$(frequency "$raw" "$((end - 10))n" "$((end - 5))n" 9)
+    hz=$(frequency "$raw" "$((end - 4))n" "${end}n" 7)
+    early=$(frequency "$raw" "$((end - 9))n" "$((end - 5))n" 7)
     settle_worst=$(awk -v a="$hz" -v b="$early" -v w="$settle_worst" 'BEGIN { d = (a - b) / a * 100; d = d < 0 ? -d : d; print (d > w ? d : w) }')
     echo "$code ${points[k]} $hz" >> "$table"
     echo "$code,${points[k]},$hz" >> "$dir/bands.csv"

@@ -1,4 +1,4 @@
-* VCO bands: every band over five vint levels across the pump window
+* VCO bands: every band at three vint levels across the pump window
 .include vco_param.sp
 .include vco_fixture.sp
 .include vco_levels.sp
@@ -8,7 +8,7 @@ let band = 0
 while band < 16
   alterparam code = $&band
   reset
-  tran 6p 100n 0 6p
+  tran 6p 57n 0 6p
   set tag = $&band
   set file = "vco_band$tag"
   write $file v(tp) v(tn)

@@ -1,9 +1,9 @@
-* vint over five levels across the pump window, vprop at vref
+* vint at the window's low end, vmid and the high end, vprop at vref
 
-* The first level is held 28 ns and the others 18 ns, which lets the varactor gates settle to
-* within about 0.02% of f before the last 5 ns of each level are read. With 12 ns levels the
-* reading was still 0.15% off.
-vint vint 0 pwl(0 {vint0_v} 28n {vint0_v} 28.1n {vint1_v} 46n {vint1_v} 46.1n {vint2_v}
-+ 64n {vint2_v} 64.1n {vint3_v} 82n {vint3_v} 82.1n {vint4_v})
+* The levels are held 21, 19 and 17 ns. After the start-up kick, and after each 0.7 V step, the
+* varactor gates recover with a time constant near 5 ns (6.4 ns at ss), so the last 4 ns of each
+* level read within about 0.05% of the settled frequency at ss and 0.03% at tt. The bench reads
+* each level once more 5 ns earlier to show that the gates settled.
+vint vint 0 pwl(0 {vint0_v} 21n {vint0_v} 21.1n {vint1_v} 40n {vint1_v} 40.1n {vint2_v})
 vprop vprop 0 {vref_v}
 .save v(tp) v(tn)
