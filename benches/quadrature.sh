@@ -69,15 +69,31 @@ frequency() {
   figure freq_hz "$result"
 }
 
-# band search at vmid from the MSB for the slowest band at or above 2.5 GHz, then the nearer of it and its slower neighbour
+# band search at vmid for the slowest band at or above 2.5 GHz, then the nearer of it and its slower neighbour
+# The walk starts at the band that the corner's nominal run finds, so a mismatch sample usually takes two
+# runs where a search from the MSB takes four. The bands' frequencies are monotonic, so both find the same band.
 target=2.5e9
 declare -A hz
-band=0
-for bit in 3 2 1 0; do
-  trial=$((band | 1 << bit))
-  hz[$trial]=$(frequency "$trial" "$vmid")
-  if awk -v f="${hz[$trial]}" -v t="$target" 'BEGIN { exit !(f >= t) }'; then band=$trial; fi
-done
+above() { awk -v f="$1" -v t="$target" 'BEGIN { exit !(f >= t) }'; }
+case $corner in
+  tt) band=6 ;;
+  ss) band=3 ;;
+  ff) band=10 ;;
+  *) band=8 ;;
+esac
+hz[$band]=$(frequency "$band" "$vmid")
+if above "${hz[$band]}"; then
+  while ((band < 15)); do
+    hz[$((band + 1))]=$(frequency "$((band + 1))" "$vmid")
+    above "${hz[$((band + 1))]}" || break
+    band=$((band + 1))
+  done
+else
+  while ((band > 0)) && ! above "${hz[$band]}"; do
+    band=$((band - 1))
+    hz[$band]=$(frequency "$band" "$vmid")
+  done
+fi
 if ((band < 15)); then
   slower=$((band + 1))
   [ -n "${hz[$band]:-}" ] || hz[$band]=$(frequency "$band" "$vmid")

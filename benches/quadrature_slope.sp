@@ -28,4 +28,4 @@ xdummy_2 lowob vddl 0 divider_dummy
 xdummy_3 higho vddl 0 divider_dummy
 xdummy_4 highob vddl 0 divider_dummy
 
-.options method=trap
+.options method=trap klu

@@ -23,4 +23,4 @@ ikick tn tp pulse(0 2m 0 20p 20p 50p 1)
 
 * At ff with bank switches on, the default operating point fails and ngspice falls back to a transient op
 * that runs the oscillator for minutes. A larger gmin and more iterations let source stepping converge.
-.options method=trap gmin=1e-10 itl1=300
+.options method=trap gmin=1e-10 itl1=300 klu
