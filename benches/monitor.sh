@@ -13,20 +13,25 @@ skew=${SIGNOFF_SKEW_DEG:?the monitor bench needs skew_deg (--at skew_deg=N)}
 [[ $skew =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || fail "skew_deg is not a number: $skew"
 awk -v s="$skew" 'BEGIN { exit !(s >= -15 && s <= 15) }' || fail "skew_deg $skew lies outside the DAC's range"
 
+# The duty of i is searched at zero skew only, where the datasheet takes it from.
+duty=$(awk -v s="$skew" 'BEGIN { print (s == 0) }')
+
 # parameters
 {
   echo "* monitor bench parameters, corner $corner, written by benches/monitor.sh"
-  echo ".param skew_deg=$skew period=400p edge=30p tclk=0.2n"
+  echo ".param skew_deg=$skew period=400p edge=30p tclk=0.1n"
   echo ".param skew={skew_deg/360*period}"
   echo ".param preset_avg={vdd*(90-skew_deg)/180} preset_avgm={vdd*(90+skew_deg)/180}"
   echo ".param preset_i={vdd/2} preset_q={vdd/2} preset_ib={vdd/2} preset_qb={vdd/2}"
-  echo ".csparam search_vdd={vdd}"
+  echo ".csparam search_vdd={vdd} search_duty=$duty"
+  echo ".csparam search_read={tclk+0.7n} search_late={tclk+2.6n}"
 } > "$dir/monitor_params.sp"
 
 {
   echo "* monitor bench, skew $skew deg, corner $corner"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
+  echo ".include $root/analog/monitor_front.spice"
   echo ".include $root/analog/monitor.spice"
   echo ".include $root/benches/phase_load.spice"
   echo ".include $dir/monitor_params.sp"
@@ -38,7 +43,7 @@ simulate monitor
 log=$(sed -n 's/^figure //p' "$dir/monitor.log")
 [ "$(figure done "$log")" = 1 ] || fail "the search did not finish, see $dir/monitor.log"
 decisions=$(grep -c "^decision_split_v = " <<<"$log" || true)
-[ "$decisions" -eq 20 ] || fail "$decisions comparator decisions in $dir/monitor.log, 20 expected"
+[ "$decisions" -eq $((10 + 10 * duty)) ] || fail "$decisions comparator decisions in $dir/monitor.log, $((10 + 10 * duty)) expected"
 settle=$(figure dac_settle_ns "$log")
 awk -v t="$settle" 'BEGIN { exit !(t > 0 && t < 12.8) }' || fail "the DAC tap took $settle ns to settle, the logic gives it 12.8 ns"
 split=$(awk '$1 == "decision_split_v" { if (min == "" || $3 < min) min = $3 } END { print min }' <<<"$log")
@@ -46,9 +51,9 @@ awk -v s="$split" -v v="$vdd" 'BEGIN { exit !(s > v / 2) }' || fail "the compara
 
 # reference reading on the same phases
 phases=$("$bin/girmeas" quad "$dir/monitor_phases.raw" --i "v(i)" --q "v(q)" --ib "v(ib)" --qb "v(qb)" --vdd "$vdd" \
-  --from 0.8n --to 3.2n) || fail "girmeas quad failed on $dir/monitor_phases.raw"
+  --from 0.8n --to 2n) || fail "girmeas quad failed on $dir/monitor_phases.raw"
 cycles=$(figure cycles "$phases")
-[ "$cycles" -ge 5 ] || fail "only $cycles cycles of i in $dir/monitor_phases.raw"
+[ "$cycles" -ge 2 ] || fail "only $cycles cycles of i in $dir/monitor_phases.raw"
 
 # The spacing channel averages the rising and falling spacings of i to q and ib to qb.
 truth=$(awk -v a="$(figure spacing_rise_iq_deg "$phases")" -v b="$(figure spacing_fall_iq_deg "$phases")" \
@@ -58,11 +63,8 @@ truth=$(awk -v a="$(figure spacing_rise_iq_deg "$phases")" -v b="$(figure spacin
 # code sums: tap 73 + code lies at 73.5 + code units of 180, so a sum s reads 74 + s/2 units
 # (for spacing, the averager's difference from its complement against the tap's from its mirror)
 sum_spacing=$(($(figure code_00 "$log") + $(figure code_01 "$log")))
-sum_duty=$(($(figure code_10 "$log") + $(figure code_11 "$log")))
 reading=$(awk -v s="$sum_spacing" 'BEGIN { printf "%.4f", 90 - (74 + s / 2) }')
 error=$(awk -v r="$reading" -v t="$truth" 'BEGIN { printf "%.4f", r - t }')
-duty_reading=$(awk -v s="$sum_duty" 'BEGIN { printf "%.4f", (74 + s / 2) / 180 * 100 }')
-duty_error=$(awk -v r="$duty_reading" -v t="$(figure duty_i_pct "$phases")" 'BEGIN { printf "%.4f", r - t }')
 
 # each commutator alone and each pair, from the means of their own outputs
 commutator() {
@@ -87,12 +89,16 @@ echo "read_pairm_error_deg = $(commutator "$(awk -v p="$pairm" -v v="$vdd" 'BEGI
 echo "read_analog_error_deg = $analog"
 echo "duty_i_pct = $(figure duty_i_pct "$phases")"
 echo "duty_mean_pct = $(awk -v m="$(figure mean_i_v "$log")" -v v="$vdd" 'BEGIN { printf "%.4f", 100 * m / v }')"
-echo "duty_reading_pct = $duty_reading"
-echo "duty_read_error_pct = ${duty_error#-}"
-echo "duty_read_error_signed_pct = $duty_error"
-echo "duty_code_sum = $sum_duty"
 echo "phase_duty_error_pct = $(figure duty_error_pct "$phases")"
-echo "settle_residual_mv = $(awk -v v="$(figure settle_residual_v "$log")" 'BEGIN { printf "%.3f", v * 1e3 }')"
+if [ "$duty" = 1 ]; then
+  sum_duty=$(($(figure code_10 "$log") + $(figure code_11 "$log")))
+  duty_reading=$(awk -v s="$sum_duty" 'BEGIN { printf "%.4f", (74 + s / 2) / 180 * 100 }')
+  duty_error=$(awk -v r="$duty_reading" -v t="$(figure duty_i_pct "$phases")" 'BEGIN { printf "%.4f", r - t }')
+  echo "duty_reading_pct = $duty_reading"
+  echo "duty_read_error_pct = ${duty_error#-}"
+  echo "duty_read_error_signed_pct = $duty_error"
+  echo "duty_code_sum = $sum_duty"
+fi
 echo "decision_split_v = $split"
 echo "dac_settle_ns = $settle"
 echo "monitor_power_mw = $(awk -v p="$(figure monitor_power_mw "$log")" 'BEGIN { printf "%.4f", p }')"

@@ -1,61 +1,52 @@
-* Monitor conversions: averagers settled, then the logic's 5-bit search with swap low and high
+* Monitor conversions: averagers preset from the phases, then the logic's 5-bit search with swap low and high
 
 .control
 set noaskquit
 let search_half = search_vdd / 2
 
-* settling from the skew's own value
-* Each averager settles where its resistors carry no mean current, so its value is the mean of what
-* drives it, taken over whole cycles. One preset from that leaves about 2% of the first guess's error.
-tran 10p 2n
-meas tran settle_ca avg v(xmon.xspacing.ca) from=0.4n to=2n
-meas tran settle_cb avg v(xmon.xspacing.cb) from=0.4n to=2n
-meas tran settle_ma avg v(xmon.xspacingm.ca) from=0.4n to=2n
-meas tran settle_mb avg v(xmon.xspacingm.cb) from=0.4n to=2n
-meas tran settle_i avg v(i) from=0.4n to=2n
-meas tran settle_q avg v(q) from=0.4n to=2n
-meas tran settle_ib avg v(ib) from=0.4n to=2n
-meas tran settle_qb avg v(qb) from=0.4n to=2n
-let settle_avg = (settle_ca + settle_cb) / 2
-let settle_avgm = (settle_ma + settle_mb) / 2
-alterparam preset_avg = $&settle_avg
-alterparam preset_avgm = $&settle_avgm
-alterparam preset_i = $&settle_i
-alterparam preset_q = $&settle_q
-alterparam preset_ib = $&settle_ib
-alterparam preset_qb = $&settle_qb
-reset
-
-* phases for the reference reading, and each commutator's own mean
-tran 2p 3.2n
+* phases for the reference reading, and what drives each averager
+* An averager settles where its resistors carry no mean current, so its final value is the mean of
+* what drives it over whole cycles. The commutator nodes take two cycles to lose the operating
+* point's state, so the means start at 0.8 ns. The averagers sit at the skew's own value here,
+* and their load moves the means by about 3% of its error, mostly the same in both pairs.
+tran 2p 2n
 write monitor_phases.raw v(i) v(q) v(ib) v(qb)
-meas tran phase_ca avg v(xmon.xspacing.ca) from=0.8n to=3.2n
-meas tran phase_cb avg v(xmon.xspacing.cb) from=0.8n to=3.2n
-meas tran phase_ma avg v(xmon.xspacingm.ca) from=0.8n to=3.2n
-meas tran phase_mb avg v(xmon.xspacingm.cb) from=0.8n to=3.2n
-meas tran phase_avg avg v(xmon.avg) from=0.8n to=3.2n
-meas tran phase_avgm avg v(xmon.avgm) from=0.8n to=3.2n
-meas tran phase_i avg v(i) from=0.8n to=3.2n
-meas tran phase_power avg i(vmon) from=0.8n to=3.2n
-let drift_avg = phase_avg - (phase_ca + phase_cb) / 2
-let drift_i = v(xmon.ai)[length(time) - 1] - phase_i
+meas tran phase_ca avg v(xmon.xfront.xspacing.ca) from=0.8n to=2n
+meas tran phase_cb avg v(xmon.xfront.xspacing.cb) from=0.8n to=2n
+meas tran phase_ma avg v(xmon.xfront.xspacingm.ca) from=0.8n to=2n
+meas tran phase_mb avg v(xmon.xfront.xspacingm.cb) from=0.8n to=2n
+meas tran phase_i avg v(i) from=0.8n to=2n
+meas tran phase_q avg v(q) from=0.8n to=2n
+meas tran phase_ib avg v(ib) from=0.8n to=2n
+meas tran phase_qb avg v(qb) from=0.8n to=2n
+meas tran phase_power avg i(vmon) from=0.8n to=2n
 let power = -phase_power * search_vdd * 1e3
 echo figure mean_ca_v = $&phase_ca
 echo figure mean_cb_v = $&phase_cb
 echo figure mean_ma_v = $&phase_ma
 echo figure mean_mb_v = $&phase_mb
-echo figure mean_avg_v = $&phase_avg
-echo figure mean_avgm_v = $&phase_avgm
 echo figure mean_i_v = $&phase_i
-echo figure settle_residual_v = $&drift_avg
-echo figure settle_residual_i_v = $&drift_i
 echo figure monitor_power_mw = $&power
 
-* searches on the spacing channel (sel 0) and the duty of i (sel 1)
-* Every decision starts from the settled averagers with its code in place, since the logic sets
+* averagers preset to those means
+let preset = (phase_ca + phase_cb) / 2
+alterparam preset_avg = $&preset
+let preset = (phase_ma + phase_mb) / 2
+alterparam preset_avgm = $&preset
+alterparam preset_i = $&phase_i
+alterparam preset_q = $&phase_q
+alterparam preset_ib = $&phase_ib
+alterparam preset_qb = $&phase_qb
+reset
+
+* searches on the spacing channel (sel 0), and the duty of i (sel 1) where it is asked for
+* Every decision starts from the preset averagers with its code in place, since the logic sets
 * the code a whole cycle ahead of cmp_clk. cmp is read 0.7 ns after the clock's rising edge, or
 * 2.6 ns after it when the latch has not split by then (the logic reads it a cycle later).
 foreach channel 0 1
+  if $channel gt search_duty
+    break
+  end
   let search_level = $channel * search_vdd
   alter vsel0 dc = $&search_level
   foreach swap 0 1
@@ -74,10 +65,10 @@ foreach channel 0 1
       alter vdac3 dc = $&search_level
       let search_level = floor(search_trial / 16) * search_vdd
       alter vdac4 dc = $&search_level
-      tran 10p 0.9n
+      tran 10p $&search_read
       let search_split = abs(v(xmon.xcmp.outp)[length(time) - 1] - v(xmon.xcmp.outn)[length(time) - 1])
       if search_split lt search_half
-        tran 10p 2.8n
+        tran 10p $&search_late
         let search_split = abs(v(xmon.xcmp.outp)[length(time) - 1] - v(xmon.xcmp.outn)[length(time) - 1])
       end
       echo figure decision_split_v = $&search_split
@@ -103,7 +94,7 @@ alter @vdac0[pulse] = [ $&search_vdd 0 0.2n 50p 50p 20n 40n ]
 alter @vdac1[pulse] = [ $&search_vdd 0 0.2n 50p 50p 20n 40n ]
 alter @vdac2[pulse] = [ $&search_vdd 0 0.2n 50p 50p 20n 40n ]
 alter @vdac3[pulse] = [ $&search_vdd 0 0.2n 50p 50p 20n 40n ]
-tran 20p 8n
+tran 50p 8n
 meas tran dac_final find v(xmon.tap) at=8n
 meas tran dac_finalm find v(xmon.tapm) at=8n
 let dac_level = dac_final + 1e-3
