@@ -115,7 +115,10 @@ awk -v v="$vint" -v d="$vdd" 'BEGIN { exit !(v > 0.1 && v < d - 0.1) }' || fail 
 # quadgen's limiter inputs: an extracted quadgen is flat, so xlimi.gp becomes xlimi_gp
 if grep -qi "xlimi_gp" "$SIGNOFF_NETLIST"; then inner=_; else inner=.; fi
 
-# settling: 12 ns for the tank and the coupling nodes, then 21 cycles measured at 200 steps a cycle
+# settling: 12 ns for the tank and the coupling nodes, then 21 cycles measured
+# The step is 3 ps (133 a cycle), fewer than the usual 200 for edge timing. Against 2 ps it moved the
+# spacing, the I to Q skew and the duty by at most 0.003 deg and 0.001% on the ss nominal run and two
+# ss samples, and each of the 25 mismatch samples runs about a quarter faster.
 from=12n
 to=20.5n
 {
@@ -130,7 +133,7 @@ to=20.5n
 .save v(xquad.xlimi${inner}gp) v(xquad.xlimq${inner}gp) v(xquad.xlimi${inner}gn) v(xquad.xlimq${inner}gn)
 
 .control
-tran 2p $to 0 2p
+tran 3p $to 0 3p
 let in_i = v(xquad.xlimi${inner}gp) - v(xquad.xlimi${inner}gn)
 let in_q = v(xquad.xlimq${inner}gp) - v(xquad.xlimq${inner}gn)
 meas tran quad_in_i pp in_i from=$from to=$to
