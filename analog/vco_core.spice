@@ -2,8 +2,10 @@
 .subckt vco_core tp tn ib_vco vdd vss
 
 * cross-coupled pairs
-* Inversion coefficients are at the DC bias of 2.25 mA a side, from the tt specific currents of
-* benches/gmid.sh (nfet_01v8_lvt 1.36 uA and pfet_01v8 110 nA a square at L = 0.15).
+* Inversion coefficients are at the bias of 2.25 mA a side in oscillation, from the tt specific currents of
+* benches/gmid.sh (nfet_01v8_lvt 1.36 uA and pfet_01v8 110 nA a square at L = 0.15). The row vco_inversion
+* holds each device within a factor of two of its stated IC at the DC operating point, where the tail sits
+* in triode (Vds about 0.18 V, 3.7 mA at tt) until the swing lifts it.
 xmn1 tp tn tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ IC 2.5, gm/ID about 11; wide for a low Vgs that leaves the tail its headroom
 xmn2 tn tp tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ matched to xmn1
 xmp1 tp tn vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 $ IC 13, gm/ID about 7; wider would add tank capacitance for little drop in Vsg
@@ -23,7 +25,7 @@ xpm gate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd
 
 * tail mirror, 1:45
 xmg gate gate vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ tail's diode, recovers from the start-up kick in about 10 ns
-xmt tail gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1080 l=0.5 nf=216 ad=156.6 as=158.05 pd=1142.6 ps=1153.2 $ 4.5 mA at IC 2.1 (0.98 uA a square at L = 0.5); wide for headroom at twice the current in the fast-hot corner
+xmt tail gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1080 l=0.5 nf=216 ad=156.6 as=158.05 pd=1142.6 ps=1153.2 $ 4.5 mA at IC 2.1 (0.98 uA a square at L = 0.5 and Vds 0.9 V, 0.93 at 0.3 V); wide for headroom at twice the current in the fast-hot corner
 
 * wire to the buffer, estimate
 cwp tp vss 50f
