@@ -2,19 +2,10 @@
 * The DAC's string and tap trees (180 resistors and 258 transistors, all static with cmp_clk low)
 * doubled the loop deck's run time, and no phase reaches them, so two dividers hold the taps at
 * mid-supply through about the string's own 23 kOhm instead.
-.subckt monitor_held i q ib qb vdd vss
+.include ../analog/monitor_front.spice
 
-* phase buffers, spacing and duty averagers, as in analog/monitor.spice
-xbuf_i i ni vdd vss monitor_buffer
-xbuf_q q nq vdd vss monitor_buffer
-xbuf_ib ib nib vdd vss monitor_buffer
-xbuf_qb qb nqb vdd vss monitor_buffer
-xspacing nib nqb ni nq avg vdd vss monitor_spacing
-xspacingm nib nq ni nqb avgm vdd vss monitor_spacing
-xduty_i i ai vss monitor_average
-xduty_q q aq vss monitor_average
-xduty_ib ib aib vss monitor_average
-xduty_qb qb aqb vss monitor_average
+.subckt monitor_held i q ib qb vdd vss
+xfront i q ib qb avg avgm ai aq aib aqb vdd vss monitor_front
 xmux avg avgm ai aq aib aqb tapm sel0 sel1 sel2 sig sigm vdd vss monitor_mux
 xcmp sig sigm tap tapm swap cmp_clk cmp vdd vss monitor_comparator
 
