@@ -102,6 +102,9 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - With those changes (commit 7e098b0, schematic) the bench reads, without mismatch: spacing 1.03, 1.23 and 1.94 deg at tt, ss and ff, duty 0.17, 0.93 and 0.51%, slope 0.12, 0.34 and 0.02 deg/dB, 29.3 mW at tt. On 25 ss samples `iq_spacing` reads 3.64 deg worst (4 samples above 3), `duty` 1.31% worst, and the random skew 1.17 deg rms on the I to Q rising spacing (1.02 deg pooled over the eight spacings). At the fast-hot crossing (ff, 1.71 V, 125 C) the spacing is 2.31 deg and the slope 0.42 deg/dB, since ib_quad is 143 uA there and the steering stages leave saturation. At the slow-cold crossing the lanes read 1.18 deg and 1.97% duty, but the bench fails in its slope deck, where the limiter fed 3 dB above the smaller filter output misses cycles (1.18 GHz out of 2.5). That is not resolved.
 - Variants tried on the test deck and not kept: three steering stages instead of four (slope 0.53 deg/dB at ss, since the last stage was not yet fully switched), a 250 fF input coupling capacitor (0.52), 12 um steering pairs (0.53), a larger first inverter driven from a 1 mA stage (0.69). The slope arises in the preamplifier and the first three steering stages, which are all partly switched at the smallest ss input (about 34 mV a side at the preamplifier's gates), each adding 0.1 to 0.15 ps/dB. Meeting 0.25 deg/dB there needs either more linear gain ahead of the first switching stage or steering stages near 10 ps, and both cost more than the 1.6 mW left under the 30 mW budget at tt.
 - The skew between two limiters follows their gain mismatch through the same slope: a tail-current or load mismatch of a stage that is still partly switching acts like a change of input amplitude. Halving the slope would roughly halve the random skew.
+- With quadgen taken from its layout in the quadrature bench (Magic's extraction, capacitance only, as in `quadgen.toml`), the spacing error without mismatch went from 1.01, 1.23 and 1.46 deg to 1.07, 2.55 and 1.80 deg at tt, ss and ff, and the duty error from 0.17, 0.93 and 0.51% to 0.81, 1.15 and 0.84% (`signoff sim` runs of commit f198d1f against the schematic figures of the clean-clone run of 7100ea2). The first two ss samples read 3.84 and 3.67 deg, where the schematic gave 2.06 and 1.09. The extraction puts about 20 fF of wiring on each filter output and 14 fF on each limiter gate, which cuts the limiter inputs at ss from 65.9 and 90.9 mV to 55.8 and 78.9 mV. At that level the limiter's slope at ss rises from 0.34 to 0.43 deg/dB, so the 3 dB between the I and Q inputs costs more spacing. Quadgen's own phases bench reads 2.50 deg at ss, so the two benches now see the same block. Not fixed, since it needs a change of the drawn block or its schematic.
+- The same extraction raised the quadrature path's power at tt from 29.3 to 31.0 mW, which misses the 30 mW project row (34.1 mW at ff). Not fixed.
+- Each of the 25 ss mismatch samples took about 2.2 minutes under load, most of it in the 20.5 ns main run at 2 ps. The main run now uses KLU and a 3 ps step. On the ss nominal run and samples 1 and 2 this moved the spacing, the I to Q skew and the duty by at most 0.003 deg and 0.001%, and KLU alone gave the same figures to every printed digit. The band search now walks from the corner's usual band, which saves two of the five band runs whenever mismatch leaves the band where it was, and finds the same band and lock point as the search from the MSB. Run back to back on sample 2, the main run took 161 CPU-seconds before and 71 after, and a whole sample about 175 and 80.
 
 ## Pumps and PFD
 - With `pump_en` low the pumps still pushed 4 to 9 uA into vprop and 3 to 4.5 uA into vint, because only the current sources were turned off and the PFD kept switching the output switches onto the charged pu and pd nodes. Each switch gate now has its own gate in the pump (nand of up and en, nor of upb and enb, the same for dn), so nothing moves while the pump is disabled. The pump bench reads under 0.001 fC a cycle into either node with the PFD running, at every corner and both crossings.
