@@ -42,6 +42,12 @@ vco vco_lock quadrature pump divider pfd model loop gmid monitor: tools
 logic: tools
 	signoff sim $(CONFIG) logic
 
+# control logic through the stock ORFS flow into build/flow, then the picture of the routed block
+.PHONY: flow
+flow:
+	bash flow/run.sh
+	$${PYTHON_EXE:-python3} flow/layout_png.py
+
 # shortest block benches at the crossings, outside CI (slow-cold and fast-hot at 1.71 V)
 crossings: tools
 	for bench in divider pfd pump vco_lock; do \

@@ -1,0 +1,81 @@
+#!/bin/bash
+# ctrl through the stock ORFS flow on sky130hd, then OpenSTA on the routed block at each corner
+set -euo pipefail
+
+bench=flow/run.sh
+root=$(cd "$(dirname "$0")/.." && pwd)
+export SIGNOFF_DIR=${SIGNOFF_DIR:-$root/build/flow}
+mkdir -p "$SIGNOFF_DIR"
+source "$root/benches/lib/common.sh"
+
+for tool in make yosys openroad sta klayout; do
+  command -v "$tool" > /dev/null || fail "$tool is not installed"
+done
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+[ -f "$FLOW_HOME/Makefile" ] || fail "$FLOW_HOME holds no ORFS Makefile"
+[ -d "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib" ] || fail "$PDK_ROOT has no sky130_fd_sc_hd Liberty"
+
+# The ORFS make flow skips steps whose results are newer than their inputs, so
+# every run starts from an empty work folder.
+work=$(cd "$dir" && pwd)/orfs
+rm -rf "$work"
+mkdir -p "$work"
+results=$work/results/sky130hd/ctrl/base
+reports=$work/reports/sky130hd/ctrl/base
+
+orfs() {
+  make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    FLOW_VARIANT=base NUM_CORES=1 "$@"
+}
+
+# flow steps
+for step in synth floorplan place cts route finish; do
+  orfs "$step" > "$dir/$step.log" 2>&1 || fail "ORFS $step failed, see $dir/$step.log"
+done
+for file in 6_final.odb 6_final.v 6_final.spef 6_final.sdc 6_final.gds; do
+  [ -s "$results/$file" ] || fail "ORFS left no $results/$file"
+done
+
+# violations after detailed routing
+route_log=$work/logs/sky130hd/ctrl/base/5_2_route.log
+route_report=$reports/5_route_drc.rpt
+[ -f "$route_report" ] || fail "no detailed-route report $route_report"
+logged=$(grep -o 'Number of violations = [0-9]*' "$route_log" | tail -1 | awk '{ print $NF }')
+[ -n "$logged" ] || fail "no violation count in $route_log"
+listed=$(grep -c '^violation type' "$route_report" || true)
+[ "$listed" = "$logged" ] ||
+  fail "$route_report lists $listed violations, the last count in $route_log is $logged"
+
+# timing, one corner loaded at a time, on the Liberty that the flow repaired against
+declare -A slack
+for corner in slow fast; do
+  variable=${corner^^}_LIB_FILES
+  view=$(orfs -s "print-$variable" | sed -n "s/^$variable: //p")
+  [ -f "$view" ] || fail "the flow's $variable is not one Liberty file: $view"
+  FLOW_LIBERTY=$view FLOW_NETLIST=$results/6_final.v FLOW_SPEF=$results/6_final.spef \
+    FLOW_SDC=$results/6_final.sdc FLOW_READBACK=$dir/readback_$corner.sdc \
+    sta -no_init -no_splash -exit "$root/flow/timing.tcl" > "$dir/timing_$corner.log" 2>&1 ||
+    fail "OpenSTA failed at the $corner corner, see $dir/timing_$corner.log"
+  timing=$(grep ' = ' "$dir/timing_$corner.log")
+  setup=$(figure setup_slack "$timing")
+  hold=$(figure hold_slack "$timing")
+  slack[$corner]=$(awk -v a="$setup" -v b="$hold" 'BEGIN { printf "%.4f", (a < b ? a : b) }')
+  echo "setup_slack_${corner}_ns = $(printf '%.4f' "$setup")"
+  echo "hold_slack_${corner}_ns = $(printf '%.4f' "$hold")"
+
+  # The smaller of the late and early derates counts, and both corners must agree.
+  period=$(printf '%.4f' "$(figure clock_period "$timing")")
+  derate=$(awk -v late="$(figure derate_max "$timing")" -v early="$(figure derate_min "$timing")" \
+    'BEGIN { late = 100 * (late - 1); early = 100 * (1 - early); printf "%.2f", (late < early ? late : early) }')
+  [ -z "${clock_period:-}" ] || [ "$period" = "$clock_period" ] || fail "clock periods differ between corners"
+  [ -z "${derate_pct:-}" ] || [ "$derate" = "$derate_pct" ] || fail "derates differ between corners"
+  clock_period=$period
+  derate_pct=$derate
+done
+
+echo "slack_slow_ns = ${slack[slow]}"
+echo "slack_fast_ns = ${slack[fast]}"
+echo "drc_violations = $logged"
+echo "derate_pct = $derate_pct"
+echo "clock_period_ns = $clock_period"
