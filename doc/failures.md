@@ -30,7 +30,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - With five settled vint levels for each of the 16 bands, the VCO bench takes about 6 CPU-minutes a corner instead of the planned 3. Each level needs about 18 ns for the gates to settle, and 5 to 6 ps steps are needed for the frequency.
 - At ff (-40 °C) the bands deck stalled for over 7 CPU-minutes on its third band, because with a large bank switch on the operating point failed gmin and source stepping and ngspice fell back to a transient operating point. The VCO fixture now sets gmin to 1e-10 with 300 iterations, and source stepping converges for every band.
 - At ss and -40 °C the same fallback remained for every band with bit 2 or 3 on (12 of 16), and the bench took 8 CPU-minutes. A nodeset of 0 V on the bank's switch nodes lets dynamic gmin stepping converge at every corner.
-- The band sweep at five vint levels (100 ns a band) still took about 390 CPU-seconds of the VCO bench's 500 under a loaded machine, and the sweep runs six times in a sign-off run (vco and model at tt, ss and ff). It now reads each band at the window's two ends and at vmid only, which is what the band rows and the model's band search take, with levels of 21, 19 and 17 ns (57 ns a band). A 0.7 V step leaves twice the gate tail of the old 0.35 V steps, so in `signoff sim` runs of the vco bench the readings sit 0.02 to 0.04% (tt) and 0.03 to 0.06% (ss) below those of 30 ns levels, and band_settle_pct went from 0.049, 0.064 and 0.038% to 0.082, 0.088 and 0.060% (tt, ss, ff). With three points the curve's slope near vmid is the secant to a window end, which at ff reads 195 MHz/V where the five-point curve gave 171 (the step at the lock point gives 165), so the model's peaking at ff moves from 0.84 to 0.88 dB.
+- The band sweep at five vint levels (100 ns a band) took 270 to 370 s of the VCO bench's 330 to 430 CPU-seconds on a loaded machine, and the sweep runs six times in a sign-off run (vco and model at tt, ss and ff). It now reads each band at the window's two ends and at vmid only, which is what the band rows and the model's band search take, with levels of 21, 19 and 17 ns (57 ns a band). Run beside the old bench under the same load, the sweep takes 57 to 59% of its former time and the whole bench 64 to 65%. A 0.7 V step leaves twice the gate tail of the old 0.35 V steps, so in `signoff sim` runs of the vco bench the readings sit 0.02 to 0.04% (tt) and 0.03 to 0.06% (ss) below those of 30 ns levels, and band_settle_pct went from 0.049, 0.064 and 0.038% to 0.082, 0.088 and 0.060% (tt, ss, ff). With three points the curve's slope near vmid is the secant to a window end, which at ff reads 195 MHz/V where the five-point curve gave 171 (the step at the lock point gives 165), so the model's peaking at ff moves from 0.84 to 0.88 dB.
 
 ## Bias and pumps
 - The pump's DC sweep failed Newton at every point under ngspice's hsa compatibility mode (25 to 60 s a corner). The window is now found from a 20 us transient ramp of the output (about 2 s).
