@@ -7,8 +7,9 @@ let search_half = search_vdd / 2
 * phases for the reference reading, and what drives each averager
 * An averager settles where its resistors carry no mean current, so its final value is the mean of
 * what drives it over whole cycles. The commutator nodes take two cycles to lose the operating
-* point's state, so the means start at 0.8 ns. The averagers sit at the skew's own value here,
-* and their load moves the means by about 3% of its error, mostly the same in both pairs.
+* point's state, so the means start at 0.8 ns. The averagers' load moves each mean by about 3% of
+* its distance from the skew's own value (ss), nearly alike in both pairs, so X - Y moves by 3% of
+* its own error before the comparator (0.6 mV at ss and -8 deg).
 tran 2p 2n
 write monitor_phases.raw v(i) v(q) v(ib) v(qb)
 meas tran phase_ca avg v(xmon.xfront.xspacing.ca) from=0.8n to=2n
