@@ -64,60 +64,72 @@ Behind a crossbar for `swap`, a preamplifier feeds a StrongARM latch and an SR l
 | `monitor_dac` | 180-unit res_high_po string (w 1.41 um, l 1 um) and two 32-to-1 trees | 510 Ohm units keep the mid-string source resistance near 23 kOhm, for settling within a logic cycle, at 35 uW. Written by `tools/monitor_dac_netlist.py`. |
 | `monitor_comparator` | Swap crossbar, two-pair preamplifier, StrongARM, SR latch | Low-threshold input pairs 4 um by 0.3 um with 8.7 kOhm degeneration and 20 uA tails (offset removed by the swap), 21 kOhm loads, StrongARM with a 4 um pair and an 8 um tail |
 
-The top, `analog/monitor.spice`, only connects these and is included by the benches. It is not a listed cell.
+Two parents connect these, and the benches include them since they are not listed cells. `analog/monitor_front.spice` holds everything that hangs on the phases (the four buffers, both spacing averagers and the four duty averagers), and `analog/monitor.spice` puts the mux, the DAC and the comparator behind it.
 
-The monitor draws about 3.6 mW at tt, almost all of it in the four buffers, which switch at 2.5 GHz whether a conversion runs or not. They cannot be stopped between passes, because the averagers need about 500 ns to settle and the logic waits only 16 cycles after selecting a channel.
+The monitor draws about 3.6 mW at tt, almost all of it in the four buffers, which switch at 2.5 GHz whether a conversion runs or not. They cannot be stopped between passes, because the averagers need about 500 ns to settle and the logic waits only 16 cycles after selecting a channel. A development run at tt and zero skew with each buffer stage on its own supply tap gave 71, 208 and 205 uA for the three stages of one buffer (0.87 mW a buffer, 3.49 of the monitor's 3.63 mW). The second stage charges the output stage's gates, and the output stage the commutator gates, the wire and its own drains, so a smaller output stage would save most. We have not resized them, because slower edges at ss grow the commutators' gain error, which already misses monitor_accuracy there.
 
 ## Loads on the phases
 
 Every phase sees one buffer input (1 um nfet and 2.5 um pfet, about 6 fF) and one 100 kOhm resistor, on both edges alike. The loads first planned for the monitor put four transmission gates' gates and channels on each phase instead, so the real monitor is lighter, by roughly 10 fF a phase, and the same on all four.
 
-The loop deck and the `phases` bench of `quadgen.toml` carry the monitor in lock through `benches/monitor_held.spice`: every control held low through 1 kOhm and `cmp` on 5 fF. It leaves out the DAC, whose 183 resistors and 258 transistors are static with `cmp_clk` low and reach no phase, because they doubled the loop deck's run time. Two dividers hold the taps at mid-supply instead. With `cmp_clk` low the StrongARM stays precharged. The buffers still switch and draw their 3.5 mW, which the loop's power figure includes. The quadrature bench still carries the first planned loads, because with the monitor itself its operating point fails at ff and -40 C (see the failure notes).
+Every deck that carries the monitor puts `monitor_front` on its phases, so the lanes see exactly the product's load. The loop deck and the `phases` bench of `quadgen.toml` use `benches/monitor_held.spice`, which adds the mux and the comparator with every control held low through 1 kOhm and `cmp` on 5 fF. It leaves out the DAC, whose 183 resistors and 258 transistors are static with `cmp_clk` low and reach no phase, because they doubled the loop deck's run time. Two dividers hold the taps at mid-supply instead. With `cmp_clk` low the StrongARM stays precharged. The buffers still switch and draw their 3.5 mW, which the loop's power figure includes.
+
+In a deck's operating point the limiters leave all four phases at their inverters' trip point, and the three buffer stages behind each phase multiply that sensitivity. At ff and -40 °C this stalled the quadrature bench's operating point (gmin and source stepping both failed, and ngspice's transient operating point ran past the bench's time limit). `monitor_front` therefore starts the first node of each buffer low with a `.ic`, which holds it only during the transient's operating point and releases it at t = 0. We tried a `.nodeset` on the same nodes, which does not converge, and a start at vdd for the buffers of I and Q, which fights source stepping and does not converge either. On the monitor bench the release costs nothing, since the averagers are read from 0.8 ns on.
+
+The quadrature bench still carries the planned loads (`benches/monitor_load.spice`). Copies of its decks at tt, ss and ff, as the bench wrote them with the extracted quadgen (capacitance only) and KLU, converged at every corner with `monitor_front` in place of those loads. Over the bench's window of 12 to 20.5 ns the phases gave:
+
+| Corner | Spacing error (°), planned loads | Spacing error (°), monitor_front | Duty error (%), planned loads | Duty error (%), monitor_front |
+|---|---|---|---|---|
+| tt | 1.07 | 0.80 | 0.81 | 0.64 |
+| ss | 2.55 | 2.65 | 1.15 | 1.25 |
+| ff | 1.81 | 1.68 | 0.84 | 0.62 |
 
 ## Monitor bench
 
 `benches/monitor.sh` runs one skew (`--at skew_deg=N`) at one corner in one ngspice run, so a mismatch sample is kept throughout. Four pulse sources with 30 ps edges, 50% duty and Q and Qb late by the skew drive the limiter's own taper and output driver through 200 Ohm. Each phase carries a lane load (`benches/phase_load.spice`) and the monitor.
 
-1. A 2 ns transient from the averagers' expected values measures the mean of what drives each averager over whole cycles. Since an averager settles where its resistors carry no mean current, these means are its settled values, and the averagers are preset to them (`alterparam` and `reset`).
-2. A 3.2 ns transient gives the phases for the reference reading, each commutator's mean, and how far the preset still is from settling (`settle_residual_mv`, about 1 mV).
-3. The logic's search runs on the spacing channel and on the duty of I, exactly as `ctrl_monitor` does it: bit 4 first, a bit kept when `cmp` differs from `swap`, the same search again with `swap` high, and the two codes added. Each decision is a 0.9 ns transient from the settled averagers with its code in place, the clock rising at 0.2 ns and `cmp` read 0.7 ns later, or 2.6 ns later if the StrongARM has not split by then.
-4. A transient from code 31 to 16, with the phases stopped after their first edge so that they do not set the time step, measures the taps' settling to 1 mV (`dac_settle_ns`). The bench fails if it takes a logic cycle or longer.
+1. A 2 ns transient at a 2 ps step, with the averagers at the values that the skew and 50% duty give, records the phases for the reference reading and the mean of what drives each averager over 0.8 to 2 ns. An averager settles where its resistors carry no mean current, so these means are its settled values, and the averagers are preset to them (`alterparam` and `reset`). The window starts at 0.8 ns because the commutator nodes need two cycles to leave the operating point's state (their first cycle reads up to 18 mV off at ss). The averagers' own load moves the means by about 3% of the first guess's error, which nearly cancels in X - Y (0.6 mV at ss, -8°).
+2. The logic's search runs on the spacing channel exactly as `ctrl_monitor` does it: bit 4 first, a bit kept when `cmp` differs from `swap`, the same search again with `swap` high, and the two codes added. Each decision is a 0.8 ns transient from the preset averagers with its code in place, the clock rising at 0.1 ns and `cmp` read 0.7 ns later, or 2.6 ns later if the StrongARM has not split by then. At zero skew the same search then runs on the duty of I, which is read for the datasheet and is not a row.
+3. A transient from code 31 to 16, with the phases stopped after their first edge so that they do not set the time step, measures the taps' settling to 1 mV (`dac_settle_ns`). The bench fails if it takes a logic cycle or longer.
 
-The reference is `girmeas quad` on the phases of step 2. The spacing channel averages the rising and falling spacings of I to Q and of Ib to Qb, so its reference is the mean of those four, less 90°. `read_error_deg` is the reading less that reference, printed as a magnitude, with its sign in `read_error_signed_deg`. Beside it the bench prints each commutator's own error (`read_a_error_deg`, `read_b_error_deg`), each pair's (`read_pair_error_deg`, `read_pairm_error_deg`), and the difference before the comparator (`read_analog_error_deg`). The duty reading is compared with `girmeas`'s duty of I.
+The reference is `girmeas quad` on the phases of step 1, over 0.8 to 2 ns. The spacing channel averages the rising and falling spacings of I to Q and of Ib to Qb, so its reference is the mean of those four, less 90°. `read_error_deg` is the reading less that reference, printed as a magnitude, with its sign in `read_error_signed_deg`. Beside it the bench prints each commutator's own error (`read_a_error_deg`, `read_b_error_deg`), each pair's (`read_pair_error_deg`, `read_pairm_error_deg`), and the difference before the comparator (`read_analog_error_deg`). The duty reading is compared with `girmeas`'s duty of I, at zero skew only.
 
 ## Results
 
-Every figure below comes from the `monitor` bench on the schematic at commit 8adab67, one run a point (`signoff sim signoff/girquad.toml monitor --corner C --at skew_deg=S --samples 0`). The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C) and ff (1.89 V, -40 °C).
+Every figure below comes from the `monitor` bench on the schematic with the bench of commit 48b4cf5, one run a point (`signoff sim signoff/girquad.toml monitor --corner tt,ss,ff --samples 0`). The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C) and ff (1.89 V, -40 °C).
 
 Reading less the spacing that `girmeas` reads on the same phases (°), against the limit of ±1.5°:
 
 | Skew (°) | -8 | -4.5 | -1 | 0 | 2.5 | 6 | 8 |
 |---|---|---|---|---|---|---|---|
-| tt | 0.00 | 0.00 | 0.00 | 0.00 | +0.50 | 0.00 | 0.00 |
-| ss | 0.00 | +0.50 | +0.50 | 0.00 | +1.50 | +1.50 | +2.00 |
-| ff | 0.00 | -0.50 | 0.00 | 0.00 | -0.50 | 0.00 | 0.00 |
+| tt | 0.00 | -0.50 | 0.00 | 0.00 | +0.50 | 0.00 | 0.00 |
+| ss | -1.50 | -0.50 | -0.50 | -1.00 | 0.00 | +0.50 | +2.00 |
+| ff | 0.00 | -0.50 | 0.00 | 0.00 | +0.50 | 0.00 | 0.00 |
 
-The bench's skew reaches the phases unchanged within 0.01°, since the phases carry only the buffers' gates. The row is met at tt and ff and missed at ss by 0.5° at +8° (the entries at 2.5° and 6° are 1.499). Most of the ss error is a gain in the commutators. Before the comparator, X - Y reads -1.07° and +1.08° off at -8° and +8° at ss, against ±0.31° at tt and ±0.19° at ff. The rest, about half a step at ss, is in the comparator path and has the same sign in both codes, so the swap does not remove it.
+The bench's skew reaches the phases unchanged within 0.01°, since the phases carry only the buffers' gates. The row is met at tt and ff and missed at ss, by 0.5° at +8° and by 0.0006° at -8°. Most of the ss error is a gain in the commutators. Before the comparator, X - Y reads -1.05° and +1.04° off at -8° and +8° at ss, against -0.29° and +0.32° at tt and ±0.18° at ff. The rest, up to a step at ss (-1.0° at zero skew, where X - Y is within 0.01°), appears after the averagers, and where it has the same sign in both codes the swap does not remove it.
 
-How the errors cancel, at zero skew (°):
+A reading can sit within a fraction of a millivolt of a code's threshold. At ss and -8° a second preset pass, which brought X - Y from 0.6 mV short of its settled value to within about 0.1 mV, read -1.0° instead of -1.5°, and at tt and +8° a preset 0.3 mV away read +0.5° instead of 0.0° (development runs). The table above is the bench as it stands, with one preset pass.
+
+How the errors cancel, at zero skew (°), with the averagers at the value the skew gives, so each entry carries about 3% of its own error as the averagers' load:
 
 | Corner | A alone | B alone | X (A and B) | Y (complement) | X - Y |
 |---|---|---|---|---|---|
-| tt | -5.31 | +2.44 | -1.44 | +1.44 | 0.00 |
-| ss | -15.88 | -3.62 | -9.75 | +9.76 | +0.01 |
-| ff | +1.57 | +6.30 | +3.93 | -3.94 | 0.00 |
+| tt | -5.26 | +2.49 | -1.38 | +1.41 | +0.01 |
+| ss | -15.51 | -3.32 | -9.42 | +9.41 | 0.00 |
+| ff | +1.49 | +6.22 | +3.85 | -3.85 | 0.00 |
 
 A and B do not cancel each other at ss and ff as design-review finding R5 expected, because their switching delays follow the nfet to pfet strength. The complementary pair takes out what is left, and with it any duty error shared by I and Ib. On this bench I and Ib are both high 51.3% (tt), 52.1% (ss) and 51.3% (ff) of the cycle.
 
-Duty of I, read by the duty channel, against `girmeas`'s duty at mid-supply (%): tt 50.56 for 51.34, ss 51.39 to 52.22 for 52.08, ff 50.56 for 51.27. The duty channel reads the phase's mean level, which lies 0.7 to 0.9% below its mid-supply duty on these drivers, because their rising and falling edges differ in shape. The reading is within 0.15% of the mean level at tt and ff, and up to 0.85% above it at ss, where it also moves by a step with the skew although the phase does not, which points at the same comparator-path error as the spacing channel.
+Duty of I at zero skew, read by the duty channel, against `girmeas`'s duty at mid-supply (%): tt 50.56 for 51.34, ss 52.22 for 52.07, ff 50.56 for 51.27. The duty channel reads the phase's mean level, which lies 0.7 to 0.9% below its mid-supply duty on these drivers, because their rising and falling edges differ in shape (mean levels 50.48, 51.37 and 50.43%). The reading is within 0.13% of the mean level at tt and ff, and 0.85% above it at ss, which points at the same error after the averagers as the spacing channel.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| DAC tap settling to 1 mV, code 31 to 16 (ns) | 7.53 | 7.58 | 7.00 |
-| Monitor supply (mW), buffers included | 3.63 | 3.24 | 3.99 |
-| CPU time of one run (s) | 87 to 101 | 96 to 104 | 117 to 143 |
+| DAC tap settling to 1 mV, code 31 to 16 (ns) | 7.43 to 7.53 | 7.40 to 7.59 | 6.77 to 7.00 |
+| Monitor supply (mW), buffers included | 3.62 to 3.63 | 3.24 | 3.99 |
+| CPU time of one run (s), nonzero skew | 36 to 45 | 34 to 46 | 48 to 71 |
+| CPU time at zero skew (s), with the duty search | 60 | 50 | 102 |
 
-The 21 corner points took 38 CPU minutes on a shared machine, against the 40 minutes aimed at for all 37 points, so the bench is over its budget by about half.
+The 21 corner points took 1017 CPU seconds (17 minutes) while five to seven other jobs ran on the 8 cores. The bench as it was before (a 10 ps settling run over 0.4 to 2 ns, a 3.2 ns phase run at 2 ps, and 20 decisions of 0.9 ns at every point) took 71 to 73 CPU seconds a point at tt and ss under the same load, and the earlier record for the 21 points was 38 CPU minutes. Of a tt run now, the 2 ns phase run takes about 17 s, each of the ten decisions about 1.8 s and the DAC run about 2 s.
 
 Under device mismatch (8 samples at tt, `--samples 8`, the same samples at both skews), the reading error (°) was:
 
