@@ -162,3 +162,6 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - The monitor bench took its averager presets from a 10 ps run over 0.4 to 2 ns, but the commutator nodes need two cycles to leave the operating point's state, and their first cycle read up to 18 mV off at ss (development run at ss and +8 deg, means cycle by cycle). The presets then missed the settled X - Y by 9 mV at ss and -8 deg (0.1634 V against 0.1723 V), and the search read 0.0 deg there where settled averagers read -1.5 deg. On tt sample 1 at -8 deg they missed by 1.1 mV, which moved both codes by one step (+1.50 deg before, +0.50 deg now). The bench now presets from a 2 ps run over 0.8 to 2 ns, within an estimated 0.6 mV of the settled X - Y.
 - With only the monitor's front end on the quadrature bench's phases, the operating point at ff and -40 C failed as it had with `monitor_held`, on a copy of the bench's ff deck with KLU (gmin and source stepping failed, and ngspice went on to its transient operating point). The limiters hold the phases at their trip point in the operating point, and each buffer adds three more inverters at theirs. A `.nodeset` of the buffers' first nodes did not converge, and neither did a `.ic` that started the buffers of I and Q at vdd. A `.ic` that holds the first node of every buffer at 0 V during the operating point lets source stepping converge, and it sits in `monitor_front`, so every deck gets it. It changed no code on the monitor bench (tt sample 1 at -8 deg, with and without it).
 - With settled presets, monitor_accuracy at ss reads -1.50 deg at -8 deg (0.0006 deg outside the limit) and -1.00 deg at zero skew, where X - Y before the comparator is -1.05 and 0.00 deg. Some points sit within a fraction of a millivolt of a code's threshold: a second preset pass (0.1 mV from settled instead of 0.6 mV) read -1.00 deg at ss and -8 deg, and at tt and +8 deg it read +0.50 deg instead of 0.00 deg with presets 0.3 mV apart (development runs). The bench keeps one preset pass, and the row stays open at ss with its worst point at +8 deg (2.0 deg).
+
+## Logic flow
+- At 40% core utilisation and the platform's placement density of 0.6, detailed routing of `ctrl` on one thread started with 1478 violations, mostly metal1 shorts, and took about three minutes an iteration. After five iterations it stalled at six metal3 spacing violations between pins on the right edge and the VSS grid next to them, and the later iterations took over five minutes each, so the run was stopped after 23 minutes in the router. With 25% utilisation, a density of 0.45 and cell padding of two sites in global and one in detailed placement, routing ends clean after about 9 minutes. The core also sits 5 um inside the die now, so that no pin lies next to the grid's vias. A run with the spread placement and the old 1 um margin routed clean too.
