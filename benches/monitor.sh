@@ -24,7 +24,7 @@ duty=$(awk -v s="$skew" 'BEGIN { print (s == 0) }')
   echo ".param preset_avg={vdd*(90-skew_deg)/180} preset_avgm={vdd*(90+skew_deg)/180}"
   echo ".param preset_i={vdd/2} preset_q={vdd/2} preset_ib={vdd/2} preset_qb={vdd/2}"
   echo ".csparam search_vdd={vdd} search_duty=$duty"
-  echo ".csparam search_read={tclk+0.7n} search_late={tclk+2.6n}"
+  echo ".csparam search_read={tclk+0.55n} search_late={tclk+2.6n}"
 } > "$dir/monitor_params.sp"
 
 {

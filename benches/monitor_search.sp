@@ -42,8 +42,9 @@ reset
 
 * searches on the spacing channel (sel 0), and the duty of i (sel 1) where it is asked for
 * Every decision starts from the preset averagers with its code in place, since the logic sets
-* the code a whole cycle ahead of cmp_clk. cmp is read 0.7 ns after the clock's rising edge, or
-* 2.6 ns after it when the latch has not split by then (the logic reads it a cycle later).
+* the code a whole cycle ahead of cmp_clk. cmp is read 0.55 ns after the clock's rising edge, or
+* 2.6 ns after it when by then the StrongARM has not split or cmp does not yet follow it (the logic
+* reads it a cycle later).
 foreach channel 0 1
   if $channel gt search_duty
     break
@@ -67,13 +68,18 @@ foreach channel 0 1
       let search_level = floor(search_trial / 16) * search_vdd
       alter vdac4 dc = $&search_level
       tran 10p $&search_read
-      let search_split = abs(v(xmon.xcmp.outp)[length(time) - 1] - v(xmon.xcmp.outn)[length(time) - 1])
-      if search_split lt search_half
+      let search_outp = v(xmon.xcmp.outp)[length(time) - 1]
+      let search_outn = v(xmon.xcmp.outn)[length(time) - 1]
+      let search_cmp = v(cmp)[length(time) - 1]
+      let search_split = abs(search_outp - search_outn)
+      let search_done = (search_split gt search_half) * (abs(search_cmp - search_half) gt 0.3 * search_vdd)
+      let search_done = search_done * ((search_cmp gt search_half) eq (search_outp gt search_outn))
+      if search_done eq 0
         tran 10p $&search_late
         let search_split = abs(v(xmon.xcmp.outp)[length(time) - 1] - v(xmon.xcmp.outn)[length(time) - 1])
+        let search_cmp = v(cmp)[length(time) - 1]
       end
       echo figure decision_split_v = $&search_split
-      let search_cmp = v(cmp)[length(time) - 1]
       let search_high = search_cmp gt search_half
       if search_high ne $swap
         let search_trial = $code + $weight
