@@ -245,6 +245,35 @@ BandCurves BandCurves::scaled(double factor) const {
   return result;
 }
 
+BandCurves BandCurves::anchored(int band, double vint, double gain, double span, double blend) const {
+  if (!(span > 0) || !(blend > 0)) throw Error("anchored: span and blend must be positive");
+  BandCurves result = *this;
+  const auto& curve = curves_.at(band);
+  if (curve.empty()) return result;
+
+  const double centre = freq(band, vint);
+  auto corrected = [&](double v) {
+    const double distance = v - vint;
+    if (std::fabs(distance) <= span) return centre + gain * distance;
+    const double edge = distance > 0 ? vint + span : vint - span;
+    const double offset = centre + gain * (edge - vint) - freq(band, edge);
+    const double share = std::max(0.0, 1 - (std::fabs(distance) - span) / blend);
+    return freq(band, v) + offset * share;
+  };
+
+  // measured points outside the straight part, then the corners of the correction
+  std::vector<std::pair<double, double>> points;
+  for (const auto& point : curve)
+    if (std::fabs(point.first - vint) > span) points.emplace_back(point.first, corrected(point.first));
+  for (double v : {vint - span - blend, vint - span, vint + span, vint + span + blend}) {
+    const bool taken = std::any_of(points.begin(), points.end(), [&](const auto& point) { return std::fabs(point.first - v) < 1e-9; });
+    if (!taken) points.emplace_back(v, corrected(v));
+  }
+  std::sort(points.begin(), points.end());
+  result.curves_[band] = points;
+  return result;
+}
+
 BandCurves parse_bands(const std::string& text, const std::string& origin, bool every_band) {
   BandCurves curves;
   read_table(text, origin, "band,vint_v,freq_hz", [&](const double* values, const std::string& at) {

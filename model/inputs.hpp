@@ -66,6 +66,11 @@ class BandCurves {
   // the whole set moved by a factor, for frequency drift cases
   BandCurves scaled(double factor) const;
 
+  // One band's curve made straight at `gain` within +-span of vint, through its own frequency
+  // there. The difference to the measured curve fades out over the next `blend` on each side,
+  // so points further out keep their measured frequency.
+  BandCurves anchored(int band, double vint, double gain, double span = 0.02, double blend = 0.1) const;
+
  private:
   std::array<std::vector<std::pair<double, double>>, bands> curves_;
   std::size_t segment(int band, double vint) const;

@@ -17,6 +17,22 @@ constexpr double pi = 3.14159265358979323846;
 // The hold gate is a transmission gate onto Ci, about 1 kOhm when on.
 constexpr double hold_ohm_default = 1e3;
 
+// The lock band runs at the VCO bench's step gain around its N fref point,
+// because the step is the gain the loop sees and the curve's few points only
+// place the band (vmid, a corner of the curve, can sit at the lock point).
+// A band that meets N fref outside the compliance window stays as measured.
+BandCurves lock_gain(const Params& params, const BandCurves& bands) {
+  if (!bands.has(params.band_lock)) return bands;
+  double vint = 0;
+  try {
+    vint = bands.solve(params.band_lock, params.fref_hz * params.divide_ratio);
+  } catch (const Error&) {
+    return bands;
+  }
+  if (vint < params.compliance_low_v || vint > params.compliance_high_v) return bands;
+  return bands.anchored(params.band_lock, vint, params.kvi_hz_per_v);
+}
+
 }  // namespace
 
 bool Controls::operator==(const Controls& other) const {
@@ -48,7 +64,7 @@ bool Loop::rtl_available() { return false; }
 #endif
 
 Loop::Loop(const Params& params, const BandCurves& bands, const ChargeTable& charge)
-    : params_(params), bands_(bands), charge_(charge) {
+    : params_(params), bands_(lock_gain(params, bands)), charge_(charge) {
   // kvp_hz_per_v and the band curves are the gains once a step has settled.
   // A slow tail needs the gain right after the step as well (kvp_fast_hz_per_v,
   // kvi_fast_hz_per_v), and without it the tail is taken as too small to see.
@@ -209,7 +225,7 @@ void Loop::set_sync_jitter(double window_s, std::uint32_t seed) {
   jitter_random_.seed(seed);
 }
 
-void Loop::set_bands(const BandCurves& bands) { bands_ = bands; }
+void Loop::set_bands(const BandCurves& bands) { bands_ = lock_gain(params_, bands); }
 void Loop::set_comparator(Comparator comparator) { comparator_ = std::move(comparator); }
 
 // registers

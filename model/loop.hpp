@@ -77,7 +77,10 @@ class Loop {
   // edge lands on either side of it. The PFD keeps the true edge. 0 turns it off.
   void set_sync_jitter(double window_s, std::uint32_t seed);
 
+  // The loop runs band_lock at kvi_hz_per_v around its N fref point (see
+  // loop.cpp), and bands() gives the curves as it runs them.
   void set_bands(const BandCurves& bands);
+  const BandCurves& bands() const { return bands_; }
   void set_comparator(Comparator comparator);
 
   // Register port, synchronous to clk_ref. Both run the loop forward by up to

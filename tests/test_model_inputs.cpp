@@ -168,6 +168,29 @@ void three_points() {
     girmodel::parse_bands(rising.substr(0, rising.size() - 5), "cut", false);
   });
 }
+
+// A band straightened around its lock point keeps its measured points further out.
+void anchored_band() {
+  const auto bands = girmodel::parse_bands("band,vint_v,freq_hz\n9,0.2,2.40e9\n9,0.9,2.47e9\n9,1.6,2.61e9\n", "three", false);
+  const auto lock = bands.anchored(9, 1.05, 150e6);
+  near("frequency at the lock point", lock.freq(9, 1.05), 2.5e9, 1e-3);
+  near("slope just below the lock point", lock.slope(9, 1.04), 150e6, 1e-3);
+  near("slope just above the lock point", lock.slope(9, 1.06), 150e6, 1e-3);
+  near("end of the straight part", lock.freq(9, 1.07), 2.503e9, 1e-3);
+  near("fading slope above", lock.slope(9, 1.1), 210e6, 1e-3);
+  near("fading slope below", lock.slope(9, 0.98), 210e6, 1e-3);
+  near("measured segment beyond the fade", lock.slope(9, 0.92), 200e6, 1e-3);
+  for (double vint : {0.2, 0.9, 1.17, 1.6}) near("measured frequency at " + std::to_string(vint), lock.freq(9, vint), bands.freq(9, vint), 1e-3);
+  near("solve on the straight part", lock.solve(9, 2.5015e9), 1.06, 1e-9);
+  near("solve on the fading part", lock.solve(9, lock.freq(9, 1.12)), 1.12, 1e-9);
+
+  // a corner of the table 0.1 mV below the lock point
+  const auto corner = bands.anchored(9, 0.9001, 150e6);
+  near("corner below: slope under it", corner.slope(9, 0.89), 150e6, 1e-3);
+  near("corner below: slope over it", corner.slope(9, 0.91), 150e6, 1e-3);
+  near("corner below: frequency at the lock point", corner.freq(9, 0.9001), bands.freq(9, 0.9001), 1e-3);
+  refused("no straight part", [&] { bands.anchored(9, 1.05, 150e6, 0); });
+}
 }  // namespace
 
 int main() {
@@ -177,5 +200,6 @@ int main() {
   responses();
   lock_band_only();
   three_points();
+  anchored_band();
   return check::finish();
 }

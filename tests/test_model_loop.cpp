@@ -198,6 +198,72 @@ void varactor_tail() {
   report(settled_bw > 1.3 * fast_bw, "halving Kvp lowers the bandwidth");
 }
 
+// The lock band as three points with the given slopes below and above a corner
+// `corner_v` from its 2.5 GHz point, as a coarse band table can give it.
+girmodel::Inputs bent(girmodel::Inputs inputs, double below, double above, double corner_v) {
+  const auto& p = inputs.params;
+  const double lock_v = inputs.bands.solve(p.band_lock, p.fref_hz * p.divide_ratio);
+  const double corner = p.fref_hz * p.divide_ratio + below * (corner_v - lock_v);
+  girmodel::BandCurves bands;
+  for (int band = 0; band < 16; ++band) {
+    if (band != p.band_lock) {
+      for (double vint : {0.35, 0.625, 0.9, 1.175, 1.45}) bands.add(band, vint, inputs.bands.freq(band, vint));
+      continue;
+    }
+    bands.add(band, 0.35, corner + below * (0.35 - corner_v));
+    bands.add(band, corner_v, corner);
+    bands.add(band, 1.45, corner + above * (1.45 - corner_v));
+  }
+  bands.finish("bent bands");
+  inputs.bands = bands;
+  return inputs;
+}
+
+// The loop sees kvi_hz_per_v at the lock point, whatever the band table's slope there.
+void lock_gain() {
+  const auto straight = ideal(62.5e-6, 6.51e-6, 0.01e-12);
+  const double kvi = straight.params.kvi_hz_per_v;
+  const double lock_v = straight.bands.solve(straight.params.band_lock, 2.5e9);
+  const SecondOrder loop(straight.params);
+  auto doubled_params = straight.params;
+  doubled_params.kvi_hz_per_v *= 2;
+  const SecondOrder doubled(doubled_params);
+  report(doubled.bandwidth_hz() > 1.1 * loop.bandwidth_hz(), "doubled Kvi moves the closed form's bandwidth by over 10%");
+
+  // twice the slope, and a corner 0.1 mV above the lock point between half and twice
+  const auto steep = bent(straight, 2 * kvi, 2 * kvi, 0.85);
+  const auto corner = bent(straight, 0.5 * kvi, 2 * kvi, lock_v + 1e-4);
+  near("steep table: bandwidth of Kvi (MHz)", girmodel::closed_loop_transfer(steep).bandwidth_hz * 1e-6,
+       loop.bandwidth_hz() * 1e-6, 0.03 * loop.bandwidth_hz() * 1e-6);
+  near("corner at the lock point: bandwidth of Kvi (MHz)", girmodel::closed_loop_transfer(corner).bandwidth_hz * 1e-6,
+       loop.bandwidth_hz() * 1e-6, 0.03 * loop.bandwidth_hz() * 1e-6);
+
+  // the curves as the loop runs them
+  girmodel::Loop model(corner.params, corner.bands, corner.charge);
+  const auto& runs = model.bands();
+  const int band = corner.params.band_lock;
+  near("lock band at its 2.5 GHz point (Hz)", runs.freq(band, lock_v), 2.5e9, 1e-3);
+  near("lock band slope below the lock point (MHz/V)", runs.slope(band, lock_v - 0.01) * 1e-6, kvi * 1e-6, 1e-6);
+  near("lock band slope above the corner (MHz/V)", runs.slope(band, lock_v + 0.01) * 1e-6, kvi * 1e-6, 1e-6);
+  near("lock band at the window's top, as measured (Hz)", runs.freq(band, 1.45), corner.bands.freq(band, 1.45), 1e-3);
+  near("solve on the loop's curve (V)", runs.solve(band, 2.5e9 + 1e6), lock_v + 1e6 / kvi, 1e-9);
+  near("other band as measured (Hz)", runs.freq(band + 1, lock_v), corner.bands.freq(band + 1, lock_v), 1e-3);
+
+  // A reference 500 ppm slower and faster moves vint by 1.25 MHz / Kvi either way,
+  // across the corner and away from it.
+  for (double ppm : {500.0, -500.0}) {
+    const auto inputs = bent(ideal(250e-6, 25e-6, 0.7e-12), 0.5 * kvi, 2 * kvi, lock_v + 1e-4);
+    girmodel::Loop offset(inputs.params, inputs.bands, inputs.charge);
+    girmodel::start_locked(offset, inputs, 10e-9, 0, true);
+    offset.run_until(2e-6);
+    const double before = offset.vint();
+    offset.set_reference_offset_ppm(ppm);
+    offset.run_until(20e-6);
+    near("vint after a " + std::to_string(static_cast<int>(ppm)) + " ppm reference offset, corner at lock (mV)",
+         (offset.vint() - before) * 1e3, 2.5e9 * (1 / (1 + ppm * 1e-6) - 1) / kvi * 1e3, 0.05);
+  }
+}
+
 }  // namespace
 
 int main() {
@@ -209,6 +275,7 @@ int main() {
     reference_offset();
     dropout_and_hold();
     varactor_tail();
+    lock_gain();
   } catch (const std::exception& error) {
     report(false, "model run", error.what());
   }
