@@ -16,6 +16,8 @@ The loop's gain is the product of a few block figures: the charge that the PFD a
 | band curves, band and vint at lock | VCO bench `bands.csv` (every band for `model`, the searched band for `loop`), `band_chosen`, `vint_lock_v` |
 | `pfd_reset_s`, `div_delay_s` | PFD bench `reset_pulse_ps`, divider bench `div_delay_ps` |
 
+The model takes Kvi from the step and the band table only to place the bands. On the lock band it runs at the step's Kvi within 20 mV of the point where the band meets 2.5 GHz, and the difference to the table fades out over the next 100 mV, so the band search and the cold start still see the measured points. A table of three points a band gives only secants near the lock point. With the ff inputs of the clean-clone run of 7100ea2 cut to three points, the table reads 177 MHz/V below vmid and 195 MHz/V above it, and the lock point lies 0.1 mV below vmid, against 165 MHz/V from the step.
+
 The transistor step starts from a settled VCO. The deck kicks the tank with 100 fC at t = 0 and holds `pump_en` low while the tank, the varactor gates and vprop settle (40 ns). The reference runs from the start, and its delay is chosen so that the edge after the settling time reaches the PFD 250 ps ahead of the divided edge. `pump_en` rises half a reference cycle before that edge. The model starts the same way: pumps enabled at the step, vprop at vref, and the VCO off 2.5 GHz by the error that the transistor deck's settling run measured (`--start-ppm`).
 
 Before the locked run, settling runs of the same deck with the pumps off (53 ns each) refine vint until the settled VCO is within 100 ppm of 2.5 GHz. The first one uses the VCO bench's vint, the second steps along Kvi, and a third takes a secant step. The lock deck loads the tank with the buffer, the quadrature generator and the divider, so the VCO bench's vint lands 0.8% low at tt.

@@ -8,8 +8,9 @@ The loop is built from each corner's block benches:
 - While one PFD output is high alone, both pumps run at their own current (Ip, Ii). When the cycle completes, the net charge that `charge.csv` gives for that phase error, less what has already flowed, follows as a pulse of the pump current. Beyond the table's ±300 ps the pumps add their full current, because the switching losses that the table holds come with the edges and not with the width.
 - The proportional pump drives Rp to vref with the whole vprop capacitance (ripple pole). The integral pump charges Ci, and `hold` ties vint to vmid through about 1 kΩ. The time at which vprop or vint reaches a compliance limit is found from the node's closed form inside an interval. The node then stays on the limit while its pump pushes outward, because the pump leaves saturation there (a long up or down pulse in acquisition would otherwise drive vprop several volts past its rail).
 - The VCO frequency is the band curve at vint (vprop = vref) plus Kvp (vprop - vref). Both are the gains once a step has settled. When the VCO bench reports a slow tail (`prop_settle_s`, `int_settle_s`) and params.txt also gives the gain right after the step (`kvp_fast_hz_per_v`, `kvi_fast_hz_per_v`), the port starts at the fast gain and settles to the other with that time constant. Without the fast gain the tail is taken as too small to see.
+- On `band_lock` the loop runs at `kvi_hz_per_v` within 20 mV of the point where the band meets N·fref, through the table's own frequency there. The VCO bench's step at the lock point is the gain that the loop sees, and the band table's few points only place the band. With three points a band the table's slope at the lock point is a secant to a window end, and vmid, where its two segments meet, can lie right at the lock point (0.1 mV from it at ff in the clean-clone run of 7100ea2). Over the next 100 mV on each side the difference to the table fades out, so the points further out keep their measured frequency for the band search, the cold start and acquisition. The other bands run as measured, and so does a lock band that meets N·fref only outside the compliance window. `Loop::bands()` gives the curves as the loop runs them.
 
-`girmodel` checks the curve's slope at the lock point against `kvi_hz_per_v` and refuses a run where they differ by more than a factor of 2, or where the table's charge slope is not within 0.3 to 3 times the pump current (wrong units or a swapped sign).
+`girmodel` checks the table's slope at the lock point against `kvi_hz_per_v` and refuses a run where they differ by more than a factor of 2, or where the table's charge slope is not within 0.3 to 3 times the pump current (wrong units or a swapped sign).
 
 ## girmodel
 
@@ -51,4 +52,4 @@ The step CSV (`time_s,phase_error_ps`) has one row for each reference edge, time
 
 ## Tests
 
-`tests/test_model_*.cpp` run the model against known answers. With straight band curves and ideal pumps at ζ = 0.71, the bandwidth and peaking agree with the second-order closed form within 1.2% and 0.01 dB, and the step response within 0.7% of the step at every reference cycle. Doubling Ip doubles the crossover (2.001), a swapped pump sign never settles and never reports lock, and a 500 ppm reference offset moves vint by the amount the curve predicts. On the planned values (`tests/cases/model_params.txt`, written by `tests/cases/model_make.py`) the model gives 2.72 MHz and 0.74 dB against 2.70 MHz and 0.74 dB from the linear loop, and ctrl locks from a cold start in 10.1 µs on band 7. Missing, truncated and garbled parameter, band, charge, noise and response files are refused.
+`tests/test_model_*.cpp` run the model against known answers. With straight band curves and ideal pumps at ζ = 0.71, the bandwidth and peaking agree with the second-order closed form within 1.2% and 0.01 dB, and the step response within 0.7% of the step at every reference cycle. A lock band with twice Kvi, or with half Kvi below and twice Kvi above a corner 0.1 mV over the lock point, gives the bandwidth of Kvi (1.2% above the closed form, where doubling Kvi would move it by more than 10%), and a reference 500 ppm slower or faster moves vint by 1.25 MHz / Kvi within 0.05 mV across that corner. Doubling Ip doubles the crossover (2.001), a swapped pump sign never settles and never reports lock, and a 500 ppm reference offset moves vint by the amount the curve predicts. On the planned values (`tests/cases/model_params.txt`, written by `tests/cases/model_make.py`) the model gives 2.72 MHz and 0.74 dB against 2.70 MHz and 0.74 dB from the linear loop, and ctrl locks from a cold start in 10.1 µs on band 7. Missing, truncated and garbled parameter, band, charge, noise and response files are refused.
