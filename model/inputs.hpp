@@ -68,7 +68,8 @@ class BandCurves {
 
   // One band's curve made straight at `gain` within +-span of vint, through its own frequency
   // there. The difference to the measured curve fades out over the next `blend` on each side,
-  // so points further out keep their measured frequency.
+  // so points further out keep their measured frequency. The span is the VCO bench's vint step,
+  // and a fade of five spans moves the slope there by a fifth of the gain difference.
   BandCurves anchored(int band, double vint, double gain, double span = 0.02, double blend = 0.1) const;
 
  private:
