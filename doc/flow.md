@@ -1,0 +1,72 @@
+# Control logic flow
+
+`ctrl` (`rtl/ctrl.sv` with `ctrl_counter`, `ctrl_lock` and `ctrl_monitor`) is taken from RTL to a routed sky130hd block by the stock OpenROAD-flow-scripts (ORFS) flow in `$FLOW_HOME`. `flow/run.sh` runs the flow's own Makefile with `flow/config.mk` as its design configuration: Yosys with its built-in `read_slang` for synthesis, then floorplan, placement, clock tree and routing. OpenSTA then times the routed netlist with its extracted parasitics, loading one Liberty corner at a time. The flow's `make lvs` is not used, because it fails as installed.
+
+![ctrl routed on sky130hd, metal1 to metal5](ctrl_layout.png)
+
+The picture shows metal1 to metal5 of the routed block. It is written by `flow/layout_png.py` from the flow's GDS.
+
+## Running it
+
+`make flow` runs `flow/run.sh` into `build/flow` and then redraws the picture. As a bench, `signoff sim signoff/girquad.toml flow` runs the same script in its own run folder. ORFS skips any step whose results are newer than its inputs, so the script empties its work folder (`orfs/` in the run folder) before every run. Each step's output goes to `synth.log`, `floorplan.log`, `place.log`, `cts.log`, `route.log` and `finish.log` beside it, and the timing of each corner to `timing_slow.log` and `timing_fast.log`.
+
+The flow runs on one thread (`NUM_CORES=1`), because in CI it shares the machine with the analog benches. The bench run below took 16.8 minutes of wall time and 16.8 CPU-minutes, on a machine where other jobs kept about five cores busy. Over a third of it is the detailed router's pin access, which runs once before global routing (2.5 minutes) and again inside the detailed router (3.7 minutes).
+
+## Settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| `PLATFORM` | sky130hd | |
+| `SYNTH_HDL_FRONTEND` | slang | SystemVerilog RTL |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 25%, 0.45 | routes clean on one thread in about 9 minutes (see the design failures, Logic flow) |
+| `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`, `_DETAIL_PLACEMENT` | 2, 1 | same |
+| `CORE_MARGIN` | 5 um | keeps the pins clear of the power grid at the core edge |
+| `CORNERS` | slow fast | timing repair at both corners at once |
+| `SLOW_LIB_FILES` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | lowest supply and hottest view of the kit |
+| `FAST_LIB_FILES` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | highest supply and coldest view |
+| `SETUP_SLACK_MARGIN`, `HOLD_SLACK_MARGIN` | 0.1 ns | repair aims 0.1 ns past zero |
+| `NUM_CORES` | 1 | |
+
+The two Liberty views bracket the IP's 1.71 to 1.89 V. Note that the kit has no sky130hd view at 125 °C, so the slow corner is timed at 100 °C.
+
+## Constraints
+
+`flow/constraint.sdc` holds the constraints. The same file goes to the flow, and OpenSTA reads the copy that the flow wrote with the routed block (`6_final.sdc`).
+
+| Clock | Port | Period | Why |
+|---|---|---|---|
+| `clk_ref` | `clk_ref` | 12.8 ns | logic clock, 78.125 MHz |
+| `clk_div` | `clk_div` | 5.0 ns | 156.25 MHz at lock, but up to about 186 MHz during band search (2.97 GHz, the fastest band at ff, divided by 16) |
+
+Both clocks carry 0.2 ns of setup and 0.05 ns of hold uncertainty, and every cell and net delay is derated by 5% early and late. The register port (`reg_write`, `reg_addr`, `reg_wdata`, `reg_rdata`), `cmp` and every output are timed against `clk_ref` with 30% of its period (3.84 ns) outside the block and a minimum of zero. The inputs are driven by a `sky130_fd_sc_hd__buf_2` and each output drives 20 fF.
+
+Two kinds of path are bounded rather than timed to a clock edge. `rst_n` is released at any time and passes a two-flop synchroniser in each domain, and the window mark, its done flag and the held count cross between `clk_ref` and `clk_div` as `ctrl_counter` describes. Each of these paths must stay within one divided period (5 ns) ignoring clock latency, and has no hold check.
+
+## What the bench reads
+
+Each figure comes from the routed block of that run.
+
+| Figure | How it is read |
+|---|---|
+| `slack_slow_ns`, `slack_fast_ns` | worst of setup and hold slack (`sta::worst_slack`) with the corner's Liberty alone, `6_final.v`, `6_final.spef` and `6_final.sdc`, clocks propagated. Recovery and removal of the asynchronous resets count as setup and hold. |
+| `drc_violations` | violations listed in the detailed router's report (`5_route_drc.rpt`), which must equal the router's last logged count |
+| `derate_pct` | the worst setup and hold endpoints timed again with the derate set to 1. The ratio of the two arrivals is the derate actually applied, and the smaller of the late and early figure is printed. |
+| `clock_period_ns` | the period of `clk_ref` as OpenSTA holds it |
+
+The bench also prints the setup and hold slacks on their own (`setup_slack_slow_ns` and so on). It fails if any flow step fails or leaves no result, if `check_setup` reports an unclocked register, an unconstrained endpoint or a loop, if a net with a load has no parasitics, or if any of these figures cannot be read. Both corners must read the same period and derate.
+
+## Results
+
+From `signoff sim signoff/girquad.toml flow` on commit a929c1a, routed layout with OpenRCX parasitics:
+
+| Figure | Value | Limit |
+|---|---|---|
+| `slack_slow_ns` | 0.262 (setup 0.878, hold 0.262) | at least 0 |
+| `slack_fast_ns` | 0.100 (setup 3.622, hold 0.100) | at least 0 |
+| `drc_violations` | 0 | 0 |
+| `derate_pct` | 5.00 | at least 5 |
+| `clock_period_ns` | 12.8 | at most 12.8 |
+
+The block holds 2335 standard cells besides fill, decap and tap cells, in a die of 303.6 um by 303.6 um. The worst setup path at the slow corner is the lock detector's running sum in `ctrl_lock`, a ripple of full adders, with the divided-clock window counter next at 0.90 ns of its 5 ns period. The smallest hold margin at both corners is the removal check of the synchronised `clk_ref` reset at the flops that it clears.
+
+The parasitics come from the single OpenRCX rule set that ORFS has for sky130hd, not from corner RC, and only the detailed router's own DRC is counted. The flow's antenna check after global routing found no violation. Magic DRC and LVS were not run on this layout.
