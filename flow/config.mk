@@ -19,9 +19,9 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export CORE_MARGIN      = 5
 
-# Timing repair sees both Liberty corners at once. The slow corner is the kit's
-# lowest-voltage hot view (1.60 V, 100 C) and the fast one its highest-voltage
-# cold view (1.95 V, -40 C), which bracket the IP's 1.71 to 1.89 V.
+# Timing repair sees both Liberty corners at once. The slow view (1.60 V, 100 C)
+# and the fast one (1.95 V, -40 C) bracket the IP's 1.71 to 1.89 V. The kit has
+# no sky130hd view at 125 C.
 SKY130HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -18,12 +18,12 @@ The flow runs on one thread (`NUM_CORES=1`), because in CI it shares the machine
 |---|---|---|
 | `PLATFORM` | sky130hd | |
 | `SYNTH_HDL_FRONTEND` | slang | SystemVerilog RTL |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 25%, 0.45 | routes clean on one thread in about 9 minutes (see the design failures, Logic flow) |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 25%, 0.45 | routes clean on one thread in about 9 minutes (Design failures, Logic flow) |
 | `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`, `_DETAIL_PLACEMENT` | 2, 1 | same |
 | `CORE_MARGIN` | 5 um | keeps the pins clear of the power grid at the core edge |
 | `CORNERS` | slow fast | timing repair at both corners at once |
-| `SLOW_LIB_FILES` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | lowest supply and hottest view of the kit |
-| `FAST_LIB_FILES` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | highest supply and coldest view |
+| `SLOW_LIB_FILES` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | hottest slow view, 1.60 V |
+| `FAST_LIB_FILES` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | coldest fast view at the highest supply, 1.95 V |
 | `SETUP_SLACK_MARGIN`, `HOLD_SLACK_MARGIN` | 0.1 ns | repair aims 0.1 ns past zero |
 | `NUM_CORES` | 1 | |
 
@@ -36,7 +36,7 @@ The two Liberty views bracket the IP's 1.71 to 1.89 V. Note that the kit has no 
 | Clock | Port | Period | Why |
 |---|---|---|---|
 | `clk_ref` | `clk_ref` | 12.8 ns | logic clock, 78.125 MHz |
-| `clk_div` | `clk_div` | 5.0 ns | 156.25 MHz at lock, but up to about 186 MHz during band search (2.97 GHz, the fastest band at ff, divided by 16) |
+| `clk_div` | `clk_div` | 5.0 ns | 156.25 MHz at lock, but up to about 185 MHz during band search (2.97 GHz, the fastest band at ff, divided by 16) |
 
 Both clocks carry 0.2 ns of setup and 0.05 ns of hold uncertainty, and every cell and net delay is derated by 5% early and late. The register port (`reg_write`, `reg_addr`, `reg_wdata`, `reg_rdata`), `cmp` and every output are timed against `clk_ref` with 30% of its period (3.84 ns) outside the block and a minimum of zero. The inputs are driven by a `sky130_fd_sc_hd__buf_2` and each output drives 20 fF.
 
