@@ -40,6 +40,7 @@ done
 # violations after detailed routing
 route_log=$work/logs/sky130hd/ctrl/base/5_2_route.log
 route_report=$reports/5_route_drc.rpt
+[ -f "$route_log" ] || fail "no detailed-route log $route_log"
 [ -f "$route_report" ] || fail "no detailed-route report $route_report"
 logged=$(grep -o 'Number of violations = [0-9]*' "$route_log" | tail -1 | awk '{ print $NF }')
 [ -n "$logged" ] || fail "no violation count in $route_log"
