@@ -22,7 +22,7 @@ xduty_qb qb aqb vss monitor_average
 * start state
 * In a deck's operating point the limiters leave the phases at their trip point, and the three
 * inverters behind each phase then stalled Newton, gmin and source stepping at ff and -40 C. Each
-* buffer's first node starts low and is released at t = 0. Low, because a node held at vdd fought
-* source stepping.
+* buffer's first node starts low and is released at t = 0. A start at vdd for the buffers of i and q
+* did not converge.
 .ic v(xbuf_i.a)=0 v(xbuf_q.a)=0 v(xbuf_ib.a)=0 v(xbuf_qb.a)=0
 .ends monitor_front

@@ -72,9 +72,9 @@ The monitor draws about 3.6 mW at tt, almost all of it in the four buffers, whic
 
 Every phase sees one buffer input (1 um nfet and 2.5 um pfet, about 6 fF) and one 100 kOhm resistor, on both edges alike. The loads first planned for the monitor put four transmission gates' gates and channels on each phase instead, so the real monitor is lighter, by roughly 10 fF a phase, and the same on all four.
 
-Every deck that carries the monitor puts `monitor_front` on its phases, so the lanes see exactly the product's load. The loop deck and the `phases` bench of `quadgen.toml` use `benches/monitor_held.spice`, which adds the mux and the comparator with every control held low through 1 kOhm and `cmp` on 5 fF. It leaves out the DAC, whose 183 resistors and 258 transistors are static with `cmp_clk` low and reach no phase, because they doubled the loop deck's run time. Two dividers hold the taps at mid-supply instead. With `cmp_clk` low the StrongARM stays precharged. The buffers still switch and draw their 3.5 mW, which the loop's power figure includes.
+The monitor bench, the loop deck and the `phases` bench put `monitor_front` itself on the phases, so the lanes there see exactly the product's load. The loop deck and the `phases` bench of `quadgen.toml` use `benches/monitor_held.spice`, which adds the mux and the comparator with every control held low through 1 kOhm and `cmp` on 5 fF. It leaves out the DAC, whose 183 resistors and 258 transistors are static with `cmp_clk` low and reach no phase, because they doubled the loop deck's run time. Two dividers hold the taps at mid-supply instead. With `cmp_clk` low the StrongARM stays precharged. The buffers still switch and draw their 3.5 mW, which the loop's power figure includes.
 
-In a deck's operating point the limiters leave all four phases at their inverters' trip point, and the three buffer stages behind each phase multiply that sensitivity. At ff and -40 °C this stalled the quadrature bench's operating point (gmin and source stepping both failed, and ngspice's transient operating point ran past the bench's time limit). `monitor_front` therefore starts the first node of each buffer low with a `.ic`, which holds it only during the transient's operating point and releases it at t = 0. We tried a `.nodeset` on the same nodes, which does not converge, and a start at vdd for the buffers of I and Q, which fights source stepping and does not converge either. On the monitor bench the release costs nothing, since the averagers are read from 0.8 ns on.
+In a deck's operating point the limiters leave all four phases at their inverters' trip point, and the three buffer stages behind each phase multiply that sensitivity. At ff and -40 °C this stalled the quadrature bench's operating point (gmin and source stepping both failed, and ngspice's transient operating point ran past the bench's time limit). `monitor_front` therefore starts the first node of each buffer low with a `.ic`, which holds it only during the transient's operating point and releases it at t = 0. A `.nodeset` on the same nodes did not converge, and neither did a start at vdd for the buffers of I and Q. On the monitor bench the release costs nothing, since the averagers are read from 0.8 ns on.
 
 The quadrature bench still carries the planned loads (`benches/monitor_load.spice`). Copies of its decks at tt, ss and ff, as the bench wrote them with the extracted quadgen (capacitance only) and KLU, converged at every corner with `monitor_front` in place of those loads. Over the bench's window of 12 to 20.5 ns the phases gave:
 
@@ -89,7 +89,7 @@ The quadrature bench still carries the planned loads (`benches/monitor_load.spic
 `benches/monitor.sh` runs one skew (`--at skew_deg=N`) at one corner in one ngspice run, so a mismatch sample is kept throughout. Four pulse sources with 30 ps edges, 50% duty and Q and Qb late by the skew drive the limiter's own taper and output driver through 200 Ohm. Each phase carries a lane load (`benches/phase_load.spice`) and the monitor.
 
 1. A 2 ns transient at a 2 ps step, with the averagers at the values that the skew and 50% duty give, records the phases for the reference reading and the mean of what drives each averager over 0.8 to 2 ns. An averager settles where its resistors carry no mean current, so these means are its settled values, and the averagers are preset to them (`alterparam` and `reset`). The window starts at 0.8 ns because the commutator nodes need two cycles to leave the operating point's state (their first cycle reads up to 18 mV off at ss). The averagers' own load moves the means by about 3% of the first guess's error, which nearly cancels in X - Y (0.6 mV at ss, -8°).
-2. The logic's search runs on the spacing channel exactly as `ctrl_monitor` does it: bit 4 first, a bit kept when `cmp` differs from `swap`, the same search again with `swap` high, and the two codes added. Each decision is a 0.8 ns transient from the preset averagers with its code in place, the clock rising at 0.1 ns and `cmp` read 0.7 ns later, or 2.6 ns later if the StrongARM has not split by then. At zero skew the same search then runs on the duty of I, which is read for the datasheet and is not a row.
+2. The logic's search runs on the spacing channel exactly as `ctrl_monitor` does it: bit 4 first, a bit kept when `cmp` differs from `swap`, the same search again with `swap` high, and the two codes added. Each decision is a 0.65 ns transient from the preset averagers with its code in place, the clock rising at 0.1 ns and `cmp` read 0.55 ns later, once the StrongARM has split and `cmp` agrees with it, or 2.6 ns later otherwise. At ss and 125 °C the StrongARM split within 0.31 ns of the clock and `cmp` had passed mid-supply by 0.5 ns after it (development run at -8°). At zero skew the same search then runs on the duty of I, which is read for the datasheet and is not a row.
 3. A transient from code 31 to 16, with the phases stopped after their first edge so that they do not set the time step, measures the taps' settling to 1 mV (`dac_settle_ns`). The bench fails if it takes a logic cycle or longer.
 
 The reference is `girmeas quad` on the phases of step 1, over 0.8 to 2 ns. The spacing channel averages the rising and falling spacings of I to Q and of Ib to Qb, so its reference is the mean of those four, less 90°. `read_error_deg` is the reading less that reference, printed as a magnitude, with its sign in `read_error_signed_deg`. Beside it the bench prints each commutator's own error (`read_a_error_deg`, `read_b_error_deg`), each pair's (`read_pair_error_deg`, `read_pairm_error_deg`), and the difference before the comparator (`read_analog_error_deg`). The duty reading is compared with `girmeas`'s duty of I, at zero skew only.
