@@ -199,7 +199,6 @@ int run(int argc, char** argv) {
     loop.fref = p.fref_hz;
     loop.pfd_reset = p.pfd_reset_s;
     // settled gain Ks with a fast gain Kd: Ks (1 + s tau Kd / Ks) / (1 + s tau)
-    loop.kvi = kvi_curve;
     const double kvi_fast = p.extra_or("kvi_fast_hz_per_v", p.kvi_hz_per_v);
     if (p.int_settle_s > 0 && kvi_fast != p.kvi_hz_per_v) {
       loop.pz_pole_hz = 1 / (2 * 3.14159265358979323846 * p.int_settle_s);

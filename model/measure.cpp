@@ -105,7 +105,7 @@ void start_locked(Loop& loop, const Inputs& inputs, double first_edge, double er
   loop.set_band(p.band_lock);
   loop.set_hold(false);
   loop.set_pump_enable(false);
-  const double vint = inputs.bands.solve(p.band_lock, p.fref_hz * p.divide_ratio * (1 + start_ppm * 1e-6));
+  const double vint = loop.bands().solve(p.band_lock, p.fref_hz * p.divide_ratio * (1 + start_ppm * 1e-6));
   if (vint < p.compliance_low_v || vint > p.compliance_high_v)
     throw Error("band " + std::to_string(p.band_lock) + " reaches N fref only at vint = " + std::to_string(vint) +
                 " V, outside the compliance window");
