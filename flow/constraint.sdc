@@ -5,9 +5,8 @@ current_design ctrl
 set logic_period 12.8
 create_clock -name clk_ref -period $logic_period [get_ports clk_ref]
 
-# The divided clock is 156.25 MHz at lock, but during band search and after a
-# loss of lock the VCO can reach 2.97 GHz (the fastest band at ff), so clk_div is
-# timed at 200 MHz.
+# The divided clock is 156.25 MHz at lock, but out of lock the VCO can reach
+# 2.97 GHz (the top of the fastest band at ff), so clk_div is timed at 200 MHz.
 set divided_period 5.0
 create_clock -name clk_div -period $divided_period [get_ports clk_div]
 

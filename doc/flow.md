@@ -36,7 +36,7 @@ The two Liberty views bracket the IP's 1.71 to 1.89 V. Note that the kit has no 
 | Clock | Port | Period | Why |
 |---|---|---|---|
 | `clk_ref` | `clk_ref` | 12.8 ns | logic clock, 78.125 MHz |
-| `clk_div` | `clk_div` | 5.0 ns | 156.25 MHz at lock, but up to about 185 MHz during band search (2.97 GHz, the fastest band at ff, divided by 16) |
+| `clk_div` | `clk_div` | 5.0 ns | 156.25 MHz at lock, but up to about 185 MHz out of lock (2.97 GHz, the top of the fastest band at ff, divided by 16) |
 
 Both clocks carry 0.2 ns of setup and 0.05 ns of hold uncertainty, and every cell and net delay is derated by 5% early and late. The register port (`reg_write`, `reg_addr`, `reg_wdata`, `reg_rdata`), `cmp` and every output are timed against `clk_ref` with 30% of its period (3.84 ns) outside the block and a minimum of zero. The inputs are driven by a `sky130_fd_sc_hd__buf_2` and each output drives 20 fF.
 
