@@ -96,7 +96,7 @@ The reference is `girmeas quad` on the phases of step 1, over 0.8 to 2 ns. The s
 
 ## Results
 
-Every figure below comes from the `monitor` bench on the schematic with the bench of commit 48b4cf5, one run a point (`signoff sim signoff/girquad.toml monitor --corner tt,ss,ff --samples 0`). The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C) and ff (1.89 V, -40 °C).
+Every figure below comes from the `monitor` bench on the schematic with the bench of commit 952ffc7, one run a point (`signoff sim signoff/girquad.toml monitor --corner tt,ss,ff --samples 0`). The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C) and ff (1.89 V, -40 °C).
 
 Reading less the spacing that `girmeas` reads on the same phases (°), against the limit of ±1.5°:
 
@@ -126,16 +126,16 @@ Duty of I at zero skew, read by the duty channel, against `girmeas`'s duty at mi
 |---|---|---|---|
 | DAC tap settling to 1 mV, code 31 to 16 (ns) | 7.43 to 7.53 | 7.40 to 7.59 | 6.77 to 7.00 |
 | Monitor supply (mW), buffers included | 3.62 to 3.63 | 3.24 | 3.99 |
-| CPU time of one run (s), nonzero skew | 36 to 45 | 34 to 46 | 48 to 71 |
-| CPU time at zero skew (s), with the duty search | 60 | 50 | 102 |
+| CPU time of one run (s), nonzero skew | 37 to 49 | 34 to 53 | 47 to 68 |
+| CPU time at zero skew (s), with the duty search | 73 | 67 | 89 |
 
-The 21 corner points took 1017 CPU seconds (17 minutes) while five to seven other jobs ran on the 8 cores. The bench as it was before (a 10 ps settling run over 0.4 to 2 ns, a 3.2 ns phase run at 2 ps, and 20 decisions of 0.9 ns at every point) took 71 to 73 CPU seconds a point at tt and ss under the same load, and the earlier record for the 21 points was 38 CPU minutes. Of a tt run now, the 2 ns phase run takes about 17 s, each of the ten decisions about 1.8 s and the DAC run about 2 s.
+The 21 corner points took 1084 CPU seconds (18 minutes) while four to six other jobs ran on the 8 cores. Run side by side under the same load at +8°, the bench as it was before (a 10 ps settling run over 0.4 to 2 ns, a 3.2 ns phase run at 2 ps, and 20 decisions of 0.9 ns at every point) took 83 s at tt and 101 s at ff, where the bench now takes 40 and 55 s. Of a tt run now, the 2 ns phase run takes about 13 s, each of the ten decisions 1.2 to 1.6 s and the DAC run 1.6 s.
 
 Under device mismatch (8 samples at tt, `--samples 8`, the same samples at both skews), the reading error (°) was:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| -8° | +1.50 | +0.83 | -0.06 | +1.82 | +0.03 | +0.29 | -0.46 | +1.30 |
+| -8° | +0.50 | +0.83 | -0.06 | +1.32 | +0.03 | +0.29 | -0.46 | +0.80 |
 | +8° | +2.00 | +1.83 | +0.43 | +2.32 | +1.03 | +1.28 | +0.53 | +1.29 |
 
-The monitor_mismatch row is missed, with 2 of 8 samples outside ±1.5° at -8° and 3 at +8° (worst 2.32°). The difference X - Y before the comparator already carries most of it (from -0.32 to +1.66° at -8° and from +0.28 to +2.30° at +8°), so the spread comes from the buffers and commutator gates, whose small devices skew the phases that the commutators see, and not from the DAC or the comparator, whose offset the swap removes. Each sample keeps its sign at both skews. Larger first buffer stages and gates would trade phase load and power for this, and have not been tried. The two mismatch runs took 670 and 545 CPU seconds for 9 runs each.
+The monitor_mismatch row is missed, with 3 of 8 samples outside ±1.5° at +8° (worst 2.32°) and none at -8°. The difference X - Y before the comparator already carries most of it (from -0.31 to +1.61° at -8° and from +0.28 to +2.24° at +8°), so the spread comes from the buffers and commutator gates, whose small devices skew the phases that the commutators see, and not from the DAC or the comparator, whose offset the swap removes. Each sample keeps its sign at both skews. Larger first buffer stages and gates would trade phase load and power for this, and have not been tried. The 18 runs (the 16 samples and both skews without mismatch) took 773 CPU seconds, 35 to 51 s each.
