@@ -108,7 +108,7 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - Each of the 25 ss mismatch samples took about 2.2 minutes under load, most of it in the 20.5 ns main run at 2 ps. The main run now uses KLU and a 3 ps step. On the ss nominal run and samples 1 and 2 this moved the spacing, the I to Q skew and the duty by at most 0.003 deg and 0.001%, and KLU alone gave the same figures to every printed digit. The band search now walks from the corner's usual band, which saves two of the five band runs whenever mismatch leaves the band where it was, and finds the same band and lock point as the search from the MSB. Run back to back on sample 2, the main run took 161 CPU-seconds before and 71 after, and a whole sample about 175 and 80.
 - On all 25 ss samples with the extracted quadgen (`signoff sim` of commit f198d1f), `iq_spacing` reads 7.33 deg worst with 17 samples above 3 (3.62 deg worst and 4 samples above 3 on the schematic), `duty` 1.95% worst (1.30), and the random I to Q rising skew 1.55 deg rms (0.87). The samples do not follow the schematic's one by one (correlation -0.03 on the signed I to Q skew), because every finger of the extracted layout is a device of its own and draws its own mismatch. The higher slope at the smaller limiter inputs accounts for about a quarter more spread, and the rest is not explained. Not fixed.
 - The noise bench reads the quadrature path's noise at the limiters' switching point. With the extracted quadgen its operating point put i at 1.8 V and ib at 0 V (1.20 V each on the schematic), and the limiter's timing noise came out 61% higher. The model bench therefore keeps the schematic quadgen, whose symmetric operating point the noise bench needs. Only the loop and quadrature benches take it from the layout.
-- Every deck that holds the extracted quadgen runs slower, because its 71 schematic MOSFETs become 287 finger devices, with 521 wiring capacitors. The quadrature bench's main run on ss sample 2 took 97 CPU-seconds against 41 with the schematic quadgen, run side by side, the loop's 53 ns settling deck at tt 179 against 118, run back to back, and the lock run took 1603 CPU-seconds against 963 in the clean-clone run of 7100ea2 (different machine load). A netlist of the project's own with the parallel fingers merged, given to signoff as quadgen's extracted netlist, could recover much of it (merging only fingers with equal terminals and sizes leaves 179 devices). That was not tried.
+- Every deck that holds the extracted quadgen runs slower, because its 71 schematic MOSFETs become 287 finger devices, with 521 wiring capacitors. The quadrature bench's main run on ss sample 2 took 97 CPU-seconds against 41 with the schematic quadgen, run side by side, the loop's 53 ns settling deck at tt 179 against 118, run back to back, and the lock run took 1603 CPU-seconds against 963 in the clean-clone run of 7100ea2 (different machine load). A netlist of the project's own with the parallel fingers merged, given to signoff as quadgen's extracted netlist, could recover part of it. Merging only the fingers whose lines are equal, with m, left 225 devices and gave the same figures on the ss nominal deck in 72 CPU-seconds against 85, run side by side. It is not built into the flow.
 
 ## Pumps and PFD
 - With `pump_en` low the pumps still pushed 4 to 9 uA into vprop and 3 to 4.5 uA into vint, because only the current sources were turned off and the PFD kept switching the output switches onto the charged pu and pd nodes. Each switch gate now has its own gate in the pump (nand of up and en, nor of upb and enb, the same for dn), so nothing moves while the pump is disabled. The pump bench reads under 0.001 fC a cycle into either node with the PFD running, at every corner and both crossings.
