@@ -10,7 +10,7 @@ The picture shows metal1 to metal5 of the routed block. It is written by `flow/l
 
 `make flow` runs `flow/run.sh` into `build/flow` and then redraws the picture. As a bench, `signoff sim signoff/girquad.toml flow` runs the same script in its own run folder. ORFS skips any step whose results are newer than its inputs, so the script empties its work folder (`orfs/` in the run folder) before every run. Each step's output goes to `synth.log`, `floorplan.log`, `place.log`, `cts.log`, `route.log` and `finish.log` beside it, and the timing of each corner to `timing_slow.log` and `timing_fast.log`.
 
-The flow runs on one thread (`NUM_CORES=1`), because in CI it shares the machine with the analog benches. The bench run below took 16.8 minutes of wall time and 16.8 CPU-minutes, on a machine where other jobs kept about five cores busy. Over a third of it is the detailed router's pin access, which runs once before global routing (2.5 minutes) and again inside the detailed router (3.7 minutes).
+The flow runs on one thread (`NUM_CORES=1`), because in CI it shares the machine with the analog benches. The bench run below took 12.9 minutes of wall time and 12.9 CPU-minutes, on a machine where other jobs kept two to three cores busy. The longest steps are the pin access before global routing (2.9 minutes) and the detailed router (5.7 minutes). The detailed router is given `-no_pin_access`, so that it takes the access points that global routing stored instead of computing them again, which saved about 3.5 minutes and gave the same routing, violation for violation.
 
 ## Settings
 
@@ -25,6 +25,7 @@ The flow runs on one thread (`NUM_CORES=1`), because in CI it shares the machine
 | `SLOW_LIB_FILES` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | hottest slow view, 1.60 V |
 | `FAST_LIB_FILES` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | coldest fast view at the highest supply, 1.95 V |
 | `SETUP_SLACK_MARGIN`, `HOLD_SLACK_MARGIN` | 0.1 ns | repair aims 0.1 ns past zero |
+| `DETAILED_ROUTE_ARGS` | the stock arguments and `-no_pin_access` | see Running it |
 | `NUM_CORES` | 1 | |
 
 The two Liberty views bracket the IP's 1.71 to 1.89 V. Note that the kit has no sky130hd view at 125 °C, so the slow corner is timed at 100 °C.
@@ -57,7 +58,7 @@ The bench also prints the setup and hold slacks on their own (`setup_slack_slow_
 
 ## Results
 
-From `signoff sim signoff/girquad.toml flow` on commit a929c1a, routed layout with OpenRCX parasitics:
+From `signoff sim signoff/girquad.toml flow` on commit 62f9320, routed layout with OpenRCX parasitics (a929c1a, with the detailed router's own pin access, gave the same figures):
 
 | Figure | Value | Limit |
 |---|---|---|
