@@ -18,7 +18,7 @@ The flow runs on one thread (`NUM_CORES=1`), because in CI it shares the machine
 |---|---|---|
 | `PLATFORM` | sky130hd | |
 | `SYNTH_HDL_FRONTEND` | slang | SystemVerilog RTL |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 25%, 0.45 | routes clean on one thread in about 9 minutes (Design failures, Logic flow) |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 25%, 0.45 | 40% and 0.6 routed slowly and left violations (Design failures, Logic flow) |
 | `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`, `_DETAIL_PLACEMENT` | 2, 1 | same |
 | `CORE_MARGIN` | 5 um | keeps the pins clear of the power grid at the core edge |
 | `CORNERS` | slow fast | timing repair at both corners at once |
