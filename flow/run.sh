@@ -69,6 +69,9 @@ for corner in slow fast; do
   period=$(printf '%.4f' "$(figure clock_period "$timing")")
   derate=$(awk -v late="$(figure derate_max "$timing")" -v early="$(figure derate_min "$timing")" \
     'BEGIN { late = 100 * (late - 1); early = 100 * (1 - early); printf "%.2f", (late < early ? late : early) }')
+  divided=$(printf '%.4f' "$(figure div_period "$timing")")
+  [ -z "${div_period:-}" ] || [ "$divided" = "$div_period" ] || fail "divided-clock periods differ between corners"
+  div_period=$divided
   [ -z "${clock_period:-}" ] || [ "$period" = "$clock_period" ] || fail "clock periods differ between corners"
   [ -z "${derate_pct:-}" ] || [ "$derate" = "$derate_pct" ] || fail "derates differ between corners"
   clock_period=$period
@@ -80,3 +83,4 @@ echo "slack_fast_ns = ${slack[fast]}"
 echo "drc_violations = $logged"
 echo "derate_pct = $derate_pct"
 echo "clock_period_ns = $clock_period"
+echo "div_period_ns = $div_period"

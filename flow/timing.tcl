@@ -36,6 +36,7 @@ write_sdc -no_timestamp $::env(FLOW_READBACK)
 puts "setup_slack = [sta::worst_slack -max]"
 puts "hold_slack = [sta::worst_slack -min]"
 puts "clock_period = [get_property [get_clocks clk_ref] period]"
+puts "div_period = [get_property [get_clocks clk_div] period]"
 
 # worst arrival at the endpoint of the worst path of each kind
 proc endpoint_arrival {kind endpoint} {
