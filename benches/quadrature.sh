@@ -124,7 +124,7 @@ to=20.5n
 {
   deck "quadrature bench, band $band, vint $vint V" "$band" "$vint" benches/quadrature_path.sp
   echo ".include $root/benches/phase_load.spice"
-  echo ".include $root/benches/monitor_load.spice"
+  echo ".include $root/analog/monitor_front.spice"
   # the divider has no reset, so its state is preset with i low
   for stage in 1 2 3 4; do echo ".ic v(xdiv.q$stage)=0 v(xdiv.a$stage)=$vdd v(xdiv.b$stage)=$vdd"; done
   cat <<EOF

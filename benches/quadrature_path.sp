@@ -20,5 +20,5 @@ xpfd_p pfd_div div vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xpfd_n pfd_div div 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_div div 0 10f
 
-* the monitor's loads: with the monitor itself the operating point fails at ff and -40 C
-xmonitor i q ib qb vddl 0 monitor_load
+* monitor front end: buffers and averagers
+xmonitor i q ib qb mon_avg mon_avgm mon_ai mon_aq mon_aib mon_aqb vddl 0 monitor_front

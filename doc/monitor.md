@@ -72,11 +72,11 @@ The monitor draws about 3.6 mW at tt, almost all of it in the four buffers, whic
 
 Every phase sees one buffer input (1 um nfet and 2.5 um pfet, about 6 fF) and one 100 kOhm resistor, on both edges alike. The loads first planned for the monitor put four transmission gates' gates and channels on each phase instead, so the real monitor is lighter, by roughly 10 fF a phase, and the same on all four.
 
-The monitor bench, the loop deck and the `phases` bench put `monitor_front` itself on the phases, so the lanes there see exactly the product's load. The loop deck and the `phases` bench of `quadgen.toml` use `benches/monitor_held.spice`, which adds the mux and the comparator with every control held low through 1 kOhm and `cmp` on 5 fF. It leaves out the DAC, whose 183 resistors and 258 transistors are static with `cmp_clk` low and reach no phase, because they doubled the loop deck's run time. Two dividers hold the taps at mid-supply instead. With `cmp_clk` low the StrongARM stays precharged. The buffers still switch and draw their 3.5 mW, which the loop's power figure includes.
+The monitor bench, the quadrature bench, the loop deck and the `phases` bench put `monitor_front` itself on the phases, so the lanes there see exactly the product's load. The loop deck and the `phases` bench of `quadgen.toml` use `benches/monitor_held.spice`, which adds the mux and the comparator with every control held low through 1 kOhm and `cmp` on 5 fF. It leaves out the DAC, whose 183 resistors and 258 transistors are static with `cmp_clk` low and reach no phase, because they doubled the loop deck's run time. Two dividers hold the taps at mid-supply instead. With `cmp_clk` low the StrongARM stays precharged. The buffers still switch and draw their 3.5 mW, which the loop's power figure includes.
 
 In a deck's operating point the limiters leave all four phases at their inverters' trip point, and the three buffer stages behind each phase multiply that sensitivity. At ff and -40 °C this stalled the quadrature bench's operating point (gmin and source stepping both failed, and ngspice's transient operating point ran past the bench's time limit). `monitor_front` therefore starts the first node of each buffer low with a `.ic`, which holds it only during the transient's operating point and releases it at t = 0. A `.nodeset` on the same nodes did not converge, and neither did a start at vdd for the buffers of I and Q. On the monitor bench the release costs nothing, since the averagers are read from 0.8 ns on.
 
-The quadrature bench still carries the planned loads (`benches/monitor_load.spice`). Copies of its decks at tt, ss and ff, as the bench wrote them with the extracted quadgen (capacitance only) and KLU, converged at every corner with `monitor_front` in place of those loads. Over the bench's window of 12 to 20.5 ns the phases gave:
+The quadrature bench carried the planned loads until the start state above was found. Copies of its decks at tt, ss and ff, as the bench wrote them with the extracted quadgen (capacitance only) and KLU, converged at every corner with `monitor_front` in place of those loads, and the bench now carries `monitor_front` itself. Over the bench's window of 12 to 20.5 ns the copies gave:
 
 | Corner | Spacing error (°), planned loads | Spacing error (°), monitor_front | Duty error (%), planned loads | Duty error (%), monitor_front |
 |---|---|---|---|---|
