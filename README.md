@@ -18,7 +18,7 @@ girquad is a 2.5 GHz four-phase receive clock PLL for a SerDes macro on SKY130, 
                                  (each phase: 4 x 15 fF interpolator inputs + 150 fF wire)
 ```
 
-The quadrature generator (`quadgen`: the polyphase filter, its tail reference and both limiters) is drawn in Magic and signed off alone on its extracted netlist, and the rest of the PLL is still simulated as schematics (see Status).
+The quadrature generator (`quadgen`: the polyphase filter, its tail reference and both limiters) is drawn in Magic, signed off alone on its extracted netlist, and simulated from that netlist in the quadrature and loop benches. The rest of the PLL is simulated as schematics, and `ctrl` is taken through the stock OpenROAD flow.
 
 ![quadgen layout](doc/quadgen_layout.png)
 
@@ -107,6 +107,7 @@ Every block is one subcircuit in one file under `analog/`, with the reason for e
 | Loop filter and hold gate | `loop_filter.spice` | `vprop vint vref vmid hold` |
 | PLL core (parent) | `pll_core.spice` | `ref_in i q ib qb tp tn vprop vint band0..band3 hold en pump_en` |
 | Monitor (parent) | `monitor.spice` | `i q ib qb sel0..sel2 swap cmp_clk dac0..dac4 cmp` |
+| Front end on the phases (buffers, spacing and duty averagers) | `monitor_front.spice` | `i q ib qb avg avgm ai aq aib aqb` |
 | Phase buffer, spacing commutators and averager, duty averager | `monitor_buffer.spice`, `monitor_spacing.spice`, `monitor_average.spice` | `in out`, `i q ib qb avg`, `in out` |
 | Channel mux, 180-unit DAC with mirror tap, offset-swapped comparator | `monitor_mux.spice`, `monitor_dac.spice`, `monitor_comparator.spice` | see `doc/monitor.md` |
 
@@ -123,22 +124,24 @@ Two commands set everything up on a fresh machine and run it:
 | `make lock-tt` | Builds the tools and runs the loop bench at typical (`signoff sim signoff/girquad.toml loop --corner tt`): the block benches, the model and the whole transistor PLL on the same phase step. It judges that bench's rows at tt (lock_tt, lock, lock_step, model_agreement, power) and names what it did not judge. |
 | `bash .ci/run` | Installs the packages, builds, runs the unit tests (`make test`, ctest) and the whole sign-off on every configuration in `signoff/` (`make signoff`), as CI does. |
 
-`make vco CORNER=ss` (or `vco_lock`, `quadrature`, `pump`, `divider`, `pfd`, `model`, `loop`) runs one bench at one corner, `make monitor CORNER=tt` needs a skew (`signoff sim signoff/girquad.toml monitor --corner tt --at skew_deg=2.5`), `make layout` draws `quadgen`, `make logic` runs the logic bench, `make crossings` runs the short block benches at the slow-cold and fast-hot 1.71 V crossings, `make behavioural` runs the loop on ideal blocks, and `make plots` redraws the PNGs in `doc/` from the last runs (it needs matplotlib).
+`make vco CORNER=ss` (or `vco_lock`, `quadrature`, `pump`, `divider`, `pfd`, `model`, `loop`) runs one bench at one corner, `make flow` takes `ctrl` through the stock OpenROAD flow into `build/flow` (`doc/flow.md`), `make monitor CORNER=tt` needs a skew (`signoff sim signoff/girquad.toml monitor --corner tt --at skew_deg=2.5`), `make layout` draws `quadgen`, `make logic` runs the logic bench, `make crossings` runs the short block benches at the slow-cold and fast-hot 1.71 V crossings, `make behavioural` runs the loop on ideal blocks, and `make plots` redraws the PNGs in `doc/` from the last runs (it needs matplotlib).
 
-The project needs `signoff`, the machine's sign-off command, which runs every bench at the corners of `signoff/girquad.limits.toml` and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it. The project also needs ngspice, Verilator, Icarus Verilog, Magic, Netgen and KLayout (which the machine provides), and CMake and a C++17 compiler (which `.ci/run` installs).
+The project needs `signoff`, the machine's sign-off command, which runs every bench at the corners of `signoff/girquad.limits.toml` and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it. The project also needs ngspice, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with its flow scripts, Yosys and OpenSTA (which the machine provides), and CMake and a C++17 compiler (which `.ci/run` installs).
 
 ## Status
 
-The loop locks on transistors at tt, ss and ff from a settled start and agrees with the model within 11% of the step, the model meets bandwidth, peaking, jitter and cold start at every corner with the RTL calibrating it, and the logic bench passes all 17 of its cases. The quadrature path runs on the redesigned limiters and misses `iq_spacing` (3.62 deg worst of 25 at ss) through its random skew. The monitor is built (`doc/monitor.md`) and misses `monitor_accuracy` at ss (2.0 deg at +8 deg of skew) and `monitor_mismatch` (2.32 deg). `quadgen` is drawn and signed off alone (`signoff run signoff/quadgen.toml` ends in SIGNOFF PASS, with DRC, LVS, the extracted `spacing` row and the layout fault), but the girquad benches still simulate its schematic. The logic's OpenROAD flow, the two circuit faults and the datasheet are not built yet. `signoff/pending` lists each of them with its figure or reason. The logic fault (`tests/faults/logic_running_sum.patch`) is caught by the logic bench and the layout fault (`tests/faults/quadgen_long_fi.patch`) by the `phases` bench.
+The loop locks on transistors at tt, ss and ff from a settled start with the drawn quadrature generator's extracted netlist in its deck, and agrees with the model within the row's 20% of the step. The model meets bandwidth, peaking, jitter and cold start at every corner with the RTL calibrating it, and the logic bench passes all 17 of its cases. `ctrl` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners with a 5% derate (`doc/flow.md`). The quadrature rows are judged on `quadgen`'s extracted netlist, with the monitor's own front end on the phases, and `iq_spacing` is missed through the limiters' random skew. The monitor misses `monitor_accuracy` at ss and `monitor_mismatch`. All four faults are built and caught: the logic fault (`tests/faults/logic_running_sum.patch`, logic bench), the layout fault (`tests/faults/quadgen_long_fi.patch`, `phases` bench), a VCO reference filter resistor drawn a hundredth of its length (`tests/faults/vco_filter_resistor.patch`, the model's `jitter` row) and a divider dummy at half width (`tests/faults/divider_dummy_narrow.patch`, `divider_dummy_skew`). `signoff/pending` lists every row that is not met, with its figure and reason. The datasheet is `doc/datasheet.md`.
 
-The bring-up from ideal blocks to the whole transistor deck is recorded in `doc/bringup.md`, the design failures and every recorded attempt in `doc/failures.md`, the review of the plan and of the first loop in `doc/design_review.rst`, the loop's gain against its parts in `doc/loop_gain.md`, the jitter estimate in `doc/jitter.md`, the control logic in `doc/ctrl.md`, the monitor in `doc/monitor.md`, the layout of `quadgen` in `doc/quadgen_layout.md`, and the gm/ID extraction in `doc/gmid.md`.
+The bring-up from ideal blocks to the whole transistor deck is recorded in `doc/bringup.md`, the design failures and every recorded attempt in `doc/failures.md`, the review of the plan and of the first loop in `doc/design_review.rst`, the loop's gain against its parts in `doc/loop_gain.md`, the jitter estimate in `doc/jitter.md`, the control logic in `doc/ctrl.md` and its flow in `doc/flow.md`, the monitor in `doc/monitor.md`, the layout of `quadgen` in `doc/quadgen_layout.md`, and the gm/ID extraction in `doc/gmid.md`.
 
 Known departures from the plan:
 - The bias block has one V/R reference for each pump (`ib_cpp`, `ib_cpi`) and an `ib_quad` output for the limiters' tails. `ib_quad` comes from the beta multiplier and moves from 56 µA (slow-cold) to 143 µA (fast-hot), not corner-independent as planned, because a copy from the V/R loop broke the quadrature deck's operating point at ff.
 - The proportional pump's window is about 0.25 V to vdd - 0.45 V, narrower than the planned 0.35 V to vdd - 0.35 V at its top, which still holds vprop around vref.
 - The VCO's tail reference is filtered at about 80 kHz (200 kΩ and 10 pF) ahead of a second mirror, which brought the jitter estimate from 2.82 to 0.91 ps. The filter node charges with about a 2 µs time constant when the bias comes up from `en`, longer than the 0.51 µs that `ctrl` waits by default before band search. No bench covers a start from `en` low yet.
-- The monitor draws about 3.6 mW, not the planned 0.5 mW, almost all of it in the four phase buffers, which must run continuously because the averagers take about 500 ns to settle. Its bench takes about 58 core-minutes for its 37 points against the 40 planned.
-- The loop deck and the `phases` bench carry the monitor without its DAC (`benches/monitor_held.spice`), because the DAC's 441 static devices doubled the loop deck's run time. The quadrature bench still carries the monitor's planned loads, because with the monitor itself its operating point fails at ff and -40 °C.
+- The monitor draws about 3.6 mW, not the planned 0.5 mW, almost all of it in the four phase buffers, which must run continuously because the averagers take about 500 ns to settle.
+- The loop deck and the `phases` bench carry the monitor without its DAC (`benches/monitor_held.spice`), because the DAC's 441 static devices doubled the loop deck's run time. The quadrature bench carries the monitor's front end (`analog/monitor_front.spice`), the part that loads the phases.
 - Ii is 20 µA, not 25, so that the ff corner's higher integral zero (res and cap both low) settles the lock run as soon as tt does.
+- The VCO bench reads every band at three vint levels (the pump window's ends and vmid), not five, which cuts its run time by about 40%. The model runs the lock band at the step-measured Kvi within 20 mV of its lock point, so the table's coarse points only place the band.
+- The model bench keeps quadgen's schematic, because the noise bench reads the limiters at their switching point, an operating point that the extracted limiters do not hold.
 - The loop bench runs at ngspice's default reltol, because no high-impedance AC-coupled node is left in the frequency path (the varactor gates recover within a few ns). The VCO bench keeps reltol = 1e-4.
 - At the slow-cold crossing the quadrature bench's slope deck fails (the limiter fed 3 dB above the smaller filter output misses cycles); the crossing is outside CI and the case stays open in `doc/failures.md`.

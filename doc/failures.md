@@ -74,6 +74,9 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - CI took 62 minutes on 8 cores (clean-clone run of b7fd659), against the 35 aimed at. The loop and model benches each ran the whole VCO bench (16 bands over 100 ns, 7.5 to 9 CPU-minutes) and the whole pump bench, the crossings ran the whole VCO bench for four figures, and the ff lock ran 0.90 µs against 0.50 µs at tt and ss. At ff the integral zero sits 21% higher (res and cap both low raise Ii by 25% and lower Ci by 9%), so the undershoot recovers faster and a 32-cycle window of it moved by up to 9.9 ps, and the model's 7 ps bound held only from 0.85 µs on. Ii went from 25 to 20 µA (0.59 of the reference mirror), which moves the ff zero from 0.26 to 0.21 MHz, keeps the bandwidth more than 20% above its floor at every corner, and ends the ff lock at 0.52 µs (loop bench at ff, schematic, hold 5.30 ps, model agreement 3.3%). The benches also measure only what their figures need: the loop bench and the crossings search the bands at vmid as the logic does and sweep the searched band alone, the model takes only the pump's charge table, the PFD's reset pulse and the divider's delay, and a mismatch sample of the quadrature bench skips the limiter slope.
 - With the monitor itself in the loop deck, a 60 ns piece of the tt lock run took 196 s of CPU against 88 s with the planned loads. Most of the difference (89 s) was the DAC's string and tap trees (183 resistors and 258 transistors), which are static in lock and reach no phase. The loop deck and the `phases` bench now carry the monitor without its DAC (`benches/monitor_held.spice`), with the taps held at mid-supply by two dividers, and the monitor bench keeps the whole monitor.
 - With that monitor on the phases, the quadrature bench's operating point failed at ff and -40 C (band 10, two bank switches on): gmin and source stepping both failed and ngspice's transient operating point had not finished when the bench's 30 minutes ran out (clean-clone CI run of 91f27b9). The same deck passed at tt and ss and on all 25 ss samples, and the loop deck and the `phases` bench passed at ff. The limiter outputs sit at their inverters' trip points in the operating point, and the monitor's three-stage buffers add another high-gain chain on each phase. The quadrature bench keeps the monitor's first planned loads (`benches/monitor_load.spice`) until its operating point is given a start that converges at ff.
+- The monitor's front end now starts its buffers' first nodes low in the operating point (see Monitor), and the quadrature bench carries it at every corner in place of the planned loads.
+- With quadgen's extracted netlist in the lock deck the run takes about 1.7 times the CPU time (1603 against 963 s for the tt lock run, loop bench at tt), because Magic extracts each finger as its own device (287 devices in place of the schematic's 71, with 521 wiring capacitors). The loop bench then takes about 34 minutes a corner under CI's load, more than the 30 minutes after which the specification's two-run scheme serves in place of the closed transistor run, and CI's wall time follows it. Two ways out are open: a project extraction that merges each device's fingers into one instance as the schematic writes it (merging only the identical fingers with m=, 287 to 225 devices, gave the same figures and about 15% less CPU in a development run), or the two-run scheme. Neither is built.
+- The loop bench's row was included ahead of the locked limits to start the lock runs first, since signoff started the rows of a test configuration in the order of its includes. In the girquad configuration it still started the locked rows first (the vco, quadrature and monitor rows ahead of the loop, clean-clone CI run of f4f7242), so the power and divided-clock rows moved back into the configuration.
 
 ## Control logic
 - The frequency check flagged every locked loop in the logic bench's first run. The window bounds were sign-extended by concatenation, which in Verilog is unsigned, so the signed difference was compared as unsigned. The bounds are now cast with `$signed`.

@@ -53,6 +53,7 @@ Each figure comes from the routed block of that run.
 | `drc_violations` | violations listed in the detailed router's report (`5_route_drc.rpt`), which must equal the router's last logged count |
 | `derate_pct` | the worst setup and hold endpoints timed again with the derate set to 1. The ratio of the two arrivals is the derate actually applied, and the smaller of the late and early figure is printed. |
 | `clock_period_ns` | the period of `clk_ref` as OpenSTA holds it |
+| `div_period_ns` | the period of `clk_div` as OpenSTA holds it, which the project row `div_clock_period` holds to 16 periods of the fastest band's top (5.39 ns) |
 
 The bench also prints the setup and hold slacks on their own (`setup_slack_slow_ns` and so on). It fails if any flow step fails or leaves no result, if `check_setup` reports an unclocked register, an unconstrained endpoint or a loop, if a net with a load has no parasitics, or if any of these figures cannot be read. Both corners must read the same period and derate.
 
