@@ -63,27 +63,34 @@ Note that the VCO's tail reference is filtered at about 80 kHz and takes about 2
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 7100ea2 with CI's settings, except where a row names another run. "Model" figures come from the C++ loop model built from the block benches of the same run at the same corner, "schematic" from transistor-level simulation of the schematics, and "extracted" from the netlist that Magic extracts from `quadgen`'s layout.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit f4f7242 with CI's settings. "Model" figures come from the C++ loop model built from the block benches of the same run at the same corner, "schematic" from transistor-level simulation of the schematics, and "extracted" from a deck in which `quadgen` is the netlist that Magic extracts from its layout (capacitance only) and every other block is its schematic.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Lowest band's low end (GHz) | at most 2.45 | 2.186 | 2.104 | 2.266 | schematic | met |
-| Highest band's high end (GHz) | at least 2.55 | 2.871 | 2.767 | 2.966 | schematic | met |
+| Lowest band's low end (GHz) | at most 2.45 | 2.186 | 2.103 | 2.266 | schematic | met |
+| Highest band's high end (GHz) | at least 2.55 | 2.871 | 2.766 | 2.965 | schematic | met |
 | Band overlap (%) | at least 25 | 91.2 | 89.2 | 92.4 | schematic | met |
-| Tuning down, up from lock on the integral port (%) | at least 1 | 5.95, 4.96 | 5.82, 4.66 | 5.52, 5.55 | schematic | met |
-| I/Q spacing error, worst of 25 samples (deg) | at most 3 at ss | | 3.62 | | schematic | not met |
-| Duty error, worst of 25 samples (%) | at most 2 at ss | | 1.30 | | schematic | met |
+| Tuning down, up from lock on the integral port (%) | at least 1 | 5.97, 4.93 | 5.86, 4.62 | 5.53, 5.53 | schematic | met |
+| I/Q spacing error, worst of 25 samples (deg) | at most 3 at ss | | 7.45 | | extracted | not met |
+| Duty error, worst of 25 samples (%) | at most 2 at ss | | 2.07 | | extracted | not met |
+| I/Q spacing error without mismatch (deg) | at most 3 | 0.80 | 2.64 | 1.68 | extracted | met |
+| Duty error without mismatch (%) | at most 2 | 0.64 | 1.25 | 0.62 | extracted | met |
 | I/Q spacing error of `quadgen` alone (deg) | at most 3 | 0.43 | 2.50 | 1.08 | extracted | met |
 | Monitor reading error, skews -8 to +8 deg (deg) | within 1.5 | 0.50 | 2.00 | 0.50 | schematic | not met at ss |
-| Monitor reading error, 8 samples (deg) | within 1.5 | 2.32 | | | schematic | not met |
-| Closed-loop bandwidth (MHz) | 2 to 4 | 2.43 | 2.48 | 2.43 | model | met |
-| Peaking (dB) | at most 2 | 0.69 | 0.56 | 0.84 | model | met |
-| Jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 at tt | 0.98 | | | model, estimate | met |
+| Monitor reading error, 8 samples at -8 and +8 deg (deg) | within 1.5 | 2.32 | | | schematic | not met |
+| Closed-loop bandwidth (MHz) | 2 to 4 | 2.42 | 2.47 | 2.39 | model | met |
+| Peaking (dB) | at most 2 | 0.65 | 0.53 | 0.76 | model | met |
+| Jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 at tt | 0.99 | | | model, estimate | met |
 | Cold start to lock (µs) | at most 15 | 10.1 | 10.1 | 10.1 | model with the RTL | met |
-| Phase error in lock, last 32 cycles (ps peak to peak) | at most 10 | 5.89 | 6.21 | 5.23 | schematic | met |
-| Model against transistors on a 250 ps step (%) | at most 20 | 10.0 | 10.3 | 3.3 | model, schematic | met |
-| Power in lock (mW) | at most 48 at tt | 43.5 | | | schematic | met |
+| Phase error in lock, last 32 cycles (ps peak to peak) | at most 10 | 5.98 | 5.27 | 6.25 | extracted | met |
+| Phase step at the start of the lock run (ps) | at least 200 | 249.9 | 250.1 | 250.0 | extracted | met |
+| Model against transistors on that step (%) | at most 20 | 12.1 | 13.3 | 1.3 | model, extracted | met |
+| Power in lock (mW) | at most 48 at tt | 45.3 | 42.2 | 49.3 | extracted | met at tt |
 | Reference spur (dBc, stretch) | at most -45 | -88.9 | -86.3 | -87.2 | schematic | met |
+| Logic: worst slack at the slow, fast Liberty corner (ns) | at least 0 | 0.262, 0.100 | | | routed `ctrl`, 5% derate | met |
+| Logic: violations after routing | 0 | 0 | | | routed `ctrl` | met |
+
+Power is judged at tt only. The ss and ff figures are printed beside it for integration, and ff (1.89 V, -40 °C) draws the most.
 
 The jitter is an estimate from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its devices are silent in transient, so each source is measured with `.noise` at its operating point and carried to the output through its own transfer function. The jitter document gives the method.
 
@@ -91,37 +98,42 @@ The jitter is an estimate from simulated sensitivities and device noise: ngspice
 
 | Block | Power at tt (mW) | Run |
 |---|---|---|
-| Quadrature path (VCO buffer, polyphase filter, limiters and drivers with their loads) | 29.3 | quadrature bench at tt, 7100ea2 |
-| Monitor phase buffers | about 3.5 | monitor bench |
-| VCO, bias, pumps, PFD, divider and reference buffer | about 10.7, by difference | loop bench at tt less the two above |
-| Whole PLL in lock | 43.5 | loop bench at tt |
+| Quadrature path (VCO buffer, polyphase filter, limiters and drivers with their loads) | 30.7 | quadrature bench, extracted |
+| VCO core | 8.5 | VCO bench, schematic |
+| Monitor (the phase buffers nearly all of it) | 3.6 | monitor bench, schematic |
+| Bias, pumps, PFD, divider and reference buffer | about 2.5, by difference | |
+| Whole PLL in lock | 45.3 | loop bench, extracted |
 
 ## Jitter by source
 
-The estimate at tt, from the model bench (schematic) with its noise bench. The reference is excluded.
+The estimate at tt, from the model bench with its noise bench (schematic), in the same CI run. The reference is excluded.
 
 | Source | ps rms, 10 kHz to 40 MHz |
 |---|---|
-| VCO tail reference, by pushing | 0.82 |
+| VCO tail reference, by pushing | 0.92 |
 | Proportional pump | 0.26 |
-| Integral pump | 0.19 |
-| Integral varactor gate bias | 0.15 |
+| Integral pump | 0.18 |
+| Integral varactor gate bias | 0.14 |
 | Rp and vref | 0.09 |
 | VCO devices and coil | 0.07 |
-| Quadrature path, divider, proportional varactor bias, reference buffer and PFD | about 0.02 each |
-| Root sum square | 0.91 |
-
-These per-source figures come from the model bench at tt on commit b7fd659, the last run that printed them by source. The CI run above gives 0.98 ps in all, with the integral pump at 20 µA.
+| Limiters, divider, proportional varactor bias, reference buffer and PFD | about 0.02 each |
+| Root sum square | 0.99 |
 
 ![Output phase noise by source at tt](phase_noise_tt.png)
 
+The plot was drawn from an earlier model bench run at tt (commit b7fd659, 0.87 ps by its own reckoning), before the integral pump went to 20 µA, and has not been redrawn.
+
 ## Plots
+
+The tuning curves and the lock transient were drawn by `make plots` from the sign-off run of commit b7fd659 (schematic, five vint levels a band, Ii of 25 µA), and the pictures of the layouts by their generators, from `quadgen`'s GDS at commit 459a4ba (its drawing has not changed since) and from the flow bench run of a929c1a (`ctrl`). They have not been redrawn from the run above.
 
 ![Band tuning curves at tt](tuning_tt.png)
 
 ![Lock transient at tt, transistors against the model](lock_tt.png)
 
 ![quadgen layout](quadgen_layout.png)
+
+![ctrl routed on sky130hd, metal1 to metal5](ctrl_layout.png)
 
 ## Integration notes
 
@@ -134,10 +146,11 @@ These per-source figures come from the model bench at tt on commit b7fd659, the 
 
 | Row | Best figure | Reason |
 |---|---|---|
-| I/Q spacing error, worst of 25 samples | 3.62 deg at ss (schematic) against 3 | random skew between the limiters, 0.87 deg rms against 0.5 budgeted; three attempts are recorded in the failure notes |
+| I/Q spacing error, worst of 25 samples | 7.45 deg at ss (extracted) against 3 | random skew between the limiters, 1.52 deg rms against 0.5 budgeted; 3.62 deg on the schematic |
+| Duty error, worst of 25 samples | 2.07% at ss (extracted) against 2 | one sample of 25 above the limit once the layout's wiring and the monitor's own load are on the phases; 1.30% on the schematic |
 | Monitor reading error at ss | 2.0 deg at +8 deg of skew against 1.5 | about 1.1 deg is the commutators' gain at ss, the rest appears after the comparator in both swap codes |
 | Monitor reading error over mismatch | 2.32 deg at +8 deg of skew against 1.5 | about 0.65 deg rms of spread is already on the averagers |
-| Limiter slope, buffer third harmonic, filter spacing (project rows) | 0.34 deg/dB, 1.31%, 1.96 deg | see the failure notes |
-| Pump charge gains (project rows) | 0.90 proportional, 1.062 integral, against 0.95 to 1.05 | the model carries the measured charge table, so the loop's figures include them |
+| Limiter slope, buffer third harmonic, filter spacing, quadrature power (project rows) | 0.43 deg/dB, 1.57%, 2.66 deg, 30.7 mW | see the failure notes |
+| Pump charge gains (project rows) | 0.89 proportional, 1.071 integral, against 0.95 to 1.05 | the model carries the measured charge table, so the loop's figures include them |
 
 `signoff/pending` lists every row that is not met, with its figure and reason.
