@@ -24,43 +24,45 @@ The quadrature generator (`quadgen`: the polyphase filter, its tail reference an
 
 ## Results
 
-Unless a row says otherwise, every figure below comes from one run of `bash .ci/run` in a clean clone of commit 91f27b9 with CI's settings (`make signoff`, 8 jobs). In that commit the quadrature bench carried the monitor itself, and its operating point failed at ff (see Status). The next commit, 7100ea2, put the monitor's planned loads back on the quadrature bench and changed nothing else that CI runs, so the quadrature rows are those of the clean-clone run of commit 65ffb0d (the same quadrature bench and circuits) and of `signoff sim` runs of the quadrature bench at tt, ss and ff on 7100ea2, which gave the same nominal figures. Model rows come from the C++ model with that run's block benches at the same corner, `spacing` from the extracted layout of `quadgen`, and the others from the schematic.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit f4f7242 with CI's settings (`make signoff`, 8 jobs), unless a row names another run. Model rows come from the C++ model with that run's block benches at the same corner. "Extracted" marks a bench whose deck holds `quadgen` as the netlist that Magic extracts from its layout (capacitance only), with every other block as its schematic. The datasheet (`doc/datasheet.md`) gives the same results with power and jitter by source.
 
 | Row | Limit | tt | ss | ff | Bench, source | Status |
 |---|---|---|---|---|---|---|
-| band_low (GHz) | at most 2.45 | 2.186 | 2.104 | 2.266 | vco, schematic | met |
-| band_high (GHz) | at least 2.55 | 2.871 | 2.767 | 2.966 | vco, schematic | met |
+| band_low (GHz) | at most 2.45 | 2.186 | 2.103 | 2.266 | vco, schematic | met |
+| band_high (GHz) | at least 2.55 | 2.871 | 2.766 | 2.965 | vco, schematic | met |
 | band_overlap (%) | at least 25 | 91.2 | 89.2 | 92.4 | vco, schematic | met |
-| tune_down (%), searched band | at least 1 | 5.95 (band 7) | 5.82 (band 4) | 5.52 (band 10) | vco, schematic | met |
-| tune_up (%), searched band | at least 1 | 4.96 | 4.66 | 5.55 | vco, schematic | met |
-| iq_spacing (deg), worst of 25 samples | at most 3 at ss | | 3.62 | | quadrature, schematic (65ffb0d) | unmet |
-| duty (%), worst of 25 samples | at most 2 at ss | | 1.30 | | quadrature, schematic (65ffb0d) | met |
+| tune_down (%), searched band | at least 1 | 5.97 (band 7) | 5.86 (band 4) | 5.53 (band 10) | vco, schematic | met |
+| tune_up (%), searched band | at least 1 | 4.93 | 4.62 | 5.53 | vco, schematic | met |
+| iq_spacing (deg), worst of 25 samples | at most 3 at ss | | 7.45 | | quadrature, extracted | unmet |
+| duty (%), worst of 25 samples | at most 2 at ss | | 2.07 | | quadrature, extracted | unmet |
 | spacing (deg), quadgen alone | at most 3 | 0.43 | 2.50 | 1.08 | phases in `quadgen.toml`, extracted | met |
 | monitor_accuracy (deg), skews -8 to +8 | within 1.5 | 0.50 | 2.00 (at +8) | 0.50 | monitor, schematic | unmet at ss |
 | monitor_mismatch (deg), 8 samples at -8 and +8 | within 1.5 | 2.32 | | | monitor, schematic | unmet |
-| bandwidth (MHz) | 2 to 4 | 2.43 | 2.48 | 2.43 | model | met |
-| peaking (dB) | at most 2 | 0.69 | 0.56 | 0.84 | model | met |
-| jitter (ps rms, 10 kHz to 40 MHz) | at most 1.5 at tt (stretch 1.2) | 0.98 | | | model, estimate | met |
+| bandwidth (MHz) | 2 to 4 | 2.42 | 2.47 | 2.39 | model | met |
+| peaking (dB) | at most 2 | 0.65 | 0.53 | 0.76 | model | met |
+| jitter (ps rms, 10 kHz to 40 MHz) | at most 1.5 at tt (stretch 1.2) | 0.99 | | | model, estimate | met |
 | cold_start (µs) | at most 15 | 10.1 | 10.1 | 10.1 | model with the RTL | met |
-| lock_tt, lock (ps peak to peak, last 32 cycles) | at most 10 | 5.89 | 6.21 | 5.23 | loop, schematic | met |
-| lock_step (ps) | at least 200 | 250.1 | 250.0 | 250.0 | loop, schematic | met |
-| model_agreement (%) | at most 20 | 10.0 | 10.3 | 3.3 | loop, model against schematic | met |
-| power (mW) in lock | at most 48 at tt | 43.5 | | | loop, schematic | met |
+| lock_tt, lock (ps peak to peak, last 32 cycles) | at most 10 | 5.98 | 5.27 | 6.25 | loop, extracted | met |
+| lock_step (ps) | at least 200 | 249.9 | 250.1 | 250.0 | loop, extracted | met |
+| model_agreement (%) | at most 20 | 12.1 | 13.3 | 1.3 | loop, model against extracted | met |
+| power (mW) in lock | at most 48 at tt | 45.3 | 42.2 | 49.3 | loop, extracted (ss and ff as the stretch row power_corners) | met |
 | logic_failures, logic_cases | 0, at least 6 | 0 of 17 | | | logic, RTL in the model | met |
 | reset_unknown | 0 | 0 | | | logic, Icarus | met |
+| slack_slow, slack_fast (ns, 5% derate) | at least 0 | 0.262, 0.100 | | | flow, routed `ctrl` | met |
+| route_violations, flow_derate (%), logic_period (ns) | 0, at least 5, at most 12.8 | 0, 5.00, 12.8 | | | flow | met |
 | ref_spur (dBc, stretch) | at most -45 | -88.9 | -86.3 | -87.2 | pump, schematic | met |
-| slack_slow, slack_fast, route_violations, flow_derate, logic_period | | | | | flow | not built |
 
-The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from 24 charge kicks and `.noise` at 16 bias points of the cycle, each source through its own transfer function), with the reference's own noise excluded; `doc/jitter.md` gives it by source. The cold start is the worst of 8 seeds with ±1 count of synchroniser jitter at every window boundary.
+The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from 24 charge kicks and `.noise` at 16 bias points of the cycle, each source through its own transfer function), with the reference's own noise excluded; `doc/jitter.md` gives the method. The cold start is the worst of 8 seeds with ±1 count of synchroniser jitter at every window boundary. The quadrature rows moved when they came to be judged extracted with the monitor's own front end on the phases: `iq_spacing` from 3.62 to 7.45 deg and `duty` from 1.30 to 2.07%, so `duty`, met on the schematic, stands unmet and pending.
 
 Project rows beside the locked ones:
 
 | Row | Limit | tt | ss | ff | Crossings | Status |
 |---|---|---|---|---|---|---|
-| vco_kvp, _cold, _hot (MHz/V, step in one transient) | 34 to 46 | 39.7 | 41.6 | 37.8 | 42.4 slow-cold, 38.9 fast-hot | met |
+| vco_kvp, _cold, _hot (MHz/V, step in one transient) | 34 to 46 | 39.8 | 41.6 | 37.8 | 42.5 slow-cold, 38.8 fast-hot | met |
 | vco_kvi (MHz/V, step at the lock point) | at least 150 | 188 | 196 | 165 | | met |
 | vco_swing_cold (V) | at least 0.8 at slow-cold | | | | 1.03 | met |
 | vco_tail_hot (V, lowest Vds less Vdsat in the cycle) | at least 0 at fast-hot 1.71 V | | | | 0.091 | met |
+| vco_inversion (measured over stated IC, worst device) | 0.5 to 2 | 0.807 | 0.679 | 0.815 | | met |
 | pump_prop_gain (charge per ps of error over Ip) | 0.95 to 1.05 | 0.901 | 0.917 | 0.892 | | unmet |
 | pump_int_gain | 0.95 to 1.05 | 1.062 | 1.071 | 1.039 | | unmet at tt, ss |
 | pump_prop_offset, pump_int_offset (ps) | within ±5 | -1.3, -3.3 | 2.8, 3.1 | -1.3, 0.0 | | met |
@@ -69,19 +71,24 @@ Project rows beside the locked ones:
 | pfd_reset (ps, shorter pulse under both pumps) | at least 100 | 238 | 332 | 177 | | met |
 | divider_ratio (MHz) | 156.2 to 156.3 | 156.25 | 156.25 | 156.25 | | met |
 | divider_dummy_skew (deg) | at most 0.2 | 0.153 | 0.173 | 0.133 | | met |
-| buffer_h3 (%), quadrature bench on 7100ea2 | at most 1 | 1.31 | 1.15 | 1.64 | | unmet |
-| filter_spacing (deg), same | at most 1 | 1.96 | 1.86 | 2.41 | | unmet |
-| iq_spacing_nominal (deg), same | at most 3 at tt, ff | 1.01 | | 1.46 | | met |
-| duty_nominal (%), same | at most 2 at tt, ff | 0.17 | | 0.51 | | met |
-| limiter_slope (deg/dB), same | at most 0.25 | 0.12 | 0.34 | 0.02 | | unmet at ss |
-| iq_skew_random (deg rms over 25 ss samples), 65ffb0d | at most 0.5 | | 0.87 | | | unmet |
-| quad_power (mW), same as the nominal rows | at most 30 at tt | 29.3 | | | | met |
+| buffer_h3 (%), extracted | at most 1 | 1.24 | 1.09 | 1.57 | | unmet |
+| filter_spacing (deg), extracted | at most 1 | 2.25 | 2.10 | 2.66 | | unmet |
+| iq_spacing_nominal (deg), extracted | at most 3 at tt, ff | 0.80 | | 1.68 | | met |
+| duty_nominal (%), extracted | at most 2 at tt, ff | 0.64 | | 0.62 | | met |
+| limiter_slope (deg/dB) | at most 0.25 | 0.14 | 0.43 | 0.03 | | unmet at ss |
+| iq_skew_random (deg rms over 25 ss samples), extracted | at most 0.5 | | 1.52 | | | unmet |
+| quad_power (mW), extracted | at most 30 at tt | 30.7 | | | | unmet |
+| div_clock_period (ns, the divided clock the flow times) | at most 5.39 | 5.00 | | | | met |
 
-Ip·Rp is 5.00, 4.75 and 5.24 V at tt, ss and ff, the V/R reference making it follow vdd. Ii is 20.7, 16.3 and 26.2 µA. The whole PLL draws 43.5 mW at tt in lock, with the limiter drivers, their loads' gate charge and the monitor's phase buffers (about 3.5 mW) included. The quadrature path takes 29.3 mW of it.
+Ip·Rp is 5.00, 4.75 and 5.24 V at tt, ss and ff, the V/R reference making it follow vdd. Ii is 20.7, 16.3 and 26.2 µA. The whole PLL draws 45.3 mW at tt in lock, with the limiter drivers, their loads' gate charge and the monitor's phase buffers (3.6 mW) included. The quadrature path takes 30.7 mW of it.
 
-The transistor loop starts from a settled VCO: the pumps are held off for 40 ns after a 100 fC kick on the tank, then enabled half a reference cycle ahead of a 250 ps step. Its step response stays within 10.0%, 10.3% and 3.3% (tt, ss, ff) of the model's, cycle by cycle, so the loop's gain is the sum of its parts as the block benches measure them (`doc/loop_gain.md`, with `doc/lock_tt.png`). The run stops once the model's error stays within 7 ps over every 32-cycle window, which the 20 µA integral pump reaches at 0.51 to 0.52 µs at every corner.
+The transistor loop starts from a settled VCO: the pumps are held off for 40 ns after a 100 fC kick on the tank, then enabled half a reference cycle ahead of a 250 ps step. Its step response stays within 12.1%, 13.3% and 1.3% (tt, ss, ff) of the model's, cycle by cycle, so the loop's gain is the sum of its parts as the block benches measure them (`doc/loop_gain.md`, with `doc/lock_tt.png`). The run stops once the model's error stays within 7 ps over every 32-cycle window, at 0.51 to 0.52 µs at every corner.
 
-A clean-clone `bash .ci/run` of commit 7100ea2 (empty HOME, CI=true) passed in 43.9 minutes of wall time on this 8-core machine, against the 35 minutes aimed at: ctest 19 of 19, girquad SIGNOFF OPEN with every failure pending, quadgen SIGNOFF PASS. It gave the quadrature figures above. The run of 91f27b9 took 62.6 minutes, about 13 of them the quadrature bench at ff waiting on ngspice's transient operating point. The locked rows put the 25 quadrature samples and the 37 monitor points ahead of the model and loop benches in signoff's queue, so the loop benches started 19 minutes in. The ff loop bench then took 23 minutes: 126 CPU-seconds for its VCO run (the band search and the searched band), 281 for two settling runs and 1283 for its 0.52 µs lock run, on a machine that gives each of eight busy jobs about half a core's speed (the same lock run takes about 700 CPU-seconds alone). The model bench takes 468 CPU-seconds for the whole VCO sweep and 225 for the pump's charge table, a quadrature sample about 200 s of wall time, a monitor point 60 to 100 s. Every bench but the loop bench runs at nice 10 so that the lock runs keep their cores. It was not run on 2 cores.
+## CI time
+
+The clean-clone `bash .ci/run` of f4f7242 (empty HOME, CI=true) took 49.8 minutes of wall time on this 8-core machine, against the 35 minutes aimed at (30 in the end). It failed only on `duty`, which was not yet on the pending list. signoff started the locked rows in their order, so the three loop benches began 15 minutes in, after the VCO sweeps, the 25 quadrature samples and the 37 monitor points, and took 28 to 31 minutes each (1216 to 1328 CPU-seconds for the lock run, 337 to 366 for the two settling runs). The faults took 226 s after the last row.
+
+The extracted `quadgen` is what made the loop bench the long pole. Magic extracts each finger as its own device (287 in place of the schematic's 71, with 521 wiring capacitors), and a side-by-side run of the tt lock deck took 1603 CPU-seconds against 963 on the schematic. Loosening ngspice's vntol and abstol on a settling run saved 7% and moved the divided edge by 1.2 ps, so it was not kept. The other benches came down: the VCO bench took 6.5 minutes of wall time at each corner (three vint levels a band, down from five), a quadrature sample 2 to 3 minutes (3 ps step, KLU, a band walk from the corner's usual band), a monitor point under a minute (presets from settled cycles, the duty search at zero skew alone), a model bench 9 minutes and the flow 16 minutes on one thread. Every bench but the loop bench runs at nice 10. It was not run on 2 cores.
 
 ## Blocks
 
