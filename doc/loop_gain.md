@@ -4,7 +4,7 @@ The loop's gain is the product of a few block figures: the charge that the PFD a
 
 ## How the two benches run
 
-`benches/model.sh` serves two sign-off benches. As `model` it runs the VCO bench in one lane and the pump, PFD, divider and (at tt) noise benches in another, each in its own sub-folder, writes `params.txt` for the model and runs `girmodel`. As `loop` it goes on to the whole transistor deck (`benches/loop_pll.sp`, with a generated `.param` include for each run). Each block bench runs only the part that the model takes: the pump bench stops after its charge table (`charge`), the PFD bench after the reset pulse (`reset`) and the divider bench after its 2.5 GHz run (`delay`). The model's cold start needs every band, so `model` sweeps all 16. The loop's step needs the searched band alone, so `loop` runs the VCO bench as `lock`: the logic's search at vmid from 28 ns runs, then the five-level sweep of the chosen band and the steps.
+`benches/model.sh` serves two sign-off benches. As `model` it runs the VCO bench in one lane and the pump, PFD, divider and (at tt) noise benches in another, each in its own sub-folder, writes `params.txt` for the model and runs `girmodel`. As `loop` it goes on to the whole transistor deck (`benches/loop_pll.sp`, with a generated `.param` include for each run). Each block bench runs only the part that the model takes: the pump bench stops after its charge table (`charge`), the PFD bench after the reset pulse (`reset`) and the divider bench after its 2.5 GHz run (`delay`). The model's cold start needs every band, so `model` sweeps all 16. The loop's step needs the searched band alone, so `loop` runs the VCO bench as `lock`: the logic's search at vmid from 28 ns runs, then the three-level sweep of the chosen band (the window's ends and vmid) and the steps.
 
 | Model parameter | Taken from |
 |---|---|
