@@ -86,9 +86,11 @@ The transistor loop starts from a settled VCO: the pumps are held off for 40 ns 
 
 ## CI time
 
-The clean-clone `bash .ci/run` of f4f7242 (empty HOME, CI=true) took 49.8 minutes of wall time on this 8-core machine, against the 35 minutes aimed at (30 in the end). It failed only on `duty`, which was not yet on the pending list. signoff started the locked rows in their order, so the three loop benches began 15 minutes in, after the VCO sweeps, the 25 quadrature samples and the 37 monitor points, and took 28 to 31 minutes each (1216 to 1328 CPU-seconds for the lock run, 337 to 366 for the two settling runs). The faults took 226 s after the last row.
+The last clean-clone `bash .ci/run`, of commit d163e46 (empty HOME, CI=true), passed in 44.9 minutes of wall time on this 8-core machine, against the 35 minutes aimed at (30 in the end): ctest 19 of 19, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS. Every figure in the tables above came out the same as in the run of f4f7242, whose 49.8 minutes included a few development runs beside it at its start and which failed only on `duty`, not yet on the pending list then.
 
-The extracted `quadgen` is what made the loop bench the long pole. Magic extracts each finger as its own device (287 in place of the schematic's 71, with 521 wiring capacitors), and a side-by-side run of the tt lock deck took 1603 CPU-seconds against 963 on the schematic. Loosening ngspice's vntol and abstol on a settling run saved 7% and moved the divided edge by 1.2 ps, so it was not kept. The other benches came down: the VCO bench took 6.5 minutes of wall time at each corner (three vint levels a band, down from five), a quadrature sample 2 to 3 minutes (3 ps step, KLU, a band walk from the corner's usual band), a monitor point 0.7 to 1.5 minutes (presets from settled cycles, the duty search at zero skew alone), a model bench 9 minutes and the flow 16 minutes on one thread. Every bench but the loop bench runs at nice 10. It was not run on 2 cores.
+signoff starts the locked rows in their order, so the three loop benches began 9.6 minutes in, after the VCO sweeps, the 25 quadrature samples and the 37 monitor points, and took 29 to 31 minutes each: the searched band, two settling runs (287 to 325 CPU-seconds) and the lock run (1312 to 1418 CPU-seconds). The faults then took 261 s after the last row. The loop bench is now the long pole because of the extracted `quadgen`. Magic extracts each finger as its own device (287 in place of the schematic's 71, with 521 wiring capacitors), and a side-by-side run of the tt lock deck took 1603 CPU-seconds against 963 on the schematic. Loosening ngspice's vntol and abstol on a settling run saved 7% and moved the divided edge by 1.2 ps, so it was not kept.
+
+The other benches came down in this work: the VCO bench took under 4 minutes of wall time at each corner (three vint levels a band, down from five), a quadrature sample 2 to 3 minutes (3 ps step, KLU, a band walk from the corner's usual band), a monitor point 0.7 to 1.5 minutes (presets from settled cycles, the duty search at zero skew alone), a model bench 8 minutes and the flow 14 minutes on one thread. Every bench but the loop bench runs at nice 10. It was not run on 2 cores.
 
 ## Blocks
 
