@@ -83,7 +83,7 @@ The first loop on transistors was reviewed by reading every netlist and bench an
      - CI took 29 to 44 minutes on 8 cores, and the loop bench reran the whole VCO bench and a 1.5 µs lock run.
      - degrades margin (CI)
      - The lock run stops once the model says the step has settled, and each block bench measures only what the figures need (the loop bench searches the bands and sweeps the searched band alone). Ii of 20 µA keeps the ff zero low enough that the ff lock ends at 0.52 µs, as at tt and ss. Every bench but the loop bench runs at nice 10, so the lock runs keep their cores.
-     - The ``loop`` bench prints the CPU time of each part (``cpu_*``), recorded in ``doc/loop_gain.md`` and the README with the whole CI's wall time. With the extracted ``quadgen`` in the lock deck CI took 49.8 minutes (clean-clone run of f4f7242), so the finding is open.
+     - The ``loop`` bench prints the CPU time of each part (``cpu_*``), recorded in ``doc/loop_gain.md`` and the README with the whole CI's wall time. With the extracted ``quadgen`` in the lock deck CI took 44.9 minutes (clean-clone run of d163e46), so the finding is open.
    * - R13
      - The monitor's commutators load I and Ib with gates and Q and Qb with channels, so the monitor skews the phases that it measures.
      - blocks iq_spacing and monitor_accuracy once the monitor is built

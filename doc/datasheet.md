@@ -63,7 +63,7 @@ Note that the VCO's tail reference is filtered at about 80 kHz and takes about 2
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit f4f7242 with CI's settings. "Model" figures come from the C++ loop model built from the block benches of the same run at the same corner, "schematic" from transistor-level simulation of the schematics, and "extracted" from a deck in which `quadgen` is the netlist that Magic extracts from its layout (capacitance only) and every other block is its schematic.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit f4f7242 with CI's settings, and the later clean-clone run of d163e46 gave the same figures. "Model" figures come from the C++ loop model built from the block benches of the same run at the same corner, "schematic" from transistor-level simulation of the schematics, and "extracted" from a deck in which `quadgen` is the netlist that Magic extracts from its layout (capacitance only) and every other block is its schematic.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
