@@ -102,7 +102,7 @@ XMpxn b4p b4n vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=1 ad=1.044 as=1.04
 
 * drivers
 XMn5p outp b4p vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.2 ps=22.7  $ about 230 fF of lane, divider and monitor load
-XMp5p outp b4p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=8 ad=5.22 as=6.525 pd=38.3 ps=47.9  $ 2.6x the nfet, which centres the duty between ss and ff
+XMp5p outp b4p vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=8 ad=5.075 as=6.344 pd=37.3 ps=46.6  $ 2.5x the nfet; 36 um left the extracted ss duty 1.25% high with the monitor on the phases
 XMn5n outn b4n vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.2 ps=22.7
-XMp5n outn b4n vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=8 ad=5.22 as=6.525 pd=38.3 ps=47.9
+XMp5n outn b4n vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=8 ad=5.075 as=6.344 pd=37.3 ps=46.6
 .ends limiter

@@ -346,7 +346,7 @@ proc limiter::draw_half {} {
     set cross_n [limiter::mos sky130_fd_pr__nfet_01v8 1.5 0.15 1 -1.3 [expr {$y + 1.745}] source -0.375 drain 0.375]
     set cross_p [limiter::mos sky130_fd_pr__pfet_01v8 3.6 0.15 1 -1.3 [expr {$head - 2.895}] source 0.9 drain -0.9]
     set driver_n [limiter::mos sky130_fd_pr__nfet_01v8 3.5 0.15 4 -12.5 [expr {$y + 2.745}] gate_side 1]
-    set driver_p [limiter::mos sky130_fd_pr__pfet_01v8 4.5 0.15 8 -12.5 [expr {$head - 3.345}] source 1.0 drain -1.0 gate_side 1]
+    set driver_p [limiter::mos sky130_fd_pr__pfet_01v8 4.375 0.15 8 -12.5 [expr {$head - 3.345}] source 1.0 drain -1.0 gate_side 1]
     foreach device [list $taper_n $cross_n $driver_n] {
         limiter::supply_jog $device $y
     }

@@ -112,6 +112,7 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - On all 25 ss samples with the extracted quadgen (`signoff sim` of commit f198d1f), `iq_spacing` reads 7.33 deg worst with 17 samples above 3 (3.62 deg worst and 4 samples above 3 on the schematic), `duty` 1.95% worst (1.30), and the random I to Q rising skew 1.55 deg rms (0.87). The samples do not follow the schematic's one by one (correlation -0.03 on the signed I to Q skew), because every finger of the extracted layout is a device of its own and draws its own mismatch. The higher slope at the smaller limiter inputs accounts for about a quarter more spread, and the rest is not explained. Not fixed.
 - The noise bench reads the quadrature path's noise at the limiters' switching point. With the extracted quadgen its operating point put i at 1.8 V and ib at 0 V (1.20 V each on the schematic), and the limiter's timing noise came out 61% higher. The model bench therefore keeps the schematic quadgen, whose symmetric operating point the noise bench needs. Only the loop and quadrature benches take it from the layout.
 - Every deck that holds the extracted quadgen runs slower, because its 71 schematic MOSFETs become 287 finger devices, with 521 wiring capacitors. The quadrature bench's main run on ss sample 2 took 97 CPU-seconds against 41 with the schematic quadgen, run side by side, the loop's 53 ns settling deck at tt 179 against 118, run back to back, and the lock run took 1603 CPU-seconds against 963 in the clean-clone run of 7100ea2 (different machine load). A netlist of the project's own with the parallel fingers merged, given to signoff as quadgen's extracted netlist, could recover part of it. Merging only the fingers whose lines are equal, with m, left 225 devices and gave the same figures on the ss nominal deck in 72 CPU-seconds against 85, run side by side. It is not built into the flow.
+- On the extracted quadgen with the monitor's front end on the phases, `duty` read 2.07% worst of the 25 ss samples (one above 2) and 1.25% without mismatch at ss, every phase high, while tt and ff sat 0.6% low (clean-clone CI run of d163e46). The driver pfets set that balance (attempt 3 above) and went from 36 to 35 um (4.375 um fingers), which gave 1.53% worst of 25 at ss and 0.81, 0.99 and 0.91% nominal at ss, tt and ff (quadrature bench, signoff sim on the extracted layout). The new layout also draws other mismatch numbers for its devices, so the same seeds gave 5.53 deg for `iq_spacing` and 1.00 deg rms of random skew, against 7.45 and 1.52 with 36 um.
 
 ## Pumps and PFD
 - With `pump_en` low the pumps still pushed 4 to 9 uA into vprop and 3 to 4.5 uA into vint, because only the current sources were turned off and the PFD kept switching the output switches onto the charged pu and pd nodes. Each switch gate now has its own gate in the pump (nand of up and en, nor of upb and enb, the same for dn), so nothing moves while the pump is disabled. The pump bench reads under 0.001 fC a cycle into either node with the PFD running, at every corner and both crossings.
