@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it, giv
      - In a single commutator a switching delay shifts the reading by 0.9 degree per ps, and a truncating 5-bit search reads half a step low.
      - blocks monitor_accuracy
      - Two commutators into one averager so their delays cancel, and a half-step offset in the string.
-     - ``monitor`` bench prints commutator A and B alone (``read_a_error_deg``, ``read_b_error_deg``). With transmission gates their errors are not equal and opposite at ss and ff (-15.9 and -3.6 degrees at zero skew at ss), so the comparator reads the averager against its complement (Q and Qb exchanged), which cancels the rest (0.00 to 0.01 degree at zero skew at every corner, ``monitor`` bench on the schematic). The half-step offset is in the string's end segments. ``monitor_accuracy`` is still missed at ss (2.0 degrees at +8 and 1.5006 at -8, clean-clone CI run of f4f7242, pending).
+     - ``monitor`` bench prints commutator A and B alone (``read_a_error_deg``, ``read_b_error_deg``). With transmission gates their errors are not equal and opposite at ss and ff (-15.9 and -3.6 degrees at zero skew at ss), so the comparator reads the averager against its complement (Q and Qb exchanged), which cancels the rest (0.00 to 0.01 degree at zero skew at every corner, ``monitor`` bench on the schematic). The half-step offset is in the string's end segments. ``monitor_accuracy`` is still missed at ss (2.0 degrees at +8 and 1.5006 at -8, clean-clone CI run of 293610d, pending).
    * - R6
      - R·C is 1.37 times nominal at ss and 0.72 at ff, so the I and Q limiters get inputs about 2.7 dB apart and clip to different depths (0.5 to 1.2 degrees).
      - degrades iq_spacing margin
@@ -83,12 +83,12 @@ The first loop on transistors was reviewed by reading every netlist and bench an
      - CI took 29 to 44 minutes on 8 cores, and the loop bench reran the whole VCO bench and a 1.5 µs lock run.
      - degrades margin (CI)
      - The lock run stops once the model says the step has settled, and each block bench measures only what the figures need (the loop bench searches the bands and sweeps the searched band alone). Ii of 20 µA keeps the ff zero low enough that the ff lock ends at 0.52 µs, as at tt and ss. Every bench but the loop bench runs at nice 10, so the lock runs keep their cores.
-     - The ``loop`` bench prints the CPU time of each part (``cpu_*``), recorded in ``doc/loop_gain.md`` and the README with the whole CI's wall time. With the extracted ``quadgen`` in the lock deck CI took 44.9 minutes (clean-clone run of d163e46), so the finding is open.
+     - The ``loop`` bench prints the CPU time of each part (``cpu_*``), recorded in ``doc/loop_gain.md`` and the README with the whole CI's wall time. With the extracted ``quadgen`` in the lock deck CI took 44.9 to 50 minutes (clean-clone runs of d163e46 and 293610d), so the finding is open.
    * - R13
      - The monitor's commutators load I and Ib with gates and Q and Qb with channels, so the monitor skews the phases that it measures.
      - blocks iq_spacing and monitor_accuracy once the monitor is built
      - Every phase carries the same monitor load, dummies included.
-     - Each phase drives one monitor buffer's gate and one duty averager, the same on every phase. The ``quadrature`` bench carries the monitor's front end itself (``analog/monitor_front.spice``), and the loop deck and the ``phases`` bench of ``quadgen.toml`` carry it with the mux and comparator (``benches/monitor_held.spice``, without the static DAC). The front end starts its buffers low in the operating point, which the quadrature bench needs at ff and -40 C. In the clean-clone CI run of f4f7242 the nominal spacing errors were 0.80, 2.64 and 1.68 degrees at tt, ss and ff, extracted.
+     - Each phase drives one monitor buffer's gate and one duty averager, the same on every phase. The ``quadrature`` bench carries the monitor's front end itself (``analog/monitor_front.spice``), and the loop deck and the ``phases`` bench of ``quadgen.toml`` carry it with the mux and comparator (``benches/monitor_held.spice``, without the static DAC). The front end starts its buffers low in the operating point, which the quadrature bench needs at ff and -40 C. In the clean-clone CI run of 293610d the nominal spacing errors were 0.81, 2.65 and 1.68 degrees at tt, ss and ff, extracted.
    * - R14
      - The PFD bench loaded each output with an ideal 15 fF and judged the mean of the up and down pulses.
      - degrades margin (dead zone hidden)
@@ -113,7 +113,7 @@ The first loop on transistors was reviewed by reading every netlist and bench an
      - A transmission gate loads its phase only while its clock is high, so rising and falling spacings part by about 0.06 ps per fF of node capacitance and the monitor's average hides it.
      - blocks iq_spacing margin
      - Four clocked dummy gates onto nodes equal to the real ones.
-     - The monitor buffers every phase, so the transmission gates switch the buffers' outputs and each phase sees one inverter gate on both edges. The second spacing averager, with Q and Qb exchanged, is the set of clocked dummies. ``quadrature`` bench prints ``spacing_rise_error_deg`` and ``spacing_fall_error_deg`` apart, with the monitor's front end on the phases: 0.80 and 0.68 degrees at tt, 2.36 and 2.64 at ss, 1.68 and 1.52 at ff (clean-clone CI run of f4f7242, extracted).
+     - The monitor buffers every phase, so the transmission gates switch the buffers' outputs and each phase sees one inverter gate on both edges. The second spacing averager, with Q and Qb exchanged, is the set of clocked dummies. ``quadrature`` bench prints ``spacing_rise_error_deg`` and ``spacing_fall_error_deg`` apart, with the monitor's front end on the phases: 0.81 and 0.68 degrees at tt, 2.37 and 2.65 at ss, 1.68 and 1.52 at ff (clean-clone CI run of 293610d, extracted).
    * - R19
      - The integral varactor gates recovered through 40 kΩ plus the shared 13.6 kΩ divider, putting a pole-zero pair near 0.5 MHz.
      - blocks bandwidth, peaking, model_agreement margin

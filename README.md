@@ -24,7 +24,7 @@ The quadrature generator (`quadgen`: the polyphase filter, its tail reference an
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit f4f7242 with CI's settings (`make signoff`, 8 jobs), unless a row names another run. Model rows come from the C++ model with that run's block benches at the same corner. "Extracted" marks a bench whose deck holds `quadgen` as the netlist that Magic extracts from its layout (capacitance only), with every other block as its schematic. The datasheet (`doc/datasheet.md`) gives the same results with power and jitter by source.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 293610d with CI's settings (`make signoff`, 8 jobs), unless a row names another run. Model rows come from the C++ model with that run's block benches at the same corner. "Extracted" marks a bench whose deck holds `quadgen` as the netlist that Magic extracts from its layout (capacitance only), with every other block as its schematic. The datasheet (`doc/datasheet.md`) gives the same results with power and jitter by source.
 
 | Row | Limit | tt | ss | ff | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -33,8 +33,8 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | band_overlap (%) | at least 25 | 91.2 | 89.2 | 92.4 | vco, schematic | met |
 | tune_down (%), searched band | at least 1 | 5.97 (band 7) | 5.86 (band 4) | 5.53 (band 10) | vco, schematic | met |
 | tune_up (%), searched band | at least 1 | 4.93 | 4.62 | 5.53 | vco, schematic | met |
-| iq_spacing (deg), worst of 25 samples | at most 3 at ss | | 7.45 | | quadrature, extracted | unmet |
-| duty (%), worst of 25 samples | at most 2 at ss | | 2.07 | | quadrature, extracted | unmet |
+| iq_spacing (deg), worst of 25 samples | at most 3 at ss | | 5.53 | | quadrature, extracted | unmet |
+| duty (%), worst of 25 samples | at most 2 at ss | | 1.53 | | quadrature, extracted | met |
 | spacing (deg), quadgen alone | at most 3 | 0.43 | 2.50 | 1.08 | phases in `quadgen.toml`, extracted | met |
 | monitor_accuracy (deg), skews -8 to +8 | within 1.5 | 0.50 | 2.00 (at +8) | 0.50 | monitor, schematic | unmet at ss |
 | monitor_mismatch (deg), 8 samples at -8 and +8 | within 1.5 | 2.32 | | | monitor, schematic | unmet |
@@ -42,17 +42,17 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | peaking (dB) | at most 2 | 0.65 | 0.53 | 0.76 | model | met |
 | jitter (ps rms, 10 kHz to 40 MHz) | at most 1.5 at tt (stretch 1.2) | 0.99 | | | model, estimate | met |
 | cold_start (µs) | at most 15 | 10.1 | 10.1 | 10.1 | model with the RTL | met |
-| lock_tt, lock (ps peak to peak, last 32 cycles) | at most 10 | 5.98 | 5.27 | 6.25 | loop, extracted | met |
-| lock_step (ps) | at least 200 | 249.9 | 250.1 | 250.0 | loop, extracted | met |
-| model_agreement (%) | at most 20 | 12.1 | 13.3 | 1.3 | loop, model against extracted | met |
-| power (mW) in lock | at most 48 at tt | 45.3 | 42.2 | 49.3 | loop, extracted (ss and ff as the stretch row power_corners) | met |
+| lock_tt, lock (ps peak to peak, last 32 cycles) | at most 10 | 5.89 | 5.34 | 6.20 | loop, extracted | met |
+| lock_step (ps) | at least 200 | 250.0 | 250.0 | 249.8 | loop, extracted | met |
+| model_agreement (%) | at most 20 | 12.1 | 13.2 | 1.3 | loop, model against extracted | met |
+| power (mW) in lock | at most 48 at tt | 45.2 | 42.1 | 49.3 | loop, extracted (ss and ff as the stretch row power_corners) | met |
 | logic_failures, logic_cases | 0, at least 6 | 0 of 17 | | | logic, RTL in the model | met |
 | reset_unknown | 0 | 0 | | | logic, Icarus | met |
 | slack_slow, slack_fast (ns, 5% derate) | at least 0 | 0.262, 0.100 | | | flow, routed `ctrl` | met |
 | route_violations, flow_derate (%), logic_period (ns) | 0, at least 5, at most 12.8 | 0, 5.00, 12.8 | | | flow | met |
 | ref_spur (dBc, stretch) | at most -45 | -88.9 | -86.3 | -87.2 | pump, schematic | met |
 
-The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from 24 charge kicks and `.noise` at 16 bias points of the cycle, each source through its own transfer function), with the reference's own noise excluded; `doc/jitter.md` gives the method. The cold start is the worst of 8 seeds with ±1 count of synchroniser jitter at every window boundary. The quadrature rows moved when they came to be judged extracted with the monitor's own front end on the phases: `iq_spacing` from 3.62 to 7.45 deg and `duty` from 1.30 to 2.07%, so `duty`, met on the schematic, stands unmet and pending.
+The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from 24 charge kicks and `.noise` at 16 bias points of the cycle, each source through its own transfer function), with the reference's own noise excluded; `doc/jitter.md` gives the method. The cold start is the worst of 8 seeds with ±1 count of synchroniser jitter at every window boundary. The quadrature rows moved when they came to be judged extracted with the monitor's own front end on the phases: `iq_spacing` went from 3.62 to 7.45 deg and `duty` from 1.30 to 2.07% (clean-clone run of f4f7242). The limiter's driver pfets then went from 36 to 35 um, which brought `duty` back to 1.53%.
 
 Project rows beside the locked ones:
 
@@ -74,21 +74,21 @@ Project rows beside the locked ones:
 | buffer_h3 (%), extracted | at most 1 | 1.24 | 1.09 | 1.57 | | unmet |
 | filter_spacing (deg), extracted | at most 1 | 2.25 | 2.10 | 2.66 | | unmet |
 | iq_spacing_nominal (deg), extracted | at most 3 at tt, ff | 0.80 | | 1.68 | | met |
-| duty_nominal (%), extracted | at most 2 at tt, ff | 0.64 | | 0.62 | | met |
-| limiter_slope (deg/dB) | at most 0.25 | 0.14 | 0.43 | 0.03 | | unmet at ss |
-| iq_skew_random (deg rms over 25 ss samples), extracted | at most 0.5 | | 1.52 | | | unmet |
-| quad_power (mW), extracted | at most 30 at tt | 30.7 | | | | unmet |
+| duty_nominal (%), extracted | at most 2 at tt, ff | 0.99 | | 0.91 | | met |
+| limiter_slope (deg/dB) | at most 0.25 | 0.14 | 0.42 | 0.03 | | unmet at ss |
+| iq_skew_random (deg rms over 25 ss samples), extracted | at most 0.5 | | 1.00 | | | unmet |
+| quad_power (mW), extracted | at most 30 at tt | 30.67 | | | | unmet |
 | div_clock_period (ns, the divided clock the flow times) | at most 5.39 | 5.00 | | | | met |
 
-Ip·Rp is 5.00, 4.75 and 5.24 V at tt, ss and ff, the V/R reference making it follow vdd. Ii is 20.7, 16.3 and 26.2 µA. The whole PLL draws 45.3 mW at tt in lock, with the limiter drivers, their loads' gate charge and the monitor's phase buffers (3.6 mW) included. The quadrature path takes 30.7 mW of it.
+Ip·Rp is 5.00, 4.75 and 5.24 V at tt, ss and ff, the V/R reference making it follow vdd. Ii is 20.7, 16.3 and 26.2 µA. The whole PLL draws 45.2 mW at tt in lock, with the limiter drivers, their loads' gate charge and the monitor's phase buffers (3.6 mW) included. The quadrature path takes 30.7 mW of it.
 
-The transistor loop starts from a settled VCO: the pumps are held off for 40 ns after a 100 fC kick on the tank, then enabled half a reference cycle ahead of a 250 ps step. Its step response stays within 12.1%, 13.3% and 1.3% (tt, ss, ff) of the model's, cycle by cycle, so the loop's gain is the sum of its parts as the block benches measure them (`doc/loop_gain.md`, with `doc/lock_tt.png`). The run stops once the model's error stays within 7 ps over every 32-cycle window, at 0.51 to 0.52 µs at every corner.
+The transistor loop starts from a settled VCO: the pumps are held off for 40 ns after a 100 fC kick on the tank, then enabled half a reference cycle ahead of a 250 ps step. Its step response stays within 12.1%, 13.2% and 1.3% (tt, ss, ff) of the model's, cycle by cycle, so the loop's gain is the sum of its parts as the block benches measure them (`doc/loop_gain.md`, with `doc/lock_tt.png`). The run stops once the model's error stays within 7 ps over every 32-cycle window, at 0.51 to 0.52 µs at every corner.
 
 ## CI time
 
-The last clean-clone `bash .ci/run`, of commit d163e46 (empty HOME, CI=true), passed in 44.9 minutes of wall time on this 8-core machine, against the 35 minutes aimed at (30 in the end): ctest 19 of 19, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS. Every figure in the tables above came out the same as in the run of f4f7242, whose 49.8 minutes included a few development runs beside it at its start and which failed only on `duty`, not yet on the pending list then.
+The last clean-clone `bash .ci/run`, of commit 293610d (empty HOME, CI=true), passed in 54.2 minutes of wall time on this 8-core machine, against the 35 minutes aimed at (30 in the end): ctest 19 of 19, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS. The run of d163e46 before it (36 um driver pfets) took 44.9 minutes, and the run of f4f7242, whose 49.8 minutes included a few development runs beside it at its start, failed only on `duty`, not yet on the pending list then.
 
-signoff starts the locked rows in their order, so the three loop benches began 9.6 minutes in, after the VCO sweeps, the 25 quadrature samples and the 37 monitor points, and took 29 to 31 minutes each: the searched band, two settling runs (287 to 325 CPU-seconds) and the lock run (1312 to 1418 CPU-seconds). The faults then took 261 s after the last row. The loop bench is now the long pole because of the extracted `quadgen`. Magic extracts each finger as its own device (287 in place of the schematic's 71, with 521 wiring capacitors), and a side-by-side run of the tt lock deck took 1603 CPU-seconds against 963 on the schematic. Loosening ngspice's vntol and abstol on a settling run saved 7% and moved the divided edge by 1.2 ps, so it was not kept.
+signoff starts the locked rows in their order, so the three loop benches began 10 to 15 minutes in, after the VCO sweeps, the 25 quadrature samples and the 37 monitor points, and took 29 to 31 minutes each: the searched band, two settling runs (287 to 325 CPU-seconds) and the lock run (1312 to 1418 CPU-seconds). The faults then took 261 s after the last row. The loop bench is now the long pole because of the extracted `quadgen`. Magic extracts each finger as its own device (287 in place of the schematic's 71, with 521 wiring capacitors), and a side-by-side run of the tt lock deck took 1603 CPU-seconds against 963 on the schematic. Loosening ngspice's vntol and abstol on a settling run saved 7% and moved the divided edge by 1.2 ps, so it was not kept.
 
 The other benches came down in this work: the VCO bench took under 4 minutes of wall time at each corner (three vint levels a band, down from five), a quadrature sample 2 to 3 minutes (3 ps step, KLU, a band walk from the corner's usual band), a monitor point 0.7 to 1.5 minutes (presets from settled cycles, the duty search at zero skew alone), a model bench 8 minutes and the flow 14 minutes on one thread. Every bench but the loop bench runs at nice 10. It was not run on 2 cores.
 

@@ -63,7 +63,7 @@ Note that the VCO's tail reference is filtered at about 80 kHz and takes about 2
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit f4f7242 with CI's settings, and the later clean-clone run of d163e46 gave the same figures. "Model" figures come from the C++ loop model built from the block benches of the same run at the same corner, "schematic" from transistor-level simulation of the schematics, and "extracted" from a deck in which `quadgen` is the netlist that Magic extracts from its layout (capacitance only) and every other block is its schematic.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 293610d with CI's settings. "Model" figures come from the C++ loop model built from the block benches of the same run at the same corner, "schematic" from transistor-level simulation of the schematics, and "extracted" from a deck in which `quadgen` is the netlist that Magic extracts from its layout (capacitance only) and every other block is its schematic.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -71,10 +71,10 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | Highest band's high end (GHz) | at least 2.55 | 2.871 | 2.766 | 2.965 | schematic | met |
 | Band overlap (%) | at least 25 | 91.2 | 89.2 | 92.4 | schematic | met |
 | Tuning down, up from lock on the integral port (%) | at least 1 | 5.97, 4.93 | 5.86, 4.62 | 5.53, 5.53 | schematic | met |
-| I/Q spacing error, worst of 25 samples (deg) | at most 3 at ss | | 7.45 | | extracted | not met |
-| Duty error, worst of 25 samples (%) | at most 2 at ss | | 2.07 | | extracted | not met |
-| I/Q spacing error without mismatch (deg) | at most 3 | 0.80 | 2.64 | 1.68 | extracted | met |
-| Duty error without mismatch (%) | at most 2 | 0.64 | 1.25 | 0.62 | extracted | met |
+| I/Q spacing error, worst of 25 samples (deg) | at most 3 at ss | | 5.53 | | extracted | not met |
+| Duty error, worst of 25 samples (%) | at most 2 at ss | | 1.53 | | extracted | met |
+| I/Q spacing error without mismatch (deg) | at most 3 | 0.81 | 2.65 | 1.68 | extracted | met |
+| Duty error without mismatch (%) | at most 2 | 0.99 | 0.81 | 0.91 | extracted | met |
 | I/Q spacing error of `quadgen` alone (deg) | at most 3 | 0.43 | 2.50 | 1.08 | extracted | met |
 | Monitor reading error, skews -8 to +8 deg (deg) | within 1.5 | 0.50 | 2.00 | 0.50 | schematic | not met at ss |
 | Monitor reading error, 8 samples at -8 and +8 deg (deg) | within 1.5 | 2.32 | | | schematic | not met |
@@ -82,10 +82,10 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | Peaking (dB) | at most 2 | 0.65 | 0.53 | 0.76 | model | met |
 | Jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 at tt | 0.99 | | | model, estimate | met |
 | Cold start to lock (µs) | at most 15 | 10.1 | 10.1 | 10.1 | model with the RTL | met |
-| Phase error in lock, last 32 cycles (ps peak to peak) | at most 10 | 5.98 | 5.27 | 6.25 | extracted | met |
-| Phase step at the start of the lock run (ps) | at least 200 | 249.9 | 250.1 | 250.0 | extracted | met |
-| Model against transistors on that step (%) | at most 20 | 12.1 | 13.3 | 1.3 | model, extracted | met |
-| Power in lock (mW) | at most 48 at tt | 45.3 | 42.2 | 49.3 | extracted | met at tt |
+| Phase error in lock, last 32 cycles (ps peak to peak) | at most 10 | 5.89 | 5.34 | 6.20 | extracted | met |
+| Phase step at the start of the lock run (ps) | at least 200 | 250.0 | 250.0 | 249.8 | extracted | met |
+| Model against transistors on that step (%) | at most 20 | 12.1 | 13.2 | 1.3 | model, extracted | met |
+| Power in lock (mW) | at most 48 at tt | 45.2 | 42.1 | 49.3 | extracted | met at tt |
 | Reference spur (dBc, stretch) | at most -45 | -88.9 | -86.3 | -87.2 | schematic | met |
 | Logic: worst slack at the slow, fast Liberty corner (ns) | at least 0 | 0.262, 0.100 | | | routed `ctrl`, 5% derate | met |
 | Logic: violations after routing | 0 | 0 | | | routed `ctrl` | met |
@@ -102,7 +102,7 @@ The jitter is an estimate from simulated sensitivities and device noise: ngspice
 | VCO core | 8.5 | VCO bench, schematic |
 | Monitor (the phase buffers nearly all of it) | 3.6 | monitor bench, schematic |
 | Bias, pumps, PFD, divider and reference buffer | about 2.5, by difference | |
-| Whole PLL in lock | 45.3 | loop bench, extracted |
+| Whole PLL in lock | 45.2 | loop bench, extracted |
 
 ## Jitter by source
 
@@ -146,11 +146,10 @@ The tuning curves and the lock transient were drawn by `make plots` from the sig
 
 | Row | Best figure | Reason |
 |---|---|---|
-| I/Q spacing error, worst of 25 samples | 7.45 deg at ss (extracted) against 3 | random skew between the limiters, 1.52 deg rms against 0.5 budgeted; 3.62 deg on the schematic |
-| Duty error, worst of 25 samples | 2.07% at ss (extracted) against 2 | one sample of 25 above the limit once the layout's wiring and the monitor's own load are on the phases; 1.30% on the schematic |
+| I/Q spacing error, worst of 25 samples | 5.53 deg at ss (extracted) against 3 | random skew between the limiters, 1.00 deg rms against 0.5 budgeted; 3.62 deg on the schematic |
 | Monitor reading error at ss | 2.0 deg at +8 deg of skew against 1.5 | about 1.1 deg is the commutators' gain at ss, the rest appears after the comparator in both swap codes |
 | Monitor reading error over mismatch | 2.32 deg at +8 deg of skew against 1.5 | about 0.65 deg rms of spread is already on the averagers |
-| Limiter slope, buffer third harmonic, filter spacing, quadrature power (project rows) | 0.43 deg/dB, 1.57%, 2.66 deg, 30.7 mW | see the failure notes |
+| Limiter slope, buffer third harmonic, filter spacing, quadrature power (project rows) | 0.42 deg/dB, 1.57%, 2.66 deg, 30.7 mW | see the failure notes |
 | Pump charge gains (project rows) | 0.89 proportional, 1.071 integral, against 0.95 to 1.05 | the model carries the measured charge table, so the loop's figures include them |
 
 `signoff/pending` lists every row that is not met, with its figure and reason.
