@@ -88,7 +88,7 @@ The transistor loop starts from a settled VCO: the pumps are held off for 40 ns 
 
 The last clean-clone `bash .ci/run`, of commit 293610d (empty HOME, CI=true), passed in 54.2 minutes of wall time on this 8-core machine, against the 35 minutes aimed at (30 in the end): ctest 19 of 19, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS. The run of d163e46 before it (36 um driver pfets) took 44.9 minutes, and the run of f4f7242, whose 49.8 minutes included a few development runs beside it at its start, failed only on `duty`, not yet on the pending list then.
 
-signoff starts the locked rows in their order, so the three loop benches began 10 to 15 minutes in, after the VCO sweeps, the 25 quadrature samples and the 37 monitor points, and took 29 to 31 minutes each: the searched band, two settling runs (287 to 325 CPU-seconds) and the lock run (1312 to 1418 CPU-seconds). The faults then took 261 s after the last row. The loop bench is now the long pole because of the extracted `quadgen`. Magic extracts each finger as its own device (287 in place of the schematic's 71, with 521 wiring capacitors), and a side-by-side run of the tt lock deck took 1603 CPU-seconds against 963 on the schematic. Loosening ngspice's vntol and abstol on a settling run saved 7% and moved the divided edge by 1.2 ps, so it was not kept.
+signoff starts the locked rows in their order, so the three loop benches began 10 to 15 minutes in, after the VCO sweeps, the 25 quadrature samples and the 37 monitor points, and took 29 to 31 minutes each: the searched band, two settling runs (287 to 325 CPU-seconds) and the lock run (1312 to 1418 CPU-seconds in the run of d163e46, 1478 to 1583 in that of 293610d). The faults then took 261 s after the last row. The loop bench is now the long pole because of the extracted `quadgen`. Magic extracts each finger as its own device (287 in place of the schematic's 71, with 521 wiring capacitors), and a side-by-side run of the tt lock deck took 1603 CPU-seconds against 963 on the schematic. Loosening ngspice's vntol and abstol on a settling run saved 7% and moved the divided edge by 1.2 ps, so it was not kept.
 
 The other benches came down in this work: the VCO bench took under 4 minutes of wall time at each corner (three vint levels a band, down from five), a quadrature sample 2 to 3 minutes (3 ps step, KLU, a band walk from the corner's usual band), a monitor point 0.7 to 1.5 minutes (presets from settled cycles, the duty search at zero skew alone), a model bench 8 minutes and the flow 14 minutes on one thread. Every bench but the loop bench runs at nice 10. It was not run on 2 cores.
 
