@@ -46,7 +46,7 @@ logic: tools
 .PHONY: flow
 flow:
 	bash flow/run.sh
-	$${PYTHON_EXE:-python3} flow/layout_png.py
+	$${PYTHON_EXE:-python3} tools/layout_png.py --routing --gds build/flow/orfs/results/sky130hd/ctrl/base/6_final.gds --out doc/ctrl_layout.png --height 520
 
 # shortest block benches at the crossings, outside CI (slow-cold and fast-hot at 1.71 V)
 crossings: tools

@@ -4,7 +4,7 @@
 
 ![ctrl routed on sky130hd, metal1 to metal5](ctrl_layout.png)
 
-The picture shows metal1 to metal5 of the routed block. It is written by `flow/layout_png.py` from the flow's GDS.
+The picture shows metal1 to metal5 of the routed block. It is written by `tools/layout_png.py --routing` from the flow's GDS (`make flow` runs it).
 
 ## Running it
 
