@@ -6,7 +6,7 @@ JOBS    ?= $(shell nproc)
 export GIRQUAD_BIN := $(CURDIR)/$(BUILD)/bin
 
 .PHONY: all tools test signoff lock-tt vco vco_lock quadrature pump divider pfd model loop gmid monitor logic \
-        crossings behavioural plots pending clean layout
+        crossings behavioural plots pending clean layout extracted
 
 all: tools
 
@@ -20,7 +20,7 @@ test: tools
 # whole sign-off on every configuration, as CI runs it
 # The configurations run side by side, each into its own log, which is printed once it ends.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: tools layout
+signoff: tools extracted
 	@runs=""; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 	  signoff run $$config -j $(JOBS) > $(BUILD)/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; \
@@ -29,17 +29,17 @@ signoff: tools layout
 	done; exit $$status
 
 # the transistor loop at typical: signoff sim judges the loop bench's own rows at tt
-lock-tt: tools
+lock-tt: tools extracted
 	signoff sim $(CONFIG) loop --corner tt
 	@echo "lock-tt judged the loop bench's rows at tt only (lock_tt, lock, lock_step, model_agreement, power)."
 	@echo "Other corners, the block benches, the model bench and the logic are judged by make signoff."
 
 # one bench at one corner, e.g. make vco CORNER=ss
-vco vco_lock quadrature pump divider pfd model loop gmid monitor: tools
+vco vco_lock quadrature pump divider pfd model loop gmid monitor: tools extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # control logic: Icarus reset test and the cases around the loop model (no corners)
-logic: tools
+logic: tools extracted
 	signoff sim $(CONFIG) logic
 
 # control logic through the stock ORFS flow into build/flow, then the picture of the routed block
@@ -49,7 +49,7 @@ flow:
 	$${PYTHON_EXE:-python3} tools/layout_png.py --routing --gds build/flow/orfs/results/sky130hd/ctrl/base/6_final.gds --out doc/ctrl_layout.png --height 520
 
 # shortest block benches at the crossings, outside CI (slow-cold and fast-hot at 1.71 V)
-crossings: tools
+crossings: tools extracted
 	for bench in divider pfd pump vco_lock; do \
 	  signoff sim $(CONFIG) $$bench --corner ss --at temp=-40 || exit 1; \
 	  signoff sim $(CONFIG) $$bench --corner ff --at vdd=1.71 --at temp=125 || exit 1; \
@@ -78,6 +78,11 @@ layout:
 	  < /dev/null > $(BUILD)/gds/quadgen.log 2>&1 || { tail -20 $(BUILD)/gds/quadgen.log; exit 1; }
 	@grep "^drc:" $(BUILD)/gds/quadgen.log
 	test -s $(BUILD)/gds/quadgen.gds
+
+# quadgen's netlist for the girquad benches: Magic's extraction with each device's fingers merged
+extracted: tools layout
+	signoff extract signoff/quadgen.toml quadgen > $(BUILD)/extracted.log 2>&1 || { cat $(BUILD)/extracted.log; exit 1; }
+	$(GIRQUAD_BIN)/mergefingers $(BUILD)/extracted/quadgen.spice $(BUILD)/extracted/quadgen_merged.spice
 
 pending:
 	@cat signoff/pending

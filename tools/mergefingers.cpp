@@ -1,0 +1,155 @@
+// Merges the parallel fingers of each MOS device in an extracted netlist into one nf= instance
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+struct Finger {
+  std::string name, drain, gate, source, body, model;
+  double w = 0, l = 0, ad = 0, as = 0, pd = 0, ps = 0;
+};
+
+struct Device {
+  Finger first;
+  int fingers = 0;
+  double w = 0, ad = 0, as = 0, pd = 0, ps = 0;
+};
+
+[[noreturn]] void fail(const std::string& message) {
+  std::cerr << "mergefingers: " << message << "\n";
+  std::exit(1);
+}
+
+bool is_mos(const std::string& model) {
+  return model.rfind("sky130_fd_pr__nfet_", 0) == 0 || model.rfind("sky130_fd_pr__pfet_", 0) == 0;
+}
+
+double number(const std::string& text, const std::string& where) {
+  std::size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (used == 0 || used != text.size()) fail("not a number: " + text + " in " + where);
+  return value;
+}
+
+// X name d g s b model key=value ...
+Finger parse_finger(const std::vector<std::string>& words, const std::string& line) {
+  if (words.size() < 6) fail("MOS line with too few fields: " + line);
+  Finger finger{words[0], words[1], words[2], words[3], words[4], words[5]};
+  std::map<std::string, double*> keys{{"w", &finger.w},   {"l", &finger.l},   {"ad", &finger.ad},
+                                      {"as", &finger.as}, {"pd", &finger.pd}, {"ps", &finger.ps}};
+  std::map<std::string, bool> seen;
+  for (std::size_t k = 6; k < words.size(); ++k) {
+    const auto equals = words[k].find('=');
+    if (equals == std::string::npos) fail("parameter without a value: " + words[k] + " in " + line);
+    const std::string key = words[k].substr(0, equals);
+    const auto slot = keys.find(key);
+    if (slot == keys.end()) fail("parameter " + key + " cannot be merged, in " + line);
+    *slot->second = number(words[k].substr(equals + 1), line);
+    seen[key] = true;
+  }
+  for (const char* key : {"w", "l"}) {
+    if (!seen[key]) fail(std::string("no ") + key + "= in " + line);
+  }
+  if (finger.w <= 0 || finger.l <= 0) fail("a size that is not positive in " + line);
+  return finger;
+}
+
+std::string format(double value) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.6g", value);
+  return buffer;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc != 3) {
+    std::cerr << "usage: mergefingers EXTRACTED.spice MERGED.spice\n";
+    return 2;
+  }
+  std::ifstream input(argv[1]);
+  if (!input) fail(std::string("cannot read ") + argv[1]);
+
+  // Lines are kept in order, and each merged device is written where its first finger stood.
+  std::vector<std::string> lines;
+  std::vector<Device> devices;
+  std::map<std::string, std::size_t> by_key;
+  std::vector<long> slot_of_line;
+  std::string line;
+  bool inside = false, ended = false;
+  int mos_fingers = 0;
+  while (std::getline(input, line)) {
+    if (!line.empty() && line[0] == '+') fail("continuation lines are not handled: " + line);
+    std::istringstream split(line);
+    std::vector<std::string> words;
+    for (std::string word; split >> word;) words.push_back(word);
+    if (!words.empty() && words[0] == ".subckt") inside = true;
+    if (!words.empty() && words[0] == ".ends") ended = true;
+    const bool mos = inside && !ended && words.size() >= 6 && (words[0][0] == 'X' || words[0][0] == 'x') &&
+                     is_mos(words[5]);
+    if (!mos) {
+      lines.push_back(line);
+      slot_of_line.push_back(-1);
+      continue;
+    }
+    Finger finger = parse_finger(words, line);
+    ++mos_fingers;
+
+    // Drain and source in a fixed order, so fingers drawn either way round share one device
+    if (finger.source < finger.drain) {
+      std::swap(finger.drain, finger.source);
+      std::swap(finger.ad, finger.as);
+      std::swap(finger.pd, finger.ps);
+    }
+    const std::string key = finger.model + " " + finger.drain + " " + finger.gate + " " + finger.source + " " +
+                            finger.body + " " + format(finger.w) + " " + format(finger.l);
+    auto found = by_key.find(key);
+    if (found == by_key.end()) {
+      found = by_key.emplace(key, devices.size()).first;
+      devices.push_back(Device{finger});
+      lines.push_back("");
+      slot_of_line.push_back(static_cast<long>(found->second));
+    }
+    Device& device = devices[found->second];
+    ++device.fingers;
+    device.w += finger.w;
+    device.ad += finger.ad;
+    device.as += finger.as;
+    device.pd += finger.pd;
+    device.ps += finger.ps;
+  }
+  if (!inside || !ended) fail(std::string("no complete .subckt in ") + argv[1]);
+  if (mos_fingers == 0) fail(std::string("no MOS device in ") + argv[1]);
+
+  std::ofstream output(argv[2]);
+  if (!output) fail(std::string("cannot write ") + argv[2]);
+  output << "* generated by tools/mergefingers from " << argv[1] << ": " << mos_fingers << " MOS fingers in "
+         << devices.size() << " devices\n";
+  for (std::size_t k = 0; k < lines.size(); ++k) {
+    if (slot_of_line[k] < 0) {
+      output << lines[k] << "\n";
+      continue;
+    }
+    const Device& device = devices[static_cast<std::size_t>(slot_of_line[k])];
+    const Finger& first = device.first;
+    output << first.name << " " << first.drain << " " << first.gate << " " << first.source << " " << first.body << " "
+           << first.model << " ad=" << format(device.ad) << " pd=" << format(device.pd) << " as=" << format(device.as)
+           << " ps=" << format(device.ps) << " w=" << format(device.w) << " l=" << format(first.l)
+           << " nf=" << device.fingers << "\n";
+  }
+  output.close();
+  if (!output) fail(std::string("write failed on ") + argv[2]);
+  std::cout << "fingers = " << mos_fingers << "\ndevices = " << devices.size() << "\n";
+  return 0;
+}
