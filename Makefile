@@ -80,9 +80,13 @@ layout:
 	test -s $(BUILD)/gds/quadgen.gds
 
 # quadgen's netlist for the girquad benches: Magic's extraction with each device's fingers merged
-extracted: tools layout
+# It needs only the generator, so a fault's copy that redraws the layout does not rebuild every tool.
+extracted: layout $(GIRQUAD_BIN)/mergefingers
 	signoff extract signoff/quadgen.toml quadgen > $(BUILD)/extracted.log 2>&1 || { cat $(BUILD)/extracted.log; exit 1; }
 	$(GIRQUAD_BIN)/mergefingers $(BUILD)/extracted/quadgen.spice $(BUILD)/extracted/quadgen_merged.spice
+
+$(GIRQUAD_BIN)/mergefingers:
+	$(MAKE) tools
 
 pending:
 	@cat signoff/pending

@@ -35,7 +35,7 @@ block_run vco "$vco_scope" &
 vco_job=$!
 (for name in "${lane[@]}"; do block_run "$name" ${scope[$name]}; done) &
 lane_job=$!
-trap 'kill_tree $vco_job; kill_tree $lane_job' EXIT
+trap 'kill_tree $vco_job; kill_tree $lane_job; record_cpu' EXIT
 wait "$vco_job"
 block_check vco
 
@@ -135,7 +135,7 @@ fi
 
 wait "$lane_job"
 block_check "${lane[@]}"
-trap - EXIT
+trap record_cpu EXIT
 
 # what the model takes from the other benches
 pump_figure() { block_figure pump "$1"; }

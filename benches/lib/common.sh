@@ -11,6 +11,14 @@ ngspice=${NGSPICE:-ngspice}
 # starts its block benches.
 [ "${loop_priority:-0}" = 1 ] || renice -n 10 -p $$ > /dev/null
 
+# CPU seconds of the bench and every process it waited for, kept in its run folder for the CI record
+record_cpu() {
+  times > "$dir/cpu_bench.time"
+  awk '{ for (k = 1; k <= 2; k++) { split($k, part, "m"); total += part[1] * 60 + part[2] } }
+    END { printf "%.1f\n", total }' "$dir/cpu_bench.time" > "$dir/cpu_bench.txt"
+}
+trap record_cpu EXIT
+
 fail() {
   echo "$bench: $*" >&2
   exit 1
