@@ -101,36 +101,37 @@ run_frequency() {
 
 ppm() { awk -v f="$1" -v t="$target" 'BEGIN { printf "%.1f", (f / t - 1) * 1e6 }'; }
 
-# Preset vint from the VCO bench, refined in settling runs (pumps off) until the settled VCO is
-# within 100 ppm of 2.5 GHz: a step along Kvi, then secant steps, at most three runs in all.
+in_window() {
+  awk -v v="$1" -v lo="$low" -v hi="$high" 'BEGIN { exit !(v > lo && v < hi) }' ||
+    fail "the preset vint $1 lies outside the pump window $low to $high"
+}
+
+within_100ppm() { awk -v e="$1" 'BEGIN { exit !(e * e <= 100 * 100) }'; }
+
+# One settling run (pumps off) from the VCO bench's vint. If it lands more than 100 ppm off
+# 2.5 GHz, the lock run starts from a step along Kvi, with the divided edge moved in time by the
+# same frequency ratio: at tt a 198 ppm step moved the edge after 40 ns by 8.8 ps, against 9.0 ps
+# so predicted. The lock run's own pumps-off window then gives the start error that the model
+# takes, in place of a second settling run on the critical path.
 if [ "$mode" = loop ]; then
-  vint=$vint_lock
   vprop=$vref
-  runs=0
-  previous_vint=""
-  previous_freq=""
-  while :; do
-    runs=$((runs + 1))
-    awk -v v="$vint" -v lo="$low" -v hi="$high" 'BEGIN { exit !(v > lo && v < hi) }' ||
-      fail "the preset vint $vint lies outside the pump window $low to $high"
-    loop_run "settle$runs" "$vint" "$vprop" 1n 1 "$((settle_ns + 13))n" benches/loop_settle.sp
-    freq=$(run_frequency "settle$runs" "$((settle_ns - 10))n" "${settle_ns}n")
-    error=$(ppm "$freq")
-    awk -v e="$error" 'BEGIN { exit !(e * e <= 100 * 100) }' && break
-    [ "$runs" -lt 3 ] || fail "the settled VCO is still $error ppm off 2.5 GHz after $runs settling runs"
-    next=$(awk -v v="$vint" -v f="$freq" -v t="$target" -v k="$kvi" -v pv="$previous_vint" -v pf="$previous_freq" 'BEGIN {
-      slope = k * 1e6
-      if (pv != "" && pf != f && pv != v) slope = (f - pf) / (v - pv)
-      if (slope <= 0) exit 1
-      printf "%.5f", v - (f - t) / slope
-    }') || fail "no positive tuning slope between the settling runs"
-    previous_vint=$vint
-    previous_freq=$freq
-    vint=$next
-  done
-  settled=settle$runs
-  drift=$(ppm "$(run_frequency "$settled" "$((settle_ns - 20))n" "$((settle_ns - 10))n")")
-  drift=$(awk -v a="$drift" -v b="$error" 'BEGIN { printf "%.1f", b - a }')
+  vint_first=$vint_lock
+  in_window "$vint_first"
+  loop_run settle1 "$vint_first" "$vprop" 1n 1 "$((settle_ns + 13))n" benches/loop_settle.sp
+  freq_first=$(run_frequency settle1 "$((settle_ns - 10))n" "${settle_ns}n")
+  error=$(ppm "$freq_first")
+  div_next=$(run_figure settle1 div_next)
+  refp_first=$(run_figure settle1 refp_first)
+  vint=$vint_first
+  if ! within_100ppm "$error"; then
+    vint=$(awk -v v="$vint_first" -v f="$freq_first" -v t="$target" -v k="$kvi" 'BEGIN {
+      if (k <= 0) exit 1
+      printf "%.5f", v - (f - t) / (k * 1e6)
+    }') || fail "no positive Kvi for the step from the settling run"
+    in_window "$vint"
+    div_next=$(awk -v d="$div_next" -v f="$freq_first" -v t="$target" 'BEGIN { printf "%.6e", d * f / t }')
+    error=0
+  fi
 fi
 
 wait "$lane_job"
@@ -206,28 +207,59 @@ echo "cpu_model_s = $(cat "$dir/model.cpu")"
 [ "$mode" = loop ] || exit 0
 
 # Step timing: the reference edge that reaches the PFD step_ps ahead of the first divided edge
-# after the settling time, with the pumps enabled half a cycle ahead of it.
-div_next=$(run_figure "$settled" div_next)
-refp_first=$(run_figure "$settled" refp_first)
-read -r ref_delay step_time pump_on < <(awk -v d="$div_next" -v r="$refp_first" -v s="$step_ps" -v f="$fref" 'BEGIN {
-  period = 1 / f
-  edge = d - s * 1e-12
-  delay = edge - (r - 1e-9)
-  while (delay >= 0.5e-9 + period) delay -= period
-  printf "%.6e %.6e %.6e\n", delay, edge, edge - period / 2
-}')
+# 3.5 ns after the settling time, with the pumps enabled half a cycle ahead of it, so the
+# pumps-off window before the settling time is clean in the lock run too.
+step_timing() {
+  awk -v d="$div_next" -v r="$refp_first" -v s="$step_ps" -v f="$fref" 'BEGIN {
+    period = 1 / f
+    edge = d - s * 1e-12
+    delay = edge - (r - 1e-9)
+    while (delay >= 0.5e-9 + period) delay -= period
+    printf "%.6e %.6e %.6e\n", delay, edge, edge - period / 2
+  }'
+}
 
-# The model's step from the same start, off 2.5 GHz by the settled preset's error. The run ends
+# The model's step from the same start, off 2.5 GHz by the expected start error. The run ends
 # once the model's error has stayed within 7 ps peak to peak (0.7 of the lock limit) over every
 # 32-cycle window, at the end of the first such window. A 5 ps bound would also wait out the
 # integral path's slow tail and double the run.
+# A lock run that starts more than 100 ppm off is run once more, from a secant step between the
+# settling run and itself.
+lock_runs=0
+lock_cpu=0
+while :; do
+  lock_runs=$((lock_runs + 1))
+  read -r ref_delay step_time pump_on < <(step_timing)
+  step_options=(--step-ps "$step_ps" --start-ppm "$error" --no-cold-start --no-transfer --step-csv "$dir/model_loop_step.csv")
+  timed "$dir/model_loop.cpu" "$bin/girmodel" "${model_inputs[@]}" "${step_options[@]}" > "$dir/model_loop.txt" 2> "$dir/model_loop.err" ||
+    fail "girmodel failed on the loop's start: $(tail -n 3 "$dir/model_loop.err" | tr '\n' ' ')"
+  hold=$("$bin/girstep" "$dir/model_loop_step.csv" --cycles "$hold_cycles" --pp 7) ||
+    fail "girstep failed on $dir/model_loop_step.csv"
+  stop=$(awk -v t="$step_time" -v h="$(figure hold_end_s "$hold")" -v f="$fref" 'BEGIN { printf "%.4e", t + h + 1.5 / f }')
+  awk -v p="$pump_on" -v s="$settle_ns" 'BEGIN { exit !(p >= s * 1e-9) }' ||
+    fail "the pumps would start at $pump_on s, inside the settling window"
+  loop_run lock "$vint" "$vprop" "$ref_delay" "$pump_on" "$stop" benches/loop_settle.sp
+  lock_cpu=$(awk -v a="$lock_cpu" -v b="$(cat "$dir/lock/cpu.txt")" 'BEGIN { printf "%.1f", a + b }')
+  freq_lock=$(run_frequency lock "$((settle_ns - 10))n" "${settle_ns}n")
+  error=$(ppm "$freq_lock")
+  within_100ppm "$error" && break
+  [ "$lock_runs" -lt 2 ] || fail "the lock run still starts $error ppm off 2.5 GHz after $lock_runs runs"
+  next=$(awk -v v="$vint" -v f="$freq_lock" -v pv="$vint_first" -v pf="$freq_first" -v t="$target" 'BEGIN {
+    if (pv == v || pf == f) exit 1
+    slope = (f - pf) / (v - pv)
+    if (slope <= 0) exit 1
+    printf "%.5f", v - (f - t) / slope
+  }') || fail "no positive tuning slope between the settling run and the lock run"
+  div_next=$(awk -v d="$(run_figure lock div_next)" -v f="$freq_lock" -v t="$target" 'BEGIN { printf "%.6e", d * f / t }')
+  vint=$next
+  in_window "$vint"
+  error=0
+done
+drift=$(ppm "$(run_frequency lock "$((settle_ns - 20))n" "$((settle_ns - 10))n")")
+drift=$(awk -v a="$drift" -v b="$error" 'BEGIN { printf "%.1f", b - a }')
+
+# the model's step from the lock run's own start
 step_options=(--step-ps "$step_ps" --start-ppm "$error" --no-cold-start --no-transfer --step-csv "$dir/model_loop_step.csv")
-timed "$dir/model_loop.cpu" "$bin/girmodel" "${model_inputs[@]}" "${step_options[@]}" > "$dir/model_loop.txt" 2> "$dir/model_loop.err" ||
-  fail "girmodel failed on the loop's start: $(tail -n 3 "$dir/model_loop.err" | tr '\n' ' ')"
-hold=$("$bin/girstep" "$dir/model_loop_step.csv" --cycles "$hold_cycles" --pp 7) ||
-  fail "girstep failed on $dir/model_loop_step.csv"
-stop=$(awk -v t="$step_time" -v h="$(figure hold_end_s "$hold")" -v f="$fref" 'BEGIN { printf "%.4e", t + h + 1.5 / f }')
-loop_run lock "$vint" "$vprop" "$ref_delay" "$pump_on" "$stop"
 
 # phase error per reference cycle from the step's edge, power over the hold window
 from=$(awk -v t="$step_time" 'BEGIN { printf "%.6e", t - 1e-9 }')
@@ -255,8 +287,8 @@ echo "compared_cycles = $(figure compared_cycles "$compare")"
 echo "preset_vint_v = $vint"
 echo "start_error_ppm = $error"
 echo "settle_drift_ppm = $drift"
-echo "settling_runs = $runs"
+echo "lock_runs = $lock_runs"
 echo "lock_stop_us = $(awk -v s="$stop" 'BEGIN { printf "%.4f", s * 1e6 }')"
-echo "cpu_settle_s = $(cat "$dir"/settle*/cpu.txt | awk '{ sum += $1 } END { printf "%.1f", sum }')"
-echo "cpu_lock_s = $(cat "$dir/lock/cpu.txt")"
+echo "cpu_settle_s = $(cat "$dir/settle1/cpu.txt")"
+echo "cpu_lock_s = $lock_cpu"
 echo "cpu_model_loop_s = $(cat "$dir/model_loop.cpu")"
