@@ -103,11 +103,56 @@ read_levels() {
 
 if [ "$scope" = full ]; then
   params
+
+  # VCO devices with their terminals as raw-file vectors, from the run's expanded netlist
+  run_deck vco_devices
+  devices=$dir/vco_devices.txt
+  awk '$2 == ":" && $3 ~ /^m\.xvco\./ {
+    name = $3
+    sub(/^m\./, "", name)
+    sub(/\.msky130_fd_pr__[a-z0-9_]*$/, "", name)
+    for (k = 4; k <= 6; ++k) node[k] = $k == "0" ? "0" : "v(" $k ")"
+    print name, node[4], node[5], node[6]
+  }' "$dir/vco_devices.log" > "$devices"
+  [ -s "$devices" ] || fail "no VCO devices in $dir/vco_devices.log"
+  {
+    echo ".control"
+    echo "set device_nodes = ( $(awk '{ for (k = 2; k <= 4; ++k) if ($k != "0") print $k }' "$devices" | sort -u | tr '\n' ' '))"
+    echo ".endc"
+  } > "$dir/vco_device_nodes.sp"
+
   rm -f "$dir"/vco_band[0-9]*
   run_deck vco_bands
   for code in $(seq 0 15); do
     read_levels "$code" "$dir/vco_band$code"
   done
+
+  # largest terminal-pair voltage, every bit off and every bit on, at both ends of the window
+  stress_volts=-1
+  for code in 0 15; do
+    for k in 0 2; do
+      end=${level_end[k]}
+      result=$("$bin/girmeas" stress "$dir/vco_band$code" --devices "$devices" --worst "$dir/stress_worst.txt" \
+        --from "$((end - 4))n" --to "${end}n") || fail "girmeas stress failed on band $code"
+      volts=$(figure device_voltage_max_v "$result")
+      if awk -v a="$volts" -v b="$stress_volts" 'BEGIN { exit !(a > b) }'; then
+        stress_volts=$volts
+        stress_band=$code
+        stress_vint=${points[k]}
+        read -r stress_device stress_pair _ < "$dir/stress_worst.txt"
+      fi
+    done
+  done
+  case "$stress_pair" in
+    gd) stress_pair="gate-drain" ;;
+    gs) stress_pair="gate-source" ;;
+    ds) stress_pair="drain-source" ;;
+  esac
+  printf "device_voltage_max_v = %.4f\n" "$stress_volts"
+  echo "device_voltage_band = $stress_band"
+  echo "device_voltage_vint_v = $stress_vint"
+  echo "device_voltage_devices = $(wc -l < "$devices")"
+  echo "# device_voltage_max_v: $stress_device, $stress_pair, band $stress_band, vint $stress_vint V"
 
   # band set, the searched band and its lock point
   status=0

@@ -2,17 +2,25 @@
 .include vco_param.sp
 .include vco_fixture.sp
 .include vco_levels.sp
+.include vco_device_nodes.sp
 
 .control
 let band = 0
 while band < 16
   alterparam code = $&band
   reset
+  * every bit off and every bit on keep the device nodes too
+  if (band = 0) | (band = 15)
+    save $device_nodes
+  else
+    save v(tp) v(tn)
+  end
   tran 6p 57n 0 6p
   set tag = $&band
   set file = "vco_band$tag"
-  write $file v(tp) v(tn)
+  write $file
   destroy all
+  delete all
   let band = band + 1
 end
 .endc

@@ -5,6 +5,7 @@
 #include "quad.hpp"
 #include "raw.hpp"
 #include "spectrum.hpp"
+#include "stress.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -25,6 +26,7 @@ const char* usage_text =
     "  quad     RAW --i NODE --q NODE --ib NODE --qb NODE [--level V | --vdd V] [--from T] [--to T]\n"
     "  power    RAW --source NAME [--source NAME ...] --vdd V [--vdd V ...] [--from T] [--to T]\n"
     "  harmonic RAW --p NODE [--n NODE] --k K [--level V] [--from T] [--to T]\n"
+    "  stress   RAW --devices FILE [--worst FILE] [--from T] [--to T]\n"
     "Numbers take SPICE suffixes (100n, 1.5u). Only 'name = number' lines go to stdout.\n";
 
 struct Usage : std::runtime_error {
@@ -242,13 +244,31 @@ Figures harmonic(const meas::Raw& raw, Arguments& args) {
   return {{"h" + std::to_string(k) + "_pct", result.ratio * 100}};
 }
 
+// The device and terminal pair go to a file of their own, since stdout holds numbers only.
+Figures stress(const meas::Raw& raw, Arguments& args) {
+  const auto devices = meas::read_devices(args.required("devices"));
+  const std::string report = args.optional("worst", "");
+  const auto window = args.window();
+  args.finish();
+  const auto worst = meas::worst_stress(raw, devices, window);
+  if (!report.empty()) {
+    std::ofstream file(report);
+    char line[64];
+    std::snprintf(line, sizeof line, " %.6f %.6e\n", worst.volts, worst.time);
+    file << worst.device << ' ' << worst.pair << line;
+    if (!file) throw meas::Error("cannot write " + report);
+  }
+  return {{"device_voltage_max_v", worst.volts}, {"device_voltage_time_s", worst.time},
+          {"devices", static_cast<double>(devices.size())}};
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
   try {
     Arguments args(argc, argv);
     const std::map<std::string, Figures (*)(const meas::Raw&, Arguments&)> commands{
-        {"freq", freq}, {"phase", phase}, {"quad", quad}, {"power", power}, {"harmonic", harmonic}};
+        {"freq", freq}, {"phase", phase}, {"quad", quad}, {"power", power}, {"harmonic", harmonic}, {"stress", stress}};
     const auto command = commands.find(args.command);
     if (command == commands.end()) throw Usage("unknown command '" + args.command + "'");
 

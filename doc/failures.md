@@ -31,6 +31,9 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - At ff (-40 °C) the bands deck stalled for over 7 CPU-minutes on its third band, because with a large bank switch on the operating point failed gmin and source stepping and ngspice fell back to a transient operating point. The VCO fixture now sets gmin to 1e-10 with 300 iterations, and source stepping converges for every band.
 - At ss and -40 °C the same fallback remained for every band with bit 2 or 3 on (12 of 16), and the bench took 8 CPU-minutes. A nodeset of 0 V on the bank's switch nodes lets dynamic gmin stepping converge at every corner.
 - The band sweep at five vint levels (100 ns a band) took 270 to 370 s of the VCO bench's 330 to 430 CPU-seconds on a loaded machine, and the sweep runs six times in a sign-off run (vco and model at tt, ss and ff). It now reads each band at the window's two ends and at vmid only, which is what the band rows and the model's band search take, with levels of 21, 19 and 17 ns (57 ns a band). Run beside the old bench under the same load, the sweep takes 57 to 59% of its former time and the whole bench 64 to 65%. A 0.7 V step leaves twice the gate tail of the old 0.35 V steps, so in `signoff sim` runs of the vco bench the readings sit 0.02 to 0.04% (tt) and 0.03 to 0.06% (ss) below those of 30 ns levels, and band_settle_pct went from 0.049, 0.064 and 0.038% to 0.082, 0.088 and 0.060% (tt, ss, ff). With three points the curve's slope near vmid is the secant to a window end, which at ff reads 195 MHz/V where the five-point curve gave 171 (the step at the lock point gives 165), so the model's peaking at ff moves from 0.84 to 0.88 dB.
+- The kit's 1.8 V MOS models are valid for VDS and VGS from 0 to 1.95 V (SkyWater PDK documentation, Device Details, 1.8 V NMOS FET), and the VCO went past that. At ff, 1.89 V and -40 °C, with every bank bit off and vint at the pump window's low end (0.17 V), the off switches' nodes reached 2.57 to 2.64 V against their 0 V gates and the integral varactors' upper gates 2.23 V above their channel. An off bit lifted its switch nodes to vdd, the upper gates were biased at vdd, and the tank's swing of about 0.7 V a side rides on both through their MIM capacitors. The proportional varactors' upper gates, also at vdd, stayed at 1.50 V with vprop at vref but reached 2.12 V with vprop at the proportional pump's low compliance (0.25 V). An off bit's inverter now pulls up to vsw, a divider at vdd / 2, so the switch nodes swing between about 0.3 and 1.7 V and stay reverse-biased. The upper integral gates sit at vhigh, a follower near 0.8 vdd built as the vlow one, and the upper proportional gates at 0.83 vdd from the vpl divider's string, with lvt devices that keep that section's step in place.
+- With the upper integral step moved from about 1.2 to 0.9 V of vint, Kvi at the lock point rose by about half, and the top quarter of the window now tunes about a fifth as steeply as the middle. Both integral sections were cut to 0.8 of their width and coupling, and the fixed MIM went from 1.1 to 1.5 pF to hold the bands where they were. At two thirds of the width, the ff search landed on band 11 with vint at 1.07 V, where Kvi read 135 MHz/V, so 0.8 was kept.
+- The `vco` bench now reads the largest gate-drain, gate-source and drain-source voltage of every MOS device in the VCO over the last 4 ns of the levels at the window's two ends, in band 0 and band 15 (row `vco_device_voltage`). It takes the device list from ngspice's expanded listing of the same deck. At ff it reads 1.916 V across gate and drain of an on switch in band 15, whose gate sits at vdd while its nodes dip about 25 mV below ground. With every bit off the worst is 1.78 V, on the upper integral varactors at the window's low end. The bench holds vprop at vref, so the proportional gates were checked at 0.25 V of vprop in a separate run of the VCO fixture, where they reach 1.81 V.
 
 ## Bias and pumps
 - The pump's DC sweep failed Newton at every point under ngspice's hsa compatibility mode (25 to 60 s a corner). The window is now found from a 20 us transient ramp of the output (about 2 s).
@@ -77,6 +80,8 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The monitor's front end now starts its buffers' first nodes low in the operating point (see Monitor), and the quadrature bench carries it at every corner in place of the planned loads.
 - With quadgen's extracted netlist in the lock deck the run takes about 1.7 times the CPU time (1603 against 963 s for the tt lock run, loop bench at tt), because Magic extracts each finger as its own device (287 devices in place of the schematic's 71, with 521 wiring capacitors). The loop bench then takes about 34 minutes a corner under CI's load, more than the 30 minutes after which the specification's two-run scheme serves in place of the closed transistor run, and CI's wall time follows it. Two ways out are open: a project extraction that merges each device's fingers into one instance as the schematic writes it (merging only the identical fingers with m=, 287 to 225 devices, gave the same figures and about 15% less CPU in a development run), or the two-run scheme. Neither is built.
 - The loop bench's row was included ahead of the locked limits to start the lock runs first, since signoff started the rows of a test configuration in the order of its includes. In the girquad configuration it still started the locked rows first (the vco, quadrature and monitor rows ahead of the loop, clean-clone CI run of f4f7242), so the power and divided-clock rows moved back into the configuration.
+- Merging the extracted quadgen's fingers with m= (287 to 225 devices) saved only about 15%. Each device's fingers are now merged into one instance with nf= and the summed width and junction areas (`tools/mergefingers`, run by `make extracted`), which gives the schematic's 71 devices with all of Magic's 521 wiring capacitors. signoff matches that netlist against the schematic and Magic's capacitance through the `extracted` key. On the `phases` bench at tt it read 0.43159 deg and 0.8706% where Magic's own netlist reads 0.43169 deg and 0.8737%, in 76 against 139 CPU-seconds. The tt lock run (`make lock-tt` on a fresh clone of 659211e) took 1101 CPU-seconds against 1603, with the same figures to the printed digit: hold 5.891 ps, model agreement 12.07%, power 45.25 mW.
+- The loop bench's chain was still 24 minutes alone at tt (VCO 99 s, two settling runs of 105 s, lock 1101 s). The second settling run only confirmed the first one's step along Kvi, and the lock run repeats its first 53 ns with the pumps off. The bench now times the step from the first settling run, moving the divided edge by the step's frequency ratio (a 198 ppm step moved the edge after 40 ns by 8.8 ps, 9.0 ps so predicted), and takes the start error from the lock run's own window at 30 to 40 ns, with the step's edge at least 3.5 ns after 40 ns so that the pumps start after that window. A lock run that starts more than 100 ppm off is run once more from a secant step.
 
 ## Control logic
 - The frequency check flagged every locked loop in the logic bench's first run. The window bounds were sign-extended by concatenation, which in Verilog is unsigned, so the signed difference was compared as unsigned. The bounds are now cast with `$signed`.
