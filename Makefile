@@ -82,7 +82,7 @@ layout:
 # quadgen's netlist for the girquad benches: Magic's extraction with each device's fingers merged
 # It needs only the generator, so a fault's copy that redraws the layout does not rebuild every tool.
 extracted: layout $(GIRQUAD_BIN)/mergefingers
-	signoff extract signoff/quadgen.toml quadgen > $(BUILD)/extracted.log 2>&1 || { cat $(BUILD)/extracted.log; exit 1; }
+	signoff extract signoff/quadgen.toml -D merged= quadgen > $(BUILD)/extracted.log 2>&1 || { cat $(BUILD)/extracted.log; exit 1; }
 	$(GIRQUAD_BIN)/mergefingers $(BUILD)/extracted/quadgen.spice $(BUILD)/extracted/quadgen_merged.spice
 
 $(GIRQUAD_BIN)/mergefingers:

@@ -130,10 +130,10 @@ Two commands set everything up on a fresh machine and run it:
 
 | Command | What it does |
 |---|---|
-| `make lock-tt` | Builds the tools and runs the loop bench at typical (`signoff sim signoff/girquad.toml loop --corner tt`): the block benches, the model and the whole transistor PLL on the same phase step. It judges that bench's rows at tt (lock_tt, lock, lock_step, model_agreement, power) and names what it did not judge. |
+| `make lock-tt` | Builds the tools, draws `quadgen` and merges the fingers of its extracted netlist (`make extracted`), then runs the loop bench at typical (`signoff sim signoff/girquad.toml loop --corner tt`): the block benches, the model and the whole transistor PLL on the same phase step. It judges that bench's rows at tt (lock_tt, lock, lock_step, model_agreement, power) and names what it did not judge. |
 | `bash .ci/run` | Installs the packages, builds, runs the unit tests (`make test`, ctest) and the whole sign-off on every configuration in `signoff/` (`make signoff`), as CI does. |
 
-`make vco CORNER=ss` (or `vco_lock`, `quadrature`, `pump`, `divider`, `pfd`, `model`, `loop`) runs one bench at one corner, `make flow` takes `ctrl` through the stock OpenROAD flow into `build/flow` (`doc/flow.md`), `make monitor CORNER=tt` needs a skew (`signoff sim signoff/girquad.toml monitor --corner tt --at skew_deg=2.5`), `make layout` draws `quadgen`, `make logic` runs the logic bench, `make crossings` runs the short block benches at the slow-cold and fast-hot 1.71 V crossings, `make behavioural` runs the loop on ideal blocks, and `make plots` redraws the PNGs in `doc/` from the last runs (it needs matplotlib).
+`make vco CORNER=ss` (or `vco_lock`, `quadrature`, `pump`, `divider`, `pfd`, `model`, `loop`) runs one bench at one corner, `make flow` takes `ctrl` through the stock OpenROAD flow into `build/flow` (`doc/flow.md`), `make monitor CORNER=tt` needs a skew (`signoff sim signoff/girquad.toml monitor --corner tt --at skew_deg=2.5`), `make layout` draws `quadgen`, `make extracted` extracts it and merges its fingers into `build/extracted/quadgen_merged.spice` (every bench target does this first), `make logic` runs the logic bench, `make crossings` runs the short block benches at the slow-cold and fast-hot 1.71 V crossings, `make behavioural` runs the loop on ideal blocks, and `make plots` redraws the PNGs in `doc/` from the last runs (it needs matplotlib).
 
 The project needs `signoff`, the machine's sign-off command, which runs every bench at the corners of `signoff/girquad.limits.toml` and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it. The project also needs ngspice, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with its flow scripts, Yosys and OpenSTA (which the machine provides), and CMake and a C++17 compiler (which `.ci/run` installs).
 
@@ -151,6 +151,7 @@ Known departures from the plan:
 - The loop deck and the `phases` bench carry the monitor without its DAC (`benches/monitor_held.spice`), because the DAC's 441 static devices doubled the loop deck's run time. The quadrature bench carries the monitor's front end (`analog/monitor_front.spice`), the part that loads the phases.
 - Ii is 20 µA, not 25, so that the ff corner's higher integral zero (res and cap both low) settles the lock run as soon as tt does.
 - The VCO bench reads every band at three vint levels (the pump window's ends and vmid), not five, which cuts its run time by about 40%. The model runs the lock band at the step-measured Kvi within 20 mV of its lock point, so the table's coarse points only place the band.
+- Both configurations simulate `quadgen` as Magic's extraction with each device's parallel fingers merged into one nf= instance (`tools/mergefingers`, `make extracted`), which signoff matches against the schematic and Magic's capacitance. Magic writes every finger as a device of its own, 287 in place of 71, which made the lock run 1.5 times as long. The layout fault's build redraws, extracts and merges the block again.
 - The model bench keeps quadgen's schematic, because the noise bench reads the limiters at their switching point, an operating point that the extracted limiters do not hold.
 - The loop bench runs at ngspice's default reltol, because no high-impedance AC-coupled node is left in the frequency path (the varactor gates recover within a few ns). The VCO bench keeps reltol = 1e-4.
 - At the slow-cold crossing the quadrature bench's slope deck fails (the limiter fed 3 dB above the smaller filter output misses cycles); the crossing is outside CI and the case stays open in `doc/failures.md`.
