@@ -34,6 +34,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The kit's 1.8 V MOS models are valid for VDS and VGS from 0 to 1.95 V (SkyWater PDK documentation, Device Details, 1.8 V NMOS FET), and the VCO went past that. At ff, 1.89 V and -40 °C, with every bank bit off and vint at the pump window's low end (0.17 V), the off switches' nodes reached 2.57 to 2.64 V against their 0 V gates and the integral varactors' upper gates 2.23 V above their channel. An off bit lifted its switch nodes to vdd, the upper gates were biased at vdd, and the tank's swing of about 0.7 V a side rides on both through their MIM capacitors. The proportional varactors' upper gates, also at vdd, stayed at 1.50 V with vprop at vref but reached 2.12 V with vprop at the proportional pump's low compliance (0.25 V). An off bit's inverter now pulls up to vsw, a divider at vdd / 2, so the switch nodes swing between about 0.3 and 1.7 V and stay reverse-biased. The upper integral gates sit at vhigh, a follower near 0.8 vdd built as the vlow one, and the upper proportional gates at 0.83 vdd from the vpl divider's string, with lvt devices that keep that section's step in place.
 - With the upper integral step moved from about 1.2 to 0.9 V of vint, Kvi at the lock point rose by about half, and the top quarter of the window now tunes about a fifth as steeply as the middle. Both integral sections were cut to 0.8 of their width and coupling, and the fixed MIM went from 1.1 to 1.5 pF to hold the bands where they were. At two thirds of the width, the ff search landed on band 11 with vint at 1.07 V, where Kvi read 135 MHz/V, so 0.8 was kept.
 - The `vco` bench now reads the largest gate-drain, gate-source and drain-source voltage of every MOS device in the VCO over the last 4 ns of the levels at the window's two ends, in band 0 and band 15 (row `vco_device_voltage`). It takes the device list from ngspice's expanded listing of the same deck. At ff it reads 1.916 V across gate and drain of an on switch in band 15, whose gate sits at vdd while its nodes dip about 25 mV below ground. With every bit off the worst is 1.78 V, on the upper integral varactors at the window's low end. The bench holds vprop at vref, so the proportional gates were checked at 0.25 V of vprop in a separate run of the VCO fixture, where they reach 1.81 V.
+- With that VCO the loop ran long. Kvi at the lock point rose to 224, 199 and 218 MHz/V (tt, ss, ff, from 188, 196 and 165), Kvp fell to 36.9 MHz/V at tt, and the model's 7 ps window in the loop's step held only from 0.78 µs at tt and 0.93 µs at ff, which would have doubled the lock runs (the ff lock run of e21fed7 was set to stop at 0.99 µs). The model with the same runs' block figures put the window back near 0.47 µs with Ii at 0.8 of its value and Kvp 5 to 8% higher, at 2.27 to 2.41 MHz and 0.71 to 0.89 dB. Ii went from 20 to 16 µA (bias mirror 0.47 of the reference) and the proportional varactors and their coupling from 42 to 44.5 um, which keeps the cold ss Kvp, 41.8 MHz/V before, inside its 46 MHz/V.
 
 ## Bias and pumps
 - The pump's DC sweep failed Newton at every point under ngspice's hsa compatibility mode (25 to 60 s a corner). The window is now found from a 20 us transient ramp of the output (about 2 s).
