@@ -12,35 +12,10 @@ const std::string tool = std::string(GIRQUAD_BIN) + "/girmeas";
 const double period = 400e-12;
 const double sine_hz = 2.5e9 * (1 + 37e-6);
 
-struct Result {
-  int status = -1;
-  std::string out;
-  std::map<std::string, double> figures;
-  bool clean = true;  // every stdout line is name = number
-};
+using Result = check::ToolRun;
 
 Result run(const Scratch& scratch, const std::string& arguments) {
-  Result result;
-  const std::string command = "'" + tool + "' " + arguments + " 2> '" + (scratch / "stderr.txt") + "'";
-  FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) return result;
-  char buffer[512];
-  while (std::fgets(buffer, sizeof buffer, pipe)) result.out += buffer;
-  const int status = pclose(pipe);
-  result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-
-  std::istringstream lines(result.out);
-  std::string line;
-  while (std::getline(lines, line)) {
-    char name[128];
-    double value;
-    char extra;
-    if (std::sscanf(line.c_str(), "%127s = %lf %c", name, &value, &extra) == 2)
-      result.figures[name] = value;
-    else
-      result.clean = false;
-  }
-  return result;
+  return check::run_tool("'" + tool + "' " + arguments + " 2> '" + (scratch / "stderr.txt") + "'");
 }
 
 void expect(const std::string& name, const Result& result, const std::string& figure, double want, double tolerance) {

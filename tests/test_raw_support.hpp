@@ -7,10 +7,12 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <sys/wait.h>
 #include <filesystem>
 #include <fstream>
 #include <functional>
 #include <iterator>
+#include <map>
 #include <sstream>
 #include <string>
 #include <utility>
@@ -173,6 +175,37 @@ inline meas::Raw sample(const std::vector<double>& time, const std::vector<std::
     raw.values.push_back(values);
   }
   return raw;
+}
+
+// A tool's command line: exit status, stdout, and its "name = number" lines
+struct ToolRun {
+  int status = -1;
+  std::string out;
+  std::map<std::string, double> figures;
+  bool clean = true;  // every stdout line is name = number
+};
+
+inline ToolRun run_tool(const std::string& command) {
+  ToolRun result;
+  FILE* pipe = popen(command.c_str(), "r");
+  if (!pipe) return result;
+  char buffer[512];
+  while (std::fgets(buffer, sizeof buffer, pipe)) result.out += buffer;
+  const int status = pclose(pipe);
+  result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+
+  std::istringstream lines(result.out);
+  std::string line;
+  while (std::getline(lines, line)) {
+    char name[128];
+    double value;
+    char extra;
+    if (std::sscanf(line.c_str(), "%127s = %lf %c", name, &value, &extra) == 2)
+      result.figures[name] = value;
+    else
+      result.clean = false;
+  }
+  return result;
 }
 
 }  // namespace check

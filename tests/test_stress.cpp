@@ -13,31 +13,17 @@ const std::string tool = std::string(GIRQUAD_BIN) + "/girmeas";
 const std::string cases = GIRQUAD_CASES;
 const double hz = 2.5e9;
 
-struct Result {
-  int status = -1;
-  std::string out, worst;
-  std::map<std::string, double> figures;
+struct Result : check::ToolRun {
+  std::string worst;
 };
 
 Result run(const Scratch& scratch, const std::string& raw, const std::string& list, const std::string& window = "") {
-  Result result;
   const std::string report = scratch / "worst.txt";
   std::remove(report.c_str());
   const std::string command = "'" + tool + "' stress '" + raw + "' --devices '" + cases + "/" + list + "' --worst '" + report + "'" +
                               window + " 2> '" + (scratch / "stderr.txt") + "'";
-  FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) return result;
-  char buffer[512];
-  while (std::fgets(buffer, sizeof buffer, pipe)) result.out += buffer;
-  const int status = pclose(pipe);
-  result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-  std::istringstream lines(result.out);
-  std::string line;
-  while (std::getline(lines, line)) {
-    char name[128];
-    double value;
-    if (std::sscanf(line.c_str(), "%127s = %lf", name, &value) == 2) result.figures[name] = value;
-  }
+  Result result;
+  static_cast<check::ToolRun&>(result) = check::run_tool(command);
   std::istringstream worst(check::slurp(report));
   std::string device, pair;
   if (worst >> device >> pair) result.worst = device + " " + pair;
