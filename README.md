@@ -149,7 +149,7 @@ Known departures from the plan:
 - The VCO's tail reference is filtered at about 80 kHz (200 kΩ and 10 pF) ahead of a second mirror, which brought the jitter estimate from 2.82 to 0.91 ps. The filter node charges with about a 2 µs time constant when the bias comes up from `en`, longer than the 0.51 µs that `ctrl` waits by default before band search. No bench covers a start from `en` low yet.
 - The monitor draws about 3.6 mW, not the planned 0.5 mW, almost all of it in the four phase buffers, which must run continuously because the averagers take about 500 ns to settle.
 - The loop deck and the `phases` bench carry the monitor without its DAC (`benches/monitor_held.spice`), because the DAC's 441 static devices doubled the loop deck's run time. The quadrature bench carries the monitor's front end (`analog/monitor_front.spice`), the part that loads the phases.
-- Ii is 16 µA, not 25, so that the integral zero stays low against Kvi at the lock point (res and cap both low at ff raise it further), and the lock run settles at every corner as soon as it does at tt.
+- Ii is 20 µA, not 25, so that the ff corner's higher integral zero (res and cap both low) settles the lock run as soon as tt does.
 - The VCO bench reads every band at three vint levels (the pump window's ends and vmid), not five, which cuts its run time by about 40%. The model runs the lock band at the step-measured Kvi within 20 mV of its lock point, so the table's coarse points only place the band.
 - Both configurations simulate `quadgen` as Magic's extraction with each device's parallel fingers merged into one nf= instance (`tools/mergefingers`, `make extracted`), which signoff matches against the schematic and Magic's capacitance. Magic writes every finger as a device of its own, 287 in place of 71, which made the lock run 1.5 times as long. The layout fault's build redraws, extracts and merges the block again.
 - The model bench keeps quadgen's schematic, because the noise bench reads the limiters at their switching point, an operating point that the extracted limiters do not hold.
