@@ -104,17 +104,12 @@ read_levels() {
 if [ "$scope" = full ]; then
   params
 
-  # VCO devices with their terminals as raw-file vectors, from the run's expanded netlist
-  run_deck vco_devices
+  # VCO devices with their terminals as raw-file vectors, flattened from the run's netlist
+  # ngspice's expanded listing was not used, because it cuts long lines and once cut a device's
+  # gate and source.
   devices=$dir/vco_devices.txt
-  awk '$2 == ":" && $3 ~ /^m\.xvco\./ {
-    name = $3
-    sub(/^m\./, "", name)
-    sub(/\.msky130_fd_pr__[a-z0-9_]*$/, "", name)
-    for (k = 4; k <= 6; ++k) node[k] = $k == "0" ? "0" : "v(" $k ")"
-    print name, node[4], node[5], node[6]
-  }' "$dir/vco_devices.log" > "$devices"
-  [ -s "$devices" ] || fail "no VCO devices in $dir/vco_devices.log"
+  awk -v top=xvco -f "$root/benches/lib/flatten_mos.awk" "$SIGNOFF_NETLIST" "$root/analog/lcvco.spice" \
+    "$root/benches/vco_fixture.sp" > "$devices" || fail "no VCO device list from the netlist"
   {
     echo ".control"
     echo "set device_nodes = ( $(awk '{ for (k = 2; k <= 4; ++k) if ($k != "0") print $k }' "$devices" | sort -u | tr '\n' ' '))"

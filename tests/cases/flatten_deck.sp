@@ -1,0 +1,2 @@
+* instance of the parent
+xtop in out vdd 0 parent

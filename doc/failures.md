@@ -32,7 +32,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - At ss and -40 °C the same fallback remained for every band with bit 2 or 3 on (12 of 16), and the bench took 8 CPU-minutes. A nodeset of 0 V on the bank's switch nodes lets dynamic gmin stepping converge at every corner.
 - The band sweep at five vint levels (100 ns a band) took 270 to 370 s of the VCO bench's 330 to 430 CPU-seconds on a loaded machine, and the sweep runs six times in a sign-off run (vco and model at tt, ss and ff). It now reads each band at the window's two ends and at vmid only, which is what the band rows and the model's band search take, with levels of 21, 19 and 17 ns (57 ns a band). Run beside the old bench under the same load, the sweep takes 57 to 59% of its former time and the whole bench 64 to 65%. A 0.7 V step leaves twice the gate tail of the old 0.35 V steps, so in `signoff sim` runs of the vco bench the readings sit 0.02 to 0.04% (tt) and 0.03 to 0.06% (ss) below those of 30 ns levels, and band_settle_pct went from 0.049, 0.064 and 0.038% to 0.082, 0.088 and 0.060% (tt, ss, ff). With three points the curve's slope near vmid is the secant to a window end, which at ff reads 195 MHz/V where the five-point curve gave 171 (the step at the lock point gives 165), so the model's peaking at ff moves from 0.84 to 0.88 dB.
 - The kit's 1.8 V MOS models are valid for VDS and VGS from 0 to 1.95 V (SkyWater PDK documentation, Device Details, 1.8 V NMOS FET), and the VCO goes past that (row `vco_device_voltage`, unmet). At ff, 1.89 V and -40 °C, with every bank bit off and vint at the pump window's low end (0.17 V), the off switches' nodes reach 2.57 to 2.64 V against their 0 V gates and the integral varactors' upper gates 2.23 V above their channel. An off bit lifts its switch nodes to vdd, the upper gates are biased at vdd, and the tank's swing of about 0.7 V a side rides on both through their MIM capacitors. The proportional varactors' upper gates reach 2.12 V above a vprop at the pump's low compliance (0.25 V).
-- The `vco` bench reads the largest gate-drain, gate-source and drain-source voltage of every MOS device in the VCO over the last 4 ns of the levels at the window's two ends, in band 0 and band 15. It takes the device list from ngspice's expanded listing of the same deck. The bench holds vprop at vref, so the proportional gates' case at the pump's low compliance was checked in a separate run of the VCO fixture.
+- The `vco` bench reads the largest gate-drain, gate-source and drain-source voltage of every MOS device in the VCO over the last 4 ns of the levels at the window's two ends, in band 0 and band 15. It flattens the device list from the run's netlist (`benches/lib/flatten_mos.awk`), because ngspice's expanded listing cuts long lines and once cut a switch's gate and source. The bench holds vprop at vref, so the proportional gates' case at the pump's low compliance was checked in a separate run of the VCO fixture.
 - Attempt 1 (commit e21fed7, reverted): an off bit's inverter pulled up to a divider near vdd/2, the upper integral gates sat on a follower near 0.8 vdd, and the upper proportional varactors went to lvt on a tap near 0.83 vdd. The row read 1.916 V at ff (an on switch's gate at vdd against nodes 25 mV below ground), 1.78 V with every bit off, and the band, tune and Kv rows stayed met at tt, ss and ff. The upper integral step moved from about 1.2 to 0.9 V of vint, so the sections were cut to 0.8 of their width and the fixed MIM went from 1.1 to 1.5 pF to hold the bands (at two thirds of the width the ff search landed on band 11, where Kvi read 135 MHz/V). Kvi at the lock point rose to 224, 199 and 218 MHz/V (tt, ss, ff, from 188, 196 and 165) and Kvp fell to 36.9 MHz/V at tt. The model's 7 ps window in the loop's step then held only from 0.78 µs at tt and 0.93 µs at ff, and the ff lock run (0.99 µs, 1897 CPU-seconds) held 2.37 ps peak to peak but settled 46 ps off zero, 15.6% from the model.
 - Attempt 2 (commit fd9c18d, reverted): on top of attempt 1, Ii from 20 to 16 µA and the proportional varactors 6% wider, which the model with the same runs' block figures put back near a 0.47 µs window at 2.27 to 2.41 MHz and 0.48 to 0.89 dB (cold ss Kvp 44.5 MHz/V against 46). The ff lock run to 0.515 µs still ran on to -41 ps and held 15.9 ps peak to peak against 10, with the model at -24 ps and settling slowly. Both attempts left the loop at ff with a static phase offset that the model does not show, and the settled VCO in the lock deck still drifted by 25 ppm over 10 ns at 40 ns. The likely cause is a slow node added by the new bias (the follower's gate or the switch nodes' divider) that the 40 ns settled start does not cover. It was not found here, so the VCO went back to its earlier bias and the row stays pending.
 
