@@ -23,19 +23,24 @@ for tool in "${tools[@]}"; do
   [ -x "$bin/$tool" ] || fail "$bin/$tool is not built"
 done
 
-# Block benches in two lanes, the VCO in one and the rest in the other, each measuring only what
-# the model takes. The cold start needs every band, the loop's step the searched band alone. The
+# Block benches in lanes, the VCO in one and the rest in another, each measuring only what the
+# model takes. The cold start needs every band, the loop's step the searched band alone. The
 # loop's settling runs follow the VCO in its lane, since they need only its band and vint. The lock
-# needs no noise figures, so the noise bench runs for the model alone.
+# needs no noise figures, so the noise bench runs for the model alone, in a third lane.
 lane=(pump pfd divider)
-[ "$corner" = tt ] && [ "$mode" = model ] && lane+=(noise)
 declare -A scope=([pump]=charge [pfd]=reset [divider]=delay [noise]="")
 if [ "$mode" = model ]; then vco_scope=full; else vco_scope=lock; fi
 block_run vco "$vco_scope" &
 vco_job=$!
 (for name in "${lane[@]}"; do block_run "$name" ${scope[$name]}; done) &
 lane_job=$!
-trap 'kill_tree $vco_job; kill_tree $lane_job; record_cpu' EXIT
+noise_job=""
+if [ "$corner" = tt ] && [ "$mode" = model ]; then
+  block_run noise &
+  noise_job=$!
+  lane+=(noise)
+fi
+trap 'kill_tree $vco_job; kill_tree $lane_job; [ -z "$noise_job" ] || kill_tree $noise_job; record_cpu' EXIT
 wait "$vco_job"
 block_check vco
 
@@ -135,6 +140,7 @@ if [ "$mode" = loop ]; then
 fi
 
 wait "$lane_job"
+[ -z "$noise_job" ] || wait "$noise_job"
 block_check "${lane[@]}"
 trap record_cpu EXIT
 

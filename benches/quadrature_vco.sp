@@ -22,5 +22,8 @@ xbuf tp tn bufp bufn ib_buf vddq 0 vco_buffer
 ikick tn tp pulse(0 2m 0 20p 20p 50p 1)
 
 * At ff with bank switches on, the default operating point fails and ngspice falls back to a transient op
-* that runs the oscillator for minutes. A larger gmin and more iterations let source stepping converge.
+* that runs the oscillator for minutes. A larger gmin and more iterations, and the bank's switch nodes
+* started at 0 V, let gmin stepping converge.
 .options method=trap gmin=1e-10 itl1=300 klu
+.nodeset v(xvco.xbank.x0)=0 v(xvco.xbank.y0)=0 v(xvco.xbank.x1)=0 v(xvco.xbank.y1)=0
++ v(xvco.xbank.x2)=0 v(xvco.xbank.y2)=0 v(xvco.xbank.x3)=0 v(xvco.xbank.y3)=0

@@ -116,8 +116,29 @@ if [ "$scope" = full ]; then
     echo ".endc"
   } > "$dir/vco_device_nodes.sp"
 
+  # The sweep runs in two halves side by side, each in a folder of its own, because it is the
+  # longest part of the bench and the model bench waits on it.
   rm -f "$dir"/vco_band[0-9]*
-  run_deck vco_bands
+  half_jobs=()
+  for first in 0 8; do
+    half=$dir/bands$first
+    rm -rf "$half"
+    mkdir -p "$half"
+    cp "$dir/vco_param.sp" "$dir/vco_device_nodes.sp" "$half/"
+    echo ".param band_first = $first band_stop = $((first + 8))" > "$half/vco_band_range.sp"
+    (cd "$half" && "$ngspice" -b "$root/benches/vco_bands.sp" > vco_bands.log 2>&1) &
+    half_jobs+=($!)
+  done
+  for first in 0 8; do
+    job=${half_jobs[$((first / 8))]}
+    wait "$job" || fail "ngspice failed on benches/vco_bands.sp in $dir/bands$first, see vco_bands.log"
+    log=$dir/bands$first/vco_bands.log
+    if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error|measurement .* failed" "$log"; then
+      fail "simulation trouble in $log"
+    fi
+    op_fallbacks=$((op_fallbacks + $(grep -ci "transient op" "$log" || true)))
+    mv "$dir/bands$first"/vco_band[0-9]* "$dir/"
+  done
   for code in $(seq 0 15); do
     read_levels "$code" "$dir/vco_band$code"
   done

@@ -1,12 +1,15 @@
-* VCO bands: every band at three vint levels across the pump window
+* VCO bands: bands band_first to band_stop - 1 at three vint levels across the pump window
 .include vco_param.sp
+.include vco_band_range.sp
 .include vco_fixture.sp
 .include vco_levels.sp
 .include vco_device_nodes.sp
+.csparam band_first={band_first}
+.csparam band_stop={band_stop}
 
 .control
-let band = 0
-while band < 16
+let band = band_first
+while band < band_stop
   alterparam code = $&band
   reset
   * every bit off and every bit on keep the device nodes too

@@ -18,9 +18,9 @@ The loop's gain is the product of a few block figures: the charge that the PFD a
 
 The model takes Kvi from the step and the band table only to place the bands. On the lock band it runs at the step's Kvi within 20 mV of the point where the band meets 2.5 GHz, and the difference to the table fades out over the next 100 mV, so the band search and the cold start still see the measured points. A table of three points a band gives only secants near the lock point. With the ff inputs of the clean-clone run of 7100ea2 cut to three points, the table reads 177 MHz/V below vmid and 195 MHz/V above it, and the lock point lies 0.1 mV below vmid, against 165 MHz/V from the step.
 
-The transistor step starts from a settled VCO. The deck kicks the tank with 100 fC at t = 0 and holds `pump_en` low while the tank, the varactor gates and vprop settle (40 ns). The reference runs from the start, and its delay is chosen so that the edge after the settling time reaches the PFD 250 ps ahead of the divided edge. `pump_en` rises half a reference cycle before that edge. The model starts the same way: pumps enabled at the step, vprop at vref, and the VCO off 2.5 GHz by the error that the transistor deck's settling run measured (`--start-ppm`).
+The transistor step starts from a settled VCO. The deck kicks the tank with 100 fC at t = 0 and holds `pump_en` low while the tank, the varactor gates and vprop settle (40 ns). The reference runs from the start, and its delay is chosen so that a reference edge reaches the PFD 250 ps ahead of the first divided edge at least 3.5 ns after the settling time. `pump_en` rises half a reference cycle before that edge, so never before 40 ns. The model starts the same way: pumps enabled at the step, vprop at vref, and the VCO off 2.5 GHz by the error that the lock run itself shows over 30 to 40 ns with its pumps still off (`--start-ppm`).
 
-Before the locked run, settling runs of the same deck with the pumps off (53 ns each) refine vint until the settled VCO is within 100 ppm of 2.5 GHz. The first one uses the VCO bench's vint, the second steps along Kvi, and a third takes a secant step. The lock deck loads the tank with the buffer, the quadrature generator and the divider, so the VCO bench's vint lands 0.8% low at tt.
+Before the locked run, one settling run of the same deck with the pumps off (53 ns) starts from the VCO bench's vint. If it lands more than 100 ppm off 2.5 GHz, the lock run starts from a step along Kvi, and the divided edge that times the step is moved by the same frequency ratio (at tt a 198 ppm step moved it by 8.8 ps, against 9.0 ps predicted, and the step came out at 249.8 ps). A lock run whose own start is still more than 100 ppm off is run once more from a secant step. Before commit 54934db a second settling run confirmed the step along Kvi ahead of the lock run, which cost about 105 CPU-seconds on the bench's longest chain.
 
 The locked run stops once the model says that the step has settled: `girstep` finds the first 32-cycle window after which the model's error stays within 7 ps peak to peak (0.7 of the lock limit), and the run ends one and a half cycles after that window. `hold_pp_ps` is then read over the last 32 cycles of the transistor run.
 
