@@ -24,7 +24,7 @@ The quadrature generator (`quadgen`: the polyphase filter, its tail reference an
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 293610d with CI's settings (`make signoff`, 8 jobs), unless a row names another run. Model rows come from the C++ model with that run's block benches at the same corner. "Extracted" marks a bench whose deck holds `quadgen` as the netlist that Magic extracts from its layout (capacitance only), with every other block as its schematic. The datasheet (`doc/datasheet.md`) gives the same results with power and jitter by source.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 523b620 with CI's settings (`make signoff`, 8 jobs), unless a row names another run. Model rows come from the C++ model with that run's block benches at the same corner. "Extracted" marks a bench whose deck holds `quadgen` as the netlist that Magic extracts from its layout (capacitance only), each device's fingers merged into one instance, with every other block as its schematic. The datasheet (`doc/datasheet.md`) gives the same results with power and jitter by source.
 
 | Row | Limit | tt | ss | ff | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -33,26 +33,26 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | band_overlap (%) | at least 25 | 91.2 | 89.2 | 92.4 | vco, schematic | met |
 | tune_down (%), searched band | at least 1 | 5.97 (band 7) | 5.86 (band 4) | 5.53 (band 10) | vco, schematic | met |
 | tune_up (%), searched band | at least 1 | 4.93 | 4.62 | 5.53 | vco, schematic | met |
-| iq_spacing (deg), worst of 25 samples | at most 3 at ss | | 5.53 | | quadrature, extracted | unmet |
-| duty (%), worst of 25 samples | at most 2 at ss | | 1.53 | | quadrature, extracted | met |
-| spacing (deg), quadgen alone | at most 3 | 0.43 | 2.50 | 1.08 | phases in `quadgen.toml`, extracted | met |
+| iq_spacing (deg), worst of 25 samples | at most 3 at ss | | 6.54 | | quadrature, extracted | unmet |
+| duty (%), worst of 25 samples | at most 2 at ss | | 1.28 | | quadrature, extracted | met |
+| spacing (deg), quadgen alone | at most 3 | 0.43 | 2.46 | 1.07 | phases in `quadgen.toml`, extracted | met |
 | monitor_accuracy (deg), skews -8 to +8 | within 1.5 | 0.50 | 2.00 (at +8) | 0.50 | monitor, schematic | unmet at ss |
 | monitor_mismatch (deg), 8 samples at -8 and +8 | within 1.5 | 2.32 | | | monitor, schematic | unmet |
 | bandwidth (MHz) | 2 to 4 | 2.42 | 2.47 | 2.39 | model | met |
 | peaking (dB) | at most 2 | 0.65 | 0.53 | 0.76 | model | met |
 | jitter (ps rms, 10 kHz to 40 MHz) | at most 1.5 at tt (stretch 1.2) | 0.99 | | | model, estimate | met |
 | cold_start (µs) | at most 15 | 10.1 | 10.1 | 10.1 | model with the RTL | met |
-| lock_tt, lock (ps peak to peak, last 32 cycles) | at most 10 | 5.89 | 5.34 | 6.20 | loop, extracted | met |
-| lock_step (ps) | at least 200 | 250.0 | 250.0 | 249.8 | loop, extracted | met |
-| model_agreement (%) | at most 20 | 12.1 | 13.2 | 1.3 | loop, model against extracted | met |
-| power (mW) in lock | at most 48 at tt | 45.2 | 42.1 | 49.3 | loop, extracted (ss and ff as the stretch row power_corners) | met |
+| lock_tt, lock (ps peak to peak, last 32 cycles) | at most 10 | 5.89 | 5.32 | 6.14 | loop, extracted | met |
+| lock_step (ps) | at least 200 | 249.8 | 249.7 | 249.4 | loop, extracted | met |
+| model_agreement (%) | at most 20 | 12.1 | 13.2 | 1.0 | loop, model against extracted | met |
+| power (mW) in lock | at most 48 at tt | 45.2 | 42.2 | 49.1 | loop, extracted (ss and ff as the stretch row power_corners) | met |
 | logic_failures, logic_cases | 0, at least 6 | 0 of 17 | | | logic, RTL in the model | met |
 | reset_unknown | 0 | 0 | | | logic, Icarus | met |
 | slack_slow, slack_fast (ns, 5% derate) | at least 0 | 0.262, 0.100 | | | flow, routed `ctrl` | met |
 | route_violations, flow_derate (%), logic_period (ns) | 0, at least 5, at most 12.8 | 0, 5.00, 12.8 | | | flow | met |
 | ref_spur (dBc, stretch) | at most -45 | -88.9 | -86.3 | -87.2 | pump, schematic | met |
 
-The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from 24 charge kicks and `.noise` at 16 bias points of the cycle, each source through its own transfer function), with the reference's own noise excluded; `doc/jitter.md` gives the method. The cold start is the worst of 8 seeds with ±1 count of synchroniser jitter at every window boundary. The quadrature rows moved when they came to be judged extracted with the monitor's own front end on the phases: `iq_spacing` went from 3.62 to 7.45 deg and `duty` from 1.30 to 2.07% (clean-clone run of f4f7242). The limiter's driver pfets then went from 36 to 35 um, which brought `duty` back to 1.53%.
+The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from 24 charge kicks and `.noise` at 16 bias points of the cycle, each source through its own transfer function), with the reference's own noise excluded; `doc/jitter.md` gives the method. The cold start is the worst of 8 seeds with ±1 count of synchroniser jitter at every window boundary. The quadrature rows moved when they came to be judged extracted with the monitor's own front end on the phases: `iq_spacing` went from 3.62 to 7.45 deg and `duty` from 1.30 to 2.07% (clean-clone run of f4f7242). The limiter's driver pfets then went from 36 to 35 um, which brought `duty` back to 1.53% (clean-clone run of 293610d). With the fingers merged, each device draws one mismatch sample for its whole area in place of one a finger, so the 25 samples are new draws of the same spread: `iq_spacing` reads 6.54 deg, `duty` 1.28% and the random skew 1.05 deg rms, against 5.53 deg, 1.53% and 1.00 deg rms on Magic's finger netlist.
 
 Project rows beside the locked ones:
 
@@ -62,6 +62,7 @@ Project rows beside the locked ones:
 | vco_kvi (MHz/V, step at the lock point) | at least 150 | 188 | 196 | 165 | | met |
 | vco_swing_cold (V) | at least 0.8 at slow-cold | | | | 1.03 | met |
 | vco_tail_hot (V, lowest Vds less Vdsat in the cycle) | at least 0 at fast-hot 1.71 V | | | | 0.091 | met |
+| vco_device_voltage (V, largest gate-drain, gate-source or drain-source of a VCO device, bits all off and all on, both ends of the window) | at most 1.95 at ff | | | 2.64 | | unmet |
 | vco_inversion (measured over stated IC, worst device) | 0.5 to 2 | 0.807 | 0.679 | 0.815 | | met |
 | pump_prop_gain (charge per ps of error over Ip) | 0.95 to 1.05 | 0.901 | 0.917 | 0.892 | | unmet |
 | pump_int_gain | 0.95 to 1.05 | 1.062 | 1.071 | 1.039 | | unmet at tt, ss |
@@ -73,24 +74,44 @@ Project rows beside the locked ones:
 | divider_dummy_skew (deg) | at most 0.2 | 0.153 | 0.173 | 0.133 | | met |
 | buffer_h3 (%), extracted | at most 1 | 1.24 | 1.09 | 1.57 | | unmet |
 | filter_spacing (deg), extracted | at most 1 | 2.25 | 2.10 | 2.66 | | unmet |
-| iq_spacing_nominal (deg), extracted | at most 3 at tt, ff | 0.80 | | 1.68 | | met |
-| duty_nominal (%), extracted | at most 2 at tt, ff | 0.99 | | 0.91 | | met |
+| iq_spacing_nominal (deg), extracted | at most 3 at tt, ff | 0.81 | | 1.76 | | met |
+| duty_nominal (%), extracted | at most 2 at tt, ff | 0.99 | | 0.92 | | met |
 | limiter_slope (deg/dB) | at most 0.25 | 0.14 | 0.42 | 0.03 | | unmet at ss |
-| iq_skew_random (deg rms over 25 ss samples), extracted | at most 0.5 | | 1.00 | | | unmet |
+| iq_skew_random (deg rms over 25 ss samples), extracted | at most 0.5 | | 1.05 | | | unmet |
 | quad_power (mW), extracted | at most 30 at tt | 30.67 | | | | unmet |
 | div_clock_period (ns, the divided clock the flow times) | at most 5.39 | 5.00 | | | | met |
 
 Ip·Rp is 5.00, 4.75 and 5.24 V at tt, ss and ff, the V/R reference making it follow vdd. Ii is 20.7, 16.3 and 26.2 µA. The whole PLL draws 45.2 mW at tt in lock, with the limiter drivers, their loads' gate charge and the monitor's phase buffers (3.6 mW) included. The quadrature path takes 30.7 mW of it.
 
-The transistor loop starts from a settled VCO: the pumps are held off for 40 ns after a 100 fC kick on the tank, then enabled half a reference cycle ahead of a 250 ps step. Its step response stays within 12.1%, 13.2% and 1.3% (tt, ss, ff) of the model's, cycle by cycle, so the loop's gain is the sum of its parts as the block benches measure them (`doc/loop_gain.md`, with `doc/lock_tt.png`). The run stops once the model's error stays within 7 ps over every 32-cycle window, at 0.51 to 0.52 µs at every corner.
+The transistor loop starts from a settled VCO: the pumps are held off for 40 ns after a 100 fC kick on the tank, then enabled half a reference cycle ahead of a 250 ps step. Its step response stays within 12.1%, 13.2% and 1.0% (tt, ss, ff) of the model's, cycle by cycle, so the loop's gain is the sum of its parts as the block benches measure them (`doc/loop_gain.md`, with `doc/lock_tt.png`). The run stops once the model's error stays within 7 ps over every 32-cycle window, at 0.51 to 0.52 µs at every corner.
 
 ## CI time
 
-The last clean-clone `bash .ci/run`, of commit 293610d (empty HOME, CI=true), passed in 54.2 minutes of wall time on this 8-core machine, against the 35 minutes aimed at (30 in the end): ctest 19 of 19, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS. The run of d163e46 before it (36 um driver pfets) took 44.9 minutes, and the run of f4f7242, whose 49.8 minutes included a few development runs beside it at its start, failed only on `duty`, not yet on the pending list then.
+The last clean-clone `bash .ci/run`, of commit 523b620 (empty HOME, CI=true, `../shared` beside it), passed in 31.4 minutes of wall time on this 8-core machine, against the 35 minutes aimed at (30 in the end): ctest 23 of 23, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS with its layout fault caught. The packages and the build took 1.2 minutes, the girquad rows 26.9 minutes and its faults 3.4 minutes after the last row.
 
-signoff starts the locked rows in their order, so the three loop benches began 10 to 15 minutes in, after the VCO sweeps, the 25 quadrature samples and the 37 monitor points, and took 29 to 31 minutes each: the searched band, two settling runs (287 to 325 CPU-seconds) and the lock run (1312 to 1418 CPU-seconds in the run of d163e46, 1478 to 1583 in that of 293610d). The faults then took 261 s after the last row. The loop bench is now the long pole because of the extracted `quadgen`. Magic extracts each finger as its own device (287 in place of the schematic's 71, with 521 wiring capacitors), and a side-by-side run of the tt lock deck took 1603 CPU-seconds against 963 on the schematic. Loosening ngspice's vntol and abstol on a settling run saved 7% and moved the divided edge by 1.2 ps, so it was not kept.
+The locked rows start the longest benches first, so the three loop benches started with the run and ended 21.1 to 23.2 minutes in: the searched band (98 to 113 CPU-seconds), one settling run (110 to 117) and the lock run (1041 to 1152, against 1478 to 1583 on Magic's finger netlist in the run of 293610d). Two changes brought the loop bench down. The girquad and quadgen benches take `quadgen` with each device's fingers merged (71 devices in place of Magic's 287, every wiring capacitor kept), which cut the tt lock run from 1603 to 1101 CPU-seconds with the same figures, and the loop bench times its step from one settling run and takes the start error from the lock run itself. The VCO bench sweeps its bands in two halves side by side and the model bench runs the noise bench beside the other block benches, so the model bench that the jitter fault reruns at tt takes about 3 minutes.
 
-The other benches came down in this work: the VCO bench took under 4 minutes of wall time at each corner (three vint levels a band, down from five), a quadrature sample 2 to 3 minutes (3 ps step, KLU, a band walk from the corner's usual band), a monitor point 0.7 to 1.5 minutes (presets from settled cycles, the duty search at zero skew alone), a model bench 8 minutes and the flow 14 minutes on one thread. Every bench but the loop bench runs at nice 10. It was not run on 2 cores.
+CPU seconds of each bench in that run, from the table that `.ci/run` prints at its end (`scripts/bench_cpu.sh`, from the time each bench leaves in its run folder; the gm/ID bench keeps none):
+
+| Bench | Runs | CPU s | Longest run |
+|---|---|---|---|
+| loop | 3 | 4424 | 1531 (ff) |
+| monitor | 37 | 1743 | 101 (ff, zero skew) |
+| model | 3 | 1581 | 655 (tt) |
+| quadrature | 28 | 1457 | 70 (ss sample 1) |
+| vco | 3 | 787 | 278 (ff) |
+| flow | 1 | 786 | 786 |
+| pump | 3 | 640 | 256 (tt) |
+| divider | 3 | 254 | 93 (ff) |
+| vco_lock (crossings) | 2 | 197 | 106 (slow-cold) |
+| pfd | 3 | 154 | 59 (tt) |
+| logic | 1 | 63 | 63 |
+| all girquad benches | | 12085 | |
+| phases (quadgen) | 3 | 251 | 88 (ff) |
+
+That is 206 core-minutes for 26.9 minutes of rows on 8 cores, so the run is now close to as short as the machine allows without cutting CPU time. The run was not made on 2 cores.
+
+The README's main command was also run as a new user would, on a fresh clone with an empty HOME: `make lock-tt` at commit 659211e built the tools, drew and extracted `quadgen`, and ended with exit 0 in 24.4 minutes with the tt lock figures (hold 5.89 ps, step 250.0 ps, model agreement 12.1%, power 45.2 mW).
 
 ## Blocks
 
@@ -139,7 +160,7 @@ The project needs `signoff`, the machine's sign-off command, which runs every be
 
 ## Status
 
-The loop locks on transistors at tt, ss and ff from a settled start with the drawn quadrature generator's extracted netlist in its deck, and agrees with the model within the row's 20% of the step. The model meets bandwidth, peaking, jitter and cold start at every corner with the RTL calibrating it, and the logic bench passes all 17 of its cases. `ctrl` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners with a 5% derate (`doc/flow.md`). The quadrature rows are judged on `quadgen`'s extracted netlist, with the monitor's own front end on the phases, and `iq_spacing` is missed through the limiters' random skew. The monitor misses `monitor_accuracy` at ss and `monitor_mismatch`. All four faults are built and caught: the logic fault (`tests/faults/logic_running_sum.patch`, logic bench), the layout fault (`tests/faults/quadgen_long_fi.patch`, `phases` bench), a VCO reference filter resistor drawn a hundredth of its length (`tests/faults/vco_filter_resistor.patch`, the model's `jitter` row) and a divider dummy at half width (`tests/faults/divider_dummy_narrow.patch`, `divider_dummy_skew`). `signoff/pending` lists every row that is not met, with its figure and reason. The datasheet is `doc/datasheet.md`.
+The loop locks on transistors at tt, ss and ff from a settled start with the drawn quadrature generator's extracted netlist in its deck, and agrees with the model within the row's 20% of the step. The model meets bandwidth, peaking, jitter and cold start at every corner with the RTL calibrating it, and the logic bench passes all 17 of its cases. `ctrl` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners with a 5% derate (`doc/flow.md`). The quadrature rows are judged on `quadgen`'s extracted netlist, with the monitor's own front end on the phases, and `iq_spacing` is missed through the limiters' random skew. The monitor misses `monitor_accuracy` at ss and `monitor_mismatch`. The VCO puts up to 2.64 V across thin-oxide devices at ff (an off bank switch's gate to drain, against the kit's 1.95 V), and its project row `vco_device_voltage` stays pending after two attempts that met it but left the ff lock with a static phase offset. All four faults are built and caught: the logic fault (`tests/faults/logic_running_sum.patch`, logic bench), the layout fault (`tests/faults/quadgen_long_fi.patch`, `phases` bench), a VCO reference filter resistor drawn a hundredth of its length (`tests/faults/vco_filter_resistor.patch`, the model's `jitter` row) and a divider dummy at half width (`tests/faults/divider_dummy_narrow.patch`, `divider_dummy_skew`). `signoff/pending` lists every row that is not met, with its figure and reason. The datasheet is `doc/datasheet.md`.
 
 The bring-up from ideal blocks to the whole transistor deck is recorded in `doc/bringup.md`, the design failures and every recorded attempt in `doc/failures.md`, the review of the plan and of the first loop in `doc/design_review.rst`, the loop's gain against its parts in `doc/loop_gain.md`, the jitter estimate in `doc/jitter.md`, the control logic in `doc/ctrl.md` and its flow in `doc/flow.md`, the monitor in `doc/monitor.md`, the layout of `quadgen` in `doc/quadgen_layout.md`, and the gm/ID extraction in `doc/gmid.md`.
 

@@ -63,7 +63,7 @@ Note that the VCO's tail reference is filtered at about 80 kHz and takes about 2
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 293610d with CI's settings. "Model" figures come from the C++ loop model built from the block benches of the same run at the same corner, "schematic" from transistor-level simulation of the schematics, and "extracted" from a deck in which `quadgen` is the netlist that Magic extracts from its layout (capacitance only) and every other block is its schematic.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 523b620 with CI's settings. "Model" figures come from the C++ loop model built from the block benches of the same run at the same corner, "schematic" from transistor-level simulation of the schematics, and "extracted" from a deck in which `quadgen` is the netlist that Magic extracts from its layout (capacitance only, each device's fingers merged into one instance) and every other block is its schematic.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -71,24 +71,25 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | Highest band's high end (GHz) | at least 2.55 | 2.871 | 2.766 | 2.965 | schematic | met |
 | Band overlap (%) | at least 25 | 91.2 | 89.2 | 92.4 | schematic | met |
 | Tuning down, up from lock on the integral port (%) | at least 1 | 5.97, 4.93 | 5.86, 4.62 | 5.53, 5.53 | schematic | met |
-| I/Q spacing error, worst of 25 samples (deg) | at most 3 at ss | | 5.53 | | extracted | not met |
-| Duty error, worst of 25 samples (%) | at most 2 at ss | | 1.53 | | extracted | met |
-| I/Q spacing error without mismatch (deg) | at most 3 | 0.81 | 2.65 | 1.68 | extracted | met |
-| Duty error without mismatch (%) | at most 2 | 0.99 | 0.81 | 0.91 | extracted | met |
-| I/Q spacing error of `quadgen` alone (deg) | at most 3 | 0.43 | 2.50 | 1.08 | extracted | met |
+| I/Q spacing error, worst of 25 samples (deg) | at most 3 at ss | | 6.54 | | extracted | not met |
+| Duty error, worst of 25 samples (%) | at most 2 at ss | | 1.28 | | extracted | met |
+| I/Q spacing error without mismatch (deg) | at most 3 | 0.81 | 2.61 | 1.76 | extracted | met |
+| Duty error without mismatch (%) | at most 2 | 0.99 | 0.74 | 0.92 | extracted | met |
+| I/Q spacing error of `quadgen` alone (deg) | at most 3 | 0.43 | 2.46 | 1.07 | extracted | met |
 | Monitor reading error, skews -8 to +8 deg (deg) | within 1.5 | 0.50 | 2.00 | 0.50 | schematic | not met at ss |
 | Monitor reading error, 8 samples at -8 and +8 deg (deg) | within 1.5 | 2.32 | | | schematic | not met |
 | Closed-loop bandwidth (MHz) | 2 to 4 | 2.42 | 2.47 | 2.39 | model | met |
 | Peaking (dB) | at most 2 | 0.65 | 0.53 | 0.76 | model | met |
 | Jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 at tt | 0.99 | | | model, estimate | met |
 | Cold start to lock (µs) | at most 15 | 10.1 | 10.1 | 10.1 | model with the RTL | met |
-| Phase error in lock, last 32 cycles (ps peak to peak) | at most 10 | 5.89 | 5.34 | 6.20 | extracted | met |
-| Phase step at the start of the lock run (ps) | at least 200 | 250.0 | 250.0 | 249.8 | extracted | met |
-| Model against transistors on that step (%) | at most 20 | 12.1 | 13.2 | 1.3 | model, extracted | met |
-| Power in lock (mW) | at most 48 at tt | 45.2 | 42.1 | 49.3 | extracted | met at tt |
+| Phase error in lock, last 32 cycles (ps peak to peak) | at most 10 | 5.89 | 5.32 | 6.14 | extracted | met |
+| Phase step at the start of the lock run (ps) | at least 200 | 249.8 | 249.7 | 249.4 | extracted | met |
+| Model against transistors on that step (%) | at most 20 | 12.1 | 13.2 | 1.0 | model, extracted | met |
+| Power in lock (mW) | at most 48 at tt | 45.2 | 42.2 | 49.1 | extracted | met at tt |
 | Reference spur (dBc, stretch) | at most -45 | -88.9 | -86.3 | -87.2 | schematic | met |
 | Logic: worst slack at the slow, fast Liberty corner (ns) | at least 0 | 0.262, 0.100 | | | routed `ctrl`, 5% derate | met |
 | Logic: violations after routing | 0 | 0 | | | routed `ctrl` | met |
+| Largest voltage across a VCO device (V) | at most 1.95 at ff | | | 2.64 | schematic | not met |
 
 Power is judged at tt only. The ss and ff figures are printed beside it for integration, and ff (1.89 V, -40 °C) draws the most.
 
@@ -121,11 +122,11 @@ The estimate at tt, from the model bench with its noise bench (schematic), in th
 
 ![Output phase noise by source at tt](phase_noise_tt.png)
 
-The plot was drawn from an earlier model bench run at tt (commit b7fd659, 0.87 ps by its own reckoning), before the integral pump went to 20 µA, and has not been redrawn.
+The plot was drawn by `scripts/plot_noise.py` from `girnoise jitter` on the model bench's parameters and noise table at tt in the same CI run. Its own sum is 0.94 ps, against the 0.99 ps that the model bench prints with the model's loop, so the table above gives the model bench's split and the plot gives the shape.
 
 ## Plots
 
-The tuning curves and the lock transient were drawn by `make plots` from the sign-off run of commit b7fd659 (schematic, five vint levels a band, Ii of 25 µA), and the pictures of the layouts by their generators, from `quadgen`'s GDS at commit 459a4ba (its drawing has not changed since) and from the flow bench run of a929c1a (`ctrl`). They have not been redrawn from the run above.
+The tuning curves and the lock transient were drawn by `scripts/plot_tuning.py` and `scripts/plot_lock.py` from the vco and loop benches at tt of the CI run above, and the pictures of the layouts by their generators, from `quadgen`'s GDS at commit 459a4ba (its drawing has not changed since) and from the flow bench run of a929c1a (`ctrl`).
 
 ![Band tuning curves at tt](tuning_tt.png)
 
@@ -146,10 +147,11 @@ The tuning curves and the lock transient were drawn by `make plots` from the sig
 
 | Row | Best figure | Reason |
 |---|---|---|
-| I/Q spacing error, worst of 25 samples | 5.53 deg at ss (extracted) against 3 | random skew between the limiters, 1.00 deg rms against 0.5 budgeted; 3.62 deg on the schematic |
+| I/Q spacing error, worst of 25 samples | 6.54 deg at ss (extracted) against 3 | random skew between the limiters, 1.05 deg rms against 0.5 budgeted; 3.62 deg on the schematic |
 | Monitor reading error at ss | 2.0 deg at +8 deg of skew against 1.5 | about 1.1 deg is the commutators' gain at ss, the rest appears after the comparator in both swap codes |
 | Monitor reading error over mismatch | 2.32 deg at +8 deg of skew against 1.5 | about 0.65 deg rms of spread is already on the averagers |
 | Limiter slope, buffer third harmonic, filter spacing, quadrature power (project rows) | 0.42 deg/dB, 1.57%, 2.66 deg, 30.7 mW | see the failure notes |
+| VCO device voltages (project row) | 2.64 V at ff, gate to drain of an off bank switch, against the kit's 1.95 V | an off bit lifts its switch nodes to vdd and the tank's swing rides on them; a bias near vdd/2 met the row but left the ff lock with a static phase offset, see the failure notes |
 | Pump charge gains (project rows) | 0.89 proportional, 1.071 integral, against 0.95 to 1.05 | the model carries the measured charge table, so the loop's figures include them |
 
 `signoff/pending` lists every row that is not met, with its figure and reason.

@@ -83,6 +83,8 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The loop bench's row was included ahead of the locked limits to start the lock runs first, since signoff started the rows of a test configuration in the order of its includes. In the girquad configuration it still started the locked rows first (the vco, quadrature and monitor rows ahead of the loop, clean-clone CI run of f4f7242), so the power and divided-clock rows moved back into the configuration.
 - Merging the extracted quadgen's fingers with m= (287 to 225 devices) saved only about 15%. Each device's fingers are now merged into one instance with nf= and the summed width and junction areas (`tools/mergefingers`, run by `make extracted`), which gives the schematic's 71 devices with all of Magic's 521 wiring capacitors. signoff matches that netlist against the schematic and Magic's capacitance through the `extracted` key. On the `phases` bench at tt it read 0.43159 deg and 0.8706% where Magic's own netlist reads 0.43169 deg and 0.8737%, in 76 against 139 CPU-seconds. The tt lock run (`make lock-tt` on a fresh clone of 659211e) took 1101 CPU-seconds against 1603, with the same figures to the printed digit: hold 5.891 ps, model agreement 12.07%, power 45.25 mW.
 - The loop bench's chain was still 24 minutes alone at tt (VCO 99 s, two settling runs of 105 s, lock 1101 s). The second settling run only confirmed the first one's step along Kvi, and the lock run repeats its first 53 ns with the pumps off. The bench now times the step from the first settling run, moving the divided edge by the step's frequency ratio (a 198 ppm step moved the edge after 40 ns by 8.8 ps, 9.0 ps so predicted), and takes the start error from the lock run's own window at 30 to 40 ns, with the step's edge at least 3.5 ns after 40 ns so that the pumps start after that window. A lock run that starts more than 100 ppm off is run once more from a secant step.
+- The first clean-clone CI run on the merged netlist (commit d32071f) stalled in the quadrature bench at ff: the main deck's operating point failed gmin and source stepping (band 10, bits 1 and 3 on, -40 °C), and ngspice's transient operating point ran for over 12 CPU-minutes of the bench's 30. Magic's finger netlist had converged by chance. The quadrature deck lacked the VCO fixture's nodeset of the bank's switch nodes at 0 V, with which dynamic gmin stepping converges in seconds. It has it now, and the ff run takes 1.5 minutes with the same figures as before to within the netlist's change (nominal spacing 1.76 deg, duty 0.92%).
+- In that run the loop benches ended 23 to 24.4 minutes after signoff started and the other rows about 28 minutes after it, and the faults then rerun the model bench at tt (its whole VCO sweep and the noise bench, about 4.5 minutes) after the last row. The VCO bench now sweeps its 16 bands in two halves side by side and the model bench runs the noise bench in a lane of its own, which took the model bench at tt from 4.6 to 3.2 minutes of wall time alone with the same figures.
 
 ## Control logic
 - The frequency check flagged every locked loop in the logic bench's first run. The window bounds were sign-extended by concatenation, which in Verilog is unsigned, so the signed difference was compared as unsigned. The bounds are now cast with `$signed`.
