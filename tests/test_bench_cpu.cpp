@@ -1,4 +1,6 @@
 // scripts/bench_cpu.sh on run folders with known CPU times, and on broken ones
+#include "test_raw_support.hpp"
+
 #include <sys/wait.h>
 
 #include <cstdio>
@@ -8,8 +10,6 @@
 #include <string>
 
 namespace {
-
-int failures = 0;
 
 struct Bench {
   int runs = 0;
@@ -37,13 +37,6 @@ int run(const std::string& folder, std::map<std::string, Bench>& benches, double
   return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 }
 
-void check(bool ok, const std::string& what) {
-  if (!ok) {
-    std::printf("FAIL %s\n", what.c_str());
-    ++failures;
-  }
-}
-
 bool near(double a, double b) { return a - b < 1e-6 && b - a < 1e-6; }
 
 }  // namespace
@@ -54,19 +47,18 @@ int main() {
   // the longest run comes first in one bench and last in another
   std::map<std::string, Bench> benches;
   double all = -1;
-  check(run(cases + "good", benches, all) == 0, "a clean run folder was refused");
-  check(benches.size() == 3, "expected three benches");
-  check(near(benches["loop"].total, 2700.5) && benches["loop"].runs == 2, "loop total");
-  check(near(benches["loop"].longest, 1500.0) && benches["loop"].at == "ss", "loop's longest run is ss");
-  check(near(benches["pump"].longest, 20.5) && benches["pump"].at == "tt", "pump's longest run is tt");
-  check(near(benches["quadrature"].total, 105.5) && benches["quadrature"].at == "ss_sample_1", "quadrature");
-  check(near(all, 2836.5), "sum of every run");
+  check::report(run(cases + "good", benches, all) == 0, "clean run folder");
+  check::report(benches.size() == 3, "three benches");
+  check::report(near(benches["loop"].total, 2700.5) && benches["loop"].runs == 2, "loop total");
+  check::report(near(benches["loop"].longest, 1500.0) && benches["loop"].at == "ss", "loop's longest run is ss");
+  check::report(near(benches["pump"].longest, 20.5) && benches["pump"].at == "tt", "pump's longest run is tt");
+  check::report(near(benches["quadrature"].total, 105.5) && benches["quadrature"].at == "ss_sample_1", "quadrature");
+  check::report(near(all, 2836.5), "sum of every run");
 
   // a garbled time and a folder with no spec runs must fail
   benches.clear();
-  check(run(cases + "garbled", benches, all) != 0, "a garbled CPU time was accepted");
-  check(run(cases + "missing", benches, all) != 0, "a missing run folder was accepted");
+  check::report(run(cases + "garbled", benches, all) != 0, "garbled CPU time refused");
+  check::report(run(cases + "missing", benches, all) != 0, "missing run folder refused");
 
-  std::printf("%s\n", failures ? "test_bench_cpu: FAILED" : "test_bench_cpu: passed");
-  return failures ? 1 : 0;
+  return check::finish();
 }

@@ -1,4 +1,6 @@
 // mergefingers on a small extracted cell with known merges, and on broken netlists
+#include "test_raw_support.hpp"
+
 #include <sys/wait.h>
 
 #include <cmath>
@@ -12,15 +14,6 @@
 #include <vector>
 
 namespace {
-
-int failures = 0;
-
-void check(bool ok, const std::string& what) {
-  if (!ok) {
-    std::printf("FAIL %s\n", what.c_str());
-    ++failures;
-  }
-}
 
 int run(const std::string& input, const std::string& output) {
   const std::string command = std::string(GIRQUAD_BIN) + "/mergefingers " + input + " " + output + " > /dev/null 2>&1";
@@ -52,15 +45,15 @@ void expect_device(const std::map<std::string, std::vector<std::string>>& merged
                    const std::string& terminals, const std::map<std::string, double>& want) {
   const auto found = merged.find(name);
   if (found == merged.end()) {
-    check(false, name + " is missing from the merged netlist");
+    check::report(false, name + " in the merged netlist");
     return;
   }
   std::string nodes;
   for (std::size_t k = 1; k <= 4 && k < found->second.size(); ++k) nodes += (k > 1 ? " " : "") + found->second[k];
-  check(nodes == terminals, name + " terminals are '" + nodes + "', expected '" + terminals + "'");
+  check::report(nodes == terminals, name + " terminals are '" + nodes + "', expected '" + terminals + "'");
   for (const auto& [key, value] : want) {
     const double got = parameter(found->second, key);
-    check(std::fabs(got - value) < 1e-9, name + " " + key + " = " + std::to_string(got) + ", expected " +
+    check::report(std::fabs(got - value) < 1e-9, name + " " + key + " = " + std::to_string(got) + ", expected " +
                                              std::to_string(value));
   }
 }
@@ -73,31 +66,30 @@ int main() {
 
   // Two nfet fingers drawn either way round become one device, and their drain and source areas
   // follow the orientation, so a swapped finger shows as a wrong ad or as.
-  check(run(cases + "/mergefingers_fingers.spice", output) == 0, "mergefingers refused a clean netlist");
+  check::report(run(cases + "/mergefingers_fingers.spice", output) == 0, "clean extracted netlist");
   const auto merged = instances(output);
   expect_device(merged, "X0", "a g vss vss", {{"w", 4}, {"l", 0.15}, {"nf", 2}, {"ad", 0.4}, {"as", 1.2}, {"pd", 3}, {"ps", 7}});
-  check(!merged.count("X1"), "X1 was not merged into X0");
+  check::report(!merged.count("X1"), "X1 merged into X0");
 
   // another drain, another length: kept apart
   expect_device(merged, "X2", "b g vss vss", {{"w", 2}, {"nf", 1}, {"ad", 0.3}, {"as", 0.5}});
   expect_device(merged, "X3", "a g vdd vdd", {{"w", 8}, {"l", 0.15}, {"nf", 2}, {"ad", 0.5}, {"as", 0.9}});
   expect_device(merged, "X4", "a g vdd vdd", {{"w", 4}, {"l", 0.3}, {"nf", 1}});
-  check(!merged.count("X5"), "X5 was not merged into X3");
+  check::report(!merged.count("X5"), "X5 merged into X3");
 
   // everything that is no MOS passes through
-  check(merged.count("X6") && merged.at("X6").size() == 6, "the MIM line changed");
-  check(merged.count("X7"), "the resistor line is missing");
+  check::report(merged.count("X6") && merged.at("X6").size() == 6, "MIM line kept");
+  check::report(merged.count("X7"), "resistor line kept");
   std::ifstream text(output);
   std::string whole((std::istreambuf_iterator<char>(text)), std::istreambuf_iterator<char>());
-  check(whole.find("Cw0 a b 1e-16\n") != std::string::npos, "the wiring capacitor is missing");
-  check(whole.find(".ends cell\n") != std::string::npos, "the .ends line is missing");
+  check::report(whole.find("Cw0 a b 1e-16\n") != std::string::npos, "wiring capacitor kept");
+  check::report(whole.find(".ends cell\n") != std::string::npos, ".ends line kept");
 
   // broken inputs
-  check(run(cases + "/mergefingers_garbled.spice", output) != 0, "a garbled width was accepted");
-  check(run(cases + "/mergefingers_truncated.spice", output) != 0, "a netlist without .ends was accepted");
-  check(run(cases + "/mergefingers_unknown.spice", output) != 0, "a parameter that cannot be summed was accepted");
-  check(run(cases + "/mergefingers_missing.spice", output) != 0, "a missing netlist was accepted");
+  check::report(run(cases + "/mergefingers_garbled.spice", output) != 0, "garbled width refused");
+  check::report(run(cases + "/mergefingers_truncated.spice", output) != 0, "netlist without .ends refused");
+  check::report(run(cases + "/mergefingers_unknown.spice", output) != 0, "parameter that cannot be summed refused");
+  check::report(run(cases + "/mergefingers_missing.spice", output) != 0, "missing netlist refused");
 
-  std::printf("%s\n", failures ? "test_mergefingers: FAILED" : "test_mergefingers: passed");
-  return failures ? 1 : 0;
+  return check::finish();
 }
