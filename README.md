@@ -111,7 +111,7 @@ CPU seconds of each bench in that run, from the table that `.ci/run` prints at i
 
 That is 206 core-minutes for 26.9 minutes of rows on 8 cores, so the run is now close to as short as the machine allows without cutting CPU time. The run was not made on 2 cores.
 
-The README's main command was also run as a new user would, on a fresh clone with an empty HOME: `make lock-tt` at commit 659211e built the tools, drew and extracted `quadgen`, and ended with exit 0 in 24.4 minutes with the tt lock figures (hold 5.89 ps, step 250.0 ps, model agreement 12.1%, power 45.2 mW).
+The README's main command was also run as a new user would, on a fresh clone with an empty HOME: `make lock-tt` at commit 523b620 built the tools, drew, extracted and merged `quadgen`, and ended with exit 0 in 19.0 minutes on an otherwise idle machine, with the tt lock figures (hold 5.89 ps, step 249.8 ps, model agreement 12.1%, power 45.2 mW). The same command at 659211e, before the single settling run, took 24.4 minutes.
 
 ## Blocks
 
