@@ -41,11 +41,15 @@ run_deck() {
   if ! (cd "$dir" && "$ngspice" -b "$root/benches/$1.sp" > "$1.log" 2>&1); then
     fail "ngspice failed on benches/$1.sp in $dir, see $1.log"
   fi
-  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error|measurement .* failed" "$dir/$1.log"; then
-    fail "simulation trouble in $dir/$1.log"
+  check_log "$dir/$1.log"
+}
+
+check_log() {
+  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error|measurement .* failed" "$1"; then
+    fail "simulation trouble in $1"
   fi
   # With bank switches on in the cold, ngspice may fall back to a transient operating point without an error.
-  op_fallbacks=$((op_fallbacks + $(grep -ci "transient op" "$dir/$1.log" || true)))
+  op_fallbacks=$((op_fallbacks + $(grep -ci "transient op" "$1" || true)))
 }
 op_fallbacks=0
 
@@ -132,11 +136,7 @@ if [ "$scope" = full ]; then
   for first in 0 8; do
     job=${half_jobs[$((first / 8))]}
     wait "$job" || fail "ngspice failed on benches/vco_bands.sp in $dir/bands$first, see vco_bands.log"
-    log=$dir/bands$first/vco_bands.log
-    if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error|measurement .* failed" "$log"; then
-      fail "simulation trouble in $log"
-    fi
-    op_fallbacks=$((op_fallbacks + $(grep -ci "transient op" "$log" || true)))
+    check_log "$dir/bands$first/vco_bands.log"
     mv "$dir/bands$first"/vco_band[0-9]* "$dir/"
   done
   for code in $(seq 0 15); do
