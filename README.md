@@ -87,7 +87,7 @@ The transistor loop starts from a settled VCO: the pumps are held off for 40 ns 
 
 ## CI time
 
-The last clean-clone `bash .ci/run`, of commit 523b620 (empty HOME, CI=true, `../shared` beside it), passed in 31.4 minutes of wall time on this 8-core machine, against the 35 minutes aimed at (30 in the end): ctest 23 of 23, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS with its layout fault caught. The packages and the build took 1.2 minutes, the girquad rows 26.9 minutes and its faults 3.4 minutes after the last row.
+The last clean-clone `bash .ci/run`, of commit 523b620 (empty HOME, CI=true, `../shared` beside it), passed in 31.4 minutes of wall time on this 8-core machine, against the 35 minutes aimed at (30 in the end): ctest 23 of 23, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS with its layout fault caught. The packages and the build took 1.2 minutes, the girquad rows 26.9 minutes and its faults 3.4 minutes after the last row. A further fresh-clone run of 0b1c024 (CI=true, `../shared` beside it), whose only bench change merges the VCO bench's log checks, passed in 30.2 minutes with the same outcome and the same figures.
 
 The locked rows start the longest benches first, so the three loop benches started with the run and ended 21.1 to 23.2 minutes in: the searched band (98 to 113 CPU-seconds), one settling run (110 to 117) and the lock run (1041 to 1152, against 1478 to 1583 on Magic's finger netlist in the run of 293610d). Two changes brought the loop bench down. The girquad and quadgen benches take `quadgen` with each device's fingers merged (71 devices in place of Magic's 287, every wiring capacitor kept), which cut the tt lock run from 1603 to 1101 CPU-seconds with the same figures, and the loop bench times its step from one settling run and takes the start error from the lock run itself. The VCO bench sweeps its bands in two halves side by side and the model bench runs the noise bench beside the other block benches, so the model bench that the jitter fault reruns at tt takes about 3 minutes.
 
