@@ -79,8 +79,8 @@ Xqt qt vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 XCq vdd vgr sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF dominant pole, referred to vdd
 Xps ps vgr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matched to Xrs, the proportional pump takes 8 x
 Xpc ib_cpp vcasp ps vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matched to Xrc
-Xis is vgr vdd vdd sky130_fd_pr__pfet_01v8 w=9.47 l=0.5 nf=4 ad=1.373 as=2.06 pd=10.63 ps=15.95 $ 0.47 of Xrs, Ii = 16 uA keeps the integral zero low against Kvi at the lock point
-Xic ib_cpi vcasp is vdd sky130_fd_pr__pfet_01v8 w=9.47 l=0.5 nf=4 ad=1.373 as=2.06 pd=10.63 ps=15.95 $ 0.47 of Xrc
+Xis is vgr vdd vdd sky130_fd_pr__pfet_01v8 w=11.84 l=0.5 nf=4 ad=1.717 as=2.575 pd=13 ps=19.5 $ 0.59 of Xrs, Ii = 20 uA keeps the ff loop zero near 0.21 MHz
+Xic ib_cpi vcasp is vdd sky130_fd_pr__pfet_01v8 w=11.84 l=0.5 nf=4 ad=1.717 as=2.575 pd=13 ps=19.5 $ 0.59 of Xrc
 
 * vref follower
 Xw1 wd vr wt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA a side

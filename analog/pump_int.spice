@@ -1,4 +1,4 @@
-* Integral charge pump, 16 uA
+* Integral charge pump, 20 uA
 .subckt pump_int up upb dn dnb out ib_cp en vdd vss
 
 * enable
@@ -60,10 +60,10 @@ Xat at ib_cp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 XCc amp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF dominant pole, loop crossover near 3 MHz
 
 * output stacks
-Xps pm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ pfet unit, Ii = 16 uA
+Xps pm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ pfet unit, Ii = 20 uA
 Xpc pu vcp pm vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ pfet cascode unit
 Xnc pd vcn nm vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ nfet cascode unit
-Xns nm ib_cp vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ nfet unit, Ii = 16 uA
+Xns nm ib_cp vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ nfet unit, Ii = 20 uA
 
 * output switches
 Xsun pu gun out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: the charge pu and pd gather between the edges grows with the switches, most at -40 C

@@ -2,29 +2,19 @@
 .subckt vco_capbank tp tn band0 band1 band2 band3 vdd vss
 
 * fixed tank capacitance
-xcfp tp vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ 1.5 pF, puts band 8 at 2.5 GHz at tt with vint near vmid
-xcfn tn vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
-
-* off-state bias, vdd / 2
-* A bit that is off lifts its switch nodes to vsw, not to vdd, because the tank's swing rides on
-* them through the MIM. Near vdd / 2 the nodes stay above ground, so the junctions stay reverse-biased
-* and the switch stays off, and their peaks stay under 1.95 V against the 0 V gate.
-* vsw is stiff, because the switch nodes' common mode steps as the swing builds up and relaxes
-* through vsw: from a 25 kOhm divider it took about 80 ns (R times the bank's 3 pF) and moved the
-* frequency by 37 ppm at ff after the loop's 40 ns settled start. From 2 kOhm the nodes relax
-* through their own 20 kOhm, in about 20 ns, as they did from vdd.
-xrst vdd vsw vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ 4 kOhm, 2 kOhm Thevenin, 0.24 mA at ff
-xrsb vsw vss vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xcsw vsw vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF against the switch nodes' RF common mode
+xcfp tp vss sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6 $ 1.1 pF, puts band 8 at 2.5 GHz at tt with vint near vmid
+xcfn tn vss sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6
 
 * band drive inverters
-xip0 off0 band0 vsw vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ static; source at vsw, n-well at vdd; 4 um for about 2 kOhm at a Vsg of vdd / 2
+* A bit that is off lifts its switch nodes to vdd, which reverse-biases the switch junctions and
+* cuts their capacitance.
+xip0 off0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 xin0 off0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xip1 off1 band1 vsw vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xip1 off1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin1 off1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xip2 off2 band2 vsw vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xip2 off2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin2 off2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xip3 off3 band3 vsw vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xip3 off3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin3 off3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit 0
