@@ -142,5 +142,5 @@ The first loop on transistors was reviewed by reading every netlist and bench an
    * - R30
      - An off bank bit lifted its switch nodes to vdd and the upper varactor gates sat at vdd, so the tank's swing took them to 2.46 to 2.64 V against a 0 V gate and 2.23 V against a 0.3 V channel at ff, 1.89 V, -40 °C, past the kit's 1.95 V for 1.8 V devices.
      - blocks reliability and model validity
-     - Open. Off switch nodes from a divider near vdd/2 and the upper varactor gates below vdd met the row (1.916 V at ff) with the band, tune and Kv rows met, but left the ff lock with a 41 to 46 ps static offset and a slow tail, with Ii at 20 or 16 µA, so that bias was reverted (failure notes, VCO).
+     - Open. Off switch nodes from a divider near vdd/2 and the upper varactor gates below vdd met the row (1.916 V at ff, then 1.9158 V with the divider made stiff) with the band, tune and Kv rows met, but in three attempts left the ff lock with a 41 to 46 ps static offset that the model does not show (15.9 ps peak to peak against 10 in the third), with Ii at 20 or 16 µA, so that bias was reverted (failure notes, VCO).
      - ``vco`` bench row ``vco_device_voltage`` (gate-drain, gate-source and drain-source of all 32 VCO devices over a settled window, every bit off and every bit on, at both ends of the pump window), at most 1.95 V at ff, pending at 2.64 V.

@@ -35,6 +35,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The `vco` bench reads the largest gate-drain, gate-source and drain-source voltage of every MOS device in the VCO over the last 4 ns of the levels at the window's two ends, in band 0 and band 15. It flattens the device list from the run's netlist (`benches/lib/flatten_mos.awk`), because ngspice's expanded listing cuts long lines and once cut a switch's gate and source. The bench holds vprop at vref, so the proportional gates' case at the pump's low compliance was checked in a separate run of the VCO fixture.
 - Attempt 1 (commit e21fed7, reverted): an off bit's inverter pulled up to a divider near vdd/2, the upper integral gates sat on a follower near 0.8 vdd, and the upper proportional varactors went to lvt on a tap near 0.83 vdd. The row read 1.916 V at ff (an on switch's gate at vdd against nodes 25 mV below ground), 1.78 V with every bit off, and the band, tune and Kv rows stayed met at tt, ss and ff. The upper integral step moved from about 1.2 to 0.9 V of vint, so the sections were cut to 0.8 of their width and the fixed MIM went from 1.1 to 1.5 pF to hold the bands (at two thirds of the width the ff search landed on band 11, where Kvi read 135 MHz/V). Kvi at the lock point rose to 224, 199 and 218 MHz/V (tt, ss, ff, from 188, 196 and 165) and Kvp fell to 36.9 MHz/V at tt. The model's 7 ps window in the loop's step then held only from 0.78 µs at tt and 0.93 µs at ff, and the ff lock run (0.99 µs, 1897 CPU-seconds) held 2.37 ps peak to peak but settled 46 ps off zero, 15.6% from the model.
 - Attempt 2 (commit fd9c18d, reverted): on top of attempt 1, Ii from 20 to 16 µA and the proportional varactors 6% wider, which the model with the same runs' block figures put back near a 0.47 µs window at 2.27 to 2.41 MHz and 0.48 to 0.89 dB (cold ss Kvp 44.5 MHz/V against 46). The ff lock run to 0.515 µs still ran on to -41 ps and held 15.9 ps peak to peak against 10, with the model at -24 ps and settling slowly. Both attempts left the loop at ff with a static phase offset that the model does not show, and the settled VCO in the lock deck still drifted by 25 ppm over 10 ns at 40 ns. The likely cause is a slow node added by the new bias (the follower's gate or the switch nodes' divider) that the 40 ns settled start does not cover. It was not found here, so the VCO went back to its earlier bias and the row stays pending.
+- Attempt 3 (commit 247a4b0, reverted): attempt 2 with the slow node found and removed. Runs of the VCO fixture alone at ff, band 10 and vint held at 0.9 V, 600 ns from the start-up kick, put it on the off switch nodes' common mode: it steps up by about 0.1 V as the swing builds, and from the 25 kOhm vsw divider it relaxed in about 80 ns (the divider's resistance against the bank's 3 pF), with the frequency still 37 ppm off at 60 ns and 3 ppm at 280 ns. The earlier bias settled within 60 ns. vsw now comes from a 4 kOhm and 4 kOhm divider (0.24 mA at ff) with 0.5 pF, and the inverters' pfets are 4 um wide for about 2 kOhm at a Vsg of vdd / 2; the same run then reads 10 ppm at 60 ns and under 1 ppm from 160 ns. The `vco` bench at ff met every row: device voltage 1.9158 V (an on switch's gate against its nodes in band 15; 1.82 V with every bit off, at the upper integral varactors), band 2.256 to 2.897 GHz, tune 6.0% down and 3.5% up, Kvp 39.1 and Kvi 214.6 MHz/V. A separate run with vprop at the pump's low compliance (0.25 V) read 1.82 V with every bit off and 1.91 V with every bit on. The loop bench then met every lock row at tt (7.56 ps, 3.2% from the model, 46.1 mW) and ss (5.78 ps, 18.6%), but at ff it held 15.86 ps peak to peak against 10 at the model's 0.515 us stop and was still moving: its error undershot to -43 ps at 0.49 us where the model's undershot to -24 ps and turned back. The drift that remained was not in the VCO: at the end of the ff lock run vint was flat to 0.1 mV, and vprop sat 24 mV under vref, close to the 30 mV that the proportional pump's DC at a -43 ps offset puts across Rp. Held there, the integral pump delivers about 150 nA net into vint, against 9 nA that the VCO's varactors draw near the same point (VCO fixture, vint held at 0.9 V), and the pump bench puts the integral charge's zero at -0.6 ps, so the sink of that current was not found. Its offset moved with the bias change at every corner (final error -11.7, +36.0 and -43.0 ps at tt, ss and ff, against +13.6, +14.7 and -20.8 ps on the earlier bias). With three attempts recorded, the row stays pending on the earlier bias until the rest of the specification is built. The next step is to find that sink, for example by a lock run that records the current of every device on vint, and an option that leaves the C-V steps where they were is a thick-oxide varactor for the upper section, which carries the swing within its rating.
 
 ## Bias and pumps
 - The pump's DC sweep failed Newton at every point under ngspice's hsa compatibility mode (25 to 60 s a corner). The window is now found from a 20 us transient ramp of the output (about 2 s).
