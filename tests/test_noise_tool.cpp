@@ -1,4 +1,4 @@
-// girnoise command line: noise spectra, edge timing and the jitter estimate
+// girnoise command line: tank points, noise spectra, edge timing and the jitter estimate
 #include "test_raw_support.hpp"
 
 #include <cmath>
@@ -192,6 +192,28 @@ int main() {
 
   // the standalone estimate from the case files
   const std::string cases = GIRQUAD_CASES;
+
+  // tank points: 1.3 V differential sine around 0.95 V, 16 points, central difference across phase 0
+  const Result sine = run(scratch, "tank --points " + cases + "/noise_points_sine.txt --count 16 --carrier-hz 2.5e9");
+  check::report(sine.status == 0 && sine.clean, "tank runs on the sine points", "");
+  check::near("tank: common mode", figure(sine, "tank_cm_v"), 0.95, 1e-6);
+  const double difference = 1.3 * std::sin(M_PI / 8) * 16 * 2.5e9;
+  check::near("tank: slope as the central difference", figure(sine, "tank_slope_v_per_s") / difference, 1, 2e-6);
+  check::near("tank: slope near the sine's own", figure(sine, "tank_slope_v_per_s") / (2 * M_PI * 2.5e9 * 1.3), 0.975, 2e-3);
+  const Result falling = run(scratch, "tank --points " + cases + "/noise_points_reversed.txt --count 16 --carrier-hz 2.5e9");
+  check::near("tank: tp and tn swapped give the slope's sign", figure(falling, "tank_slope_v_per_s") / difference, -1, 2e-6);
+  const Result faster = run(scratch, "tank --points " + cases + "/noise_points_sine.txt --count 16 --carrier-hz 5e9");
+  check::near("tank: the slope follows the carrier", figure(faster, "tank_slope_v_per_s") / figure(sine, "tank_slope_v_per_s"),
+              2, 1e-9);
+  for (const char* name : {"truncated", "garbled", "order", "short", "absent"}) {
+    const Result bad = run(scratch, "tank --points " + cases + "/noise_points_" + name + ".txt --count 16 --carrier-hz 2.5e9");
+    check::report(bad.status != 0 && bad.figures.empty(), std::string("tank: ") + name + " points fail with no figure", "");
+  }
+  const Result other_count = run(scratch, "tank --points " + cases + "/noise_points_sine.txt --count 8 --carrier-hz 2.5e9");
+  check::report(other_count.status != 0 && other_count.figures.empty(), "tank: points for another count fail", "");
+  const Result no_carrier = run(scratch, "tank --points " + cases + "/noise_points_sine.txt --count 16 --carrier-hz 0");
+  check::report(no_carrier.status != 0 && no_carrier.figures.empty(), "tank: a zero carrier fails", "");
+
   const Result jitter = run(scratch, "jitter --params " + cases + "/noise_params.txt --noise " + cases + "/noise_sources.txt");
   check::report(jitter.status == 0 && jitter.clean && figure(jitter, "jitter_ps") > 0, "jitter from the case files", "");
   double parts = 0;

@@ -20,6 +20,8 @@ const char* usage_text =
     "usage: girnoise COMMAND OPTIONS\n"
     "  points   --raw ISF.raw --before T --count K\n"
     "           bias points over the last whole cycle before T: index phase_rad vtp vtn\n"
+    "  tank     --points FILE --count K --carrier-hz F\n"
+    "           the points' mean common mode and the differential slope at phase 0\n"
     "  isf      --raw ISF.raw --kicks FILE --charge Q\n"
     "           one line a kick: phase_rad rad_per_pc\n"
     "  vco      --raw ISF.raw --kicks FILE --charge Q --points FILE --noise-dir DIR --sense-ohm R\n"
@@ -150,6 +152,43 @@ Figures points(Arguments& args) {
     std::printf("%d %.9f %.6f %.6f\n", k, 2 * M_PI * k / count, sample(time, raw.get("v(tp)"), at),
                 sample(time, raw.get("v(tn)"), at));
   }
+  return {};
+}
+
+// The figures keep the points' own resolution (1 uV), because the bench holds the tank at the
+// common mode in a deck of its own.
+Figures tank(Arguments& args) {
+  const std::string path = args.required("points");
+  const int expected = static_cast<int>(args.number("count"));
+  const double carrier_hz = args.number("carrier-hz");
+  args.finish();
+  if (expected < 4) throw Usage("--count must be 4 or more");
+  if (!(carrier_hz > 0)) throw Usage("the carrier must be positive");
+  std::ifstream file(path);
+  if (!file) throw girmodel::NoiseError("cannot read " + path);
+  std::vector<double> differential;
+  double common = 0;
+  std::string line;
+  while (std::getline(file, line)) {
+    if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+    std::istringstream words(line);
+    int index;
+    double phase, vtp, vtn;
+    std::string extra;
+    if (!(words >> index >> phase >> vtp >> vtn) || (words >> extra) || !std::isfinite(vtp) || !std::isfinite(vtn))
+      throw girmodel::NoiseError(path + ": garbled line '" + line + "'");
+    if (index != static_cast<int>(differential.size()) || std::fabs(phase - 2 * M_PI * index / expected) > 1e-6)
+      throw girmodel::NoiseError(path + ": points out of order");
+    differential.push_back(vtp - vtn);
+    common += (vtp + vtn) / 2;
+  }
+  const std::size_t count = differential.size();
+  if (count != static_cast<std::size_t>(expected))
+    throw girmodel::NoiseError(path + ": " + std::to_string(count) + " points, not " + std::to_string(expected));
+
+  // central difference across phase 0, from the last point to the second
+  const double slope = (differential[1] - differential[count - 1]) / (2 / (count * carrier_hz));
+  std::printf("tank_cm_v = %.6f\ntank_slope_v_per_s = %.6e\n", common / count, slope);
   return {};
 }
 
@@ -352,7 +391,7 @@ int main(int argc, char** argv) {
   try {
     Arguments args(argc, argv);
     const std::map<std::string, Figures (*)(Arguments&)> commands{
-        {"points", points}, {"isf", isf}, {"vco", vco}, {"spectrum", spectrum}, {"timing", timing}, {"jitter", jitter}};
+        {"points", points}, {"tank", tank}, {"isf", isf}, {"vco", vco}, {"spectrum", spectrum}, {"timing", timing}, {"jitter", jitter}};
     const auto command = commands.find(args.command);
     if (command == commands.end()) throw Usage("unknown command '" + args.command + "'");
     const Figures figures = command->second(args);
