@@ -4,6 +4,8 @@ The rms jitter of the outputs from 10 kHz to 40 MHz is an estimate from simulate
 
 `benches/noise.sh` measures the sources at tt and writes `noise.txt`. The model bench runs it beside the other block benches and passes it to the model, which calls `estimate_jitter()` in `model/noise.cpp` with the loop quantities of the same run. `girnoise jitter --params params.txt --noise noise.txt --table table.csv` does the same on its own and prints `jitter_ps` with one `jitter_SOURCE_ps` line for each source.
 
+The bench's simulations are five plain decks: `benches/noise_isf.sp` (lock point, pushing and the kicked run), `noise_vco.sp` (bias points), `noise_loop.sp` (pumps, filter and bias), `noise_limiter.sp` and `noise_refbuf.sp` (edges). The script writes `noise_param.sp` into the run folder and rewrites it as it learns the band, the lock point and the tank's common mode, and every deck includes it. The bias points and the carrier go to `noise_vco.sp` in a second include (`noise_points.sp`) as control-language strings, because a vector that ngspice substitutes into a command keeps only six digits. Two small steps are still worked out in the script: the pushing gain and the tail gate's transresistance from the two pushed runs, and the mean of each port's varactor-gate spectra.
+
 ## VCO
 
 The VCO's own phase noise comes from its impulse sensitivity function (ISF). One transient at the lock point kicks the tank 24 times with 50 fC, 3 ns apart, each kick a little later in the cycle than the one before. Straight lines through the zero crossings before each kick and after it has settled give the phase shift it caused. The band and vint are found first in the same run, from the top bit down with the slower neighbour kept when it lands nearer, as the start-up sequence does. The ISF peaks at the zero crossings.
