@@ -98,6 +98,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The bias block's flicker noise read through the impulse sensitivity's average set a flicker corner near 1.9 MHz. That noise reaches the tank as tail current, which steers between the two sides with the sign of the swing, so the constant-sign reading overstated it. The tail's reference is now taken through the VCO's frequency pushing (a step of 5 uA into ib_vco inside one transient) and its own noise at ib_vco, and the bias devices and the tail's input diode are left out of the sensitivity sum.
 - The tail's reference was unfiltered, so the bias block's noise at ib_vco (about 0.3 nA/rtHz at 10 kHz and 50 pA/rtHz at 1 MHz, mostly the beta multiplier's X1 to X4, mirrored 45 times) moves the VCO by pushing (about -9e11 Hz per A into ib_vco, -20 MHz/mA of tail). It is 2.79 ps of the model bench's 2.82 ps at tt (commit 852822e), against the specification's 1.5 ps. On a scratch copy of that commit, a 200 kOhm res_high_po and an 8 pF MIM between the tail's diode and its gate brought the estimate from 2.65 to 0.66 ps (girnoise on the run's params.txt), so the fix is a filter of that kind in vco_core. It is now in place ahead of a second mirror (see VCO tail noise).
 - When the noise bench's decks became plain files, the first bias-point deck set the band and the lock point from `.param` values in place of `alter`. Every figure and `noise.txt` came out the same, but 16 of the 48 raw files differed: device terms of the integral varactors, whose channels carry almost no current, moved by up to 5%. Each of them is below 1e-8 of its point's total noise power, and the totals did not change. The value that numparam passes on can differ from the parsed text in the last bit, and the operating point of those idle devices followed it. The deck now alters the sources with the text that the kicked run printed, as the generated deck did, and all 48 raw files match the generated decks' bit for bit (noise bench alone at tt on the model bench's netlist, schematic).
+- Not fixed: the noise bench measures at another lock point than the loop model uses. In one model bench at tt (schematic) the noise bench's own search chose band 6 with vint at 0.846 V, while the VCO bench chose band 7 with vint at 0.960 V. The noise bench reads 10 cycles from 8 ns of a run started from the operating point, and the VCO bench chooses from settled varactor gates, but the cause of the different choice was not traced. `NOISE_BAND` and `NOISE_VINT` can hold the noise bench on the VCO bench's choice, and the model bench would then have to run the noise bench after the VCO bench.
 
 ## Loop model
 - The model's first pump delivered each cycle's tabled charge only once both PFD edges had arrived. With the reference dropped, dn stays high and no cycle completes, so the VCO never moved and a dropout looked harmless. A PFD output that is high alone now runs its pumps at their own current, and the table's charge, less what has flowed, follows when the cycle completes.
