@@ -5,7 +5,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 export GIRQUAD_BIN := $(CURDIR)/$(BUILD)/bin
 
-.PHONY: all tools test signoff lock-tt vco vco_lock quadrature pump divider pfd model loop gmid monitor logic \
+.PHONY: all tools test signoff lock-tt lock-lag vco vco_lock quadrature pump divider pfd model loop gmid monitor logic \
         crossings behavioural plots pending clean layout extracted
 
 all: tools
@@ -33,6 +33,18 @@ lock-tt: tools extracted
 	signoff sim $(CONFIG) loop --corner tt
 	@echo "lock-tt judged the loop bench's rows at tt only (lock_tt, lock, lock_step, model_agreement, power)."
 	@echo "Other corners, the block benches, the model bench and the logic are judged by make signoff."
+
+# the transistor loop at tt with the reference lagging by 250 ps, outside CI
+# Its rows are judged as for the leading step, and the log keeps step_mismatch_pct for the record.
+LAG := $(BUILD)/signoff/lock_lag
+lock-lag: tools extracted
+	mkdir -p $(BUILD)/signoff
+	signoff sim $(CONFIG) loop --corner tt --at step_ps=-250 -j 1 --out $(LAG) > $(LAG).log 2>&1; status=$$?; \
+	  cat $(LAG).log; \
+	  find $(LAG) -name command.log -path "*loop*" -exec grep -h "^\(step_ps\|step_mismatch_pct\|compared_cycles\|hold_pp_ps\) = " {} + \
+	    > $(LAG).txt; \
+	  grep -q "^step_mismatch_pct = " $(LAG).txt || { echo "lock-lag: no step_mismatch_pct in $(LAG)"; exit 1; }; \
+	  cat $(LAG).txt; exit $$status
 
 # one bench at one corner, e.g. make vco CORNER=ss
 vco vco_lock quadrature pump divider pfd model loop gmid monitor: tools extracted

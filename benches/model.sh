@@ -5,7 +5,6 @@ set -euo pipefail
 vdd=${SIGNOFF_VDD:?}
 corner=${SIGNOFF_CORNER:-unknown}
 mode=${1:-model}
-step_ps=250
 fref=156.25e6
 divide=16
 
@@ -13,6 +12,12 @@ bench="model.sh $mode"
 [ "$mode" != loop ] || export loop_priority=1
 source "$(dirname "$0")/lib/common.sh"
 source "$root/benches/lib/blocks.sh"
+
+# The reference leads the divided clock by the step, and lags it when step_ps is negative
+# (signoff sim ... --at step_ps=-250).
+step_ps=${SIGNOFF_STEP_PS:-250}
+[[ $step_ps =~ ^-?[0-9]+(\.[0-9]+)?$ ]] && awk -v s="$step_ps" 'BEGIN { exit !(s != 0 && s * s <= 1000 * 1000) }' ||
+  fail "step_ps must be a non-zero number of picoseconds within 1000 either way, not $step_ps"
 
 case "$mode" in
   model) tools=(girmodel) ;;
@@ -213,8 +218,9 @@ echo "cpu_model_s = $(cat "$dir/model.cpu")"
 [ "$mode" = loop ] || exit 0
 
 # Step timing: the reference edge that reaches the PFD step_ps ahead of the first divided edge
-# 3.5 ns after the settling time, with the pumps enabled half a cycle ahead of it, so the
-# pumps-off window before the settling time is clean in the lock run too.
+# 3.5 ns after the settling time (behind it when step_ps is negative), with the pumps enabled
+# half a cycle ahead of the reference edge, so the pumps-off window before the settling time is
+# clean in the lock run too.
 step_timing() {
   awk -v d="$div_next" -v r="$refp_first" -v s="$step_ps" -v f="$fref" 'BEGIN {
     period = 1 / f

@@ -17,7 +17,7 @@ namespace {
 
 const char* usage =
     "usage: girmodel --params FILE --bands FILE --charge FILE [options]\n"
-    "  --step-ps PS        phase step at the reference (default 250)\n"
+    "  --step-ps PS        phase step at the reference, negative when the reference lags (default 250)\n"
     "  --step-us US        length of the step run (default 10)\n"
     "  --step-csv FILE     write the step response, time_s,phase_error_ps per reference cycle\n"
     "  --start-ppm PPM     VCO frequency error at the step, as in the transistor run's preset (default 0)\n"
@@ -78,7 +78,7 @@ int run(int argc, char** argv) {
   const double seeds = option("seeds", 8);
   const double start_ppm = option("start-ppm", 0);
   if (std::fabs(start_ppm) > 1e4) throw Usage("--start-ppm must lie within 1%");
-  if (!(step_s > 0)) throw Usage("--step-ps must be positive");
+  if (!(step_s != 0)) throw Usage("--step-ps must not be zero");
   if (!(step_run_s >= 2e-6)) throw Usage("--step-us must be at least 2");
   if (seeds < 1 || seeds != std::floor(seeds)) throw Usage("--seeds must be a whole number of at least 1");
   const bool cold = !flags["no-cold-start"];
@@ -149,16 +149,18 @@ int run(int argc, char** argv) {
   figures.add("settle_us", step.settle_s * 1e6);
   figures.add("settle_band_ps", step.band_s * 1e12);
   figures.add("step_final_ps", step.final_s * 1e12);
-  double lowest = 0;
-  for (const auto& sample : step.samples) lowest = std::min(lowest, sample.error);
-  figures.add("step_undershoot_ps", -lowest * 1e12);
+  // past zero, on the side away from the step
+  const double sign = step_s > 0 ? 1 : -1;
+  double beyond = 0;
+  for (const auto& sample : step.samples) beyond = std::max(beyond, -sign * sample.error);
+  figures.add("step_undershoot_ps", beyond * 1e12);
   figures.add("model_step_cpu_s", step.cpu_s);
   if (values.count("step-csv")) girmodel::write_response_csv(values["step-csv"], step.samples);
   if (values.count("compare")) {
     const auto other = girmodel::read_response_csv(values["compare"]);
     std::vector<double> model_ps;
     for (const auto& sample : step.samples) model_ps.push_back(sample.error * 1e12);
-    figures.add("step_mismatch_pct", girmodel::largest_difference(model_ps, other) / (step_s * 1e12) * 100);
+    figures.add("step_mismatch_pct", girmodel::largest_difference(model_ps, other) / std::fabs(step_s * 1e12) * 100);
     figures.add("compared_cycles", static_cast<double>(std::min(model_ps.size(), other.size())));
   }
 

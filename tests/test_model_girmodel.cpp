@@ -91,6 +91,48 @@ void planned() {
     std::remove(name);
 }
 
+// A linear charge table and a lock band straight at the lock point make the loop linear, so a
+// lagging reference gives the leading step's response with its sign turned round.
+void lagging() {
+  const std::string quick = " --no-cold-start --no-transfer";
+  const Run lead = girmodel(inputs() + quick + " --step-ps 250 --step-csv girmodel_lead.csv");
+  const Run lag = girmodel(inputs() + quick + " --step-ps -250 --step-csv girmodel_lag.csv");
+  report(lag.status == 0, "a lagging reference runs", lag.errors);
+  near("final error, lead against lag (ps)", figure(lag, "step_final_ps"), -figure(lead, "step_final_ps"), 0.05);
+  near("settling time, lead against lag (us)", figure(lag, "settle_us"), figure(lead, "settle_us"), 0.05);
+  near("undershoot, lead against lag (ps)", figure(lag, "step_undershoot_ps"), figure(lead, "step_undershoot_ps"), 0.25);
+  report(figure(lag, "step_undershoot_ps") < 0.5 * 250, "undershoot counted away from the lagging step",
+         std::to_string(figure(lag, "step_undershoot_ps")));
+
+  // every cycle, and the first one at -250 ps
+  std::ifstream lead_file("girmodel_lead.csv"), lag_file("girmodel_lag.csv");
+  std::string lead_line, lag_line;
+  std::getline(lead_file, lead_line);
+  std::getline(lag_file, lag_line);
+  double worst = 0, first = NAN;
+  int cycles = 0;
+  while (std::getline(lead_file, lead_line) && std::getline(lag_file, lag_line)) {
+    const double leading = std::stod(lead_line.substr(lead_line.find(',') + 1));
+    const double lagging = std::stod(lag_line.substr(lag_line.find(',') + 1));
+    if (cycles == 0) first = lagging;
+    worst = std::max(worst, std::fabs(leading + lagging));
+    ++cycles;
+  }
+  report(cycles > 256, "both step responses written", std::to_string(cycles) + " cycles");
+  near("first cycle of the lagging step (ps)", first, -250, 1);
+  report(worst < 2.5, "lagging response mirrors the leading one within 1% of the step", std::to_string(worst) + " ps");
+
+  // the comparison judges against the step's size, whatever its sign
+  const Run same = girmodel(inputs() + quick + " --step-ps -250 --compare girmodel_lag.csv");
+  near("lagging step against itself (%)", figure(same, "step_mismatch_pct"), 0, 1e-3);
+  const Run swapped = girmodel(inputs() + quick + " --step-ps -250 --compare girmodel_lead.csv");
+  near("lagging step against the leading one (%)", figure(swapped, "step_mismatch_pct"), 200, 2);
+
+  const Run zero = girmodel(inputs() + quick + " --step-ps 0");
+  report(zero.status != 0 && zero.figures.empty(), "refuses a zero step", zero.errors);
+  for (const char* name : {"girmodel_lead.csv", "girmodel_lag.csv"}) std::remove(name);
+}
+
 void refusals() {
   const std::string quick = " --no-cold-start --no-transfer";
   for (const char* params : {"model_params_missing.txt", "model_params_garbled.txt", "model_params_truncated.txt"}) {
@@ -115,6 +157,7 @@ void refusals() {
 
 int main() {
   planned();
+  lagging();
   refusals();
   return check::finish();
 }
