@@ -25,6 +25,8 @@ const char* usage =
     "  --compare FILE      transistor response (time,error_ps from girmeas phase): step_mismatch_pct\n"
     "  --noise FILE        noise figures from the noise bench: jitter_ps\n"
     "  --seeds N           cold starts, each with its own start phase and jitter seed (default 8)\n"
+    "  --startup FILE      startup bench figures: the cold start begins at en (cold_start_from_en = 1)\n"
+    "  --startup-tail FILE the startup bench's startup_tail.csv, with --startup\n"
     "  --verilated         require the Verilated ctrl (the cold start always uses it)\n"
     "  --no-cold-start     leave out lock_time_us\n"
     "  --no-transfer       leave out bandwidth_mhz and peaking_db\n";
@@ -55,7 +57,7 @@ int run(int argc, char** argv) {
   std::map<std::string, std::string> values;
   std::map<std::string, bool> flags = {{"verilated", false}, {"no-cold-start", false}, {"no-transfer", false}};
   const std::vector<std::string> valued = {"params", "bands", "charge", "step-ps", "step-us", "step-csv", "compare", "noise", "seeds",
-                                         "start-ppm", "transfer-csv"};
+                                         "start-ppm", "transfer-csv", "startup", "startup-tail"};
   for (int k = 1; k < argc; ++k) {
     std::string option = argv[k];
     if (option.rfind("--", 0) != 0) throw Usage("unexpected argument " + option);
@@ -82,6 +84,9 @@ int run(int argc, char** argv) {
   if (!(step_run_s >= 2e-6)) throw Usage("--step-us must be at least 2");
   if (seeds < 1 || seeds != std::floor(seeds)) throw Usage("--seeds must be a whole number of at least 1");
   const bool cold = !flags["no-cold-start"];
+  const bool from_en = values.count("startup") > 0;
+  if (from_en != (values.count("startup-tail") > 0)) throw Usage("--startup and --startup-tail go together");
+  if (from_en && !cold) throw Usage("--startup is for the cold start, which --no-cold-start leaves out");
   if ((cold || flags["verilated"]) && !girmodel::Loop::rtl_available())
     throw girmodel::Error("this girmodel was built without the Verilated ctrl, so the cold start cannot run");
 
@@ -164,13 +169,29 @@ int run(int argc, char** argv) {
     figures.add("compared_cycles", static_cast<double>(std::min(model_ps.size(), other.size())));
   }
 
-  // cold start through ctrl, worst of the seeds
+  // cold start through ctrl, worst of the seeds, from en with the startup bench's times
   if (cold) {
     const double horizon = 60e-6;
     double worst = 0, sum = 0;
     int failed = 0;
+    girmodel::Startup startup;
+    double earliest_pump = INFINITY;
+    if (from_en) {
+      startup = girmodel::read_startup(values["startup"], values["startup-tail"]);
+      const double rtl_wait = girmodel::rtl_bias_cycles(inputs) * 2 / p.fref_hz;
+      if (std::fabs(rtl_wait - startup.bias_wait_s) > 1e-9)
+        throw girmodel::Error("the startup run's bias wait (" + std::to_string(startup.bias_wait_s * 1e6) +
+                              " us) is not the RTL's (" + std::to_string(rtl_wait * 1e6) + " us)");
+    }
     for (int seed = 1; seed <= static_cast<int>(seeds); ++seed) {
-      const double time = girmodel::cold_start(inputs, static_cast<std::uint32_t>(seed), horizon);
+      double time;
+      if (from_en) {
+        const auto start = girmodel::cold_start_from_en(inputs, startup, static_cast<std::uint32_t>(seed), horizon);
+        time = start.lock_s;
+        if (start.pump_on_s >= 0) earliest_pump = std::min(earliest_pump, start.pump_on_s);
+      } else {
+        time = girmodel::cold_start(inputs, static_cast<std::uint32_t>(seed), horizon);
+      }
       if (time < 0) {
         ++failed;
         worst = horizon;
@@ -182,6 +203,17 @@ int run(int argc, char** argv) {
     figures.add("lock_time_us", worst * 1e6);
     if (failed < seeds) figures.add("lock_time_mean_us", sum / (seeds - failed) * 1e6);
     figures.add("cold_start_unlocked", failed);
+    figures.add("cold_start_from_en", from_en ? 1 : 0);
+    if (from_en) {
+      figures.add("startup_clock_run_us", startup.clock_run_s * 1e6);
+      figures.add("startup_tail_settle_us", startup.tail_settle_s * 1e6);
+      figures.add("startup_bias_wait_us", startup.bias_wait_s * 1e6);
+      figures.add("startup_pushing_ppm_per_pct", startup.pushing_ppm_per_pct);
+      // negative when ctrl starts the pumps before their replica amplifiers settle
+      if (std::isfinite(earliest_pump)) figures.add("replica_margin_us", (earliest_pump - startup.replica_settle_s) * 1e6);
+    } else {
+      std::fprintf(stderr, "girmodel: lock_time_us counts from reset release with a settled VCO, not from en\n");
+    }
   }
 
   // Jitter: each noise source through its own transfer, with the loop as the

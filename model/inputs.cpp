@@ -350,4 +350,98 @@ ChargeTable parse_charge(const std::string& text, const std::string& origin) {
 
 ChargeTable read_charge(const std::string& path) { return parse_charge(slurp(path, "charge file"), path); }
 
+// start-up from en
+
+double Startup::tail_error(double time) const {
+  if (tail.empty() || time >= tail_settle_s) return 0;
+  if (time <= tail.front().first) return tail.front().second;
+  const auto above = std::upper_bound(tail.begin(), tail.end(), time,
+                                      [](double value, const std::pair<double, double>& row) { return value < row.first; });
+  if (above == tail.end()) return tail.back().second;
+  const auto& [t1, e1] = *above;
+  const auto& [t0, e0] = *(above - 1);
+  return e0 + (e1 - e0) * (time - t0) / (t1 - t0);
+}
+
+Startup parse_startup(const std::string& figures, const std::string& figures_origin, const std::string& tail,
+                      const std::string& tail_origin) {
+  // figures
+  std::map<std::string, double> values;
+  const auto all = lines(figures, figures_origin);
+  for (std::size_t index = 0; index < all.size(); ++index) {
+    std::string line = all[index];
+    const auto hash = line.find('#');
+    if (hash != std::string::npos) line.erase(hash);
+    line = trim(line);
+    if (line.empty()) continue;
+    const auto equals = line.find('=');
+    double value;
+    if (equals == std::string::npos) throw Error(where(figures_origin, index) + ": expected name = value: " + line);
+    const std::string name = trim(line.substr(0, equals));
+    if (name.empty() || name.find_first_of(" \t") != std::string::npos)
+      throw Error(where(figures_origin, index) + ": bad name: " + line);
+    if (!number(line.substr(equals + 1), value)) throw Error(where(figures_origin, index) + ": not a number: " + line);
+    if (!values.emplace(name, value).second) throw Error(where(figures_origin, index) + ": " + name + " given twice");
+  }
+  Startup startup;
+  std::string missing;
+  auto take = [&](const char* name, double scale, double& target) {
+    const auto found = values.find(name);
+    if (found == values.end())
+      missing += std::string(missing.empty() ? "" : ", ") + name;
+    else
+      target = found->second * scale;
+  };
+  take("tail_settle_us", 1e-6, startup.tail_settle_s);
+  take("clock_run_us", 1e-6, startup.clock_run_s);
+  take("replica_settle_us", 1e-6, startup.replica_settle_s);
+  take("bias_wait_us", 1e-6, startup.bias_wait_s);
+  take("tail_open_error_pct", 1, startup.tail_open_error_pct);
+  take("pushing_ppm_per_pct", 1, startup.pushing_ppm_per_pct);
+  if (!missing.empty()) throw Error(figures_origin + ": missing " + missing);
+  if (!(startup.tail_settle_s > 0) || !(startup.clock_run_s > 0) || !(startup.replica_settle_s > 0) ||
+      !(startup.bias_wait_s > 0))
+    throw Error(figures_origin + ": start-up times must be positive");
+  if (std::max({startup.tail_settle_s, startup.clock_run_s, startup.replica_settle_s, startup.bias_wait_s}) > 1e-3)
+    throw Error(figures_origin + ": a start-up time over 1000 us is not in microseconds");
+  if (std::fabs(startup.pushing_ppm_per_pct) > 1e4)
+    throw Error(figures_origin + ": pushing_ppm_per_pct over 1% per % is not in ppm");
+  if (std::fabs(startup.tail_open_error_pct) > 100) throw Error(figures_origin + ": tail_open_error_pct is not in percent");
+
+  // tail
+  const auto rows = lines(tail, tail_origin);
+  std::size_t index = 0;
+  while (index < rows.size() && trim(rows[index]).empty()) ++index;
+  if (index == rows.size()) throw Error(tail_origin + ": no header");
+  if (trim(rows[index]) != "time_s,tail_error") throw Error(where(tail_origin, index) + ": header must be time_s,tail_error");
+  for (++index; index < rows.size(); ++index) {
+    const std::string line = trim(rows[index]);
+    if (line.empty()) continue;
+    const auto parts = fields(line);
+    double time, error;
+    if (parts.size() != 2) throw Error(where(tail_origin, index) + ": expected 2 fields: " + line);
+    if (!number(parts[0], time)) throw Error(where(tail_origin, index) + ": not a number: " + parts[0]);
+    if (!number(parts[1], error)) throw Error(where(tail_origin, index) + ": not a number: " + parts[1]);
+    if (!startup.tail.empty() && !(time > startup.tail.back().first))
+      throw Error(where(tail_origin, index) + ": time does not increase");
+    if (error < -1.01 || error > 1) throw Error(where(tail_origin, index) + ": tail_error is not a fraction: " + parts[1]);
+    startup.tail.emplace_back(time, error);
+  }
+  if (startup.tail.size() < 16) throw Error(tail_origin + ": fewer than 16 rows");
+  if (startup.tail.front().first < 0 || startup.tail.front().first > 10e-9)
+    throw Error(tail_origin + ": the first row is not at en rising");
+
+  // The file must cover the tail's settling and 1 us after the bias wait, so a file cut
+  // at a row boundary is caught too.
+  const double needed = std::max(startup.tail_settle_s, startup.bias_wait_s + 1e-6);
+  if (startup.tail.back().first < needed * (1 - 1e-9))
+    throw Error(tail_origin + ": ends at " + std::to_string(startup.tail.back().first * 1e6) + " us, before " +
+                std::to_string(needed * 1e6) + " us (tail settled and 1 us after the bias wait)");
+  return startup;
+}
+
+Startup read_startup(const std::string& figures_path, const std::string& tail_path) {
+  return parse_startup(slurp(figures_path, "startup figures"), figures_path, slurp(tail_path, "startup tail"), tail_path);
+}
+
 }  // namespace girmodel

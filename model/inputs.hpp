@@ -108,4 +108,25 @@ class ChargeTable {
 ChargeTable read_charge(const std::string& path);
 ChargeTable parse_charge(const std::string& text, const std::string& origin);
 
+// The startup bench's figures (`name = value`, other names ignored) and its startup_tail.csv
+// (time_s,tail_error: seconds from en rising, (I - I_final) / I_final). Times in seconds here.
+struct Startup {
+  double tail_settle_s = 0;
+  double clock_run_s = 0;
+  double replica_settle_s = 0;
+  double bias_wait_s = 0;
+  double tail_open_error_pct = 0;
+  double pushing_ppm_per_pct = 0;
+  std::vector<std::pair<double, double>> tail;
+
+  // Linear between rows, zero from tail_settle_s on.
+  double tail_error(double time) const;
+  // The VCO's relative frequency error that the tail's deficit gives through the pushing.
+  double frequency_error(double time) const { return pushing_ppm_per_pct * 1e-4 * tail_error(time); }
+};
+
+Startup read_startup(const std::string& figures_path, const std::string& tail_path);
+Startup parse_startup(const std::string& figures, const std::string& figures_origin, const std::string& tail,
+                      const std::string& tail_origin);
+
 }  // namespace girmodel

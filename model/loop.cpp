@@ -404,6 +404,16 @@ void Loop::dynamics(Matrix& a) const {
     at(4, 0) += kvp_slow_;
     at(4, 5) -= kvp_slow_ * params_.vref_v;
   }
+
+  // start-up: stopped, then pushed by the tail's deficit
+  const double factor = vco_factor();
+  if (factor != 1)
+    for (int column = 0; column < size; ++column) at(4, column) *= factor;
+}
+
+double Loop::vco_factor() const {
+  if (time_ < vco_run_from_) return 0;
+  return frequency_error_ ? 1 + frequency_error_(time_) : 1;
 }
 
 // exp(a dt) applied to the state, by scaling and squaring of a Taylor series.
@@ -474,7 +484,7 @@ double Loop::frequency(const State& state) const {
     f += kvp_slow_ * (state[2] - params_.vref_v) + kvp_fast_ * (state[0] - state[2]);
   else
     f += kvp_slow_ * (state[0] - params_.vref_v);
-  return f;
+  return f * vco_factor();
 }
 
 double Loop::vco_freq() const { return frequency(state_); }
@@ -691,6 +701,7 @@ void Loop::run_until(double until) {
     double next = until;
     const double ref = reference_on_ ? next_ref_() : INFINITY;
     next = std::min(next, ref);
+    if (time_ < vco_run_from_) next = std::min(next, vco_run_from_);
     if (!queue_.empty()) next = std::min(next, queue_.front().time);
     next = std::min(next, next_pump_end());
     advance(next);

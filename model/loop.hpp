@@ -72,6 +72,13 @@ class Loop {
   // edges, a negative count inserts them at once.
   void slip(int cycles);
 
+  // Start-up from en: the VCO stands still until `run_from` (no divided edges),
+  // then runs at its frequency times 1 + error(t), with the error taken at the
+  // start of each interval. align_divider() goes first, since it places the
+  // edge with the VCO running.
+  void hold_vco(double run_from) { vco_run_from_ = run_from; }
+  void set_frequency_error(std::function<double(double)> error) { frequency_error_ = std::move(error); }
+
   // Synchroniser jitter: every clk_div edge that ctrl sees is moved by a random
   // amount uniform in +-window (fixed seed), so that an edge next to a clk_ref
   // edge lands on either side of it. The PFD keeps the true edge. 0 turns it off.
@@ -186,6 +193,11 @@ class Loop {
 
   bool record_ = false;
   std::vector<double> ref_edges_, div_edges_;
+
+  // start-up
+  double vco_run_from_ = 0;
+  std::function<double(double)> frequency_error_;
+  double vco_factor() const;
 
   // dynamics
   void dynamics(Matrix& a) const;

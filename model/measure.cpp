@@ -273,6 +273,52 @@ double cold_start(const Inputs& inputs, std::uint32_t seed, double horizon_s, do
   return -1;
 }
 
+ColdStart cold_start_from_en(const Inputs& inputs, const Startup& startup, std::uint32_t seed, double horizon_s,
+                             double jitter_s) {
+  const Params& p = inputs.params;
+  const double period = 1 / p.fref_hz;
+  std::mt19937 random(seed);
+  std::uniform_real_distribution<double> phase(0, period);
+
+  // en and rst_n together at time zero, the divider at a random state
+  Loop loop(p, inputs.bands, inputs.charge);
+  loop.use_rtl(true);
+  loop.set_sync_jitter(jitter_s, seed);
+  loop.preset_nodes(p.vref_v, p.vmid_v);
+  loop.start_reference(5e-9 + phase(random));
+  loop.align_divider(p.div_delay_s + phase(random));
+  loop.hold_vco(startup.clock_run_s);
+  loop.set_frequency_error([&startup](double time) { return startup.frequency_error(time); });
+  loop.release_reset();
+
+  ColdStart result;
+  std::size_t seen = 0;
+  while (loop.time() < horizon_s) {
+    loop.run_for(0.1e-6);
+    const auto& history = loop.history();
+    for (; seen < history.size(); ++seen) {
+      const auto& [time, controls] = history[seen];
+      if (controls.pump_en && result.pump_on_s < 0) result.pump_on_s = time;
+      if (controls.locked) {
+        result.lock_s = time;
+        return result;
+      }
+    }
+  }
+  return result;
+}
+
+int rtl_bias_cycles(const Inputs& inputs) {
+  const Params& p = inputs.params;
+  Loop loop(p, inputs.bands, inputs.charge);
+  loop.use_rtl(true);
+  loop.start_reference(5e-9);
+  loop.release_reset();
+  loop.run_for(8 / p.fref_hz);
+  constexpr int address_sequence = 1;
+  return loop.read_register(address_sequence) & 0xff;
+}
+
 // comparison with another response
 
 double largest_difference(const std::vector<double>& model_ps, const std::vector<double>& other_ps) {

@@ -57,8 +57,21 @@ StepResponse step_response(const Inputs& inputs, double step_s, double duration_
 
 // Cold start through ctrl: reset, band search, acquisition, until locked, with
 // synchroniser jitter. Returns the time from reset release, or a negative value
-// when the loop has not locked by the horizon.
+// when the loop has not locked by the horizon. This start begins from a settled VCO.
 double cold_start(const Inputs& inputs, std::uint32_t seed, double horizon_s, double jitter_s = 100e-12);
+
+// Cold start from en, with rst_n released at en: the VCO stands still until the
+// startup bench's clock_run_s and is then pushed by the tail's deficit until the
+// tail settles. Times from en, lock negative when not locked by the horizon.
+struct ColdStart {
+  double lock_s = -1;
+  double pump_on_s = -1;  // first pump_en from ctrl
+};
+ColdStart cold_start_from_en(const Inputs& inputs, const Startup& startup, std::uint32_t seed, double horizon_s,
+                             double jitter_s = 100e-12);
+
+// The reset value of ctrl's bias_cycles register, read through the Verilated RTL.
+int rtl_bias_cycles(const Inputs& inputs);
 
 // Largest difference of two per-cycle responses, paired cycle by cycle from the first.
 double largest_difference(const std::vector<double>& model_ps, const std::vector<double>& other_ps);

@@ -133,6 +133,31 @@ void lagging() {
   for (const char* name : {"girmodel_lead.csv", "girmodel_lag.csv"}) std::remove(name);
 }
 
+// The start that the cold start used is a figure of its own.
+void starts() {
+  const std::string quick = " --no-transfer --seeds 2";
+  const std::string startup = " --startup " + cases + "/startup_figures.txt --startup-tail " + cases + "/startup_tail.csv";
+  const Run settled = girmodel(inputs() + quick);
+  near("settled start flagged", figure(settled, "cold_start_from_en"), 0, 0);
+  const Run from_en = girmodel(inputs() + quick + startup);
+  report(from_en.status == 0, "cold start from en runs", from_en.errors);
+  near("start from en flagged", figure(from_en, "cold_start_from_en"), 1, 0);
+  near("clock_run passed through (us)", figure(from_en, "startup_clock_run_us"), 0.4, 1e-9);
+  report(figure(from_en, "lock_time_us") > figure(settled, "lock_time_us") - 1 && figure(from_en, "lock_time_us") < 60,
+         "lock time from en", std::to_string(figure(from_en, "lock_time_us")) + " us against " +
+                                  std::to_string(figure(settled, "lock_time_us")) + " us settled");
+  report(from_en.figures.count("replica_margin_us") == 1, "replica margin printed");
+
+  const Run wait = girmodel(inputs() + quick + " --startup " + cases + "/startup_figures_wait.txt --startup-tail " + cases +
+                            "/startup_tail.csv");
+  report(wait.status != 0 && wait.figures.empty(), "refuses a bias wait that is not the RTL's", wait.errors);
+  const Run alone = girmodel(inputs() + quick + " --startup " + cases + "/startup_figures.txt");
+  report(alone.status != 0 && alone.figures.empty(), "refuses --startup without its tail", alone.errors);
+  const Run garbled = girmodel(inputs() + quick + " --startup " + cases + "/startup_figures.txt --startup-tail " + cases +
+                               "/startup_tail_garbled.csv");
+  report(garbled.status != 0 && garbled.figures.empty(), "refuses a garbled tail", garbled.errors);
+}
+
 void refusals() {
   const std::string quick = " --no-cold-start --no-transfer";
   for (const char* params : {"model_params_missing.txt", "model_params_garbled.txt", "model_params_truncated.txt"}) {
@@ -158,6 +183,7 @@ void refusals() {
 int main() {
   planned();
   lagging();
+  starts();
   refusals();
   return check::finish();
 }
