@@ -31,7 +31,8 @@ done
 # Block benches in lanes, the VCO in one and the rest in another, each measuring only what the
 # model takes. The cold start needs every band, the loop's step the searched band alone. The
 # loop's settling runs follow the VCO in its lane, since they need only its band and vint. The lock
-# needs no noise figures, so the noise bench runs for the model alone, in a third lane.
+# needs no noise figures, so the noise bench runs for the model alone, in a third lane. The cold
+# start begins at en with the startup bench's times, in a lane of its own.
 lane=(pump pfd divider)
 declare -A scope=([pump]=charge [pfd]=reset [divider]=delay [noise]="")
 if [ "$mode" = model ]; then vco_scope=full; else vco_scope=lock; fi
@@ -45,7 +46,14 @@ if [ "$corner" = tt ] && [ "$mode" = model ]; then
   noise_job=$!
   lane+=(noise)
 fi
-trap 'kill_tree $vco_job; kill_tree $lane_job; [ -z "$noise_job" ] || kill_tree $noise_job; record_cpu' EXIT
+startup_job=""
+if [ "$mode" = model ]; then
+  block_run startup &
+  startup_job=$!
+  lane+=(startup)
+fi
+trap 'kill_tree $vco_job; kill_tree $lane_job; [ -z "$noise_job" ] || kill_tree $noise_job
+  [ -z "$startup_job" ] || kill_tree $startup_job; record_cpu' EXIT
 wait "$vco_job"
 block_check vco
 
@@ -146,6 +154,7 @@ fi
 
 wait "$lane_job"
 [ -z "$noise_job" ] || wait "$noise_job"
+[ -z "$startup_job" ] || wait "$startup_job"
 block_check "${lane[@]}"
 trap record_cpu EXIT
 
@@ -183,13 +192,19 @@ model_figures=(bandwidth_mhz peaking_db lock_time_us settle_us)
 if [ "$mode" = loop ]; then
   model_options+=(--no-cold-start)
   model_figures=(bandwidth_mhz peaking_db settle_us)
-elif [ "$corner" = tt ]; then
+else
+  [ -s "$dir/startup/startup_tail.csv" ] || fail "the startup bench wrote no startup_tail.csv"
+  model_options+=(--startup "$dir/startup/figures.txt" --startup-tail "$dir/startup/startup_tail.csv")
+  model_figures+=(cold_start_from_en cold_start_unlocked)
+fi
+if [ "$corner" = tt ] && [ "$mode" = model ]; then
   [ -s "$dir/noise/noise.txt" ] || fail "the noise bench wrote no noise.txt"
   model_options+=(--noise "$dir/noise/noise.txt")
 fi
 timed "$dir/model.cpu" "$bin/girmodel" "${model_inputs[@]}" "${model_options[@]}" > "$dir/model.txt" 2> "$dir/model.err" ||
   fail "girmodel failed: $(tail -n 3 "$dir/model.err" | tr '\n' ' ')"
 model=$(cat "$dir/model.txt")
+[ "$mode" = loop ] || [ "$(figure cold_start_from_en "$model")" = 1 ] || fail "girmodel's cold start did not begin at en"
 for name in "${model_figures[@]}"; do
   echo "$name = $(figure "$name" "$model")"
 done
@@ -211,6 +226,13 @@ echo "prop_settle_ns = $prop_settle"
 echo "int_settle_ns = $int_settle"
 echo "pfd_reset_ps = $reset"
 echo "div_delay_ps = $div_delay"
+if [ "$mode" = model ]; then
+  for name in clock_run_us tail_settle_us bias_wait_us pushing_ppm_per_pct; do
+    echo "startup_$name = $(block_figure startup "$name")"
+  done
+  # only when some cold start reached pump_en
+  ! grep -q "^replica_margin_us = " "$dir/model.txt" || echo "replica_margin_us = $(figure replica_margin_us "$model")"
+fi
 for name in vco "${lane[@]}"; do
   echo "cpu_${name}_s = $(block_cpu "$name")"
 done
