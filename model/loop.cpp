@@ -413,7 +413,7 @@ void Loop::dynamics(Matrix& a) const {
 
 double Loop::vco_factor() const {
   if (time_ < vco_run_from_) return 0;
-  return frequency_error_ ? 1 + frequency_error_(time_) : 1;
+  return frequency_error_ ? std::max(0.0, 1 + frequency_error_(time_)) : 1;
 }
 
 // exp(a dt) applied to the state, by scaling and squaring of a Taylor series.
