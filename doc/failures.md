@@ -105,7 +105,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The logic bench's 0.3% shortfall case locked at a steady 5.1 ns phase error and never slipped (see the shortfall entry under Control logic). The model stopped a pump at its compliance limit only at the start of an interval, so within a long up pulse vprop ran past the limit and the VCO gained phase that the circuit cannot have. The model now finds the time at which vprop or vint reaches a limit from the node's closed form and ends a sub-interval there. The node then stays on the limit for as long as its pump still pushes outward, because the pump leaves saturation and delivers only what holds the node there, and the VCO runs on the limited voltage. The case now slips 19 times after lock, and `lol` rises at 11.75 µs, before the second slip at 13.41 µs. A loop held on the limit 0.3% short of target slips every 2.13 µs, as the shortfall sets. The planned loop's bandwidth, peaking, step response and worst cold start are unchanged.
 - With three points a band, the model took its integral gain from the table's slope at the lock point, which is a secant from vmid to a window end. On the ff inputs of the clean-clone run of 7100ea2 the lock point lies 0.1 mV below vmid, where the table turns from 177 to 195 MHz/V, while the VCO bench's 20 mV step gives 165 MHz/V. The model's ff peaking read 0.856 dB on the three-point table against 0.836 dB on the five-point one, and either table put a corner of the curve next to the lock point. The lock band now runs at the step's Kvi within 20 mV of its 2.5 GHz point and fades back to the table over the next 100 mV (see Loop model). Five and three points then give the same bandwidth and peaking at every corner (2.418 MHz and 0.648 dB at tt, 2.472 and 0.534 at ss, 2.393 and 0.759 at ff), and the ff loop run's step agrees with the model within 2.38% of the step, where it was 3.28% on five points and 3.46% on three. A `signoff sim` run of the model bench at ff on commit 947cc25 (schematic, three points from the VCO bench itself, lock point 1.1 mV above vmid, table slope 195 MHz/V there, step 165 MHz/V) gave 2.393 MHz and 0.759 dB, where the former model gives 2.446 MHz and 0.882 dB on the same inputs.
 - The cold start began from a settled VCO and counted from reset release, so `cold_start` read 10.1 µs whatever the bias did (design review, R23). From `en` the VCO tail needs several microseconds to conduct, and a stopped divided clock counts as zero in the band search. The cold start now begins at `en` with the startup bench's times from the same corner: the VCO stands still until `clock_run_us`, then runs pushed by the tail's measured deficit until the tail settles. girmodel prints `cold_start_from_en`, and the model bench fails unless it reads 1. On the committed start-up case a clock that first runs at 5 µs, after the first trials, has not locked by 60 µs, while one that runs before the first trial's window locks in 10.11 µs from `en`.
-- girmodel refused a negative phase step, so the transistor loop had only been compared with the reference leading, and a loop error that does not follow the step's sign could not be told apart from the loop's own response. Steps of either sign are now taken, and `make lock-lag` runs the loop bench at tt with the reference lagging by 250 ps. On commit 8a2daf1 (`signoff sim`, schematic blocks with the extracted quadgen) the lagging run held 15.85 ps peak to peak over its last 32 cycles, against 10 for the lock rows, with `step_mismatch_pct` 10.85 (build/signoff/lock_lag), where the leading run of the same commit held 5.89 ps with 12.13 (build/signoff/hC_loop_tt). Half the difference of the two transistor runs, the part that follows the step's sign, agrees with the model within 5.0 ps at every one of 73 cycles. Half their sum, the part that does not, rises steadily to 30.8 ps by 0.46 µs, and it alone makes both mismatch figures. It adds to the lagging step's overshoot and cancels the leading step's, so the lock rows see it only with the reference lagging. Its cause is not found. Both runs start from the same settling run, whose VCO was still drifting by 108 ppm between its two 10 ns windows (`settle_drift_ppm`), and the model starts settled.
+- girmodel refused a negative phase step, so the transistor loop had only been compared with the reference leading, and a loop error that does not follow the step's sign could not be told apart from the loop's own response. Steps of either sign are now taken, and `make lock-lag` runs the loop bench at tt with the reference lagging by 250 ps. In `signoff sim` runs at tt (schematic blocks with the extracted quadgen) the lagging run on commit eadfc81 held 15.85 ps peak to peak over its last 32 cycles, against 10 for the lock rows, with `step_mismatch_pct` 10.85 (build/signoff/lock_lag), where the leading run on commit 8a2daf1, whose loop mode and step path are the same, held 5.89 ps with 12.13 (build/signoff/hC_loop_tt). Half the difference of the two transistor runs, the part that follows the step's sign, agrees with the model within 5.0 ps at every one of 73 cycles. Half their sum, the part that does not, rises steadily to 30.8 ps by 0.46 µs, and it alone makes both mismatch figures. It adds to the lagging step's overshoot and cancels the leading step's, so the lock rows see it only with the reference lagging. Its cause is not found. Both runs start from the same settling run, whose VCO was still drifting by 108 ppm between its two 10 ns windows (`settle_drift_ppm`), and the model starts settled.
 
 ## Quadrature
 The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) was worked in three attempts on the single-stage RC-CR. Each was run with the `quadrature` bench at the lock point with the divider, its dummies, the lanes and the monitor's loads (schematic). The random skew was first estimated on a two-limiter test deck (equal inputs, mismatch on, six seeds at ss) before the 25-sample run.
