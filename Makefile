@@ -35,7 +35,8 @@ lock-tt: tools extracted
 	@echo "Other corners, the block benches, the model bench and the logic are judged by make signoff."
 
 # the transistor loop at tt with the reference lagging by 250 ps, outside CI
-# Its rows are judged as for the leading step, and the log keeps step_mismatch_pct for the record.
+# signoff sim judges the loop rows as for a leading step, so lock_step always misses here.
+# build/signoff/lock_lag.txt keeps step_mismatch_pct and the step for the record.
 LAG := $(BUILD)/signoff/lock_lag
 lock-lag: tools extracted
 	mkdir -p $(BUILD)/signoff
