@@ -91,6 +91,73 @@ void planned() {
     std::remove(name);
 }
 
+// A linear charge table and a lock band straight at the lock point make the loop linear, so a
+// lagging reference gives the leading step's response with its sign turned round.
+void lagging() {
+  const std::string quick = " --no-cold-start --no-transfer";
+  const Run lead = girmodel(inputs() + quick + " --step-ps 250 --step-csv girmodel_lead.csv");
+  const Run lag = girmodel(inputs() + quick + " --step-ps -250 --step-csv girmodel_lag.csv");
+  report(lag.status == 0, "a lagging reference runs", lag.errors);
+  near("final error, lead against lag (ps)", figure(lag, "step_final_ps"), -figure(lead, "step_final_ps"), 0.05);
+  near("settling time, lead against lag (us)", figure(lag, "settle_us"), figure(lead, "settle_us"), 0.05);
+  near("undershoot, lead against lag (ps)", figure(lag, "step_undershoot_ps"), figure(lead, "step_undershoot_ps"), 0.25);
+  report(figure(lag, "step_undershoot_ps") < 0.5 * 250, "undershoot counted away from the lagging step",
+         std::to_string(figure(lag, "step_undershoot_ps")));
+
+  // every cycle, and the first one at -250 ps
+  std::ifstream lead_file("girmodel_lead.csv"), lag_file("girmodel_lag.csv");
+  std::string lead_line, lag_line;
+  std::getline(lead_file, lead_line);
+  std::getline(lag_file, lag_line);
+  double worst = 0, first = NAN;
+  int cycles = 0;
+  while (std::getline(lead_file, lead_line) && std::getline(lag_file, lag_line)) {
+    const double leading = std::stod(lead_line.substr(lead_line.find(',') + 1));
+    const double lagging = std::stod(lag_line.substr(lag_line.find(',') + 1));
+    if (cycles == 0) first = lagging;
+    worst = std::max(worst, std::fabs(leading + lagging));
+    ++cycles;
+  }
+  report(cycles > 256, "both step responses written", std::to_string(cycles) + " cycles");
+  near("first cycle of the lagging step (ps)", first, -250, 1);
+  report(worst < 2.5, "lagging response mirrors the leading one within 1% of the step", std::to_string(worst) + " ps");
+
+  // the comparison judges against the step's size, whatever its sign
+  const Run same = girmodel(inputs() + quick + " --step-ps -250 --compare girmodel_lag.csv");
+  near("lagging step against itself (%)", figure(same, "step_mismatch_pct"), 0, 1e-3);
+  const Run swapped = girmodel(inputs() + quick + " --step-ps -250 --compare girmodel_lead.csv");
+  near("lagging step against the leading one (%)", figure(swapped, "step_mismatch_pct"), 200, 2);
+
+  const Run zero = girmodel(inputs() + quick + " --step-ps 0");
+  report(zero.status != 0 && zero.figures.empty(), "refuses a zero step", zero.errors);
+  for (const char* name : {"girmodel_lead.csv", "girmodel_lag.csv"}) std::remove(name);
+}
+
+// The start that the cold start used is a figure of its own.
+void starts() {
+  const std::string quick = " --no-transfer --seeds 2";
+  const std::string startup = " --startup " + cases + "/startup_figures.txt --startup-tail " + cases + "/startup_tail.csv";
+  const Run settled = girmodel(inputs() + quick);
+  near("settled start flagged", figure(settled, "cold_start_from_en"), 0, 0);
+  const Run from_en = girmodel(inputs() + quick + startup);
+  report(from_en.status == 0, "cold start from en runs", from_en.errors);
+  near("start from en flagged", figure(from_en, "cold_start_from_en"), 1, 0);
+  near("clock_run passed through (us)", figure(from_en, "startup_clock_run_us"), 0.4, 1e-9);
+  report(figure(from_en, "lock_time_us") > figure(settled, "lock_time_us") - 1 && figure(from_en, "lock_time_us") < 60,
+         "lock time from en", std::to_string(figure(from_en, "lock_time_us")) + " us against " +
+                                  std::to_string(figure(settled, "lock_time_us")) + " us settled");
+  report(from_en.figures.count("replica_margin_us") == 1, "replica margin printed");
+
+  const Run wait = girmodel(inputs() + quick + " --startup " + cases + "/startup_figures_wait.txt --startup-tail " + cases +
+                            "/startup_tail.csv");
+  report(wait.status != 0 && wait.figures.empty(), "refuses a bias wait that is not the RTL's", wait.errors);
+  const Run alone = girmodel(inputs() + quick + " --startup " + cases + "/startup_figures.txt");
+  report(alone.status != 0 && alone.figures.empty(), "refuses --startup without its tail", alone.errors);
+  const Run garbled = girmodel(inputs() + quick + " --startup " + cases + "/startup_figures.txt --startup-tail " + cases +
+                               "/startup_tail_garbled.csv");
+  report(garbled.status != 0 && garbled.figures.empty(), "refuses a garbled tail", garbled.errors);
+}
+
 void refusals() {
   const std::string quick = " --no-cold-start --no-transfer";
   for (const char* params : {"model_params_missing.txt", "model_params_garbled.txt", "model_params_truncated.txt"}) {
@@ -115,6 +182,8 @@ void refusals() {
 
 int main() {
   planned();
+  lagging();
+  starts();
   refusals();
   return check::finish();
 }
