@@ -1,5 +1,5 @@
 * Integral charge pump, 20 uA
-.subckt pump_int up upb dn dnb out ib_cp en vdd vss
+.subckt pump_int up upb dn dnb out ib_cp en fast_start vdd vss
 
 * enable
 Xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, static
@@ -58,6 +58,23 @@ Xl1 ad ad vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=
 Xl2 amp ad vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to Xl1
 Xat at ib_cp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail about 0.5 uA, low gm for a slow loop
 XCc amp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF dominant pole, loop crossover near 3 MHz
+
+* fast start: amp preset while fast_start is high
+* From en the amplifier slews amp down by about 0.6 V on its 0.5 uA tail, about 5 us into 5 pF, and a
+* larger tail rings the loop. We preset amp instead: a diode-connected copy of the replica stack gives
+* the vbp the loop settles to, and a copy of Xdx and Xgx at that vbp gives amp's own settled voltage.
+Xqps qs vq vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a quarter of Xrps, same density and Vsd
+Xqpc vq vcp qs vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a quarter of Xrpc; its drain is the diode, so Xqps sits where Xrps does
+Xqnc qe vcn qn vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a quarter of Xrnc
+Xqns qn ib_cp vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a quarter of Xrns
+Xqe vq fslow qe vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack off with fast_start low; on the cascode drain, so its drop moves no current
+Xfp pre vq vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 8 x Xdx
+Xfd pre pre vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8 $ 8 x Xgx in its own 2 um fingers, drain near vbp as Xgx's is; eight times the gm takes the amplifier's push
+Xfs amp fast_start pre vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset switch, its charge on 5 pF is under 0.2 mV
+* The stack fades over about 100 ns after Xfs has opened. Cut at once, the preset branch kicked ib_cp
+* through its Cgd and moved Ii by 12% for 10 ns.
+XRf fast_start fslow vss sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kOhm
+XCf fslow vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 100 ns with XRf
 
 * output stacks
 Xps pm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ pfet unit, Ii = 20 uA

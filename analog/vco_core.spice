@@ -1,5 +1,5 @@
 * vco_core: current-reuse cross-coupled pairs on one tail
-.subckt vco_core tp tn ib_vco vdd vss
+.subckt vco_core tp tn ib_vco fast_start vdd vss
 
 * cross-coupled pairs
 * Inversion coefficients are at the bias of 2.25 mA a side in oscillation, from the tt specific currents of
@@ -18,6 +18,18 @@ xmd ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as
 xrf ib_vco filt vss sky130_fd_pr__res_high_po w=0.35 l=196 $ 200 kOhm
 xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pF; with xrf a corner at 80 kHz, under the 250 kHz or so that the jitter budget allows
 xmi pgate filt vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matched to xmd
+
+* fast start across xrf
+* Two switches in series bypass the resistor while fast_start is high, about 2 kOhm against its 200 kOhm,
+* so the filter follows the bias in tens of ns. Once open, the middle node is tied to the diode side, so
+* the switch on filt holds zero volts and leaks nothing, and a half-width dummy on filt takes back the
+* channel charge that switch leaves there.
+xfsi fsb fast_start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter for the dummy and the tie
+xfsn fsb fast_start vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+xfa ib_vco fast_start fmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kOhm at the diode's 0.62 V
+xfb fmid fast_start filt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xfa; the only switch on filt
+xft fmid fsb ib_vco vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ties the middle node to the diode side while open
+xfd filt fsb filt vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, half of xfb, source and drain on filt
 
 * turn-around mirror, 100 uA
 xpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ Vsg near 1.2 V at 100 uA, so xmi's Vds matches xmd's and xpm's matches xpd's

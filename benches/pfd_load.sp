@@ -17,8 +17,8 @@ xdivbuf div_in div vdd 0 refbuf
 xpfd refp div up upb dn dnb vdd 0 pfd
 
 * both pumps enabled into the filter, hold low
-xpump_prop up upb dn dnb vprop ib_cpp vdd vdd 0 pump_prop
-xpump_int up upb dn dnb vint ib_cpi vdd vdd 0 pump_int
+xpump_prop up upb dn dnb vprop ib_cpp vdd 0 vdd 0 pump_prop
+xpump_int up upb dn dnb vint ib_cpi vdd 0 vdd 0 pump_int
 xfilter vprop vint vref vmid 0 vdd 0 loop_filter
 
 * wire, as in pll_core

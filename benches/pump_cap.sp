@@ -14,15 +14,15 @@ xload_quad_b quad_b quad_b 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16
 * a: pumps, filter and wire; b: the same with the VCO's varactors on a tank at its common mode
 vprop_a vprop_a 0 dc {vref_v} ac 1
 vint_a vint_a 0 dc {vmid_v} ac 1
-xpump_prop_a 0 vdd 0 vdd vprop_a cpp_a vdd vdd 0 pump_prop
-xpump_int_a 0 vdd 0 vdd vint_a cpi_a vdd vdd 0 pump_int
+xpump_prop_a 0 vdd 0 vdd vprop_a cpp_a vdd 0 vdd 0 pump_prop
+xpump_int_a 0 vdd 0 vdd vint_a cpi_a vdd 0 vdd 0 pump_int
 xfilter_a vprop_a vint_a vref_a vmid_a 0 vdd 0 loop_filter
 cw_vprop_a vprop_a 0 10f
 cw_vint_a vint_a 0 10f
 vprop_b vprop_b 0 dc {vref_v} ac 1
 vint_b vint_b 0 dc {vmid_v} ac 1
-xpump_prop_b 0 vdd 0 vdd vprop_b cpp_b vdd vdd 0 pump_prop
-xpump_int_b 0 vdd 0 vdd vint_b cpi_b vdd vdd 0 pump_int
+xpump_prop_b 0 vdd 0 vdd vprop_b cpp_b vdd 0 vdd 0 pump_prop
+xpump_int_b 0 vdd 0 vdd vint_b cpi_b vdd 0 vdd 0 pump_int
 xfilter_b vprop_b vint_b vref_b vmid_b 0 vdd 0 loop_filter
 cw_vprop_b vprop_b 0 10f
 cw_vint_b vint_b 0 10f

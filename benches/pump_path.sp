@@ -22,8 +22,8 @@ xpfd refp div up upb dn dnb vdd 0 pfd
 * hold ties vint to vmid for the operating point and lets go before the first edge
 vhold hold_source 0 pwl(0 {vdd} 0.3n {vdd} 0.5n 0)
 rhold hold_source hold 1k
-xpump_prop up upb dn dnb prop_pump ib_cpp en vdd 0 pump_prop
-xpump_int up upb dn dnb int_pump ib_cpi en vdd 0 pump_int
+xpump_prop up upb dn dnb prop_pump ib_cpp en 0 vdd 0 pump_prop
+xpump_int up upb dn dnb int_pump ib_cpi en 0 vdd 0 pump_int
 vsense_prop prop_pump vprop 0
 vsense_int int_pump vint 0
 xfilter vprop vint vref vmid hold vdd 0 loop_filter

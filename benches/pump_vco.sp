@@ -19,7 +19,7 @@ vint vint 0 {vint_v}
 vprop vprop 0 {vprop_v}
 
 * oscillator, buffer and polyphase filter
-xvco tp tn vint vprop band0 band1 band2 band3 ib_vco vdd 0 lcvco
+xvco tp tn vint vprop band0 band1 band2 band3 ib_vco 0 vdd 0 lcvco
 xbuf tp tn bufp bufn ib_buf vdda 0 vco_buffer
 xpoly bufp bufn fi fq fib fqb vdda 0 polyphase
 

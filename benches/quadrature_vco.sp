@@ -15,7 +15,7 @@ vband1 band1 0 {band1 * vdd}
 vband2 band2 0 {band2 * vdd}
 vband3 band3 0 {band3 * vdd}
 vint vint 0 {vint}
-xvco tp tn vint vref band0 band1 band2 band3 ib_vco vdd 0 lcvco
+xvco tp tn vint vref band0 band1 band2 band3 ib_vco 0 vdd 0 lcvco
 xbuf tp tn bufp bufn ib_buf vddq 0 vco_buffer
 
 * start-up kick

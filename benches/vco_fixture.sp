@@ -17,7 +17,7 @@ vband2 band2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vband3 band3 0 {vdd * floor(code / 8)}
 
 * oscillator, buffer and polyphase filter
-xvco tp tn vint vprop band0 band1 band2 band3 ib_vco vdd 0 lcvco
+xvco tp tn vint vprop band0 band1 band2 band3 ib_vco 0 vdd 0 lcvco
 xbuf tp tn bufp bufn ib_buf vdda 0 vco_buffer
 xpoly bufp bufn fi fq fib fqb vdda 0 polyphase
 

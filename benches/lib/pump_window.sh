@@ -35,8 +35,8 @@ vhigh high 0 $vdd
 * up held on a, dn held on b
 xbias_a vco_a buf_a quad_a cpp_a cpi_a vmid_a vref_a en vdd 0 bias
 xbias_b vco_b buf_b quad_b cpp_b cpi_b vmid_b vref_b en vdd 0 bias
-xpump_a high 0 0 high out_a ${ref/ib_/}_a en vdd 0 $block
-xpump_b 0 high high 0 out_b ${ref/ib_/}_b en vdd 0 $block
+xpump_a high 0 0 high out_a ${ref/ib_/}_a en 0 vdd 0 $block
+xpump_b 0 high high 0 out_b ${ref/ib_/}_b en 0 vdd 0 $block
 
 * the other references into diodes like their consumers
 EOT
