@@ -4,9 +4,11 @@
 #include "power.hpp"
 #include "quad.hpp"
 #include "raw.hpp"
+#include "settle.hpp"
 #include "spectrum.hpp"
 #include "stress.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -27,6 +29,9 @@ const char* usage_text =
     "  power    RAW --source NAME [--source NAME ...] --vdd V [--vdd V ...] [--from T] [--to T]\n"
     "  harmonic RAW --p NODE [--n NODE] --k K [--level V] [--from T] [--to T]\n"
     "  stress   RAW --devices FILE [--worst FILE] [--from T] [--to T]\n"
+    "  settle   RAW --signal VEC [--signal VEC ...] --tol F --final-from T --final-to T --start T\n"
+    "           [--at T] [--csv FILE]   (--at and --csv with one signal only)\n"
+    "  clockrun RAW --p NODE --level V --tol F --last N --start T\n"
     "Numbers take SPICE suffixes (100n, 1.5u). Only 'name = number' lines go to stdout.\n";
 
 struct Usage : std::runtime_error {
@@ -262,13 +267,75 @@ Figures stress(const meas::Raw& raw, Arguments& args) {
           {"devices", static_cast<double>(devices.size())}};
 }
 
+// Worst settling time over the signals given. The CSV holds the relative
+// error from start on, time counted from start.
+Figures settle(const meas::Raw& raw, Arguments& args) {
+  const auto& time = raw.get("time");
+  const auto names = args.all("signal");
+  const double tolerance = args.number("tol");
+  meas::Window final_window;
+  final_window.from = args.number("final-from");
+  final_window.to = args.number("final-to");
+  const double start = args.number("start");
+  const bool at_given = args.given("at");
+  const double at = args.number("at", 0);
+  const std::string csv = args.optional("csv", "");
+  args.finish();
+  if (names.empty()) throw Usage("--signal is required");
+  if ((at_given || !csv.empty()) && names.size() != 1) throw Usage("--at and --csv take one --signal");
+  if (!(tolerance > 0 && tolerance < 1)) throw Usage("--tol must lie between 0 and 1");
+
+  double worst = 0;
+  meas::Settling first{};
+  for (std::size_t k = 0; k < names.size(); ++k) {
+    const auto result = meas::settle(time, raw.get(names[k]), final_window, tolerance, start);
+    if (k == 0) first = result;
+    worst = std::max(worst, result.time);
+  }
+  Figures figures{{"settle_s", worst}};
+  if (names.size() == 1) figures.push_back({"final", first.final});
+  if (at_given) {
+    const double error = meas::value_at(time, raw.get(names[0]), at) / first.final - 1;
+    figures.push_back({"error_at_pct", std::fabs(error) * 100});
+    figures.push_back({"error_at_signed_pct", error * 100});
+  }
+  if (!csv.empty()) {
+    const auto& signal = raw.get(names[0]);
+    std::ofstream file(csv);
+    file << "time_s,tail_error\n";
+    char line[80];
+    for (std::size_t k = 0; k < time.size(); ++k) {
+      if (time[k] < start) continue;
+      std::snprintf(line, sizeof line, "%.9e,%.6e\n", time[k] - start, signal[k] / first.final - 1);
+      file << line;
+    }
+    if (!file) throw meas::Error("cannot write " + csv);
+  }
+  return figures;
+}
+
+Figures clockrun(const meas::Raw& raw, Arguments& args) {
+  const auto& time = raw.get("time");
+  const auto& signal = raw.get(args.required("p"));
+  const double level = args.number("level");
+  const double tolerance = args.number("tol");
+  const double last = args.number("last");
+  const double start = args.number("start");
+  args.finish();
+  if (last < 1 || last != std::floor(last)) throw Usage("--last must be a whole number of at least 1");
+  if (!(tolerance > 0 && tolerance < 1)) throw Usage("--tol must lie between 0 and 1");
+  const auto result = meas::clock_run(time, signal, level, tolerance, static_cast<std::size_t>(last), start);
+  return {{"run_s", result.time}, {"period_s", result.period}, {"periods", static_cast<double>(result.periods)}};
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
   try {
     Arguments args(argc, argv);
     const std::map<std::string, Figures (*)(const meas::Raw&, Arguments&)> commands{
-        {"freq", freq}, {"phase", phase}, {"quad", quad}, {"power", power}, {"harmonic", harmonic}, {"stress", stress}};
+        {"freq", freq}, {"phase", phase}, {"quad", quad}, {"power", power}, {"harmonic", harmonic}, {"stress", stress},
+        {"settle", settle}, {"clockrun", clockrun}};
     const auto command = commands.find(args.command);
     if (command == commands.end()) throw Usage("unknown command '" + args.command + "'");
 
