@@ -5,7 +5,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 export GIRQUAD_BIN := $(CURDIR)/$(BUILD)/bin
 
-.PHONY: all tools test signoff lock-tt vco vco_lock quadrature pump divider pfd model loop gmid monitor logic \
+.PHONY: all tools test signoff lock-tt vco vco_lock quadrature pump divider pfd model loop gmid monitor startup logic \
         crossings behavioural plots pending clean layout extracted
 
 all: tools
@@ -35,7 +35,7 @@ lock-tt: tools extracted
 	@echo "Other corners, the block benches, the model bench and the logic are judged by make signoff."
 
 # one bench at one corner, e.g. make vco CORNER=ss
-vco vco_lock quadrature pump divider pfd model loop gmid monitor: tools extracted
+vco vco_lock quadrature pump divider pfd model loop gmid monitor startup: tools extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # control logic: Icarus reset test and the cases around the loop model (no corners)

@@ -1,5 +1,5 @@
 * girquad PLL core: every analog block of the loop
-.subckt pll_core ref_in i q ib qb tp tn vprop vint band0 band1 band2 band3 hold en pump_en fast_start div vdd vss
+.subckt pll_core ref_in i q ib qb tp tn vprop vint band0 band1 band2 band3 hold en pump_en fast_start refp div vdd vss
 
 * bias and references
 xbias ib_vco ib_buf ib_quad ib_cpp ib_cpi vmid vref en vdd vss bias

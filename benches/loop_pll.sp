@@ -24,7 +24,7 @@ rpump pump_drive pump_en 1k
 vsource ref_drive 0 pulse(0 {vdd} {ref_delay} 50p 50p 3.15n 6.4n)
 rsource ref_drive ref_in 50
 
-x1 ref_in i q ib qb tp tn vprop vint band0 band1 band2 band3 hold en pump_en 0 div vdd 0 pll_core
+x1 ref_in i q ib qb tp tn vprop vint band0 band1 band2 band3 hold en pump_en 0 refp div vdd 0 pll_core
 xload_i i vdd_lanes 0 phase_load
 xload_q q vdd_lanes 0 phase_load
 xload_ib ib vdd_lanes 0 phase_load
@@ -48,7 +48,7 @@ ikick tn tp pulse(0 2m 0 20p 20p 50p 1)
 .ic v(x1.xpfd.rst)=0 v(x1.up)=0 v(x1.dn)=0
 
 .options method=trap klu reltol={reltol}
-.save v(x1.refp) v(div) v(x1.up) v(x1.dn) v(vprop) v(vint) v(tp) v(tn) v(x1.vref) v(pump_en) i(vdd)
+.save v(refp) v(div) v(x1.up) v(x1.dn) v(vprop) v(vint) v(tp) v(tn) v(x1.vref) v(pump_en) i(vdd)
 .tran 8p {stop} 0 8p
 .control
 run

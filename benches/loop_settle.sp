@@ -1,6 +1,6 @@
 * Settling measures of the loop deck: the state the pumps will start from, and the divided edge that the step is timed on
 
-.meas tran refp_first when v(x1.refp)={vdd/2} rise=1
+.meas tran refp_first when v(refp)={vdd/2} rise=1
 .meas tran div_next when v(div)={vdd/2} rise=1 td={settle + 3.5n}
 .meas tran vprop_early avg v(vprop) from={settle/4} to={settle/4 + 5n}
 .meas tran vprop_end avg v(vprop) from={settle - 5n} to={settle}

@@ -269,7 +269,7 @@ step_options=(--step-ps "$step_ps" --start-ppm "$error" --no-cold-start --no-tra
 
 # phase error per reference cycle from the step's edge, power over the hold window
 from=$(awk -v t="$step_time" 'BEGIN { printf "%.6e", t - 1e-9 }')
-"$bin/girmeas" phase "$dir/lock/loop.raw" --ref "v(x1.refp)" --div "v(div)" --level "$half" --from "$from" \
+"$bin/girmeas" phase "$dir/lock/loop.raw" --ref "v(refp)" --div "v(div)" --level "$half" --from "$from" \
   --last "$hold_cycles" --csv "$dir/phase.csv" > "$dir/phase.txt" || fail "girmeas phase failed on $dir/lock/loop.raw"
 hold_from=$(awk -v s="$stop" -v n="$hold_cycles" -v f="$fref" 'BEGIN { printf "%.6e", s - (n + 1) / f }')
 "$bin/girmeas" power "$dir/lock/loop.raw" --source vdd --vdd "$vdd" --from "$hold_from" --to "$stop" > "$dir/power.txt" ||
