@@ -22,7 +22,7 @@ xpfd refp div up upb dn dnb vdd vss pfd
 * pumps and filter
 xpump_prop up upb dn dnb vprop ib_cpp pump_en fast_start vdd vss pump_prop
 xpump_int up upb dn dnb vint ib_cpi pump_en fast_start vdd vss pump_int
-xfilter vprop vint vref vmid hold vdd vss loop_filter
+xfilter vprop vint vref vmid hold fast_start vdd vss loop_filter
 
 * estimated wire loads: about 100 um of routing each at 0.1 fF/um
 cw_div div vss 10f

@@ -19,7 +19,7 @@ xpfd refp div up upb dn dnb vdd 0 pfd
 * both pumps enabled into the filter, hold low
 xpump_prop up upb dn dnb vprop ib_cpp vdd 0 vdd 0 pump_prop
 xpump_int up upb dn dnb vint ib_cpi vdd 0 vdd 0 pump_int
-xfilter vprop vint vref vmid 0 vdd 0 loop_filter
+xfilter vprop vint vref vmid 0 0 vdd 0 loop_filter
 
 * wire, as in pll_core
 cw_refp refp 0 10f

@@ -16,14 +16,14 @@ vprop_a vprop_a 0 dc {vref_v} ac 1
 vint_a vint_a 0 dc {vmid_v} ac 1
 xpump_prop_a 0 vdd 0 vdd vprop_a cpp_a vdd 0 vdd 0 pump_prop
 xpump_int_a 0 vdd 0 vdd vint_a cpi_a vdd 0 vdd 0 pump_int
-xfilter_a vprop_a vint_a vref_a vmid_a 0 vdd 0 loop_filter
+xfilter_a vprop_a vint_a vref_a vmid_a 0 0 vdd 0 loop_filter
 cw_vprop_a vprop_a 0 10f
 cw_vint_a vint_a 0 10f
 vprop_b vprop_b 0 dc {vref_v} ac 1
 vint_b vint_b 0 dc {vmid_v} ac 1
 xpump_prop_b 0 vdd 0 vdd vprop_b cpp_b vdd 0 vdd 0 pump_prop
 xpump_int_b 0 vdd 0 vdd vint_b cpi_b vdd 0 vdd 0 pump_int
-xfilter_b vprop_b vint_b vref_b vmid_b 0 vdd 0 loop_filter
+xfilter_b vprop_b vint_b vref_b vmid_b 0 0 vdd 0 loop_filter
 cw_vprop_b vprop_b 0 10f
 cw_vint_b vint_b 0 10f
 vtank tank 0 {vdd/2}

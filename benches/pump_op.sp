@@ -13,10 +13,10 @@ xload_quad quad quad 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 * hold is high because vint has no other DC path
 xpump_prop 0 vdd 0 vdd vprop cpp vdd 0 vdd 0 pump_prop
 xpump_int 0 vdd 0 vdd vint cpi vdd 0 vdd 0 pump_int
-xfilter vprop vint vref vmid vdd vdd 0 loop_filter
+xfilter vprop vint vref vmid vdd 0 vdd 0 loop_filter
 
 * Rp alone, 0.1 V across it
-xrp rp_top rp_int rp_bottom rp_bottom vdd vdd 0 loop_filter
+xrp rp_top rp_int rp_bottom rp_bottom vdd 0 vdd 0 loop_filter
 vrp_top rp_top 0 1.0
 vrp_bottom rp_bottom 0 0.9
 

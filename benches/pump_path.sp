@@ -26,7 +26,7 @@ xpump_prop up upb dn dnb prop_pump ib_cpp en 0 vdd 0 pump_prop
 xpump_int up upb dn dnb int_pump ib_cpi en 0 vdd 0 pump_int
 vsense_prop prop_pump vprop 0
 vsense_int int_pump vint 0
-xfilter vprop vint vref vmid hold vdd 0 loop_filter
+xfilter vprop vint vref vmid hold 0 vdd 0 loop_filter
 
 * varactors on a tank held at its common mode
 vtank tank 0 {vdd/2}

@@ -57,8 +57,10 @@ replica=$(measure settle "$raw" --signal "v(xpump_prop.amp)" --signal "v(xpump_i
 currents=$(measure settle "$raw" --signal "i(@m.xpump_prop.xps.msky130_fd_pr__pfet_01v8[id])" \
   --signal "i(@m.xpump_int.xps.msky130_fd_pr__pfet_01v8[id])" --tol 0.01 $final --start "$t_en")
 
-# Run 2, short: the whole clock chain on band 8, read at the logic's clk_div pin
-chain_s=$(awk -v a="$t_en" 'BEGIN { printf "%.6e", a + 1.3e-6 }')
+# Run 2, short: the whole clock chain on band 8, read at the logic's clk_div pin. Every VCO cycle
+# costs, so it stops 150 ns after the tail has settled (at least 450 ns after en), which leaves the
+# divided clock's last 8 periods, the final rate, at the settled tail.
+chain_s=$(awk -v a="$t_en" -v s="$(figure settle_s "$tail")" 'BEGIN { t = s + 150e-9; if (t < 450e-9) t = 450e-9; printf "%.6e", a + t }')
 run_deck chain startup_chain.sp "t_en=$t_en" "wait_s=$wait_s" "stop_s=$chain_s"
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 clock=$(measure clockrun "$dir/chain/startup_chain.raw" --p "v(clk_div)" --level "$half" --tol 0.01 --last 8 --start "$t_en")

@@ -40,7 +40,7 @@ deck() {
       echo "rbuf ib_buf 0 9k"
       echo "xpp up upb dn dnb vprop ib_cpp vdd 0 vdd 0 pump_prop"
       echo "xpi up upb dn dnb vint ib_cpi vdd 0 vdd 0 pump_int"
-      echo "xfilter vprop vint vref vmid 0 vdd 0 loop_filter"
+      echo "xfilter vprop vint vref vmid 0 0 vdd 0 loop_filter"
       echo "* the proportional varactors' load, as the filter's Cr assumes"
       echo "cvaractor vprop 0 0.18p"
     else
