@@ -1,5 +1,6 @@
 * Start-up of the clock chain from en low: bias, VCO on band 8, buffer, quadgen, divider, pumps and filter,
 * and the logic's two clocks
+.include setup.spice
 
 * supplies
 vdd vdd 0 {vdd}

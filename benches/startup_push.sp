@@ -1,4 +1,5 @@
 * VCO pushing on band 8: run twice, with and without 1% more tail reference, vint on vmid and vprop on vref
+.include setup.spice
 
 * supplies
 vsup vdd 0 {vdd}

@@ -1,4 +1,5 @@
 * Tail and pump references from en low: bias, VCO core on a held tank, both pumps parked
+.include setup.spice
 
 * supplies
 vdd vdd 0 {vdd}

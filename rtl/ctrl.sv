@@ -38,7 +38,7 @@ module ctrl (
   localparam logic [3:0] ADDR_LOCK     = 4'ha;
 
   // sequence timing in logic cycles
-  localparam logic [7:0] BIAS_CYCLES_RESET = 8'd80;
+  localparam logic [7:0] BIAS_CYCLES_RESET = 8'd107;
   localparam logic [7:0] SETTLE_CYCLES  = 8'd16;   // 0.2 us after a band step
   localparam logic [7:0] SHORT_CYCLES   = 8'd64;   // 128 reference cycles
   localparam logic [7:0] LONG_CYCLES    = 8'd128;  // 256 reference cycles
