@@ -45,6 +45,12 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The first beta multiplier gave 44 uA on ib_vco. Its resistor was shortened from 10 to 6 um.
 - A Kvp run of the pump bench with a `.ic` on the tank hung in ngspice's transient operating point at ff. It starts the oscillator with a 50 ps current kick instead.
 - Not fixed: the proportional varactors load vprop with about 0.53 pF, so the total on vprop is 0.64 to 0.69 pF against the planned 0.3 pF, and the ripple pole sits near 4.8 MHz instead of 10 MHz.
+- From `en` low the VCO tail's 80 kHz reference filter (200 kOhm, 10 pF) held the tail at 0 mA for 2 us and reached 1% of its 3.66 mA only after 13.3 us (tt, bias and `vco_core` on a held tank), against the 0.51 us that `ctrl` waited. A pair of switches in series across the resistor, held by `fast_start`, with the middle node tied to the diode side once open and a half-width dummy on the filter node, brings the tail within 1% in 0.25 to 0.74 us. The tail is within 0.02 to 0.04% of its settled value 1 us after the switch opens.
+- The pumps' replica amplifiers took 5.3 to 5.9 us at tt, because `amp` slews about 0.6 V on a 0.5 uA tail into 5 pF. A tail 20 times larger during the fast start made the proportional loop oscillate (growing to 7% of Ip), and 8 times still rang by 1.2%. `amp` is now preset instead. The first preset copied Xgx's current from Xbcp and was 5 to 7% off, because Xdx and Xrps sit at different Vsd and the copy's fingers were wider than Xgx's (another threshold bin). A diode-connected copy of the replica stack now gives vbp, and copies of Xdx and Xgx at that vbp give `amp`. Cutting the preset branch at once kicked `ib_cp` through Xfn's Cgd and moved Ii by 12% for 10 ns, so the branch fades through 100 kOhm and 1 pF after the preset switch has opened.
+- Not fixed: the preset leaves the pump currents 1 to 2.4% off while it is on, so Ip and Ii reach 1% only about 10 ns after `fast_start` falls (the amplifier outputs are within 1% before it). The pumps stay off until the band search ends, so nothing uses them in that time.
+- With `en` low the bias leaves vmid at vdd, and with `hold` high vint follows, so Ci started at vdd and settled through vmid's 20 kOhm with about 0.35 us: vint was 60 mV high 1 us after `en`, about 0.5% on the VCO, which the first band trial would count. The loop filter now drives vint and vmid from a stiff 1:1 copy of the bias string while `fast_start` is high (vint within 20 mV 0.1 us after `en` at tt).
+- At the slow-cold crossing the bias's V/R pump reference slews its 1 pF from vdd for about 0.55 us, so `ib_cpp` and `ib_cpi` arrive only 0.7 us after `en`, and the integral pump's replica settles at 1.07 us. This sets the bias wait (107 cycles, 1.37 us). A fast start on the V/R reference would shorten it; it is not built.
+- The start-up chain deck's first reference, a pulse source with 50 ps edges, stopped every run with "timestep too small" at 132.2 ns, on one of its falling edges, with and without KLU. The reference is now a rail-to-rail sine, which `refbuf` squares up.
 
 ## Quadrature path
 - With 500 Ohm polyphase resistors and 300 Ohm degeneration the buffer's gain was 0.65, because a resistively loaded pair whose third harmonic is held down is capped by headroom. The degeneration went to about 140 Ohm and the polyphase to 1 kOhm and 64 fF (gain 1.23, 0.33% third harmonic from the pair itself).
