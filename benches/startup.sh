@@ -45,7 +45,7 @@ run_deck() {
 # Run 1, long and cheap: bias, vco_core on a held tank and both pumps parked, to 10 us after fast_start
 # falls, so the last microsecond gives the settled values.
 stop_s=$(awk -v o="$open_s" 'BEGIN { printf "%.6e", o + 10e-6 }')
-final="--final-from $(awk -v s="$stop_s" 'BEGIN { printf "%.6e", s - 1e-6 }') --final-to $stop_s"
+final="--final-from $(awk -v s="$stop_s" 'BEGIN { printf "%.6e", s - 1.01e-6 }') --final-to $(awk -v s="$stop_s" 'BEGIN { printf "%.6e", s - 10e-9 }')"
 run_deck tail startup_tail.sp "t_en=$t_en" "wait_s=$wait_s" "stop_s=$stop_s"
 raw=$dir/tail/startup_tail.raw
 tail_vector="i(@m.xcore.xmt.msky130_fd_pr__nfet_01v8_lvt[id])"
