@@ -16,7 +16,7 @@ mkdir -p "$dir"
 : > "$dir/cells.spice"
 for file in "$root"/analog/*.spice; do
   case "$(basename "$file" .spice)" in
-    lcvco|quadgen|pll_core|coil) ;;
+    lcvco|quadgen|pll_core|girquad_top|coil) ;;
     *) cat "$file" >> "$dir/cells.spice" ;;
   esac
 done
