@@ -57,16 +57,17 @@ replica=$(measure settle "$raw" --signal "v(xpump_prop.amp)" --signal "v(xpump_i
 currents=$(measure settle "$raw" --signal "i(@m.xpump_prop.xps.msky130_fd_pr__pfet_01v8[id])" \
   --signal "i(@m.xpump_int.xps.msky130_fd_pr__pfet_01v8[id])" --tol 0.01 $final --start "$t_en")
 
-# Run 2, short: the whole clock chain on band 8, read at the logic's clk_div pin. Every VCO cycle
-# costs, so it stops 150 ns after the tail has settled (at least 450 ns after en), which leaves the
-# divided clock's last 8 periods, the final rate, at the settled tail.
-chain_s=$(awk -v a="$t_en" -v s="$(figure settle_s "$tail")" 'BEGIN { t = s + 150e-9; if (t < 450e-9) t = 450e-9; printf "%.6e", a + t }')
-run_deck chain startup_chain.sp "t_en=$t_en" "wait_s=$wait_s" "stop_s=$chain_s"
-half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-clock=$(measure clockrun "$dir/chain/startup_chain.raw" --p "v(clk_div)" --level "$half" --tol 0.01 --last 8 --start "$t_en")
-logic_clock=$(measure freq "$dir/chain/startup_chain.raw" --p "v(clk_ref)" --level "$half" --from 0.5u)
+# figures of the first run, printed before the chain so that a chain that never runs still leaves them
+printf "bias_cycles = %d\n" "$cycles"
+awk -v n="$cycles" 'BEGIN { printf "bias_wait_us = %.4f\n", n * 0.0128 }'
+awk -v s="$(figure settle_s "$tail")" 'BEGIN { printf "tail_settle_us = %.4f\n", s * 1e6 }'
+printf "tail_final_ma = %.4f\n" "$(awk -v f="$(figure final "$tail")" 'BEGIN { print f * 1e3 }')"
+printf "tail_open_error_pct = %.4f\n" "$(figure error_at_pct "$tail")"
+printf "tail_open_error_signed_pct = %.4f\n" "$(figure error_at_signed_pct "$tail")"
+awk -v s="$(figure settle_s "$replica")" 'BEGIN { printf "replica_settle_us = %.4f\n", s * 1e6 }'
+awk -v s="$(figure settle_s "$currents")" 'BEGIN { printf "pump_current_settle_us = %.4f\n", s * 1e6 }'
 
-# Runs 3 and 4: pushing on band 8, the same run with and without 1 uA (1%) more tail reference, read
+# Runs 2 and 3: pushing on band 8, the same run with and without 1 uA (1%) more tail reference, read
 # over the same window so that the tank's own drift after the kick cancels
 for step in 0 1u; do
   run_deck "push_$step" startup_push.sp "step_a=$step" "stop_s=100n"
@@ -77,20 +78,22 @@ tail_before=$(awk '$1 == "push_tail" && $2 == "=" { print $3 }' "$dir/push_0/run
 tail_after=$(awk '$1 == "push_tail" && $2 == "=" { print $3 }' "$dir/push_1u/run.log")
 [ -n "$tail_before" ] && [ -n "$tail_after" ] || fail "no tail current measure in the pushing runs' logs"
 
-# figures
-printf "bias_cycles = %d\n" "$cycles"
-awk -v n="$cycles" 'BEGIN { printf "bias_wait_us = %.4f\n", n * 0.0128 }'
-awk -v s="$(figure settle_s "$tail")" 'BEGIN { printf "tail_settle_us = %.4f\n", s * 1e6 }'
-printf "tail_final_ma = %.4f\n" "$(awk -v f="$(figure final "$tail")" 'BEGIN { print f * 1e3 }')"
-printf "tail_open_error_pct = %.4f\n" "$(figure error_at_pct "$tail")"
-printf "tail_open_error_signed_pct = %.4f\n" "$(figure error_at_signed_pct "$tail")"
-awk -v s="$(figure run_s "$clock")" 'BEGIN { printf "clock_run_us = %.4f\n", s * 1e6 }'
-awk -v p="$(figure period_s "$clock")" 'BEGIN { printf "clock_final_mhz = %.3f\n", 1e-6 / p }'
-awk -v f="$(figure freq_hz "$logic_clock")" 'BEGIN { printf "clk_ref_mhz = %.4f\n", f * 1e-6 }'
-awk -v s="$(figure settle_s "$replica")" 'BEGIN { printf "replica_settle_us = %.4f\n", s * 1e6 }'
-awk -v s="$(figure settle_s "$currents")" 'BEGIN { printf "pump_current_settle_us = %.4f\n", s * 1e6 }'
 awk -v f0="$(figure freq_hz "$before")" -v f1="$(figure freq_hz "$after")" -v i0="$tail_before" -v i1="$tail_after" '
   BEGIN {
     if (!(i1 > i0) || f0 <= 0) exit 1
     printf "pushing_ppm_per_pct = %.2f\n", (f1 / f0 - 1) * 1e6 / ((i1 / i0 - 1) * 100)
   }' || fail "the tail step did not raise the tail current"
+
+# Run 4, short: the whole clock chain on band 8, read at the logic's clk_div pin. Every VCO cycle
+# costs, so it stops 150 ns after the tail has settled (at least 450 ns after en), which leaves the
+# divided clock's last 8 periods, the final rate, at the settled tail.
+chain_s=$(awk -v a="$t_en" -v s="$(figure settle_s "$tail")" 'BEGIN { t = s + 150e-9; if (t < 450e-9) t = 450e-9; printf "%.6e", a + t }')
+run_deck chain startup_chain.sp "t_en=$t_en" "wait_s=$wait_s" "stop_s=$chain_s"
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+clock=$(measure clockrun "$dir/chain/startup_chain.raw" --p "v(clk_div)" --level "$half" --tol 0.01 --last 8 --start "$t_en")
+logic_clock=$(measure freq "$dir/chain/startup_chain.raw" --p "v(clk_ref)" --level "$half" --from 100n)
+
+# figures of the chain
+awk -v s="$(figure run_s "$clock")" 'BEGIN { printf "clock_run_us = %.4f\n", s * 1e6 }'
+awk -v p="$(figure period_s "$clock")" 'BEGIN { printf "clock_final_mhz = %.3f\n", 1e-6 / p }'
+awk -v f="$(figure freq_hz "$logic_clock")" 'BEGIN { printf "clk_ref_mhz = %.4f\n", f * 1e-6 }'

@@ -64,7 +64,7 @@ cw_vint vint 0 10f
 .options method=trap klu gmin=1e-10 itl1=300
 .nodeset v(xvco.xbank.x0)=0 v(xvco.xbank.y0)=0 v(xvco.xbank.x1)=0 v(xvco.xbank.y1)=0
 + v(xvco.xbank.x2)=0 v(xvco.xbank.y2)=0 v(xvco.xbank.x3)=0 v(xvco.xbank.y3)=0
-.save v(div) v(clk_div) v(clk_ref) v(tp) v(tn) v(vint) v(vprop) v(i) @m.xvco.xcore.xmt.msky130_fd_pr__nfet_01v8_lvt[id]
+.save v(div) v(clk_div) v(clk_ref) v(tp) v(tn) v(bufp) v(bufn) v(xquad.fi) v(xquad.fib) v(vint) v(vprop) v(i) @m.xvco.xcore.xmt.msky130_fd_pr__nfet_01v8_lvt[id]
 .tran 20p {stop_s} 0 20p
 .control
 run
