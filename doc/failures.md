@@ -59,6 +59,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - Not fixed: the limiter's delay moves 20 to 25 ps for 6 dB of input amplitude at tt, against 0.56 ps allowed. The stages that pass from linear to limiting have time constants near a sixth of a period, so the changing waveform moves their crossings. With I and Q inputs 2.7 dB apart at ss and ff this gives -14 to -21 degrees of spacing error at ss and +5.8 at ff (quadrature bench, dev runs).
 - Not fixed: the VCO tank carries about 3.2% third harmonic at tt, so the buffer output has 2.9 to 3.4% at every corner against 1%, and the polyphase outputs show 3.6 to 6.5 degrees of spacing error. An RC low-pass at the buffer gates brought the harmonic to 1.08% but halved the limiter input, so it was not kept.
 - The bench's start-up kick left a differential offset at the buffer gates through a 24 ns bias time constant, which skewed the filter reading (rise 83.6 against fall 97.6 degrees). The gate resistors went to about 5 kOhm, and each filter output is measured about its own mean.
+- Not fixed: from `en` low at the slow-cold crossing (ss, 1.71 V, -40 °C) the divided clock never starts. The `startup` bench's chain run on band 8 has the tank swinging 0.42 to 1.41 V by 0.4 us, but the buffer outputs move only 1.20 to 1.42 V and the filter outputs 1.27 to 1.35 V, and the limiter holds `i` at 1.71 V to the end of the run (0.9 us). The buffer's and the limiters' tails come from the beta multiplier, which gives about 56% of its tt current there (design-review finding R25).
 
 - The limiters' delay moved with amplitude (above), so a differential limiter replaced the four single-ended chains: one block for each complementary pair, an AC-coupled nfet preamplifier with a resistor tail and 1.4 kOhm loads, then two self-biased inverter chains with a weak cross-coupled pair that holds them complementary. Drive mismatch between the chains gave 2 to 5 degrees of random I/Q skew at ss, so the chain devices are six times the first cut. A second polyphase stage held the I/Q amplitude ratio to 0.45 dB at ss and ff and brought the ss spacing error to about 2 degrees nominal (4.7 degrees worst of 8 seeds), but the specification sets a single-stage filter, so the single stage stays and the spacing row is unmet (see Status in the README).
 - The quadrature bench hung at ff for over 11 minutes: with bank switches on at ff and -40 °C the operating point fails and ngspice falls back to a transient operating point that runs the oscillator. Raising the band bits after the operating point gave wrong frequencies because the bank's switch nodes settle through 20 kOhm (16 ns for bit 3). The bench uses `gmin=1e-10 itl1=300`, which lets source stepping converge, and a current kick.
