@@ -143,6 +143,7 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - With `pump_en` low the park dividers were switched off, so park rose to vdd and the p switches leaked from pu and pd into out at zero Vsg: 1.8 fC a cycle into vprop and 0.8 fC into vint at ff, 1.71 V, 125 C. The dividers now stay on (0.2 mW), and the same case reads under 0.001 fC.
 - With 1 and 2 um integral switches the integral offset was -11.1, -5.5 and -8.2 ps at tt, ss and ff against 5 ps. Earlier attempts at tt: the single-gate drivers at the first PFD sizes (-16 ps), integral-pump gates twice and 3.5 times the unit (-8 and -5.7 ps), and the enable devices of the up gates made stronger or weaker to move only the turn-on edge (-7.7 and -8.5 ps). The charge that pu and pd gather while neither switch of a side conducts comes back in unequal parts, about -0.1 to -0.3 fC a cycle at every corner. The up switches now open about 10 ps late (weaker turn-off devices in the up gates), which gives -3.5, +4.2 and -0.5 ps at tt, ss and ff and +0.5 and +0.7 ps at the slow-cold and fast-hot crossings (pump bench, schematic). It is a trim against a fixed charge, so a park node that follows vint, or make-before-break switch timing, would be the sounder fix.
 - Not fixed: the integral charge gain is 1.04 to 1.07 against 1.05 at tt and ss (1.053 and 1.065), about 1.6% of it from the PFD, whose pulse-width difference is 1.02 times the phase error.
+- The pump bench's charge per cycle moves by about 1% with the netlist's structure alone: an unconnected resistor added to `pump_int` moved q_int at +100 ps from 2.182 to 2.159 fC and q_prop from 21.83 to 21.76 fC at tt. The fast-start devices, off, move them by the same amounts (2.155 and 21.75 fC), so pump_prop_gain (0.901 to 0.898), pump_int_gain (1.062 to 1.057) and pump_int_offset (-3.32 to -4.05 ps) read within that spread, not a change of the pumps.
 
 ## VCO tail noise
 - The bias block's noise at `ib_vco` reached the tail through its 1:45 mirror unfiltered and gave 2.79 ps of the model bench's 2.82 ps at tt. A 200 kOhm res_high_po with an 8 pF MIM between the tail's diode and its gate brought the estimate to about 0.66 ps on a scratch copy, but the VCO bench then read Kvp as 44.8 MHz/V at tt and 33.1 MHz/V at the fast-hot crossing. At the operating point the tank is still and the tail node sits at 0.18 V. Once the swing has built up it sits at 0.44 V, and the tail's Cgd lifts the filtered gate by about 7 mV, which held the tank 7.5 MHz low at tt and decayed with the filter's 1.8 us. The 220 ns step run read that drift as gain.
