@@ -5,7 +5,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 export GIRQUAD_BIN := $(CURDIR)/$(BUILD)/bin
 
-.PHONY: all tools test signoff lock-tt lock-lag vco vco_lock quadrature pump divider pfd model loop gmid monitor logic \
+.PHONY: all tools test signoff lock-tt lock-lag vco vco_lock quadrature pump divider pfd model loop gmid monitor startup logic \
         crossings behavioural plots pending clean layout extracted
 
 all: tools
@@ -48,7 +48,7 @@ lock-lag: tools extracted
 	  cat $(LAG).txt; exit $$status
 
 # one bench at one corner, e.g. make vco CORNER=ss
-vco vco_lock quadrature pump divider pfd model loop gmid monitor: tools extracted
+vco vco_lock quadrature pump divider pfd model loop gmid monitor startup: tools extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # control logic: Icarus reset test and the cases around the loop model (no corners)

@@ -18,9 +18,9 @@ xload_ib_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16
 xload_ib_quad ib_quad ib_quad 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pumps and filter
-xprop up upb dn dnb vprop ib_cpp pump_en vdd 0 pump_prop
-xint up upb dn dnb vint ib_cpi pump_en vdd 0 pump_int
-xfilter vprop vint vref vmid hold vdd 0 loop_filter
+xprop up upb dn dnb vprop ib_cpp pump_en 0 vdd 0 pump_prop
+xint up upb dn dnb vint ib_cpi pump_en 0 vdd 0 pump_int
+xfilter vprop vint vref vmid hold 0 vdd 0 loop_filter
 
 * vprop at vref and vint at the lock point, each node's short-circuit current sensed. The sense
 * resistors are noiseless (noisy=0), so that only the circuit is read.

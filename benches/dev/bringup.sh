@@ -38,9 +38,9 @@ deck() {
       echo "xbias ib_vco ib_buf ib_cpp ib_cpi vmid vref vdd vdd 0 bias"
       echo "rvco ib_vco 0 9k"
       echo "rbuf ib_buf 0 9k"
-      echo "xpp up upb dn dnb vprop ib_cpp vdd vdd 0 pump_prop"
-      echo "xpi up upb dn dnb vint ib_cpi vdd vdd 0 pump_int"
-      echo "xfilter vprop vint vref vmid 0 vdd 0 loop_filter"
+      echo "xpp up upb dn dnb vprop ib_cpp vdd 0 vdd 0 pump_prop"
+      echo "xpi up upb dn dnb vint ib_cpi vdd 0 vdd 0 pump_int"
+      echo "xfilter vprop vint vref vmid 0 0 vdd 0 loop_filter"
       echo "* the proportional varactors' load, as the filter's Cr assumes"
       echo "cvaractor vprop 0 0.18p"
     else

@@ -45,6 +45,12 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The first beta multiplier gave 44 uA on ib_vco. Its resistor was shortened from 10 to 6 um.
 - A Kvp run of the pump bench with a `.ic` on the tank hung in ngspice's transient operating point at ff. It starts the oscillator with a 50 ps current kick instead.
 - Not fixed: the proportional varactors load vprop with about 0.53 pF, so the total on vprop is 0.64 to 0.69 pF against the planned 0.3 pF, and the ripple pole sits near 4.8 MHz instead of 10 MHz.
+- From `en` low the VCO tail's 80 kHz reference filter (200 kOhm, 10 pF) held the tail at 0 mA for 2 us and reached 1% of its 3.66 mA only after 13.3 us (tt, bias and `vco_core` on a held tank), against the 0.51 us that `ctrl` waited. A pair of switches in series across the resistor, held by `fast_start`, with the middle node tied to the diode side once open and a half-width dummy on the filter node, brings the tail within 1% in 0.25 to 0.74 us. The tail is within 0.02 to 0.04% of its settled value 1 us after the switch opens.
+- The pumps' replica amplifiers took 5.3 to 5.9 us at tt, because `amp` slews about 0.6 V on a 0.5 uA tail into 5 pF. A tail 20 times larger during the fast start made the proportional loop oscillate (growing to 7% of Ip), and 8 times still rang by 1.2%. `amp` is now preset instead. The first preset copied Xgx's current from Xbcp and was 5 to 7% off, because Xdx and Xrps sit at different Vsd and the copy's fingers were wider than Xgx's (another threshold bin). A diode-connected copy of the replica stack now gives vbp, and copies of Xdx and Xgx at that vbp give `amp`. Cutting the preset branch at once kicked `ib_cp` through Xfn's Cgd and moved Ii by 12% for 10 ns, so the branch fades through 100 kOhm and 1 pF after the preset switch has opened.
+- Not fixed: the preset leaves the pump currents 1 to 2.4% off while it is on, so Ip and Ii reach 1% only about 10 ns after `fast_start` falls (the amplifier outputs are within 1% before it). The pumps stay off until the band search ends, so nothing uses them in that time.
+- With `en` low the bias leaves vmid at vdd, and with `hold` high vint follows, so Ci started at vdd and settled through vmid's 20 kOhm with about 0.35 us: vint was 60 mV high 1 us after `en`, about 0.5% on the VCO, which the first band trial would count. The loop filter now drives vint and vmid from a stiff 1:1 copy of the bias string while `fast_start` is high (vint within 20 mV 0.1 us after `en` at tt).
+- At the slow-cold crossing the bias's V/R pump reference slews its 1 pF from vdd for about 0.55 us, so `ib_cpp` and `ib_cpi` arrive only 0.7 us after `en`, and the integral pump's replica settles at 1.07 us. This sets the bias wait (107 cycles, 1.37 us). A fast start on the V/R reference would shorten it; it is not built.
+- The start-up chain deck's first reference, a pulse source with 50 ps edges, stopped every run with "timestep too small" at 132.2 ns, on one of its falling edges, with and without KLU. The reference is now a rail-to-rail sine, which `refbuf` squares up.
 
 ## Quadrature path
 - With 500 Ohm polyphase resistors and 300 Ohm degeneration the buffer's gain was 0.65, because a resistively loaded pair whose third harmonic is held down is capped by headroom. The degeneration went to about 140 Ohm and the polyphase to 1 kOhm and 64 fF (gain 1.23, 0.33% third harmonic from the pair itself).
@@ -53,6 +59,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - Not fixed: the limiter's delay moves 20 to 25 ps for 6 dB of input amplitude at tt, against 0.56 ps allowed. The stages that pass from linear to limiting have time constants near a sixth of a period, so the changing waveform moves their crossings. With I and Q inputs 2.7 dB apart at ss and ff this gives -14 to -21 degrees of spacing error at ss and +5.8 at ff (quadrature bench, dev runs).
 - Not fixed: the VCO tank carries about 3.2% third harmonic at tt, so the buffer output has 2.9 to 3.4% at every corner against 1%, and the polyphase outputs show 3.6 to 6.5 degrees of spacing error. An RC low-pass at the buffer gates brought the harmonic to 1.08% but halved the limiter input, so it was not kept.
 - The bench's start-up kick left a differential offset at the buffer gates through a 24 ns bias time constant, which skewed the filter reading (rise 83.6 against fall 97.6 degrees). The gate resistors went to about 5 kOhm, and each filter output is measured about its own mean.
+- Not fixed: from `en` low at the slow-cold crossing (ss, 1.71 V, -40 °C) the divided clock never starts. The `startup` bench's chain run on band 8 has the tank swinging 0.42 to 1.41 V by 0.4 us, but the buffer outputs move only 1.20 to 1.42 V and the filter outputs 1.27 to 1.35 V, and the limiter holds `i` at 1.71 V to the end of the run (0.9 us). The buffer's and the limiters' tails come from the beta multiplier, which gives about 56% of its tt current there (design-review finding R25).
 
 - The limiters' delay moved with amplitude (above), so a differential limiter replaced the four single-ended chains: one block for each complementary pair, an AC-coupled nfet preamplifier with a resistor tail and 1.4 kOhm loads, then two self-biased inverter chains with a weak cross-coupled pair that holds them complementary. Drive mismatch between the chains gave 2 to 5 degrees of random I/Q skew at ss, so the chain devices are six times the first cut. A second polyphase stage held the I/Q amplitude ratio to 0.45 dB at ss and ff and brought the ss spacing error to about 2 degrees nominal (4.7 degrees worst of 8 seeds), but the specification sets a single-stage filter, so the single stage stays and the spacing row is unmet (see Status in the README).
 - The quadrature bench hung at ff for over 11 minutes: with bank switches on at ff and -40 °C the operating point fails and ngspice falls back to a transient operating point that runs the oscillator. Raising the band bits after the operating point gave wrong frequencies because the bank's switch nodes settle through 20 kOhm (16 ns for bit 3). The bench uses `gmin=1e-10 itl1=300`, which lets source stepping converge, and a current kick.
@@ -140,6 +147,7 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - With `pump_en` low the park dividers were switched off, so park rose to vdd and the p switches leaked from pu and pd into out at zero Vsg: 1.8 fC a cycle into vprop and 0.8 fC into vint at ff, 1.71 V, 125 C. The dividers now stay on (0.2 mW), and the same case reads under 0.001 fC.
 - With 1 and 2 um integral switches the integral offset was -11.1, -5.5 and -8.2 ps at tt, ss and ff against 5 ps. Earlier attempts at tt: the single-gate drivers at the first PFD sizes (-16 ps), integral-pump gates twice and 3.5 times the unit (-8 and -5.7 ps), and the enable devices of the up gates made stronger or weaker to move only the turn-on edge (-7.7 and -8.5 ps). The charge that pu and pd gather while neither switch of a side conducts comes back in unequal parts, about -0.1 to -0.3 fC a cycle at every corner. The up switches now open about 10 ps late (weaker turn-off devices in the up gates), which gives -3.5, +4.2 and -0.5 ps at tt, ss and ff and +0.5 and +0.7 ps at the slow-cold and fast-hot crossings (pump bench, schematic). It is a trim against a fixed charge, so a park node that follows vint, or make-before-break switch timing, would be the sounder fix.
 - Not fixed: the integral charge gain is 1.04 to 1.07 against 1.05 at tt and ss (1.053 and 1.065), about 1.6% of it from the PFD, whose pulse-width difference is 1.02 times the phase error.
+- The pump bench's charge per cycle moves by about 1% with the netlist's structure alone: an unconnected resistor added to `pump_int` moved q_int at +100 ps from 2.182 to 2.159 fC and q_prop from 21.83 to 21.76 fC at tt. The fast-start devices, off, move them by the same amounts (2.155 and 21.75 fC), so pump_prop_gain (0.901 to 0.898), pump_int_gain (1.062 to 1.057) and pump_int_offset (-3.32 to -4.05 ps) read within that spread, not a change of the pumps.
 
 ## VCO tail noise
 - The bias block's noise at `ib_vco` reached the tail through its 1:45 mirror unfiltered and gave 2.79 ps of the model bench's 2.82 ps at tt. A 200 kOhm res_high_po with an 8 pF MIM between the tail's diode and its gate brought the estimate to about 0.66 ps on a scratch copy, but the VCO bench then read Kvp as 44.8 MHz/V at tt and 33.1 MHz/V at the fast-hot crossing. At the operating point the tank is still and the tail node sits at 0.18 V. Once the swing has built up it sits at 0.44 V, and the tail's Cgd lifts the filtered gate by about 7 mV, which held the tank 7.5 MHz low at tt and decayed with the filter's 1.8 us. The 220 ns step run read that drift as gain.
