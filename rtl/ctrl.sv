@@ -1,12 +1,13 @@
 // girquad control logic, clocked at 78.125 MHz (the reference divided by two)
 //
-// After reset we wait for the bias, hold vint at vmid with the pumps off, and
-// search the VCO band from the MSB down by counting the divided clock against
-// the reference. The chosen band and its slower neighbour are counted once
-// more and the nearer is kept, then hold drops, the pumps start, and the same
-// counter runs the lock detector. The monitor's conversions run on request and
-// the register port (synchronous, read data one cycle after the address)
-// exposes controls, windows and status.
+// After reset we hold the bias fast start on while we wait for the bias, hold
+// vint at vmid with the pumps off, and search the VCO band from the MSB down by
+// counting the divided clock against the reference. The chosen band and its
+// slower neighbour are counted once more and the nearer is kept, then hold
+// drops, the pumps start, and the same counter runs the lock detector, with a
+// timeout on the first lock. The monitor's conversions run on request and the
+// register port (synchronous, read data one cycle after the address) exposes
+// controls, windows and status.
 module ctrl (
   input  logic        clk_ref,
   input  logic        clk_div,
@@ -26,7 +27,8 @@ module ctrl (
   output logic        locked,
   output logic        lol,
   output logic        cal_done,
-  output logic        cal_fail
+  output logic        cal_fail,
+  output logic        fast_start
 );
 
   // register addresses
@@ -38,6 +40,7 @@ module ctrl (
   localparam logic [3:0] ADDR_LOCK     = 4'ha;
 
   // sequence timing in logic cycles
+  localparam logic [7:0] BIAS_CYCLES_RESET = 8'd40;
   localparam logic [7:0] SETTLE_CYCLES  = 8'd16;   // 0.2 us after a band step
   localparam logic [7:0] SHORT_CYCLES   = 8'd64;   // 128 reference cycles
   localparam logic [7:0] LONG_CYCLES    = 8'd128;  // 256 reference cycles
@@ -62,13 +65,14 @@ module ctrl (
   assign rst_div_n = rst_div_pipe[1];
 
   // register block
-  logic        cal_enable, lol_restart, monitor_repeat;
+  logic        cal_enable, lol_restart, timeout_restart, monitor_repeat;
   logic        band_override_en, hold_override_en, pump_override_en;
   logic [3:0]  band_override;
   logic        hold_override, pump_override;
   logic        restart_pulse, clear_pulse, monitor_pulse;
   logic [7:0]  bias_cycles;
   logic [3:0]  cal_reach;
+  logic [3:0]  lock_wait;
   logic signed [7:0] freq_low, freq_high;
   logic [5:0]  window_low [0:4];
   logic [5:0]  window_high [0:4];
@@ -81,6 +85,7 @@ module ctrl (
     if (!rst_ref_n) begin
       cal_enable       <= 1'b1;
       lol_restart      <= 1'b0;
+      timeout_restart  <= 1'b0;
       monitor_repeat   <= 1'b0;
       band_override_en <= 1'b0;
       band_override    <= '0;
@@ -91,8 +96,9 @@ module ctrl (
       restart_pulse    <= 1'b0;
       clear_pulse      <= 1'b0;
       monitor_pulse    <= 1'b0;
-      bias_cycles      <= 8'd40;
+      bias_cycles      <= BIAS_CYCLES_RESET;
       cal_reach        <= 4'd6;
+      lock_wait        <= 4'd4;
       freq_low         <= -8'sd4;
       freq_high        <= 8'sd4;
       for (int channel = 0; channel < 5; channel++) begin
@@ -113,6 +119,7 @@ module ctrl (
             monitor_pulse    <= reg_wdata[4];
             monitor_repeat   <= reg_wdata[5];
             band_override_en <= reg_wdata[6];
+            timeout_restart  <= reg_wdata[7];
             band_override    <= reg_wdata[11:8];
             hold_override_en <= reg_wdata[12];
             hold_override    <= reg_wdata[13];
@@ -122,6 +129,7 @@ module ctrl (
           ADDR_SEQUENCE: begin
             bias_cycles <= reg_wdata[7:0];
             cal_reach   <= reg_wdata[11:8];
+            lock_wait   <= reg_wdata[15:12];
           end
           ADDR_FREQ: begin
             freq_low  <= reg_wdata[7:0];
@@ -167,6 +175,11 @@ module ctrl (
   logic       skip_first;
   logic       hold_sequence, pump_sequence;
   logic       lol_event;
+  logic [5:0] track_windows;
+  logic       lock_seen;
+  logic       lock_timeout;
+  logic       timeout_event;
+  logic       search_again;
 
   // result of the window just closed
   logic       long_window;
@@ -189,13 +202,25 @@ module ctrl (
     keep_chosen     = chosen_error < neighbour_error;
   end
 
-  // the band is judged on its own count, and only at an end of the range
-  function automatic logic out_of_reach(input logic [3:0] final_band,
-                                        input logic [9:0] final_count,
+  // A band ends up out of reach in the middle of the range as well, when a
+  // trial was miscounted or the bands leave a gap, so every band is judged.
+  function automatic logic out_of_reach(input logic [9:0] final_count,
                                         input logic [3:0] reach);
-    return (final_band == 4'd0  && final_count + {6'd0, reach} < LONG_TARGET) ||
-           (final_band == 4'd15 && final_count > LONG_TARGET + {6'd0, reach});
+    return final_count + {6'd0, reach} < LONG_TARGET ||
+           final_count > LONG_TARGET + {6'd0, reach};
   endfunction
+
+  // lock timeout, counted in track windows from cal_done until the first lock
+  logic       track_mark;
+  logic [5:0] track_limit;
+  logic       lock_pending;
+
+  assign track_mark    = state == TRACK && timer == TRACK_CYCLES - 8'd1;
+  assign track_limit   = {lock_wait, 2'b00};
+  assign lock_pending  = lock_wait != 4'd0 && !lock_seen && !locked;
+  assign timeout_event = track_mark && lock_pending && track_windows == track_limit - 6'd1;
+  assign search_again  = state == TRACK && ((lol_event && lol_restart) ||
+                                            (timeout_event && timeout_restart));
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -216,9 +241,14 @@ module ctrl (
       pump_sequence    <= 1'b0;
       cal_done         <= 1'b0;
       cal_fail         <= 1'b0;
+      fast_start       <= 1'b1;
+      track_windows    <= '0;
+      lock_seen        <= 1'b0;
+      lock_timeout     <= 1'b0;
     end else begin
       mark  <= 1'b0;
       timer <= timer + 8'd1;
+      if (clear_pulse) lock_timeout <= 1'b0;
 
       if (restart_pulse) begin
         state         <= IDLE;
@@ -226,18 +256,23 @@ module ctrl (
         pump_sequence <= 1'b0;
         cal_done      <= 1'b0;
         cal_fail      <= 1'b0;
+        lock_timeout  <= 1'b0;
       end else begin
         case (state)
-          IDLE:
+          // fast_start is high from reset until the bias wait ends
+          IDLE: begin
+            fast_start <= cal_enable;
             if (cal_enable) begin
               timer <= '0;
               state <= BIAS;
             end
+          end
 
           BIAS:
             if (timer >= bias_cycles) begin
-              timer <= '0;
-              state <= SETTLE;
+              timer      <= '0;
+              fast_start <= 1'b0;
+              state      <= SETTLE;
               if (band_override_en) begin
                 // an override is never judged for cal_fail
                 code        <= band_override;
@@ -256,11 +291,13 @@ module ctrl (
               mark  <= 1'b1;
               timer <= '0;
               if (phase == FINAL) begin
-                cal_fail      <= out_of_reach(code, count_final, cal_reach);
+                cal_fail      <= out_of_reach(count_final, cal_reach);
                 hold_sequence <= 1'b0;
                 pump_sequence <= 1'b1;
                 cal_done      <= 1'b1;
                 skip_first    <= 1'b1;
+                track_windows <= '0;
+                lock_seen     <= 1'b0;
                 state         <= TRACK;
               end else begin
                 state <= WINDOW;
@@ -323,12 +360,17 @@ module ctrl (
 
           // contiguous lock windows
           TRACK: begin
-            if (timer == TRACK_CYCLES - 8'd1) begin
+            if (track_mark) begin
               mark  <= 1'b1;
               timer <= '0;
+              if (lock_pending && track_windows != track_limit) track_windows <= track_windows + 6'd1;
             end
             if (count_valid) skip_first <= 1'b0;
-            if (lol_event && lol_restart) begin
+            if (locked) lock_seen <= 1'b1;
+            if (timeout_event) lock_timeout <= 1'b1;
+
+            // lol and the timeout stay flagged through the new search
+            if (search_again) begin
               timer         <= '0;
               code          <= 4'b1000;
               bit_index     <= 2'd3;
@@ -423,7 +465,7 @@ module ctrl (
   assign hold    = hold_override_en ? hold_override : hold_sequence;
   assign pump_en = pump_override_en ? pump_override : pump_sequence;
 
-  // read back
+  // read back, monitor_busy in the place of the monitor_start pulse
   logic [15:0] read_value;
   logic [2:0]  read_channel;
   logic [5:0]  freq_diff_short;
@@ -434,13 +476,13 @@ module ctrl (
   always_comb begin
     case (reg_addr)
       ADDR_CONTROL:  read_value = {pump_override, pump_override_en, hold_override, hold_override_en,
-                                   band_override, 1'b0, band_override_en, monitor_repeat,
-                                   3'b000, lol_restart, cal_enable};
-      ADDR_SEQUENCE: read_value = {4'h0, cal_reach, bias_cycles};
+                                   band_override, timeout_restart, band_override_en, monitor_repeat,
+                                   monitor_busy, 2'b00, lol_restart, cal_enable};
+      ADDR_SEQUENCE: read_value = {lock_wait, cal_reach, bias_cycles};
       ADDR_FREQ:     read_value = {freq_high, freq_low};
       4'h3, 4'h4, 4'h5, 4'h6, 4'h7:
                      read_value = {2'b00, window_high[read_channel], 2'b00, window_low[read_channel]};
-      ADDR_STATUS:   read_value = {monitor_flag, monitor_busy, monitor_done, freq_error,
+      ADDR_STATUS:   read_value = {monitor_flag, lock_timeout, monitor_done, freq_error,
                                    cal_fail, cal_done, lol, locked, band};
       ADDR_COUNT:    read_value = {freq_diff_short, count_final};
       ADDR_LOCK:     read_value = {window_count, lock_sum};

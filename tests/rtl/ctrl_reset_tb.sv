@@ -16,7 +16,7 @@ module ctrl_reset_tb;
   logic        hold, pump_en, swap, cmp_clk;
   logic [2:0]  mon_sel;
   logic [4:0]  dac;
-  logic        locked, lol, cal_done, cal_fail;
+  logic        locked, lol, cal_done, cal_fail, fast_start;
 
   ctrl dut (.*);
 
@@ -25,11 +25,11 @@ module ctrl_reset_tb;
   always #3.23 clk_div = ~clk_div;
 
   // every output bit, in port order
-  logic [40:0] outputs;
+  logic [41:0] outputs;
   assign outputs = {reg_rdata, band, hold, pump_en, mon_sel, swap, cmp_clk, dac,
-                    locked, lol, cal_done, cal_fail};
+                    locked, lol, cal_done, cal_fail, fast_start};
 
-  logic [40:0] unknown = '0;
+  logic [41:0] unknown = '0;
   int          seed = 1;
   int          samples = 0;
 
@@ -74,7 +74,7 @@ module ctrl_reset_tb;
   always @(clk_ref)
     if (rst_n === 1'b1) begin
       samples <= samples + 1;
-      for (int index = 0; index < 41; index++)
+      for (int index = 0; index < 42; index++)
         if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown[index] = 1'b1;
     end
 
