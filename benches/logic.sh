@@ -26,6 +26,15 @@ unknown=$(figure reset_unknown_outputs "$reset")
 echo "reset_samples = $samples"
 echo "reset_unknown_outputs = $unknown"
 
+# start sequence test on a divided clock with a gap between bands 7 and 8
+iverilog -g2012 -o "$dir/start.vvp" "$root"/rtl/*.sv "$root/tests/rtl/ctrl_start_tb.sv" >> "$dir/iverilog.log" 2>&1 ||
+  fail "iverilog failed on the start test, see $dir/iverilog.log"
+vvp -n "$dir/start.vvp" > "$dir/start.log" 2>&1 || fail "vvp failed, see $dir/start.log"
+start=$(cat "$dir/start.log")
+rtl_cases=$(figure rtl_cases "$start")
+rtl_failures=$(figure rtl_failures "$start")
+[ "$rtl_cases" -gt 0 ] || fail "the start test judged no cases"
+
 # ctrl and the bench are built here from this tree's RTL, so that the RTL
 # under test is always the one beside this script, patched or not
 cmake -S "$root" -B "$dir/build" -DCMAKE_BUILD_TYPE=Release > "$dir/build.log" 2>&1 ||
@@ -39,6 +48,7 @@ cmake --build "$dir/build" --target logic_bench -j 2 >> "$dir/build.log" 2>&1 ||
   fail "logic_bench failed, see $dir/bench.log"
 }
 result=$(cat "$dir/bench.log")
+grep '^case ' <<<"$start"
 grep '^case ' <<<"$result"
-echo "cases = $(figure cases "$result")"
-echo "failures = $(figure failures "$result")"
+echo "cases = $(( $(figure cases "$result") + rtl_cases ))"
+echo "failures = $(( $(figure failures "$result") + rtl_failures ))"
