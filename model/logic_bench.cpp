@@ -7,8 +7,10 @@
 #include <cstdarg>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <functional>
 #include <optional>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -25,18 +27,28 @@ constexpr int window_address = 0x3;
 constexpr int code_address = 0xb;
 constexpr std::uint16_t cal_enable = 0x0001;
 constexpr std::uint16_t monitor_start = 0x0010;
+constexpr std::uint16_t timeout_restart = 0x0080;
+constexpr std::uint16_t lock_timeout_flag = 0x0400;
 
 constexpr double us = 1e-6;
 constexpr double reset_time = 0.1 * us;
 constexpr double cold_start_budget = 15 * us;
 constexpr double residual_limit = 0.013;
 constexpr double window_time = 64 / 156.25e6;
+constexpr double logic_cycle = 2 / 156.25e6;
+
+// SEQUENCE resets to 4 x 4 track windows of lock timeout, 6.55 us
+constexpr double lock_timeout_time = 16 * window_time;
+
+// a start that fails once: its own budget, the timeout, and a whole cold start after it
+constexpr double recovery_budget = cold_start_budget + lock_timeout_time + cold_start_budget;
 
 struct Corner {
   std::string name;
   gm::Params params;
   gm::BandCurves bands;
   gm::ChargeTable charge;
+  std::string bands_text;
   double target() const { return params.fref_hz * params.divide_ratio; }
 };
 
@@ -144,10 +156,40 @@ gm::BandCurves placed_at_top(const Corner& corner, int band, double offset) {
   return corner.bands.scaled((corner.target() * (1 + offset) - prop) / top);
 }
 
+// The bands up to `band` scaled together so that `band` with vint and vprop at
+// the bottom of their compliance sits `margin` above target, and the slower
+// bands so that `band` + 1 at the top sits `margin` below it. Neither band can
+// then reach the target, and the gap lies in the middle of the range.
+gm::BandCurves split_at(const Corner& corner, int band, double margin) {
+  const auto& p = corner.params;
+  const auto& bands = corner.bands;
+  const double low_prop = p.kvp_hz_per_v * (p.compliance_low_v - p.vref_v);
+  const double high_prop = p.kvp_hz_per_v * (p.compliance_high_v - p.vref_v);
+  const double fast_scale = (corner.target() * (1 + margin) - low_prop) / bands.freq(band, p.compliance_low_v);
+  const double slow_scale = (corner.target() * (1 - margin) - high_prop) / bands.freq(band + 1, p.compliance_high_v);
+
+  std::istringstream input(corner.bands_text);
+  std::string line, output;
+  std::getline(input, line);
+  output = line + "\n";
+  while (std::getline(input, line)) {
+    if (line.empty()) continue;
+    int code = 0;
+    double vint = 0, freq = 0;
+    if (std::sscanf(line.c_str(), "%d,%lf,%lf", &code, &vint, &freq) != 3) throw gm::Error("bad band line " + line);
+    output += format("%d,%.6f,%.1f\n", code, vint, freq * (code <= band ? fast_scale : slow_scale));
+  }
+  return gm::parse_bands(output, "split bands");
+}
+
 struct Outcome {
   bool pass;
   std::string note;
 };
+
+std::string when(const std::optional<double>& time) {
+  return time ? format("%.2f", since_reset(*time)) : std::string("never");
+}
 
 struct Bench {
   std::vector<Corner> corners;
@@ -290,6 +332,117 @@ struct Bench {
                          lol ? format("%.2f", since_reset(*lol)).c_str() : "never")};
   }
 
+  // A start upset once, with the timeout restart set. It must end in one of
+  // three ways within the budget:
+  //   restart: the search ends out of reach, the lock timeout runs it again and the loop locks
+  //   cal_fail: cal_fail is set at cal_done and stays, and the loop locks there with no timeout
+  //   unharmed: the search ends within reach anyway, with no cal_fail, and locks in the cold-start budget
+  Outcome recovery(const Corner& c, const gm::BandCurves& bands,
+                   const std::function<std::string(Run&)>& upset) {
+    Run run(c, bands);
+    run.loop.run_for(0.1 * us);
+    run.loop.write_register(control_address, cal_enable | timeout_restart);
+    const std::string what = upset(run);
+    while (!run.at_end(&gm::Controls::cal_done) && run.loop.time() < reset_time + cold_start_budget)
+      run.loop.run_for(0.1 * us);
+    const auto done = run.rise(&gm::Controls::cal_done);
+    if (!done) return {false, what + ", the first search never finished"};
+    run.loop.run_for(0.1 * us);
+    const int first_band = run.band();
+    const int first_count = run.loop.read_register(count_address) & 0x3ff;
+    const bool first_fail = run.at_end(&gm::Controls::cal_fail);
+
+    run.loop.run_until(reset_time + recovery_budget + 2 * us);
+    const auto again = run.rise(&gm::Controls::hold, *done);
+    const auto first_lock = run.rise(&gm::Controls::locked, *done);
+    const bool flagged = run.loop.read_register(status_address) & lock_timeout_flag;
+    const bool lol = run.ever(&gm::Controls::lol, 0, run.loop.time());
+    const bool locked = run.at_end(&gm::Controls::locked);
+    const bool fail = run.at_end(&gm::Controls::cal_fail);
+    const double residual = run.residual(bands);
+    const std::string start = format("%s, first search band %d count %d cal_fail %s at %.2f us", what.c_str(),
+                                     first_band, first_count, first_fail ? "yes" : "no", since_reset(*done));
+
+    if (again) {
+      const auto relocked = run.rise(&gm::Controls::locked, *again);
+      const bool pass = (!first_lock || *first_lock > *again) && *again - *done <= lock_timeout_time + window_time &&
+                        flagged && relocked && *relocked - reset_time <= recovery_budget && locked && !fail && !lol &&
+                        std::fabs(residual) <= residual_limit;
+      return {pass, format("%s, ending restart: timeout and search again at %s us, locked at %s us on band %d "
+                           "(residual %+.2f%%), timeout flag %s, lol %s, took %s us",
+                           start.c_str(), when(again).c_str(), when(relocked).c_str(), run.band(), residual * 100,
+                           flagged ? "yes" : "no", lol ? "yes" : "no", when(relocked).c_str())};
+    }
+    const bool settled = first_lock && locked && !flagged && !lol;
+    if (first_fail) {
+      const bool pass = settled && fail && *done - reset_time <= cold_start_budget;
+      return {pass, format("%s, ending cal_fail: no timeout, locked at %s us on band %d (residual %+.2f%%), "
+                           "cal_fail %s at the end, lol %s, took %.2f us",
+                           start.c_str(), when(first_lock).c_str(), run.band(), residual * 100, fail ? "yes" : "no",
+                           lol ? "yes" : "no", since_reset(*done))};
+    }
+    const bool pass = settled && !fail && *first_lock - reset_time <= cold_start_budget;
+    return {pass, format("%s, ending unharmed: no timeout, locked at %s us on band %d (residual %+.2f%%), "
+                         "cal_fail %s at the end, lol %s, took %s us",
+                         start.c_str(), when(first_lock).c_str(), run.band(), residual * 100, fail ? "yes" : "no",
+                         lol ? "yes" : "no", when(first_lock).c_str())};
+  }
+
+  // The divided clock held by dropping its edges from the first trial's band
+  // step to the second trial's result wait, as a VCO whose tail has not come up.
+  Outcome stopped_clock(const Corner& c, const gm::BandCurves& bands) {
+    return recovery(c, bands, [&](Run& run) {
+      while (!(run.band() == 8 && run.at_end(&gm::Controls::hold))) run.loop.run_for(logic_cycle);
+      const double from = run.loop.time();
+      // both trials and 30 cycles of the second's result wait, at the first trial's rate
+      const double stop = (2 * (16 + 64) + 64 + 1 + 30) * logic_cycle;
+      const double rate = run.loop.vco_freq() / c.params.divide_ratio;
+      run.loop.slip(static_cast<int>(std::lround(stop * rate)));
+      run.loop.run_for(stop);
+      return format("divided clock stopped from %.2f us for %.2f us", since_reset(from), stop / us);
+    });
+  }
+
+  // The second trial's count moved across the target by dropping or adding
+  // divided edges inside its window, so that its bit is decided the wrong way.
+  Outcome corrupted_count(const Corner& c) {
+    return recovery(c, c.bands, [&](Run& run) {
+      while (!(run.band() == 8 && run.at_end(&gm::Controls::hold))) run.loop.run_for(logic_cycle);
+      while (run.band() == 8) run.loop.run_for(logic_cycle);
+      const int band = run.band();
+      run.loop.run_for((16 + 8) * logic_cycle);
+      const double error = c.bands.freq(band, c.params.vmid_v) / c.target() - 1;
+      const int away = static_cast<int>(std::ceil(std::fabs(error) * 128)) + 8;
+      const int moved = error >= 0 ? away : -away;
+      run.loop.slip(moved);
+      return format("trial 2 on band %d (%+.2f%%) counted %+d", band, error * 100, -moved);
+    });
+  }
+
+  // bands on either side of the target both out of reach: cal_fail at
+  // cal_done, then the lock timeout, with no restart
+  Outcome interior_gap(const Corner& c) {
+    const int band = middle_band(c);
+    const double margin = 0.01;
+    const auto bands = split_at(c, band, margin);
+    Run run(c, bands);
+    run.loop.run_until(reset_time + cold_start_budget + lock_timeout_time + 2 * us);
+    const auto done = run.rise(&gm::Controls::cal_done);
+    const auto fail = run.rise(&gm::Controls::cal_fail);
+    const bool locked = run.ever(&gm::Controls::locked, 0, run.loop.time());
+    const bool flagged = run.loop.read_register(status_address) & lock_timeout_flag;
+    const bool held = run.ever(&gm::Controls::hold, *done + 0.1 * us, run.loop.time());
+    const double residual = run.residual(bands);
+    const bool pass = done && fail && *fail == *done && *fail - reset_time <= cold_start_budget && !locked &&
+                      flagged && !held && (run.band() == band || run.band() == band + 1) &&
+                      run.at_end(&gm::Controls::cal_fail);
+    return {pass, format("bands %d and %d %.1f%% out of reach, final band %d (residual %+.2f%%), count %d, cal_fail at "
+                         "%s us, locked %s, timeout flag %s, took %s us",
+                         band, band + 1, margin * 100, run.band(), residual * 100,
+                         run.loop.read_register(count_address) & 0x3ff, when(fail).c_str(), locked ? "yes" : "no",
+                         flagged ? "yes" : "no", when(fail).c_str())};
+  }
+
   // with lol_restart set, a dropout restarts the search and the loop locks again
   Outcome restart(const Corner& c) {
     Run run(c, c.bands);
@@ -305,9 +458,6 @@ struct Bench {
     const bool pass = lol && search && relocked && *relocked - *lol <= cold_start_budget &&
                       run.at_end(&gm::Controls::lol) && run.at_end(&gm::Controls::cal_done) &&
                       !run.at_end(&gm::Controls::cal_fail);
-    auto when = [](const std::optional<double>& time) {
-      return time ? format("%.2f", since_reset(*time)) : std::string("never");
-    };
     return {pass, format("dropout %.2f to %.2f us, lol at %s us, search again at %s us, locked again at %s us, "
                          "band %d",
                          since_reset(from), since_reset(to), when(lol).c_str(), when(search).c_str(),
@@ -428,7 +578,7 @@ struct Bench {
     Run run(c, c.bands);
     run.loop.run_until(reset_time + 0.2 * us);
     const std::vector<std::pair<int, int>> resets = {
-        {0x0, 0x0001}, {0x1, 0x0628}, {0x2, 0x04fc}, {0x3, 0x261a}, {0x4, 0x261a}, {0x5, 0x261a}, {0x6, 0x261a},
+        {0x0, 0x0001}, {0x1, 0x4628}, {0x2, 0x04fc}, {0x3, 0x261a}, {0x4, 0x261a}, {0x5, 0x261a}, {0x6, 0x261a},
         {0x7, 0x261a}};
     int wrong = 0;
     for (const auto& [address, value] : resets)
@@ -449,8 +599,11 @@ struct Bench {
 
 Corner load(const std::string& folder, const std::string& name) {
   const std::string base = folder + "/" + name + "/";
+  std::ifstream file(base + "bands.csv");
+  std::stringstream text;
+  text << file.rdbuf();
   return {name, gm::read_params(base + "params.txt"), gm::read_bands(base + "bands.csv"),
-          gm::read_charge(base + "charge.csv")};
+          gm::read_charge(base + "charge.csv"), text.str()};
 }
 
 }  // namespace
@@ -499,6 +652,12 @@ int main(int argc, char** argv) {
     bench.report("lol_restart", bench.restart(tt));
     bench.report("drift_3pct", bench.drift(tt));
     bench.report("sync_jitter_1ms", bench.jitter(tt));
+
+    // recovery from a start that goes wrong
+    for (const auto& c : bench.corners) bench.report("stopped_clock_" + c.name, bench.stopped_clock(c, c.bands));
+    bench.report("stopped_clock_band12", bench.stopped_clock(tt, placed(tt, 12, 0.004)));
+    for (const auto& c : bench.corners) bench.report("corrupted_count_" + c.name, bench.corrupted_count(c));
+    for (const auto& c : bench.corners) bench.report("interior_gap_" + c.name, bench.interior_gap(c));
 
     // monitor and registers
     bench.report("monitor", bench.monitor(tt));
