@@ -66,6 +66,23 @@ void cold_start() {
   swapped.charge = swapped.charge.negated();
   ColdStart wrong(swapped);
   report(wrong.run_to_lock(30e-6) < 0, "swapped pump sign never locks");
+  const auto status = wrong.loop.read_register(8);
+  report((status & 0x0400) && !wrong.loop.controls().hold, "lock timeout flagged, no search again by default",
+         "status " + std::to_string(status));
+
+  // with the timeout restart set, the search runs again 16 track windows after cal_done
+  ColdStart again(swapped);
+  again.loop.run_for(100e-9);  // past the reset synchroniser
+  again.loop.write_register(0, 0x0081);
+  again.run_to_lock(30e-6);
+  double done = -1, search = -1;
+  for (const auto& [when, seen] : again.loop.history()) {
+    if (done < 0 && seen.cal_done) done = when;
+    if (done >= 0 && search < 0 && seen.hold) search = when;
+  }
+  const double expected = 16 * 32 * 12.8e-9;
+  report(done > 0 && search > done && std::fabs(search - done - expected) < 30e-9,
+         "timeout restart searches again 6.55 us after cal_done", std::to_string((search - done) * 1e6) + " us");
 
   // slips after lock must raise lol
   ColdStart slipped(inputs);
