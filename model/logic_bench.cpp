@@ -20,6 +20,7 @@ namespace {
 
 // register map of ctrl
 constexpr int control_address = 0x0;
+constexpr int sequence_address = 0x1;
 constexpr int status_address = 0x8;
 constexpr int count_address = 0x9;
 constexpr int lock_address = 0xa;
@@ -336,7 +337,7 @@ struct Bench {
   // three ways within the budget:
   //   restart: the search ends out of reach, the lock timeout runs it again and the loop locks
   //   cal_fail: cal_fail is set at cal_done and stays, and the loop locks there with no timeout
-  //   unharmed: the search ends within reach anyway, with no cal_fail, and locks in the cold-start budget
+  //   unharmed: the search ends within cal_reach anyway, with no cal_fail, and locks in the cold-start budget
   Outcome recovery(const Corner& c, const gm::BandCurves& bands,
                    const std::function<std::string(Run&)>& upset) {
     Run run(c, bands);
@@ -351,6 +352,7 @@ struct Bench {
     const int first_band = run.band();
     const int first_count = run.loop.read_register(count_address) & 0x3ff;
     const bool first_fail = run.at_end(&gm::Controls::cal_fail);
+    const int reach = (run.loop.read_register(sequence_address) >> 8) & 0xf;
 
     run.loop.run_until(reset_time + recovery_budget + 2 * us);
     const auto again = run.rise(&gm::Controls::hold, *done);
@@ -381,7 +383,8 @@ struct Bench {
                            start.c_str(), when(first_lock).c_str(), run.band(), residual * 100, fail ? "yes" : "no",
                            lol ? "yes" : "no", since_reset(*done))};
     }
-    const bool pass = settled && !fail && *first_lock - reset_time <= cold_start_budget;
+    const bool pass = settled && !fail && *first_lock - reset_time <= cold_start_budget &&
+                      std::abs(first_count - 256) <= reach;
     return {pass, format("%s, ending unharmed: no timeout, locked at %s us on band %d (residual %+.2f%%), "
                          "cal_fail %s at the end, lol %s, took %s us",
                          start.c_str(), when(first_lock).c_str(), run.band(), residual * 100, fail ? "yes" : "no",
