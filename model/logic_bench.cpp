@@ -378,10 +378,10 @@ struct Bench {
     const bool settled = first_lock && locked && !flagged && !lol;
     if (first_fail) {
       const bool pass = settled && fail && *done - reset_time <= cold_start_budget;
-      return {pass, format("%s, ending cal_fail: no timeout, locked at %s us on band %d (residual %+.2f%%), "
-                           "cal_fail %s at the end, lol %s, took %.2f us",
-                           start.c_str(), when(first_lock).c_str(), run.band(), residual * 100, fail ? "yes" : "no",
-                           lol ? "yes" : "no", since_reset(*done))};
+      return {pass, format("%s, ending cal_fail: no timeout, locked at %s us on band %d (residual %+.2f%%, vint "
+                           "%.3f V), cal_fail %s at the end, lol %s, took %.2f us",
+                           start.c_str(), when(first_lock).c_str(), run.band(), residual * 100, run.loop.vint(),
+                           fail ? "yes" : "no", lol ? "yes" : "no", since_reset(*done))};
     }
     const bool pass = settled && !fail && *first_lock - reset_time <= cold_start_budget &&
                       std::abs(first_count - 256) <= reach;
