@@ -30,7 +30,8 @@ export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# The detailed router would repeat the pin access that global routing has
-# already stored in the database, about 3.5 minutes on one thread. The stock
-# arguments are kept apart from -no_pin_access.
-export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
+# The detailed router computes its own pin access. With -no_pin_access it took
+# the access points stored by global routing, which saved about 3.5 minutes,
+# but a diode that the antenna repair inserts after detailed routing has none,
+# and the second detailed routing then stops on its unconnected guide.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
