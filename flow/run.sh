@@ -37,6 +37,14 @@ for file in 6_final.odb 6_final.v 6_final.spef 6_final.sdc 6_final.gds; do
   [ -s "$results/$file" ] || fail "ORFS left no $results/$file"
 done
 
+# netlist for timing, with the antenna diodes that 6_final.v leaves out
+netlist=$dir/timing_netlist.v
+FLOW_ODB=$results/6_final.odb FLOW_NETLIST=$netlist \
+  openroad -no_init -no_splash -exit "$root/flow/netlist.tcl" > "$dir/netlist.log" 2>&1 ||
+  fail "OpenROAD did not write the timing netlist, see $dir/netlist.log"
+! grep -q '^\[ERROR' "$dir/netlist.log" || fail "OpenROAD reported an error, see $dir/netlist.log"
+[ -s "$netlist" ] || fail "no timing netlist $netlist"
+
 # violations after detailed routing
 route_log=$work/logs/sky130hd/ctrl/base/5_2_route.log
 route_report=$reports/5_route_drc.rpt
@@ -54,7 +62,7 @@ for corner in slow fast; do
   variable=${corner^^}_LIB_FILES
   view=$(orfs -s "print-$variable" | sed -n "s/^$variable: //p")
   [ -f "$view" ] || fail "the flow's $variable is not one Liberty file: $view"
-  FLOW_LIBERTY=$view FLOW_NETLIST=$results/6_final.v FLOW_SPEF=$results/6_final.spef \
+  FLOW_LIBERTY=$view FLOW_NETLIST=$netlist FLOW_SPEF=$results/6_final.spef \
     FLOW_SDC=$results/6_final.sdc FLOW_READBACK=$dir/readback_$corner.sdc \
     sta -no_init -no_splash -exit "$root/flow/timing.tcl" > "$dir/timing_$corner.log" 2>&1 ||
     fail "OpenSTA failed at the $corner corner, see $dir/timing_$corner.log"
