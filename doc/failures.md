@@ -90,6 +90,8 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 ## Control logic
 - The frequency check flagged every locked loop in the logic bench's first run. The window bounds were sign-extended by concatenation, which in Verilog is unsigned, so the signed difference was compared as unsigned. The bounds are now cast with `$signed`.
 - The logic bench's 0.3% shortfall case (band 0 short of target with vint and vprop both at the top of compliance) reports `locked` with no slips in the loop model, at a steady phase error of 5.1 ns. The model applies the pumps' compliance limit only at event boundaries, so within each up pulse vprop runs past the rail and the VCO gains phase it cannot have. In a trial copy of the model with its step held to 20 ps the same case slips 19 times in 30 µs and `lol` rises before the second slip. The logic was right. The case passes since the model stops the pumps at the rail inside an interval (see Loop model).
+- A start whose search ended out of reach on a band other than 0 or 15 stayed at `cal_done` 1, `cal_fail` 0, `locked` 0 and `lol` 0 for ever, because `cal_fail` was judged only at the ends of the range and `lol` only after `locked` (design-review finding R26). On a scratch copy with that rule and no lock timeout, the logic bench's start with the divided clock stopped through the first two trials, on a band set whose lock band is 12, ended on band 4 (count 279) and never locked, and the interior gap cases ended unflagged at every corner. `cal_fail` is now judged on the final band's count at every band, and a lock timeout after `cal_done` sets `lock_timeout` and, with `timeout_restart`, runs the search again. The same start now locks on band 12 at 25.56 µs.
+- Not fixed: a start that was miscounted can still lock near the edge of the range. With the divided clock stopped through the first two trials the search ends on band 4, which at ff is 6.2% fast, and the model locks there with vint at 0.200 V, 32 mV above its compliance limit, with `cal_fail` set. A loop that locks is never timed out, so only `cal_fail` shows it, and a later drift would end in `lol`. The cure is a divided clock that runs by the first trial, which the bias wait with `fast_start` is for.
 
 ## Noise
 - The first bias-point runs wrote the integrated-noise plot instead of the spectrum, because a swept `noise` leaves ngspice on its second plot. Every swept run now selects `noise1` before it writes.
@@ -182,3 +184,5 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 
 ## Logic flow
 - At 40% core utilisation and the platform's placement density of 0.6, detailed routing of `ctrl` on one thread started with 1478 violations, mostly metal1 shorts, and took about three minutes an iteration. After five iterations it stalled at six metal3 spacing violations between pins on the right edge and the VSS grid next to them, and the later iterations took over five minutes each, so the run was stopped after 23 minutes in the router. With 25% utilisation, a density of 0.45 and cell padding of two sites in global and one in detailed placement, routing ends clean after about 9 minutes. The core also sits 5 um inside the die now, so that no pin lies next to the grid's vias. A run with the spread placement and the old 1 um margin routed clean too.
+- Once `fast_start` and the lock timeout were in `ctrl`, the antenna repair that ORFS runs after detailed routing found one violation and put a diode on `bias_cycles[5]`. The second detailed routing then stopped with DRT-0218 (a guide not connected to the design), because the router had `-no_pin_access` and took its access points from global routing, which had none for the new diode. The router now computes its own pin access, about 3.5 minutes more on one thread.
+- With that diode routed, OpenSTA found the net of `bias_cycles[5]` without parasitics and the bench stopped. The flow's `6_final.v` leaves out every physical-only cell, the diode among them, while the SPEF lists the diode's pin on the net, so OpenSTA could not annotate it. OpenSTA now reads a netlist written from `6_final.odb` that keeps every cell with a signal pin.

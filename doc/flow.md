@@ -8,9 +8,9 @@ The picture shows metal1 to metal5 of the routed block. It is written by `tools/
 
 ## Running it
 
-`make flow` runs `flow/run.sh` into `build/flow` and then redraws the picture. As a bench, `signoff sim signoff/girquad.toml flow` runs the same script in its own run folder. ORFS skips any step whose results are newer than its inputs, so the script empties its work folder (`orfs/` in the run folder) before every run. Each step's output goes to `synth.log`, `floorplan.log`, `place.log`, `cts.log`, `route.log` and `finish.log` beside it, and the timing of each corner to `timing_slow.log` and `timing_fast.log`.
+`make flow` runs `flow/run.sh` into `build/flow` and then redraws the picture. As a bench, `signoff sim signoff/girquad.toml flow` runs the same script in its own run folder. ORFS skips any step whose results are newer than its inputs, so the script empties its work folder (`orfs/` in the run folder) before every run. Each step's output goes to `synth.log`, `floorplan.log`, `place.log`, `cts.log`, `route.log` and `finish.log` beside it, the timing netlist to `timing_netlist.v` (with `netlist.log`), and the timing of each corner to `timing_slow.log` and `timing_fast.log`.
 
-The flow runs on one thread (`NUM_CORES=1`), because in CI it shares the machine with the analog benches. The bench run below took 12.9 minutes of wall time and 12.9 CPU-minutes, on a machine where other jobs kept two to three cores busy. The longest steps are the pin access before global routing (2.9 minutes) and the detailed router (5.7 minutes). The detailed router is given `-no_pin_access`, so that it takes the access points that global routing stored instead of computing them again, which saved about 3.5 minutes and gave the same routing, violation for violation.
+The flow runs on one thread (`NUM_CORES=1`), because in CI it shares the machine with the analog benches. The bench run below took 13.4 minutes of wall time and 13.4 CPU-minutes. The longest steps are the detailed router (5.8 minutes, with its own pin access) and the pin access before global routing (1.9 minutes). The detailed router computes its own pin access. Given `-no_pin_access` it took the access points that global routing had stored and saved about 3.5 minutes, but a diode that the antenna repair inserts after detailed routing has no stored access point, and the second routing pass then stops (Design failures, Logic flow).
 
 ## Settings
 
@@ -25,14 +25,14 @@ The flow runs on one thread (`NUM_CORES=1`), because in CI it shares the machine
 | `SLOW_LIB_FILES` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | hottest slow view, 1.60 V |
 | `FAST_LIB_FILES` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | coldest fast view at the highest supply, 1.95 V |
 | `SETUP_SLACK_MARGIN`, `HOLD_SLACK_MARGIN` | 0.1 ns | repair aims 0.1 ns past zero |
-| `DETAILED_ROUTE_ARGS` | the stock arguments and `-no_pin_access` | see Running it |
+| `DETAILED_ROUTE_ARGS` | the stock arguments, without `-no_pin_access` | see Running it |
 | `NUM_CORES` | 1 | |
 
 The two Liberty views bracket the IP's 1.71 to 1.89 V. Note that the kit has no sky130hd view at 125 °C, so the slow corner is timed at 100 °C.
 
 ## Constraints
 
-`flow/constraint.sdc` holds the constraints. The same file goes to the flow, and OpenSTA reads the copy that the flow wrote with the routed block (`6_final.sdc`).
+`flow/constraint.sdc` holds the constraints. The same file goes to the flow, and OpenSTA reads the copy that the flow wrote with the routed block (`6_final.sdc`). OpenSTA's netlist is written from `6_final.odb` by `flow/netlist.tcl`, which keeps every cell with a signal pin. The flow's own `6_final.v` leaves out the antenna diodes, whose pins the SPEF still lists, and OpenSTA would then drop those nets' parasitics.
 
 | Clock | Port | Period | Why |
 |---|---|---|---|
@@ -49,7 +49,7 @@ Each figure comes from the routed block of that run.
 
 | Figure | How it is read |
 |---|---|
-| `slack_slow_ns`, `slack_fast_ns` | worst of setup and hold slack (`sta::worst_slack`) with the corner's Liberty alone, `6_final.v`, `6_final.spef` and `6_final.sdc`, clocks propagated. Recovery and removal of the asynchronous resets count as setup and hold. |
+| `slack_slow_ns`, `slack_fast_ns` | worst of setup and hold slack (`sta::worst_slack`) with the corner's Liberty alone, the timing netlist, `6_final.spef` and `6_final.sdc`, clocks propagated. Recovery and removal of the asynchronous resets count as setup and hold. |
 | `drc_violations` | violations listed in the detailed router's report (`5_route_drc.rpt`), which must equal the router's last logged count |
 | `derate_pct` | the worst setup and hold endpoints timed again with the derate set to 1. The ratio of the two arrivals is the derate actually applied, and the smaller of the late and early figure is printed. |
 | `clock_period_ns` | the period of `clk_ref` as OpenSTA holds it |
@@ -59,16 +59,16 @@ The bench also prints the setup and hold slacks on their own (`setup_slack_slow_
 
 ## Results
 
-From `signoff sim signoff/girquad.toml flow` on commit 62f9320, routed layout with OpenRCX parasitics (a929c1a, with the detailed router's own pin access, gave the same figures):
+From `signoff sim signoff/girquad.toml flow` on commit 5ff2732, routed layout with OpenRCX parasitics:
 
 | Figure | Value | Limit |
 |---|---|---|
-| `slack_slow_ns` | 0.262 (setup 0.878, hold 0.262) | at least 0 |
-| `slack_fast_ns` | 0.100 (setup 3.622, hold 0.100) | at least 0 |
+| `slack_slow_ns` | 0.315 (setup 0.717, hold 0.315) | at least 0 |
+| `slack_fast_ns` | 0.123 (setup 3.598, hold 0.123) | at least 0 |
 | `drc_violations` | 0 | 0 |
 | `derate_pct` | 5.00 | at least 5 |
 | `clock_period_ns` | 12.8 | at most 12.8 |
 
-The block holds 2335 standard cells besides fill, decap and tap cells, in a die of 303.6 um by 303.6 um. The worst setup path at the slow corner is the lock detector's running sum in `ctrl_lock`, a ripple of full adders, with the divided-clock window counter next at 0.90 ns of its 5 ns period. The smallest hold margin at both corners is the removal check of the synchronised `clk_ref` reset at the flops that it clears.
+The timing netlist holds 2436 standard cells besides fill, decap and tap cells, one antenna diode among them, in a die of 310.8 um by 310.8 um. The worst setup path at the slow corner is the register read from `reg_addr` to `reg_rdata`, with the divided-clock window counter next at 0.82 ns of its 5 ns period. The smallest hold margins are removal checks of the synchronised resets, at the divided-clock counter (slow corner) and at the band search's count registers (fast corner).
 
-The parasitics come from the single OpenRCX rule set that ORFS has for sky130hd, not from corner RC, and only the detailed router's own DRC is counted. The flow's antenna check after global routing found no violation. Magic DRC and LVS were not run on this layout.
+The parasitics come from the single OpenRCX rule set that ORFS has for sky130hd, not from corner RC, and only the detailed router's own DRC is counted. The antenna repair after global routing put in three jumpers and the one after detailed routing one diode (on `bias_cycles[5]`), and the router's second pass ended clean. Magic DRC and LVS were not run on this layout.
