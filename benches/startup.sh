@@ -19,7 +19,8 @@ cycles=$(sed -nE "s/^[[:space:]]*$line[[:space:]]*(\/\/.*)?$/\1/p" "$root/rtl/ct
 [ -n "$cycles" ] || fail "no BIAS_CYCLES_RESET line in rtl/ctrl.sv"
 [ "$(wc -l <<<"$cycles")" = 1 ] || fail "more than one BIAS_CYCLES_RESET line in rtl/ctrl.sv"
 [ "$cycles" -ge 1 ] && [ "$cycles" -le 255 ] || fail "BIAS_CYCLES_RESET = $cycles does not fit the 8-bit register"
-wait_s=$(awk -v n="$cycles" 'BEGIN { printf "%.6e", n * 12.8e-9 }')
+# ctrl drops fast_start 4 cycles after the wait's count, behind its reset synchroniser and state change
+wait_s=$(awk -v n="$cycles" 'BEGIN { printf "%.6e", (n + 4) * 12.8e-9 }')
 
 # en rises at t_en in every start-up run
 t_en=10e-9
