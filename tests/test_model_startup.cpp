@@ -41,7 +41,7 @@ void reading() {
   near("tail_settle_us (us)", startup.tail_settle_s / us, 1.56, 1e-12);
   near("clock_run_us (us)", startup.clock_run_s / us, 0.4, 1e-12);
   near("replica_settle_us (us)", startup.replica_settle_s / us, 2.0, 1e-12);
-  near("bias_wait_us (us)", startup.bias_wait_s / us, 0.512, 1e-12);
+  near("bias_wait_us (us)", startup.bias_wait_s / us, 1.3696, 1e-12);
   near("pushing (ppm per %)", startup.pushing_ppm_per_pct, -300, 1e-12);
   report(startup.tail.size() == 61, "every tail row read", std::to_string(startup.tail.size()) + " rows");
 
@@ -120,7 +120,7 @@ void held_vco() {
 void from_en() {
   const auto inputs = planned();
   auto startup = known();
-  near("ctrl's reset bias wait (cycles)", girmodel::rtl_bias_cycles(inputs), 40, 0);
+  near("ctrl's reset bias wait (cycles)", girmodel::rtl_bias_cycles(inputs), 107, 0);
 
   // the known case, then the clock stopped through the first trials
   const auto start = girmodel::cold_start_from_en(inputs, startup, 1, 60 * us);
@@ -140,8 +140,9 @@ void from_en() {
          "clock_run inside the first settling wait leaves the lock time",
          std::to_string(soon.lock_s / us) + " and " + std::to_string(later.lock_s / us) + " us");
 
-  clean.clock_run_s = 5 * us;
-  clean.tail_settle_s = 5 * us;
+  // 6 us is inside the last bit's window, after a 1.37 us bias wait and three short trials
+  clean.clock_run_s = 6 * us;
+  clean.tail_settle_s = 6 * us;
   const auto stopped = girmodel::cold_start_from_en(inputs, clean, 1, 60 * us);
   report(stopped.lock_s < 0 || stopped.lock_s > soon.lock_s + 4 * us,
          "a clock that runs only after the first trials locks late or never",

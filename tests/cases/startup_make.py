@@ -29,21 +29,21 @@ for step in range(61):
 tail = "\n".join(rows) + "\n"
 write("startup_tail.csv", tail)
 
-# ctrl's reset bias wait is 40 cycles of 12.8 ns
+# ctrl's reset bias wait is 107 cycles of 12.8 ns
 figures = """\
 tail_settle_us = 1.56
 clock_run_us = 0.4
 replica_settle_us = 2.0
-bias_wait_us = 0.512
+bias_wait_us = 1.3696
 tail_open_error_pct = {:.4f}
 pushing_ppm_per_pct = -300
-""".format(tail_error(1.512) * 100)
+""".format(tail_error(2.3696) * 100)
 write("startup_figures.txt", figures)
 
 # faults
 write("startup_figures_missing.txt", "\n".join(line for line in figures.splitlines() if "pushing" not in line) + "\n")
 write("startup_figures_garbled.txt", figures.replace("0.4\n", "0.4O\n"))
-write("startup_figures_wait.txt", figures.replace("0.512", "1.024"))
+write("startup_figures_wait.txt", figures.replace("1.3696", "0.5120"))
 write("startup_tail_truncated.csv", tail[: len(tail) // 2 + 7])
 write("startup_tail_short.csv", "\n".join(rows[:25]) + "\n")
 write("startup_tail_garbled.csv", tail.replace("-0.600000", "-0.6OOOOO", 1))
