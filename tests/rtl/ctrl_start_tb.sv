@@ -81,13 +81,13 @@ module ctrl_start_tb;
     @(negedge clk_ref);
     rst_n = 1'b1;
     cycles_to_fall(cycles);
-    judge("rtl_fast_start_reset", high_in_reset == 20 && cycles == 40 + 4 && band == 4'd8 && hold,
+    judge("rtl_fast_start_reset", high_in_reset == 20 && cycles == 107 + 4 && band == 4'd8 && hold,
           $sformatf("high in %0d of 20 samples in reset, low %0d cycles after rst_n with band %0d", high_in_reset,
                     cycles, band));
 
     // register fields at reset
     read(4'h1, value);
-    judge("rtl_sequence_reset", value == 16'h4628, $sformatf("SEQUENCE reads 0x%04x", value));
+    judge("rtl_sequence_reset", value == 16'h466b, $sformatf("SEQUENCE reads 0x%04x", value));
 
     // the gap: cal_fail at cal_done, then the timeout 16 windows later, low fast_start all along
     watching = 1'b1;

@@ -4,7 +4,7 @@
 
 ## Start-up and band search
 
-After reset we hold `fast_start` high and wait `bias_cycles` logic cycles (0.51 µs by default) for the bias to come up, with `hold` high and `pump_en` low, so vint sits at vmid and vprop at vref. `fast_start` has the analog core bring the VCO tail's filtered bias up fast (design-review finding R23). It is high while `rst_n` is low and falls at the clock edge that ends the wait and sets the first trial band, so the first trial's settling already runs on the normal filter. `bias_cycles` resets to `BIAS_CYCLES_RESET` in `rtl/ctrl.sv`, which is set from the settling that the start-up bench measures. Counted from the rise of `rst_n` the wait lasts `bias_cycles` + 4 cycles (44 cycles or 0.56 µs by default), because the reset synchroniser adds two cycles, the idle state one, and the wait itself runs for `bias_cycles` + 1. A `restart` through CONTROL runs the bias wait with `fast_start` again, but a search started by `lol` or by the lock timeout does not.
+After reset we hold `fast_start` high and wait `bias_cycles` logic cycles (1.37 µs by default) for the bias to come up, with `hold` high and `pump_en` low, so vint sits at vmid and vprop at vref. `fast_start` has the analog core bring the VCO tail's filtered bias up fast (design-review finding R23). It is high while `rst_n` is low and falls at the clock edge that ends the wait and sets the first trial band, so the first trial's settling already runs on the normal filter. `bias_cycles` resets to `BIAS_CYCLES_RESET` in `rtl/ctrl.sv`, which is set from the settling that the start-up bench measures. Counted from the rise of `rst_n` the wait lasts `bias_cycles` + 4 cycles (111 cycles or 1.42 µs by default), because the reset synchroniser adds two cycles, the idle state one, and the wait itself runs for `bias_cycles` + 1. A `restart` through CONTROL runs the bias wait with `fast_start` again, but a search started by `lol` or by the lock timeout does not.
 
 The band is then searched from the MSB down. Each step sets one trial bit, waits 16 cycles (0.2 µs) for the VCO to settle, and counts divided-clock edges over a window of 128 reference cycles (256 for the last bit). A count at or above the window length means the VCO is at or above target, so the trial bit is kept and capacitance is added. Band codes add capacitance as they rise, so code 0 is the fastest band.
 
@@ -76,7 +76,7 @@ Writes take effect at the `clk_ref` edge where `reg_write` is high. Fields marke
 | | | 13 | `hold_override`: value of `hold` when enabled | 0 | rw |
 | | | 14 | `pump_override_en` | 0 | rw |
 | | | 15 | `pump_override`: value of `pump_en` when enabled | 0 | rw |
-| 0x1 | SEQUENCE | 7:0 | `bias_cycles`: wait after reset, logic cycles | 40 | rw |
+| 0x1 | SEQUENCE | 7:0 | `bias_cycles`: wait after reset, logic cycles | 107 | rw |
 | | | 11:8 | `cal_reach`: counts from 256 allowed for the final band | 6 | rw |
 | | | 15:12 | `lock_wait`: lock timeout after `cal_done`, in fours of track windows (1.64 µs), 0 for none | 4 | rw |
 | 0x2 | FREQ_WINDOW | 7:0 | `freq_low`, signed counts over 512 reference cycles | -4 | rw |
