@@ -134,6 +134,16 @@ The first loop on transistors was reviewed by reading every netlist and bench an
      - blocks cold_start
      - ``locked`` after four windows within ±1 of the first, ``lol`` at a move of two.
      - ``logic`` bench case with ±1 count of jitter through cold start and 1 ms of lock, and ``cold_start`` from the ``model`` bench, whose cold starts carry the same jitter.
+   * - R23
+     - ``en`` and ``rst_n`` rise together at power-up. The VCO tail's 200 kΩ, 10 pF reference filter left the tail at 0 mA 2 µs after ``en`` and at 90% only near 8.8 µs, the pump replica amplifiers took about 5.6 µs, and ``ctrl`` waited 0.51 µs before its first band trial, which counts a stopped VCO as zero. The model's cold start began from a settled VCO.
+     - blocks cold_start
+     - ``ctrl`` drives a new ``fast_start`` output, high in reset and through the bias wait. It closes a two-switch bypass across the filter resistor (its middle node tied to the diode side once open, a half-width dummy on the filter node), presets both pump amplifiers from a replica stack, and drives vint to mid-supply through a stiff divider. The bias wait resets to 107 cycles (1.37 µs), the slowest settling measured plus 0.3 µs. The model's cold start begins at ``en`` with the VCO stopped until the divided clock runs and then pushed by the measured tail deficit.
+     - ``startup`` bench from ``en`` low at tt, ss, ff and both crossings, with rows for the tail, the divided clock and the replica amplifiers inside the wait and the tail within 0.1% 1 µs after the switch opens; the model bench runs it as a lane and ``cold_start`` counts from ``en``. Met at tt, ss, ff and fast-hot. At slow-cold the divided clock never starts (R25), so those rows are pending.
+   * - R26
+     - ``cal_fail`` was judged only at band 0 or 15 and nothing timed out a lock that never came, so a start that ended on an interior band out of reach stayed unflagged and unlocked for ever.
+     - blocks recovery in the field
+     - ``cal_fail`` is judged on the final band's own count at every band. A lock timeout (``lock_wait`` in SEQUENCE, 6.55 µs by default) sets ``lock_timeout`` in STATUS and, with ``timeout_restart`` in CONTROL, searches again.
+     - ``logic`` bench cases through the model with the RTL: the divided clock stopped through the first two trials at tt, ss, ff and on a band-12 lock, a corrupted interior trial count at tt, ss and ff, and an interior gap out of reach at tt, ss and ff, each ending in ``locked`` (after a restart where needed) or in ``cal_fail``, with its time printed; an Icarus test of ``fast_start``, the interior ``cal_fail`` and the timeout.
    * - R27
      - CI took 42 to 54 minutes on 8 cores. The loop benches started behind about 70 other runs and then took about 30 minutes each, the lock run alone 1478 to 1583 CPU-seconds with Magic's extraction of ``quadgen``, which writes every finger as a device of its own (287 in place of 71).
      - degrades margin (CI)

@@ -121,8 +121,8 @@ Every block is one subcircuit in one file under `analog/`, with the reason for e
 |---|---|---|
 | Bias, V/R pump reference | `bias.spice` | `ib_vco ib_buf ib_quad ib_cpp ib_cpi vmid vref en` |
 | Coil model (never drawn) | `coil.spice` | `a b` (and vss) |
-| VCO (parent) | `lcvco.spice` | `tp tn vint vprop band0..band3 ib_vco` |
-| Cross-coupled pairs, filtered tail mirror | `vco_core.spice` | `tp tn ib_vco` |
+| VCO (parent) | `lcvco.spice` | `tp tn vint vprop band0..band3 ib_vco fast_start` |
+| Cross-coupled pairs, filtered tail mirror with its fast-start bypass | `vco_core.spice` | `tp tn ib_vco fast_start` |
 | 4-bit MIM band bank | `vco_capbank.spice` | `tp tn band0..band3` |
 | Proportional and integral varactors, two staggered sections each | `vco_varprop.spice`, `vco_varint.spice` | `tp tn vprop`, `tp tn vint` |
 | VCO buffer with capacitive tap | `vco_buffer.spice` | `inp inn outp outn ib_buf` |
@@ -133,13 +133,30 @@ Every block is one subcircuit in one file under `analog/`, with the reason for e
 | TSPC divide by 16, dummy input | `divider.spice`, `divider_dummy.spice` | `clk div`, `clk` |
 | Reference receiver | `refbuf.spice` | `in out` |
 | TSPC PFD with delayed reset | `pfd.spice` | `ref div up upb dn dnb` |
-| Proportional and integral pumps | `pump_prop.spice`, `pump_int.spice` | `up upb dn dnb out ib_cp en` |
-| Loop filter and hold gate | `loop_filter.spice` | `vprop vint vref vmid hold` |
-| PLL core (parent) | `pll_core.spice` | `ref_in i q ib qb tp tn vprop vint band0..band3 hold en pump_en` |
+| Proportional and integral pumps, amplifier preset for the fast start | `pump_prop.spice`, `pump_int.spice` | `up upb dn dnb out ib_cp en fast_start` |
+| Loop filter and hold gate, vint's start divider | `loop_filter.spice` | `vprop vint vref vmid hold fast_start` |
+| PLL core (parent) | `pll_core.spice` | `ref_in i q ib qb tp tn vprop vint band0..band3 hold en pump_en fast_start refp div` |
+| Reference divide by two for `ctrl`'s clock, divided clock buffer | `ref_divider.spice`, `div_buffer.spice` | `clk out`, `in out` |
+| Analog top level (parent): core, monitor, clocks for `ctrl` | `girquad_top.spice` | see below |
 | Monitor (parent) | `monitor.spice` | `i q ib qb sel0..sel2 swap cmp_clk dac0..dac4 cmp` |
 | Front end on the phases (buffers, spacing and duty averagers) | `monitor_front.spice` | `i q ib qb avg avgm ai aq aib aqb` |
 | Phase buffer, spacing commutators and averager, duty averager | `monitor_buffer.spice`, `monitor_spacing.spice`, `monitor_average.spice` | `in out`, `i q ib qb avg`, `in out` |
 | Channel mux, 180-unit DAC with mirror tap, offset-swapped comparator | `monitor_mux.spice`, `monitor_dac.spice`, `monitor_comparator.spice` | see `doc/monitor.md` |
+
+`girquad_top` joins `pll_core` (with `quadgen` inside it), the monitor, the reference divider and the divided clock buffer. `ctrl` connects to it pin for pin:
+
+| Pin | Direction | Function | Levels |
+|---|---|---|---|
+| `ref_in` | in | 156.25 MHz reference into the reference receiver | 1.8 V CMOS or a rail-to-rail sine |
+| `i`, `q`, `ib`, `qb` | out | the four 2.5 GHz phases to the lanes | 1.8 V CMOS |
+| `band0` to `band3`, `hold`, `pump_en` | in | band code, vint held at vmid, pumps on, from `ctrl` | 1.8 V CMOS |
+| `en` | in | bias enable | 1.8 V CMOS, high |
+| `fast_start` | in | filter bypass, pump amplifier presets and vint start divider, from `ctrl` | 1.8 V CMOS, high |
+| `sel0` to `sel2`, `swap`, `cmp_clk`, `dac0` to `dac4` | in | monitor channel, comparator swap and clock, DAC code, from `ctrl` | 1.8 V CMOS |
+| `cmp` | out | comparator decision to `ctrl` | 1.8 V CMOS |
+| `clk_ref` | out | the reference divided by two, 78.125 MHz, `ctrl`'s clock | 1.8 V CMOS |
+| `clk_div` | out | the PLL's divided clock, 156.25 MHz in lock, `ctrl`'s count input | 1.8 V CMOS |
+| `vdd`, `vss` | supply | 1.8 V ±5% and ground | |
 
 `quadgen` is drawn by `layout/quadgen.tcl` (with `layout/common.tcl` and one script for each child cell) in Magic from the kit's device generators, and `make layout` builds its GDS into `build/gds` (`doc/quadgen_layout.md`). The control logic `ctrl` is SystemVerilog under `rtl/` (`doc/ctrl.md` has its ports and registers), and the event-driven loop model, which runs the Verilated `ctrl` inside, is C++ under `model/` (`model/README.md`).
 
@@ -154,7 +171,7 @@ Two commands set everything up on a fresh machine and run it:
 | `make lock-tt` | Builds the tools, draws `quadgen` and merges the fingers of its extracted netlist (`make extracted`), then runs the loop bench at typical (`signoff sim signoff/girquad.toml loop --corner tt`): the block benches, the model and the whole transistor PLL on the same phase step. It judges that bench's rows at tt (lock_tt, lock, lock_step, model_agreement, power) and names what it did not judge. |
 | `bash .ci/run` | Installs the packages, builds, runs the unit tests (`make test`, ctest) and the whole sign-off on every configuration in `signoff/` (`make signoff`), as CI does. |
 
-`make vco CORNER=ss` (or `vco_lock`, `quadrature`, `pump`, `divider`, `pfd`, `model`, `loop`) runs one bench at one corner, `make flow` takes `ctrl` through the stock OpenROAD flow into `build/flow` (`doc/flow.md`), `make monitor CORNER=tt` needs a skew (`signoff sim signoff/girquad.toml monitor --corner tt --at skew_deg=2.5`), `make layout` draws `quadgen`, `make extracted` extracts it and merges its fingers into `build/extracted/quadgen_merged.spice` (every bench target does this first), `make logic` runs the logic bench, `make crossings` runs the short block benches at the slow-cold and fast-hot 1.71 V crossings, `make behavioural` runs the loop on ideal blocks, and `make plots` redraws the PNGs in `doc/` from the last runs (it needs matplotlib).
+`make vco CORNER=ss` (or `vco_lock`, `quadrature`, `pump`, `divider`, `pfd`, `model`, `loop`, `startup`) runs one bench at one corner, `make lock-lag` runs the loop bench at tt with the reference lagging by 250 ps (outside CI; its `lock_step` row always misses, because that row expects a leading step, and `build/signoff/lock_lag.txt` keeps the step and `step_mismatch_pct`), `make flow` takes `ctrl` through the stock OpenROAD flow into `build/flow` (`doc/flow.md`), `make monitor CORNER=tt` needs a skew (`signoff sim signoff/girquad.toml monitor --corner tt --at skew_deg=2.5`), `make layout` draws `quadgen`, `make extracted` extracts it and merges its fingers into `build/extracted/quadgen_merged.spice` (every bench target does this first), `make logic` runs the logic bench, `make crossings` runs the short block benches at the slow-cold and fast-hot 1.71 V crossings, `make behavioural` runs the loop on ideal blocks, and `make plots` redraws the PNGs in `doc/` from the last runs (it needs matplotlib).
 
 The project needs `signoff`, the machine's sign-off command, which runs every bench at the corners of `signoff/girquad.limits.toml` and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it. The project also needs ngspice, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with its flow scripts, Yosys and OpenSTA (which the machine provides), and CMake and a C++17 compiler (which `.ci/run` installs).
 
@@ -167,12 +184,12 @@ The bring-up from ideal blocks to the whole transistor deck is recorded in `doc/
 Known departures from the plan:
 - The bias block has one V/R reference for each pump (`ib_cpp`, `ib_cpi`) and an `ib_quad` output for the limiters' tails. `ib_quad` comes from the beta multiplier and moves from 56 µA (slow-cold) to 143 µA (fast-hot), not corner-independent as planned, because a copy from the V/R loop broke the quadrature deck's operating point at ff.
 - The proportional pump's window is about 0.25 V to vdd - 0.45 V, narrower than the planned 0.35 V to vdd - 0.35 V at its top, which still holds vprop around vref.
-- The VCO's tail reference is filtered at about 80 kHz (200 kΩ and 10 pF) ahead of a second mirror, which brought the jitter estimate from 2.82 to 0.91 ps. The filter node charges with about a 2 µs time constant when the bias comes up from `en`, longer than the 0.51 µs that `ctrl` waits by default before band search. No bench covers a start from `en` low yet.
+- The VCO's tail reference is filtered at about 80 kHz (200 kΩ and 10 pF) ahead of a second mirror, which brought the jitter estimate from 2.82 to 0.91 ps. `fast_start` bypasses that filter, presets the pump amplifiers and drives vint to mid-supply while `ctrl` waits 107 cycles (1.37 µs) for bias, and the `startup` bench measures the start from `en`.
 - The monitor draws about 3.6 mW, not the planned 0.5 mW, almost all of it in the four phase buffers, which must run continuously because the averagers take about 500 ns to settle.
 - The loop deck and the `phases` bench carry the monitor without its DAC (`benches/monitor_held.spice`), because the DAC's 441 static devices doubled the loop deck's run time. The quadrature bench carries the monitor's front end (`analog/monitor_front.spice`), the part that loads the phases.
 - Ii is 20 µA, not 25, so that the ff corner's higher integral zero (res and cap both low) settles the lock run as soon as tt does.
 - The VCO bench reads every band at three vint levels (the pump window's ends and vmid), not five, which cuts its run time by about 40%. The model runs the lock band at the step-measured Kvi within 20 mV of its lock point, so the table's coarse points only place the band.
 - Both configurations simulate `quadgen` as Magic's extraction with each device's parallel fingers merged into one nf= instance (`tools/mergefingers`, `make extracted`), which signoff matches against the schematic and Magic's capacitance. Magic writes every finger as a device of its own, 287 in place of 71, which made the lock run 1.5 times as long. The layout fault's build redraws, extracts and merges the block again.
-- The model bench keeps quadgen's schematic, because the noise bench reads the limiters at their switching point, an operating point that the extracted limiters do not hold.
+- The model bench's noise lane reads the limiter's schematic at its switching point, an operating point that the extracted limiters do not hold. Its startup lane runs the drawn `quadgen`, as the startup bench does.
 - The loop bench runs at ngspice's default reltol, because no high-impedance AC-coupled node is left in the frequency path (the varactor gates recover within a few ns). The VCO bench keeps reltol = 1e-4.
 - At the slow-cold crossing the quadrature bench's slope deck fails (the limiter fed 3 dB above the smaller filter output misses cycles); the crossing is outside CI and the case stays open in `doc/failures.md`.

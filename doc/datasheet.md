@@ -23,22 +23,25 @@ The loop is type II with two paths. A 250 µA proportional pump drives vprop, wh
 
 ## Pins
 
-The analog core (`analog/pll_core.spice` with `quadgen` and the monitor) and the logic (`rtl/ctrl.sv`) are delivered as separate blocks, to be joined at the macro's top level.
+The analog top level (`analog/girquad_top.spice`) joins the core (`pll_core`, with `quadgen` inside it), the monitor, a TSPC divide-by-two of the buffered reference and a buffer on the divided clock. The logic (`rtl/ctrl.sv`) is delivered as a block of its own and connects to the top level pin for pin.
 
 | Pin | Block | Direction | Description |
 |---|---|---|---|
 | `vdd`, `vss` | all | supply | 1.8 V ±5% and ground |
-| `ref_in` | core | in | 156.25 MHz reference, CMOS levels |
-| `i`, `q`, `ib`, `qb` | core | out | 2.5 GHz phases, rail to rail, for 4 x 15 fF + 150 fF each |
-| `band0` to `band3` | core | in | band code from `ctrl` |
-| `hold`, `pump_en`, `en` | core | in | vint tied to vmid while `hold` is high, pumps enabled, bias enabled |
-| `sel0` to `sel2`, `swap`, `cmp_clk`, `dac0` to `dac4` | monitor | in | monitor channel, comparator swap and clock, DAC code from `ctrl` |
-| `cmp` | monitor | out | comparator decision to `ctrl` |
-| `clk_ref`, `clk_div`, `rst_n` | ctrl | in | logic clock (the reference divided by two, 78.125 MHz), divided clock, reset |
+| `ref_in` | top | in | 156.25 MHz reference, CMOS levels or a rail-to-rail sine |
+| `i`, `q`, `ib`, `qb` | top | out | 2.5 GHz phases, rail to rail, for 4 x 15 fF + 150 fF each |
+| `band0` to `band3` | top | in | band code from `ctrl` |
+| `hold`, `pump_en`, `en` | top | in | vint tied to vmid while `hold` is high, pumps enabled, bias enabled |
+| `fast_start` | top | in | from `ctrl`: bypasses the VCO tail's reference filter, presets the pump amplifiers and drives vint to mid-supply |
+| `sel0` to `sel2`, `swap`, `cmp_clk`, `dac0` to `dac4` | top | in | monitor channel, comparator swap and clock, DAC code from `ctrl` |
+| `cmp` | top | out | comparator decision to `ctrl` |
+| `clk_ref`, `clk_div` | top | out | the reference divided by two (78.125 MHz) and the divided clock, to `ctrl`'s clock and count inputs |
+| `clk_ref`, `clk_div`, `rst_n` | ctrl | in | logic clock, divided clock, reset |
+| `fast_start` | ctrl | out | high in reset and through the bias wait |
 | `reg_write`, `reg_addr[3:0]`, `reg_wdata[15:0]`, `reg_rdata[15:0]` | ctrl | in, out | register port, synchronous to `clk_ref` |
 | `locked`, `lol`, `cal_done`, `cal_fail` | ctrl | out | status |
 
-`tp`, `tn`, `vprop` and `vint` are brought out of the core for test only and must not be loaded. The core does not bring out its divided clock yet: `ctrl`'s `clk_div` must be tapped from the divider's output (`div` inside `pll_core`) through a buffer, and `clk_ref` made from the reference by a divide-by-two, both at the macro's top level, which is not built. The registers (CONTROL, SEQUENCE, FREQ_WINDOW, five monitor windows, STATUS, COUNT, LOCK and five monitor codes) are described bit by bit in the control logic's document (Registers).
+`tp`, `tn`, `vprop` and `vint` stay inside the top level. The registers (CONTROL, SEQUENCE, FREQ_WINDOW, five monitor windows, STATUS, COUNT, LOCK and five monitor codes) are described bit by bit in the control logic's document (Registers).
 
 ## Operating conditions
 
