@@ -1,55 +1,17 @@
 // girstep on decaying steps with known hold windows, and on broken files
-#include <sys/wait.h>
+#include "test_raw_support.hpp"
 
-#include <cmath>
-#include <cstdio>
-#include <map>
-#include <sstream>
 #include <string>
 
 namespace {
 
-int failures = 0;
-
-struct Result {
-  int status = -1;
-  std::map<std::string, double> figures;
-};
-
-Result run(const std::string& file, const std::string& options = "--cycles 32 --pp 5") {
-  Result result;
-  const std::string command =
-      std::string(GIRQUAD_BIN) + "/girstep " + GIRQUAD_CASES + "/" + file + " " + options + " 2>/dev/null";
-  FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) return result;
-  char buffer[256];
-  while (std::fgets(buffer, sizeof buffer, pipe)) {
-    std::istringstream line(buffer);
-    std::string name, equals;
-    double value;
-    if (line >> name >> equals >> value && equals == "=") result.figures[name] = value;
-  }
-  const int status = pclose(pipe);
-  result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-  return result;
+check::ToolRun run(const std::string& file, const std::string& options = "--cycles 32 --pp 5") {
+  return check::run_tool(std::string(GIRQUAD_BIN) + "/girstep " + GIRQUAD_CASES + "/" + file + " " + options +
+                         " 2>/dev/null");
 }
 
-void expect(const std::string& what, const Result& result, const std::string& name, double want) {
-  const auto found = result.figures.find(name);
-  if (result.status != 0 || found == result.figures.end()) {
-    std::printf("FAIL %s: %s missing (exit %d)\n", what.c_str(), name.c_str(), result.status);
-    ++failures;
-  } else if (!(std::fabs(found->second - want) <= 1e-12)) {
-    std::printf("FAIL %s: %s = %g, expected %g\n", what.c_str(), name.c_str(), found->second, want);
-    ++failures;
-  }
-}
-
-void expect_failure(const std::string& what, const Result& result) {
-  if (result.status == 0) {
-    std::printf("FAIL %s: girstep passed a file it should refuse\n", what.c_str());
-    ++failures;
-  }
+void expect(const std::string& what, const check::ToolRun& result, const std::string& name, double want) {
+  check::figure(what, result, name, want, 1e-12);
 }
 
 }  // namespace
@@ -68,15 +30,13 @@ int main() {
   // a late bump moves the answer past it
   expect("bump", run("girstep_bump.csv"), "hold_start_s", 151 * period);
 
-  expect_failure("still ringing", run("girstep_ringing.csv"));
-  expect_failure("truncated", run("girstep_truncated.csv"));
-  expect_failure("header", run("girstep_header.csv"));
-  expect_failure("garbled", run("girstep_garbled.csv"));
-  expect_failure("missing", run("girstep_none.csv"));
-  expect_failure("no window size", run("girstep_decay.csv", "--pp 5"));
-  expect_failure("already settled", run("girstep_decay.csv", "--cycles 32 --pp 300"));
+  check::refused("still ringing", run("girstep_ringing.csv"));
+  check::refused("truncated", run("girstep_truncated.csv"));
+  check::refused("header", run("girstep_header.csv"));
+  check::refused("garbled", run("girstep_garbled.csv"));
+  check::refused("missing", run("girstep_none.csv"));
+  check::refused("no window size", run("girstep_decay.csv", "--pp 5"));
+  check::refused("already settled", run("girstep_decay.csv", "--cycles 32 --pp 300"));
 
-  if (failures) std::printf("%d failures\n", failures);
-  else std::printf("girstep: all cases passed\n");
-  return failures ? 1 : 0;
+  return check::finish();
 }

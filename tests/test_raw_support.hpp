@@ -208,4 +208,18 @@ inline ToolRun run_tool(const std::string& command) {
   return result;
 }
 
+// One figure of a tool's run, which must have ended well and printed it
+inline void figure(const std::string& what, const ToolRun& run, const std::string& name, double want, double tolerance) {
+  const auto found = run.figures.find(name);
+  if (run.status != 0 || found == run.figures.end())
+    report(false, what + ": " + name, "missing (exit " + std::to_string(run.status) + ")");
+  else
+    near(what + ": " + name, found->second, want, tolerance);
+}
+
+// A tool's run that must refuse its input
+inline void refused(const std::string& what, const ToolRun& run) {
+  report(run.status > 0, what + ": refused", "exit " + std::to_string(run.status));
+}
+
 }  // namespace check
