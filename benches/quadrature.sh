@@ -148,10 +148,11 @@ meas tran quad_dc_i avg filter_di from=$from to=$to
 meas tran quad_dc_q avg filter_dq from=$from to=$to
 echo figure dc_i_v = \$&quad_dc_i
 echo figure dc_q_v = \$&quad_dc_q
-let filter_i = filter_di - quad_dc_i
-let filter_q = filter_dq - quad_dc_q
-let filter_ib = -filter_i
-let filter_qb = -filter_q
+* girmeas removes each pair's mean over its own whole cycles, as the AC-coupled limiter does
+let filter_i = filter_di
+let filter_q = filter_dq
+let filter_ib = -filter_di
+let filter_qb = -filter_dq
 meas tran quad_buffer_level avg v(bufp) from=$from to=$to
 meas tran quad_buffer_swing pp v(bufp) from=$from to=$to
 echo figure buffer_level_v = \$&quad_buffer_level
@@ -173,7 +174,7 @@ for name in in_i_v in_q_v dc_i_v dc_q_v buffer_level_v buffer_swing_v; do figure
 window=(--from "$from" --to "$to")
 freq=$(measure freq "$raw" --p "v(tp)" --n "v(tn)" "${window[@]}")
 lanes=$(measure quad "$raw" --i "v(i)" --q "v(q)" --ib "v(ib)" --qb "v(qb)" --vdd "$vdd" "${window[@]}")
-filter=$(measure quad "$raw" --i filter_i --q filter_q --ib filter_ib --qb filter_qb --level 0 "${window[@]}")
+filter=$(measure quad "$raw" --i filter_i --q filter_q --ib filter_ib --qb filter_qb --remove-dc cycles "${window[@]}")
 h3=$(measure harmonic "$raw" --p "v(bufp)" --n "v(bufn)" --k 3 "${window[@]}")
 power=$(measure power "$raw" --source vquad --vdd "$vdd" "${window[@]}")
 

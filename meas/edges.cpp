@@ -78,4 +78,19 @@ Frequency frequency(const std::vector<double>& time, const std::vector<double>& 
   return result;
 }
 
+double cycle_mean(const std::vector<double>& time, const std::vector<double>& signal, Window window) {
+  const auto cycles = frequency(time, signal, midlevel(time, signal, window), window);
+  const double from = cycles.first, to = cycles.last;
+  auto at = [&](std::size_t k, double t) {
+    return signal[k] + (signal[k + 1] - signal[k]) * (t - time[k]) / (time[k + 1] - time[k]);
+  };
+  double area = 0;
+  for (std::size_t k = 0; k + 1 < time.size(); ++k) {
+    const double start = std::max(time[k], from), stop = std::min(time[k + 1], to);
+    if (!(stop > start)) continue;
+    area += (at(k, start) + at(k, stop)) / 2 * (stop - start);
+  }
+  return area / (to - from);
+}
+
 }  // namespace meas

@@ -47,4 +47,9 @@ struct Frequency {
 // crossing in the window. Fewer than two whole cycles is an Error.
 Frequency frequency(const std::vector<double>& time, const std::vector<double>& signal, double level, Window window = {});
 
+// Mean over the whole cycles between the first and last rising crossing of the
+// signal's own midlevel in the window, by the trapezoid rule. This is the DC that
+// an AC coupling removes; a mean over a window that ends inside a cycle is not.
+double cycle_mean(const std::vector<double>& time, const std::vector<double>& signal, Window window = {});
+
 }  // namespace meas

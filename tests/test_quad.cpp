@@ -182,6 +182,65 @@ void faults(const Scratch& scratch) {
   });
 }
 
+
+void whole_cycles(const Scratch& scratch) {
+  // Sines of 160 mV with a few mV of DC each, over 21.25 cycles as the filter deck once read them.
+  // A mean over that window keeps about 1.2 mV of the sine and splits the rising and falling spacings.
+  const double cycle = 400e-12;
+  const double from = 12e-9, to = from + 21.25 * cycle;
+  const auto time = check::grid(0, to + cycle, cycle / 400);
+  const std::array<double, 4> lag{0, 90, 180, 270};
+  const std::array<double, 4> dc{0.002, -0.0006, 0.0015, 0.001};
+  std::vector<std::pair<std::string, std::function<double(double)>>> signals;
+  for (int k = 0; k < 4; ++k)
+    signals.push_back({"v(" + phase_names[k] + ")", [k, &lag, &dc, cycle](double t) {
+                         return 0.16 * std::sin(2 * M_PI * t / cycle - lag[k] * M_PI / 180) + dc[k];
+                       }});
+  const meas::Raw raw = check::sample(time, signals);
+  const meas::Window partial{from, to};
+
+  check::runs("whole-cycle mean", [&] {
+    std::array<std::vector<double>, 4> whole, plain;
+    for (int k = 0; k < 4; ++k) {
+      const auto& wave = raw.get(phase_names[k]);
+      const double mean = meas::cycle_mean(raw.get("time"), wave, partial);
+      check::near("whole-cycle mean of " + phase_names[k] + " (mV)", mean * 1e3, dc[k] * 1e3, 1e-3);
+      double sum = 0;
+      std::size_t count = 0;
+      for (std::size_t n = 0; n < wave.size(); ++n)
+        if (raw.get("time")[n] >= from && raw.get("time")[n] <= to) sum += wave[n], ++count;
+      const double window_mean = sum / static_cast<double>(count);
+      check::report(std::fabs(window_mean - dc[k]) > 0.5e-3, "the window's own mean of " + phase_names[k] + " is off",
+                    std::to_string((window_mean - dc[k]) * 1e3) + " mV");
+      for (double value : wave) whole[k].push_back(value - mean), plain[k].push_back(value - window_mean);
+    }
+    const auto& t = raw.get("time");
+    const auto right = meas::quadrature(t, whole[0], whole[1], whole[2], whole[3], 0, partial);
+    check::near("spacing about the whole-cycle means (deg)", right.spacing_error, 0, 0.02);
+    const auto wrong = meas::quadrature(t, plain[0], plain[1], plain[2], plain[3], 0, partial);
+    check::report(std::fabs(wrong.spacing_error) > 0.3, "spacing about the window's means is visibly off",
+                  std::to_string(wrong.spacing_error) + " deg");
+  });
+
+  check::throws("whole-cycle mean over one and a half cycles", [&] {
+    meas::cycle_mean(raw.get("time"), raw.get("i"), meas::Window{from, from + 1.5 * cycle});
+  });
+
+  // girmeas reads the same way with --remove-dc cycles, and refuses it beside a level
+  const std::string path = scratch / "whole_cycles.raw";
+  meas::write_raw(path, raw, true);
+  char end[32];
+  std::snprintf(end, sizeof end, "%.6e", to);
+  const std::string command = std::string(GIRQUAD_BIN) + "/girmeas quad " + path +
+                              " --i 'v(i)' --q 'v(q)' --ib 'v(ib)' --qb 'v(qb)' --from 12n --to " + end +
+                              " --remove-dc cycles 2>/dev/null";
+  check::figure("girmeas --remove-dc cycles", check::run_tool(command), "spacing_error_deg", 0, 0.02);
+  check::refused("girmeas --remove-dc beside --level", check::run_tool(command + " --level 0"));
+  check::refused("girmeas --remove-dc with another word",
+                 check::run_tool(std::string(GIRQUAD_BIN) + "/girmeas quad " + path +
+                                 " --i 'v(i)' --q 'v(q)' --ib 'v(ib)' --qb 'v(qb)' --remove-dc window 2>/dev/null"));
+}
+
 }  // namespace
 
 int main() {
@@ -193,5 +252,6 @@ int main() {
   polyphase_known_answer(scratch);
   worst_pick();
   faults(scratch);
+  whole_cycles(scratch);
   return check::finish();
 }

@@ -25,7 +25,7 @@ const char* usage_text =
     "usage: girmeas [--prefix P] [--plot NAME] COMMAND RAW OPTIONS\n"
     "  freq     RAW --p NODE [--n NODE] [--level V] [--from T] [--to T]\n"
     "  phase    RAW --ref NODE --div NODE --level V [--from T] [--last N] [--csv FILE]\n"
-    "  quad     RAW --i NODE --q NODE --ib NODE --qb NODE [--level V | --vdd V] [--from T] [--to T]\n"
+    "  quad     RAW --i NODE --q NODE --ib NODE --qb NODE [--level V | --vdd V | --remove-dc cycles] [--from T] [--to T]\n"
     "  power    RAW --source NAME [--source NAME ...] --vdd V [--vdd V ...] [--from T] [--to T]\n"
     "  harmonic RAW --p NODE [--n NODE] --k K [--level V] [--from T] [--to T]\n"
     "  stress   RAW --devices FILE [--worst FILE] [--from T] [--to T]\n"
@@ -184,16 +184,29 @@ Figures phase(const meas::Raw& raw, Arguments& args) {
 
 Figures quad(const meas::Raw& raw, Arguments& args) {
   const auto& time = raw.get("time");
-  const auto& i = raw.get(args.required("i"));
-  const auto& q = raw.get(args.required("q"));
-  const auto& ib = raw.get(args.required("ib"));
-  const auto& qb = raw.get(args.required("qb"));
+  auto i = raw.get(args.required("i"));
+  auto q = raw.get(args.required("q"));
+  auto ib = raw.get(args.required("ib"));
+  auto qb = raw.get(args.required("qb"));
   const auto window = args.window();
   if (args.given("level") && args.given("vdd")) throw Usage("give --level or --vdd, not both");
 
+  // --remove-dc cycles reads each phase as an AC coupling sees it, about its own whole-cycle mean.
+  const bool ac = args.given("remove-dc");
+  if (ac) {
+    if (args.required("remove-dc") != "cycles") throw Usage("--remove-dc takes only 'cycles'");
+    if (args.given("level") || args.given("vdd")) throw Usage("--remove-dc reads at zero, so give no --level or --vdd");
+    for (auto* phase : {&i, &q, &ib, &qb}) {
+      const double mean = meas::cycle_mean(time, *phase, window);
+      for (auto& value : *phase) value -= mean;
+    }
+  }
+
   // Without a level the threshold is mid-supply, or else the mean of the four phases' midlevels.
   double level;
-  if (args.given("level")) {
+  if (ac) {
+    level = 0;
+  } else if (args.given("level")) {
     level = args.number("level");
   } else if (args.given("vdd")) {
     level = args.number("vdd") / 2;

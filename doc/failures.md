@@ -12,6 +12,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The harmonic integral read 4.93% for a 5% third harmonic at 60 steps a cycle, because a piecewise-linear signal against an exact kernel damps the higher harmonics. The trapezoid rule on the integrand reads 4.994%.
 - A run killed mid-way leaves `No. Points: 0` in the raw header with data after it. The reader now fails on data beyond the header's count and names that case.
 - Test skews of +3 and -3 degrees gave errors of equal size, so the worst pick came down to rounding. The cases now use unequal skews.
+- `filter_spacing` removed each filter pair's DC with a mean over the deck's window, 21.25 cycles, which keeps about 1.2 mV of a 160 mV sine and parts the rising and falling spacings (91.54 and 88.04 deg on the schematic at tt, 1.96 deg read where the crossings sit 1.04 deg off). girmeas now takes `--remove-dc cycles`, which subtracts each phase's mean over its own whole cycles, as the AC-coupled limiter does. Its ctest reads 2 mV of DC to 1 µV on the same 21.25-cycle window, puts the spacing within 0.02 deg where the window's mean reads 0.86 deg, and refuses the option beside a level and over fewer than two cycles.
 
 ## VCO
 - The integral port first tuned only 0.3% over the window. The runs used `uic`, so the varactor gates started at 0 V with bias time constants near 110 ns. The operating point is now solved first and the tank is kicked after it.
