@@ -55,14 +55,21 @@ The analog top level (`analog/girquad_top.spice`) joins the core (`pll_core`, wi
 
 ## Start-up
 
-After `rst_n` is released, `ctrl` holds `hold` high and `pump_en` low for `bias_cycles` (0.51 µs by default) while the bias comes up, then searches the band from the MSB down. Each trial waits 0.2 µs and counts divided edges over 128 reference cycles (256 for the last bit), and the chosen band and its slower neighbour are compared once more over 256 cycles. `hold` then drops, the pumps start and `cal_done` is asserted. `locked` follows after five 64-cycle windows whose running sums agree within one count.
+`en` and `rst_n` may rise together. `ctrl` holds `fast_start` high in reset and through its bias wait, which lasts `bias_cycles` logic cycles (107 by default, 1.37 µs) and 4 more for its reset synchroniser and state change. While `fast_start` is high, a switch pair bypasses the VCO tail's 200 kΩ reference filter, both pump amplifiers are preset from a replica stack, and a stiff divider drives vint to mid-supply. When it falls, the 80 kHz filter is exactly as before and `ctrl` searches the band from the MSB down. Each trial waits 0.2 µs and counts divided edges over 128 reference cycles (256 for the last bit), and the chosen band and its slower neighbour are compared once more over 256 cycles. `hold` then drops, the pumps start and `cal_done` is asserted. `locked` follows after five 64-cycle windows whose running sums agree within one count.
 
-| Event | Time from reset (model with the RTL, worst of 8 seeds at every corner) |
-|---|---|
-| `cal_done` | 7.97 µs |
-| `locked` | 10.1 µs (limit 15) |
+The wait was set from the slowest settling measured from `en` (the integral pump's amplifier at the slow-cold crossing, 1.07 µs) with 0.3 µs of margin. The times below come from the startup bench, which starts bias, VCO, buffer, `quadgen`, divider and pumps from `en` low with `fast_start` driven as `ctrl` drives it (schematic blocks with the drawn `quadgen`, clean-clone CI run of 87451bb; at tt, ss and ff from the model bench's own startup run).
 
-Note that the VCO's tail reference is filtered at about 80 kHz and takes about 2 µs to charge from `en`, so `en` must be high for at least 2 µs before `rst_n` is released. No bench starts from `en` low yet.
+| Time from `en` (µs) | tt | ss | ff | slow-cold | fast-hot | Limit |
+|---|---|---|---|---|---|---|
+| VCO tail current within 1% of its final value | 0.386 | 0.595 | 0.248 | 0.739 | 0.331 | 1.37 |
+| Divided clock within 1% of its final rate | 0.222 | 0.288 | 0.166 | does not start | 0.213 | 1.37 |
+| Pump replica amplifiers within 1% | 0.422 | 0.482 | 0.354 | 1.069 | 0.270 | 1.37 |
+| Tail current error 1 µs after `fast_start` falls (%) | 0.017 | 0.003 | 0.031 | 0.008 | 0.009 | 0.1 |
+| `locked` (model with the RTL, worst of 8 seeds) | 10.97 | 10.97 | 10.97 | | | 15 |
+
+At the slow-cold crossing (ss, 1.71 V, -40 °C) the divided clock does not start: the buffer and limiter tails, which come from the beta multiplier, run at about 56% of their tt current, and the limiters never switch. The cold start there is therefore not described, and the row stays open (see Rows not met).
+
+`cal_fail` is set at `cal_done` whenever the final band's 256-cycle count lies more than `cal_reach` (6 counts, 2.7%) from 256, at any band, and the loop is still released on that band. If `locked` has not come 16 track windows (6.55 µs) after `cal_done`, `ctrl` sets `lock_timeout` (STATUS bit 10), which holds until `clear` or `restart`. With `timeout_restart` (CONTROL bit 7) set, the timeout also runs the band search again, without a new bias wait. `lock_wait` (SEQUENCE bits 15:12) sets the timeout in fours of track windows, and 0 turns it off. A loop that locks on a band flagged by `cal_fail` keeps the flag and is not timed out. In the model with the RTL, a start whose divided clock was stopped through the first two trials and whose lock band is 12 timed out, searched again and locked 26.4 µs after reset (logic bench, same CI run).
 
 ## Results
 
