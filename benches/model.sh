@@ -227,7 +227,7 @@ echo "int_settle_ns = $int_settle"
 echo "pfd_reset_ps = $reset"
 echo "div_delay_ps = $div_delay"
 if [ "$mode" = model ]; then
-  for name in clock_run_us tail_settle_us replica_settle_us tail_open_error_pct bias_wait_us pushing_ppm_per_pct top_supply_ma; do
+  for name in clock_run_us tail_settle_us replica_settle_us tail_open_error_pct bias_wait_us pushing_ppm_per_pct; do
     echo "startup_$name = $(block_figure startup "$name")"
   done
   # only when some cold start reached pump_en

@@ -68,11 +68,6 @@ printf "tail_open_error_signed_pct = %.4f\n" "$(figure error_at_signed_pct "$tai
 awk -v s="$(figure settle_s "$replica")" 'BEGIN { printf "replica_settle_us = %.4f\n", s * 1e6 }'
 awk -v s="$(figure settle_s "$currents")" 'BEGIN { printf "pump_current_settle_us = %.4f\n", s * 1e6 }'
 
-# girquad_top, joined as the macro joins it, at the operating point that starts the bias wait
-run_deck top startup_top.sp
-top=$(cat "$dir/top/top.txt")
-printf "top_supply_ma = %.3f\n" "$(figure top_supply_ma "$top")"
-
 # Runs 2 and 3: pushing on band 8, the same run with and without 1 uA (1%) more tail reference, read
 # over the same window so that the tank's own drift after the kick cancels
 for step in 0 1u; do

@@ -24,7 +24,7 @@ The quadrature generator (`quadgen`: the polyphase filter, its tail reference an
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 523b620 with CI's settings (`make signoff`, 8 jobs), unless a row names another run. Model rows come from the C++ model with that run's block benches at the same corner. "Extracted" marks a bench whose deck holds `quadgen` as the netlist that Magic extracts from its layout (capacitance only), each device's fingers merged into one instance, with every other block as its schematic. The datasheet (`doc/datasheet.md`) gives the same results with power and jitter by source.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit e470a52 with CI's settings (`make signoff`, 8 jobs), unless a row names another run. Model rows come from the C++ model with that run's block benches at the same corner. "Extracted" marks a bench whose deck holds `quadgen` as the netlist that Magic extracts from its layout (capacitance only), each device's fingers merged into one instance, with every other block as its schematic. The datasheet (`doc/datasheet.md`) gives the same results with power and jitter by source.
 
 | Row | Limit | tt | ss | ff | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -33,26 +33,26 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | band_overlap (%) | at least 25 | 91.2 | 89.2 | 92.4 | vco, schematic | met |
 | tune_down (%), searched band | at least 1 | 5.97 (band 7) | 5.86 (band 4) | 5.53 (band 10) | vco, schematic | met |
 | tune_up (%), searched band | at least 1 | 4.93 | 4.62 | 5.53 | vco, schematic | met |
-| iq_spacing (deg), worst of 25 samples | at most 3 at ss | | 6.54 | | quadrature, extracted | unmet |
-| duty (%), worst of 25 samples | at most 2 at ss | | 1.28 | | quadrature, extracted | met |
+| iq_spacing (deg), worst of 25 samples | at most 3 at ss | | 7.28 | | quadrature, extracted | unmet |
+| duty (%), worst of 25 samples | at most 2 at ss | | 1.47 | | quadrature, extracted | met |
 | spacing (deg), quadgen alone | at most 3 | 0.43 | 2.46 | 1.07 | phases in `quadgen.toml`, extracted | met |
 | monitor_accuracy (deg), skews -8 to +8 | within 1.5 | 0.50 | 2.00 (at +8) | 0.50 | monitor, schematic | unmet at ss |
 | monitor_mismatch (deg), 8 samples at -8 and +8 | within 1.5 | 2.32 | | | monitor, schematic | unmet |
-| bandwidth (MHz) | 2 to 4 | 2.42 | 2.47 | 2.39 | model | met |
-| peaking (dB) | at most 2 | 0.65 | 0.53 | 0.76 | model | met |
-| jitter (ps rms, 10 kHz to 40 MHz) | at most 1.5 at tt (stretch 1.2) | 0.99 | | | model, estimate | met |
-| cold_start (µs) | at most 15 | 10.1 | 10.1 | 10.1 | model with the RTL | met |
-| lock_tt, lock (ps peak to peak, last 32 cycles) | at most 10 | 5.89 | 5.32 | 6.14 | loop, extracted | met |
-| lock_step (ps) | at least 200 | 249.8 | 249.7 | 249.4 | loop, extracted | met |
-| model_agreement (%) | at most 20 | 12.1 | 13.2 | 1.0 | loop, model against extracted | met |
+| bandwidth (MHz) | 2 to 4 | 2.41 | 2.47 | 2.39 | model | met |
+| peaking (dB) | at most 2 | 0.69 | 0.53 | 0.76 | model | met |
+| jitter (ps rms, 10 kHz to 40 MHz) | at most 1.5 at tt (stretch 1.2) | 1.00 | | | model, estimate | met |
+| cold_start (µs, from `en`) | at most 15 | 10.97 | 10.97 | 10.97 | model with the RTL and the startup bench | met |
+| lock_tt, lock (ps peak to peak, last 32 cycles) | at most 10 | 5.90 | 5.32 | 6.10 | loop, extracted | met |
+| lock_step (ps) | at least 200 | 249.9 | 249.8 | 249.4 | loop, extracted | met |
+| model_agreement (%) | at most 20 | 12.2 | 13.2 | 1.0 | loop, model against extracted | met |
 | power (mW) in lock | at most 48 at tt | 45.2 | 42.2 | 49.1 | loop, extracted (ss and ff as the stretch row power_corners) | met |
-| logic_failures, logic_cases | 0, at least 6 | 0 of 17 | | | logic, RTL in the model | met |
+| logic_failures, logic_cases | 0, at least 6 | 0 of 34 | | | logic, RTL in the model and Icarus | met |
 | reset_unknown | 0 | 0 | | | logic, Icarus | met |
-| slack_slow, slack_fast (ns, 5% derate) | at least 0 | 0.262, 0.100 | | | flow, routed `ctrl` | met |
+| slack_slow, slack_fast (ns, 5% derate) | at least 0 | 0.306, 0.128 | | | flow, routed `ctrl` | met |
 | route_violations, flow_derate (%), logic_period (ns) | 0, at least 5, at most 12.8 | 0, 5.00, 12.8 | | | flow | met |
-| ref_spur (dBc, stretch) | at most -45 | -88.9 | -86.3 | -87.2 | pump, schematic | met |
+| ref_spur (dBc, stretch) | at most -45 | -88.6 | -86.4 | -86.9 | pump, schematic | met |
 
-The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from 24 charge kicks and `.noise` at 16 bias points of the cycle, each source through its own transfer function), with the reference's own noise excluded; `doc/jitter.md` gives the method. The cold start is the worst of 8 seeds with ±1 count of synchroniser jitter at every window boundary. The quadrature rows moved when they came to be judged extracted with the monitor's own front end on the phases: `iq_spacing` went from 3.62 to 7.45 deg and `duty` from 1.30 to 2.07% (clean-clone run of f4f7242). The limiter's driver pfets then went from 36 to 35 um, which brought `duty` back to 1.53% (clean-clone run of 293610d). With the fingers merged, each device draws one mismatch sample for its whole area in place of one a finger, so the 25 samples are new draws of the same spread: `iq_spacing` reads 6.54 deg, `duty` 1.28% and the random skew 1.05 deg rms, against 5.53 deg, 1.53% and 1.00 deg rms on Magic's finger netlist.
+The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from 24 charge kicks and `.noise` at 16 bias points of the cycle, each source through its own transfer function), with the reference's own noise excluded; `doc/jitter.md` gives the method. The cold start is the worst of 8 seeds with ±1 count of synchroniser jitter at every window boundary, counted from `en`: the VCO stands still until the startup bench's divided clock runs and is then pushed by the tail's measured deficit. The quadrature rows moved when they came to be judged extracted with the monitor's own front end on the phases: `iq_spacing` went from 3.62 to 7.45 deg and `duty` from 1.30 to 2.07% (clean-clone run of f4f7242). The limiter's driver pfets then went from 36 to 35 um, which brought `duty` back to 1.53% (clean-clone run of 293610d). With the fingers merged, each device draws one mismatch sample for its whole area in place of one a finger, so the 25 samples are new draws of the same spread: `iq_spacing` read 6.54 deg, `duty` 1.28% and the random skew 1.05 deg rms (clean-clone run of 523b620), against 5.53 deg, 1.53% and 1.00 deg rms on Magic's finger netlist. The samples moved again when the VCO and pumps gained their fast-start devices: 7.28 deg, 1.47% and 1.02 deg rms.
 
 Project rows beside the locked ones:
 
@@ -64,22 +64,26 @@ Project rows beside the locked ones:
 | vco_tail_hot (V, lowest Vds less Vdsat in the cycle) | at least 0 at fast-hot 1.71 V | | | | 0.091 | met |
 | vco_device_voltage (V, largest gate-drain, gate-source or drain-source of a VCO device, bits all off and all on, both ends of the window) | at most 1.95 at ff | | | 2.64 | | unmet |
 | vco_inversion (measured over stated IC, worst device) | 0.5 to 2 | 0.807 | 0.679 | 0.815 | | met |
-| pump_prop_gain (charge per ps of error over Ip) | 0.95 to 1.05 | 0.901 | 0.917 | 0.892 | | unmet |
-| pump_int_gain | 0.95 to 1.05 | 1.062 | 1.071 | 1.039 | | unmet at tt, ss |
-| pump_prop_offset, pump_int_offset (ps) | within ±5 | -1.3, -3.3 | 2.8, 3.1 | -1.3, 0.0 | | met |
+| pump_prop_gain (charge per ps of error over Ip) | 0.95 to 1.05 | 0.898 | 0.917 | 0.892 | | unmet |
+| pump_int_gain | 0.95 to 1.05 | 1.057 | 1.070 | 1.038 | | unmet at tt, ss |
+| pump_prop_offset, pump_int_offset (ps) | within ±5 | -1.5, -4.1 | 2.8, 3.0 | -1.4, -0.2 | | met |
 | pump_prop_off, pump_int_off (fC a cycle, pump_en low) | within ±0.32, ±0.1 | 0.000 | 0.000 | 0.001 | | met |
 | pump_ripple_pole (MHz) | at least 10 | 13.6 | 11.3 | 16.3 | | met |
 | pfd_reset (ps, shorter pulse under both pumps) | at least 100 | 238 | 332 | 177 | | met |
 | divider_ratio (MHz) | 156.2 to 156.3 | 156.25 | 156.25 | 156.25 | | met |
 | divider_dummy_skew (deg) | at most 0.2 | 0.153 | 0.173 | 0.133 | | met |
-| buffer_h3 (%), extracted | at most 1 | 1.24 | 1.09 | 1.57 | | unmet |
+| buffer_h3 (%), extracted | at most 0.6 | 1.24 | 1.09 | 1.57 | | unmet |
 | filter_spacing (deg), extracted | at most 1 | 2.25 | 2.10 | 2.66 | | unmet |
 | iq_spacing_nominal (deg), extracted | at most 3 at tt, ff | 0.81 | | 1.76 | | met |
 | duty_nominal (%), extracted | at most 2 at tt, ff | 0.99 | | 0.92 | | met |
 | limiter_slope (deg/dB) | at most 0.25 | 0.14 | 0.42 | 0.03 | | unmet at ss |
-| iq_skew_random (deg rms over 25 ss samples), extracted | at most 0.5 | | 1.05 | | | unmet |
+| iq_skew_random (deg rms over 25 ss samples), extracted | at most 0.5 | | 1.02 | | | unmet |
 | quad_power (mW), extracted | at most 30 at tt | 30.67 | | | | unmet |
 | div_clock_period (ns, the divided clock the flow times) | at most 5.39 | 5.00 | | | | met |
+| startup_tail (µs from `en`, tail within 1%) | at most 1.37, the bias wait | 0.386 | 0.595 | 0.248 | 0.739 slow-cold, 0.331 fast-hot | met, slow-cold unmeasured |
+| startup_clock (µs from `en`, divided clock within 1% of its rate) | at most 1.37 | 0.222 | 0.288 | 0.166 | does not start at slow-cold, 0.213 fast-hot | unmet at slow-cold |
+| startup_replica (µs from `en`, pump amplifiers within 1%) | at most 1.37 | 0.422 | 0.482 | 0.354 | 1.069 slow-cold, 0.270 fast-hot | met, slow-cold unmeasured |
+| startup_tail_open (%, tail 1 µs after `fast_start` falls) | at most 0.1 | 0.017 | 0.003 | 0.031 | 0.008 slow-cold, 0.009 fast-hot | met, slow-cold unmeasured |
 
 Ip·Rp is 5.00, 4.75 and 5.24 V at tt, ss and ff, the V/R reference making it follow vdd. Ii is 20.7, 16.3 and 26.2 µA. The whole PLL draws 45.2 mW at tt in lock, with the limiter drivers, their loads' gate charge and the monitor's phase buffers (3.6 mW) included. The quadrature path takes 30.7 mW of it.
 
@@ -177,7 +181,7 @@ The project needs `signoff`, the machine's sign-off command, which runs every be
 
 ## Status
 
-The loop locks on transistors at tt, ss and ff from a settled start with the drawn quadrature generator's extracted netlist in its deck, and agrees with the model within the row's 20% of the step. The model meets bandwidth, peaking, jitter and cold start at every corner with the RTL calibrating it, and the logic bench passes all 17 of its cases. `ctrl` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners with a 5% derate (`doc/flow.md`). The quadrature rows are judged on `quadgen`'s extracted netlist, with the monitor's own front end on the phases, and `iq_spacing` is missed through the limiters' random skew. The monitor misses `monitor_accuracy` at ss and `monitor_mismatch`. The VCO puts up to 2.64 V across thin-oxide devices at ff (an off bank switch's gate to drain, against the kit's 1.95 V), and its project row `vco_device_voltage` stays pending after two attempts that met it but left the ff lock with a static phase offset. All four faults are built and caught: the logic fault (`tests/faults/logic_running_sum.patch`, logic bench), the layout fault (`tests/faults/quadgen_long_fi.patch`, `phases` bench), a VCO reference filter resistor drawn a hundredth of its length (`tests/faults/vco_filter_resistor.patch`, the model's `jitter` row) and a divider dummy at half width (`tests/faults/divider_dummy_narrow.patch`, `divider_dummy_skew`). `signoff/pending` lists every row that is not met, with its figure and reason. The datasheet is `doc/datasheet.md`.
+The loop locks on transistors at tt, ss and ff from a settled start with the drawn quadrature generator's extracted netlist in its deck, and agrees with the model within the row's 20% of the step. The model meets bandwidth, peaking, jitter and cold start at every corner with the RTL calibrating it, the cold start counted from `en` with the start-up that the startup bench measures, and the logic bench passes all 34 of its cases, among them the recovery from a stopped divided clock, a corrupted trial count and a band out of reach. With `fast_start` the tail, the divided clock and the pump amplifiers settle within the 1.37 µs bias wait at tt, ss, ff and the fast-hot crossing, but at the slow-cold crossing the divided clock never starts, because the limiters' tails from the beta multiplier are too weak there (design-review finding R25). `ctrl` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners with a 5% derate (`doc/flow.md`). The quadrature rows are judged on `quadgen`'s extracted netlist, with the monitor's own front end on the phases, and `iq_spacing` is missed through the limiters' random skew. The monitor misses `monitor_accuracy` at ss and `monitor_mismatch`. The VCO puts up to 2.64 V across thin-oxide devices at ff (an off bank switch's gate to drain, against the kit's 1.95 V), and its project row `vco_device_voltage` stays pending after three attempts that met it but left the ff lock with a larger static phase offset than the model shows. All four faults are built and caught: the logic fault (`tests/faults/logic_running_sum.patch`, logic bench), the layout fault (`tests/faults/quadgen_long_fi.patch`, `phases` bench), a VCO reference filter resistor drawn a hundredth of its length (`tests/faults/vco_filter_resistor.patch`, the model's `jitter` row) and a divider dummy at half width (`tests/faults/divider_dummy_narrow.patch`, `divider_dummy_skew`). `signoff/pending` lists every row that is not met, with its figure and reason. The datasheet is `doc/datasheet.md`.
 
 The bring-up from ideal blocks to the whole transistor deck is recorded in `doc/bringup.md`, the design failures and every recorded attempt in `doc/failures.md`, the review of the plan and of the first loop in `doc/design_review.rst`, the loop's gain against its parts in `doc/loop_gain.md`, the jitter estimate in `doc/jitter.md`, the control logic in `doc/ctrl.md` and its flow in `doc/flow.md`, the monitor in `doc/monitor.md`, the layout of `quadgen` in `doc/quadgen_layout.md`, and the gm/ID extraction in `doc/gmid.md`.
 

@@ -39,6 +39,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - Attempt 3 (commit 247a4b0, reverted): attempt 2 with the slow node found and removed. Runs of the VCO fixture alone at ff, band 10 and vint held at 0.9 V, 600 ns from the start-up kick, put it on the off switch nodes' common mode: it steps up by about 0.1 V as the swing builds, and from the 25 kOhm vsw divider it relaxed in about 80 ns (the divider's resistance against the bank's 3 pF), with the frequency still 37 ppm off at 60 ns and 3 ppm at 280 ns. The earlier bias settled within 60 ns. vsw now comes from a 4 kOhm and 4 kOhm divider (0.24 mA at ff) with 0.5 pF, and the inverters' pfets are 4 um wide for about 2 kOhm at a Vsg of vdd / 2; the same run then reads 10 ppm at 60 ns and under 1 ppm from 160 ns. The `vco` bench at ff met every row: device voltage 1.9158 V (an on switch's gate against its nodes in band 15; 1.82 V with every bit off, at the upper integral varactors), band 2.256 to 2.897 GHz, tune 6.0% down and 3.5% up, Kvp 39.1 and Kvi 214.6 MHz/V. A separate run with vprop at the pump's low compliance (0.25 V) read 1.82 V with every bit off and 1.91 V with every bit on. The loop bench then met every lock row at tt (7.56 ps, 3.2% from the model, 46.1 mW) and ss (5.78 ps, 18.6%), but at ff it held 15.86 ps peak to peak against 10 at the model's 0.515 us stop and was still moving: its error undershot to -43 ps at 0.49 us where the model's undershot to -24 ps and turned back. The drift that remained was not in the VCO: at the end of the ff lock run vint was flat to 0.1 mV, and vprop sat 24 mV under vref, close to the 30 mV that the proportional pump's DC at a -43 ps offset puts across Rp. Held there, the integral pump delivers about 150 nA net into vint, against 9 nA that the VCO's varactors draw near the same point (VCO fixture, vint held at 0.9 V), and the pump bench puts the integral charge's zero at -0.6 ps, so the sink of that current was not found. Its offset moved with the bias change at every corner (final error -11.7, +36.0 and -43.0 ps at tt, ss and ff, against +13.6, +14.7 and -20.8 ps on the earlier bias). With three attempts recorded, the row stays pending on the earlier bias until the rest of the specification is built. The next step is to find that sink, for example by a lock run that records the current of every device on vint, and an option that leaves the C-V steps where they were is a thick-oxide varactor for the upper section, which carries the swing within its rating.
 
 ## Bias and pumps
+- An operating point of the whole `girquad_top` (core, monitor, both logic clocks) with `en` and `fast_start` high was added to the startup bench to show that the top level elaborates and converges. It converged at tt (16.9 mA), but at ff, 1.89 V and -40 °C both gmin and source stepping failed, even with the VCO fixture's nodeset on the bank's switch nodes, and ngspice's transient operating point ran the oscillator for over 40 minutes inside a CI run. The deck was taken out, so `girquad_top` is netlisted but not simulated as a whole. The divider's and PFD's dynamic nodes, which have no DC path, are the likely cause and were not tried.
 - The pump's DC sweep failed Newton at every point under ngspice's hsa compatibility mode (25 to 60 s a corner). The window is now found from a 20 us transient ramp of the output (about 2 s).
 - At ss, 1.71 V and -40 °C the pump stayed off (0.2 uA), because the nfet cascode bias came from the replica-controlled pfet gate, a deadlock. It is now fed from the fixed branch.
 - At the same crossing the up current was 10 to 12 uA against 22 uA down, because the replica node pulled the 100 kOhm divider below the amplifier's input range through a 20 kOhm load. The load went to 100 kOhm and the divider to 2 x 50 kOhm.
