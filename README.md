@@ -24,7 +24,7 @@ The quadrature generator (`quadgen`: the polyphase filter, its tail reference an
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit e470a52 with CI's settings (`make signoff`, 8 jobs), unless a row names another run. Model rows come from the C++ model with that run's block benches at the same corner. "Extracted" marks a bench whose deck holds `quadgen` as the netlist that Magic extracts from its layout (capacitance only), each device's fingers merged into one instance, with every other block as its schematic. The datasheet (`doc/datasheet.md`) gives the same results with power and jitter by source.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 3541da8 with CI's settings (`make signoff`, 8 jobs), unless a row names another run. Model rows come from the C++ model with that run's block benches at the same corner. "Extracted" marks a bench whose deck holds `quadgen` as the netlist that Magic extracts from its layout (capacitance only), each device's fingers merged into one instance, with every other block as its schematic. The datasheet (`doc/datasheet.md`) gives the same results with power and jitter by source.
 
 | Row | Limit | tt | ss | ff | Bench, source | Status |
 |---|---|---|---|---|---|---|

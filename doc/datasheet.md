@@ -73,7 +73,7 @@ At the slow-cold crossing (ss, 1.71 V, -40 °C) the divided clock does not start
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 523b620 with CI's settings. "Model" figures come from the C++ loop model built from the block benches of the same run at the same corner, "schematic" from transistor-level simulation of the schematics, and "extracted" from a deck in which `quadgen` is the netlist that Magic extracts from its layout (capacitance only, each device's fingers merged into one instance) and every other block is its schematic.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 3541da8 with CI's settings, unless a row names another run. "Model" figures come from the C++ loop model built from the block benches of the same run at the same corner, "schematic" from transistor-level simulation of the schematics, and "extracted" from a deck in which `quadgen` is the netlist that Magic extracts from its layout (capacitance only, each device's fingers merged into one instance) and every other block is its schematic.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -81,25 +81,26 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | Highest band's high end (GHz) | at least 2.55 | 2.871 | 2.766 | 2.965 | schematic | met |
 | Band overlap (%) | at least 25 | 91.2 | 89.2 | 92.4 | schematic | met |
 | Tuning down, up from lock on the integral port (%) | at least 1 | 5.97, 4.93 | 5.86, 4.62 | 5.53, 5.53 | schematic | met |
-| I/Q spacing error, worst of 25 samples (deg) | at most 3 at ss | | 6.54 | | extracted | not met |
-| Duty error, worst of 25 samples (%) | at most 2 at ss | | 1.28 | | extracted | met |
+| I/Q spacing error, worst of 25 samples (deg) | at most 3 at ss | | 7.28 | | extracted | not met |
+| Duty error, worst of 25 samples (%) | at most 2 at ss | | 1.47 | | extracted | met |
 | I/Q spacing error without mismatch (deg) | at most 3 | 0.81 | 2.61 | 1.76 | extracted | met |
 | Duty error without mismatch (%) | at most 2 | 0.99 | 0.74 | 0.92 | extracted | met |
 | I/Q spacing error of `quadgen` alone (deg) | at most 3 | 0.43 | 2.46 | 1.07 | extracted | met |
 | Monitor reading error, skews -8 to +8 deg (deg) | within 1.5 | 0.50 | 2.00 | 0.50 | schematic | not met at ss |
 | Monitor reading error, 8 samples at -8 and +8 deg (deg) | within 1.5 | 2.32 | | | schematic | not met |
-| Closed-loop bandwidth (MHz) | 2 to 4 | 2.42 | 2.47 | 2.39 | model | met |
-| Peaking (dB) | at most 2 | 0.65 | 0.53 | 0.76 | model | met |
-| Jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 at tt | 0.99 | | | model, estimate | met |
-| Cold start to lock (µs) | at most 15 | 10.1 | 10.1 | 10.1 | model with the RTL | met |
-| Phase error in lock, last 32 cycles (ps peak to peak) | at most 10 | 5.89 | 5.32 | 6.14 | extracted | met |
-| Phase step at the start of the lock run (ps) | at least 200 | 249.8 | 249.7 | 249.4 | extracted | met |
-| Model against transistors on that step (%) | at most 20 | 12.1 | 13.2 | 1.0 | model, extracted | met |
+| Closed-loop bandwidth (MHz) | 2 to 4 | 2.41 | 2.47 | 2.39 | model | met |
+| Peaking (dB) | at most 2 | 0.69 | 0.53 | 0.76 | model | met |
+| Jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 at tt | 1.00 | | | model, estimate | met |
+| Cold start to lock from `en` (µs) | at most 15 | 10.97 | 10.97 | 10.97 | model with the RTL and the startup bench | met |
+| Phase error in lock, last 32 cycles (ps peak to peak) | at most 10 | 5.90 | 5.32 | 6.10 | extracted | met |
+| Phase step at the start of the lock run (ps) | at least 200 | 249.9 | 249.8 | 249.4 | extracted | met |
+| Model against transistors on that step (%) | at most 20 | 12.2 | 13.2 | 1.0 | model, extracted | met |
 | Power in lock (mW) | at most 48 at tt | 45.2 | 42.2 | 49.1 | extracted | met at tt |
-| Reference spur (dBc, stretch) | at most -45 | -88.9 | -86.3 | -87.2 | schematic | met |
-| Logic: worst slack at the slow, fast Liberty corner (ns) | at least 0 | 0.262, 0.100 | | | routed `ctrl`, 5% derate | met |
+| Reference spur (dBc, stretch) | at most -45 | -88.6 | -86.4 | -86.9 | schematic | met |
+| Logic: worst slack at the slow, fast Liberty corner (ns) | at least 0 | 0.306, 0.128 | | | routed `ctrl`, 5% derate | met |
 | Logic: violations after routing | 0 | 0 | | | routed `ctrl` | met |
 | Largest voltage across a VCO device (V) | at most 1.95 at ff | | | 2.64 | schematic | not met |
+| Start-up from `en`: tail, divided clock, pump amplifiers within the 1.37 µs bias wait (µs, worst) | at most 1.37 | 0.42 | 0.59 | 0.35 | schematic with the drawn `quadgen` | met; fast-hot 0.33 met, slow-cold clock never starts |
 
 Power is judged at tt only. The ss and ff figures are printed beside it for integration, and ff (1.89 V, -40 °C) draws the most.
 
@@ -157,11 +158,12 @@ The tuning curves and the lock transient were drawn by `scripts/plot_tuning.py` 
 
 | Row | Best figure | Reason |
 |---|---|---|
-| I/Q spacing error, worst of 25 samples | 6.54 deg at ss (extracted) against 3 | random skew between the limiters, 1.05 deg rms against 0.5 budgeted; 3.62 deg on the schematic |
+| I/Q spacing error, worst of 25 samples | 7.28 deg at ss (extracted) against 3 | random skew between the limiters, 1.02 deg rms against 0.5 budgeted; 3.62 deg on the schematic |
 | Monitor reading error at ss | 2.0 deg at +8 deg of skew against 1.5 | about 1.1 deg is the commutators' gain at ss, the rest appears after the comparator in both swap codes |
 | Monitor reading error over mismatch | 2.32 deg at +8 deg of skew against 1.5 | about 0.65 deg rms of spread is already on the averagers |
-| Limiter slope, buffer third harmonic, filter spacing, quadrature power (project rows) | 0.42 deg/dB, 1.57%, 2.66 deg, 30.7 mW | see the failure notes |
-| VCO device voltages (project row) | 2.64 V at ff, gate to drain of an off bank switch, against the kit's 1.95 V | an off bit lifts its switch nodes to vdd and the tank's swing rides on them; a bias near vdd/2 met the row but left the ff lock with a static phase offset, see the failure notes |
-| Pump charge gains (project rows) | 0.89 proportional, 1.071 integral, against 0.95 to 1.05 | the model carries the measured charge table, so the loop's figures include them |
+| Limiter slope, buffer third harmonic, filter spacing, quadrature power (project rows) | 0.42 deg/dB, 1.57% against 0.6, 2.66 deg at ff (runs of f4f7242 and 523b620, before the reading about whole-cycle means), 30.7 mW | see the failure notes |
+| VCO device voltages (project row) | 2.64 V at ff, gate to drain of an off bank switch, against the kit's 1.95 V | an off bit lifts its switch nodes to vdd and the tank's swing rides on them; in three attempts a bias near vdd/2 met the row (1.916 V) but left the ff lock with a larger static phase offset than the model shows, see the failure notes |
+| Start-up at the slow-cold crossing (project rows) | divided clock never starts (tail 0.739 µs, pump amplifiers 1.069 µs) | the buffer and limiter tails come from the beta multiplier and run at about 56% of their tt current there (design-review finding R25) |
+| Pump charge gains (project rows) | 0.89 proportional, 1.070 integral, against 0.95 to 1.05 | the model carries the measured charge table, so the loop's figures include them |
 
 `signoff/pending` lists every row that is not met, with its figure and reason.
