@@ -1,7 +1,8 @@
 #!/bin/bash
 # Runs a command bench outside signoff, the way signoff runs it: its own folder, the corner's header and the leaf cells.
 # usage: devbench.sh SCRIPT CORNER [SEED] [TEMP] [VDD]   e.g. devbench.sh benches/vco.sh tt
-# Output goes to /tmp/girquad-dev/NAME/CORNER unless RUN_DIR is set.
+# Output goes to /tmp/girquad-dev/NAME/CORNER unless RUN_DIR is set. QUADGEN=schematic or extracted adds
+# quadgen for the benches that take it from the netlist (extracted needs `make extracted`).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 script=${1:?bench script}
@@ -20,6 +21,12 @@ for file in "$root"/analog/*.spice; do
     *) cat "$file" >> "$dir/cells.spice" ;;
   esac
 done
+case ${QUADGEN:-} in
+  "") ;;
+  schematic) cat "$root/analog/quadgen.spice" >> "$dir/cells.spice" ;;
+  extracted) cat "$root/build/extracted/quadgen_merged.spice" >> "$dir/cells.spice" ;;
+  *) echo "devbench.sh: QUADGEN is schematic or extracted, not $QUADGEN" >&2; exit 2 ;;
+esac
 
 export SIGNOFF_DIR=$dir SIGNOFF_HEADER=$dir/header.spice SIGNOFF_NETLIST=$dir/cells.spice
 export SIGNOFF_CORNER=$corner SIGNOFF_SEED=$([ "$seed" = 0 ] && echo "" || echo "$seed")
