@@ -1,4 +1,5 @@
 // girmeas: measurements on ngspice raw files for the benches
+#include "cycles.hpp"
 #include "edges.hpp"
 #include "phase.hpp"
 #include "power.hpp"
@@ -9,6 +10,7 @@
 #include "stress.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -32,6 +34,8 @@ const char* usage_text =
     "  settle   RAW --signal VEC [--signal VEC ...] --tol F --final-from T --final-to T --start T\n"
     "           [--at T] [--csv FILE]   (--at and --csv with one signal only)\n"
     "  clockrun RAW --p NODE --level V --tol F --last N --start T\n"
+    "  cycles   RAW --ref-p NODE [--ref-n NODE] [--ref-level V] --clock NODE [--clock NODE ...] (--level V | --vdd V)\n"
+    "           [--from T] [--to T]\n"
     "Numbers take SPICE suffixes (100n, 1.5u). Only 'name = number' lines go to stdout.\n";
 
 struct Usage : std::runtime_error {
@@ -341,6 +345,48 @@ Figures clockrun(const meas::Raw& raw, Arguments& args) {
   return {{"run_s", result.time}, {"period_s", result.period}, {"periods", static_cast<double>(result.periods)}};
 }
 
+// Figure name of a clock: the node inside v( ), anything but letters, digits and _ made _
+std::string clock_label(const std::string& node) {
+  std::string label = node;
+  if (label.size() > 3 && (label[0] == 'v' || label[0] == 'V') && label[1] == '(' && label.back() == ')')
+    label = label.substr(2, label.size() - 3);
+  for (char& c : label)
+    if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_') c = '_';
+  return label;
+}
+
+// Missed and extra cycles of each clock against the reference, and their sum
+Figures cycles(const meas::Raw& raw, Arguments& args) {
+  const auto& time = raw.get("time");
+  const auto reference = node(raw, args, "ref-p", "ref-n");
+  const auto clocks = args.all("clock");
+  const auto window = args.window();
+  double reference_level = 0;
+  if (args.given("ref-level"))
+    reference_level = args.number("ref-level");
+  else if (!args.given("ref-n"))
+    reference_level = meas::midlevel(time, reference, window);
+  if (args.given("level") == args.given("vdd")) throw Usage("give --level or --vdd");
+  const double level = args.given("level") ? args.number("level") : args.number("vdd") / 2;
+  args.finish();
+  if (clocks.empty()) throw Usage("--clock is required");
+
+  Figures each;
+  double total = 0, judged = 0;
+  for (const auto& clock : clocks) {
+    const std::string name = "missed_cycles_" + clock_label(clock);
+    for (const auto& [known, value] : each)
+      if (known == name) throw Usage("two clocks named " + clock_label(clock));
+    const auto count = meas::count_cycles(time, reference, reference_level, raw.get(clock), level, window);
+    each.push_back({name, static_cast<double>(count.errors())});
+    total += static_cast<double>(count.errors());
+    judged = static_cast<double>(count.cycles);
+  }
+  Figures figures{{"missed_cycles", total}, {"cycles", judged}};
+  figures.insert(figures.end(), each.begin(), each.end());
+  return figures;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -348,7 +394,7 @@ int main(int argc, char** argv) {
     Arguments args(argc, argv);
     const std::map<std::string, Figures (*)(const meas::Raw&, Arguments&)> commands{
         {"freq", freq}, {"phase", phase}, {"quad", quad}, {"power", power}, {"harmonic", harmonic}, {"stress", stress},
-        {"settle", settle}, {"clockrun", clockrun}};
+        {"settle", settle}, {"clockrun", clockrun}, {"cycles", cycles}};
     const auto command = commands.find(args.command);
     if (command == commands.end()) throw Usage("unknown command '" + args.command + "'");
 
