@@ -14,55 +14,64 @@ measure() {
   "$bin/girmeas" "$@" || fail "girmeas $1 failed on $2"
 }
 
-# wrapper of a fixture: models, cells, the run's parameters and the fixture decks
-deck() {
-  local title=$1 band=$2 vint=$3 bit
-  shift 3
-  echo "* $title, corner $corner"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  echo ".include $root/analog/coil.spice"
-  echo ".include $root/analog/lcvco.spice"
-  echo ".param vint=$vint band=$band"
-  for bit in 0 1 2 3; do echo ".param band$bit=$((band >> bit & 1))"; done
-  echo ".include $root/benches/quadrature_vco.sp"
-  for file in "$@"; do echo ".include $root/$file"; done
+# The main deck settles for 12 ns (the tank and the coupling nodes) and 21 cycles are measured. Its step
+# is 3 ps (133 a cycle), fewer than the usual 200 for edge timing. Against 2 ps it moved the spacing,
+# the I to Q skew and the duty by at most 0.003 deg and 0.001% on the ss nominal run and two ss
+# samples, and each of the 25 mismatch samples runs about a quarter faster.
+target=2.5e9
+settle=12n
+stop=20.5n
+level_db=3
+
+# An extracted quadgen is flat, so the limiters' gates xlimi.gp become xlimi_gp.
+if grep -qi "xlimi_gp" "$SIGNOFF_NETLIST"; then inner=_; else inner=.; fi
+
+# the decks' parameter include: models, cells, the VCO's parents and the run's values
+params() {
+  local band=$1 vint=$2 bit
+  {
+    echo "* quadrature bench parameters, corner $corner"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $root/analog/coil.spice"
+    echo ".include $root/analog/lcvco.spice"
+    echo ".param vint=$vint band=$band"
+    for bit in 0 1 2 3; do echo ".param band$bit=$((band >> bit & 1))"; done
+    echo ".param amplitude=${amplitude:-0} level_db=$level_db freq=$target"
+    echo ".control"
+    echo "set settle = \"$settle\""
+    echo "set stop = \"$stop\""
+    echo "set inner = \"$inner\""
+    echo ".endc"
+  } > "$dir/quadrature_param.sp"
+}
+
+# A deck runs in the run folder, where it finds quadrature_param.sp, with its fixtures from beside itself.
+run_deck() {
+  local deck=$1 log=$dir/${2:-$1}.log
+  if ! (cd "$dir" && "$ngspice" -b "$root/benches/$deck.sp" > "$log" 2>&1); then
+    fail "ngspice failed on benches/$deck.sp in $dir, see $log"
+  fi
+  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error|measurement.*failed" "$log"; then
+    fail "simulation trouble in $log"
+  fi
+  grep -q "^figure done = 1" "$log" || fail "benches/$deck.sp did not finish, see $log"
 }
 
 # vmid from the bias block
-{
-  deck "quadrature bench, bias operating point" 0 0.9
-  echo "xtail ib_quad vtail vddq 0 quad_bias"
-  echo ".control"
-  echo "op"
-  echo "echo figure vmid_v = \$&v(vmid)"
-  echo "echo figure ib_quad_ua = \$&@m.xbias.xqc.msky130_fd_pr__pfet_01v8[id]"
-  echo ".endc"
-  echo ".end"
-} > "$dir/quad_op.cir"
-simulate quad_op
-op=$(sed -n 's/^figure //p' "$dir/quad_op.log")
+params 0 0.9
+run_deck quadrature_op
+op=$(sed -n 's/^figure //p' "$dir/quadrature_op.log")
 vmid=$(printf "%.4f" "$(figure vmid_v "$op")")
 
 # frequency of one band at one vint, with the polyphase filter and the limiters' coupling capacitors as the buffer's load
 frequency() {
   local band=$1 vint=$2 name result cycles
   name=quad_band${band}_$(printf "%.0f" "$(awk -v v="$vint" 'BEGIN { print v * 1e4 }')")
-  {
-    deck "quadrature bench, band $band at vint $vint" "$band" "$vint"
-    echo "xpoly bufp bufn fi fq fib fqb vddq 0 polyphase"
-    echo "cli fi 0 20f"
-    echo "clq fq 0 20f"
-    echo "clib fib 0 20f"
-    echo "clqb fqb 0 20f"
-    echo ".save v(tp) v(tn)"
-    echo ".control"
-    echo "tran 5p 10n 0 5p"
-    echo "write $dir/$name.raw v(tp) v(tn)"
-    echo ".endc"
-    echo ".end"
-  } > "$dir/$name.cir"
-  simulate "$name"
+  params "$band" "$vint"
+  rm -f "$dir/quadrature_band.raw"
+  run_deck quadrature_band "$name"
+  mv "$dir/quadrature_band.raw" "$dir/$name.raw"
   result=$(measure freq "$dir/$name.raw" --p "v(tp)" --n "v(tn)" --from 4n --to 10n)
   cycles=$(figure cycles "$result")
   [ "$cycles" -ge 12 ] || fail "only $cycles cycles in $dir/$name.raw"
@@ -72,7 +81,6 @@ frequency() {
 # band search at vmid for the slowest band at or above 2.5 GHz, then the nearer of it and its slower neighbour
 # The walk starts at the band that the corner's nominal run finds, so a mismatch sample usually takes two
 # runs where a search from the MSB takes four. The bands' frequencies are monotonic, so both find the same band.
-target=2.5e9
 declare -A hz
 above() { awk -v f="$1" -v t="$target" 'BEGIN { exit !(f >= t) }'; }
 case $corner in
@@ -112,88 +120,63 @@ vint=$(awk -v a="$vint_a" -v fa="$hz_a" -v b="$vint_b" -v fb="$hz_b" -v t="$targ
   'BEGIN { if (fb == fa) { print b; exit } v = b + (t - fb) * (b - a) / (fb - a == 0 ? 1 : fb - fa); printf "%.4f", v }')
 awk -v v="$vint" -v d="$vdd" 'BEGIN { exit !(v > 0.1 && v < d - 0.1) }' || fail "lock point vint $vint lies outside the supply"
 
-# quadgen's limiter inputs: an extracted quadgen is flat, so xlimi.gp becomes xlimi_gp
-if grep -qi "xlimi_gp" "$SIGNOFF_NETLIST"; then inner=_; else inner=.; fi
-
-# settling: 12 ns for the tank and the coupling nodes, then 21 cycles measured
-# The step is 3 ps (133 a cycle), fewer than the usual 200 for edge timing. Against 2 ps it moved the
-# spacing, the I to Q skew and the duty by at most 0.003 deg and 0.001% on the ss nominal run and two
-# ss samples, and each of the 25 mismatch samples runs about a quarter faster.
-from=12n
-to=20.5n
-{
-  deck "quadrature bench, band $band, vint $vint V" "$band" "$vint" benches/quadrature_path.sp
-  echo ".include $root/benches/phase_load.spice"
-  echo ".include $root/analog/monitor_front.spice"
-  # the divider has no reset, so its state is preset with i low
-  for stage in 1 2 3 4; do echo ".ic v(xdiv.q$stage)=0 v(xdiv.a$stage)=$vdd v(xdiv.b$stage)=$vdd"; done
-  cat <<EOF
-.save v(tp) v(tn) v(bufp) v(bufn) v(i) v(q) v(ib) v(qb) i(vquad)
-.save v(xquad.fi) v(xquad.fq) v(xquad.fib) v(xquad.fqb)
-.save v(xquad.xlimi${inner}gp) v(xquad.xlimq${inner}gp) v(xquad.xlimi${inner}gn) v(xquad.xlimq${inner}gn)
-
-.control
-tran 3p $to 0 3p
-let in_i = v(xquad.xlimi${inner}gp) - v(xquad.xlimi${inner}gn)
-let in_q = v(xquad.xlimq${inner}gp) - v(xquad.xlimq${inner}gn)
-meas tran quad_in_i pp in_i from=$from to=$to
-meas tran quad_in_q pp in_q from=$from to=$to
-echo figure in_i_v = \$&quad_in_i
-echo figure in_q_v = \$&quad_in_q
-* Each limiter sees its pair differentially, so the filter is read the same way: the common mode still
-* drifts as the tank settles, and the high-pass arms sit at vss while the low-pass arms sit at the buffer's.
-let filter_di = v(xquad.fib) - v(xquad.fi)
-let filter_dq = v(xquad.fqb) - v(xquad.fq)
-meas tran quad_dc_i avg filter_di from=$from to=$to
-meas tran quad_dc_q avg filter_dq from=$from to=$to
-echo figure dc_i_v = \$&quad_dc_i
-echo figure dc_q_v = \$&quad_dc_q
-* girmeas removes each pair's mean over its own whole cycles, as the AC-coupled limiter does
-let filter_i = filter_di
-let filter_q = filter_dq
-let filter_ib = -filter_di
-let filter_qb = -filter_dq
-meas tran quad_buffer_level avg v(bufp) from=$from to=$to
-meas tran quad_buffer_swing pp v(bufp) from=$from to=$to
-echo figure buffer_level_v = \$&quad_buffer_level
-echo figure buffer_swing_v = \$&quad_buffer_swing
-meas tran quad_filter_i pp filter_di from=$from to=$to
-meas tran quad_filter_q pp filter_dq from=$from to=$to
-echo figure filter_i_v = \$&quad_filter_i
-echo figure filter_q_v = \$&quad_filter_q
-write $dir/quadrature.raw v(tp) v(tn) v(bufp) v(bufn) v(i) v(q) v(ib) v(qb) i(vquad) filter_i filter_q filter_ib filter_qb
-.endc
-.end
-EOF
-} > "$dir/quadrature.cir"
-simulate quadrature
+# lanes, filter, buffer and power at the lock point
+params "$band" "$vint"
+run_deck quadrature_main quadrature
 raw=$dir/quadrature.raw
 inputs=$(sed -n 's/^figure //p' "$dir/quadrature.log")
 for name in in_i_v in_q_v dc_i_v dc_q_v buffer_level_v buffer_swing_v; do figure "$name" "$inputs" > /dev/null; done
 
-window=(--from "$from" --to "$to")
+window=(--from "$settle" --to "$stop")
 freq=$(measure freq "$raw" --p "v(tp)" --n "v(tn)" "${window[@]}")
-lanes=$(measure quad "$raw" --i "v(i)" --q "v(q)" --ib "v(ib)" --qb "v(qb)" --vdd "$vdd" "${window[@]}")
 filter=$(measure quad "$raw" --i filter_i --q filter_q --ib filter_ib --qb filter_qb --remove-dc cycles "${window[@]}")
 h3=$(measure harmonic "$raw" --p "v(bufp)" --n "v(bufn)" --k 3 "${window[@]}")
 power=$(measure power "$raw" --source vquad --vdd "$vdd" "${window[@]}")
 
-cycles=$(figure cycles "$lanes")
-[ "$cycles" -ge 20 ] || fail "only $cycles cycles of i in $raw"
+# every phase once a VCO cycle
+phases=(--clock "v(i)" --clock "v(q)" --clock "v(ib)" --clock "v(qb)")
+counts=$(measure cycles "$raw" --ref-p "v(tp)" --ref-n "v(tn)" "${phases[@]}" --vdd "$vdd" "${window[@]}")
+cycles=$(figure cycles "$counts")
+[ "$cycles" -ge 18 ] || fail "only $cycles VCO cycles judged in $raw"
+
+# Spacing and duty need one edge of every phase a cycle. Lanes that miss or add cycles leave them out,
+# with the reason on stderr, so that their rows fail as unmeasured beside the missed-cycle row.
+# lanes_read reads a pair of decks' phases, or is empty after a failure that missed cycles explain.
+lanes_read() {
+  local raw=$1 missed=$2 result
+  shift 2
+  if result=$("$bin/girmeas" quad "$raw" "$@" 2> "$dir/quad.err"); then
+    echo "$result"
+  elif [ "$missed" -gt 0 ]; then
+    echo "$bench: $missed missed or extra cycles in $raw, so no spacing is read from it: $(head -1 "$dir/quad.err")" >&2
+  else
+    fail "girmeas quad failed on $raw: $(head -1 "$dir/quad.err")"
+  fi
+}
+lanes=$(lanes_read "$raw" "$(figure missed_cycles "$counts")" --i "v(i)" --q "v(q)" --ib "v(ib)" --qb "v(qb)" --vdd "$vdd" \
+  "${window[@]}")
+if [ -n "$lanes" ]; then
+  lane_cycles=$(figure cycles "$lanes")
+  [ "$lane_cycles" -ge 20 ] || fail "only $lane_cycles cycles of i in $raw"
+fi
 
 echo "band = $band"
 echo "vint_v = $vint"
 awk -v f="$(figure freq_hz "$freq")" 'BEGIN { printf "freq_ghz = %.4f\n", f / 1e9 }'
-echo "spacing_error_deg = $(figure spacing_error_deg "$lanes")"
-echo "spacing_rise_error_deg = $(figure spacing_rise_error_deg "$lanes")"
-echo "spacing_fall_error_deg = $(figure spacing_fall_error_deg "$lanes")"
-for pair in iq qib ibqb qbi; do
-  for edge in rise fall; do
-    awk -v v="$(figure "spacing_${edge}_${pair}_deg" "$lanes")" -v n="spacing_${edge}_${pair}_signed_deg" \
-      'BEGIN { printf "%s = %.4f\n", n, v - 90 }'
+if [ -n "$lanes" ]; then
+  echo "spacing_error_deg = $(figure spacing_error_deg "$lanes")"
+  echo "spacing_rise_error_deg = $(figure spacing_rise_error_deg "$lanes")"
+  echo "spacing_fall_error_deg = $(figure spacing_fall_error_deg "$lanes")"
+  for pair in iq qib ibqb qbi; do
+    for edge in rise fall; do
+      awk -v v="$(figure "spacing_${edge}_${pair}_deg" "$lanes")" -v n="spacing_${edge}_${pair}_signed_deg" \
+        'BEGIN { printf "%s = %.4f\n", n, v - 90 }'
+    done
   done
-done
-echo "duty_error_pct = $(figure duty_error_pct "$lanes")"
+  echo "duty_error_pct = $(figure duty_error_pct "$lanes")"
+fi
+echo "missed_cycles = $(figure missed_cycles "$counts")"
+for phase in i q ib qb; do echo "missed_cycles_$phase = $(figure "missed_cycles_$phase" "$counts")"; done
 echo "buffer_h3_pct = $(figure h3_pct "$h3")"
 echo "filter_spacing_error_deg = $(figure spacing_error_deg "$filter")"
 awk -v a="$(figure in_i_v "$inputs")" -v b="$(figure in_q_v "$inputs")" -v fi="$(figure filter_i_v "$inputs")" \
@@ -211,25 +194,20 @@ echo "ib_quad_ua = $(awk -v i="$(figure ib_quad_ua "$op")" 'BEGIN { printf "%.2f
 
 # limiter slope: two limiters on sines 3 dB apart, the smaller at the smaller filter output and the larger
 # a quarter cycle later, read as the I to Q spacing of their outputs
-low=$(awk -v a="$(figure filter_i_v "$inputs")" -v b="$(figure filter_q_v "$inputs")" 'BEGIN { print (a < b ? a : b) / 2 }')
-level_db=3
-{
-  echo "* quadrature bench, limiter slope, corner $corner"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  echo ".include $root/benches/phase_load.spice"
-  echo ".param amplitude=$low level_db=$level_db freq=2.5e9 rsource=700"
-  echo ".include $root/benches/quadrature_slope.sp"
-  echo ".save v(lowo) v(lowob) v(higho) v(highob)"
-  echo ".control"
-  echo "tran 2p 11n 0 2p"
-  echo "write $dir/quadrature_slope.raw v(lowo) v(lowob) v(higho) v(highob)"
-  echo ".endc"
-  echo ".end"
-} > "$dir/quadrature_slope.cir"
-simulate quadrature_slope
-levels=$(measure quad "$dir/quadrature_slope.raw" --i "v(lowo)" --q "v(higho)" --ib "v(lowob)" --qb "v(highob)" --vdd "$vdd" \
+amplitude=$(awk -v a="$(figure filter_i_v "$inputs")" -v b="$(figure filter_q_v "$inputs")" 'BEGIN { print (a < b ? a : b) / 2 }')
+params "$band" "$vint"
+run_deck quadrature_slope
+raw=$dir/quadrature_slope.raw
+limiters=(--clock "v(lowo)" --clock "v(lowob)" --clock "v(higho)" --clock "v(highob)")
+counts=$(measure cycles "$raw" --ref-p "v(lowp)" --ref-n "v(lown)" "${limiters[@]}" --vdd "$vdd" --from 5n --to 11n)
+missed=$(figure missed_cycles "$counts")
+echo "slope_missed_cycles = $missed"
+
+# A slope read from limiters that miss cycles means nothing, but it is printed all the same, since the
+# missed-cycle row judges that run.
+levels=$(lanes_read "$raw" "$missed" --i "v(lowo)" --q "v(higho)" --ib "v(lowob)" --qb "v(highob)" --vdd "$vdd" \
   --from 5n --to 11n)
+[ -n "$levels" ] || exit 0
 slope=$(awk -v a="$(figure spacing_rise_iq_deg "$levels")" -v b="$(figure spacing_fall_iq_deg "$levels")" \
   -v c="$(figure spacing_rise_qib_deg "$levels")" -v d="$(figure spacing_fall_qib_deg "$levels")" -v db="$level_db" \
   'BEGIN { printf "%.4f", (a + b - c - d) / 4 / db }')
