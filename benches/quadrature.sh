@@ -139,9 +139,9 @@ counts=$(measure cycles "$raw" --ref-p "v(tp)" --ref-n "v(tn)" "${phases[@]}" --
 cycles=$(figure cycles "$counts")
 [ "$cycles" -ge 18 ] || fail "only $cycles VCO cycles judged in $raw"
 
-# Spacing and duty need one edge of every phase a cycle. Lanes that miss or add cycles leave them out,
-# with the reason on stderr, so that their rows fail as unmeasured beside the missed-cycle row.
-# lanes_read reads a pair of decks' phases, or is empty after a failure that missed cycles explain.
+# Spacing and duty need one edge of every phase in every cycle. Phases that miss or add cycles leave
+# them out, with the reason on stderr, so that their rows fail as unmeasured beside the missed-cycle row.
+# lanes_read prints girmeas quad's figures, or nothing when the missed cycles explain its failure.
 lanes_read() {
   local raw=$1 missed=$2 result
   shift 2
@@ -203,8 +203,8 @@ counts=$(measure cycles "$raw" --ref-p "v(lowp)" --ref-n "v(lown)" "${limiters[@
 missed=$(figure missed_cycles "$counts")
 echo "slope_missed_cycles = $missed"
 
-# A slope read from limiters that miss cycles means nothing, but it is printed all the same, since the
-# missed-cycle row judges that run.
+# A slope read from limiters that miss cycles means nothing. It is printed whenever it can be read and
+# the missed-cycle row fails that run; when the missed cycles leave no spacing to read, it is left out.
 levels=$(lanes_read "$raw" "$missed" --i "v(lowo)" --q "v(higho)" --ib "v(lowob)" --qb "v(highob)" --vdd "$vdd" \
   --from 5n --to 11n)
 [ -n "$levels" ] || exit 0
