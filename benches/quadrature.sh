@@ -1,5 +1,5 @@
 #!/bin/bash
-# Quadrature generation from the LC VCO to the lanes at the lock point: spacing, duty, limiter slope, harmonics and power
+# Quadrature generation from the LC VCO to the lanes at the lock point: spacing, duty, missed cycles, limiter slope, harmonics and power
 set -euo pipefail
 
 vdd=${SIGNOFF_VDD:?}

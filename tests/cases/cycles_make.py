@@ -79,6 +79,7 @@ def raw(chosen):
     return "\n".join(lines) + "\n"
 
 
+# The files are named .txt, since the repository ignores *.raw as simulation output.
 (here / "cycles_lanes.txt").write_text(raw(list(signals)))
 
 # broken copies of the reference and one clean clock: cut inside the data, and a garbled value
