@@ -24,7 +24,7 @@ The quadrature generator (`quadgen`: the polyphase filter, its tail reference an
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 3541da8 with CI's settings (`make signoff`, 8 jobs), unless a row names another run. Model rows come from the C++ model with that run's block benches at the same corner. "Extracted" marks a bench whose deck holds `quadgen` as the netlist that Magic extracts from its layout (capacitance only), each device's fingers merged into one instance, with every other block as its schematic. The datasheet (`doc/datasheet.md`) gives the same results with power and jitter by source.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 1e3cb41 with CI's settings (`make signoff`, 8 jobs), unless a row names another run. Model rows come from the C++ model with that run's block benches at the same corner. "Extracted" marks a bench whose deck holds `quadgen` as the netlist that Magic extracts from its layout (capacitance only), each device's fingers merged into one instance, with every other block as its schematic. The datasheet (`doc/datasheet.md`) gives the same results with power and jitter by source.
 
 | Row | Limit | tt | ss | ff | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Project rows beside the locked ones:
 | divider_ratio (MHz) | 156.2 to 156.3 | 156.25 | 156.25 | 156.25 | | met |
 | divider_dummy_skew (deg) | at most 0.2 | 0.153 | 0.173 | 0.133 | | met |
 | buffer_h3 (%), extracted | at most 0.6 | 1.24 | 1.09 | 1.57 | | unmet |
-| filter_spacing (deg), extracted | at most 1 | 2.25 | 2.10 | 2.66 | | unmet |
+| filter_spacing (deg), extracted | at most 1 | 1.31 | 1.09 | 1.81 | | unmet |
 | iq_spacing_nominal (deg), extracted | at most 3 at tt, ff | 0.81 | | 1.76 | | met |
 | duty_nominal (%), extracted | at most 2 at tt, ff | 0.99 | | 0.92 | | met |
 | limiter_slope (deg/dB) | at most 0.25 | 0.14 | 0.42 | 0.03 | | unmet at ss |
@@ -91,29 +91,30 @@ The transistor loop starts from a settled VCO: the pumps are held off for 40 ns 
 
 ## CI time
 
-The last clean-clone `bash .ci/run`, of commit 523b620 (empty HOME, CI=true, `../shared` beside it), passed in 31.4 minutes of wall time on this 8-core machine, against the 35 minutes aimed at (30 in the end): ctest 23 of 23, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS with its layout fault caught. The packages and the build took 1.2 minutes, the girquad rows 26.9 minutes and its faults 3.4 minutes after the last row. A further fresh-clone run of 0b1c024 (CI=true, `../shared` beside it), whose only bench change merges the VCO bench's log checks, passed in 30.2 minutes with the same outcome and the same figures.
+The last clean-clone `bash .ci/run`, of commit 1e3cb41 (empty HOME, CI=true, `../shared` beside it), passed in 32 minutes of wall time on this 8-core machine with nothing else running, against the 35 minutes aimed at: ctest 25 of 25, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS with its layout fault caught. The girquad rows took 29.4 minutes and its faults 2.6 minutes after them. An earlier run of 87451bb took 52 minutes while other simulations shared the machine, so the wall time depends on a quiet machine.
 
-The locked rows start the longest benches first, so the three loop benches started with the run and ended 21.1 to 23.2 minutes in: the searched band (98 to 113 CPU-seconds), one settling run (110 to 117) and the lock run (1041 to 1152, against 1478 to 1583 on Magic's finger netlist in the run of 293610d). Two changes brought the loop bench down. The girquad and quadgen benches take `quadgen` with each device's fingers merged (71 devices in place of Magic's 287, every wiring capacitor kept), which cut the tt lock run from 1603 to 1101 CPU-seconds with the same figures, and the loop bench times its step from one settling run and takes the start error from the lock run itself. The VCO bench sweeps its bands in two halves side by side and the model bench runs the noise bench beside the other block benches, so the model bench that the jitter fault reruns at tt takes about 3 minutes.
+The locked rows start the longest benches first, so the three loop benches start with the run. The girquad and quadgen benches take `quadgen` with each device's fingers merged (71 devices in place of Magic's 287, every wiring capacitor kept), which cut the tt lock run from 1603 to 1101 CPU-seconds with the same figures, and the loop bench times its step from one settling run and takes the start error from the lock run itself. The VCO bench sweeps its bands in two halves side by side, and the model bench runs the noise bench and the startup lane beside the other block benches. The startup bench itself runs only at the two crossings.
 
 CPU seconds of each bench in that run, from the table that `.ci/run` prints at its end (`scripts/bench_cpu.sh`, from the time each bench leaves in its run folder; the gm/ID bench keeps none):
 
 | Bench | Runs | CPU s | Longest run |
 |---|---|---|---|
-| loop | 3 | 4424 | 1531 (ff) |
-| monitor | 37 | 1743 | 101 (ff, zero skew) |
-| model | 3 | 1581 | 655 (tt) |
-| quadrature | 28 | 1457 | 70 (ss sample 1) |
-| vco | 3 | 787 | 278 (ff) |
-| flow | 1 | 786 | 786 |
-| pump | 3 | 640 | 256 (tt) |
-| divider | 3 | 254 | 93 (ff) |
-| vco_lock (crossings) | 2 | 197 | 106 (slow-cold) |
-| pfd | 3 | 154 | 59 (tt) |
-| logic | 1 | 63 | 63 |
-| all girquad benches | | 12085 | |
-| phases (quadgen) | 3 | 251 | 88 (ff) |
+| loop | 3 | 2100 | 737 (ff) |
+| model | 3 | 1750 | 590 (ss) |
+| quadrature | 28 | 1094 | 48 (ss sample 15) |
+| monitor | 37 | 871 | 42 (ff, zero skew) |
+| flow | 1 | 472 | 472 |
+| vco | 3 | 460 | 165 (ff) |
+| startup (crossings) | 2 | 387 | 205 (slow-cold) |
+| pump | 3 | 353 | 130 (ff) |
+| divider | 3 | 131 | 49 (ff) |
+| vco_lock (crossings) | 2 | 107 | 54 (slow-cold) |
+| pfd | 3 | 80 | 28 (tt) |
+| logic | 1 | 38 | 38 |
+| all girquad benches | | 7845 | |
+| phases (quadgen) | 3 | 115 | 39 (ff) |
 
-That is 206 core-minutes for 26.9 minutes of rows on 8 cores, so the run is now close to as short as the machine allows without cutting CPU time. The run was not made on 2 cores.
+That is 131 core-minutes for 29.4 minutes of rows on 8 cores. The critical path is the ff lock run and the model bench behind the block benches it reads. The run was not made on 2 cores.
 
 The README's main command was also run as a new user would, on a fresh clone with an empty HOME: `make lock-tt` at commit 523b620 built the tools, drew, extracted and merged `quadgen`, and ended with exit 0 in 19.0 minutes on an otherwise idle machine, with the tt lock figures (hold 5.89 ps, step 249.8 ps, model agreement 12.1%, power 45.2 mW). The same command at 659211e, before the single settling run, took 24.4 minutes.
 

@@ -73,7 +73,7 @@ At the slow-cold crossing (ss, 1.71 V, -40 °C) the divided clock does not start
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 3541da8 with CI's settings, unless a row names another run. "Model" figures come from the C++ loop model built from the block benches of the same run at the same corner, "schematic" from transistor-level simulation of the schematics, and "extracted" from a deck in which `quadgen` is the netlist that Magic extracts from its layout (capacitance only, each device's fingers merged into one instance) and every other block is its schematic.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 1e3cb41 with CI's settings, unless a row names another run. "Model" figures come from the C++ loop model built from the block benches of the same run at the same corner, "schematic" from transistor-level simulation of the schematics, and "extracted" from a deck in which `quadgen` is the netlist that Magic extracts from its layout (capacitance only, each device's fingers merged into one instance) and every other block is its schematic.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -161,7 +161,7 @@ The tuning curves and the lock transient were drawn by `scripts/plot_tuning.py` 
 | I/Q spacing error, worst of 25 samples | 7.28 deg at ss (extracted) against 3 | random skew between the limiters, 1.02 deg rms against 0.5 budgeted; 3.62 deg on the schematic |
 | Monitor reading error at ss | 2.0 deg at +8 deg of skew against 1.5 | about 1.1 deg is the commutators' gain at ss, the rest appears after the comparator in both swap codes |
 | Monitor reading error over mismatch | 2.32 deg at +8 deg of skew against 1.5 | about 0.65 deg rms of spread is already on the averagers |
-| Limiter slope, buffer third harmonic, filter spacing, quadrature power (project rows) | 0.42 deg/dB, 1.57% against 0.6, 2.66 deg at ff (runs of f4f7242 and 523b620, before the reading about whole-cycle means), 30.7 mW | see the failure notes |
+| Limiter slope, buffer third harmonic, filter spacing, quadrature power (project rows) | 0.42 deg/dB, 1.57% against 0.6, 1.81 deg at ff, 30.7 mW | see the failure notes |
 | VCO device voltages (project row) | 2.64 V at ff, gate to drain of an off bank switch, against the kit's 1.95 V | an off bit lifts its switch nodes to vdd and the tank's swing rides on them; in three attempts a bias near vdd/2 met the row (1.916 V) but left the ff lock with a larger static phase offset than the model shows, see the failure notes |
 | Start-up at the slow-cold crossing (project rows) | divided clock never starts (tail 0.739 µs, pump amplifiers 1.069 µs) | the buffer and limiter tails come from the beta multiplier and run at about 56% of their tt current there (design-review finding R25) |
 | Pump charge gains (project rows) | 0.89 proportional, 1.070 integral, against 0.95 to 1.05 | the model carries the measured charge table, so the loop's figures include them |
