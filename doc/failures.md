@@ -74,7 +74,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - Attempt 1 (test deck only): a second RC section between the buffer's drains and the filter, a series resistor into a shunt capacitor. The filter's input is about 1 kOhm with 64 fF at f0 and nearly 560 Ohm resistive at 3f0, so the series resistor works into a resistive load. Every section that cut the third harmonic to 0.45 of today's kept only 0.36 to 0.47 of the fundamental, and the pair with no degeneration at all gives back at most 1.5 times. A cascode with a capacitor at its source would give the same pole without that load, but with its gate at 1.44 V the pair's drain sat only 0.17 V above its source at tt and the pair left saturation.
 - Attempt 2 (commit 5aaebb8): two degenerated stages with the ladder on the first stage's drains, which carry no filter load. The tap's pair ran at 0.6 mA a side with 300 Ohm of degeneration into 1 kOhm and 70 fF, then 1 kOhm into 70 fF, and a second pair DC-coupled to that node with 80 Ohm into 860 Ohm and the filter. The bench read 0.27, 0.18 and 0.93% of third harmonic, 0.22, 0.17 and 0.51 deg of filter spacing and 0.34, 1.85 and 0.52 deg of lane spacing at tt, ss and ff, but the limiter inputs fell to 51.6/71.5 mV at ss and the tt power rose to 30.09 mW. The second stage's tails sit 0.12 to 0.39 V above vss, below saturation, because its gates take the first stage's drain level, so its current follows the supply and the temperature (about 0.56 mA a side at ss, 1.1 at tt and 1.4 at ff on the test deck). At ff that extra current and gain swing the second stage harder and its own third harmonic returns. A variant with 1.7 mA tails and 760 Ohm loads read 0.82% at ff and 30.73 mW at tt (quadrature bench on the working tree of the same branch).
 - Attempt 3 (test deck only): the same two stages with the second stage AC-coupled through 300 fF and biased from ib_buf like the single-stage pair, which holds its tails in saturation. The first stage then ran at the edge of saturation at ss, because its 1 kOhm load reads about 1.2 kOhm at ss and 125 °C, which put its drains at 0.97 V over 0.59 V on its sources, and the limiter inputs fell to 49/65 mV against 62/85 mV for today's buffer on the same deck. At ff the resistors fall by a sixth and the ladder's poles move up, so the gain rose about 20% above today's and the output carried 1.65% of third harmonic from a pure sine and 2.14% with the tank's. A pfet load on the first stage with a resistive common-mode sense removes the headroom limit, but 100 to 200 um of pfet at 0.4 mA puts enough capacitance on the drains that the first stage alone gave 0.7 to 0.9% of third harmonic. A first stage with little gain (0.3 mA a side over 3.8 kOhm of degeneration) ahead of a wider second pair stayed linear (0.03% from a pure sine) but filtered little, because the pair's gate-source capacitance bypasses that much degeneration toward 3f0. The tank's harmonic came through at 0.83% at tt and the limiter inputs fell to 37 mV.
-- The cause is a limit of resistively loaded stages rather than a sizing. A stage whose input swings v a side and whose current swings a fraction m of its bias can have a DC gain of at most m times its load drop over v, which is about 1.4 for m of 0.5, a 0.5 V drop and the 0.175 V a side that the tap gives at ff. Each pole near f0 costs about 0.7 of the fundamental, and the RC poles and the second stage's current move by 20 to 40% between ss and ff, so one corner loses the limiter input while the other gets back its harmonic. The fix needs a first-stage load that carries no DC at low capacitance or a bias for the second stage that holds its current over the corners (the constant-swing reference of design-review finding R25 would serve), and more buffer current than the 0.6 mA that the 30 mW row leaves at tt on the schematic. The buffer stays the single degenerated stage.
+- The cause is a limit of resistively loaded stages rather than a sizing. A stage whose input swings v a side and whose current swings a fraction m of its bias can have a DC gain of at most m times its load drop over v, which is about 1.4 for m of 0.5, a 0.5 V drop and the 0.175 V a side that the tap gives at ff. Each pole near f0 costs about 0.7 of the fundamental, and the RC poles and the second stage's current move by 20 to 40% between ss and ff, so one corner loses the limiter input while the other gets back its harmonic. The fix needs a first-stage load that carries no DC at low capacitance or a bias for the second stage that holds its current over the corners (the constant-swing reference of design-review finding R25 would serve). It is likely to need more buffer current than the 0.6 mA that the 30 mW row leaves at tt on the schematic, which was not run. The buffer stays the single degenerated stage.
 
 ## Divider and PFD
 - At ff, 1.71 V and 125 °C the divider fails below 0.2 GHz: while a stage's clock is high its a node floats low and leaks up through the PMOS stack, and q4 glitches. Not changed, since that is 12 times below 2.5 GHz.
