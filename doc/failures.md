@@ -73,7 +73,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - The third harmonic at the buffer output (design-review finding R24) stays above 0.6% after three attempts at a second pole ahead of the RC-CR. Before them the quadrature bench read 1.31, 1.15 and 1.64% of third harmonic and 1.04, 0.87 and 1.62 deg of filter spacing at tt, ss and ff, with limiter inputs of 99.7/99.3, 65.9/90.9 and 143.3/100.8 mV and 28.9 mW at tt (schematic quadgen, commit d78decb). The extracted quadgen gives 1.24, 1.09 and 1.57% and 1.30, 1.09 and 1.81 deg, with 30.67 mW at tt (same buffer, commit 31d6c29). The tank itself carries 2.1 to 2.2% at every corner. The attempts were sized on a test deck that holds the buffer and the schematic quadgen (first on a fixed 100 uA reference, later on the bias block), driven by a sine at the tank's amplitude with its third harmonic at the tank's phase, and the one that looked best was run on the bench.
 - Attempt 1 (test deck only): a second RC section between the buffer's drains and the filter, a series resistor into a shunt capacitor. The filter's input is about 1 kOhm with 64 fF at f0 and nearly 560 Ohm resistive at 3f0, so the series resistor works into a resistive load. Every section that cut the third harmonic to 0.45 of today's kept only 0.36 to 0.47 of the fundamental, and the pair with no degeneration at all gives back at most 1.5 times. A cascode with a capacitor at its source would give the same pole without that load, but with its gate at 1.44 V the pair's drain sat only 0.17 V above its source at tt and the pair left saturation.
 - Attempt 2 (commit 5aaebb8): two degenerated stages with the ladder on the first stage's drains, which carry no filter load. The tap's pair ran at 0.6 mA a side with 300 Ohm of degeneration into 1 kOhm and 70 fF, then 1 kOhm into 70 fF, and a second pair DC-coupled to that node with 80 Ohm into 860 Ohm and the filter. The bench read 0.27, 0.18 and 0.93% of third harmonic, 0.22, 0.17 and 0.51 deg of filter spacing and 0.34, 1.85 and 0.52 deg of lane spacing at tt, ss and ff, but the limiter inputs fell to 51.6/71.5 mV at ss and the tt power rose to 30.09 mW. The second stage's tails sit 0.12 to 0.39 V above vss, below saturation, because its gates take the first stage's drain level, so its current follows the supply and the temperature (about 0.56 mA a side at ss, 1.1 at tt and 1.4 at ff on the test deck). At ff that extra current and gain swing the second stage harder and its own third harmonic returns. A variant with 1.7 mA tails and 760 Ohm loads read 0.82% at ff and 30.73 mW at tt (quadrature bench on the working tree of the same branch).
-- Attempt 3 (test deck only): the same two stages with the second stage AC-coupled through 300 fF and biased from ib_buf like the single-stage pair, which holds its tails in saturation. The first stage then ran at the edge of saturation at ss, because its 1 kOhm load reads about 1.2 kOhm at ss and 125 °C, which put its drains at 0.97 V over 0.59 V on its sources, and the limiter inputs fell to 49/65 mV against 62/85 mV for today's buffer on the same deck. At ff the resistors fall by a sixth and the ladder's poles move up, so the gain rose about 20% above today's and the output carried 1.65% of third harmonic from a pure sine and 2.14% with the tank's. A pfet load on the first stage with a resistive common-mode sense removes the headroom limit, but 100 to 200 um of pfet at 0.4 mA puts enough capacitance on the drains that the first stage alone gave 0.7 to 0.9% of third harmonic. A first stage with little gain (0.3 mA a side over 3.8 kOhm of degeneration) ahead of a wider second pair stayed linear (0.03% from a pure sine) but filtered little, because the pair's gate-source capacitance bypasses that much degeneration toward 3f0. The tank's harmonic came through at 0.83% at tt and the limiter inputs fell to 37 mV.
+- Attempt 3 (test deck only): the same two stages with the second stage AC-coupled through 300 fF and biased from ib_buf like the single-stage pair, which holds its tails in saturation. The first stage then ran at the edge of saturation at ss, because its 1 kOhm load reads about 1.2 kOhm at ss and 125 °C, which put its drains at 0.97 V over 0.59 V on its sources, and the limiter inputs fell to 49/65 mV against 62/85 mV for today's buffer on the same deck. At ff the resistors fall by a sixth and the ladder's poles move up, so the gain rose about 20% above today's and the output carried 1.65% of third harmonic from a pure sine and 2.14% with the tank's. A pfet load on the first stage with a resistive common-mode sense removes the headroom limit, but 100 to 200 um of pfet at 0.4 mA puts enough capacitance on the drains that the first stage alone gave 0.7 to 0.9% of third harmonic. A first stage with little gain (0.3 mA a side over 3.8 kOhm of degeneration) ahead of a wider second pair stayed linear (0.03% from a pure sine) but filtered little, because the pair's gate-source capacitance bypasses that much degeneration toward 3f0. The tank's harmonic came through at 0.83% at tt and the limiter inputs fell to 37 mV. A series resistor of 1.2 to 1.6 kOhm between the tap and the pair's gate adds a pole that costs no headroom. Alone it left 0.8 to 0.96% at tt with 80 to 97% of today's limiter input. Ahead of the two stages it brought tt to 0.2 to 0.7%, but the ff gain rose to 1.3 to 1.7 times today's and the ff third harmonic to 0.6 to 2.6%, since every RC pole and the second stage's current move the same way between ss and ff. These gate resistors change the tap's load, and the vco bench was not run with them.
 - The cause is a limit of resistively loaded stages rather than a sizing. A stage whose input swings v a side and whose current swings a fraction m of its bias can have a DC gain of at most m times its load drop over v, which is about 1.4 for m of 0.5, a 0.5 V drop and the 0.175 V a side that the tap gives at ff. Each pole near f0 costs about 0.7 of the fundamental, and the RC poles and the second stage's current move by 20 to 40% between ss and ff, so one corner loses the limiter input while the other gets back its harmonic. The fix needs a first-stage load that carries no DC at low capacitance or a bias for the second stage that holds its current over the corners (the constant-swing reference of design-review finding R25 would serve). It is likely to need more buffer current than the 0.6 mA that the 30 mW row leaves at tt on the schematic, which was not run. The buffer stays the single degenerated stage.
 
 ## Divider and PFD
