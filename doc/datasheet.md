@@ -122,22 +122,22 @@ The estimate at tt, from the model bench with its noise bench (schematic), in th
 
 | Source | ps rms, 10 kHz to 40 MHz |
 |---|---|
-| VCO tail reference, by pushing | 0.92 |
+| VCO tail reference, by pushing | 0.93 |
 | Proportional pump | 0.26 |
 | Integral pump | 0.18 |
 | Integral varactor gate bias | 0.14 |
 | Rp and vref | 0.09 |
 | VCO devices and coil | 0.07 |
-| Limiters, divider, proportional varactor bias, reference buffer and PFD | about 0.02 each |
-| Root sum square | 0.99 |
+| Limiters, divider, proportional varactor bias, reference buffer and PFD | 0.02 to 0.03 each |
+| Root sum square | 1.00 |
 
 ![Output phase noise by source at tt](phase_noise_tt.png)
 
-The plot was drawn by `scripts/plot_noise.py` from `girnoise jitter` on the model bench's parameters and noise table at tt in the same CI run. Its own sum is 0.94 ps, against the 0.99 ps that the model bench prints with the model's loop, so the table above gives the model bench's split and the plot gives the shape.
+The plot was drawn by `scripts/plot_noise.py` from `girnoise jitter` on the model bench's parameters and noise table at tt in the same CI run. Its own sum is 0.95 ps, against the 1.00 ps that the model bench prints with the model's loop, so the table above gives the model bench's split and the plot gives the shape.
 
 ## Plots
 
-The tuning curves and the lock transient were drawn by `scripts/plot_tuning.py` and `scripts/plot_lock.py` from the vco and loop benches at tt of the CI run above, and the pictures of the layouts by their generators, from `quadgen`'s GDS at commit 459a4ba (its drawing has not changed since) and from the flow bench run of a929c1a (`ctrl`).
+The tuning curves and the lock transient were drawn by `scripts/plot_tuning.py` and `scripts/plot_lock.py` from the vco and loop benches at tt of the CI run above, and the pictures of the layouts by their generators, from `quadgen`'s GDS at commit 459a4ba (its drawing has not changed since) and from `make flow` at commit e470a52 (`ctrl`).
 
 ![Band tuning curves at tt](tuning_tt.png)
 
