@@ -87,12 +87,21 @@ awk -v f0="$(figure freq_hz "$before")" -v f1="$(figure freq_hz "$after")" -v i0
 
 # Run 4, short: the whole clock chain on band 8, read at the logic's clk_div pin. Every VCO cycle
 # costs, so it stops 150 ns after the tail has settled (at least 450 ns after en), which leaves the
-# divided clock's last 8 periods, the final rate, at the settled tail.
+# divided clock's last 8 periods, the final rate, at the settled tail. A clock that starts later than
+# that is run again to 120 ns past the bias wait, so that a start inside the wait is still measured.
 chain_s=$(awk -v a="$t_en" -v s="$(figure settle_s "$tail")" 'BEGIN { t = s + 150e-9; if (t < 450e-9) t = 450e-9; printf "%.6e", a + t }')
 run_deck chain startup_chain.sp "t_en=$t_en" "wait_s=$wait_s" "stop_s=$chain_s"
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-clock=$(measure clockrun "$dir/chain/startup_chain.raw" --p "v(clk_div)" --level "$half" --tol 0.01 --last 8 --start "$t_en")
-logic_clock=$(measure freq "$dir/chain/startup_chain.raw" --p "v(clk_ref)" --level "$half" --from 100n)
+chain=chain
+if ! "$bin/girmeas" clockrun "$dir/chain/startup_chain.raw" --p "v(clk_div)" --level "$half" --tol 0.01 --last 8 \
+    --start "$t_en" > /dev/null 2>&1; then
+  chain=chain_wait
+  run_deck "$chain" startup_chain.sp "t_en=$t_en" "wait_s=$wait_s" \
+    "stop_s=$(awk -v o="$open_s" 'BEGIN { printf "%.6e", o + 120e-9 }')"
+fi
+echo "chain_runs = $([ "$chain" = chain ] && echo 1 || echo 2)"
+clock=$(measure clockrun "$dir/$chain/startup_chain.raw" --p "v(clk_div)" --level "$half" --tol 0.01 --last 8 --start "$t_en")
+logic_clock=$(measure freq "$dir/$chain/startup_chain.raw" --p "v(clk_ref)" --level "$half" --from 100n)
 
 # figures of the chain
 awk -v s="$(figure run_s "$clock")" 'BEGIN { printf "clock_run_us = %.4f\n", s * 1e6 }'

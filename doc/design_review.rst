@@ -148,7 +148,7 @@ The first loop on transistors was reviewed by reading every netlist and bench an
      - CI took 42 to 54 minutes on 8 cores. The loop benches started behind about 70 other runs and then took about 30 minutes each, the lock run alone 1478 to 1583 CPU-seconds with Magic's extraction of ``quadgen``, which writes every finger as a device of its own (287 in place of 71).
      - degrades margin (CI)
      - The locked rows start the longest benches first. The girquad benches take ``quadgen`` as Magic's extraction with each device's fingers merged into one nf= instance (``tools/mergefingers``, ``make extracted``), which signoff matches against the schematic and Magic's capacitance. The loop bench times its step from one settling run and takes the start error from the lock run's own pumps-off window.
-     - Clean-clone ``bash .ci/run`` of 523b620: 31.4 minutes on 8 cores, with the CPU seconds of every bench that ``scripts/bench_cpu.sh`` prints at its end (README, CI time); lock runs of 1041 to 1152 CPU-seconds. ``make lock-tt`` at tt on a fresh clone: lock run 1101 against 1603 CPU-seconds, same figures to the printed digit.
+     - Clean-clone ``bash .ci/run`` of 1e3cb41: 32 minutes on a quiet 8-core machine (52 minutes for 87451bb while other simulations shared it), with the CPU seconds of every bench that ``scripts/bench_cpu.sh`` prints at its end (README, CI time); loop bench runs of 663 to 737 CPU-seconds each, its lock run included. ``make lock-tt`` at tt on a fresh clone: lock run 1101 against 1603 CPU-seconds, same figures to the printed digit.
    * - R30
      - An off bank bit lifted its switch nodes to vdd and the upper varactor gates sat at vdd, so the tank's swing took them to 2.46 to 2.64 V against a 0 V gate and 2.23 V against a 0.3 V channel at ff, 1.89 V, -40 °C, past the kit's 1.95 V for 1.8 V devices.
      - blocks reliability and model validity
