@@ -14,11 +14,36 @@ The scripts share `layout/common.tcl`. A device is placed with `lay::place_devic
 
 ## Filter
 
-The filter is one row of resistors above one row of MIM capacitors, six columns at a 10 um pitch: a dummy, then the ib, qb, q and i arms, then a dummy. Each column holds one arm's resistor and capacitor, and the arm's output is their junction. The left half is the mirror image of the right, so Ri and Rib, Rq and Rqb and the matching capacitors share the array's centroid. The dummies have every terminal on vss.
+The filter is one row of resistors above one row of MIM capacitors, six columns at a 10 um pitch: a dummy, then the ib, qb, q and i arms, then a dummy. Each column holds one arm's resistor and capacitor, and the arm's output is their junction. The left half is the mirror image of the right, so Ri and Rib, Rq and Rqb and the matching capacitors share the array's centroid.
 
-The outputs leave through a channel between the two rows. The low-pass outputs (i, ib) run up at y = 1.5 um and the high-pass outputs (q, qb) run down at y = -1.5 um, all four through the gaps at x = ±10 um. From the channel to the limiters every output wire has the same shape, 33 um of metal2 up or down and 25 um across. inp feeds Ri and the top plate of Cqb, and inn feeds Rib and the top plate of Cq.
+The outputs leave through a channel between the two rows. The low-pass outputs (i, ib) run up at y = 1.5 um and the high-pass outputs (q, qb) run down at y = -1.5 um, all four through the gaps at x = ±10 um. From the channel to the limiters every output wire has the same shape, 33 um of metal2 up or down and 25 um across.
+
+Each input runs on metal3 from its resistor's upper head to the middle of the array, down the 3 um gap between Rqb and Rq, and across on metal4 to the top plate of its high-pass capacitor (inp to Cqb, inn to Cq). The two crossings sit 0.8 um apart just below the channel. Both inputs therefore pass the same outputs at the same distances, and neither passes the supply straps at the block's left edge.
 
 Splitting each resistor in two for a full common centroid was not done. Each half brings its own heads, which would raise the 1 kOhm arms by about 7% by the kit's model.
+
+### Output loads
+
+The RC-CR is exact only when every output carries the same capacitance, because the low-pass and high-pass arms then share one pole. The devices themselves are not symmetric. A high-pass output sits on its capacitor's bottom plate (metal3), which has about 1.9 fF to the substrate, while a low-pass output sits on a top plate with about 0.5 fF (Magic's extraction of one capacitor of this size alone, a development run). With nothing done about it the high-pass outputs carried 1.3 to 1.8 fF more than the low-pass ones, which moved the I to Q spacing by about 0.4 deg.
+
+Three things balance them:
+
+- Each end dummy capacitor has both plates tied to the low-pass output beside it (fib on the left, fi on the right) by a short metal4 bridge from the arm's top plate. Ci, Cib and the dummies are turned so that the dummy's bottom-plate contact faces the arm. LVS drops the dummies as shorted devices, and their resistors stay on vss.
+- A shorted dummy brings its top plate's fringe as well as its bottom plate, about 1.1 fF more than a bottom plate alone. Each high-pass output therefore carries a metal2 stub at the foot of its riser (y = -16 um), whose length (13 um) was set from the extraction.
+- The inputs are routed as above. The earlier routing ran inn beside the vss and vdd straps and gave inp and inn different branch heights.
+
+`scripts/filter_loads.py` reads an extracted netlist (build/extracted/quadgen_merged.spice by default) and prints the total wiring capacitance on each output and input, with `--detail` for the share of each neighbouring net. The figures below are from that script after `make extracted`, extracted layout, capacitance only.
+
+| Node | d78decb (fF) | 51958c6 (fF) |
+|---|---|---|
+| fi | 19.57 | 22.25 |
+| fib | 19.87 | 22.27 |
+| fq | 21.39 | 22.24 |
+| fqb | 21.19 | 22.24 |
+| inp | 13.61 | 10.73 |
+| inn | 15.09 | 10.76 |
+
+The four outputs now lie within 0.04 fF and the inputs within 0.03 fF. The low-pass outputs also lost most of their coupling to their own input (0.42 fF from fib to inn before, 0.12 fF now), which gave them a small phase lead.
 
 ## Ports
 
@@ -26,7 +51,7 @@ Every port is labelled in the top cell. Positions are in um from the filter's ce
 
 | Port | Metal | Position |
 |---|---|---|
-| inp, inn | metal3 | (32, 10), (-32, 10) |
+| inp, inn | metal3 | (15, 23.15), (-15, 23.15), on the resistors' upper heads |
 | i, ib | metal3 | (17.3, 160.7), (-17.3, 160.7) |
 | q, qb | metal3 | (17.3, -160.7), (-17.3, -160.7) |
 | ib_quad | metal2 | (-70.8, 23) |
@@ -36,15 +61,28 @@ Every port is labelled in the top cell. Positions are in um from the filter's ce
 
 `signoff run signoff/quadgen.toml` checks DRC (the kit's KLayout deck and Magic's full rules), LVS against `analog/quadgen.spice` and its children, and the `phases` row on the netlist that Magic extracts with capacitance only. The `phases` bench (`benches/phases.sh`) drives the block alone. Each input is the VCO buffer's own load resistor and capacitor behind a 2.5 GHz sine. An AC run scales that sine until the loaded swing at the filter equals what the quadrature bench sees there (161, 125 and 194 mV at 1.213, 1.022 and 1.410 V for tt, ss and ff). Four `phase_load` lanes and the monitor are placed on the outputs, and `girmeas quad` reads 30 cycles after 12.4 ns.
 
-The figures come from `make signoff` in a clean clone of commit 91f27b9 with CI's settings (`bash .ci/run`), where the outputs carry the monitor itself (`benches/monitor_held.spice`). The schematic figure comes from an earlier `signoff sim` of `phases` with `--schematic`, with the monitor's first planned loads.
+The figures come from `signoff run signoff/quadgen.toml -j 2` on commit 51958c6. The before column is a `--only spec` run of the same configuration on d78decb. The schematic figure comes from an earlier `signoff sim` of `phases` with `--schematic`, with the monitor's first planned loads.
 
-| Check | Result | Run |
+| Check | d78decb | 51958c6 |
 |---|---|---|
-| DRC | no violation | signoff run, quadgen configuration |
-| LVS | 169 devices and 9 ports match | same |
-| spacing_error_deg, extracted | 0.43 at tt, 2.50 at ss, 1.08 at ff (limit 3) | same |
-| spacing_error_deg, schematic | 1.46 at ss | signoff sim of phases with --schematic |
-| Layout fault (fi routed round limI) | caught | same |
-| Wiring | 1436 fF | signoff run in a clean clone of 78885ed |
+| DRC | | no violation |
+| LVS | | 169 devices and 9 ports match |
+| spacing_error_deg, extracted (limit 3) | 0.43 at tt, 2.46 at ss, 1.07 at ff | 0.22 at tt, 2.90 at ss, 0.65 at ff |
+| duty_error_pct, extracted | 0.87 at tt, 0.81 at ss, 0.90 at ff | 0.87 at tt, 0.81 at ss, 0.90 at ff |
+| spacing_error_deg, schematic | 1.46 at ss | |
+| Layout fault (fi routed round limI) | | caught, 5.33 deg at ss |
+| Wiring | | 1435 fF |
 
-The extracted filter alone changes the ss figure by less than 0.01 deg, so nearly all of the step from 1.46 to 2.39 deg comes from the limiters' wiring.
+## Quadrature bench
+
+The quadrature bench was run on the extracted block at tt and ss, nominal and without mismatch (`QUADGEN=extracted scripts/devbench.sh benches/quadrature.sh`), before and after the outputs were balanced.
+
+| Figure | tt, d78decb | tt, 51958c6 | ss, d78decb | ss, 51958c6 |
+|---|---|---|---|---|
+| spacing_error_deg | 0.81 | 0.41 | 2.61 | 3.04 |
+| I to Q rising spacing, signed (deg) | 0.81 | 0.41 | -1.43 | -1.86 |
+| duty_error_pct | 0.99 | 0.99 | 0.74 | 0.74 |
+| filter_spacing_error_deg | 1.30 | 0.94 | 1.09 | 0.77 |
+| filter outputs I and Q (mV) | 136.7, 139.8 | 135.1, 140.1 | 85.0, 119.6 | 84.1, 119.9 |
+
+Balancing the loads moves every spacing by about 0.4 deg in the same direction, and the filter's own outputs come closer to quadrature at both corners. At tt that halves the error. At ss it makes the error larger, because there the limiters' outputs sit 1.9 deg (rising) to 3.0 deg (falling) short of 90 deg, and the heavier high-pass outputs of the old drawing used to offset about 0.4 deg of that. About 1.3 deg of the ss error follows from the 3.1 dB between the limiter inputs at ss (55 and 79 mV) and the limiter's slope of 0.43 deg/dB at that small input. That part belongs to the limiter and its tails, not to the drawing.
