@@ -65,13 +65,13 @@ The figures come from `signoff run signoff/quadgen.toml -j 2` on commit 51958c6.
 
 | Check | d78decb | 51958c6 |
 |---|---|---|
-| DRC | | no violation |
-| LVS | | 169 devices and 9 ports match |
+| DRC | not run | no violation |
+| LVS | not run | 169 devices and 9 ports match |
 | spacing_error_deg, extracted (limit 3) | 0.43 at tt, 2.46 at ss, 1.07 at ff | 0.22 at tt, 2.90 at ss, 0.65 at ff |
 | duty_error_pct, extracted | 0.87 at tt, 0.81 at ss, 0.90 at ff | 0.87 at tt, 0.81 at ss, 0.90 at ff |
-| spacing_error_deg, schematic | 1.46 at ss | |
-| Layout fault (fi routed round limI) | | caught, 5.33 deg at ss |
-| Wiring | | 1435 fF |
+| spacing_error_deg, schematic | 1.46 at ss (earlier run) | not run |
+| Layout fault (fi routed round limI) | not run | caught, 5.33 deg at ss |
+| Wiring | not run | 1435 fF |
 
 ## Quadrature bench
 
