@@ -1,4 +1,4 @@
-* Bias: beta multiplier for the VCO and buffer, V/R references for the pumps
+* Bias: beta multiplier for the VCO and buffer, V/R references for the pumps and the limiter tails
 .subckt bias ib_vco ib_buf ib_quad ib_cpp ib_cpi vmid vref en vdd vss
 
 * enable
@@ -7,6 +7,7 @@ Xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 Xoffp vgp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core pfet gates to vdd
 Xoffn vgn enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core nfet gates to vss
 Xoffr vgr en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ V/R pfet gates to vdd
+Xoffq vgq en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail reference gate to vdd
 
 * beta multiplier, 25 uA a side
 X1 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit, 5 uA per square
@@ -31,11 +32,33 @@ Xvc ib_vco vcasp vs vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 
 Xbs bs vgp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 4 x X3
 Xbc ib_buf vcasp bs vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode, same density
 
-* quadrature limiter tails, 100 uA
-* The beta multiplier's current falls as res_high_po rises and mobility falls, so the two roughly cancel
-* between ss and ff. It still moves with temperature, to about 0.6x at ss and -40 C and 1.5x at ff and 125 C.
-Xqs qs vgp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 4 x X3
-Xqc ib_quad vcasp qs vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode, same density
+* quadrature limiter tails: vx across 14 units of the steering stages' load, 47 uA at 1.8 V
+* The stages' swing is then a fixed fraction of vdd at every corner and temperature. The loop is a
+* copy of the pumps' reference, so the pumps' own loop and its start-up are left as they were.
+Xus us vgq vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ same density as Xrs
+Xuc uy vcasp us vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ cascode, same density
+XRu1 uy u1 vss sky130_fd_pr__res_high_po w=1.41 l=4.5 $ the steering stages' load unit, 1.43 kOhm
+XRu2 u1 u2 vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+XRu3 u2 u3 vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+XRu4 u3 u4 vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+XRu5 u4 u5 vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+XRu6 u5 u6 vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+XRu7 u6 u7 vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+XRu8 u7 u8 vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+XRu9 u8 u9 vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+XRu10 u9 u10 vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+XRu11 u10 u11 vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+XRu12 u11 u12 vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+XRu13 u12 u13 vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+XRu14 u13 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+Xu1 ud uy ut vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xq1
+Xu2 vgq vx ut vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xu1
+Xu3 ud ud vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Xq3
+Xu4 vgq ud vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to Xu3
+Xut ut vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA tail
+XCu vdd vgq sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF dominant pole, referred to vdd
+Xqs qs vgq vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 2.13 x Xus, 100 uA at tt
+Xqc ib_quad vcasp qs vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ cascode, same density
 
 * mid-supply string, 25 units of the Rp segment
 XRa1 s1 sb vss sky130_fd_pr__res_high_po w=0.69 l=25.39 $ 12.5 kOhm
