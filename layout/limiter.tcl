@@ -10,6 +10,10 @@ namespace eval limiter {
     # Columns of the left half (um); the right half is its mirror image about x = 0
     variable pair_edge -4.3
     variable load_x -12.5
+
+    # The last steering stage's tail is 14 fingers wide, so its pair and load stand further out
+    variable wide_edge -6.7
+    variable wide_load_x -13.0
     variable track {-15.3 -16.3}
     variable cap_right -17.7
     variable bias_x -29.1
@@ -23,11 +27,11 @@ namespace eval limiter {
 
     # Row bases, from the preamplifier up
     variable row_base
-    array set row_base {p 0.0 s1 13.75 s2 25.45 s3 37.15 s4 48.85 i1 60.6 i2 77.35 d 94.1}
+    array set row_base {p 0.0 s1 13.75 s2 25.45 s3 37.15 s4 48.85 i1 62.6 i2 79.35 d 96.1}
     variable row_top
-    array set row_top {p 13.0 s1 24.75 s2 36.45 s3 48.15 s4 59.85 i1 76.6 i2 93.35 d 108.6}
+    array set row_top {p 13.0 s1 24.75 s2 36.45 s3 48.15 s4 61.85 i1 78.6 i2 95.35 d 110.6}
     variable bottom -15.5
-    variable top 109.3
+    variable top 111.3
 }
 
 # Devices
@@ -211,6 +215,8 @@ proc limiter::riser {from_x from_y track to_y plate_x} {
 proc limiter::draw_half {} {
     variable pair_edge
     variable load_x
+    variable wide_edge
+    variable wide_load_x
     variable track
     variable cap_right
     variable bias_x
@@ -271,12 +277,14 @@ proc limiter::draw_half {} {
         set y $row_base($row)
         set fingers [expr {$stage == 4 ? 4 : 2}]
         set half_width [expr {$fingers * 0.24 + 0.78}]
-        set pair [limiter::mos sky130_fd_pr__nfet_01v8_lvt 4 0.15 $fingers [expr {$pair_edge - $half_width}] [expr {$y + 2.995}] source 1.5 drain -1.0]
+        set edge [expr {$stage == 4 ? $wide_edge : $pair_edge}]
+        set stage_load_x [expr {$stage == 4 ? $wide_load_x : $load_x}]
+        set pair [limiter::mos sky130_fd_pr__nfet_01v8_lvt 4 0.15 $fingers [expr {$edge - $half_width}] [expr {$y + 2.995}] source 1.5 drain -1.0]
         limiter::hwire metal2 [dict get $pair source y] [lindex [dict get $pair source strips] 0] 0 0.38
         if {$stage == 4} {
-            set load [limiter::resistor sky130_fd_pr__res_high_po_2p85 2.85 4.9 $load_x $y]
+            set load [limiter::resistor sky130_fd_pr__res_high_po_2p85 2.85 7 $stage_load_x $y]
         } else {
-            set load [limiter::resistor sky130_fd_pr__res_high_po_1p41 1.41 4.5 $load_x $y]
+            set load [limiter::resistor sky130_fd_pr__res_high_po_1p41 1.41 4.5 $stage_load_x $y]
         }
         set gate_bias [limiter::snake 5.94 4 $bias_x $y 1]
         set coupling [limiter::mim 5 $cap_right [expr {$y + 6.5}]]
@@ -286,8 +294,8 @@ proc limiter::draw_half {} {
         limiter::riser $from_x $from_y $previous_track [expr {$y + 6.0}] [expr {[dict get $coupling plate_end] - 1.5}]
 
         set drain_y [dict get $pair drain y]
-        lay::via metal1 metal2 [list $load_x $drain_y]
-        limiter::vwire metal1 $load_x [dict get $load high] $row_top($row) 0.5
+        lay::via metal1 metal2 [list $stage_load_x $drain_y]
+        limiter::vwire metal1 $stage_load_x [dict get $load high] $row_top($row) 0.5
 
         limiter::coupled $coupling [dict get $pair gate x] [expr {$y + 5.4}] $bias_inner [expr {$y + 5.0}]
         lay::via li metal4 [list $bias_outer [expr {$y + 6.3}]]
@@ -306,7 +314,7 @@ proc limiter::draw_half {} {
         set head $row_top($row)
         set nmos [limiter::mos sky130_fd_pr__nfet_01v8 2.25 0.15 4 [expr {$pair_edge - 1.74}] [expr {$y + 2.12}] source -0.56 drain 0.56]
         set pmos [limiter::mos sky130_fd_pr__pfet_01v8 3.6 0.15 6 [expr {$pair_edge - 2.275}] [expr {$head - 2.895}] source 0.9 drain -0.9]
-        set feedback [limiter::snake 12.91 8 -13.355 $y]
+        set feedback [limiter::snake 5.94 4 -11.695 $y]
         set coupling [limiter::mim 10 $cap_right [expr {$y + 6.0}]]
 
         lassign $previous from_x from_y
@@ -343,8 +351,8 @@ proc limiter::draw_half {} {
     set head $row_top(d)
     set taper_n [limiter::mos sky130_fd_pr__nfet_01v8 4 0.15 2 [expr {$pair_edge - 1.26}] [expr {$y + 2.995}]]
     set taper_p [limiter::mos sky130_fd_pr__pfet_01v8 4.8 0.15 4 [expr {$pair_edge - 1.795}] [expr {$head - 3.495}] source 1.5 drain -1.0]
-    set cross_n [limiter::mos sky130_fd_pr__nfet_01v8 1.5 0.15 1 -1.3 [expr {$y + 1.745}] source -0.375 drain 0.375]
-    set cross_p [limiter::mos sky130_fd_pr__pfet_01v8 3.6 0.15 1 -1.3 [expr {$head - 2.895}] source 0.9 drain -0.9]
+    set cross_n [limiter::mos sky130_fd_pr__nfet_01v8 3 0.15 1 -1.3 [expr {$y + 2.495}] source -0.75 drain 0.75]
+    set cross_p [limiter::mos sky130_fd_pr__pfet_01v8 3.6 0.15 2 -1.55 [expr {$head - 2.895}] source 0.9 drain -0.9]
     set driver_n [limiter::mos sky130_fd_pr__nfet_01v8 3.5 0.15 4 -12.5 [expr {$y + 2.745}] gate_side 1]
     set driver_p [limiter::mos sky130_fd_pr__pfet_01v8 4.375 0.15 8 -12.5 [expr {$head - 3.345}] source 1.0 drain -1.0 gate_side 1]
     foreach device [list $taper_n $cross_n $driver_n] {
@@ -413,16 +421,18 @@ proc limiter::coupled {cap gate_x gate_y head_x head_y} {
 }
 
 # Tail of one stage on the axis, level with its pair
-proc limiter::tail {fingers y} {
-    set tail [limiter::mos sky130_fd_pr__nfet_01v8 5 0.5 $fingers 0 [expr {$y + 3.495}] source -1.5 drain 1.0]
+proc limiter::tail {fingers width y} {
+    set tail [limiter::mos sky130_fd_pr__nfet_01v8 $width 0.5 $fingers 0 [expr {$y + 3.495}] source -1.5 drain 1.0]
     set strips [dict get $tail source strips]
     set bus_y [dict get $tail source y]
     foreach strip [list [lindex $strips 0] [lindex $strips end]] {
         limiter::vwire metal2 $strip $bus_y [expr {$y + 0.1}] 0.38
         lay::via metal1 metal2 [list $strip [expr {$y + 0.1}]]
     }
-    lay::via metal1 metal3 [list 0 [dict get $tail gate high]]
-    return [dict get $tail gate high]
+    # A drain strip sits on the axis under an even number of fingers, so the via stands just above the strap.
+    set via_y [expr {[dict get $tail gate high] + 0.15}]
+    lay::via metal1 metal3 [list 0 $via_y]
+    return $via_y
 }
 
 proc draw_limiter {} {
@@ -438,8 +448,8 @@ proc draw_limiter {} {
     # Tails
     set vtail_top 0
     foreach row {p s1 s2 s3 s4} {
-        set fingers [expr {$row eq "s4" ? 7 : 5}]
-        set vtail_top [limiter::tail $fingers $limiter::row_base($row)]
+        lassign [expr {$row eq "s4" ? {14 4} : {8 5}}] fingers width
+        set vtail_top [limiter::tail $fingers $width $limiter::row_base($row)]
     }
     limiter::vwire metal3 0 $bottom $vtail_top
     lay::pin vtail metal3 [list 0 [expr {$bottom + 0.3}]] 0.4
@@ -492,7 +502,7 @@ proc draw_limiter {} {
     }
 
     # Divider resistors: Rb1 and Rs1 from vdd, Rb2 and Rs2 to vss
-    foreach {leg x net supply} {4.94 -10.0 vb vdd 5.94 -4.5 vb vss 5.94 4.5 vs vss 3.94 10.0 vs vdd} {
+    foreach {leg x net supply} {4.19 -10.0 vb vdd 5.94 -4.5 vb vss 5.94 4.5 vs vss 3.19 10.0 vs vdd} {
         set resistor [limiter::snake $leg 4 $x $foot 1]
         set side [expr {$x < 0 ? -1 : 1}]
         set net_pin [expr {$side < 0 ? [dict get $resistor inner] : [dict get $resistor outer]}]

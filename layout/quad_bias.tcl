@@ -10,30 +10,35 @@ proc draw_quad_bias {} {
 
     set filter [lay::place_device sky130_fd_pr__cap_mim_m3_1 XCf 0 0 w 22.4 l 22.4]
     set resistor [lay::place_device sky130_fd_pr__res_high_po_0p35 XRf -17 0 w 0.35 l 20]
-    set diode [lay::place_device sky130_fd_pr__nfet_01v8 XMref -17 17 w 5 l 0.5 nf 1]
+    set diode [lay::place_device sky130_fd_pr__nfet_01v8 XMref -17 17 w 4 l 0.5 nf 2]
 
     # vss frame
     lay::wire metal1 1.0 [list [list $left 21.0] [list $left $bottom] [list 12.5 $bottom]]
     lay::wire metal1 0.3 [list [lay::terminal $diode b] [list $left [lindex [lay::terminal $diode b] 1]]]
     lay::wire metal1 0.3 [list [lay::terminal $resistor b] [list $left [lindex [lay::terminal $resistor b] 1]]]
-    set source [lay::terminal $diode s]
-    lay::via metal1 metal2 $source
-    lay::wire metal2 0.4 [list $source [list $left [lindex $source 1]]]
-    lay::via metal2 metal1 [list $left [lindex $source 1]]
+
+    # Both source strips reach the frame on metal2 below the drain's track
+    set source_y 15.6
+    foreach point [dict get $diode s] {
+        lay::via metal1 metal2 [list [lindex $point 0] $source_y]
+    }
+    lay::wire metal2 0.4 [list [list [lindex [lay::terminal $diode s end] 0] $source_y] [list $left $source_y]]
+    lay::via metal2 metal1 [list $left $source_y]
     set plate [lay::terminal $filter bottom]
     lay::wire metal4 0.5 [list $plate [list [lindex $plate 0] $bottom]]
     lay::via metal4 metal1 [list [lindex $plate 0] $bottom]
 
     # Diode and ib_quad
-    set drain [lay::terminal $diode d]
+    # Each finger's poly joins its two gate rows, so one metal1 strap over the upper row reaches the spine.
+    set spine -15.4
+    set drain [list [lindex [lay::terminal $diode d] 0] 18.4]
     set head [lay::terminal $resistor p]
-    set gate_top [lay::terminal $diode g 0]
-    set gate_bottom [lay::terminal $diode g 1]
-    foreach point [list $drain $head $gate_top $gate_bottom] {
+    set gate_y [lindex [lay::terminal $diode g 0] 1]
+    set gate_left [expr {[lindex [lay::terminal $diode g 0] 0] - 0.23}]
+    lay::paint_um metal1 $gate_left [expr {$gate_y - 0.115}] $spine [expr {$gate_y + 0.115}]
+    set gate [list $spine $gate_y]
+    foreach point [list $drain $head $gate] {
         lay::via metal1 metal2 $point
-    }
-    set spine -15.8
-    foreach point [list $drain $head $gate_top $gate_bottom] {
         lay::wire metal2 0.4 [list $point [list $spine [lindex $point 1]]]
     }
     lay::wire metal2 0.4 [list [list $spine [lindex $head 1]] [list $spine 23.0]]
