@@ -183,6 +183,7 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 ## Filter layout
 - Tying only the end dummies to fi and fib put 2.7 fF on each, where a high-pass output's bottom plate brings about 1.4 fF more than a low-pass output's top plate, so the low-pass outputs ended 1.1 fF heavier. A shorted dummy brings its top plate's fringe (about 0.5 fF) besides its bottom plate (about 1.9 fF, Magic's extraction of one capacitor alone). A metal2 stub on each high-pass output now makes up the difference, and the four outputs match within 0.04 fF.
 - The first middle route of the inputs crossed on metal3 1.25 um above Cq's capm, inside the 1.34 um that Magic's full rules keep between a capm and unrelated metal3 (capm.11). Both crossings are on metal4 now.
+- With the constant-swing tails' even finger counts a drain strip sits on the limiter's axis, and the vtail via at the centre of each tail's gate strap came 0.085 um from it (met1.2, 40 markers in Magic's full rules). The via now stands 0.15 um above the strap's centre.
 - Not fixed: with balanced outputs the ss spacing without mismatch went from 2.61 to 3.04 deg (quadrature bench, extracted quadgen, d78decb against 51958c6), while tt went from 0.81 to 0.41 deg. The old drawing's heavier high-pass outputs had offset about 0.4 deg of the limiters' own ss error, which follows from the 3 dB between the I and Q limiter inputs at ss and the limiter's slope there (Quadrature generator layout, Quadrature bench).
 
 ## Monitor
