@@ -34,16 +34,16 @@ Three things balance them:
 
 `scripts/filter_loads.py` reads an extracted netlist (build/extracted/quadgen_merged.spice by default) and prints the total wiring capacitance on each output and input, with `--detail` for the share of each neighbouring net. The figures below are from that script after `make extracted`, extracted layout, capacitance only.
 
-| Node | d78decb (fF) | 51958c6 (fF) |
-|---|---|---|
-| fi | 19.57 | 22.25 |
-| fib | 19.87 | 22.27 |
-| fq | 21.39 | 22.24 |
-| fqb | 21.19 | 22.24 |
-| inp | 13.61 | 10.73 |
-| inn | 15.09 | 10.76 |
+| Node | d78decb (fF) | 51958c6 (fF) | 6f48933 (fF) |
+|---|---|---|---|
+| fi | 19.57 | 22.25 | 22.25 |
+| fib | 19.87 | 22.27 | 22.27 |
+| fq | 21.39 | 22.24 | 22.24 |
+| fqb | 21.19 | 22.24 | 22.23 |
+| inp | 13.61 | 10.73 | 10.73 |
+| inn | 15.09 | 10.76 | 10.76 |
 
-The four outputs now lie within 0.04 fF and the inputs within 0.03 fF. The low-pass outputs also lost most of their coupling to their own input (0.42 fF from fib to inn before, 0.12 fF now), which gave them a small phase lead.
+The four outputs now lie within 0.04 fF and the inputs within 0.03 fF. The low-pass outputs also lost most of their coupling to their own input (0.42 fF from fib to inn before, 0.12 fF now). Such coupling gives a low-pass output a small phase lead.
 
 ## Limiter and tail reference
 
