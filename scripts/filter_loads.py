@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Prints the wiring capacitance on each polyphase output and input of an extracted quadgen netlist."""
 import argparse
+import os
 import sys
 
 OUTPUTS = ["fi", "fib", "fq", "fqb"]
@@ -18,6 +19,8 @@ def value(text):
 
 def read_caps(path):
     caps = []
+    if not os.path.isfile(path):
+        sys.exit(f"{path} is missing; run make extracted first")
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
