@@ -138,7 +138,7 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - Every deck that holds the extracted quadgen runs slower, because its 71 schematic MOSFETs become 287 finger devices, with 521 wiring capacitors. The quadrature bench's main run on ss sample 2 took 97 CPU-seconds against 41 with the schematic quadgen, run side by side, the loop's 53 ns settling deck at tt 179 against 118, run back to back, and the lock run took 1603 CPU-seconds against 963 in the clean-clone run of 7100ea2 (different machine load). A netlist of the project's own with the parallel fingers merged, given to signoff as quadgen's extracted netlist, could recover part of it. Merging only the fingers whose lines are equal, with m, left 225 devices and gave the same figures on the ss nominal deck in 72 CPU-seconds against 85, run side by side. It is not built into the flow.
 - On the extracted quadgen with the monitor's front end on the phases, `duty` read 2.07% worst of the 25 ss samples (one above 2) and 1.25% without mismatch at ss, every phase high, while tt and ff sat 0.6% low (clean-clone CI run of d163e46). The driver pfets set that balance (attempt 3 above) and went from 36 to 35 um (4.375 um fingers), which gave 1.53% worst of 25 at ss and 0.81, 0.99 and 0.91% nominal at ss, tt and ff (quadrature bench, signoff sim on the extracted layout). The new layout also draws other mismatch numbers for its devices, so the same seeds gave 5.53 deg for `iq_spacing` and 1.00 deg rms of random skew, against 7.45 and 1.52 with 36 um.
 
-The limiter tails take their current from a copy of the pumps' V/R loop in the bias block (design-review finding R25): vx, 0.52 vdd, across 14 units of the steering stages' load resistor (res_high_po, 1.41 by 4.5 um, 1.31 kOhm at tt), mirrored 2.13 times to `ib_quad`. The stages' swing then stays a fixed fraction of vdd. On the quadrature bench (schematic quadgen, branch q2, commit 571d848) `ib_quad` reads 101 uA at tt, 80.6 at ss, 127 at ff, 87.4 at the slow-cold crossing (ss, 1.71 V, -40 °C) and 105 at the fast-hot crossing (ff, 1.71 V, 125 °C), where the beta multiplier gave 100, 96, 56 and 143 uA at tt, ss and the two crossings. Device margins and stage delays below come from a development copy of the bench's slope deck (two limiters on sines 3 dB apart, with the bias block), which reads the same slope as the bench at every corner.
+The limiter tails take their current from a copy of the pumps' V/R loop in the bias block (design-review finding R25): vx, 0.52 vdd, across 14 units of the steering stages' load resistor (res_high_po, 1.41 by 4.5 um, 1.31 kOhm at tt), mirrored 2.13 times to `ib_quad`. The stages' swing then stays a fixed fraction of vdd. On the quadrature bench (schematic quadgen, branch q2, commit 571d848) `ib_quad` reads 101 uA at tt, 80.6 at ss, 127 at ff, 87.4 at the slow-cold crossing (ss, 1.71 V, -40 °C) and 105 at the fast-hot crossing (ff, 1.71 V, 125 °C), where the beta multiplier gave 100, 96, 56 and 143 uA at tt, ss and the two crossings. Device margins and stage delays below come from a development copy of the bench's slope deck (two limiters on sines 3 dB apart, with the bias block), which reads the same slope as the bench at every corner. The VCO, buffer and pump reference currents are unchanged (bias block alone at tt), and the bias block draws 0.12 mW more from vdd.
 
 - Cause of the slow-cold missed cycles. The slope deck's larger source is a sine at -90°, so it starts at its negative peak, and the operating point charges that limiter's input capacitors to it. The limiter then sees a differential offset as large as its signal, which decays through the 20 kOhm gate resistors in about 4.4 ns (89 mV at the start, 30 mV when the window opens at 5 ns, 8 mV at 11 ns). For the first cycles the steering chain is held to one side, and the inverters' 200 fF coupling capacitors charge away from the trip points. Their self-bias (100 kOhm, 20 ns) brought them back only slowly, and at the slow-cold crossing, with 56 uA in `ib_quad`, the last steering stage swung 0.29 V and the first inverter only 0.6 V, too little to toggle the second inverter through that offset. Over 5 to 11 ns that limiter gave 7 and 4 rising edges on its two outputs in 15 cycles (quadrature bench, schematic, commit d78decb), while the limiter fed in phase gave 15. The main deck's tank grows from a small kick, so nothing steps there and its lanes toggled every VCO cycle.
 - The fix: the constant-swing tails (0.45 V out of the last stage at the slow-cold crossing), the last stage's loads from 0.7 to 1.0 kOhm (0.6 V), and 20 kOhm self-bias resistors, which recover in about 4 ns. The slope deck at the slow-cold crossing now gives 15 rising edges in 15 cycles on every output, and the lanes toggle once per VCO cycle at tt, ss, ff and both crossings (21 or 22 rising edges in the 21.5-cycle window). The step at the start of the slope deck is still a test artifact; a source started at a zero crossing would measure the limiter and not its recovery.
@@ -161,6 +161,7 @@ The extracted limiter has less gain at ss than its schematic (design-review find
 
 - Attempt 1, the limiter of commit 571d848: 0.73 deg of spacing at ss on the schematic and 2.16 deg on the copy with the drawn wiring (limiter slope 0.29 and 0.78 deg/dB on the two-limiter deck at the extracted amplitude). The extracted figure is expected near 2.4 deg, against 1.2. Not met.
 - Attempt 2, the preamplifier at 0.7 mA with 1.35 kOhm loads: 1.96 deg on the copy, for 0.7 mW more at tt. Not kept.
+- The same copy of the committed limiter at the crossings: every lane toggles once per VCO cycle, with 1.13 deg of spacing and 2.80% of duty at the slow-cold crossing and 2.68 deg and 1.52% at the fast-hot crossing (0.47 deg and 3.02%, 1.99 deg and 1.22% on the schematic). With the copy's 0.3 deg of optimism the drawn fast-hot spacing may reach the 3 deg limit.
 - On the two-limiter deck with the drawn wiring at ss and the earlier limiter, faster loads (preamplifier 1.35 kOhm, or steering stages 1.0 kOhm, at the same current) raised the slope from 0.59 to 0.64 and 0.66 deg/dB, higher loads lowered it to 0.51 at most, and more current helped only while the tails stayed saturated. The wiring on the preamplifier outputs, the gates and the steering outputs each raised the slope by 0.04 to 0.1 deg/dB, while the wiring on the inverter nodes alone lowered it from 0.42 to 0.19. The effects do not add, and no single node carries the loss.
 
 ## Pumps and PFD
