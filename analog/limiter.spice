@@ -55,16 +55,16 @@ XMt3 s3t vtail vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.525 p
 XRL3p vdd s3n vss sky130_fd_pr__res_high_po w=1.41 l=4.5
 XRL3n vdd s3p vss sky130_fd_pr__res_high_po w=1.41 l=4.5
 
-* current-steering stage 4, more current for the inverter's gate
+* current-steering stage 4, a wider pair and a larger load for the inverter's gate
 XCs4p s3n s4gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCs4n s3p s4gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XRs4p s4gp vs vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRs4n s4gn vs vss sky130_fd_pr__res_high_po w=0.35 l=20
 XM4a s4n s4gp s4t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XM4b s4p s4gn s4t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-XMt4 s4t vtail vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=8.7 pd=60.06 ps=64.35  $ 0.7 mA
-XRL4p vdd s4n vss sky130_fd_pr__res_high_po w=2.85 l=7  $ 1 kOhm, 0.7 V swing, enough to toggle inverter 1 at ss and -40 C with its drawn load
-XRL4n vdd s4p vss sky130_fd_pr__res_high_po w=2.85 l=7
+XMt4 s4t vtail vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.525 pd=42.32 ps=47.61  $ 0.5 mA
+XRL4p vdd s4n vss sky130_fd_pr__res_high_po w=2.85 l=9.8  $ 1.4 kOhm, 0.7 V swing toggles inverter 1 at ss and -40 C with its drawn load
+XRL4n vdd s4p vss sky130_fd_pr__res_high_po w=2.85 l=9.8
 
 * inverter 1, self-biased
 * The self-bias must recover from an offset step (start-up, a band change) within a few cycles, or the chain
