@@ -10,10 +10,6 @@ namespace eval limiter {
     # Columns of the left half (um); the right half is its mirror image about x = 0
     variable pair_edge -4.3
     variable load_x -12.5
-
-    # The last steering stage's tail is 14 fingers wide, so its pair and load stand further out
-    variable wide_edge -6.7
-    variable wide_load_x -13.0
     variable track {-15.3 -16.3}
     variable cap_right -17.7
     variable bias_x -29.1
@@ -27,11 +23,11 @@ namespace eval limiter {
 
     # Row bases, from the preamplifier up
     variable row_base
-    array set row_base {p 0.0 s1 13.75 s2 25.45 s3 37.15 s4 48.85 i1 62.6 i2 79.35 d 96.1}
+    array set row_base {p 0.0 s1 13.75 s2 25.45 s3 37.15 s4 48.85 i1 65.4 i2 82.15 d 98.9}
     variable row_top
-    array set row_top {p 13.0 s1 24.75 s2 36.45 s3 48.15 s4 61.85 i1 78.6 i2 95.35 d 110.6}
+    array set row_top {p 13.0 s1 24.75 s2 36.45 s3 48.15 s4 64.65 i1 81.4 i2 98.15 d 113.4}
     variable bottom -15.5
-    variable top 111.3
+    variable top 114.1
 }
 
 # Devices
@@ -215,8 +211,6 @@ proc limiter::riser {from_x from_y track to_y plate_x} {
 proc limiter::draw_half {} {
     variable pair_edge
     variable load_x
-    variable wide_edge
-    variable wide_load_x
     variable track
     variable cap_right
     variable bias_x
@@ -277,14 +271,12 @@ proc limiter::draw_half {} {
         set y $row_base($row)
         set fingers [expr {$stage == 4 ? 4 : 2}]
         set half_width [expr {$fingers * 0.24 + 0.78}]
-        set edge [expr {$stage == 4 ? $wide_edge : $pair_edge}]
-        set stage_load_x [expr {$stage == 4 ? $wide_load_x : $load_x}]
-        set pair [limiter::mos sky130_fd_pr__nfet_01v8_lvt 4 0.15 $fingers [expr {$edge - $half_width}] [expr {$y + 2.995}] source 1.5 drain -1.0]
+        set pair [limiter::mos sky130_fd_pr__nfet_01v8_lvt 4 0.15 $fingers [expr {$pair_edge - $half_width}] [expr {$y + 2.995}] source 1.5 drain -1.0]
         limiter::hwire metal2 [dict get $pair source y] [lindex [dict get $pair source strips] 0] 0 0.38
         if {$stage == 4} {
-            set load [limiter::resistor sky130_fd_pr__res_high_po_2p85 2.85 7 $stage_load_x $y]
+            set load [limiter::resistor sky130_fd_pr__res_high_po_2p85 2.85 9.8 $load_x $y]
         } else {
-            set load [limiter::resistor sky130_fd_pr__res_high_po_1p41 1.41 4.5 $stage_load_x $y]
+            set load [limiter::resistor sky130_fd_pr__res_high_po_1p41 1.41 4.5 $load_x $y]
         }
         set gate_bias [limiter::snake 5.94 4 $bias_x $y 1]
         set coupling [limiter::mim 5 $cap_right [expr {$y + 6.5}]]
@@ -294,8 +286,8 @@ proc limiter::draw_half {} {
         limiter::riser $from_x $from_y $previous_track [expr {$y + 6.0}] [expr {[dict get $coupling plate_end] - 1.5}]
 
         set drain_y [dict get $pair drain y]
-        lay::via metal1 metal2 [list $stage_load_x $drain_y]
-        limiter::vwire metal1 $stage_load_x [dict get $load high] $row_top($row) 0.5
+        lay::via metal1 metal2 [list $load_x $drain_y]
+        limiter::vwire metal1 $load_x [dict get $load high] $row_top($row) 0.5
 
         limiter::coupled $coupling [dict get $pair gate x] [expr {$y + 5.4}] $bias_inner [expr {$y + 5.0}]
         lay::via li metal4 [list $bias_outer [expr {$y + 6.3}]]
@@ -421,8 +413,8 @@ proc limiter::coupled {cap gate_x gate_y head_x head_y} {
 }
 
 # Tail of one stage on the axis, level with its pair
-proc limiter::tail {fingers width y} {
-    set tail [limiter::mos sky130_fd_pr__nfet_01v8 $width 0.5 $fingers 0 [expr {$y + 3.495}] source -1.5 drain 1.0]
+proc limiter::tail {fingers y} {
+    set tail [limiter::mos sky130_fd_pr__nfet_01v8 5 0.5 $fingers 0 [expr {$y + 3.495}] source -1.5 drain 1.0]
     set strips [dict get $tail source strips]
     set bus_y [dict get $tail source y]
     foreach strip [list [lindex $strips 0] [lindex $strips end]] {
@@ -448,8 +440,7 @@ proc draw_limiter {} {
     # Tails
     set vtail_top 0
     foreach row {p s1 s2 s3 s4} {
-        lassign [expr {$row eq "s4" ? {14 4} : {8 5}}] fingers width
-        set vtail_top [limiter::tail $fingers $width $limiter::row_base($row)]
+        set vtail_top [limiter::tail 8 $limiter::row_base($row)]
     }
     limiter::vwire metal3 0 $bottom $vtail_top
     lay::pin vtail metal3 [list 0 [expr {$bottom + 0.3}]] 0.4
