@@ -205,12 +205,12 @@ The extracted limiter has less gain at ss than its schematic (design-review find
 - The two cross-coupled pfets stood 0.49 um apart in their own wells (nwell.2a), so one well now covers both. A lone gate contact of a one-finger device is under metal1's minimum area, so every gate strap is drawn at least 0.4 um long.
 - With the coupling capacitors at the cell's outer edge, each stage output ran about 30 um of metal2 out to its riser, and signoff's extraction put 10.8 fF of wiring on s1n and 25.5 fF on b1n. With the capacitors beside the loads and the risers between them, the same extraction gives 8.8 fF on s1n (3.1 fF of it to the supplies) and 22.1 fF on b1n, of which 9.7 fF lies across Cc2 to a2n and 10.0 fF goes to the supplies.
 - Not fixed: the extracted limiter has less gain at ss than its schematic. With the schematic filter and tail driving two extracted limiters (development run at ss), the preamplifier output swings 0.19 V peak to peak instead of 0.25 V on the smaller (I) input, and b1 1.12 V instead of 1.59 V. That limiter's two inverter chains then part, and i and ib come out at 50.6% and 48.0% duty, while the Q limiter stays within 0.2% of 50%. The extracted halves match within 0.12 fF on every net, so the split comes from the partly switched chain, not from the drawing. The largest added loads are on and op (13.7 fF, 5.5 fF of it between the preamplifier's interleaved drain and source strips), gp and gn (14.2 fF), b2n and b2p (14.3 fF) and b4n and b4p (18.7 fF). The phases bench on the drawn quadgen gives 0.61, 2.39 and 1.27 deg of spacing error at tt, ss and ff (0.12, 1.46 and 0.13 deg on the schematic) and 0.75, 1.20 and 0.89% of duty error (0.12, 0.99 and 0.51%). The schematic needs these loads and the gain to carry them at ss.
+- With the constant-swing tails' even finger counts a drain strip sits on the limiter's axis, and the vtail via at the centre of each tail's gate strap came 0.085 um from it (met1.2, 40 markers in Magic's full rules). The via now stands 0.15 um above the strap's centre.
 
 ## Filter layout
 - Tying only the end dummies to fi and fib put 2.7 fF on each, where a high-pass output's bottom plate brings about 1.4 fF more than a low-pass output's top plate, so the low-pass outputs ended 1.1 fF heavier. A shorted dummy brings its top plate's fringe (about 0.5 fF) besides its bottom plate (about 1.9 fF, Magic's extraction of one capacitor alone). A metal2 stub on each high-pass output now makes up the difference, and the four outputs match within 0.04 fF.
 - The first middle route of the inputs crossed on metal3 1.25 um above Cq's capm, inside the 1.34 um that Magic's full rules keep between a capm and unrelated metal3 (capm.11). Both crossings are on metal4 now.
-- With the constant-swing tails' even finger counts a drain strip sits on the limiter's axis, and the vtail via at the centre of each tail's gate strap came 0.085 um from it (met1.2, 40 markers in Magic's full rules). The via now stands 0.15 um above the strap's centre.
-- Not fixed: with balanced outputs the ss spacing without mismatch went from 2.61 to 3.04 deg (quadrature bench, extracted quadgen, d78decb against 51958c6), while tt went from 0.81 to 0.41 deg. The old drawing's heavier high-pass outputs had offset about 0.4 deg of the limiters' own ss error, which follows from the 3 dB between the I and Q limiter inputs at ss and the limiter's slope there (Quadrature generator layout, Quadrature bench).
+- With balanced outputs the ss spacing without mismatch went from 2.61 to 3.04 deg (quadrature bench, extracted quadgen, d78decb against 51958c6), while tt went from 0.81 to 0.41 deg. The old drawing's heavier high-pass outputs had offset about 0.4 deg of the limiters' own ss error, which follows from the 3 dB between the I and Q limiter inputs at ss and the limiter's slope there. With the limiter of b47f7f3 (0.22 deg/dB at ss) the ss figure is 2.57 deg (Quadrature generator layout, Quadrature bench).
 
 ## Monitor
 - With the planned 1 um nfet and 2 um pfet in every commutator gate, commutator B read about 18 deg above commutator A instead of the opposite error. At B's switching edges a new gate pulls its node up through the pfet against the old gate's nfet, while at A's the strong nfet pulls down against the pfet, so the two switching delays (about 0.5 and 13 ps) did not cancel. Balancing nfet and pfet (0.6 and 2 um) fixed that at tt, but the pair then read -12 deg at -8.4 deg and 10 deg at +8.4 deg. Each commutator's node carries 100 ps pulses and did not settle within one, so its mean stopped following the pulse width. Gates of 1.8 and 6 um, then 6.7 um, brought the tt readings within 0.2 deg (development runs).

@@ -34,7 +34,7 @@ Three things balance them:
 
 `scripts/filter_loads.py` reads an extracted netlist (build/extracted/quadgen_merged.spice by default) and prints the total wiring capacitance on each output and input, with `--detail` for the share of each neighbouring net. The figures below are from that script after `make extracted`, extracted layout, capacitance only.
 
-| Node | d78decb (fF) | 51958c6 (fF) | 6f48933 (fF) |
+| Node | d78decb (fF) | 51958c6 (fF) | b47f7f3 (fF) |
 |---|---|---|---|
 | fi | 19.57 | 22.25 | 22.25 |
 | fib | 19.87 | 22.27 | 22.27 |
@@ -51,8 +51,8 @@ Each limiter is drawn as a left half and its mirror image, with the current-stee
 
 With the constant-swing tails the drawing changed as follows:
 
-- The preamplifier's and the first three stages' tails are 8 fingers of 5 um, and the last stage's tail 14 fingers of 4 um. Because the axis holds a drain strip under an even finger count, the vtail via sits just above the gate strap.
-- The last stage's pair stands 2.4 um further out (its inner edge at 6.7 um from the axis) and its load at 13 um, to make room for its tail. Its load (2.85 um by 7 um) needs a taller row, so that row grows by 2 um, the rows above it move up by as much, and the limiter is 126.8 um tall.
+- Every steering tail is 8 fingers of 5 um. Because the axis then holds a drain strip, the vtail via sits just above the gate strap.
+- The last stage's load (2.85 um by 9.8 um) needs a taller row, so that row grows from 11 to 15.8 um, the rows above it move up by 4.8 um, and the limiter is 129.6 um tall.
 - The inverters' self-bias resistors are folds of four 5.94 um legs, as the gate-bias resistors are (19.99 um extracted). The divider legs are 4.19 um (Rb1, 12.99 um extracted) and 3.19 um (Rs1, 8.99 um).
 - The cross-coupled pair has a 3 um nfet and a pfet of two 3.6 um fingers, whose centre moves out to 1.55 um from the axis.
 - The tail reference's diode is two 4 um fingers. Its sources reach the frame on metal2, and one metal1 strap joins the gates to the ib_quad spine.
@@ -64,8 +64,8 @@ Every port is labelled in the top cell. Positions are in um from the filter's ce
 | Port | Metal | Position |
 |---|---|---|
 | inp, inn | metal3 | (15, 23.15), (-15, 23.15), on the resistors' upper heads |
-| i, ib | metal3 | (17.3, 162.7), (-17.3, 162.7) |
-| q, qb | metal3 | (17.3, -162.7), (-17.3, -162.7) |
+| i, ib | metal3 | (17.3, 165.5), (-17.3, 165.5) |
+| q, qb | metal3 | (17.3, -165.5), (-17.3, -165.5) |
 | ib_quad | metal2 | (-70.4, 23) |
 | vdd, vss | metal4 | straps at x = -33.4 and -31.7 |
 
@@ -73,29 +73,29 @@ Every port is labelled in the top cell. Positions are in um from the filter's ce
 
 `signoff run signoff/quadgen.toml` checks DRC (the kit's KLayout deck and Magic's full rules), LVS against `analog/quadgen.spice` and its children, and the `phases` row on the netlist that Magic extracts with capacitance only. The `phases` bench (`benches/phases.sh`) drives the block alone. Each input is the VCO buffer's own load resistor and capacitor behind a 2.5 GHz sine. An AC run scales that sine until the loaded swing at the filter equals what the quadrature bench sees there (161, 125 and 194 mV at 1.213, 1.022 and 1.410 V for tt, ss and ff). Four `phase_load` lanes and the monitor are placed on the outputs, and `girmeas quad` reads 30 cycles after 12.4 ns.
 
-The figures come from `signoff run signoff/quadgen.toml -j 2` on commits 51958c6 (balanced filter outputs) and 6f48933 (the constant-swing tails drawn). The first column is a `--only spec` run of the same configuration on d78decb. The schematic figure comes from an earlier `signoff sim` of `phases` with `--schematic`, with the monitor's first planned loads.
+The figures come from `signoff run signoff/quadgen.toml -j 2` on commits 51958c6 (balanced filter outputs) and b47f7f3 (the constant-swing tails and the last stage at 0.5 mA drawn). The first column is a `--only spec` run of the same configuration on d78decb. The schematic figure comes from an earlier `signoff sim` of `phases` with `--schematic`, with the monitor's first planned loads.
 
-| Check | d78decb | 51958c6 | 6f48933 |
+| Check | d78decb | 51958c6 | b47f7f3 |
 |---|---|---|---|
 | DRC | not run | no violation | no violation |
 | LVS | not run | 169 devices and 9 ports match | 169 devices and 9 ports match |
-| spacing_error_deg, extracted (limit 3) | 0.43 at tt, 2.46 at ss, 1.07 at ff | 0.22 at tt, 2.90 at ss, 0.65 at ff | 0.25 at tt, 2.54 at ss, 0.46 at ff |
-| duty_error_pct, extracted | 0.87 at tt, 0.81 at ss, 0.90 at ff | 0.87 at tt, 0.81 at ss, 0.90 at ff | 0.12 at tt, 1.00 at ss, 0.14 at ff |
+| spacing_error_deg, extracted (limit 3) | 0.43 at tt, 2.46 at ss, 1.07 at ff | 0.22 at tt, 2.90 at ss, 0.65 at ff | 0.22 at tt, 2.26 at ss, 0.30 at ff |
+| duty_error_pct, extracted | 0.87 at tt, 0.81 at ss, 0.90 at ff | 0.87 at tt, 0.81 at ss, 0.90 at ff | 0.27 at tt, 1.03 at ss, 0.11 at ff |
 | spacing_error_deg, schematic | 1.46 at ss (earlier run) | not run | not run |
-| Layout fault (fi routed round limI) | not run | caught, 5.33 deg at ss | caught, 4.92 deg at ss |
-| Wiring | not run | 1435 fF | 1483 fF |
+| Layout fault (fi routed round limI) | not run | caught, 5.33 deg at ss | caught, 4.59 deg at ss |
+| Wiring | not run | 1435 fF | 1477 fF |
 
 ## Quadrature bench
 
-The quadrature bench was run on the extracted block at tt and ss, nominal and without mismatch (`QUADGEN=extracted scripts/devbench.sh benches/quadrature.sh`): on d78decb, on 51958c6 with the filter's outputs balanced, and on 6f48933 with the constant-swing tails drawn.
+The quadrature bench was run on the extracted block at tt and ss, nominal and without mismatch (`QUADGEN=extracted scripts/devbench.sh benches/quadrature.sh`): on d78decb, on 51958c6 with the filter's outputs balanced, and on b47f7f3 with the constant-swing tails and the last stage at 0.5 mA drawn.
 
-| Figure | tt, d78decb | tt, 51958c6 | tt, 6f48933 | ss, d78decb | ss, 51958c6 | ss, 6f48933 |
+| Figure | tt, d78decb | tt, 51958c6 | tt, b47f7f3 | ss, d78decb | ss, 51958c6 | ss, b47f7f3 |
 |---|---|---|---|---|---|---|
-| spacing_error_deg | 0.81 | 0.41 | 0.39 | 2.61 | 3.04 | 2.84 |
-| I to Q rising spacing, signed (deg) | 0.81 | 0.41 | 0.39 | -1.43 | -1.86 | -1.88 |
-| duty_error_pct | 0.99 | 0.99 | 0.21 | 0.74 | 0.74 | 1.07 |
+| spacing_error_deg | 0.81 | 0.41 | 0.45 | 2.61 | 3.04 | 2.57 |
+| I to Q rising spacing, signed (deg) | 0.81 | 0.41 | 0.45 | -1.43 | -1.86 | -1.58 |
+| duty_error_pct | 0.99 | 0.99 | 0.35 | 0.74 | 0.74 | 1.11 |
 | filter_spacing_error_deg | 1.30 | 0.94 | 0.94 | 1.09 | 0.77 | 0.77 |
 | filter outputs I and Q (mV) | 136.7, 139.8 | 135.1, 140.1 | 133.7, 138.6 | 85.0, 119.6 | 84.1, 119.9 | 84.5, 120.5 |
-| limiter_slope_deg_per_db | 0.14 | 0.15 | 0.09 | 0.42 | 0.43 | 0.38 |
+| limiter_slope_deg_per_db | 0.14 | 0.15 | 0.02 | 0.42 | 0.43 | 0.22 |
 
-Balancing the loads moves every spacing by about 0.4 deg in the same direction, and the filter's own outputs come closer to quadrature at both corners. At tt that halves the error. At ss it makes the error larger, because there the limiters' outputs sit 1.9 deg (rising) to 3.0 deg (falling) short of 90 deg, and the heavier high-pass outputs of the old drawing used to offset about 0.4 deg of that. About 1.3 deg of the ss error follows from the 3.1 dB between the limiter inputs at ss (55 and 80 mV) and the limiter's slope at that small input. That part belongs to the limiter and its tails, not to the drawing. The constant-swing tails lower the ss slope to 0.38 deg/dB and the ss spacing error to 2.84 deg, and they bring the tt duty error from 0.99% to 0.21%, while the ss duty error rises from 0.74% to 1.07%.
+Balancing the loads moves every spacing by about 0.4 deg in the same direction, and the filter's own outputs come closer to quadrature at both corners. At tt that halves the error. At ss it made the error larger, because there the limiters' outputs sat 1.9 deg (rising) to 3.0 deg (falling) short of 90 deg, and the heavier high-pass outputs of the old drawing used to offset about 0.4 deg of that. Most of that ss error follows from the 3.1 dB between the limiter inputs at ss (55 and 80 mV) and the limiter's slope at that small input. The limiter of b47f7f3 halves the ss slope (0.22 deg/dB), which brings the ss spacing error to 2.57 deg with balanced outputs. Its duty error falls to 0.35% at tt and rises to 1.11% at ss.
