@@ -51,7 +51,7 @@ Each limiter is drawn as a left half and its mirror image, with the current-stee
 
 With the constant-swing tails the drawing changed as follows:
 
-- Every steering tail is 8 fingers of 5 um. Because the axis then holds a drain strip, the vtail via sits just above the gate strap.
+- Every tail (the preamplifier's and the four steering stages') is 8 fingers of 5 um. Because the axis then holds a drain strip, the vtail via sits just above the gate strap.
 - The last stage's load (2.85 um by 9.8 um) needs a taller row, so that row grows from 11 to 15.8 um, the rows above it move up by 4.8 um, and the limiter is 129.6 um tall.
 - The inverters' self-bias resistors are folds of four 5.94 um legs, as the gate-bias resistors are (19.99 um extracted). The divider legs are 4.19 um (Rb1, 12.99 um extracted) and 3.19 um (Rs1, 8.99 um).
 - The cross-coupled pair has a 3 um nfet and a pfet of two 3.6 um fingers, whose centre moves out to 1.55 um from the axis.
