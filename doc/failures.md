@@ -138,10 +138,10 @@ The limiter's amplitude-to-delay slope (design-review findings R10, R20, R21) wa
 - Every deck that holds the extracted quadgen runs slower, because its 71 schematic MOSFETs become 287 finger devices, with 521 wiring capacitors. The quadrature bench's main run on ss sample 2 took 97 CPU-seconds against 41 with the schematic quadgen, run side by side, the loop's 53 ns settling deck at tt 179 against 118, run back to back, and the lock run took 1603 CPU-seconds against 963 in the clean-clone run of 7100ea2 (different machine load). A netlist of the project's own with the parallel fingers merged, given to signoff as quadgen's extracted netlist, could recover part of it. Merging only the fingers whose lines are equal, with m, left 225 devices and gave the same figures on the ss nominal deck in 72 CPU-seconds against 85, run side by side. It is not built into the flow.
 - On the extracted quadgen with the monitor's front end on the phases, `duty` read 2.07% worst of the 25 ss samples (one above 2) and 1.25% without mismatch at ss, every phase high, while tt and ff sat 0.6% low (clean-clone CI run of d163e46). The driver pfets set that balance (attempt 3 above) and went from 36 to 35 um (4.375 um fingers), which gave 1.53% worst of 25 at ss and 0.81, 0.99 and 0.91% nominal at ss, tt and ff (quadrature bench, signoff sim on the extracted layout). The new layout also draws other mismatch numbers for its devices, so the same seeds gave 5.53 deg for `iq_spacing` and 1.00 deg rms of random skew, against 7.45 and 1.52 with 36 um.
 
-The limiter tails take their current from a copy of the pumps' V/R loop in the bias block (design-review finding R25): vx, 0.52 vdd, across 14 units of the steering stages' load resistor (res_high_po, 1.41 by 4.5 um, 1.31 kOhm at tt), mirrored 2.13 times to `ib_quad`. The stages' swing then stays a fixed fraction of vdd. On the quadrature bench (schematic quadgen, branch q2, commit 571d848) `ib_quad` reads 101 uA at tt, 80.6 at ss, 127 at ff, 87.4 at the slow-cold crossing (ss, 1.71 V, -40 °C) and 105 at the fast-hot crossing (ff, 1.71 V, 125 °C), where the beta multiplier gave 100, 96, 56 and 143 uA at tt, ss and the two crossings. Device margins and stage delays below come from a development copy of the bench's slope deck (two limiters on sines 3 dB apart, with the bias block), which reads the same slope as the bench at every corner. The VCO, buffer and pump reference currents are unchanged (bias block alone at tt), and the bias block draws 0.12 mW more from vdd.
+The limiter tails take their current from a copy of the pumps' V/R loop in the bias block (design-review finding R25): vx, 0.52 vdd, across 14 units of the steering stages' load resistor (res_high_po, 1.41 by 4.5 um, 1.31 kOhm at tt), mirrored 2.13 times to `ib_quad`. The stages' swing then stays a fixed fraction of vdd. On the quadrature bench (schematic quadgen, commit 33f153b) `ib_quad` reads 101 uA at tt, 80.6 at ss, 127 at ff, 87.4 at the slow-cold crossing (ss, 1.71 V, -40 °C) and 105 at the fast-hot crossing (ff, 1.71 V, 125 °C), where the beta multiplier gave 100, 96, 56 and 143 uA at tt, ss and the two crossings. Device margins and stage delays below come from a development copy of the bench's slope deck (two limiters on sines 3 dB apart, with the bias block), which reads the same slope as the bench at every corner. The VCO, buffer and pump reference currents are unchanged (bias block alone at tt), and the bias block draws 0.12 mW more from vdd.
 
 - Cause of the slow-cold missed cycles. The slope deck's larger source is a sine at -90°, so it starts at its negative peak, and the operating point charges that limiter's input capacitors to it. The limiter then sees a differential offset as large as its signal, which decays through the 20 kOhm gate resistors in about 4.4 ns (89 mV at the start, 30 mV when the window opens at 5 ns, 8 mV at 11 ns). For the first cycles the steering chain is held to one side, and the inverters' 200 fF coupling capacitors charge away from the trip points. Their self-bias (100 kOhm, 20 ns) brought them back only slowly, and at the slow-cold crossing, with 56 uA in `ib_quad`, the last steering stage swung 0.29 V and the first inverter only 0.6 V, too little to toggle the second inverter through that offset. Over 5 to 11 ns that limiter gave 7 and 4 rising edges on its two outputs in 15 cycles (quadrature bench, schematic, commit d78decb), while the limiter fed in phase gave 15. The main deck's tank grows from a small kick, so nothing steps there and its lanes toggled every VCO cycle.
-- The fix: the constant-swing tails (0.45 V out of the last stage at the slow-cold crossing), the last stage's loads from 0.7 to 1.0 kOhm (0.6 V), and 20 kOhm self-bias resistors, which recover in about 4 ns. The slope deck at the slow-cold crossing now gives 15 rising edges in 15 cycles on every output, and the lanes toggle once per VCO cycle at tt, ss, ff and both crossings (21 or 22 rising edges in the 21.5-cycle window). The step at the start of the slope deck is still a test artifact; a source started at a zero crossing would measure the limiter and not its recovery.
+- The fix: the constant-swing tails (0.45 V out of the last stage at the slow-cold crossing), a larger swing out of the last stage (1.0 kOhm at 0.7 mA in commit 571d848, then 1.4 kOhm at 0.5 mA in 33f153b, 0.6 to 0.7 V), and 20 kOhm self-bias resistors, which recover in about 4 ns. The slope deck at the slow-cold crossing now gives 15 rising edges in 15 cycles on every output, and the lanes toggle once per VCO cycle at tt, ss, ff and both crossings (21 or 22 rising edges in the 21.5-cycle window). The step at the start of the slope deck is still a test artifact. A source started at a zero crossing would measure the limiter and not its recovery.
 - Saturation. With the constant-swing reference alone the tails sat 15 to 50 mV above vdsat at ss and 125 °C, and the old beta-multiplier tails were 22 mV inside triode there and 9 mV above it at the fast-hot crossing (two-limiter deck, 5 to 11 ns). The tails and quad_bias's diode are now 1.6 times wider (12.5 uA/um), vs is 0.69 vdd instead of 0.64 and vb 0.6 vdd instead of 0.55. The smallest margin above vdsat over 5 to 11 ns on the two-limiter deck at the bench's amplitudes is then:
 
 | Corner | ib_quad (uA) | Tails (mV) | Steering pairs (mV) | Preamplifier pair (mV) |
@@ -152,16 +152,17 @@ The limiter tails take their current from a copy of the pumps' V/R loop in the b
 | ff, 1.71 V, 125 °C | 105 | 198 | 296 | 474 |
 | ss, 1.71 V, -40 °C | 87 | 135 | 402 | 619 |
 
-- Not fixed: the duty at the slow-cold crossing reads 3.02% (i high for about 46% of the cycle, every phase between 46 and 48%). A self-biased inverter whose output swings rail to rail holds its output's average at its own trip point, so its duty is the trip point over vdd, about 0.76 V of 1.71 V at ss and -40 °C. The second inverter does exactly that. The cross-coupled pair, now twice as wide (37% of the taper), pulls i and ib toward complementary edges and took the error from 4.08 to 3.02%. Four times the first width gave about 2% on the two-limiter deck but raised the ss slope from 0.29 to 0.32 deg/dB and the power again, so it was not kept.
-- Not fixed: the slope at the fast-hot crossing reads 0.43 deg/dB (0.08 at tt, 0.29 at ss, 0.09 at ff, 0.01 at the slow-cold crossing). On the two-limiter deck at that crossing the preamplifier and the first steering stage add about 0.2 ps between inputs 3 dB apart, the next three stages 0.4 ps and the inverter chain 0.8 ps of the 1.4 ps. At 125 °C gm/ID is lower and the constant swing keeps I R fixed, so every stage has less gain than at tt. A preamplifier at 0.7 mA (loads 1.35 kOhm) left it at 0.42 and cost 0.7 mW.
-- Not fixed: the quadrature power at tt reads 30.97 mW against 30 (29.88 with the constant-swing reference and the earlier limiter). About 0.5 mW comes from the wider cross-coupled pair and about 0.6 mW from the tails, which now carry 4.9 times `ib_quad` instead of 4.6 because their drains sit higher. The reference itself draws about 0.1 mW from vdd, outside `quad_power`. Cutting `ib_quad` by 9% would bring it to about 30 mW but raised the slope to 0.34 deg/dB at ss and 0.48 at the fast-hot crossing on the two-limiter deck, so it was not done.
-- A start-up note: from `en` low at the slow-cold crossing the startup bench's chain run (schematic quadgen) now has i toggling from 0.81 us after `en` and the divided clock running with 6.61 ns periods, where it never started before. The run stops 0.87 us after `en`, 8 periods after the clock starts, and the bench asks for 10. The tail reference is a copy of the pumps' V/R loop and settles like it (99% at 0.77 us after `en`, the pumps' reference at 0.73 us, bias block alone at ss and -40 °C). This is still inside the 1.37 us bias wait.
+- Not fixed: the duty at the slow-cold crossing reads 3.06% (3.02% in commit 571d848, i high for about 46% of the cycle, every phase between 46 and 48%). A self-biased inverter whose output swings rail to rail holds its output's average at its own trip point, so its duty is the trip point over vdd, about 0.76 V of 1.71 V at ss and -40 °C. The second inverter does exactly that. The cross-coupled pair, now twice as wide (37% of the taper), pulls i and ib toward complementary edges and took the error from 4.08 to 3.02%. Four times the first width gave about 2% on the two-limiter deck but raised the ss slope from 0.29 to 0.32 deg/dB and the power again, so it was not kept.
+- Not fixed: the slope at the fast-hot crossing reads 0.30 deg/dB (0.02 at tt, 0.15 at ss, 0.14 at ff, 0.08 at the slow-cold crossing). Commit 571d848 read 0.43 there and 0.29 at ss. On the two-limiter deck at that crossing the preamplifier and the first steering stage then added about 0.2 ps between inputs 3 dB apart, the next three stages 0.4 ps and the inverter chain 0.8 ps of the 1.4 ps. At 125 °C gm/ID is lower and the constant swing keeps I R fixed, so every stage has less gain than at tt. A preamplifier at 0.7 mA (loads 1.35 kOhm) left it at 0.42 and cost 0.7 mW. The last stage at 0.5 mA into 1.4 kOhm, with the same 0.7 V swing and a slower edge into the first inverter, cut the inverter chain's share to 0.36 ps and the slope to 0.30, which commit 33f153b keeps.
+- Not fixed: the quadrature power at tt reads 30.34 mW against 30 (30.97 in commit 571d848, 29.88 with the constant-swing reference and the earlier limiter). About 0.5 mW comes from the wider cross-coupled pair and about 0.6 mW from the steering tails, which now carry 4.9 times `ib_quad` instead of 4.6 because their drains sit higher, while the last stage's 0.2 mA less saves about 0.6 mW. Cutting `ib_quad` by 9% in commit 571d848 would have brought it to about 30 mW but raised the slope to 0.34 deg/dB at ss and 0.48 at the fast-hot crossing on the two-limiter deck, so it was not done.
+- A start-up note: from `en` low at the slow-cold crossing the startup bench's chain run (schematic quadgen, commits 571d848 and 33f153b) now has i toggling from 0.81 us after `en` and the divided clock running with 6.61 ns periods, where it never started before. The run stops 0.87 us after `en`, 8 periods after the clock starts, and the bench asks for 10. The tail reference is a copy of the pumps' V/R loop and settles like it (99% at 0.77 us after `en`, the pumps' reference at 0.73 us, bias block alone at ss and -40 °C). This is still inside the 1.37 us bias wait.
 
 The extracted limiter has less gain at ss than its schematic (design-review finding R24). To size for it, the wiring capacitance of the extracted quadgen (capacitance only, layout of commit d78decb) was put on the schematic devices in a development copy of quadgen, with each limiter's own capacitors, and run on the quadrature bench at ss. On the earlier limiter with the constant-swing reference the copy read 3.04 deg of spacing against 3.35 deg for the real extraction, so it reads about 0.3 deg low.
 
-- Attempt 1, the limiter of commit 571d848: 0.73 deg of spacing at ss on the schematic and 2.16 deg on the copy with the drawn wiring (limiter slope 0.29 and 0.78 deg/dB on the two-limiter deck at the extracted amplitude). The extracted figure is expected near 2.4 deg, against 1.2. Not met.
+- Attempt 1, the limiter of commit 571d848: 0.73 deg of spacing at ss on the schematic and 2.16 deg on the copy with the drawn wiring (limiter slope 0.29 and 0.78 deg/dB on the two-limiter deck at the extracted amplitude). The extracted figure is expected near 2.5 deg, against 1.2. Not met.
 - Attempt 2, the preamplifier at 0.7 mA with 1.35 kOhm loads: 1.96 deg on the copy, for 0.7 mW more at tt. Not kept.
-- The same copy of the committed limiter at the crossings: every lane toggles once per VCO cycle, with 1.13 deg of spacing and 2.80% of duty at the slow-cold crossing and 2.68 deg and 1.52% at the fast-hot crossing (0.47 deg and 3.02%, 1.99 deg and 1.22% on the schematic). With the copy's 0.3 deg of optimism the drawn fast-hot spacing may reach the 3 deg limit.
+- Attempt 3, the last stage at 0.5 mA into 1.4 kOhm (commit 33f153b): 0.40 deg at ss on the schematic and 1.87 deg on the copy, 32.2 mW at tt on the copy (32.9 for commit 571d848). The extracted figure is expected near 2.2 deg. Kept, but 1.2 deg is still not met.
+- The copy of commit 33f153b at the crossings: every lane toggles once per VCO cycle, with 1.12 deg of spacing and 1.32% of duty at the slow-cold crossing and 2.38 deg and 1.53% at the fast-hot crossing (0.33 deg and 3.06%, 1.69 deg and 1.16% on the schematic). Commit 571d848 read 1.13 deg and 2.80%, 2.68 deg and 1.52% on the copy. With the copy's 0.3 deg of optimism the drawn fast-hot spacing comes near 2.7 deg of the 3 deg limit.
 - On the two-limiter deck with the drawn wiring at ss and the earlier limiter, faster loads (preamplifier 1.35 kOhm, or steering stages 1.0 kOhm, at the same current) raised the slope from 0.59 to 0.64 and 0.66 deg/dB, higher loads lowered it to 0.51 at most, and more current helped only while the tails stayed saturated. The wiring on the preamplifier outputs, the gates and the steering outputs each raised the slope by 0.04 to 0.1 deg/dB, while the wiring on the inverter nodes alone lowered it from 0.42 to 0.19. The effects do not add, and no single node carries the loss.
 
 ## Pumps and PFD
