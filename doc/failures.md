@@ -153,7 +153,7 @@ The limiter tails take their current from a copy of the pumps' V/R loop in the b
 | ss, 1.71 V, -40 °C | 87 | 135 | 402 | 619 |
 
 - Not fixed: the duty at the slow-cold crossing reads 3.06% (3.02% in commit 571d848, i high for about 46% of the cycle, every phase between 46 and 48%). A self-biased inverter whose output swings rail to rail holds its output's average at its own trip point, so its duty is the trip point over vdd, about 0.76 V of 1.71 V at ss and -40 °C. The second inverter does exactly that. The cross-coupled pair, now twice as wide (37% of the taper), pulls i and ib toward complementary edges and took the error from 4.08 to 3.02%. Four times the first width gave about 2% on the two-limiter deck but raised the ss slope from 0.29 to 0.32 deg/dB and the power again, so it was not kept.
-- Not fixed: the slope at the fast-hot crossing reads 0.30 deg/dB (0.02 at tt, 0.15 at ss, 0.14 at ff, 0.08 at the slow-cold crossing). Commit 571d848 read 0.43 there and 0.29 at ss. On the two-limiter deck at that crossing the preamplifier and the first steering stage then added about 0.2 ps between inputs 3 dB apart, the next three stages 0.4 ps and the inverter chain 0.8 ps of the 1.4 ps. At 125 °C gm/ID is lower and the constant swing keeps I R fixed, so every stage has less gain than at tt. A preamplifier at 0.7 mA (loads 1.35 kOhm) left it at 0.42 and cost 0.7 mW. The last stage at 0.5 mA into 1.4 kOhm, with the same 0.7 V swing and a slower edge into the first inverter, cut the inverter chain's share to 0.36 ps and the slope to 0.30, which commit 33f153b keeps.
+- Not fixed: the slope at the fast-hot crossing reads 0.30 deg/dB (0.02 at tt, 0.15 at ss, 0.14 at ff, 0.08 at the slow-cold crossing). Commit 571d848 read 0.43 there and 0.29 at ss. On the two-limiter deck at that crossing the preamplifier and the first steering stage then added about 0.2 ps between inputs 3 dB apart, the next three stages 0.4 ps and the inverter chain 0.8 ps of the 1.4 ps. At 125 °C gm/ID is lower and the constant swing keeps I R fixed, so every stage has less gain than at tt. A preamplifier at 0.7 mA (loads 1.35 kOhm) left it at 0.42 and cost 0.7 mW. The last stage at 0.5 mA into 1.4 kOhm, with the same 0.7 V swing and a slower edge into the first inverter, cut the inverter chain's share to 0.36 ps and the slope to 0.30, which commit 33f153b keeps. The `limiter_slope` row itself, judged at tt, ss and ff with the drawn filter's amplitudes (extracted quadgen of d78decb), reads 0.02, 0.21 and 0.14 deg/dB, so only the crossing misses.
 - Not fixed: the quadrature power at tt reads 30.34 mW against 30 (30.97 in commit 571d848, 29.88 with the constant-swing reference and the earlier limiter). About 0.5 mW comes from the wider cross-coupled pair and about 0.6 mW from the steering tails, which now carry 4.9 times `ib_quad` instead of 4.6 because their drains sit higher, while the last stage's 0.2 mA less saves about 0.6 mW. Cutting `ib_quad` by 9% in commit 571d848 would have brought it to about 30 mW but raised the slope to 0.34 deg/dB at ss and 0.48 at the fast-hot crossing on the two-limiter deck, so it was not done.
 - A start-up note: from `en` low at the slow-cold crossing the startup bench's chain run (schematic quadgen, commits 571d848 and 33f153b) now has i toggling from 0.81 us after `en` and the divided clock running with 6.61 ns periods, where it never started before. The run stops 0.87 us after `en`, 8 periods after the clock starts, and the bench asks for 10. The tail reference is a copy of the pumps' V/R loop and settles like it (99% at 0.77 us after `en`, the pumps' reference at 0.73 us, bias block alone at ss and -40 °C). This is still inside the 1.37 us bias wait.
 
