@@ -71,7 +71,7 @@ XRL4n vdd s4p vss sky130_fd_pr__res_high_po w=2.85 l=9.8
 * misses cycles while its input sits off the trip point. 20 kOhm on 200 fF recovers in about 4 ns.
 XCc1p s4p a1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF, 3x the gate
 XCc1n s4n a1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XRf1p a1p b1p vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 20 kOhm self-bias, see below
+XRf1p a1p b1p vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 20 kOhm self-bias
 XRf1n a1n b1n vss sky130_fd_pr__res_high_po w=0.35 l=20
 XMn1p b1p a1p vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=4 ad=1.305 as=1.958 pd=10.16 ps=15.24  $ toggles the chain at ss and -40 C
 XMp1p b1p a1p vdd vdd sky130_fd_pr__pfet_01v8 w=21.6 l=0.15 nf=6 ad=3.132 as=4.176 pd=23.34 ps=31.12  $ 2.4x the nfet, trip point near mid-supply
