@@ -138,7 +138,17 @@ The first loop on transistors was reviewed by reading every netlist and bench an
      - ``en`` and ``rst_n`` rise together at power-up. The VCO tail's 200 kΩ, 10 pF reference filter left the tail at 0 mA 2 µs after ``en`` and at 90% only near 8.8 µs, the pump replica amplifiers took about 5.6 µs, and ``ctrl`` waited 0.51 µs before its first band trial, which counts a stopped VCO as zero. The model's cold start began from a settled VCO.
      - blocks cold_start
      - ``ctrl`` drives a new ``fast_start`` output, high in reset and through the bias wait. It closes a two-switch bypass across the filter resistor (its middle node tied to the diode side once open, a half-width dummy on the filter node), presets both pump amplifiers from a replica stack, and drives vint to mid-supply through a stiff divider. The bias wait resets to 107 cycles (1.37 µs), the slowest settling measured plus 0.3 µs. The model's cold start begins at ``en`` with the VCO stopped until the divided clock runs and then pushed by the measured tail deficit.
-     - ``startup`` bench from ``en`` low at tt, ss, ff and both crossings, with rows for the tail, the divided clock and the replica amplifiers inside the wait and the tail within 0.1% 1 µs after the switch opens; the model bench runs it as a lane and ``cold_start`` counts from ``en``. Met at tt, ss, ff and fast-hot. At slow-cold the divided clock never starts (R25), so those rows are pending.
+     - ``startup`` bench from ``en`` low at tt, ss, ff and both crossings, with rows for the tail, the divided clock and the replica amplifiers inside the wait and the tail within 0.1% 1 µs after the switch opens; the model bench runs it as a lane and ``cold_start`` counts from ``en``. Met at tt, ss, ff and fast-hot, and at slow-cold since the limiter tails were made constant-swing (R25): divided clock running at 0.92 µs, development run of 3a18229.
+   * - R24
+     - The tank's third harmonic (about 1/(8Q)) reaches the RC-CR through the linear buffer at 1.1 to 1.6%, and moves the high-pass outputs' crossings against the low-pass outputs' by about 1 degree. The filter spacing was read about a partial-cycle mean, which doubled it. The drawn filter outputs carried 19.6 to 21.4 fF, unequal between I and Q.
+     - blocks iq_spacing
+     - ``filter_spacing`` read about each pair's whole-cycle mean (``girmeas quad --remove-dc cycles``). The drawn outputs balanced within 0.04 fF by shorted end dummies and metal2 stubs, the inputs within 0.03 fF. A second pole ahead of the filter was tried in three forms and not kept (failure notes, Quadrature path), so ``buffer_h3`` and ``filter_spacing`` at ff stay open.
+     - ``quadrature`` bench rows ``buffer_h3`` (0.6%), ``filter_spacing`` (1 degree) and ``iq_spacing_nominal_ss`` (1.2 degrees at ss, extracted), with the known-answer test of the whole-cycle reading in ctest. Development runs of 3a18229 (extracted, nominal): filter spacing 0.94, 0.77 and 1.33 degrees at tt, ss and ff, third harmonic 1.25, 1.09 and 1.57%, ss spacing 2.57 degrees, all three pending.
+   * - R25
+     - ``ib_quad`` came from the beta multiplier, 56 µA at slow-cold and 143 µA at fast-hot, into fixed resistor loads. The steering tails left saturation at both ends, and at slow-cold the limiters missed cycles and the divided clock never started.
+     - blocks correct operation at the crossings
+     - ``ib_quad`` from a copy of the pumps' V/R loop across 14 units of the steering load resistor, so the swing is a fixed fraction of vdd. Tails 1.6 times wider, a larger last-stage swing and 20 kΩ self-bias, which recovers the inverters from the slope deck's starting offset (the cause of the missed cycles, failure notes, Quadrature). ``quadgen`` redrawn, DRC and LVS clean.
+     - ``quadrature`` bench rows at both crossings: ``missed_cycles``, ``slope_missed_cycles`` (also at tt, ss and ff), spacing, duty and slope without mismatch. Development runs of 3a18229 (extracted, nominal): no missed cycle anywhere, slow-cold spacing 1.93 degrees, duty 1.18%, slope 0.09 degree per dB; fast-hot 1.99 degrees, 1.58%, and a slope of 0.40 degree per dB, which stays open. The ``startup`` bench at slow-cold now reads the divided clock running 0.92 µs after ``en``.
    * - R26
      - ``cal_fail`` was judged only at band 0 or 15 and nothing timed out a lock that never came, so a start that ended on an interior band out of reach stayed unflagged and unlocked for ever.
      - blocks recovery in the field

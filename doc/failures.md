@@ -61,7 +61,7 @@ Each entry says what failed, why, and what was changed. Figures are from the nam
 - Not fixed: the limiter's delay moves 20 to 25 ps for 6 dB of input amplitude at tt, against 0.56 ps allowed. The stages that pass from linear to limiting have time constants near a sixth of a period, so the changing waveform moves their crossings. With I and Q inputs 2.7 dB apart at ss and ff this gives -14 to -21 degrees of spacing error at ss and +5.8 at ff (quadrature bench, dev runs).
 - Not fixed: the VCO tank carries about 3.2% third harmonic at tt, so the buffer output has 2.9 to 3.4% at every corner against 1%, and the polyphase outputs show 3.6 to 6.5 degrees of spacing error. An RC low-pass at the buffer gates brought the harmonic to 1.08% but halved the limiter input, so it was not kept.
 - The bench's start-up kick left a differential offset at the buffer gates through a 24 ns bias time constant, which skewed the filter reading (rise 83.6 against fall 97.6 degrees). The gate resistors went to about 5 kOhm, and each filter output is measured about its own mean.
-- Not fixed: from `en` low at the slow-cold crossing (ss, 1.71 V, -40 °C) the divided clock never starts. The `startup` bench's chain run on band 8 has the tank swinging 0.42 to 1.41 V by 0.4 us, but the buffer outputs move only 1.20 to 1.42 V and the filter outputs 1.27 to 1.35 V, and the limiter holds `i` at 1.71 V to the end of the run (0.9 us). The buffer's and the limiters' tails come from the beta multiplier, which gives about 56% of its tt current there (design-review finding R25).
+- From `en` low at the slow-cold crossing (ss, 1.71 V, -40 °C) the divided clock did not start. The `startup` bench's chain run on band 8 has the tank swinging 0.42 to 1.41 V by 0.4 us, but the buffer outputs move only 1.20 to 1.42 V and the filter outputs 1.27 to 1.35 V, and the limiter holds `i` at 1.71 V to the end of the run (0.9 us). The buffer's and the limiters' tails come from the beta multiplier, which gives about 56% of its tt current there (design-review finding R25). The limiter tails now come from a constant-swing reference (Quadrature), and the chain run that stops 150 ns after the tail settles is run again to 120 ns past the bias wait when the clock has not yet settled in it. With both, the startup bench at that crossing (signoff sim of the drawn quadgen, development run of 3a18229) reads the divided clock running at 0.92 us, the tail settled at 0.72 us and the replica amplifiers at 1.04 us, inside the 1.37 us wait.
 
 - The limiters' delay moved with amplitude (above), so a differential limiter replaced the four single-ended chains: one block for each complementary pair, an AC-coupled nfet preamplifier with a resistor tail and 1.4 kOhm loads, then two self-biased inverter chains with a weak cross-coupled pair that holds them complementary. Drive mismatch between the chains gave 2 to 5 degrees of random I/Q skew at ss, so the chain devices are six times the first cut. A second polyphase stage held the I/Q amplitude ratio to 0.45 dB at ss and ff and brought the ss spacing error to about 2 degrees nominal (4.7 degrees worst of 8 seeds), but the specification sets a single-stage filter, so the single stage stays and the spacing row is unmet (see Status in the README).
 - The quadrature bench hung at ff for over 11 minutes: with bank switches on at ff and -40 °C the operating point fails and ngspice falls back to a transient operating point that runs the oscillator. Raising the band bits after the operating point gave wrong frequencies because the bank's switch nodes settle through 20 kOhm (16 ns for bit 3). The bench uses `gmin=1e-10 itl1=300`, which lets source stepping converge, and a current kick.
@@ -158,7 +158,7 @@ The limiter tails take their current from a copy of the pumps' V/R loop in the b
 | ff, 1.71 V, 125 °C | 105 | 198 | 296 | 474 |
 | ss, 1.71 V, -40 °C | 87 | 135 | 402 | 619 |
 
-- Not fixed: the duty at the slow-cold crossing reads 3.06% (3.02% in commit 571d848, i high for about 46% of the cycle, every phase between 46 and 48%). A self-biased inverter whose output swings rail to rail holds its output's average at its own trip point, so its duty is the trip point over vdd, about 0.76 V of 1.71 V at ss and -40 °C. The second inverter does exactly that. The cross-coupled pair, now twice as wide (37% of the taper), pulls i and ib toward complementary edges and took the error from 4.08 to 3.02%. Four times the first width gave about 2% on the two-limiter deck but raised the ss slope from 0.29 to 0.32 deg/dB and the power again, so it was not kept.
+- Not fixed on the schematic: the duty at the slow-cold crossing reads 3.06% (3.02% in commit 571d848, i high for about 46% of the cycle, every phase between 46 and 48%). A self-biased inverter whose output swings rail to rail holds its output's average at its own trip point, so its duty is the trip point over vdd, about 0.76 V of 1.71 V at ss and -40 °C. The second inverter does exactly that. The cross-coupled pair, now twice as wide (37% of the taper), pulls i and ib toward complementary edges and took the error from 4.08 to 3.02%. Four times the first width gave about 2% on the two-limiter deck but raised the ss slope from 0.29 to 0.32 deg/dB and the power again, so it was not kept. On the drawn block the same crossing reads 1.18% (quadrature bench, extracted quadgen, development run of 3a18229), inside the 2% row; why the drawing moves it was not studied.
 - Not fixed: the slope at the fast-hot crossing reads 0.30 deg/dB (0.02 at tt, 0.15 at ss, 0.14 at ff, 0.08 at the slow-cold crossing). Commit 571d848 read 0.43 there and 0.29 at ss. On the two-limiter deck at that crossing the preamplifier and the first steering stage then added about 0.2 ps between inputs 3 dB apart, the next three stages 0.4 ps and the inverter chain 0.8 ps of the 1.4 ps. At 125 °C gm/ID is lower and the constant swing keeps I R fixed, so every stage has less gain than at tt. A preamplifier at 0.7 mA (loads 1.35 kOhm) left it at 0.42 and cost 0.7 mW. The last stage at 0.5 mA into 1.4 kOhm, with the same 0.7 V swing and a slower edge into the first inverter, cut the inverter chain's share to 0.36 ps and the slope to 0.30, which commit 33f153b keeps. The `limiter_slope` row itself, judged at tt, ss and ff with the drawn filter's amplitudes (extracted quadgen of d78decb), reads 0.02, 0.21 and 0.14 deg/dB, so only the crossing misses.
 - Not fixed: the quadrature power at tt reads 30.34 mW against 30 (30.97 in commit 571d848, 29.88 with the constant-swing reference and the earlier limiter). About 0.5 mW comes from the wider cross-coupled pair and about 0.6 mW from the steering tails, which now carry 4.9 times `ib_quad` instead of 4.6 because their drains sit higher, while the last stage's 0.2 mA less saves about 0.6 mW. Cutting `ib_quad` by 9% in commit 571d848 would have brought it to about 30 mW but raised the slope to 0.34 deg/dB at ss and 0.48 at the fast-hot crossing on the two-limiter deck, so it was not done.
 - A start-up note: from `en` low at the slow-cold crossing the startup bench's chain run (schematic quadgen, commits 571d848 and 33f153b) now has i toggling from 0.81 us after `en` and the divided clock running with 6.61 ns periods, where it never started before. The run stops 0.87 us after `en`, 8 periods after the clock starts, and the bench asks for 10. The tail reference is a copy of the pumps' V/R loop and settles like it (99% at 0.77 us after `en`, the pumps' reference at 0.73 us, bias block alone at ss and -40 °C). This is still inside the 1.37 us bias wait.
