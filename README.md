@@ -24,7 +24,7 @@ The quadrature generator (`quadgen`: the polyphase filter, its tail reference an
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 1e3cb41 with CI's settings (`make signoff`, 8 jobs), unless a row names another run. Model rows come from the C++ model with that run's block benches at the same corner. "Extracted" marks a bench whose deck holds `quadgen` as the netlist that Magic extracts from its layout (capacitance only), each device's fingers merged into one instance, with every other block as its schematic. The datasheet (`doc/datasheet.md`) gives the same results with power and jitter by source.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 08b1fed with CI's settings (`make signoff`, 8 jobs), unless a row names another run. Model rows come from the C++ model with that run's block benches at the same corner. "Extracted" marks a bench whose deck holds `quadgen` as the netlist that Magic extracts from its layout (capacitance only), each device's fingers merged into one instance, with every other block as its schematic. The datasheet (`doc/datasheet.md`) gives the same results with power and jitter by source.
 
 | Row | Limit | tt | ss | ff | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -33,26 +33,26 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | band_overlap (%) | at least 25 | 91.2 | 89.2 | 92.4 | vco, schematic | met |
 | tune_down (%), searched band | at least 1 | 5.97 (band 7) | 5.86 (band 4) | 5.53 (band 10) | vco, schematic | met |
 | tune_up (%), searched band | at least 1 | 4.93 | 4.62 | 5.53 | vco, schematic | met |
-| iq_spacing (deg), worst of 25 samples | at most 3 at ss | | 7.28 | | quadrature, extracted | unmet |
-| duty (%), worst of 25 samples | at most 2 at ss | | 1.47 | | quadrature, extracted | met |
-| spacing (deg), quadgen alone | at most 3 | 0.43 | 2.46 | 1.07 | phases in `quadgen.toml`, extracted | met |
+| iq_spacing (deg), worst of 25 samples | at most 3 at ss | | 5.51 | | quadrature, extracted | unmet |
+| duty (%), worst of 25 samples | at most 2 at ss | | 1.59 | | quadrature, extracted | met |
+| spacing (deg), quadgen alone | at most 3 | 0.22 | 2.26 | 0.30 | phases in `quadgen.toml`, extracted | met |
 | monitor_accuracy (deg), skews -8 to +8 | within 1.5 | 0.50 | 2.00 (at +8) | 0.50 | monitor, schematic | unmet at ss |
 | monitor_mismatch (deg), 8 samples at -8 and +8 | within 1.5 | 2.32 | | | monitor, schematic | unmet |
 | bandwidth (MHz) | 2 to 4 | 2.41 | 2.47 | 2.39 | model | met |
 | peaking (dB) | at most 2 | 0.69 | 0.53 | 0.76 | model | met |
 | jitter (ps rms, 10 kHz to 40 MHz) | at most 1.5 at tt (stretch 1.2) | 1.00 | | | model, estimate | met |
 | cold_start (µs, from `en`) | at most 15 | 10.97 | 10.97 | 10.97 | model with the RTL and the startup bench | met |
-| lock_tt, lock (ps peak to peak, last 32 cycles) | at most 10 | 5.90 | 5.32 | 6.10 | loop, extracted | met |
-| lock_step (ps) | at least 200 | 249.9 | 249.8 | 249.4 | loop, extracted | met |
-| model_agreement (%) | at most 20 | 12.2 | 13.2 | 1.0 | loop, model against extracted | met |
-| power (mW) in lock | at most 48 at tt | 45.2 | 42.2 | 49.1 | loop, extracted (ss and ff as the stretch row power_corners) | met |
+| lock_tt, lock (ps peak to peak, last 32 cycles) | at most 10 | 6.17 | 5.27 | 6.19 | loop, extracted | met |
+| lock_step (ps) | at least 200 | 249.8 | 249.7 | 249.2 | loop, extracted | met |
+| model_agreement (%) | at most 20 | 11.8 | 13.1 | 2.3 | loop, model against extracted | met |
+| power (mW) in lock | at most 48 at tt | 47.0 | 41.5 | 53.9 | loop, extracted (ss and ff as the stretch row power_corners) | met at tt |
 | logic_failures, logic_cases | 0, at least 6 | 0 of 34 | | | logic, RTL in the model and Icarus | met |
 | reset_unknown | 0 | 0 | | | logic, Icarus | met |
 | slack_slow, slack_fast (ns, 5% derate) | at least 0 | 0.306, 0.128 | | | flow, routed `ctrl` | met |
 | route_violations, flow_derate (%), logic_period (ns) | 0, at least 5, at most 12.8 | 0, 5.00, 12.8 | | | flow | met |
 | ref_spur (dBc, stretch) | at most -45 | -88.6 | -86.4 | -86.9 | pump, schematic | met |
 
-The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from 24 charge kicks and `.noise` at 16 bias points of the cycle, each source through its own transfer function), with the reference's own noise excluded; `doc/jitter.md` gives the method. The cold start is the worst of 8 seeds with ±1 count of synchroniser jitter at every window boundary, counted from `en`: the VCO stands still until the startup bench's divided clock runs and is then pushed by the tail's measured deficit. The quadrature rows moved when they came to be judged extracted with the monitor's own front end on the phases: `iq_spacing` went from 3.62 to 7.45 deg and `duty` from 1.30 to 2.07% (clean-clone run of f4f7242). The limiter's driver pfets then went from 36 to 35 um, which brought `duty` back to 1.53% (clean-clone run of 293610d). With the fingers merged, each device draws one mismatch sample for its whole area in place of one a finger, so the 25 samples are new draws of the same spread: `iq_spacing` read 6.54 deg, `duty` 1.28% and the random skew 1.05 deg rms (clean-clone run of 523b620), against 5.53 deg, 1.53% and 1.00 deg rms on Magic's finger netlist. The samples moved again when the VCO and pumps gained their fast-start devices: 7.28 deg, 1.47% and 1.02 deg rms.
+The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from 24 charge kicks and `.noise` at 16 bias points of the cycle, each source through its own transfer function), with the reference's own noise excluded; `doc/jitter.md` gives the method. The cold start is the worst of 8 seeds with ±1 count of synchroniser jitter at every window boundary, counted from `en`: the VCO stands still until the startup bench's divided clock runs and is then pushed by the tail's measured deficit. The quadrature rows moved when they came to be judged extracted with the monitor's own front end on the phases: `iq_spacing` went from 3.62 to 7.45 deg and `duty` from 1.30 to 2.07% (clean-clone run of f4f7242). The limiter's driver pfets then went from 36 to 35 um, which brought `duty` back to 1.53% (clean-clone run of 293610d). With the fingers merged, each device draws one mismatch sample for its whole area in place of one a finger, so the 25 samples are new draws of the same spread: `iq_spacing` read 6.54 deg, `duty` 1.28% and the random skew 1.05 deg rms (clean-clone run of 523b620), against 5.53 deg, 1.53% and 1.00 deg rms on Magic's finger netlist. The samples moved again when the VCO and pumps gained their fast-start devices: 7.28 deg, 1.47% and 1.02 deg rms. With the constant-swing limiter tails, the balanced filter loads and the redrawn limiter they read 5.51 deg (17 of 25 samples above 3, from 1.20 to 5.51), 1.59% and 1.10 deg rms, with 2.57 deg of the spacing already there without mismatch.
 
 Project rows beside the locked ones:
 
@@ -72,26 +72,28 @@ Project rows beside the locked ones:
 | pfd_reset (ps, shorter pulse under both pumps) | at least 100 | 238 | 332 | 177 | | met |
 | divider_ratio (MHz) | 156.2 to 156.3 | 156.25 | 156.25 | 156.25 | | met |
 | divider_dummy_skew (deg) | at most 0.2 | 0.153 | 0.173 | 0.133 | | met |
-| buffer_h3 (%), extracted | at most 0.6 | 1.24 | 1.09 | 1.57 | | unmet |
-| filter_spacing (deg), extracted | at most 1 | 1.31 | 1.09 | 1.81 | | unmet |
-| iq_spacing_nominal (deg), extracted | at most 3 at tt, ff | 0.81 | | 1.76 | | met |
-| duty_nominal (%), extracted | at most 2 at tt, ff | 0.99 | | 0.92 | | met |
-| limiter_slope (deg/dB) | at most 0.25 | 0.14 | 0.42 | 0.03 | | unmet at ss |
-| iq_skew_random (deg rms over 25 ss samples), extracted | at most 0.5 | | 1.02 | | | unmet |
-| quad_power (mW), extracted | at most 30 at tt | 30.67 | | | | unmet |
+| buffer_h3 (%), extracted | at most 0.6 | 1.25 | 1.09 | 1.57 | 0.65 slow-cold, 2.32 fast-hot (not judged) | unmet |
+| filter_spacing (deg), extracted | at most 1 | 0.94 | 0.77 | 1.33 | 0.21 slow-cold, 2.19 fast-hot (not judged) | unmet at ff |
+| iq_spacing_nominal, _cold, _hot (deg), extracted | at most 3 | 0.45 | | 1.07 | 1.93 slow-cold, 1.99 fast-hot | met |
+| iq_spacing_nominal_ss (deg), extracted | at most 1.2 at ss | | 2.57 | | | unmet |
+| duty_nominal, _cold, _hot (%), extracted | at most 2 | 0.35 | | 0.17 | 1.18 slow-cold, 1.58 fast-hot | met |
+| missed_cycles, slope_missed_cycles, _cold, _hot (edges missed or added) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 at both | met |
+| limiter_slope, _cold, _hot (deg/dB) | at most 0.25 | 0.02 | 0.22 | 0.14 | 0.09 slow-cold, 0.40 fast-hot | unmet at fast-hot |
+| iq_skew_random (deg rms over 25 ss samples), extracted | at most 0.5 | | 1.10 | | | unmet |
+| quad_power (mW), extracted | at most 30 at tt | 32.35 | | | | unmet |
 | div_clock_period (ns, the divided clock the flow times) | at most 5.39 | 5.00 | | | | met |
-| startup_tail (µs from `en`, tail within 1%) | at most 1.37, the bias wait | 0.386 | 0.595 | 0.248 | 0.739 slow-cold, 0.331 fast-hot | met, slow-cold unmeasured |
-| startup_clock (µs from `en`, divided clock within 1% of its rate) | at most 1.37 | 0.222 | 0.288 | 0.166 | does not start at slow-cold, 0.213 fast-hot | unmet at slow-cold |
-| startup_replica (µs from `en`, pump amplifiers within 1%) | at most 1.37 | 0.422 | 0.482 | 0.354 | 1.069 slow-cold, 0.270 fast-hot | met, slow-cold unmeasured |
-| startup_tail_open (%, tail 1 µs after `fast_start` falls) | at most 0.1 | 0.017 | 0.003 | 0.031 | 0.008 slow-cold, 0.009 fast-hot | met, slow-cold unmeasured |
+| startup_tail (µs from `en`, tail within 1%) | at most 1.37, the bias wait | 0.371 | 0.576 | 0.234 | 0.720 slow-cold, 0.315 fast-hot | met |
+| startup_clock (µs from `en`, divided clock within 1% of its rate) | at most 1.37 | 0.400 | 0.427 | 0.355 | 0.919 slow-cold, 0.250 fast-hot | met |
+| startup_replica (µs from `en`, pump amplifiers within 1%) | at most 1.37 | 0.404 | 0.462 | 0.341 | 1.041 slow-cold, 0.254 fast-hot | met |
+| startup_tail_open (%, tail 1 µs after `fast_start` falls) | at most 0.1 | 0.017 | 0.003 | 0.031 | 0.008 slow-cold, 0.009 fast-hot | met |
 
-Ip·Rp is 5.00, 4.75 and 5.24 V at tt, ss and ff, the V/R reference making it follow vdd. Ii is 20.7, 16.3 and 26.2 µA. The whole PLL draws 45.2 mW at tt in lock, with the limiter drivers, their loads' gate charge and the monitor's phase buffers (3.6 mW) included. The quadrature path takes 30.7 mW of it.
+Ip·Rp is 5.00, 4.75 and 5.24 V at tt, ss and ff, the V/R reference making it follow vdd. Ii is 20.7, 16.3 and 26.2 µA. The whole PLL draws 47.0 mW at tt in lock, with the limiter drivers, their loads' gate charge and the monitor's phase buffers (3.6 mW) included. The quadrature path takes 32.4 mW of it, 2.4 mW over its 30 mW share, so the PLL sits 1 mW over the 46 mW planned and inside the 48 mW limit.
 
-The transistor loop starts from a settled VCO: the pumps are held off for 40 ns after a 100 fC kick on the tank, then enabled half a reference cycle ahead of a 250 ps step. Its step response stays within 12.1%, 13.2% and 1.0% (tt, ss, ff) of the model's, cycle by cycle, so the loop's gain is the sum of its parts as the block benches measure them (`doc/loop_gain.md`, with `doc/lock_tt.png`). The run stops once the model's error stays within 7 ps over every 32-cycle window, at 0.51 to 0.52 µs at every corner.
+The transistor loop starts from a settled VCO: the pumps are held off for 40 ns after a 100 fC kick on the tank, then enabled half a reference cycle ahead of a 250 ps step. Its step response stays within 11.8%, 13.1% and 2.3% (tt, ss, ff) of the model's, cycle by cycle, so the loop's gain is the sum of its parts as the block benches measure them (`doc/loop_gain.md`, with `doc/lock_tt.png`). The run stops once the model's error stays within 7 ps over every 32-cycle window, at 0.51 to 0.52 µs at every corner.
 
 ## CI time
 
-The last clean-clone `bash .ci/run`, of commit 1e3cb41 (empty HOME, CI=true, `../shared` beside it), passed in 32 minutes of wall time on this 8-core machine with nothing else running, against the 35 minutes aimed at: ctest 25 of 25, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS with its layout fault caught. The girquad rows took 29.4 minutes and its faults 2.6 minutes after them. An earlier run of 87451bb took 52 minutes while other simulations shared the machine, so the wall time depends on a quiet machine.
+The last clean-clone `bash .ci/run`, of commit 08b1fed (empty HOME, CI=true, `../shared` beside it), passed in 30 minutes of wall time on this 8-core machine with nothing else running, against the 35 minutes aimed at: ctest 26 of 26, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS with its layout fault caught. The girquad rows took 19.8 minutes and its three faults 9.7 minutes after them. The run of 1e3cb41 before it took 32 minutes. An earlier run of 87451bb took 52 minutes while other simulations shared the machine, so the wall time depends on a quiet machine.
 
 The locked rows start the longest benches first, so the three loop benches start with the run. The girquad and quadgen benches take `quadgen` with each device's fingers merged (71 devices in place of Magic's 287, every wiring capacitor kept), which cut the tt lock run from 1603 to 1101 CPU-seconds with the same figures, and the loop bench times its step from one settling run and takes the start error from the lock run itself. The VCO bench sweeps its bands in two halves side by side, and the model bench runs the noise bench and the startup lane beside the other block benches. The startup bench itself runs only at the two crossings.
 
@@ -99,22 +101,22 @@ CPU seconds of each bench in that run, from the table that `.ci/run` prints at i
 
 | Bench | Runs | CPU s | Longest run |
 |---|---|---|---|
-| loop | 3 | 2100 | 737 (ff) |
-| model | 3 | 1750 | 590 (ss) |
-| quadrature | 28 | 1094 | 48 (ss sample 15) |
-| monitor | 37 | 871 | 42 (ff, zero skew) |
-| flow | 1 | 472 | 472 |
-| vco | 3 | 460 | 165 (ff) |
-| startup (crossings) | 2 | 387 | 205 (slow-cold) |
-| pump | 3 | 353 | 130 (ff) |
-| divider | 3 | 131 | 49 (ff) |
-| vco_lock (crossings) | 2 | 107 | 54 (slow-cold) |
-| pfd | 3 | 80 | 28 (tt) |
-| logic | 1 | 38 | 38 |
-| all girquad benches | | 7845 | |
+| loop | 3 | 1668 | 606 (ff) |
+| model | 3 | 1233 | 431 (tt) |
+| quadrature | 30 | 805 | 36 (tt) |
+| startup (crossings) | 2 | 712 | 559 (slow-cold, two chain runs) |
+| monitor | 37 | 585 | 31 (ff, zero skew) |
+| vco | 3 | 475 | 173 (ff) |
+| flow | 1 | 388 | 388 |
+| pump | 3 | 347 | 124 (ff) |
+| vco_lock (crossings) | 2 | 125 | 64 (slow-cold) |
+| divider | 3 | 123 | 49 (ff) |
+| pfd | 3 | 72 | 25 (tt) |
+| logic | 1 | 37 | 37 |
+| all girquad benches | | 6570 | |
 | phases (quadgen) | 3 | 115 | 39 (ff) |
 
-That is 131 core-minutes for 29.4 minutes of rows on 8 cores. The critical path is the ff lock run and the model bench behind the block benches it reads. The run was not made on 2 cores.
+That is 110 core-minutes for 19.8 minutes of rows on 8 cores. The faults rerun their rows after the last row, so they add to the wall time whatever the rows' own length. The run was not made on 2 cores.
 
 The README's main command was also run as a new user would, on a fresh clone with an empty HOME: `make lock-tt` at commit 523b620 built the tools, drew, extracted and merged `quadgen`, and ended with exit 0 in 19.0 minutes on an otherwise idle machine, with the tt lock figures (hold 5.89 ps, step 249.8 ps, model agreement 12.1%, power 45.2 mW). The same command at 659211e, before the single settling run, took 24.4 minutes.
 

@@ -57,23 +57,23 @@ The analog top level (`analog/girquad_top.spice`) joins the core (`pll_core`, wi
 
 `en` and `rst_n` may rise together. `ctrl` holds `fast_start` high in reset and through its bias wait, which lasts `bias_cycles` logic cycles (107 by default, 1.37 µs) and 4 more for its reset synchroniser and state change. While `fast_start` is high, a switch pair bypasses the VCO tail's 200 kΩ reference filter, both pump amplifiers are preset from a replica stack, and a stiff divider drives vint to mid-supply. When it falls, the 80 kHz filter is exactly as before and `ctrl` searches the band from the MSB down. Each trial waits 0.2 µs and counts divided edges over 128 reference cycles (256 for the last bit), and the chosen band and its slower neighbour are compared once more over 256 cycles. `hold` then drops, the pumps start and `cal_done` is asserted. `locked` follows after five 64-cycle windows whose running sums agree within one count.
 
-The wait was set from the slowest settling measured from `en` (the integral pump's amplifier at the slow-cold crossing, 1.07 µs) with 0.3 µs of margin. The times below come from the startup bench, which starts bias, VCO, buffer, `quadgen`, divider and pumps from `en` low with `fast_start` driven as `ctrl` drives it (schematic blocks with the drawn `quadgen`, clean-clone CI run of 87451bb; at tt, ss and ff from the model bench's own startup run).
+The wait was set from the slowest settling measured from `en` (the integral pump's amplifier at the slow-cold crossing, 1.07 µs) with 0.3 µs of margin. The times below come from the startup bench, which starts bias, VCO, buffer, `quadgen`, divider and pumps from `en` low with `fast_start` driven as `ctrl` drives it (schematic blocks with the drawn `quadgen`, clean-clone CI run of 08b1fed; at tt, ss and ff from the model bench's own startup run).
 
 | Time from `en` (µs) | tt | ss | ff | slow-cold | fast-hot | Limit |
 |---|---|---|---|---|---|---|
-| VCO tail current within 1% of its final value | 0.386 | 0.595 | 0.248 | 0.739 | 0.331 | 1.37 |
-| Divided clock within 1% of its final rate | 0.222 | 0.288 | 0.166 | does not start | 0.213 | 1.37 |
-| Pump replica amplifiers within 1% | 0.422 | 0.482 | 0.354 | 1.069 | 0.270 | 1.37 |
+| VCO tail current within 1% of its final value | 0.371 | 0.576 | 0.234 | 0.720 | 0.315 | 1.37 |
+| Divided clock within 1% of its final rate | 0.400 | 0.427 | 0.355 | 0.919 | 0.250 | 1.37 |
+| Pump replica amplifiers within 1% | 0.404 | 0.462 | 0.341 | 1.041 | 0.254 | 1.37 |
 | Tail current error 1 µs after `fast_start` falls (%) | 0.017 | 0.003 | 0.031 | 0.008 | 0.009 | 0.1 |
 | `locked` (model with the RTL, worst of 8 seeds) | 10.97 | 10.97 | 10.97 | | | 15 |
 
-At the slow-cold crossing (ss, 1.71 V, -40 °C) the divided clock does not start: the buffer and limiter tails, which come from the beta multiplier, run at about 56% of their tt current, and the limiters never switch. The cold start there is therefore not described, and the row stays open (see Rows not met).
+The slow-cold crossing (ss, 1.71 V, -40 °C) is the slowest start. There the limiters begin to switch about 0.8 µs after `en`, once the tail reference has settled, and the divided clock is at its rate 0.92 µs after `en`, inside the wait.
 
 `cal_fail` is set at `cal_done` whenever the final band's 256-cycle count lies more than `cal_reach` (6 counts, 2.7%) from 256, at any band, and the loop is still released on that band. If `locked` has not come 16 track windows (6.55 µs) after `cal_done`, `ctrl` sets `lock_timeout` (STATUS bit 10), which holds until `clear` or `restart`. With `timeout_restart` (CONTROL bit 7) set, the timeout also runs the band search again, without a new bias wait. `lock_wait` (SEQUENCE bits 15:12) sets the timeout in fours of track windows, and 0 turns it off. A loop that locks on a band flagged by `cal_fail` keeps the flag and is not timed out. In the model with the RTL, a start whose divided clock was stopped through the first two trials and whose lock band is 12 timed out, searched again and locked 26.4 µs after reset (logic bench, same CI run).
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 1e3cb41 with CI's settings, unless a row names another run. "Model" figures come from the C++ loop model built from the block benches of the same run at the same corner, "schematic" from transistor-level simulation of the schematics, and "extracted" from a deck in which `quadgen` is the netlist that Magic extracts from its layout (capacitance only, each device's fingers merged into one instance) and every other block is its schematic.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 08b1fed with CI's settings, unless a row names another run. "Model" figures come from the C++ loop model built from the block benches of the same run at the same corner, "schematic" from transistor-level simulation of the schematics, and "extracted" from a deck in which `quadgen` is the netlist that Magic extracts from its layout (capacitance only, each device's fingers merged into one instance) and every other block is its schematic.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -81,26 +81,28 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | Highest band's high end (GHz) | at least 2.55 | 2.871 | 2.766 | 2.965 | schematic | met |
 | Band overlap (%) | at least 25 | 91.2 | 89.2 | 92.4 | schematic | met |
 | Tuning down, up from lock on the integral port (%) | at least 1 | 5.97, 4.93 | 5.86, 4.62 | 5.53, 5.53 | schematic | met |
-| I/Q spacing error, worst of 25 samples (deg) | at most 3 at ss | | 7.28 | | extracted | not met |
-| Duty error, worst of 25 samples (%) | at most 2 at ss | | 1.47 | | extracted | met |
-| I/Q spacing error without mismatch (deg) | at most 3 | 0.81 | 2.61 | 1.76 | extracted | met |
-| Duty error without mismatch (%) | at most 2 | 0.99 | 0.74 | 0.92 | extracted | met |
-| I/Q spacing error of `quadgen` alone (deg) | at most 3 | 0.43 | 2.46 | 1.07 | extracted | met |
+| I/Q spacing error, worst of 25 samples (deg) | at most 3 at ss | | 5.51 | | extracted | not met |
+| Duty error, worst of 25 samples (%) | at most 2 at ss | | 1.59 | | extracted | met |
+| I/Q spacing error without mismatch (deg) | at most 3 (1.2 at ss) | 0.45 | 2.57 | 1.07 | extracted | not met at ss |
+| I/Q spacing error without mismatch at slow-cold, fast-hot (deg) | at most 3 | | | | extracted | met, 1.93 and 1.99 |
+| Duty error without mismatch (%) | at most 2 | 0.35 | 1.11 | 0.17 | extracted | met; 1.18 slow-cold, 1.58 fast-hot |
+| Missed or extra phase edges, lanes and slope limiters | 0 | 0 | 0 | 0 | extracted | met, 0 at both crossings |
+| I/Q spacing error of `quadgen` alone (deg) | at most 3 | 0.22 | 2.26 | 0.30 | extracted | met |
 | Monitor reading error, skews -8 to +8 deg (deg) | within 1.5 | 0.50 | 2.00 | 0.50 | schematic | not met at ss |
 | Monitor reading error, 8 samples at -8 and +8 deg (deg) | within 1.5 | 2.32 | | | schematic | not met |
 | Closed-loop bandwidth (MHz) | 2 to 4 | 2.41 | 2.47 | 2.39 | model | met |
 | Peaking (dB) | at most 2 | 0.69 | 0.53 | 0.76 | model | met |
 | Jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 at tt | 1.00 | | | model, estimate | met |
 | Cold start to lock from `en` (µs) | at most 15 | 10.97 | 10.97 | 10.97 | model with the RTL and the startup bench | met |
-| Phase error in lock, last 32 cycles (ps peak to peak) | at most 10 | 5.90 | 5.32 | 6.10 | extracted | met |
-| Phase step at the start of the lock run (ps) | at least 200 | 249.9 | 249.8 | 249.4 | extracted | met |
-| Model against transistors on that step (%) | at most 20 | 12.2 | 13.2 | 1.0 | model, extracted | met |
-| Power in lock (mW) | at most 48 at tt | 45.2 | 42.2 | 49.1 | extracted | met at tt |
+| Phase error in lock, last 32 cycles (ps peak to peak) | at most 10 | 6.17 | 5.27 | 6.19 | extracted | met |
+| Phase step at the start of the lock run (ps) | at least 200 | 249.8 | 249.7 | 249.2 | extracted | met |
+| Model against transistors on that step (%) | at most 20 | 11.8 | 13.1 | 2.3 | model, extracted | met |
+| Power in lock (mW) | at most 48 at tt | 47.0 | 41.5 | 53.9 | extracted | met at tt |
 | Reference spur (dBc, stretch) | at most -45 | -88.6 | -86.4 | -86.9 | schematic | met |
 | Logic: worst slack at the slow, fast Liberty corner (ns) | at least 0 | 0.306, 0.128 | | | routed `ctrl`, 5% derate | met |
 | Logic: violations after routing | 0 | 0 | | | routed `ctrl` | met |
 | Largest voltage across a VCO device (V) | at most 1.95 at ff | | | 2.64 | schematic | not met |
-| Start-up from `en`: tail, divided clock, pump amplifiers within the 1.37 µs bias wait (µs, worst) | at most 1.37 | 0.42 | 0.59 | 0.35 | schematic with the drawn `quadgen` | met; fast-hot 0.33 met, slow-cold clock never starts |
+| Start-up from `en`: tail, divided clock, pump amplifiers within the 1.37 µs bias wait (µs, worst) | at most 1.37 | 0.40 | 0.58 | 0.36 | schematic with the drawn `quadgen` | met; 1.04 slow-cold, 0.32 fast-hot |
 
 Power is judged at tt only. The ss and ff figures are printed beside it for integration, and ff (1.89 V, -40 °C) draws the most.
 
@@ -110,11 +112,13 @@ The jitter is an estimate from simulated sensitivities and device noise: ngspice
 
 | Block | Power at tt (mW) | Run |
 |---|---|---|
-| Quadrature path (VCO buffer, polyphase filter, limiters and drivers with their loads) | 30.7 | quadrature bench, extracted |
+| Quadrature path (VCO buffer, polyphase filter, limiters and drivers with their loads) | 32.4 | quadrature bench, extracted |
 | VCO core | 8.5 | VCO bench, schematic |
 | Monitor (the phase buffers nearly all of it) | 3.6 | monitor bench, schematic |
 | Bias, pumps, PFD, divider and reference buffer | about 2.5, by difference | |
-| Whole PLL in lock | 45.2 | loop bench, extracted |
+| Whole PLL in lock | 47.0 | loop bench, extracted |
+
+The quadrature path's share is 30 mW, so that the PLL keeps 2 mW of margin under the 48 mW limit. It draws 32.4 mW with the constant-swing limiter tails and their drawn wiring, so the PLL sits at 47.0 mW, 1 mW over that plan.
 
 ## Jitter by source
 
@@ -137,7 +141,7 @@ The plot was drawn by `scripts/plot_noise.py` from `girnoise jitter` on the mode
 
 ## Plots
 
-The tuning curves and the lock transient were drawn by `scripts/plot_tuning.py` and `scripts/plot_lock.py` from the vco and loop benches at tt of the CI run above, and the pictures of the layouts by their generators, from `quadgen`'s GDS at commit 459a4ba (its drawing has not changed since) and from `make flow` at commit e470a52 (`ctrl`).
+The tuning curves and the lock transient were drawn by `scripts/plot_tuning.py` and `scripts/plot_lock.py` from the vco and loop benches at tt of the CI run above, and the pictures of the layouts by their generators, from `quadgen`'s GDS at commit 57fd5cd (its drawing has not changed since) and from `make flow` at commit e470a52 (`ctrl`).
 
 ![Band tuning curves at tt](tuning_tt.png)
 
@@ -158,12 +162,11 @@ The tuning curves and the lock transient were drawn by `scripts/plot_tuning.py` 
 
 | Row | Best figure | Reason |
 |---|---|---|
-| I/Q spacing error, worst of 25 samples | 7.28 deg at ss (extracted) against 3 | random skew between the limiters, 1.02 deg rms against 0.5 budgeted; 3.62 deg on the schematic |
+| I/Q spacing error, worst of 25 samples | 5.51 deg at ss (extracted) against 3 | random skew between the limiters, 1.10 deg rms against 0.5 budgeted, on 2.57 deg without mismatch |
 | Monitor reading error at ss | 2.0 deg at +8 deg of skew against 1.5 | about 1.1 deg is the commutators' gain at ss, the rest appears after the comparator in both swap codes |
 | Monitor reading error over mismatch | 2.32 deg at +8 deg of skew against 1.5 | about 0.65 deg rms of spread is already on the averagers |
-| Limiter slope, buffer third harmonic, filter spacing, quadrature power (project rows) | 0.42 deg/dB, 1.57% against 0.6, 1.81 deg at ff, 30.7 mW | see the failure notes |
+| Limiter slope at fast-hot, buffer third harmonic, filter spacing, spacing without mismatch at ss, quadrature power (project rows) | 0.40 deg/dB, 1.57% against 0.6, 1.33 deg at ff, 2.57 deg against 1.2, 32.4 mW against 30 | see the failure notes |
 | VCO device voltages (project row) | 2.64 V at ff, gate to drain of an off bank switch, against the kit's 1.95 V | an off bit lifts its switch nodes to vdd and the tank's swing rides on them; in three attempts a bias near vdd/2 met the row (1.916 V) but left the ff lock with a larger static phase offset than the model shows, see the failure notes |
-| Start-up at the slow-cold crossing (project rows) | divided clock never starts (tail 0.739 µs, pump amplifiers 1.069 µs) | the buffer and limiter tails come from the beta multiplier and run at about 56% of their tt current there (design-review finding R25) |
 | Pump charge gains (project rows) | 0.89 proportional, 1.070 integral, against 0.95 to 1.05 | the model carries the measured charge table, so the loop's figures include them |
 
 `signoff/pending` lists every row that is not met, with its figure and reason.
