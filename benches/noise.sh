@@ -39,9 +39,7 @@ run_deck() {
   if ! (cd "$dir" && "$ngspice" -b "$root/benches/$1.sp" > "$1.log" 2>&1); then
     fail "ngspice failed on benches/$1.sp in $dir, see $1.log"
   fi
-  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error|measurement.*failed" "$log"; then
-    fail "simulation trouble in $log"
-  fi
+  check_log "$log"
   if grep -Eq "^ *noise " "$root/benches/$1.sp" && grep -q "Using KLU" "$log"; then
     fail "a noise analysis ran on KLU in $log"
   fi

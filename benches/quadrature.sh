@@ -52,9 +52,7 @@ run_deck() {
   if ! (cd "$dir" && "$ngspice" -b "$root/benches/$deck.sp" > "$log" 2>&1); then
     fail "ngspice failed on benches/$deck.sp in $dir, see $log"
   fi
-  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error|measurement.*failed" "$log"; then
-    fail "simulation trouble in $log"
-  fi
+  check_log "$log"
   grep -q "^figure done = 1" "$log" || fail "benches/$deck.sp did not finish, see $log"
 }
 

@@ -52,12 +52,17 @@ simulate() {
   fi
 }
 
+# a plain deck's log: no analysis trouble and no failed measurement
+check_log() {
+  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error|measurement.*failed" "$1"; then
+    fail "simulation trouble in $1"
+  fi
+}
+
 # a plain deck run in its own folder beside its setup.spice, log checked, "figure done" required
 run_in_folder() {
   local folder=$1 deck=$2
   (cd "$folder" && "$ngspice" -b "$deck" > run.log 2>&1) || fail "ngspice failed on $deck, see $folder/run.log"
-  if grep -Eiq "aborted|timestep too small|singular matrix|no such vector|^error|measurement.*failed" "$folder/run.log"; then
-    fail "simulation trouble in $folder/run.log"
-  fi
+  check_log "$folder/run.log"
   grep -q "^figure done = 1" "$folder/run.log" || fail "$deck did not finish, see $folder/run.log"
 }
