@@ -32,12 +32,12 @@ Xvc ib_vco vcasp vs vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 
 Xbs bs vgp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 4 x X3
 Xbc ib_buf vcasp bs vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ cascode, same density
 
-* quadrature limiter tails: vx across 14 units of the steering stages' load, 47 uA at 1.8 V
+* quadrature limiter tails: vx across 14 units of the steering stages' load, 51 uA at 1.8 V and tt
 * The stages' swing is then a fixed fraction of vdd at every corner and temperature. The loop is a
 * copy of the pumps' reference, so the pumps' own loop and its start-up are left as they were.
 Xus us vgq vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ same density as Xrs
 Xuc uy vcasp us vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ cascode, same density
-XRu1 uy u1 vss sky130_fd_pr__res_high_po w=1.41 l=4.5 $ the steering stages' load unit, 1.43 kOhm
+XRu1 uy u1 vss sky130_fd_pr__res_high_po w=1.41 l=4.5 $ the steering stages' load unit, 1.31 kOhm at tt
 XRu2 u1 u2 vss sky130_fd_pr__res_high_po w=1.41 l=4.5
 XRu3 u2 u3 vss sky130_fd_pr__res_high_po w=1.41 l=4.5
 XRu4 u3 u4 vss sky130_fd_pr__res_high_po w=1.41 l=4.5
