@@ -16,9 +16,11 @@ awk -v s="$skew" 'BEGIN { exit !(s >= -15 && s <= 15) }' || fail "skew_deg $skew
 # The duty of i is searched at zero skew only, where the datasheet takes it from.
 duty=$(awk -v s="$skew" 'BEGIN { print (s == 0) }')
 
-# parameters
+# parameters, with the run's models and cells
 {
   echo "* monitor bench parameters, corner $corner, written by benches/monitor.sh"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
   echo ".param skew_deg=$skew period=400p edge=30p tclk=0.1n"
   echo ".param skew={skew_deg/360*period}"
   echo ".param preset_avg={vdd*(90-skew_deg)/180} preset_avgm={vdd*(90+skew_deg)/180}"
@@ -27,19 +29,9 @@ duty=$(awk -v s="$skew" 'BEGIN { print (s == 0) }')
   echo ".csparam search_read={tclk+0.55n} search_late={tclk+2.6n}"
 } > "$dir/monitor_params.sp"
 
-{
-  echo "* monitor bench, skew $skew deg, corner $corner"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  echo ".include $root/analog/monitor_front.spice"
-  echo ".include $root/analog/monitor.spice"
-  echo ".include $root/benches/phase_load.spice"
-  echo ".include $dir/monitor_params.sp"
-  echo ".include $root/benches/monitor_fixture.sp"
-  echo ".include $root/benches/monitor_search.sp"
-  echo ".end"
-} > "$dir/monitor.cir"
-simulate monitor
+# The deck runs in the run folder, where it finds monitor_params.sp, with its fixtures from beside itself.
+(cd "$dir" && "$ngspice" -b "$root/benches/monitor.sp" > monitor.log 2>&1) || fail "ngspice failed on the monitor deck, see $dir/monitor.log"
+check_log "$dir/monitor.log"
 log=$(sed -n 's/^figure //p' "$dir/monitor.log")
 [ "$(figure done "$log")" = 1 ] || fail "the search did not finish, see $dir/monitor.log"
 decisions=$(grep -c "^decision_split_v = " <<<"$log" || true)
