@@ -33,18 +33,21 @@ XMp8 sign swapb a1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * preamplifier, two pairs into shared loads
 * It keeps the latch's kickback off the averagers and the DAC taps. Their source resistances differ,
 * so a kick on all four would settle unevenly during the decision.
-XMpa1 pa a1 d1a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low threshold leaves the tail 0.2 V at the lowest tap
-XMpb1 pb b1 d1b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpa2 pa a2 d2a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpb2 pb b2 d2b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpa1 pa a1 s1a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low threshold for headroom at the lowest tap
+XMpb1 pb b1 s1b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpa2 pa a2 s2a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpb2 pb b2 s2b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Each pair sees up to 0.1 V between its inputs at a balanced decision, since the two spacing
 * averagers need not add up to vdd, so the pairs are degenerated for a linear range near 0.2 V.
-XRd1a d1a ps1 vss sky130_fd_pr__res_high_po w=0.35 l=8  $ 8.7 kOhm, about 4x the pair's own 1/gm
-XRd1b d1b ps1 vss sky130_fd_pr__res_high_po w=0.35 l=8
-XRd2a d2a ps2 vss sky130_fd_pr__res_high_po w=0.35 l=8
-XRd2b d2b ps2 vss sky130_fd_pr__res_high_po w=0.35 l=8
-XMt1 ps1 bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ 20 uA, the same for both pairs
-XMt2 ps2 bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* The degeneration sits between the sources, with a tail on each side, so it carries no bias
+* current. A pair whose tail leaves saturation at a low common mode loses gain against the other,
+* and the swap cannot remove that, since the common mode trades pairs with the inputs.
+XRd1 s1a s1b vss sky130_fd_pr__res_high_po w=0.35 l=16  $ 17.4 kOhm, 8.7 kOhm a side, about 4x the pair's own 1/gm
+XRd2 s2a s2b vss sky130_fd_pr__res_high_po w=0.35 l=16
+XMt1a s1a bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ 10 uA a side, wide for a low saturation voltage
+XMt1b s1b bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMt2a s2a bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMt2b s2b bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 XRpa vdd pa vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 21 kOhm, 0.1 ns at the latch's input
 XRpb vdd pb vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -53,7 +56,7 @@ XRpb vdd pb vss sky130_fd_pr__res_high_po w=0.35 l=20
 * The two pairs can sit 0.2 V apart in common mode, so their tails are current sources, which keep
 * the pairs' gains equal.
 XRb vdd bias vss sky130_fd_pr__res_high_po w=0.35 l=50  $ 50 kOhm, about 20 uA
-XMb bias bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMb bias bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48  $ twice a side's tail
 
 * StrongARM, inputs crossed since the preamplifier inverts
 XMtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ resolves 10 mV within 0.4 ns at ss and 125 C
@@ -68,15 +71,24 @@ XMr2 outp ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMr3 x1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr4 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* SR latch, holds through the precharge
-XMa1 set outn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMa2 set reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMa3 set outn na vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMa4 na reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb1 reset outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb2 reset set vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb3 reset outp nb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb4 nb set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* latch inputs
+* Equal inverters take the StrongARM's outputs, so each output carries the same load whatever
+* state the SR latch holds. Tied straight to a NAND latch, the outputs' loads followed the last
+* decision, which pulled the next decision toward it.
+XMsn sn outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsnp sn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsp sp outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMspp sp outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SR latch of two nor gates, holds through the precharge
+XMa1 set sp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa2 set reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa3 na sp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa4 set reset na vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb1 reset sn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb2 reset set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb3 nb sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb4 reset set nb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output, cmp high when sigp - sign is above refp - refn
 XMno cmp reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
