@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it, giv
      - In a single commutator a switching delay shifts the reading by 0.9 degree per ps, and a truncating 5-bit search reads half a step low.
      - blocks monitor_accuracy
      - Two commutators into one averager so their delays cancel, and a half-step offset in the string.
-     - ``monitor`` bench prints commutator A and B alone (``read_a_error_deg``, ``read_b_error_deg``). With transmission gates their errors are not equal and opposite at ss and ff (-15.9 and -3.6 degrees at zero skew at ss), so the comparator reads the averager against its complement (Q and Qb exchanged), which cancels the rest (0.00 to 0.01 degree at zero skew at every corner, ``monitor`` bench on the schematic). The half-step offset is in the string's end segments. ``monitor_accuracy`` is still missed at ss (2.0 degrees at +8 and 1.5006 at -8, clean-clone CI run of 293610d, pending).
+     - ``monitor`` bench prints commutator A and B alone (``read_a_error_deg``, ``read_b_error_deg``). With transmission gates their errors are not equal and opposite at ss and ff (-15.9 and -3.6 degrees at zero skew at ss), so the comparator reads the averager against its complement (Q and Qb exchanged), which cancels the rest (0.00 to 0.01 degree at zero skew at every corner, ``monitor`` bench on the schematic). The half-step offset is in the string's end segments. ``monitor_accuracy`` was missed at ss (2.0 degrees at +8) until the comparator's pairs got split tails and its latch equal loads (failure notes, Monitor). It now reads within 1.0006 degrees at every skew at ss and 0.50 at tt and ff (``monitor`` bench on the schematic, development runs of 04952fb).
    * - R6
      - R·C is 1.37 times nominal at ss and 0.72 at ff, so the I and Q limiters get inputs about 2.7 dB apart and clip to different depths (0.5 to 1.2 degrees).
      - degrades iq_spacing margin
