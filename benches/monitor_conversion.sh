@@ -112,6 +112,11 @@ drift=$(awk -v x0="$(figure preset_avg "$preset")" -v y0="$(figure preset_avgm "
   -v x="$(figure end_avg_v "$log")" -v y="$(figure end_avgm_v "$log")" -v v="$vdd" \
   'BEGIN { printf "%.4f", -90 * ((x - y) - (x0 - y0)) / v }')
 
+# X - Y at the ten decisions, read as spacing less the reference, as read_analog_error_deg on the monitor bench
+analog=$(for rise in 1 2 3 4 5 6 7 8 9 10; do figure "decision${rise}_xy_v" "$log"; done |
+  awk -v v="$vdd" -v t="$truth" '{ e = 90 - 90 * ($1 + v) / v - t; if (NR == 1 || e < low) low = e; if (NR == 1 || e > high) high = e }
+    END { if (NR != 10) exit 1; printf "%.4f %.4f\n", low, high }') || fail "X - Y was not read at ten decisions"
+
 echo "skew_deg = $skew"
 echo "conversion_code_low = $code_low"
 echo "conversion_code_high = $code_high"
@@ -123,3 +128,5 @@ echo "conversion_error_signed_deg = $error"
 echo "conversion_valid_ns = $valid"
 echo "conversion_valid_cycles = $(awk -v t="$valid" 'BEGIN { printf "%.0f", (t - 19.2) / 12.8 }')"
 echo "conversion_drift_deg = $drift"
+echo "conversion_analog_low_error_deg = ${analog% *}"
+echo "conversion_analog_high_error_deg = ${analog#* }"

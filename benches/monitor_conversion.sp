@@ -22,7 +22,13 @@ foreach bit 0 1 2 3 4
   echo figure high{$bit}_v = $&conversion_level
 end
 
-* averagers over the conversion
+* averagers over the conversion, and X - Y at every decision
+let conversion_xy = v(xmon.avg) - v(xmon.avgm)
+foreach rise 1 2 3 4 5 6 7 8 9 10
+  meas tran conversion_level find conversion_xy when v(cmp_clk)=$&conversion_half rise=$rise
+  echo figure decision{$rise}_xy_v = $&conversion_level
+end
+write monitor_conversion.raw v(xmon.avg) v(xmon.avgm) v(cmp) v(cmp_clk) v(swap) v(dac4) v(valid)
 meas tran conversion_avg find v(xmon.avg) at=$conversion_stop
 meas tran conversion_avgm find v(xmon.avgm) at=$conversion_stop
 echo figure end_avg_v = $&conversion_avg

@@ -139,3 +139,40 @@ Under device mismatch (8 samples at tt, `--samples 8`, the same samples at both 
 | +8° | +2.00 | +1.83 | +0.43 | +2.32 | +1.03 | +1.28 | +0.53 | +1.29 |
 
 The monitor_mismatch row is missed, with 3 of 8 samples outside ±1.5° at +8° (worst 2.32°) and none at -8°. The difference X - Y before the comparator already carries most of it (from -0.31 to +1.61° at -8° and from +0.28 to +2.24° at +8°), so the spread comes from the buffers and commutator gates, whose small devices skew the phases that the commutators see, and not from the DAC or the comparator, whose offset the swap removes. Each sample keeps its sign at both skews. Larger first buffer stages and gates would trade phase load and power for this, and have not been tried. The 18 runs (the 16 samples and both skews without mismatch) took 773 CPU seconds, 35 to 51 s each.
+
+## Whole conversion
+
+The monitor bench makes every decision from preset averagers, so it never runs the sequence that `ctrl_monitor` drives (the selection and its wait, ten decisions one after another, each with the comparator's kickback from the last). `benches/monitor_conversion.sh` runs that sequence once for the spacing channel, with the RTL in the loop, and prints the code that the logic reports.
+
+The bench runs two decks in its run folder, with the same phases, drivers and lanes as the monitor bench (`benches/monitor_phases.sp`):
+
+1. `monitor_preset.sp` is the monitor bench's 2 ns phase run at a 2 ps step with every control held low, as reset leaves them. It writes the phases for `girmeas quad` and prints the means that preset the averagers.
+2. `monitor_conversion.sp` starts from those presets and runs one transient of 725 ns at a 10 ps step. `ctrl_monitor` runs in Icarus through ngspice's `d_cosim`, compiled by the script with `iverilog -g2012` together with `benches/ctrl_monitor_cosim.sv`, a wrapper that adds the timescale and splits every vector into single bits. A 12.8 ns clock, the reset (released at 2 ns) and a start pulse that is taken at the 19.2 ns edge come in through an adc bridge at vdd/2, as does `cmp`. The logic drives `mon_sel`, `swap`, `cmp_clk` and the DAC code through dac bridges at 0 and vdd with 50 ps edges and the fixture's 1 kOhm. `result_valid` and both codes come out through bridges too, and the wrapper also prints the codes into the log, where the bench checks that both agree.
+
+The phase run cannot share a process with the conversion, because a vvp simulation runs only once in an ngspice process (a second transient after `reset` prints "This VVP simulation has already run and can not be reused" and leaves the logic's outputs low). The bench fails if either deck fails, `d_cosim` cannot load the vvp file, `result_valid` never rises, or a code bit sits between the rails.
+
+| Figure | Meaning |
+|---|---|
+| `conversion_code_low`, `conversion_code_high` | Codes that `ctrl_monitor` reports for the spacing channel |
+| `conversion_reading_deg` | 90 - (74 + s/2) for the code sum s, as on the monitor bench |
+| `spacing_deg` | `girmeas quad` on the phases of the first deck, exactly as the monitor bench's reference |
+| `conversion_error_deg`, `conversion_error_signed_deg` | Reading less reference, as a magnitude and with its sign |
+| `conversion_valid_ns`, `conversion_valid_cycles` | When `result_valid` rose, and the logic cycles since start |
+| `conversion_drift_deg` | Change of X - Y over the whole run, as spacing |
+| `conversion_analog_low_error_deg`, `conversion_analog_high_error_deg` | X - Y at the ten rising edges of `cmp_clk`, less the reference, smallest and largest |
+
+The row monitor_conversion holds `conversion_error_deg` to 1.5° at +8° skew, where monitor_accuracy has its worst point.
+
+### Results
+
+Development runs on the schematic at +8° skew, one run a corner, with the bench as committed beside this section (tt from `scripts/devbench.sh`, ss and ff from `signoff sim signoff/girquad.toml monitor_conversion --corner ss` and `--corner ff`). The preset search is the monitor bench at the same point (`signoff sim signoff/girquad.toml monitor --corner tt,ss,ff --samples 0 --at skew_deg=8`).
+
+| Corner | Codes, conversion | Reading (°) | Reference (°) | Error (°) | Codes, preset search | Error (°), preset search | CPU time (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 7, 7 | 9.0 | 8.004 | +1.00 | 8, 8 | 0.00 | 883 |
+| ss | 7, 7 | 9.0 | 7.999 | +1.00 | 6, 6 | +2.00 | 814 |
+| ff | 7, 7 | 9.0 | 8.000 | +1.00 | 8, 8 | 0.00 | 1190 |
+
+`result_valid` rose at 711.55 ns, 54 cycles after start, at every corner. The row is met at every corner, but the codes do not agree with the preset search. Both codes of a corner move by one step in the same direction, so this is no offset, which the swap would remove. At tt X - Y drifted by +0.12° over the run and read 0.39 to 0.45° above the reference at the ten decisions, against 0.32° on the monitor bench. At ff it read 0.13 to 0.20° above the reference against 0.18°, and the codes still moved by a step, so the averagers' settling does not explain the difference there. The ss run predates the per-decision reading and gave a drift of -0.09°. The cause (kickback history, the tap's settling in the sequence, or the comparator held clocked for two cycles) has not been found.
+
+A run took 814 to 1190 CPU seconds, with up to six other jobs on the 8 cores, almost all of it in the 725 ns transient. A 2 ps step at tt stopped at 589 ns with "timestep too small" in a monitor buffer after 1149 CPU seconds, so the 10 ps step has not been compared with a finer one.
