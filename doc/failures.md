@@ -231,6 +231,7 @@ The extracted limiter has less gain at ss than its schematic (design-review find
 - With the bias fixed, the ss readings still ran about 0.8 deg high at every skew (2.0 deg at +8 deg). A gain difference between the two input pairs multiplies the 90 mV that each pair sees at balance, and the swap did not remove it, since each pair kept its inputs. The swap now also trades the pairs' inputs, so that difference enters the two codes with opposite signs.
 - Not fixed: monitor_accuracy at ss, +8 deg, reads 2.0 deg off (1.5 deg at +2.5 and +6 deg, at most 0.5 deg at tt and ff). About 1.1 deg of it is the commutators' gain at ss and about half a step sits in the comparator path with the same sign in both codes. Attempts recorded above: balanced gates, wider gates, the complementary pair read differentially, buffered phases, degenerated input pairs with current-source tails, and swapping the pairs' inputs.
 - Not fixed: monitor_mismatch, with 2 of 8 samples outside 1.5 deg at -8 deg and 3 at +8 deg (worst 2.32 deg, tt). The spread is already in X - Y before the comparator (about 0.65 deg rms), from the buffers' and commutator gates' small devices. Larger devices there were not tried.
+- The threshold table of the spacing path (see the monitor note, Mismatch) puts 89% of its variance in the buffers' first stage, 0.48° a nfet of 1 by 0.15 um, with an RSS of 1.06° at tt and +8°. No resize has been tried yet. The table also leaves the 8 samples' common +0.9° shift and part of their per-sample error unexplained (samples 1 to 4 predicted +0.28, +0.98, +0.05 and -0.11°, read +1.18, +1.44, -0.04 and +1.92°), which points at mismatch outside the monitor's own devices. A wider first stage (2/5 um, about 6 fF more on every phase) is the next step, after the source of the remainder is found.
 - The monitor bench took its averager presets from a 10 ps run over 0.4 to 2 ns, but the commutator nodes need two cycles to leave the operating point's state, and their first cycle read up to 18 mV off at ss (development run at ss and +8 deg, means cycle by cycle). The presets then missed the settled X - Y by 9 mV at ss and -8 deg (0.1634 V against 0.1723 V), and the search read 0.0 deg there where settled averagers read -1.5 deg. On tt sample 1 at -8 deg they missed by 1.1 mV, which moved both codes by one step (+1.50 deg before, +0.50 deg now). The bench now presets from a 2 ps run over 0.8 to 2 ns, within an estimated 0.6 mV of the settled X - Y.
 - With only the monitor's front end on the quadrature bench's phases, the operating point at ff and -40 C failed as it had with `monitor_held`, on a copy of the bench's ff deck with KLU (gmin and source stepping failed, and ngspice went on to its transient operating point). The limiters hold the phases at their trip point in the operating point, and each buffer adds three more inverters at theirs. A `.nodeset` of the buffers' first nodes did not converge, and neither did a `.ic` that started the buffers of I and Q at vdd. A `.ic` that holds the first node of every buffer at 0 V during the operating point lets source stepping converge, and it sits in `monitor_front`, so every deck gets it. It changed no code on the monitor bench (tt sample 1 at -8 deg, with and without it).
 - With settled presets, monitor_accuracy at ss reads -1.50 deg at -8 deg (0.0006 deg outside the limit) and -1.00 deg at zero skew, where X - Y before the comparator is -1.05 and 0.00 deg. Some points sit within a fraction of a millivolt of a code's threshold: a second preset pass (0.1 mV from settled instead of 0.6 mV) read -1.00 deg at ss and -8 deg, and at tt and +8 deg it read +0.50 deg instead of 0.00 deg with presets 0.3 mV apart (development runs). The bench keeps one preset pass, and the row stays open at ss with its worst point at +8 deg (2.0 deg).

@@ -139,3 +139,24 @@ Under device mismatch (8 samples at tt, `--samples 8`, the same samples at both 
 | +8° | +2.00 | +1.83 | +0.43 | +2.32 | +1.03 | +1.28 | +0.53 | +1.29 |
 
 The monitor_mismatch row is missed, with 3 of 8 samples outside ±1.5° at +8° (worst 2.32°) and none at -8°. The difference X - Y before the comparator already carries most of it (from -0.31 to +1.61° at -8° and from +0.28 to +2.24° at +8°), so the spread comes from the buffers and commutator gates, whose small devices skew the phases that the commutators see, and not from the DAC or the comparator, whose offset the swap removes. Each sample keeps its sign at both skews. Larger first buffer stages and gates would trade phase load and power for this, and have not been tried. The 18 runs (the 16 samples and both skews without mismatch) took 773 CPU seconds, 35 to 51 s each.
+
+## Mismatch
+
+`scripts/monitor_mismatch.sh` moves one device's threshold at a time by the kit's own sigma for its size, through the device's `delvto`, and reads the change of X - Y before the comparator as the monitor bench does (means of what drives each averager over 0.8 to 2 ns of a 2 ns run at 2 ps, `benches/monitor_mismatch.sp`). Each device runs at +1 and -1 sigma, and the contribution is half the difference. The kit's nfet_01v8 scales its whole threshold shift by a factor of l and w, which is 2.36 at 1 by 0.15 um and 3.16 at 0.6 by 0.15 um, so its sigma is 3.356 mV·um / sqrt(wl) times that factor. The pfet's is 5.856 mV·um / sqrt(wl). The combined models that the benches use carry no toxe, voff or nfactor mismatch for these devices.
+
+At tt and +8°, on the schematic at commit c3611e8 (development run):
+
+| Group | Devices | Size w/l (um) | sigma_vth (mV) | Contribution (° rms) | Share of variance |
+|---|---|---|---|---|---|
+| Buffer stage 1 | 4 nfets, 4 pfets | 1/0.15, 2.5/0.15 | 20.4, 9.6 | 1.00 (0.48 a nfet, 0.15 a pfet) | 89% |
+| Buffer stage 2 | 4 nfets, 4 pfets | 3/0.15, 7.5/0.15 | 8.3, 5.5 | 0.26 | 6% |
+| Buffer stage 3 | 4 nfets, 4 pfets | 9/0.15, 22.5/0.15 | 4.2, 3.2 | 0.08 | 0.6% |
+| Commutator A nfets | 4 | 0.6/0.15 | 35.3 | 0.15 | 2% |
+| Commutator A pfets | 4 | 2.25/0.15 | 10.1 | 0.03 | 0.1% |
+| Commutator B nfets | 4 | 0.6/0.15 | 35.3 | 0.15 | 2% |
+| Commutator B pfets | 4 | 2.25/0.15 | 10.1 | 0.03 | 0.1% |
+| Root sum square | 40 | | | 1.06 | |
+
+Every device is linear within 0.006° between the two signs. The averaging resistors do not enter X - Y as the bench reads it, and through the averager their 0.4% sigma moves the reading by about 0.005° (estimate from the difference of A's and B's means).
+
+The monitor bench's 8 tt samples (`--samples 8`, development run at c3611e8) give a spread of read_analog_error_deg of 0.632° at -8° and 0.634° at +8°, against a table RSS of 1.06°. With 8 samples the 95% interval of a standard deviation is 0.66 to 2.0 times the sample figure, so 0.42 to 1.29°, and the table lies inside it. The samples also share a mean shift of +0.9° at both skews that the table does not predict. Reading each sample's `delvto` values back and weighting them by the table gives +0.28, +0.98, +0.05 and -0.11° for samples 1 to 4 at +8°, where the bench moved X - Y by +1.18, +1.44, -0.04 and +1.92°. Part of the samples' error therefore comes from outside the 40 devices of the table, most likely from the mismatch of the bench's phase drivers and lanes, which changes the shape of the phases that the buffers see. This has not been run apart yet.
