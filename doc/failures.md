@@ -234,7 +234,6 @@ The extracted limiter has less gain at ss than its schematic (design-review find
 - Driving each averaging resistor from an inverter on the commutator node, so that the averaged pulse has full swing and its width is set at the inverter's threshold, made the ss gain worse, -4.67 and +4.65 deg before the comparator at -8 and +8 deg against -1.05 and +1.04 (development run at ss). At ss the node's narrow pulses do not reach the rail, so their threshold crossings close in faster than their area falls. The resistors stay on the commutator nodes.
 - monitor_mismatch read 2.32 deg worst of 8 tt samples at +8 deg (3 of 8 outside 1.5 deg), with about 0.65 deg rms of spread in X - Y before the comparator. The contribution table (monitor note, Mismatch) put 89% of the variance on the first buffer stage's threshold mismatch, 0.48 deg rms for each 1 um nfet and 0.15 for each 2.5 um pfet, and 2% on each set of commutator nfets. The comparator's split tails and latch inverters alone, which fixed monitor_accuracy, left the row at 2.32 deg (development run of 04952fb, two of 16 outside). A first stage twice as wide (2 and 5 um, about 6 fF more on each phase) brought the spread before the comparator to 0.38 deg rms and the worst of 16 to 1.33 deg, all inside (development run on the schematic, the same seeds). Three times as wide (3 and 7.5 um) read 1.33 deg as well, since the worst sample's error then lies mostly outside the monitor's own devices (see below), so the stage stays at twice. The wider stage also sharpened the commutators' edges at ss, where X - Y reads -0.89 and +0.90 deg at -8 and +8 deg, from -1.05 and +1.04.
 - Not explained: the table predicts no mean shift, but the 8 samples read about 0.9 deg above nominal at both skews, and weighting each sample's own threshold shifts by the table predicts only part of each sample's error. The rest is likely the mismatch of the bench's phase drivers and lanes, which changes the shape of the phases that the buffers see. That was not run.
-- The threshold table of the spacing path (see the monitor note, Mismatch) puts 89% of its variance in the buffers' first stage, 0.48° a nfet of 1 by 0.15 um, with an RSS of 1.06° at tt and +8°. No resize has been tried yet. The table also leaves the 8 samples' common +0.9° shift and part of their per-sample error unexplained (samples 1 to 4 predicted +0.28, +0.98, +0.05 and -0.11°, read +1.18, +1.44, -0.04 and +1.92°), which points at mismatch outside the monitor's own devices. A wider first stage (2/5 um, about 6 fF more on every phase) is the next step, after the source of the remainder is found.
 - The monitor bench took its averager presets from a 10 ps run over 0.4 to 2 ns, but the commutator nodes need two cycles to leave the operating point's state, and their first cycle read up to 18 mV off at ss (development run at ss and +8 deg, means cycle by cycle). The presets then missed the settled X - Y by 9 mV at ss and -8 deg (0.1634 V against 0.1723 V), and the search read 0.0 deg there where settled averagers read -1.5 deg. On tt sample 1 at -8 deg they missed by 1.1 mV, which moved both codes by one step (+1.50 deg before, +0.50 deg now). The bench now presets from a 2 ps run over 0.8 to 2 ns, within an estimated 0.6 mV of the settled X - Y.
 - With only the monitor's front end on the quadrature bench's phases, the operating point at ff and -40 C failed as it had with `monitor_held`, on a copy of the bench's ff deck with KLU (gmin and source stepping failed, and ngspice went on to its transient operating point). The limiters hold the phases at their trip point in the operating point, and each buffer adds three more inverters at theirs. A `.nodeset` of the buffers' first nodes did not converge, and neither did a `.ic` that started the buffers of I and Q at vdd. A `.ic` that holds the first node of every buffer at 0 V during the operating point lets source stepping converge, and it sits in `monitor_front`, so every deck gets it. It changed no code on the monitor bench (tt sample 1 at -8 deg, with and without it).
 - With settled presets, monitor_accuracy at ss reads -1.50 deg at -8 deg (0.0006 deg outside the limit) and -1.00 deg at zero skew, where X - Y before the comparator is -1.05 and 0.00 deg. Some points sit within a fraction of a millivolt of a code's threshold: a second preset pass (0.1 mV from settled instead of 0.6 mV) read -1.00 deg at ss and -8 deg, and at tt and +8 deg it read +0.50 deg instead of 0.00 deg with presets 0.3 mV apart (development runs). The bench keeps one preset pass, and the row stays open at ss with its worst point at +8 deg (2.0 deg).

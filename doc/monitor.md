@@ -199,3 +199,6 @@ At tt and +8°, on the schematic at commit c3611e8 (development run):
 Every device is linear within 0.006° between the two signs. The averaging resistors do not enter X - Y as the bench reads it, and through the averager their 0.4% sigma moves the reading by about 0.005° (estimate from the difference of A's and B's means).
 
 The monitor bench's 8 tt samples (`--samples 8`, development run at c3611e8) give a spread of read_analog_error_deg of 0.632° at -8° and 0.634° at +8°, against a table RSS of 1.06°. With 8 samples the 95% interval of a standard deviation is 0.66 to 2.0 times the sample figure, so 0.42 to 1.29°, and the table lies inside it. The samples also share a mean shift of +0.9° at both skews that the table does not predict. Reading each sample's `delvto` values back and weighting them by the table gives +0.28, +0.98, +0.05 and -0.11° for samples 1 to 4 at +8°, where the bench moved X - Y by +1.18, +1.44, -0.04 and +1.92°. Part of the samples' error therefore comes from outside the 40 devices of the table, most likely from the mismatch of the bench's phase drivers and lanes, which changes the shape of the phases that the buffers see. This has not been run apart yet.
+
+The first buffer stage is now twice as wide (2 and 5 um), which by the table alone halves its variance, and adds about 6 fF to every phase's load. On the same 8 samples the spread of read_analog_error_deg fell to 0.38° at both skews, and every reading lies within 1.33° (worst, sample 2 at +8°), where three of the 16 had been outside 1.5° (monitor bench on the schematic, development run of 9ea96d0). Three times the width read the same worst sample to 0.004°, so the rest of that sample's error lies outside the front end's devices.
+
