@@ -98,19 +98,19 @@ The reference is `girmeas quad` on the phases of step 1, over 0.8 to 2 ns. The s
 
 ## Results
 
-Every figure below comes from the `monitor` bench on the schematic with the bench of commit 952ffc7, one run a point (`signoff sim signoff/girquad.toml monitor --corner tt,ss,ff --samples 0`). The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C) and ff (1.89 V, -40 °C).
+Every figure below comes from the `monitor` bench on the schematic at commit 9ea96d0, one run a point (`signoff sim signoff/girquad.toml monitor --corner tt,ss,ff --samples 0`, development run). The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C) and ff (1.89 V, -40 °C).
 
 Reading less the spacing that `girmeas` reads on the same phases (°), against the limit of ±1.5°:
 
 | Skew (°) | -8 | -4.5 | -1 | 0 | 2.5 | 6 | 8 |
 |---|---|---|---|---|---|---|---|
 | tt | 0.00 | -0.50 | 0.00 | 0.00 | +0.50 | 0.00 | 0.00 |
-| ss | -1.50 | -0.50 | -0.50 | -1.00 | 0.00 | +0.50 | +2.00 |
+| ss | -1.00 | -0.50 | 0.00 | 0.00 | +0.50 | +1.00 | +1.00 |
 | ff | 0.00 | -0.50 | 0.00 | 0.00 | +0.50 | 0.00 | 0.00 |
 
-The bench's skew reaches the phases unchanged within 0.01°, since the phases carry only the buffers' gates. The row is met at tt and ff and missed at ss, by 0.5° at +8° and by 0.0006° at -8°. Most of the ss error is a gain in the commutators. Before the comparator, X - Y reads -1.05° and +1.04° off at -8° and +8° at ss, against -0.29° and +0.32° at tt and ±0.18° at ff. The rest, up to a step at ss (-1.0° at zero skew, where X - Y is within 0.01°), appears after the averagers, and where it has the same sign in both codes the swap does not remove it.
+The bench's skew reaches the phases unchanged within 0.01°, since the phases carry only the buffers' gates. The row is met at every corner. What is left at ss is a gain in the commutators: before the comparator, X - Y reads -0.89° and +0.90° off at -8° and +8° at ss, against -0.35° and +0.37° at tt and -0.19° and +0.17° at ff. A sum of two codes reads in half steps, so a reading can lie up to 0.5° from X - Y, and at ss the two add to 1.0°.
 
-A reading can sit within a fraction of a millivolt of a code's threshold. At ss and -8° a second preset pass, which brought X - Y from 0.6 mV short of its settled value to within about 0.1 mV, read -1.0° instead of -1.5°, and at tt and +8° a preset 0.3 mV away read +0.5° instead of 0.0° (development runs). The table above is the bench as it stands, with one preset pass.
+Before the comparator's pairs had split tails and its latch had equal loads, the ss readings ran up to a step further (2.0° at +8°, -1.0° at zero skew with X - Y within 0.01°), and a reading could move by a step when a preset moved by a fraction of a millivolt (failure notes, Monitor).
 
 How the errors cancel, at zero skew (°), with the averagers at the value the skew gives, so each entry carries about 3% of its own error as the averagers' load:
 
@@ -122,25 +122,25 @@ How the errors cancel, at zero skew (°), with the averagers at the value the sk
 
 A and B do not cancel each other at ss and ff as design-review finding R5 expected, because their switching delays follow the nfet to pfet strength. The complementary pair takes out what is left, and with it any duty error shared by I and Ib. On this bench I and Ib are both high 51.3% (tt), 52.1% (ss) and 51.3% (ff) of the cycle.
 
-Duty of I at zero skew, read by the duty channel, against `girmeas`'s duty at mid-supply (%): tt 50.56 for 51.34, ss 52.22 for 52.07, ff 50.56 for 51.27. The duty channel reads the phase's mean level, which lies 0.7 to 0.9% below its mid-supply duty on these drivers, because their rising and falling edges differ in shape (mean levels 50.48, 51.37 and 50.43%). The reading is within 0.13% of the mean level at tt and ff, and 0.85% above it at ss, which points at the same error after the averagers as the spacing channel.
+Duty of I at zero skew, read by the duty channel, against `girmeas`'s duty at mid-supply (%): tt 50.56 for 51.34, ss 51.11 for 52.07, ff 50.56 for 51.27. The duty channel reads the phase's mean level, which lies 0.7 to 0.9% below its mid-supply duty on these drivers, because their rising and falling edges differ in shape (mean levels 50.48, 51.37 and 50.43%). The reading is within 0.3% of the mean level at every corner (0.85% above it at ss before the comparator's repair).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | DAC tap settling to 1 mV, code 31 to 16 (ns) | 7.43 to 7.53 | 7.40 to 7.59 | 6.77 to 7.00 |
-| Monitor supply (mW), buffers included | 3.62 to 3.63 | 3.24 | 3.99 |
+| Monitor supply (mW), buffers included | 3.74 | 3.39 | 4.09 |
 | CPU time of one run (s), nonzero skew | 37 to 49 | 34 to 53 | 47 to 68 |
 | CPU time at zero skew (s), with the duty search | 73 | 67 | 89 |
 
 The 21 corner points took 1084 CPU seconds (18 minutes) while four to six other jobs ran on the 8 cores. Run side by side under the same load at +8°, the bench as it was before (a 10 ps settling run over 0.4 to 2 ns, a 3.2 ns phase run at 2 ps, and 20 decisions of 0.9 ns at every point) took 83 s at tt and 101 s at ff, where the bench now takes 40 and 55 s. Of a tt run now, the 2 ns phase run takes about 13 s, each of the ten decisions 1.2 to 1.6 s and the DAC run 1.6 s.
 
-Under device mismatch (8 samples at tt, `--samples 8`, the same samples at both skews), the reading error (°) was:
+Under device mismatch (8 samples at tt, `--samples 8`, the same samples at both skews, development run of 9ea96d0), the reading error (°) was:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| -8° | +0.50 | +0.83 | -0.06 | +1.32 | +0.03 | +0.29 | -0.46 | +0.80 |
-| +8° | +2.00 | +1.83 | +0.43 | +2.32 | +1.03 | +1.28 | +0.53 | +1.29 |
+| -8° | +0.50 | +0.33 | -0.07 | +1.32 | +0.03 | +0.29 | +0.03 | +0.29 |
+| +8° | +1.00 | +1.33 | +0.43 | +1.32 | +0.53 | +0.79 | +1.03 | +0.79 |
 
-The monitor_mismatch row is missed, with 3 of 8 samples outside ±1.5° at +8° (worst 2.32°) and none at -8°. The difference X - Y before the comparator already carries most of it (from -0.31 to +1.61° at -8° and from +0.28 to +2.24° at +8°), so the spread comes from the buffers and commutator gates, whose small devices skew the phases that the commutators see, and not from the DAC or the comparator, whose offset the swap removes. Each sample keeps its sign at both skews. Larger first buffer stages and gates would trade phase load and power for this, and have not been tried. The 18 runs (the 16 samples and both skews without mismatch) took 773 CPU seconds, 35 to 51 s each.
+The monitor_mismatch row is met, with every sample within 1.33°. The spread of X - Y before the comparator is 0.38° rms at both skews, from 0.63° before the first buffer stage was widened (see Mismatch below). The DAC and the comparator add little, since the swap removes the comparator's offset.
 
 ## Whole conversion
 
