@@ -167,17 +167,21 @@ The row monitor_conversion holds `conversion_error_deg` to 1.5° at +8° skew, w
 
 ### Results
 
-Development runs on the schematic at +8° skew, one run a corner, with the bench as committed beside this section (tt from `scripts/devbench.sh`, ss and ff from `signoff sim signoff/girquad.toml monitor_conversion --corner ss` and `--corner ff`). The preset search is the monitor bench at the same point (`signoff sim signoff/girquad.toml monitor --corner tt,ss,ff --samples 0 --at skew_deg=8`).
+Development runs on the schematic at +8° skew, one run a corner (`signoff sim signoff/girquad.toml monitor_conversion --corner tt,ss,ff --samples 0`), at commit 2d62bd1 with the repaired comparator and the first buffer stage before it was widened. The preset search is the monitor bench at the same point and commit.
 
-| Corner | Codes, conversion | Reading (°) | Reference (°) | Error (°) | Codes, preset search | Error (°), preset search | CPU time (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 7, 7 | 9.0 | 8.004 | +1.00 | 8, 8 | 0.00 | 883 |
-| ss | 7, 7 | 9.0 | 7.999 | +1.00 | 6, 6 | +2.00 | 814 |
-| ff | 7, 7 | 9.0 | 8.000 | +1.00 | 8, 8 | 0.00 | 1190 |
+| Corner | Codes, conversion | Reading (°) | Reference (°) | Error (°) | Codes, preset search | CPU time (s) |
+|---|---|---|---|---|---|---|
+| tt | 8, 8 | 8.0 | 8.004 | 0.00 | 8, 8 | 1227 |
+| ss | 7, 7 | 9.0 | 7.999 | +1.00 | 7, 7 | 838 |
+| ff | 8, 8 | 8.0 | 8.000 | 0.00 | 8, 8 | 908 |
 
-`result_valid` rose at 711.55 ns, 54 cycles after start, at every corner. The row is met at every corner, but the codes do not agree with the preset search. Both codes of a corner move by one step in the same direction, so this is no offset, which the swap would remove. At tt X - Y drifted by +0.12° over the run and read 0.39 to 0.45° above the reference at the ten decisions, against 0.32° on the monitor bench. At ff it read 0.13 to 0.20° above the reference against 0.18°, and the codes still moved by a step, so the averagers' settling does not explain the difference there. The ss run predates the per-decision reading and gave a drift of -0.09°. The cause (kickback history, the tap's settling in the sequence, or the comparator held clocked for two cycles) has not been found.
+`result_valid` rose at 711.55 ns, 54 cycles after start, at every corner, and the codes that `ctrl_monitor` reports are the codes of the preset search. X - Y drifted by +0.12°, -0.09° and -0.04° over the run at tt, ss and ff, and read 0.39 to 0.45°, 0.89 to 0.95° and 0.13 to 0.20° above the reference at the ten decisions.
 
-A run took 814 to 1190 CPU seconds, with up to six other jobs on the 8 cores, almost all of it in the 725 ns transient. A 2 ps step at tt stopped at 589 ns with "timestep too small" in a monitor buffer after 1149 CPU seconds, so the 10 ps step has not been compared with a finer one.
+With the comparator as it was before (NAND latch straight on the StrongARM), the same bench read codes of 7 and 7 at every corner, a step from the preset search at tt and ff, where both codes of a corner moved the same way. In the sequence the latch holds the previous decision, whose load pulls the next one toward it, while every preset decision started from the same latch state. That was the kickback history that the preset bench could not show. The equal inverters between StrongARM and latch removed it.
+
+A run took 838 to 1227 CPU seconds, with up to six other jobs on the 8 cores, almost all of it in the 725 ns transient. A 2 ps step at tt stopped at 589 ns with "timestep too small" in a monitor buffer after 1149 CPU seconds, so the 10 ps step has not been compared with a finer one.
+
+Two facts of `d_cosim` with Icarus set the bench's shape. A vvp simulation runs only once in an ngspice process, and `sim_args` must name the file with its `.vvp` extension, or ngspice warns of mismatched input counts and runs on with the logic's outputs low. The bench checks its log for both.
 
 ## Mismatch
 
