@@ -88,7 +88,7 @@ The first loop on transistors was reviewed by reading every netlist and bench an
      - The monitor's commutators load I and Ib with gates and Q and Qb with channels, so the monitor skews the phases that it measures.
      - blocks iq_spacing and monitor_accuracy once the monitor is built
      - Every phase carries the same monitor load, dummies included.
-     - Each phase drives one monitor buffer's gate and one duty averager, the same on every phase. The ``quadrature`` bench carries the monitor's front end itself (``analog/monitor_front.spice``), and the loop deck and the ``phases`` bench of ``quadgen.toml`` carry it with the mux and comparator (``benches/monitor_held.spice``, without the static DAC). The front end starts its buffers low in the operating point, which the quadrature bench needs at ff and -40 C. In the clean-clone CI run of 293610d the nominal spacing errors were 0.81, 2.65 and 1.68 degrees at tt, ss and ff, extracted.
+     - Each phase drives one monitor buffer's gate and one duty averager, the same on every phase. The ``quadrature`` bench carries the monitor's front end itself (``analog/monitor_front.spice``), and the loop deck and the ``phases`` bench of ``quadgen.toml`` carry it with the mux and comparator (``benches/monitor_held.spice``, without the static DAC). The front end starts its buffers low in the operating point, which the quadrature bench needs at ff and -40 C. In the clean-clone CI run of 293610d the nominal spacing errors were 0.81, 2.65 and 1.68 degrees at tt, ss and ff, extracted. The first buffer stage was widened to 2 and 5 µm for the monitor's mismatch (about 12 fF on every phase, alike), with ``monitor_accuracy`` met at every corner (within 1.0 degree at ss) and ``monitor_mismatch`` within 1.33 degrees on 8 tt samples (``monitor`` bench on the schematic, development runs of 9ea96d0).
    * - R14
      - The PFD bench loaded each output with an ideal 15 fF and judged the mean of the up and down pulses.
      - degrades margin (dead zone hidden)
@@ -113,7 +113,7 @@ The first loop on transistors was reviewed by reading every netlist and bench an
      - A transmission gate loads its phase only while its clock is high, so rising and falling spacings part by about 0.06 ps per fF of node capacitance and the monitor's average hides it.
      - blocks iq_spacing margin
      - Four clocked dummy gates onto nodes equal to the real ones.
-     - The monitor buffers every phase, so the transmission gates switch the buffers' outputs and each phase sees one inverter gate on both edges. The second spacing averager, with Q and Qb exchanged, is the set of clocked dummies. ``quadrature`` bench prints ``spacing_rise_error_deg`` and ``spacing_fall_error_deg`` apart, with the monitor's front end on the phases: 0.81 and 0.68 degrees at tt, 2.37 and 2.65 at ss, 1.68 and 1.52 at ff (clean-clone CI run of 293610d, extracted).
+     - The monitor buffers every phase, so the transmission gates switch the buffers' outputs and each phase sees one inverter gate on both edges. The second spacing averager, with Q and Qb exchanged, is the set of clocked dummies. ``quadrature`` bench prints ``spacing_rise_error_deg`` and ``spacing_fall_error_deg`` apart, with the monitor's front end on the phases: 0.81 and 0.68 degrees at tt, 2.37 and 2.65 at ss, 1.68 and 1.52 at ff (clean-clone CI run of 293610d, extracted). The monitor reads both edges' mean, within 1.0 degree at every skew of its row and corner (``monitor`` bench, development runs of 9ea96d0).
    * - R19
      - The integral varactor gates recovered through 40 kΩ plus the shared 13.6 kΩ divider, putting a pole-zero pair near 0.5 MHz.
      - blocks bandwidth, peaking, model_agreement margin
@@ -159,6 +159,11 @@ The first loop on transistors was reviewed by reading every netlist and bench an
      - degrades margin (CI)
      - The locked rows start the longest benches first. The girquad benches take ``quadgen`` as Magic's extraction with each device's fingers merged into one nf= instance (``tools/mergefingers``, ``make extracted``), which signoff matches against the schematic and Magic's capacitance. The loop bench times its step from one settling run and takes the start error from the lock run's own pumps-off window.
      - Clean-clone ``bash .ci/run`` of 1e3cb41: 32 minutes on a quiet 8-core machine (52 minutes for 87451bb while other simulations shared it), with the CPU seconds of every bench that ``scripts/bench_cpu.sh`` prints at its end (README, CI time); loop bench runs of 663 to 737 CPU-seconds each, its lock run included. ``make lock-tt`` at tt on a fresh clone: lock run 1101 against 1603 CPU-seconds, same figures to the printed digit.
+   * - R28
+     - The monitor bench presets the averagers and makes every decision from that state, so the sequence that ``ctrl`` drives (the selection, its wait, both searches one after the other, the comparator's history) was never simulated.
+     - degrades monitor_accuracy confidence
+     - One whole conversion of the spacing channel at every corner, with the RTL in the loop.
+     - ``monitor_conversion`` bench: ``ctrl_monitor`` in Icarus through ``d_cosim`` drives the monitor from the start pulse to ``result_valid`` in one 725 ns transient, and the row ``monitor_conversion`` holds the reading of the codes it reports to 1.5 degrees at +8 degrees at tt, ss and ff. The first runs read a step away from the preset search at tt and ff, because the latch's load followed its last decision. Equal inverters between the StrongARM and the latch removed that, and the codes then matched the preset search at every corner (0.00, 1.00 and 0.00 degrees, development runs of 2d62bd1).
    * - R30
      - An off bank bit lifted its switch nodes to vdd and the upper varactor gates sat at vdd, so the tank's swing took them to 2.46 to 2.64 V against a 0 V gate and 2.23 V against a 0.3 V channel at ff, 1.89 V, -40 °C, past the kit's 1.95 V for 1.8 V devices.
      - blocks reliability and model validity
