@@ -36,8 +36,9 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | iq_spacing (deg), worst of 25 samples | at most 3 at ss | | 5.51 | | quadrature, extracted | unmet |
 | duty (%), worst of 25 samples | at most 2 at ss | | 1.59 | | quadrature, extracted | met |
 | spacing (deg), quadgen alone | at most 3 | 0.22 | 2.26 | 0.30 | phases in `quadgen.toml`, extracted | met |
-| monitor_accuracy (deg), skews -8 to +8 | within 1.5 | 0.50 | 2.00 (at +8) | 0.50 | monitor, schematic | unmet at ss |
-| monitor_mismatch (deg), 8 samples at -8 and +8 | within 1.5 | 2.32 | | | monitor, schematic | unmet |
+| monitor_accuracy (deg), skews -8 to +8 | within 1.5 | 0.50 | 1.00 | 0.50 | monitor, schematic, CI run of 2379806 | met |
+| monitor_mismatch (deg), 8 samples at -8 and +8 | within 1.5 | 1.33 | | | monitor, schematic, CI run of 2379806 | met |
+| monitor_conversion (deg), whole conversion with the RTL at +8 | within 1.5 | 0.00 | 1.00 | 0.00 | monitor_conversion, schematic, CI run of 2379806 | met |
 | bandwidth (MHz) | 2 to 4 | 2.41 | 2.47 | 2.39 | model | met |
 | peaking (dB) | at most 2 | 0.69 | 0.53 | 0.76 | model | met |
 | jitter (ps rms, 10 kHz to 40 MHz) | at most 1.5 at tt (stretch 1.2) | 1.00 | | | model, estimate | met |
@@ -192,7 +193,7 @@ Known departures from the plan:
 - The bias block has one V/R reference for each pump (`ib_cpp`, `ib_cpi`) and a third for the limiters' tails (`ib_quad`), which puts vx across 14 units of the steering stages' load resistor so that their swing is a fixed fraction of vdd. The VCO and the buffer still take their currents from the beta multiplier.
 - The proportional pump's window is about 0.25 V to vdd - 0.45 V, narrower than the planned 0.35 V to vdd - 0.35 V at its top, which still holds vprop around vref.
 - The VCO's tail reference is filtered at about 80 kHz (200 kΩ and 10 pF) ahead of a second mirror, which brought the jitter estimate from 2.82 to 0.91 ps. `fast_start` bypasses that filter, presets the pump amplifiers and drives vint to mid-supply while `ctrl` waits 107 cycles (1.37 µs) for bias, and the `startup` bench measures the start from `en`.
-- The monitor draws about 3.6 mW, not the planned 0.5 mW, almost all of it in the four phase buffers, which must run continuously because the averagers take about 500 ns to settle.
+- The monitor draws about 3.7 mW, not the planned 0.5 mW, almost all of it in the four phase buffers, which must run continuously because the averagers take about 500 ns to settle. Sleep between conversions is not built.
 - The loop deck and the `phases` bench carry the monitor without its DAC (`benches/monitor_held.spice`), because the DAC's 441 static devices doubled the loop deck's run time. The quadrature bench carries the monitor's front end (`analog/monitor_front.spice`), the part that loads the phases.
 - Ii is 20 µA, not 25, so that the ff corner's higher integral zero (res and cap both low) settles the lock run as soon as tt does.
 - The VCO bench reads every band at three vint levels (the pump window's ends and vmid), not five, which cuts its run time by about 40%. The model runs the lock band at the step-measured Kvi within 20 mV of its lock point, so the table's coarse points only place the band.

@@ -88,8 +88,9 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | Duty error without mismatch (%) | at most 2 | 0.35 | 1.11 | 0.17 | extracted | met; 1.18 slow-cold, 1.58 fast-hot |
 | Missed or extra phase edges, lanes and slope limiters | 0 | 0 | 0 | 0 | extracted | met, 0 at both crossings |
 | I/Q spacing error of `quadgen` alone (deg) | at most 3 | 0.22 | 2.26 | 0.30 | extracted | met |
-| Monitor reading error, skews -8 to +8 deg (deg) | within 1.5 | 0.50 | 2.00 | 0.50 | schematic | not met at ss |
-| Monitor reading error, 8 samples at -8 and +8 deg (deg) | within 1.5 | 2.32 | | | schematic | not met |
+| Monitor reading error, skews -8 to +8 deg (deg) | within 1.5 | 0.50 | 1.00 | 0.50 | schematic, CI run of 2379806 | met |
+| Monitor reading error, 8 samples at -8 and +8 deg (deg) | within 1.5 | 1.33 | | | schematic, CI run of 2379806 | met |
+| Monitor code as `ctrl` reports it after a whole conversion, +8 deg (deg) | within 1.5 | 0.00 | 1.00 | 0.00 | schematic with the RTL, CI run of 2379806 | met |
 | Closed-loop bandwidth (MHz) | 2 to 4 | 2.41 | 2.47 | 2.39 | model | met |
 | Peaking (dB) | at most 2 | 0.69 | 0.53 | 0.76 | model | met |
 | Jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 at tt | 1.00 | | | model, estimate | met |
@@ -114,7 +115,7 @@ The jitter is an estimate from simulated sensitivities and device noise: ngspice
 |---|---|---|
 | Quadrature path (VCO buffer, polyphase filter, limiters and drivers with their loads) | 32.4 | quadrature bench, extracted |
 | VCO core | 8.5 | VCO bench, schematic |
-| Monitor (the phase buffers nearly all of it) | 3.6 | monitor bench, schematic |
+| Monitor (the phase buffers nearly all of it) | 3.7 | monitor bench, schematic, development run of 9ea96d0 |
 | Bias, pumps, PFD, divider and reference buffer | about 2.5, by difference | |
 | Whole PLL in lock | 47.0 | loop bench, extracted |
 
@@ -163,8 +164,6 @@ The tuning curves and the lock transient were drawn by `scripts/plot_tuning.py` 
 | Row | Best figure | Reason |
 |---|---|---|
 | I/Q spacing error, worst of 25 samples | 5.51 deg at ss (extracted) against 3 | random skew between the limiters, 1.10 deg rms against 0.5 budgeted, on 2.57 deg without mismatch |
-| Monitor reading error at ss | 2.0 deg at +8 deg of skew against 1.5 | about 1.1 deg is the commutators' gain at ss, the rest appears after the comparator in both swap codes |
-| Monitor reading error over mismatch | 2.32 deg at +8 deg of skew against 1.5 | about 0.65 deg rms of spread is already on the averagers |
 | Limiter slope at fast-hot, buffer third harmonic, filter spacing, spacing without mismatch at ss, quadrature power (project rows) | 0.40 deg/dB, 1.57% against 0.6, 1.33 deg at ff, 2.57 deg against 1.2, 32.4 mW against 30 | see the failure notes |
 | VCO device voltages (project row) | 2.64 V at ff, gate to drain of an off bank switch, against the kit's 1.95 V | an off bit lifts its switch nodes to vdd and the tank's swing rides on them; in three attempts a bias near vdd/2 met the row (1.916 V) but left the ff lock with a larger static phase offset than the model shows, see the failure notes |
 | Pump charge gains (project rows) | 0.89 proportional, 1.070 integral, against 0.95 to 1.05 | the model carries the measured charge table, so the loop's figures include them |
