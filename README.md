@@ -46,7 +46,7 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | lock_tt, lock (ps peak to peak, last 32 cycles) | at most 10 | 6.17 | 5.27 | 6.19 | loop, extracted | met |
 | lock_step (ps) | at least 200 | 249.8 | 249.7 | 249.2 | loop, extracted | met |
 | model_agreement (%) | at most 20 | 11.8 | 13.1 | 2.3 | loop, model against extracted | met |
-| power (mW) in lock | at most 48 at tt | 47.0 | 41.5 | 53.9 | loop, extracted (ss and ff as the stretch row power_corners) | met at tt |
+| power (mW) in lock | at most 48 at tt | 47.2 | 41.8 | 54.2 | loop, extracted, CI run of 2379806 (ss and ff as the stretch row power_corners) | met at tt |
 | logic_failures, logic_cases | 0, at least 6 | 0 of 34 | | | logic, RTL in the model and Icarus | met |
 | reset_unknown | 0 | 0 | | | logic, Icarus | met |
 | slack_slow, slack_fast (ns, 5% derate) | at least 0 | 0.306, 0.128 | | | flow, routed `ctrl` | met |
@@ -94,7 +94,7 @@ The transistor loop starts from a settled VCO: the pumps are held off for 40 ns 
 
 ## CI time
 
-The last clean-clone `bash .ci/run`, of commit 08b1fed (empty HOME, CI=true, `../shared` beside it), passed in 30 minutes of wall time on this 8-core machine with nothing else running, against the 35 minutes aimed at: ctest 26 of 26, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS with its layout fault caught. The girquad rows took 19.8 minutes and its three faults 9.7 minutes after them. The run of 1e3cb41 before it took 32 minutes. An earlier run of 87451bb took 52 minutes while other simulations shared the machine, so the wall time depends on a quiet machine.
+The last clean-clone `bash .ci/run`, of commit 2379806 (empty HOME, CI=true, `../shared` beside it), passed in 38 minutes of wall time on this 8-core machine with nothing else running, over the 35 minutes aimed at: ctest 27 of 27, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS with its layout fault caught. The new `monitor_conversion` bench made it longer. Its three runs took 3038 CPU seconds (1265 at ff), they started about 9 minutes in, behind the locked rows, and the rows ended about 31 minutes in, with the faults 7.4 minutes after them. The run of 08b1fed before it, without that bench, took 30 minutes, and an earlier run of 87451bb took 52 minutes while other simulations shared the machine, so the wall time depends on a quiet machine.
 
 The locked rows start the longest benches first, so the three loop benches start with the run. The girquad and quadgen benches take `quadgen` with each device's fingers merged (71 devices in place of Magic's 287, every wiring capacitor kept), which cut the tt lock run from 1603 to 1101 CPU-seconds with the same figures, and the loop bench times its step from one settling run and takes the start error from the lock run itself. The VCO bench sweeps its bands in two halves side by side, and the model bench runs the noise bench and the startup lane beside the other block benches. The startup bench itself runs only at the two crossings.
 
@@ -102,22 +102,23 @@ CPU seconds of each bench in that run, from the table that `.ci/run` prints at i
 
 | Bench | Runs | CPU s | Longest run |
 |---|---|---|---|
-| loop | 3 | 1668 | 606 (ff) |
-| model | 3 | 1233 | 431 (tt) |
-| quadrature | 30 | 805 | 36 (tt) |
-| startup (crossings) | 2 | 712 | 559 (slow-cold, two chain runs) |
-| monitor | 37 | 585 | 31 (ff, zero skew) |
-| vco | 3 | 475 | 173 (ff) |
-| flow | 1 | 388 | 388 |
-| pump | 3 | 347 | 124 (ff) |
-| vco_lock (crossings) | 2 | 125 | 64 (slow-cold) |
-| divider | 3 | 123 | 49 (ff) |
-| pfd | 3 | 72 | 25 (tt) |
-| logic | 1 | 37 | 37 |
-| all girquad benches | | 6570 | |
-| phases (quadgen) | 3 | 115 | 39 (ff) |
+| monitor_conversion | 3 | 3038 | 1265 (ff) |
+| loop | 3 | 1317 | 466 (ff) |
+| model | 3 | 1040 | 364 (tt) |
+| quadrature | 30 | 640 | 29 (ff, 125 °C, 1.71 V) |
+| monitor | 37 | 567 | 34 (ff, zero skew) |
+| startup (crossings) | 2 | 529 | 415 (slow-cold) |
+| vco | 3 | 384 | 137 (ff) |
+| flow | 1 | 315 | 315 |
+| pump | 3 | 260 | 94 (ff) |
+| divider | 3 | 102 | 38 (ff) |
+| vco_lock (crossings) | 2 | 99 | 50 (slow-cold) |
+| pfd | 3 | 61 | 21 (tt) |
+| logic | 1 | 29 | 29 |
+| all girquad benches | | 8380 | |
+| phases (quadgen) | 3 | 87 | 31 (ff) |
 
-That is 110 core-minutes for 19.8 minutes of rows on 8 cores. The faults rerun their rows after the last row, so they add to the wall time whatever the rows' own length. The run was not made on 2 cores.
+That is 140 core-minutes, of which the whole conversion takes 51.
 
 The README's main command was also run as a new user would, on a fresh clone with an empty HOME: `make lock-tt` at commit 523b620 built the tools, drew, extracted and merged `quadgen`, and ended with exit 0 in 19.0 minutes on an otherwise idle machine, with the tt lock figures (hold 5.89 ps, step 249.8 ps, model agreement 12.1%, power 45.2 mW). The same command at 659211e, before the single settling run, took 24.4 minutes.
 

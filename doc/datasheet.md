@@ -98,7 +98,7 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | Phase error in lock, last 32 cycles (ps peak to peak) | at most 10 | 6.17 | 5.27 | 6.19 | extracted | met |
 | Phase step at the start of the lock run (ps) | at least 200 | 249.8 | 249.7 | 249.2 | extracted | met |
 | Model against transistors on that step (%) | at most 20 | 11.8 | 13.1 | 2.3 | model, extracted | met |
-| Power in lock (mW) | at most 48 at tt | 47.0 | 41.5 | 53.9 | extracted | met at tt |
+| Power in lock (mW) | at most 48 at tt | 47.2 | 41.8 | 54.2 | extracted, CI run of 2379806 | met at tt |
 | Reference spur (dBc, stretch) | at most -45 | -88.6 | -86.4 | -86.9 | schematic | met |
 | Logic: worst slack at the slow, fast Liberty corner (ns) | at least 0 | 0.306, 0.128 | | | routed `ctrl`, 5% derate | met |
 | Logic: violations after routing | 0 | 0 | | | routed `ctrl` | met |
@@ -117,7 +117,7 @@ The jitter is an estimate from simulated sensitivities and device noise: ngspice
 | VCO core | 8.5 | VCO bench, schematic |
 | Monitor (the phase buffers nearly all of it) | 3.7 | monitor bench, schematic, development run of 9ea96d0 |
 | Bias, pumps, PFD, divider and reference buffer | about 2.5, by difference | |
-| Whole PLL in lock | 47.0 | loop bench, extracted |
+| Whole PLL in lock | 47.2 | loop bench, extracted, CI run of 2379806 |
 
 The quadrature path's share is 30 mW, so that the PLL keeps 2 mW of margin under the 48 mW limit. It draws 32.4 mW with the constant-swing limiter tails and their drawn wiring, so the PLL sits at 47.0 mW, 1 mW over that plan.
 
