@@ -68,7 +68,7 @@ Every decision on the bench had split the StrongARM's outputs within 0.7 ns of t
 
 Two parents connect these, and the benches include them since they are not listed cells. `analog/monitor_front.spice` holds everything that hangs on the phases (the four buffers, both spacing averagers and the four duty averagers), and `analog/monitor.spice` puts the mux, the DAC and the comparator behind it.
 
-The monitor draws about 3.6 mW at tt, almost all of it in the four buffers, which switch at 2.5 GHz whether a conversion runs or not. They cannot be stopped between passes, because the averagers need about 500 ns to settle and the logic waits only 16 cycles after selecting a channel. A development run at tt and zero skew with each buffer stage on its own supply tap gave 71, 208 and 205 uA for the three stages of one buffer (0.87 mW a buffer, 3.49 of the monitor's 3.63 mW). The second stage charges the output stage's gates, and the output stage the commutator gates, the wire and its own drains, so a smaller output stage would save most. We have not resized them, because slower edges at ss grow the commutators' gain error, which already misses monitor_accuracy there.
+The monitor draws about 3.7 mW at tt, almost all of it in the four buffers, which switch at 2.5 GHz whether a conversion runs or not. They cannot be stopped between passes, because the averagers need about 500 ns to settle and the logic waits only 16 cycles after selecting a channel. A development run at tt and zero skew with each buffer stage on its own supply tap gave 71, 208 and 205 uA for the three stages of one buffer (0.87 mW a buffer, 3.49 of the monitor's 3.63 mW). The second stage charges the output stage's gates, and the output stage the commutator gates, the wire and its own drains, so a smaller output stage would save most. We have not resized them, because slower edges at ss grow the commutators' gain error, which already misses monitor_accuracy there.
 
 ## Loads on the phases
 
