@@ -7,11 +7,10 @@ corner=${SIGNOFF_CORNER:?}
 
 bench=monitor.sh
 source "$(dirname "$0")/lib/common.sh"
+source "$(dirname "$0")/lib/monitor.sh"
 
 need_tools girmeas
-skew=${SIGNOFF_SKEW_DEG:?the monitor bench needs skew_deg (--at skew_deg=N)}
-[[ $skew =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || fail "skew_deg is not a number: $skew"
-awk -v s="$skew" 'BEGIN { exit !(s >= -15 && s <= 15) }' || fail "skew_deg $skew lies outside the DAC's range"
+skew=$(monitor_skew)
 
 # The duty of i is searched at zero skew only, where the datasheet takes it from.
 duty=$(awk -v s="$skew" 'BEGIN { print (s == 0) }')
@@ -42,20 +41,12 @@ split=$(awk '$1 == "decision_split_v" { if (min == "" || $3 < min) min = $3 } EN
 awk -v s="$split" -v v="$vdd" 'BEGIN { exit !(s > v / 2) }' || fail "the comparator left a decision unresolved ($split V apart)"
 
 # reference reading on the same phases
-phases=$("$bin/girmeas" quad "$dir/monitor_phases.raw" --i "v(i)" --q "v(q)" --ib "v(ib)" --qb "v(qb)" --vdd "$vdd" \
-  --from 0.8n --to 2n) || fail "girmeas quad failed on $dir/monitor_phases.raw"
-cycles=$(figure cycles "$phases")
-[ "$cycles" -ge 2 ] || fail "only $cycles cycles of i in $dir/monitor_phases.raw"
+phases=$(monitor_phases)
+truth=$(monitor_reference "$phases")
 
-# The spacing channel averages the rising and falling spacings of i to q and ib to qb.
-truth=$(awk -v a="$(figure spacing_rise_iq_deg "$phases")" -v b="$(figure spacing_fall_iq_deg "$phases")" \
-  -v c="$(figure spacing_rise_ibqb_deg "$phases")" -v d="$(figure spacing_fall_ibqb_deg "$phases")" \
-  'BEGIN { printf "%.4f", (a + b + c + d) / 4 - 90 }')
-
-# code sums: tap 73 + code lies at 73.5 + code units of 180, so a sum s reads 74 + s/2 units
-# (for spacing, the averager's difference from its complement against the tap's from its mirror)
+# code sums
 sum_spacing=$(($(figure code_00 "$log") + $(figure code_01 "$log")))
-reading=$(awk -v s="$sum_spacing" 'BEGIN { printf "%.4f", 90 - (74 + s / 2) }')
+reading=$(monitor_reading "$sum_spacing")
 error=$(awk -v r="$reading" -v t="$truth" 'BEGIN { printf "%.4f", r - t }')
 
 # each commutator alone and each pair, from the means of their own outputs

@@ -7,12 +7,11 @@ corner=${SIGNOFF_CORNER:?}
 
 bench=monitor_conversion.sh
 source "$(dirname "$0")/lib/common.sh"
+source "$(dirname "$0")/lib/monitor.sh"
 
 need_tools girmeas
 command -v iverilog > /dev/null || fail "iverilog is not installed"
-skew=${SIGNOFF_SKEW_DEG:?the conversion bench needs skew_deg (--at skew_deg=N)}
-[[ $skew =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || fail "skew_deg is not a number: $skew"
-awk -v s="$skew" 'BEGIN { exit !(s >= -15 && s <= 15) }' || fail "skew_deg $skew lies outside the DAC's range"
+skew=$(monitor_skew)
 
 # Start is taken at the clock edge at 19.2 ns, and the spacing result follows 54 cycles later at
 # about 711 ns. MONITOR_CONVERSION_STEP sets another step for a development run.
@@ -94,17 +93,11 @@ code_high=$(code high)
 [ "$code_high" = "$(figure rtl_code_high "$log")" ] || fail "code_high is $code_high at the bridges and $(figure rtl_code_high "$log") in the logic"
 
 # reference reading on the phases of the first run, as on the monitor bench
-phases=$("$bin/girmeas" quad "$dir/monitor_phases.raw" --i "v(i)" --q "v(q)" --ib "v(ib)" --qb "v(qb)" --vdd "$vdd" \
-  --from 0.8n --to 2n) || fail "girmeas quad failed on $dir/monitor_phases.raw"
-cycles=$(figure cycles "$phases")
-[ "$cycles" -ge 2 ] || fail "only $cycles cycles of i in $dir/monitor_phases.raw"
-truth=$(awk -v a="$(figure spacing_rise_iq_deg "$phases")" -v b="$(figure spacing_fall_iq_deg "$phases")" \
-  -v c="$(figure spacing_rise_ibqb_deg "$phases")" -v d="$(figure spacing_fall_ibqb_deg "$phases")" \
-  'BEGIN { printf "%.4f", (a + b + c + d) / 4 - 90 }')
+phases=$(monitor_phases)
+truth=$(monitor_reference "$phases")
 
-# a code sum s reads 74 + s/2 units of 180
 sum=$((code_low + code_high))
-reading=$(awk -v s="$sum" 'BEGIN { printf "%.4f", 90 - (74 + s / 2) }')
+reading=$(monitor_reading "$sum")
 error=$(awk -v r="$reading" -v t="$truth" 'BEGIN { printf "%.4f", r - t }')
 
 # averagers' drift over the conversion, as spacing (deg) in X - Y
