@@ -42,4 +42,4 @@ ccmp cmp 0 5f
 .ic v(xmon.avg)={preset_avg} v(xmon.avgm)={preset_avgm}
 .ic v(xmon.ai)={preset_i} v(xmon.aq)={preset_q} v(xmon.aib)={preset_ib} v(xmon.aqb)={preset_qb}
 
-.options method=trap
+.options method=trap klu

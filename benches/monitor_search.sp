@@ -91,24 +91,27 @@ foreach channel 0 1
 end
 
 * DAC settling from code 31 to 16, the largest move at the start of a search
-* The phases stop after their first edge here, since their edges would set the time step.
+* The phases stop after their first edge here, since their edges would set the time step. The
+* averagers then drift and pull both taps by about 1 mV through the comparator's inputs, alike, so
+* the settling is read on tap - tapm, which the comparator compares. Its final value is read two
+* logic cycles after the change, so a difference still moving at one cycle shows. The comparator
+* clock stays low, as the logic holds it while it sets a code.
 alter @vsrc_i[pulse] = [ 0 $&search_vdd 0 30p 30p 1u 2u ]
 alter @vsrc_ib[pulse] = [ $&search_vdd 0 0 30p 30p 1u 2u ]
 alter @vsrc_q[pulse] = [ 0 $&search_vdd 0 30p 30p 1u 2u ]
 alter @vsrc_qb[pulse] = [ $&search_vdd 0 0 30p 30p 1u 2u ]
+alter @vclk[pulse] = [ 0 0 0 50p 50p 10n 20n ]
 alter vdac4 dc = $&search_vdd
-alter @vdac0[pulse] = [ $&search_vdd 0 0.2n 50p 50p 20n 40n ]
-alter @vdac1[pulse] = [ $&search_vdd 0 0.2n 50p 50p 20n 40n ]
-alter @vdac2[pulse] = [ $&search_vdd 0 0.2n 50p 50p 20n 40n ]
-alter @vdac3[pulse] = [ $&search_vdd 0 0.2n 50p 50p 20n 40n ]
-tran 50p 8n
-meas tran dac_final find v(xmon.tap) at=8n
-meas tran dac_finalm find v(xmon.tapm) at=8n
-let dac_level = dac_final + 1e-3
-let dac_levelm = dac_finalm - 1e-3
-meas tran dac_settle when v(xmon.tap)=$&dac_level fall=last
-meas tran dac_settlem when v(xmon.tapm)=$&dac_levelm rise=last
-let dac_settle_ns = (max(dac_settle, dac_settlem) - 0.2e-9) * 1e9
+alter @vdac0[pulse] = [ $&search_vdd 0 0.2n 50p 50p 40n 80n ]
+alter @vdac1[pulse] = [ $&search_vdd 0 0.2n 50p 50p 40n 80n ]
+alter @vdac2[pulse] = [ $&search_vdd 0 0.2n 50p 50p 40n 80n ]
+alter @vdac3[pulse] = [ $&search_vdd 0 0.2n 50p 50p 40n 80n ]
+tran 50p 26n
+let dac_difference = v(xmon.tap) - v(xmon.tapm)
+meas tran dac_final find dac_difference at=25.6n
+let dac_error = abs(dac_difference - dac_final)
+meas tran dac_settle when dac_error=1e-3 fall=last
+let dac_settle_ns = (dac_settle - 0.2e-9) * 1e9
 echo figure dac_settle_ns = $&dac_settle_ns
 echo figure done = 1
 .endc

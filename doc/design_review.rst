@@ -169,3 +169,8 @@ The first loop on transistors was reviewed by reading every netlist and bench an
      - blocks reliability and model validity
      - Open. Off switch nodes from a divider near vdd/2 and the upper varactor gates below vdd met the row (1.916 V at ff, then 1.9158 V with the divider made stiff) with the band, tune and Kv rows met, but in three attempts left the ff lock with a 41 to 46 ps static offset that the model does not show (15.9 ps peak to peak against 10 in the third), with Ii at 20 or 16 µA, so that bias was reverted (failure notes, VCO).
      - ``vco`` bench row ``vco_device_voltage`` (gate-drain, gate-source and drain-source of all 32 VCO devices over a settled window, every bit off and every bit on, at both ends of the pump window), at most 1.95 V at ff, pending at 2.64 V.
+   * - R31
+     - At ss, 1.71 V, -40 °C the DAC trees' gates conducted about 330 kOhm at mid-supply, so taps lagged a code change by many steps.
+     - blocks monitor_conversion_cold
+     - Low-threshold tree gates.
+     - Row ``monitor_conversion_cold``, -8 and +8 degrees.

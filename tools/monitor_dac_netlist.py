@@ -7,8 +7,12 @@ FIRST_TAP = 73  # code 0 reads tap 73, at 73.5 units
 MIRROR_TAP = 106  # and tap 106 on the mirror tree, as far from the top
 BITS = 5
 
-NFET = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
-PFET = "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+# Low-threshold switches, since every tap sits near mid-supply. At ss, 1.71 V and -40 C a standard
+# 1/2 um pair conducts about 330 kOhm there and the tree took over 25 ns to settle. Wider gates
+# add capacitance that the string's 23 kOhm must charge, which slows the tree at ss and 125 C.
+# The kit's low-threshold pfet has a 0.35 um minimum length.
+NFET = "sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58"
+PFET = "sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58"
 UNIT = "sky130_fd_pr__res_high_po w=1.41 l=1"
 
 

@@ -73,6 +73,7 @@ Project rows beside the locked ones:
 | pfd_reset (ps, shorter pulse under both pumps) | at least 100 | 238 | 332 | 177 | | met |
 | divider_ratio (MHz) | 156.2 to 156.3 | 156.25 | 156.25 | 156.25 | | met |
 | divider_dummy_skew (deg) | at most 0.2 | 0.153 | 0.173 | 0.133 | | met |
+| monitor_conversion_cold (deg), whole conversion with the RTL at -8 and +8, schematic | within 1.5 | | | | 1.00 and 1.00 slow-cold (development runs) | met |
 | buffer_h3 (%), extracted | at most 0.6 | 1.25 | 1.09 | 1.57 | 0.65 slow-cold, 2.32 fast-hot (not judged) | unmet |
 | filter_spacing (deg), extracted | at most 1 | 0.94 | 0.77 | 1.33 | 0.21 slow-cold, 2.19 fast-hot (not judged) | unmet at ff |
 | iq_spacing_nominal, _cold, _hot (deg), extracted | at most 3 | 0.45 | | 1.07 | 1.93 slow-cold, 1.99 fast-hot | met |
@@ -118,7 +119,7 @@ CPU seconds of each bench in that run, from the table that `.ci/run` prints at i
 | all girquad benches | | 8380 | |
 | phases (quadgen) | 3 | 87 | 31 (ff) |
 
-That is 140 core-minutes, of which the whole conversion takes 51.
+That is 140 core-minutes, of which the whole conversion takes 51. The table predates the slow-cold conversion rows and the DAC's low-threshold trees. Those rows add two runs of the conversion bench, and development runs of that bench took 2200 to 3200 CPU seconds each with seven other runs on the machine, so its time-out is 90 minutes.
 
 The README's main command was also run as a new user would, on a fresh clone with an empty HOME: `make lock-tt` at commit 523b620 built the tools, drew, extracted and merged `quadgen`, and ended with exit 0 in 19.0 minutes on an otherwise idle machine, with the tt lock figures (hold 5.89 ps, step 249.8 ps, model agreement 12.1%, power 45.2 mW). The same command at 659211e, before the single settling run, took 24.4 minutes.
 
@@ -186,7 +187,7 @@ The project needs `signoff`, the machine's sign-off command, which runs every be
 
 ## Status
 
-The loop locks on transistors at tt, ss and ff from a settled start with the drawn quadrature generator's extracted netlist in its deck, and agrees with the model within the row's 20% of the step. The model meets bandwidth, peaking, jitter and cold start at every corner with the RTL calibrating it, the cold start counted from `en` with the start-up that the startup bench measures, and the logic bench passes all 34 of its cases, among them the recovery from a stopped divided clock, a corrupted trial count and a band out of reach. With `fast_start` the tail, the divided clock and the pump amplifiers settle within the 1.37 µs bias wait at tt, ss, ff and both crossings, the slowest being the slow-cold crossing (divided clock at 0.92 µs, pump amplifiers at 1.04 µs). The limiters' tails come from a constant-swing reference, and every phase toggles once a VCO cycle at every corner and both crossings. `ctrl` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners with a 5% derate (`doc/flow.md`). The quadrature rows are judged on `quadgen`'s extracted netlist, with the monitor's own front end on the phases. `iq_spacing` is missed through the limiters' random skew (1.10 deg rms) on 2.57 deg of systematic error at ss, the VCO buffer's third harmonic is over its 0.6%, the limiter slope is 0.40 deg/dB at the fast-hot crossing, and the quadrature path draws 32.4 mW against its 30 mW share. The monitor meets `monitor_accuracy`, `monitor_mismatch` and the whole conversion as `ctrl` drives it (`monitor_conversion`), on the schematic. The VCO puts up to 2.64 V across thin-oxide devices at ff (an off bank switch's gate to drain, against the kit's 1.95 V), and its project row `vco_device_voltage` stays pending after three attempts that met it but left the ff lock with a larger static phase offset than the model shows. All four faults are built and caught: the logic fault (`tests/faults/logic_running_sum.patch`, logic bench), the layout fault (`tests/faults/quadgen_long_fi.patch`, `phases` bench), a VCO reference filter resistor drawn a hundredth of its length (`tests/faults/vco_filter_resistor.patch`, the model's `jitter` row) and a divider dummy at half width (`tests/faults/divider_dummy_narrow.patch`, `divider_dummy_skew`). `signoff/pending` lists every row that is not met, with its figure and reason. The datasheet is `doc/datasheet.md`.
+The loop locks on transistors at tt, ss and ff from a settled start with the drawn quadrature generator's extracted netlist in its deck, and agrees with the model within the row's 20% of the step. The model meets bandwidth, peaking, jitter and cold start at every corner with the RTL calibrating it, the cold start counted from `en` with the start-up that the startup bench measures, and the logic bench passes all 34 of its cases, among them the recovery from a stopped divided clock, a corrupted trial count and a band out of reach. With `fast_start` the tail, the divided clock and the pump amplifiers settle within the 1.37 µs bias wait at tt, ss, ff and both crossings, the slowest being the slow-cold crossing (divided clock at 0.92 µs, pump amplifiers at 1.04 µs). The limiters' tails come from a constant-swing reference, and every phase toggles once a VCO cycle at every corner and both crossings. `ctrl` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners with a 5% derate (`doc/flow.md`). The quadrature rows are judged on `quadgen`'s extracted netlist, with the monitor's own front end on the phases. `iq_spacing` is missed through the limiters' random skew (1.10 deg rms) on 2.57 deg of systematic error at ss, the VCO buffer's third harmonic is over its 0.6%, the limiter slope is 0.40 deg/dB at the fast-hot crossing, and the quadrature path draws 32.4 mW against its 30 mW share. The monitor meets `monitor_accuracy`, `monitor_mismatch` and the whole conversion as `ctrl` drives it (`monitor_conversion`, and `monitor_conversion_cold` at -8 and +8 deg at the slow-cold crossing, where the DAC's trees need low-threshold gates), on the schematic. The VCO puts up to 2.64 V across thin-oxide devices at ff (an off bank switch's gate to drain, against the kit's 1.95 V), and its project row `vco_device_voltage` stays pending after three attempts that met it but left the ff lock with a larger static phase offset than the model shows. All four faults are built and caught: the logic fault (`tests/faults/logic_running_sum.patch`, logic bench), the layout fault (`tests/faults/quadgen_long_fi.patch`, `phases` bench), a VCO reference filter resistor drawn a hundredth of its length (`tests/faults/vco_filter_resistor.patch`, the model's `jitter` row) and a divider dummy at half width (`tests/faults/divider_dummy_narrow.patch`, `divider_dummy_skew`). `signoff/pending` lists every row that is not met, with its figure and reason. The datasheet is `doc/datasheet.md`.
 
 The bring-up from ideal blocks to the whole transistor deck is recorded in `doc/bringup.md`, the design failures and every recorded attempt in `doc/failures.md`, the review of the plan and of the first loop in `doc/design_review.rst`, the loop's gain against its parts in `doc/loop_gain.md`, the jitter estimate in `doc/jitter.md`, the control logic in `doc/ctrl.md` and its flow in `doc/flow.md`, the monitor in `doc/monitor.md`, the layout of `quadgen` in `doc/quadgen_layout.md`, and the gm/ID extraction in `doc/gmid.md`.
 
@@ -201,4 +202,5 @@ Known departures from the plan:
 - Both configurations simulate `quadgen` as Magic's extraction with each device's parallel fingers merged into one nf= instance (`tools/mergefingers`, `make extracted`), which signoff matches against the schematic and Magic's capacitance. Magic writes every finger as a device of its own, 287 in place of 71, which made the lock run 1.5 times as long. The layout fault's build redraws, extracts and merges the block again.
 - The model bench's noise lane reads the limiter's schematic at its switching point, an operating point that the extracted limiters do not hold. Its startup lane runs the drawn `quadgen`, as the startup bench does.
 - The loop bench runs at ngspice's default reltol, because no high-impedance AC-coupled node is left in the frequency path (the varactor gates recover within a few ns). The VCO bench keeps reltol = 1e-4.
+- The monitor's DAC trees have low-threshold gates, but its channel mux keeps standard-threshold gates. Low-threshold mux gates read the same conversion codes at the slow-cold crossing and at tt, ss and ff, and moved two of the 16 tt mismatch readings by half a step past 1.5 deg with X - Y unchanged (failure notes, Monitor). The mux output's own settling at the slow-cold crossing has not been measured apart.
 - At the slow-cold crossing the quadrature bench's slope deck fails (the limiter fed 3 dB above the smaller filter output misses cycles); the crossing is outside CI and the case stays open in `doc/failures.md`.

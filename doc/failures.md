@@ -237,6 +237,9 @@ The extracted limiter has less gain at ss than its schematic (design-review find
 - The monitor bench took its averager presets from a 10 ps run over 0.4 to 2 ns, but the commutator nodes need two cycles to leave the operating point's state, and their first cycle read up to 18 mV off at ss (development run at ss and +8 deg, means cycle by cycle). The presets then missed the settled X - Y by 9 mV at ss and -8 deg (0.1634 V against 0.1723 V), and the search read 0.0 deg there where settled averagers read -1.5 deg. On tt sample 1 at -8 deg they missed by 1.1 mV, which moved both codes by one step (+1.50 deg before, +0.50 deg now). The bench now presets from a 2 ps run over 0.8 to 2 ns, within an estimated 0.6 mV of the settled X - Y.
 - With only the monitor's front end on the quadrature bench's phases, the operating point at ff and -40 C failed as it had with `monitor_held`, on a copy of the bench's ff deck with KLU (gmin and source stepping failed, and ngspice went on to its transient operating point). The limiters hold the phases at their trip point in the operating point, and each buffer adds three more inverters at theirs. A `.nodeset` of the buffers' first nodes did not converge, and neither did a `.ic` that started the buffers of I and Q at vdd. A `.ic` that holds the first node of every buffer at 0 V during the operating point lets source stepping converge, and it sits in `monitor_front`, so every deck gets it. It changed no code on the monitor bench (tt sample 1 at -8 deg, with and without it).
 - With settled presets, monitor_accuracy at ss reads -1.50 deg at -8 deg (0.0006 deg outside the limit) and -1.00 deg at zero skew, where X - Y before the comparator is -1.05 and 0.00 deg. Some points sit within a fraction of a millivolt of a code's threshold: a second preset pass (0.1 mV from settled instead of 0.6 mV) read -1.00 deg at ss and -8 deg, and at tt and +8 deg it read +0.50 deg instead of 0.00 deg with presets 0.3 mV apart (development runs). The bench keeps one preset pass, and the row stays open at ss with its worst point at +8 deg (2.0 deg).
+- The whole conversion at the slow-cold crossing (ss, 1.71 V, -40 C) read -4.00 deg off at -8 deg (codes 28 and 28 for a true 25), while X - Y before the comparator was 1.12 to 1.16 deg off at its decisions and tt, ss and ff read within 1.0 deg (monitor_conversion bench, development run of the earlier trees). The DAC's taps lie between 0.7 and 1.0 V, and there the trees' standard-threshold 1/2 um gates conducted about 330 kOhm each, against 10 kOhm at tt. One logic cycle after code 31 to 16, tap - tapm was still 158 mV (eight steps) off its string value, where the operating point puts every tap exactly on the string (`benches/dev/dac_settle.sh`, DAC and comparator alone). The monitor bench had missed it because it makes every decision from an operating point with the code already in place and measured the settling only at tt, ss and ff, against the tap's value at 8 ns, so a tap still moving then passed (7.4 to 7.6 ns there, against 11.9 to 12.5 ns to 1 mV of the value two cycles later on that development deck).
+- Low-threshold gates of the same size (nfet_01v8_lvt 1 um, pfet_01v8_lvt 2 by 0.35 um) in both trees brought the slow-cold move from 31 to 16 to 1.3 mV off after one cycle and 13.4 ns to 1 mV. Gates twice as wide settled in 9.9 ns at slow-cold but slower at ss and 125 C (10.3 ns for 7 to 8), where the string's 23 kOhm charges the trees' capacitance. Wider gates only at the two levels next to the output were slower everywhere, and a string of 255 Ohm units under gates twice as wide settled within 9.9 ns at slow-cold and 7.7 ns at tt, ss and ff. The 510 Ohm string stays, with 1.5 um and 3 um gates, which settle within 11.1 ns at slow-cold and 8.6 ns at tt, ss and ff (`benches/dev/dac_settle.sh`). The whole conversion then reads -1.0 and +1.0 deg at -8 and +8 deg at the slow-cold crossing (monitor_conversion bench, development runs on the schematic).
+- The mux's gates pass the same mid-supply levels, so they were made low-threshold too (1 um nfet, 2 by 0.35 um pfet). The whole conversion read the same codes with them as without them at the slow-cold crossing and at tt, ss and ff, but on the 8 tt mismatch samples two readings moved by half a step, sample 1 at +8 deg from 1.00 to 1.50 deg and sample 4 from 1.32 to 1.82 deg, with X - Y before the comparator unchanged (1.05 and 1.68 deg). The nearest reading to sample 4's X - Y is 1.82 deg, so the row had held there through a reading half a step off, and the front end's error under mismatch, not the mux, sets that sample. The mux keeps its standard-threshold gates. The mux output's settling at the slow-cold crossing was not measured apart (monitor bench and monitor_conversion bench, development runs on the schematic).
 
 ## Logic flow
 - At 40% core utilisation and the platform's placement density of 0.6, detailed routing of `ctrl` on one thread started with 1478 violations, mostly metal1 shorts, and took about three minutes an iteration. After five iterations it stalled at six metal3 spacing violations between pins on the right edge and the VSS grid next to them, and the later iterations took over five minutes each, so the run was stopped after 23 minutes in the router. With 25% utilisation, a density of 0.45 and cell padding of two sites in global and one in detailed placement, routing ends clean after about 9 minutes. The core also sits 5 um inside the die now, so that no pin lies next to the grid's vias. A run with the spread placement and the old 1 um margin routed clean too.
