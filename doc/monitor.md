@@ -135,11 +135,11 @@ Duty of I at zero skew, read by the duty channel, against `girmeas`'s duty at mi
 
 The 21 corner points took 1084 CPU seconds (18 minutes) while four to six other jobs ran on the 8 cores. Run side by side under the same load at +8°, the bench as it was before (a 10 ps settling run over 0.4 to 2 ns, a 3.2 ns phase run at 2 ps, and 20 decisions of 0.9 ns at every point) took 83 s at tt and 101 s at ff, where the bench now takes 40 and 55 s. Of a tt run now, the 2 ns phase run takes about 13 s, each of the ten decisions 1.2 to 1.6 s and the DAC run 1.6 s.
 
-Under device mismatch (8 samples at tt, `--samples 8`, the same samples at both skews, development run of 9ea96d0), the reading error (°) was:
+Under device mismatch (8 samples at tt, the same samples at both skews, clean-clone CI run of 48fd0cb, with the low-threshold DAC trees), the reading error (°) was:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| -8° | +0.50 | +0.33 | -0.07 | +1.32 | +0.03 | +0.29 | +0.03 | +0.29 |
+| -8° | +0.50 | +0.33 | -0.57 | +1.32 | -0.47 | -0.21 | +0.03 | +0.29 |
 | +8° | +1.00 | +1.33 | +0.43 | +1.32 | +0.53 | +0.79 | +1.03 | +0.79 |
 
 The monitor_mismatch row is met, with every sample within 1.33°. The spread of X - Y before the comparator is 0.38° rms at both skews, from 0.63° before the first buffer stage was widened (see Mismatch below). The DAC and the comparator add little, since the swap removes the comparator's offset.
