@@ -95,7 +95,7 @@ The transistor loop starts from a settled VCO: the pumps are held off for 40 ns 
 
 ## CI time
 
-The last clean-clone `bash .ci/run`, of commit 2379806 (empty HOME, CI=true, `../shared` beside it), passed in 38 minutes of wall time on this 8-core machine with nothing else running, over the 35 minutes aimed at: ctest 27 of 27, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS with its layout fault caught. The new `monitor_conversion` bench made it longer. Its three runs took 3038 CPU seconds (1265 at ff), they started about 9 minutes in, behind the locked rows, and the rows ended about 31 minutes in, with the faults 7.4 minutes after them. The run of 08b1fed before it, without that bench, took 30 minutes, and an earlier run of 87451bb took 52 minutes while other simulations shared the machine, so the wall time depends on a quiet machine.
+The clean-clone `bash .ci/run` of commit 48fd0cb, which added the slow-cold conversion rows, passed in 102 minutes on a machine where every bench ran two to three times slower than in the run of 2379806 described below (the loop bench took 4385 CPU seconds against 1317, the flow 801 against 315). Its five conversion runs took 12570 CPU seconds, the longest 3147 at ff, about 50 minutes of wall time, which leaves little margin to CI's two hours on such a machine, so the conversion bench's cost is the first to cut. The clean-clone `bash .ci/run` of commit 2379806 (empty HOME, CI=true, `../shared` beside it), passed in 38 minutes of wall time on this 8-core machine with nothing else running, over the 35 minutes aimed at: ctest 27 of 27, girquad SIGNOFF OPEN with every failure pending and all three of its faults caught, quadgen SIGNOFF PASS with its layout fault caught. The new `monitor_conversion` bench made it longer. Its three runs took 3038 CPU seconds (1265 at ff), they started about 9 minutes in, behind the locked rows, and the rows ended about 31 minutes in, with the faults 7.4 minutes after them. The run of 08b1fed before it, without that bench, took 30 minutes, and an earlier run of 87451bb took 52 minutes while other simulations shared the machine, so the wall time depends on a quiet machine.
 
 The locked rows start the longest benches first, so the three loop benches start with the run. The girquad and quadgen benches take `quadgen` with each device's fingers merged (71 devices in place of Magic's 287, every wiring capacitor kept), which cut the tt lock run from 1603 to 1101 CPU-seconds with the same figures, and the loop bench times its step from one settling run and takes the start error from the lock run itself. The VCO bench sweeps its bands in two halves side by side, and the model bench runs the noise bench and the startup lane beside the other block benches. The startup bench itself runs only at the two crossings.
 
