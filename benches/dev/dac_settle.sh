@@ -2,7 +2,6 @@
 # Monitor DAC settling after a code change, the comparator as the taps' load (development only)
 # usage: scripts/devbench.sh benches/dev/dac_settle.sh ss 0 -40 1.71
 set -euo pipefail
-root=$(cd "$(dirname "$0")/../.." && pwd)
 dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
 

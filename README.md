@@ -73,7 +73,7 @@ Project rows beside the locked ones:
 | pfd_reset (ps, shorter pulse under both pumps) | at least 100 | 238 | 332 | 177 | | met |
 | divider_ratio (MHz) | 156.2 to 156.3 | 156.25 | 156.25 | 156.25 | | met |
 | divider_dummy_skew (deg) | at most 0.2 | 0.153 | 0.173 | 0.133 | | met |
-| monitor_conversion_cold (deg), whole conversion with the RTL at -8 and +8, schematic | within 1.5 | | | | 1.00 and 1.00 slow-cold (development runs) | met |
+| monitor_conversion_cold (deg), whole conversion with the RTL at -8 and +8, schematic | within 1.5 | | | | 1.00 and 1.00 slow-cold (CI run of 48fd0cb) | met |
 | buffer_h3 (%), extracted | at most 0.6 | 1.25 | 1.09 | 1.57 | 0.65 slow-cold, 2.32 fast-hot (not judged) | unmet |
 | filter_spacing (deg), extracted | at most 1 | 0.94 | 0.77 | 1.33 | 0.21 slow-cold, 2.19 fast-hot (not judged) | unmet at ff |
 | iq_spacing_nominal, _cold, _hot (deg), extracted | at most 3 | 0.45 | | 1.07 | 1.93 slow-cold, 1.99 fast-hot | met |

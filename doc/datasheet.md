@@ -91,7 +91,7 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | Monitor reading error, skews -8 to +8 deg (deg) | within 1.5 | 0.50 | 1.00 | 0.50 | schematic, CI run of 2379806 | met |
 | Monitor reading error, 8 samples at -8 and +8 deg (deg) | within 1.5 | 1.33 | | | schematic, CI run of 2379806 | met |
 | Monitor code as `ctrl` reports it after a whole conversion, +8 deg (deg) | within 1.5 | 0.00 | 1.00 | 0.00 | schematic with the RTL, CI run of 2379806 | met |
-| The same at the slow-cold crossing (ss, 1.71 V, -40 °C), -8 and +8 deg (deg) | within 1.5 | | | | schematic with the RTL, development runs | met, 1.00 at both |
+| The same at the slow-cold crossing (ss, 1.71 V, -40 °C), -8 and +8 deg (deg) | within 1.5 | | | | schematic with the RTL, CI run of 48fd0cb | met, 1.00 at both |
 | Closed-loop bandwidth (MHz) | 2 to 4 | 2.41 | 2.47 | 2.39 | model | met |
 | Peaking (dB) | at most 2 | 0.69 | 0.53 | 0.76 | model | met |
 | Jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 at tt | 1.00 | | | model, estimate | met |
