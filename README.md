@@ -37,7 +37,7 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | duty (%), worst of 25 samples | at most 2 at ss | | 1.59 | | quadrature, extracted | met |
 | spacing (deg), quadgen alone | at most 3 | 0.22 | 2.26 | 0.30 | phases in `quadgen.toml`, extracted | met |
 | monitor_accuracy (deg), skews -8 to +8 | within 1.5 | 0.50 | 1.00 | 0.50 | monitor, schematic, CI run of 2379806 | met |
-| monitor_mismatch (deg), 8 samples at -8 and +8 | within 1.5 | 1.33 | | | monitor, schematic, CI run of 2379806 | met |
+| monitor_mismatch (deg), 8 samples at -8 and +8 | within 1.5 | 1.33 | | | monitor, schematic, CI run of 2379806 | met on that run's 8 samples; another draw of 8 read beyond 1.5, so 1.33 is no bound on the spread |
 | monitor_conversion (deg), whole conversion with the RTL at +8 | within 1.5 | 0.00 | 1.00 | 0.00 | monitor_conversion, schematic, CI run of 2379806 | met |
 | bandwidth (MHz) | 2 to 4 | 2.41 | 2.47 | 2.39 | model | met |
 | peaking (dB) | at most 2 | 0.69 | 0.53 | 0.76 | model | met |
@@ -188,7 +188,7 @@ The project needs `signoff`, the machine's sign-off command, which runs every be
 
 ## Status
 
-The loop locks on transistors at tt, ss and ff from a settled start with the drawn quadrature generator's extracted netlist in its deck, and agrees with the model within the row's 20% of the step. The model meets bandwidth, peaking, jitter and cold start at every corner with the RTL calibrating it, the cold start counted from `en` with the start-up that the startup bench measures, and the logic bench passes all 34 of its cases, among them the recovery from a stopped divided clock, a corrupted trial count and a band out of reach. With `fast_start` the tail, the divided clock and the pump amplifiers settle within the 1.37 µs bias wait at tt, ss, ff and both crossings, the slowest being the slow-cold crossing (divided clock at 0.92 µs, pump amplifiers at 1.04 µs). The limiters' tails come from a constant-swing reference, and every phase toggles once a VCO cycle at every corner and both crossings. `ctrl` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners with a 5% derate (`doc/flow.md`). The quadrature rows are judged on `quadgen`'s extracted netlist, with the monitor's own front end on the phases. `iq_spacing` is missed through the limiters' random skew (1.10 deg rms) on 2.57 deg of systematic error at ss, the VCO buffer's third harmonic is over its 0.6%, the limiter slope is 0.40 deg/dB at the fast-hot crossing, and the quadrature path draws 32.4 mW against its 30 mW share. The monitor meets `monitor_accuracy`, `monitor_mismatch` and the whole conversion as `ctrl` drives it (`monitor_conversion`, and `monitor_conversion_cold` at -8 and +8 deg at the slow-cold crossing, where the DAC's trees need low-threshold gates), on the schematic. The VCO puts up to 2.64 V across thin-oxide devices at ff (an off bank switch's gate to drain, against the kit's 1.95 V), and its project row `vco_device_voltage` stays pending after three attempts that met it but left the ff lock with a larger static phase offset than the model shows. All four faults are built and caught: the logic fault (`tests/faults/logic_running_sum.patch`, logic bench), the layout fault (`tests/faults/quadgen_long_fi.patch`, `phases` bench), a VCO reference filter resistor drawn a hundredth of its length (`tests/faults/vco_filter_resistor.patch`, the model's `jitter` row) and a divider dummy at half width (`tests/faults/divider_dummy_narrow.patch`, `divider_dummy_skew`). `signoff/pending` lists every row that is not met, with its figure and reason. The datasheet is `doc/datasheet.md`.
+The loop locks on transistors at tt, ss and ff from a settled start with the drawn quadrature generator's extracted netlist in its deck, and agrees with the model within the row's 20% of the step. The model meets bandwidth, peaking, jitter and cold start at every corner with the RTL calibrating it, the cold start counted from `en` with the start-up that the startup bench measures, and the logic bench passes all 34 of its cases, among them the recovery from a stopped divided clock, a corrupted trial count and a band out of reach. With `fast_start` the tail, the divided clock and the pump amplifiers settle within the 1.37 µs bias wait at tt, ss, ff and both crossings, the slowest being the slow-cold crossing (divided clock at 0.92 µs, pump amplifiers at 1.04 µs). The limiters' tails come from a constant-swing reference, and every phase toggles once a VCO cycle at every corner and both crossings. `ctrl` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners with a 5% derate (`doc/flow.md`). The quadrature rows are judged on `quadgen`'s extracted netlist, with the monitor's own front end on the phases. `iq_spacing` is missed through the limiters' random skew (1.10 deg rms) on 2.57 deg of systematic error at ss, the VCO buffer's third harmonic is over its 0.6%, the limiter slope is 0.40 deg/dB at the fast-hot crossing, and the quadrature path draws 32.4 mW against its 30 mW share. The monitor meets `monitor_accuracy`, `monitor_mismatch` (on its run's eight samples) and the whole conversion as `ctrl` drives it (`monitor_conversion`, and `monitor_conversion_cold` at -8 and +8 deg at the slow-cold crossing, where the DAC's trees need low-threshold gates), on the schematic. The VCO puts up to 2.64 V across thin-oxide devices at ff (an off bank switch's gate to drain, against the kit's 1.95 V), and its project row `vco_device_voltage` stays pending after three attempts that met it but left the ff lock with a larger static phase offset than the model shows. All four faults are built and caught: the logic fault (`tests/faults/logic_running_sum.patch`, logic bench), the layout fault (`tests/faults/quadgen_long_fi.patch`, `phases` bench), a VCO reference filter resistor drawn a hundredth of its length (`tests/faults/vco_filter_resistor.patch`, the model's `jitter` row) and a divider dummy at half width (`tests/faults/divider_dummy_narrow.patch`, `divider_dummy_skew`). `signoff/pending` lists every row that is not met, with its figure and reason. The datasheet is `doc/datasheet.md`.
 
 The bring-up from ideal blocks to the whole transistor deck is recorded in `doc/bringup.md`, the design failures and every recorded attempt in `doc/failures.md`, the review of the plan and of the first loop in `doc/design_review.rst`, the loop's gain against its parts in `doc/loop_gain.md`, the jitter estimate in `doc/jitter.md`, the control logic in `doc/ctrl.md` and its flow in `doc/flow.md`, the monitor in `doc/monitor.md`, the layout of `quadgen` in `doc/quadgen_layout.md`, and the gm/ID extraction in `doc/gmid.md`.
 

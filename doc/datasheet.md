@@ -89,7 +89,7 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | Missed or extra phase edges, lanes and slope limiters | 0 | 0 | 0 | 0 | extracted | met, 0 at both crossings |
 | I/Q spacing error of `quadgen` alone (deg) | at most 3 | 0.22 | 2.26 | 0.30 | extracted | met |
 | Monitor reading error, skews -8 to +8 deg (deg) | within 1.5 | 0.50 | 1.00 | 0.50 | schematic, CI run of 2379806 | met |
-| Monitor reading error, 8 samples at -8 and +8 deg (deg) | within 1.5 | 1.33 | | | schematic, CI run of 2379806 | met |
+| Monitor reading error, 8 samples at -8 and +8 deg (deg) | within 1.5 | 1.33 | | | schematic, CI run of 2379806 | met on that run's 8 samples; another draw of 8 read beyond 1.5, so 1.33 is no bound on the spread |
 | Monitor code as `ctrl` reports it after a whole conversion, +8 deg (deg) | within 1.5 | 0.00 | 1.00 | 0.00 | schematic with the RTL, CI run of 2379806 | met |
 | The same at the slow-cold crossing (ss, 1.71 V, -40 °C), -8 and +8 deg (deg) | within 1.5 | | | | schematic with the RTL, CI run of 48fd0cb | met, 1.00 at both |
 | Closed-loop bandwidth (MHz) | 2 to 4 | 2.41 | 2.47 | 2.39 | model | met |

@@ -142,7 +142,7 @@ Under device mismatch (8 samples at tt, the same samples at both skews, clean-cl
 | -8° | +0.50 | +0.33 | -0.57 | +1.32 | -0.47 | -0.21 | +0.03 | +0.29 |
 | +8° | +1.00 | +1.33 | +0.43 | +1.32 | +0.53 | +0.79 | +1.03 | +0.79 |
 
-The monitor_mismatch row is met, with every sample within 1.33°. The spread of X - Y before the comparator is 0.38° rms at both skews, from 0.63° before the first buffer stage was widened (see Mismatch below). The DAC and the comparator add little, since the swap removes the comparator's offset.
+The monitor_mismatch row is met on these eight samples, every one within 1.33°. The spread of X - Y before the comparator is 0.38° rms at both skews, from 0.63° before the first buffer stage was widened (see Mismatch below); the DAC and the comparator add little, since the swap removes the comparator's offset. Another draw of eight tt samples, with `ctrl_monitor` running the whole conversion, read one sample beyond 1.5°, so 1.33° is no bound on the spread: a normal spread of 0.38° rms about the shared shift of +0.9° at +8° puts at least one of eight samples beyond 1.5° about one draw in three.
 
 ## Whole conversion
 
